@@ -1,0 +1,23 @@
+# ubtau: the two commands of the README, and what they share
+JOBS ?= 2
+CELL ?= sg13g2_dfrbp_1
+CORNER ?= tt
+
+.PHONY: run test setup build library
+
+run: build
+	./build/app/ubtau characterize --cell $(CELL) --corner $(CORNER)
+
+test: build
+	ctest --test-dir build -j $(JOBS) --output-on-failure
+
+setup:
+	./scripts/install-packages
+
+build: setup
+	cmake -S . -B build -DCMAKE_BUILD_TYPE=Release
+	cmake --build build -j $(JOBS)
+
+# the committed library of one cell and corner (CI rebuilds tt into build/lib)
+library: build
+	./build/app/ubtau characterize --cell $(CELL) --corner $(CORNER) --output lib/$(CORNER)/$(CELL).lib

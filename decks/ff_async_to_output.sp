@@ -1,0 +1,37 @@
+* ubtau flip-flop clear and preset to output: {{cell}} at {{corner}}
+.lib {{model_library}} {{models}}
+.include {{netlist}}
+.temp {{temperature}}
+.option {{options}}
+
+* grid point, side state and thresholds
+.param vdd={{vdd}} ramp=100p load=1f settle=1n tmax=5p
+.param thin={{input_threshold}} thout={{output_threshold}} lo={{slew_lower}} hi={{slew_upper}}
+.param p_{{data}}_prep=0 p_{{data}}_side=0 p_clock_side=0
+.param async_off={vdd} async_on=0
+
+* capture the prepared state at t0, move the side pins, assert at ta, release at tb
+.param h={ramp+settle} t0=50p ta={t0+2*h} tb={ta+h} tstop={tb+h+10p}
+.param tdata={ramp+settle/2}
+
+{{held}}
+v{{clock}} {{clock}} 0 pwl(0 0 {t0} 0 {t0+ramp} {vdd} {t0+h} {vdd} {t0+h+ramp} {p_clock_side})
+v{{data}} {{data}} 0 pwl(0 {p_{{data}}_prep} {t0+tdata} {p_{{data}}_prep} {t0+tdata+ramp} {p_{{data}}_side})
+v{{async}} {{async}} 0 pwl(0 {async_off} {ta} {async_off} {ta+ramp} {async_on} {tb} {async_on} {tb+ramp} {async_off})
+
+{{instances}}
+
+.tran {tmax/10} {tstop} 0 {tmax}
+
+* asserting edge
+.meas tran tin_a when v({{async}})={thin*vdd} cross=1 td={ta}
+
+* each output: 50% and slew points, settled level, supply charge and leakage
+.meas tran t50_{{out}}_a when v(o_{{out}})={thout*vdd} cross=1 td={ta}
+.meas tran tlo_{{out}}_a when v(o_{{out}})={lo*vdd} cross=1 td={ta}
+.meas tran thi_{{out}}_a when v(o_{{out}})={hi*vdd} cross=1 td={ta}
+.meas tran end_{{out}}_a find v(o_{{out}}) at={tb}
+.meas tran q_{{out}}_a integ i(vdd_{{out}}) from={ta} to={tb}
+.meas tran leak_{{out}}_a avg i(vdd_{{out}}) from={ta-settle/4} to={ta}
+
+.end

@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was broken by reviewers who had no part in it, working concrete cases through it. Each finding
+is kept here with its fix and the test or run that covers it. Rows whose part is not built yet say so,
+and the part carries the rule when it lands. Rows 10 to 12 are cases from a second reading of the plan,
+and rows from 13 on were found while building the characteriser.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The pi fell back to a lumped capacitor whenever y3 < 1e-30 in SI. Every generated net is below
+       that (a 200-node chain of 30 ohm and 2 fF has y3 = 3.3e-31), so Ceff became the total
+       capacitance and the C1/C2 fault could never be seen.
+     - high
+     - Lumped only when y2 and y3 are exactly zero; every other net keeps its pi.
+     - Not built yet (pi synthesis, ``brief:pi``).
+   * - 2
+     - ``*C2_R1_C1`` lists the driver-side capacitor first while the paper's C1 is the driver side.
+       Written in the paper's order, 337 fF landed at the driver of a net whose near capacitor is
+       68 fF, and OpenSTA read it without a warning.
+     - high
+     - Fields are named ``near``, ``resistance`` and ``far`` in code; the near one is written first.
+     - Not built yet (``brief:reduced-spef``).
+   * - 3
+     - Invariant failures were to be listed as misses automatically, so a planted fault would list its
+       own failures and pass.
+     - high
+     - Misses are an exact committed list of ``misses:`` rows; an unlisted miss fails, a listed row
+       that passes fails, rows are never patterns.
+     - Not built yet (``brief:invariants`` and the fault rows).
+   * - 4
+     - An ideal ramp at the driver pin leaves the far capacitance to charge through the wire alone:
+       a 200-node chain's far sink came out 10% early in delay and 45% short in slew.
+     - high
+     - The driver is a ramp behind a Thevenin resistance, proven on 200-node development nets before
+       the unseen run.
+     - Not built yet (``brief:ceff``).
+   * - 5
+     - Every side state that ``when`` allows was measured, and an opaque latch, a disabled gate or an
+       asserted reset gives no crossing, so every cell failed. The push-out rule had no reference on a
+       latch's closing edge, a disabled gate or SET_B against RESET_B.
+     - high
+     - Only sensitising side states are measured, found from the template's ``ff`` group: the data
+       values that move next_state for clock arcs, and every clock level and data value while the
+       clear pin is asserted. Each constraint kind has its own pass test. Latches and clock gates get
+       theirs when those cells land.
+     - ``FlipFlopModel`` tests (side states of the template and of a scan mux); the flip-flop pass
+       test and bisection tests; signoff ``arcs`` constraint items of sg13g2_dfrbp_1 at every corner.
+   * - 6
+     - Generated nets exceed the last load index (0.3 pF), and out-of-grid lookups were only counted;
+       extrapolated slews reached 5 to 8.6 ns against a 2.5 ns axis.
+     - medium
+     - Lookups outside the grid are refused unless extrapolation is allowed, then linear on the edge
+       segment and counted. The generator's load cap comes with the cases.
+     - ``TableLookup`` tests just past each edge, refused and then allowed and counted. The manifest
+       part is not built yet (``brief:cases``).
+   * - 7
+     - ``.ci/run`` failed only on SIGNOFF FAIL or ERROR, but SIGNOFF OPEN exits 0, so a missed
+       accuracy row on the pending list would pass CI.
+     - high
+     - ``.ci/run`` also fails when a pending row names ``reference``, an ``arcs`` delay or slew item
+       or a ``spec`` row (``scripts/check-pending``).
+     - ``check_pending`` test; every CI run.
+   * - 8
+     - The 5% unseen-sink limit had no split, and the kit's 7 x 7 grid has midpoint errors of 2.8% to
+       3.7% in the first load interval, where the Ceff of small nets lands.
+     - medium
+     - Budget of 1.5% for table interpolation. A one-time study at tt measures every interval
+       midpoint and fixes denser indices in the template.
+     - ``reports/grid-study.md``; signoff ``arcs`` between grid points.
+   * - 9
+     - CI lines added to 55 of 60 minutes before four fresh fault builds and the repeated solver bench.
+     - medium
+     - Faults build one test target through ccache on one small case; the solver bench runs once.
+     - CI time on two cores in the closing note of each landing; faults not built yet.
+   * - 10
+     - NLDM tables give two equations (50% delay, 20-80 slew) for the three unknowns of the driver
+       (ramp start, duration, Rd). A 60 ps slew at 50 fF fits a 100 ps ramp with Rd = 0, a step
+       behind 866 ohm and everything between, and these give different far-sink timing.
+     - high
+     - Rd will be taken from the change of table delay with load around Ceff, and only the ramp's
+       start and duration fitted to the 50% delay and the 20-80 slew.
+     - Not built yet (``brief:ceff``).
+   * - 11
+     - The clock-gate hold test accepts a truncated GCLK pulse: GCLK passes 90% on time, then drops
+       while CLK is still high, so bisection settles on a runt pulse and an optimistic hold ships.
+     - high
+     - In the enabled case GCLK must also stay above 90% until CLK falls, with its falling-edge delay
+       within 10% of the value at a generous margin.
+     - Not built yet (sg13g2_slgcp_1, ``ubtau:liberty:sg13g2_slgcp_1/*/present``).
+   * - 12
+     - A 0.1 ps margin exceeds the whole Elmore delay of star nodes (0.06 ps) and hides a 40% error
+       at the end of a 5-node chain, so the invariant tests would be empty there.
+     - high
+     - The 0.1 ps floor is for the solver against ngspice only. The invariants allow 0.5% of the
+       node's Elmore delay, with ngspice steps and tolerances set to resolve it.
+     - Not built yet (``brief:invariants``).
+   * - 13
+     - A deck with an undefined parameter makes ngspice in pipe mode ask "Run Spice anyway? y/n" into
+       a buffered pipe and take the session's end marker as its answer, so both sides wait forever.
+     - high
+     - The session unsets ``interactive``, so ngspice ends on such an error and the read reports it.
+     - ``NgspiceSession.UndefinedParameterFailsInsteadOfWaiting``.
+   * - 14
+     - With a 50 ps step ceiling and the default truncation control, a 20 ps output edge came out
+       with a 28 ps slew (tt, 31 ps input ramp, 1 fF), while a 2 ps ceiling made a run three times
+       slower.
+     - medium
+     - ``trtol=0.3`` and ``reltol=1e-4`` with a 100 ps ceiling; the slew came within 0.4 ps of the
+       2 ps run at both ends of the grid.
+     - Signoff ``arcs`` delay and slew items at every corner.

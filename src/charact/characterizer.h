@@ -1,0 +1,120 @@
+// Characterisation of one sequential cell at one corner
+#pragma once
+
+#include <iosfwd>
+#include <map>
+#include <memory>
+#include <string>
+#include <vector>
+
+#include "charact/cell_model.h"
+#include "charact/deck.h"
+#include "charact/kit.h"
+#include "charact/ngspice.h"
+#include "liberty/header.h"
+#include "liberty/liberty.h"
+#include "liberty/table.h"
+
+namespace ubtau::charact {
+
+struct CharacterizeOptions {
+  std::string cell;
+  std::string corner;
+  std::string projectRoot = ".";  // holds cells/ and decks/
+  std::string runFolder;          // the session's own folder
+  std::string kitName = "ihp-sg13g2";
+  std::string command;            // written into the first line of the library
+  int searchSteps = 10;           // bisection steps of every constraint
+};
+
+// The measured tables of one timing or power group, in SI.
+struct MeasuredTable {
+  liberty::Table table;  // indices in Liberty units, values in SI
+};
+
+// Runs the cell's decks at every point of its template in one ngspice
+// session and builds the Liberty library. Any failed run or measure throws
+// SimulationError naming the deck and point, and nothing is returned.
+class Characterizer {
+ public:
+  Characterizer(const CharacterizeOptions& options, std::ostream& progress);
+  ~Characterizer();
+
+  liberty::Group run();
+
+  // One clock-to-output point: delays and slews of every output at both
+  // edges, keyed "cell_rise:Q" and so on, in seconds. The grid study uses it.
+  // Each needs its deck loaded first.
+  void loadClockToOutput();
+  void loadAsyncToOutput(const AsyncPin& pin);
+  std::map<std::string, double> clockToOutputPoint(double slew, double load);
+  std::map<std::string, double> asyncToOutputPoint(const AsyncPin& pin, double slew, double load);
+
+  const FlipFlopModel& model() const { return *model_; }
+  const liberty::Header& header() const { return header_; }
+  const liberty::Group& cellTemplate() const { return *cellTemplate_; }
+  const liberty::Group& templateLibrary() const { return templateLibrary_; }
+  int transients() const { return session_ ? session_->transients() : 0; }
+
+ private:
+  struct Point;
+  struct Edge;
+
+  void prepare();
+  double ramp(double slew) const;
+  double settle(double ramp, double load) const;
+  double maxStep(double ramp) const;
+  std::string number(double value) const;
+
+  void load(const std::string& deck, const DeckTemplate::Values& values, const DeckTemplate::Repeats& repeats);
+  Measurements simulate(const std::map<std::string, double>& parameters, const std::vector<std::string>& required,
+                        const std::vector<std::string>& optional, const std::string& where);
+  DeckTemplate::Values deckValues() const;
+  std::string instances(bool shared) const;
+  std::string held(const std::vector<std::string>& driven) const;
+  std::vector<std::string> outputNames() const;
+  std::vector<double> axis(const std::string& templateName, const std::string& index) const;
+
+  std::map<std::string, double> clockToOutputRun(double slew, double load, const std::vector<bool>& prep,
+                                                 const std::vector<bool>& first, const std::vector<bool>& second,
+                                                 const std::string& where);
+  std::map<std::string, double> asyncToOutputRun(const AsyncPin& pin, double slew, double load, bool clockSide,
+                                                 const std::vector<bool>& side, const std::string& where);
+
+  void characterizeClockArcs(liberty::Group& cell);
+  void characterizeAsyncArcs(liberty::Group& cell);
+  void characterizeDataConstraints(liberty::Group& cell);
+  void characterizeAsyncConstraints(liberty::Group& cell);
+  void characterizePulseWidths(liberty::Group& cell);
+  void characterizeInputPins(liberty::Group& cell);
+  void characterizeLeakage(liberty::Group& cell);
+
+  double dataConstraint(const std::string& pin, bool hold, bool risingData, double dataSlew, double clockSlew);
+  double asyncConstraint(const AsyncPin& pin, bool removal, double asyncSlew, double clockSlew);
+  double clockPulse(bool high, double slew);
+  double asyncPulse(const AsyncPin& pin, double slew);
+
+  liberty::Group buildLibrary(liberty::Group cell) const;
+  liberty::Group& timingGroup(liberty::Group& cell, const std::string& pin, const std::string& related,
+                              const std::string& type);
+  liberty::Group& powerGroup(liberty::Group& cell, const std::string& pin, const std::string& related);
+  void addTable(liberty::Group& group, const std::string& type, const std::string& templateName,
+                const std::vector<double>& index1, const std::vector<double>& index2,
+                const std::vector<double>& valuesSi, double unit);
+
+  CharacterizeOptions options_;
+  std::ostream& progress_;
+  Corner corner_;
+  Kit kit_;
+  liberty::Group templateLibrary_;
+  const liberty::Group* cellTemplate_ = nullptr;
+  std::unique_ptr<FlipFlopModel> model_;
+  liberty::Group kitLibrary_;
+  liberty::Header header_;
+  std::vector<std::string> ports_;
+  std::unique_ptr<NgspiceSession> session_;
+  std::string currentDeck_;
+  int runs_ = 0;
+};
+
+}  // namespace ubtau::charact

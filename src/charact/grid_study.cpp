@@ -1,0 +1,209 @@
+#include "charact/grid_study.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <ostream>
+#include <set>
+
+namespace ubtau::charact {
+
+double MidpointError::error() const {
+  return std::fabs(measured - interpolated) / std::fabs(measured);
+}
+
+GridStudy::GridStudy(Characterizer& characterizer, double limit, int rounds, std::ostream& progress)
+    : characterizer_(characterizer), limit_(limit), rounds_(rounds), progress_(progress) {
+  const auto* group = characterizer_.templateLibrary().child("lu_table_template", "delay_template");
+  if (!group)
+    throw std::runtime_error("the template has no delay_template");
+  auto read = [&](const std::string& index) {
+    std::vector<double> values;
+    const auto* attribute = group->attribute(index);
+    if (!attribute || attribute->values.size() != 1)
+      throw liberty::LibertyError(group->file, group->line, "delay_template has no " + index);
+    std::string list = attribute->values.front();
+    size_t start = 0;
+    while (start < list.size()) {
+      size_t comma = list.find(',', start);
+      values.push_back(std::stod(list.substr(start, comma - start)));
+      if (comma == std::string::npos)
+        break;
+      start = comma + 1;
+    }
+    return values;
+  };
+  slews_ = read("index_1");
+  loads_ = read("index_2");
+}
+
+std::vector<double> GridStudy::midpoints(const std::vector<double>& axis) {
+  std::vector<double> result;
+  for (size_t i = 0; i + 1 < axis.size(); ++i) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.4g", 0.5 * (axis[i] + axis[i + 1]));
+    result.push_back(std::stod(text));
+  }
+  return result;
+}
+
+std::vector<MidpointError> GridStudy::check(const std::vector<double>& slews, const std::vector<double>& loads,
+                                            const Measured& measured) {
+  auto at = [&](double slew, double load) -> const std::map<std::string, double>& {
+    auto found = measured.find({slew, load});
+    if (found == measured.end())
+      throw std::runtime_error("grid study: no measurement at slew " + std::to_string(slew) + ", load " +
+                               std::to_string(load));
+    return found->second;
+  };
+  auto slewMids = midpoints(slews), loadMids = midpoints(loads);
+
+  std::vector<MidpointError> errors;
+  auto add = [&](size_t i, size_t j, bool alongSlew, bool alongLoad) {
+    double slew = alongSlew ? slewMids[i] : slews[i];
+    double load = alongLoad ? loadMids[j] : loads[j];
+    // weights of the neighbours at the (rounded) midpoint
+    double ws = alongSlew ? (slew - slews[i]) / (slews[i + 1] - slews[i]) : 0;
+    double wl = alongLoad ? (load - loads[j]) / (loads[j + 1] - loads[j]) : 0;
+    size_t i1 = alongSlew ? i + 1 : i, j1 = alongLoad ? j + 1 : j;
+    const auto& values = at(slew, load);
+    for (const auto& [table, value] : values) {
+      double v00 = at(slews[i], loads[j]).at(table), v10 = at(slews[i1], loads[j]).at(table);
+      double v01 = at(slews[i], loads[j1]).at(table), v11 = at(slews[i1], loads[j1]).at(table);
+      MidpointError error;
+      error.table = table;
+      error.slew = slew;
+      error.load = load;
+      error.slewMidpoint = alongSlew;
+      error.loadMidpoint = alongLoad;
+      error.measured = value;
+      error.interpolated = (1 - ws) * (1 - wl) * v00 + ws * (1 - wl) * v10 + (1 - ws) * wl * v01 + ws * wl * v11;
+      errors.push_back(error);
+    }
+  };
+  for (size_t i = 0; i < slews.size(); ++i)
+    for (size_t j = 0; j < loads.size(); ++j) {
+      if (i + 1 < slews.size())
+        add(i, j, true, false);
+      if (j + 1 < loads.size())
+        add(i, j, false, true);
+      if (i + 1 < slews.size() && j + 1 < loads.size())
+        add(i, j, true, true);
+    }
+  std::stable_sort(errors.begin(), errors.end(),
+                   [](const MidpointError& a, const MidpointError& b) { return a.error() > b.error(); });
+  return errors;
+}
+
+void GridStudy::measure(const std::vector<std::pair<double, double>>& points) {
+  std::vector<std::pair<double, double>> missing;
+  for (const auto& point : points)
+    if (!cache_.count(point))
+      missing.push_back(point);
+  if (missing.empty())
+    return;
+
+  const auto& units = characterizer_.header().units;
+  characterizer_.loadClockToOutput();
+  size_t done = 0;
+  for (const auto& [slew, load] : missing) {
+    for (const auto& [table, value] : characterizer_.clockToOutputPoint(slew * units.time, load * units.capacitance))
+      cache_[{slew, load}][characterizer_.model().clock() + "/" + table] = value;
+    if (++done % 20 == 0)
+      progress_ << "grid study: clock arcs at " << done << " of " << missing.size() << " points\n";
+  }
+  for (const auto& pin : characterizer_.model().asyncPins()) {
+    characterizer_.loadAsyncToOutput(pin);
+    done = 0;
+    for (const auto& [slew, load] : missing) {
+      for (const auto& [table, value] :
+           characterizer_.asyncToOutputPoint(pin, slew * units.time, load * units.capacitance))
+        if (table.rfind("cell_", 0) == 0 || table.find("_transition") != std::string::npos)
+          cache_[{slew, load}][pin.name + "/" + table] = value;
+      if (++done % 20 == 0)
+        progress_ << "grid study: " << pin.name << " arcs at " << done << " of " << missing.size() << " points\n";
+    }
+  }
+}
+
+void GridStudy::run() {
+  for (int round = 0; round < rounds_; ++round) {
+    std::vector<std::pair<double, double>> points;
+    auto slewAxis = slews_, loadAxis = loads_;
+    auto slewMids = midpoints(slews_), loadMids = midpoints(loads_);
+    slewAxis.insert(slewAxis.end(), slewMids.begin(), slewMids.end());
+    loadAxis.insert(loadAxis.end(), loadMids.begin(), loadMids.end());
+    for (double slew : slewAxis)
+      for (double load : loadAxis)
+        points.push_back({slew, load});
+    progress_ << "grid study round " << round + 1 << ": " << slews_.size() << " x " << loads_.size() << " grid\n";
+    measure(points);
+
+    // power is measured alongside but only delay and slew are studied
+    Measured timing;
+    for (const auto& [point, values] : cache_)
+      for (const auto& [table, value] : values)
+        if (table.find("_power") == std::string::npos)
+          timing[point][table] = value;
+    auto errors = check(slews_, loads_, timing);
+
+    Round record;
+    record.slews = slews_;
+    record.loads = loads_;
+    record.midpoints = errors.size();
+    record.worst = errors.front();
+    std::set<double> addSlews, addLoads;
+    for (const auto& error : errors) {
+      if (error.error() <= limit_)
+        break;
+      record.failing.push_back(error);
+      if (error.slewMidpoint)
+        addSlews.insert(error.slew);
+      if (error.loadMidpoint)
+        addLoads.insert(error.load);
+    }
+    history_.push_back(record);
+    progress_ << "grid study round " << round + 1 << ": worst " << record.worst.error() * 100 << "% on "
+              << record.worst.table << ", " << record.failing.size() << " midpoints over the limit\n";
+    if (record.failing.empty()) {
+      converged_ = true;
+      return;
+    }
+    slews_.insert(slews_.end(), addSlews.begin(), addSlews.end());
+    loads_.insert(loads_.end(), addLoads.begin(), addLoads.end());
+    std::sort(slews_.begin(), slews_.end());
+    std::sort(loads_.begin(), loads_.end());
+  }
+}
+
+void GridStudy::report(std::ostream& out, const std::string& command) const {
+  auto list = [](const std::vector<double>& values) {
+    std::string text;
+    for (double value : values) {
+      char item[32];
+      std::snprintf(item, sizeof item, "%.6g", value);
+      text += (text.empty() ? "" : ", ") + std::string(item);
+    }
+    return text;
+  };
+  out << "# Grid study of " << characterizer_.model().cellName() << "\n\n";
+  out << "Made by `" << command << "`.\n\n";
+  out << "Every delay and slew table of the cell was measured at the midpoint of every interval, along each axis and "
+         "at the centre of each cell of the grid, and compared with linear interpolation of the measured grid "
+         "points. The limit is " << limit_ * 100 << "% of the measured value.\n\n";
+  out << "| round | slews | loads | midpoints | worst error | worst table, slew, load | over the limit |\n";
+  out << "|---|---|---|---|---|---|---|\n";
+  for (size_t k = 0; k < history_.size(); ++k) {
+    const auto& round = history_[k];
+    char worst[32];
+    std::snprintf(worst, sizeof worst, "%.2f%%", round.worst.error() * 100);
+    out << "| " << k + 1 << " | " << round.slews.size() << " | " << round.loads.size() << " | " << round.midpoints
+        << " | " << worst << " | " << round.worst.table << ", " << round.worst.slew << ", " << round.worst.load
+        << " | " << round.failing.size() << " |\n";
+  }
+  out << "\n" << (converged_ ? "The study converged." : "The study did not converge within its rounds.")
+      << " The indices " << (converged_ ? "fixed in the template" : "of the last round") << " are:\n\n";
+  out << "```\nindex_1 (\"" << list(slews_) << "\");\nindex_2 (\"" << list(loads_) << "\");\n```\n";
+}
+
+}  // namespace ubtau::charact

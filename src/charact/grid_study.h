@@ -1,0 +1,69 @@
+// The one-time study of the delay and slew grid
+#pragma once
+
+#include <iosfwd>
+#include <map>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "charact/characterizer.h"
+
+namespace ubtau::charact {
+
+// The error of linear interpolation at the midpoint of one interval of one
+// table, against the value measured there.
+struct MidpointError {
+  std::string table;  // "CLK/cell_rise:Q"
+  double slew = 0;    // Liberty units
+  double load = 0;
+  bool slewMidpoint = false;
+  bool loadMidpoint = false;
+  double measured = 0;
+  double interpolated = 0;
+  double error() const;
+};
+
+// Measures the midpoints of every interval of every delay and slew table,
+// in both axes and at the centres, and adds index points where a midpoint
+// is off linear interpolation by more than the limit, round after round.
+class GridStudy {
+ public:
+  GridStudy(Characterizer& characterizer, double limit, int rounds, std::ostream& progress);
+
+  void run();
+  void report(std::ostream& out, const std::string& command) const;
+  bool converged() const { return converged_; }
+  const std::vector<double>& slews() const { return slews_; }
+  const std::vector<double>& loads() const { return loads_; }
+
+  using Measured = std::map<std::pair<double, double>, std::map<std::string, double>>;
+
+  // Every midpoint error of a grid, largest first. `measured` holds every
+  // grid point and every midpoint.
+  static std::vector<MidpointError> check(const std::vector<double>& slews, const std::vector<double>& loads,
+                                          const Measured& measured);
+  // Midpoints of consecutive values, rounded to four significant digits
+  static std::vector<double> midpoints(const std::vector<double>& axis);
+
+ private:
+  struct Round {
+    std::vector<double> slews, loads;
+    std::vector<MidpointError> failing;
+    MidpointError worst;
+    size_t midpoints = 0;
+  };
+
+  void measure(const std::vector<std::pair<double, double>>& points);
+
+  Characterizer& characterizer_;
+  double limit_;
+  int rounds_;
+  std::ostream& progress_;
+  std::vector<double> slews_, loads_;
+  Measured cache_;
+  std::vector<Round> history_;
+  bool converged_ = false;
+};
+
+}  // namespace ubtau::charact

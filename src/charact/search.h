@@ -1,0 +1,50 @@
+// Constraint search by bisection, and the pass tests it uses
+#pragma once
+
+#include <cmath>
+#include <functional>
+#include <string>
+#include <vector>
+
+namespace ubtau::charact {
+
+// What one simulation of a constraint point showed at the checked output.
+struct Capture {
+  bool settled = false;  // ended within 10% of the rail it must take
+  double delay = NAN;    // related edge to output, NaN when it did not switch
+};
+
+// A flip-flop point passes when the output takes its value and the
+// clock-to-output delay is pushed out by at most pushOutLimit of the same arc
+// at a generous margin.
+bool passesPushOut(const Capture& capture, double referenceDelay, double pushOutLimit = 0.10);
+
+// Checks that an output voltage lies within `fraction` of the swing from the
+// rail of `level`.
+bool atRail(double voltage, bool level, double vdd, double fraction = 0.10);
+
+// Bisection with a fixed count of steps between a value that passes and one
+// that fails. Both ends are simulated first, and a bracket that does not hold
+// is an error: no constraint is ever taken from an unchecked end.
+class Bisection {
+ public:
+  Bisection(double passing, double failing, int steps);
+
+  // Returns the passing end after `steps` halvings; that value passes.
+  double run(const std::function<bool(double)>& passes, const std::string& where);
+
+  int simulations() const { return simulations_; }
+
+ private:
+  double passing_;
+  double failing_;
+  int steps_;
+  int simulations_ = 0;
+};
+
+// The slowest of the side states: the greatest delay, or with `least` the
+// smallest. Ties keep the first. An empty list is an error.
+size_t slowestIndex(const std::vector<double>& values);
+size_t leastIndex(const std::vector<double>& values);
+
+}  // namespace ubtau::charact
