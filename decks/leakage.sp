@@ -2,11 +2,13 @@
 .lib {{model_library}} {{models}}
 .include {{netlist}}
 .temp {{temperature}}
-.option {{options}}
+.option {{options}} method=gear
 
-* each state is set up in its own window and held; the current is averaged
-* over the last part of the window, once the cell has settled
-.param vdd={{vdd}} tmax=50p window={{window}} quiet={{quiet}}
+* Each state is set up in the first nanosecond of its own window and held.
+* Internal nodes settle through leakage over microseconds, so the windows are
+* long and gear integration keeps the supply current from ringing at the
+* large steps; the current is averaged over the last part of each window.
+.param vdd={{vdd}} tmax=100n load=1f window={{window}} quiet={{quiet}}
 .param tstop={{stop}}
 
 {{sources}}

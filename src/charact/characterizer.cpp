@@ -872,7 +872,8 @@ void Characterizer::characterizeInputPins(liberty::Group& cell) {
 // Leakage: each state of the template is set up in a window of its own
 
 void Characterizer::characterizeLeakage(liberty::Group& cell) {
-  const double window = 6 * nano, quiet = 2 * nano, edge = 50 * pico, vdd = corner_.vdd;
+  // a state's current settles to within 0.1% of its operating point in 20 us
+  const double window = 20e-6, quiet = 1e-6, edge = 50 * pico, vdd = corner_.vdd;
   auto inputs = model_->inputs();
 
   struct State {
@@ -1038,22 +1039,22 @@ void Characterizer::addTable(liberty::Group& group, const std::string& type, con
   group.groups.push_back(liberty::tableGroup(type, templateName, table));
 }
 
-liberty::Group Characterizer::buildLibrary(liberty::Group cell) const {
+liberty::Group libraryFor(const liberty::Group& kitLibrary, const liberty::Group& templateLibrary,
+                          liberty::Group cell) {
   liberty::Group library;
   library.type = "library";
-  std::string kitName = kitLibrary_.name();
+  std::string kitName = kitLibrary.name();
   std::string suffix = kitName.rfind("sg13g2_stdcell_", 0) == 0 ? kitName.substr(15) : kitName;
-  library.names = {"ubtau_" + options_.cell + "_" + suffix};
+  library.names = {"ubtau_" + cell.name() + "_" + suffix};
 
-  // the kit's header, units and thresholds as shipped
-  for (const auto& attribute : kitLibrary_.attributes)
+  for (const auto& attribute : kitLibrary.attributes)
     if (attribute.name != "comment" && attribute.name != "date" && attribute.name != "revision")
       library.attributes.push_back(attribute);
-  for (const auto& group : kitLibrary_.groups)
+  for (const auto& group : kitLibrary.groups)
     if (group.type != "cell" && group.type != "lu_table_template" && group.type != "power_lut_template")
       library.groups.push_back(group);
 
-  for (const auto& group : templateLibrary_.groups)
+  for (const auto& group : templateLibrary.groups)
     if (group.type == "lu_table_template" || group.type == "power_lut_template")
       library.groups.push_back(group);
   library.groups.push_back(std::move(cell));
@@ -1076,7 +1077,7 @@ liberty::Group Characterizer::run() {
   characterizeLeakage(cell);
 
   progress_ << options_.cell << " " << options_.corner << ": " << session_->transients() << " transients\n";
-  return buildLibrary(std::move(cell));
+  return libraryFor(kitLibrary_, templateLibrary_, std::move(cell));
 }
 
 }  // namespace ubtau::charact

@@ -32,6 +32,10 @@ struct MeasuredTable {
   liberty::Table table;  // indices in Liberty units, values in SI
 };
 
+// The written library: the kit's header as shipped (units, thresholds,
+// operating conditions), our index templates and the measured cell.
+liberty::Group libraryFor(const liberty::Group& kitLibrary, const liberty::Group& templateLibrary, liberty::Group cell);
+
 // Runs the cell's decks at every point of its template in one ngspice
 // session and builds the Liberty library. Any failed run or measure throws
 // SimulationError naming the deck and point, and nothing is returned.
@@ -94,7 +98,6 @@ class Characterizer {
   double clockPulse(bool high, double slew);
   double asyncPulse(const AsyncPin& pin, double slew);
 
-  liberty::Group buildLibrary(liberty::Group cell) const;
   liberty::Group& timingGroup(liberty::Group& cell, const std::string& pin, const std::string& related,
                               const std::string& type);
   liberty::Group& powerGroup(liberty::Group& cell, const std::string& pin, const std::string& related);
