@@ -63,7 +63,7 @@ int characterize(const std::vector<std::string>& arguments, const std::string& c
 int gridStudy(const std::vector<std::string>& arguments, const std::string& command) {
   ubtau::charact::CharacterizeOptions settings;
   double limit = 0.015;
-  int rounds = 4;
+  int rounds = 4, workers = 1;
   options::options_description description("ubtau grid-study");
   description.add_options()
       ("help", "this text")
@@ -71,6 +71,7 @@ int gridStudy(const std::vector<std::string>& arguments, const std::string& comm
       ("corner", options::value(&settings.corner)->default_value("tt"), "corner of the study")
       ("limit", options::value(&limit)->default_value(0.015), "largest midpoint error against interpolation")
       ("rounds", options::value(&rounds)->default_value(4), "rounds of added index points at most")
+      ("workers", options::value(&workers)->default_value(1), "ngspice sessions sharing the points")
       ("root", options::value(&settings.projectRoot)->default_value("."), "project folder with cells/ and decks/")
       ("run-folder", options::value(&settings.runFolder), "ngspice run folder");
   options::variables_map values;
@@ -83,8 +84,7 @@ int gridStudy(const std::vector<std::string>& arguments, const std::string& comm
   settings.command = command;
   if (settings.runFolder.empty())
     settings.runFolder = settings.projectRoot + "/build/run/grid-study/" + settings.cell;
-  ubtau::charact::Characterizer characterizer(settings, std::cerr);
-  ubtau::charact::GridStudy study(characterizer, limit, rounds, std::cerr);
+  ubtau::charact::GridStudy study(settings, workers, limit, rounds, std::cerr);
   study.run();
   study.report(std::cout, command);
   return study.converged() ? 0 : 1;

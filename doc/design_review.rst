@@ -110,10 +110,23 @@ and rows from 13 on were found while building the characteriser.
      - The session unsets ``interactive``, so ngspice ends on such an error and the read reports it.
      - ``NgspiceSession.UndefinedParameterFailsInsteadOfWaiting``.
    * - 14
-     - With a 50 ps step ceiling and the default truncation control, a 20 ps output edge came out
-       with a 28 ps slew (tt, 31 ps input ramp, 1 fF), while a 2 ps ceiling made a run three times
-       slower.
+     - With a 50 ps step ceiling and the default truncation control, a 19 ps output edge came out
+       as 28 ps, while a 2 ps ceiling made every run three times slower. At ``reltol=1e-4`` the
+       20-80 slew of Q_N at 1 fF still wandered by 0.3 ps from one input slew to the next, and the
+       first grid study read that noise as curvature and doubled the slew axis. (One-off runs of
+       ``decks/ff_clock_to_output.sp`` at tt with the ceiling and options edited for each run; the
+       runs are not kept.)
      - medium
-     - ``trtol=0.3`` and ``reltol=1e-4`` with a 100 ps ceiling; the slew came within 0.4 ps of the
-       2 ps run at both ends of the grid.
-     - Signoff ``arcs`` delay and slew items at every corner.
+     - ``reltol=1e-5`` with a 100 ps ceiling. In the same one-off runs the Q_N slew at 1 fF moved
+       by 0.05 ps between neighbouring input slews, and a 19 ps edge came within 0.1 ps of the 2 ps
+       run, for about a third more time per run.
+     - ``reports/grid-study.md``; signoff ``arcs`` delay and slew items at every corner.
+   * - 15
+     - Leakage averaged over the last 2 ns of a 6 ns window came out 15 times the kit's (9.4 nW
+       against 0.57 nW for the cell at tt, in a trial characterisation on a 2 x 2 grid), because
+       internal nodes settle through leakage over microseconds.
+     - high
+     - Each state is held for 20 us with gear integration. In one-off runs at tt (CLK=0, D=0, Q=1,
+       not kept) the supply current after 20 us lay within 0.1% of the operating point of the same
+       state.
+     - Signoff ``arcs`` leakage items at every corner.

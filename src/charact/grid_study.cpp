@@ -5,6 +5,9 @@
 #include <cstdio>
 #include <ostream>
 #include <set>
+#include <tuple>
+#include <stdexcept>
+#include <thread>
 
 namespace ubtau::charact {
 
@@ -12,9 +15,17 @@ double MidpointError::error() const {
   return std::fabs(measured - interpolated) / std::fabs(measured);
 }
 
-GridStudy::GridStudy(Characterizer& characterizer, double limit, int rounds, std::ostream& progress)
-    : characterizer_(characterizer), limit_(limit), rounds_(rounds), progress_(progress) {
-  const auto* group = characterizer_.templateLibrary().child("lu_table_template", "delay_template");
+GridStudy::GridStudy(const CharacterizeOptions& settings, int workers, double limit, int rounds,
+                     std::ostream& progress)
+    : limit_(limit), rounds_(rounds), progress_(progress) {
+  if (workers < 1)
+    throw std::invalid_argument("grid study needs one worker at least");
+  for (int k = 0; k < workers; ++k) {
+    auto options = settings;
+    options.runFolder = settings.runFolder + "/worker-" + std::to_string(k);
+    workers_.push_back(std::make_unique<Characterizer>(options, progress));
+  }
+  const auto* group = workers_.front()->templateLibrary().child("lu_table_template", "delay_template");
   if (!group)
     throw std::runtime_error("the template has no delay_template");
   auto read = [&](const std::string& index) {
@@ -95,6 +106,8 @@ std::vector<MidpointError> GridStudy::check(const std::vector<double>& slews, co
   return errors;
 }
 
+GridStudy::~GridStudy() = default;
+
 void GridStudy::measure(const std::vector<std::pair<double, double>>& points) {
   std::vector<std::pair<double, double>> missing;
   for (const auto& point : points)
@@ -102,28 +115,83 @@ void GridStudy::measure(const std::vector<std::pair<double, double>>& points) {
       missing.push_back(point);
   if (missing.empty())
     return;
+  progress_ << "grid study: " << missing.size() << " points on " << workers_.size() << " workers\n";
 
-  const auto& units = characterizer_.header().units;
-  characterizer_.loadClockToOutput();
-  size_t done = 0;
-  for (const auto& [slew, load] : missing) {
-    for (const auto& [table, value] : characterizer_.clockToOutputPoint(slew * units.time, load * units.capacitance))
-      cache_[{slew, load}][characterizer_.model().clock() + "/" + table] = value;
-    if (++done % 20 == 0)
-      progress_ << "grid study: clock arcs at " << done << " of " << missing.size() << " points\n";
+  // worker k takes every k-th point; a failure anywhere fails the study
+  std::vector<Measured> results(workers_.size());
+  std::vector<std::exception_ptr> failures(workers_.size());
+  std::vector<std::thread> threads;
+  for (size_t k = 0; k < workers_.size(); ++k) {
+    threads.emplace_back([&, k] {
+      try {
+        auto& worker = *workers_[k];
+        const auto& units = worker.header().units;
+        worker.loadClockToOutput();
+        for (size_t i = k; i < missing.size(); i += workers_.size()) {
+          auto [slew, load] = missing[i];
+          for (const auto& [table, value] : worker.clockToOutputPoint(slew * units.time, load * units.capacitance))
+            results[k][{slew, load}][worker.model().clock() + "/" + table] = value;
+        }
+        for (const auto& pin : worker.model().asyncPins()) {
+          worker.loadAsyncToOutput(pin);
+          for (size_t i = k; i < missing.size(); i += workers_.size()) {
+            auto [slew, load] = missing[i];
+            for (const auto& [table, value] :
+                 worker.asyncToOutputPoint(pin, slew * units.time, load * units.capacitance))
+              if (table.rfind("cell_", 0) == 0 || table.find("_transition") != std::string::npos)
+                results[k][{slew, load}][pin.name + "/" + table] = value;
+          }
+        }
+      } catch (...) {
+        failures[k] = std::current_exception();
+      }
+    });
   }
-  for (const auto& pin : characterizer_.model().asyncPins()) {
-    characterizer_.loadAsyncToOutput(pin);
-    done = 0;
-    for (const auto& [slew, load] : missing) {
-      for (const auto& [table, value] :
-           characterizer_.asyncToOutputPoint(pin, slew * units.time, load * units.capacitance))
-        if (table.rfind("cell_", 0) == 0 || table.find("_transition") != std::string::npos)
-          cache_[{slew, load}][pin.name + "/" + table] = value;
-      if (++done % 20 == 0)
-        progress_ << "grid study: " << pin.name << " arcs at " << done << " of " << missing.size() << " points\n";
+  for (auto& thread : threads)
+    thread.join();
+  for (const auto& failure : failures)
+    if (failure)
+      std::rethrow_exception(failure);
+  for (const auto& result : results)
+    for (const auto& [point, values] : result)
+      cache_[point].insert(values.begin(), values.end());
+}
+
+// A midpoint along one axis asks for a point on that axis. A centre asks for
+// the axis whose own midpoints on the cell's edges fail too, so a table that
+// bends only with load does not double the slew axis; a centre whose edges
+// all pass is a twist and gets both.
+std::pair<std::set<double>, std::set<double>> GridStudy::refinement(const std::vector<double>& slews,
+                                                                    const std::vector<double>& loads,
+                                                                    const std::vector<MidpointError>& failing) {
+  std::set<std::tuple<std::string, double, double>> failed;
+  for (const auto& error : failing)
+    failed.insert({error.table, error.slew, error.load});
+  auto neighbours = [](const std::vector<double>& axis, double value) {
+    auto upper = std::upper_bound(axis.begin(), axis.end(), value);
+    if (upper == axis.begin() || upper == axis.end())
+      throw std::runtime_error("grid study: midpoint " + std::to_string(value) + " outside its axis");
+    return std::pair<double, double>{*(upper - 1), *upper};
+  };
+
+  std::set<double> addSlews, addLoads;
+  for (const auto& error : failing) {
+    if (error.slewMidpoint && !error.loadMidpoint) {
+      addSlews.insert(error.slew);
+    } else if (error.loadMidpoint && !error.slewMidpoint) {
+      addLoads.insert(error.load);
+    } else {
+      auto [slewLow, slewHigh] = neighbours(slews, error.slew);
+      auto [loadLow, loadHigh] = neighbours(loads, error.load);
+      bool alongLoad = failed.count({error.table, slewLow, error.load}) || failed.count({error.table, slewHigh, error.load});
+      bool alongSlew = failed.count({error.table, error.slew, loadLow}) || failed.count({error.table, error.slew, loadHigh});
+      if (alongLoad || !alongSlew)
+        addLoads.insert(error.load);
+      if (alongSlew || !alongLoad)
+        addSlews.insert(error.slew);
     }
   }
+  return {addSlews, addLoads};
 }
 
 void GridStudy::run() {
@@ -152,19 +220,21 @@ void GridStudy::run() {
     record.loads = loads_;
     record.midpoints = errors.size();
     record.worst = errors.front();
-    std::set<double> addSlews, addLoads;
     for (const auto& error : errors) {
       if (error.error() <= limit_)
         break;
       record.failing.push_back(error);
-      if (error.slewMidpoint)
-        addSlews.insert(error.slew);
-      if (error.loadMidpoint)
-        addLoads.insert(error.load);
     }
+    auto [addSlews, addLoads] = refinement(slews_, loads_, record.failing);
     history_.push_back(record);
     progress_ << "grid study round " << round + 1 << ": worst " << record.worst.error() * 100 << "% on "
               << record.worst.table << ", " << record.failing.size() << " midpoints over the limit\n";
+    for (size_t i = 0; i < record.failing.size(); ++i) {
+      const auto& error = record.failing[i];
+      progress_ << "  " << error.table << " slew " << error.slew << " load " << error.load << ": measured "
+                << error.measured * 1e12 << " ps, interpolated " << error.interpolated * 1e12 << " ps, "
+                << error.error() * 100 << "%\n";
+    }
     if (record.failing.empty()) {
       converged_ = true;
       return;
@@ -186,7 +256,7 @@ void GridStudy::report(std::ostream& out, const std::string& command) const {
     }
     return text;
   };
-  out << "# Grid study of " << characterizer_.model().cellName() << "\n\n";
+  out << "# Grid study of " << workers_.front()->model().cellName() << "\n\n";
   out << "Made by `" << command << "`.\n\n";
   out << "Every delay and slew table of the cell was measured at the midpoint of every interval, along each axis and "
          "at the centre of each cell of the grid, and compared with linear interpolation of the measured grid "
@@ -200,6 +270,20 @@ void GridStudy::report(std::ostream& out, const std::string& command) const {
     out << "| " << k + 1 << " | " << round.slews.size() << " | " << round.loads.size() << " | " << round.midpoints
         << " | " << worst << " | " << round.worst.table << ", " << round.worst.slew << ", " << round.worst.load
         << " | " << round.failing.size() << " |\n";
+  }
+  for (size_t k = 0; k < history_.size(); ++k) {
+    const auto& round = history_[k];
+    if (round.failing.empty())
+      continue;
+    out << "\nRound " << k + 1 << ", the worst midpoints over the limit (slew and load in library units, values in ps):\n\n";
+    out << "| table | slew | load | measured | interpolated | error |\n|---|---|---|---|---|---|\n";
+    for (size_t i = 0; i < round.failing.size() && i < 8; ++i) {
+      const auto& error = round.failing[i];
+      char line[256];
+      std::snprintf(line, sizeof line, "| %s | %g | %g | %.2f | %.2f | %.2f%% |\n", error.table.c_str(), error.slew,
+                    error.load, error.measured * 1e12, error.interpolated * 1e12, error.error() * 100);
+      out << line;
+    }
   }
   out << "\n" << (converged_ ? "The study converged." : "The study did not converge within its rounds.")
       << " The indices " << (converged_ ? "fixed in the template" : "of the last round") << " are:\n\n";

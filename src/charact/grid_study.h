@@ -3,6 +3,8 @@
 
 #include <iosfwd>
 #include <map>
+#include <memory>
+#include <set>
 #include <string>
 #include <utility>
 #include <vector>
@@ -27,9 +29,11 @@ struct MidpointError {
 // Measures the midpoints of every interval of every delay and slew table,
 // in both axes and at the centres, and adds index points where a midpoint
 // is off linear interpolation by more than the limit, round after round.
+// The points are shared among workers, each an ngspice session of its own.
 class GridStudy {
  public:
-  GridStudy(Characterizer& characterizer, double limit, int rounds, std::ostream& progress);
+  GridStudy(const CharacterizeOptions& settings, int workers, double limit, int rounds, std::ostream& progress);
+  ~GridStudy();
 
   void run();
   void report(std::ostream& out, const std::string& command) const;
@@ -43,6 +47,10 @@ class GridStudy {
   // grid point and every midpoint.
   static std::vector<MidpointError> check(const std::vector<double>& slews, const std::vector<double>& loads,
                                           const Measured& measured);
+  // The slews and loads to add for the failing midpoints of a grid
+  static std::pair<std::set<double>, std::set<double>> refinement(const std::vector<double>& slews,
+                                                                  const std::vector<double>& loads,
+                                                                  const std::vector<MidpointError>& failing);
   // Midpoints of consecutive values, rounded to four significant digits
   static std::vector<double> midpoints(const std::vector<double>& axis);
 
@@ -56,7 +64,7 @@ class GridStudy {
 
   void measure(const std::vector<std::pair<double, double>>& points);
 
-  Characterizer& characterizer_;
+  std::vector<std::unique_ptr<Characterizer>> workers_;
   double limit_;
   int rounds_;
   std::ostream& progress_;

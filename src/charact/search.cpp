@@ -1,5 +1,6 @@
 #include "charact/search.h"
 
+#include <algorithm>
 #include <stdexcept>
 
 namespace ubtau::charact {
@@ -40,6 +41,15 @@ double Bisection::run(const std::function<bool(double)>& passes, const std::stri
       failing = middle;
   }
   return passing;
+}
+
+PulseShape pulseShape(double width, double ramp) {
+  if (!(width > 0) || !(ramp > 0))
+    throw std::invalid_argument("a pulse needs a positive width and ramp");
+  // ngspice refuses two PWL points at one time, hence the 0.1 ps top
+  if (width >= ramp)
+    return {ramp, std::max(width - ramp, 1e-13), 1.0};
+  return {(ramp + width) / 2, 1e-13, (ramp + width) / (2 * ramp)};
 }
 
 size_t slowestIndex(const std::vector<double>& values) {

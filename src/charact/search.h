@@ -42,6 +42,18 @@ class Bisection {
   int simulations_ = 0;
 };
 
+// The trapezoid of a pulse whose width between its 50% points is `width`,
+// on edges that take `ramp` for the whole swing. A pulse narrower than its
+// ramp is a runt: it turns at `peak` of the swing, so that its 50% points
+// still lie `width` apart.
+struct PulseShape {
+  double rise = 0;  // duration of each edge
+  double flat = 0;  // time at the peak
+  double peak = 1;  // share of the swing reached
+};
+
+PulseShape pulseShape(double width, double ramp);
+
 // The slowest of the side states: the greatest delay, or with `least` the
 // smallest. Ties keep the first. An empty list is an error.
 size_t slowestIndex(const std::vector<double>& values);

@@ -75,3 +75,30 @@ TEST(Bisection, RefusesNoStepsOrNoWidth) {
   EXPECT_THROW(Bisection(1.0, 0.0, 0), std::invalid_argument);
   EXPECT_THROW(Bisection(1.0, 1.0, 4), std::invalid_argument);
 }
+
+namespace {
+
+// Times at which a pulse of the given shape crosses half the swing
+std::pair<double, double> halfSwingCrossings(const ubtau::charact::PulseShape& shape) {
+  double slope = shape.peak / shape.rise;
+  double up = 0.5 / slope;
+  double down = shape.rise + shape.flat + (shape.peak - 0.5) / slope;
+  return {up, down};
+}
+
+}  // namespace
+
+TEST(PulseShape, FullSwingAndRuntKeepTheWidth) {
+  using ubtau::charact::pulseShape;
+  const double ramp = 100e-12;
+  for (double width : {250e-12, 100e-12 * (1 + 1e-9), 100e-12 * (1 - 1e-9), 40e-12, 1e-12}) {
+    auto shape = pulseShape(width, ramp);
+    auto [up, down] = halfSwingCrossings(shape);
+    EXPECT_NEAR(down - up, width, 1.01e-13) << width;
+    EXPECT_LE(shape.peak, 1.0);
+    EXPECT_GT(shape.peak, 0.5);
+  }
+  EXPECT_DOUBLE_EQ(pulseShape(250e-12, ramp).peak, 1.0);
+  EXPECT_NEAR(pulseShape(40e-12, ramp).peak, 0.7, 1e-12);
+  EXPECT_THROW(pulseShape(0, ramp), std::invalid_argument);
+}

@@ -70,3 +70,42 @@ TEST(GridStudy, MissingPointFails) {
   measured.erase({0.3, 0.0055});
   EXPECT_THROW(GridStudy::check(slews, loads, measured), std::runtime_error);
 }
+
+namespace {
+
+ubtau::charact::MidpointError failingAt(double slew, double load, bool alongSlew, bool alongLoad) {
+  ubtau::charact::MidpointError error;
+  error.table = "cell_rise:Q";
+  error.slew = slew;
+  error.load = load;
+  error.slewMidpoint = alongSlew;
+  error.loadMidpoint = alongLoad;
+  error.measured = 1;
+  error.interpolated = 0.9;
+  return error;
+}
+
+}  // namespace
+
+TEST(GridStudy, CentreBendingWithLoadAddsOnlyALoad) {
+  std::vector<double> slews{0.1, 0.5, 2.0}, loads{0.001, 0.01, 0.1};
+  auto [addSlews, addLoads] = GridStudy::refinement(
+      slews, loads, {failingAt(0.3, 0.0055, true, true), failingAt(0.1, 0.0055, false, true)});
+  EXPECT_TRUE(addSlews.empty());
+  EXPECT_EQ(addLoads, (std::set<double>{0.0055}));
+}
+
+TEST(GridStudy, CentreBendingWithSlewAddsOnlyASlew) {
+  std::vector<double> slews{0.1, 0.5, 2.0}, loads{0.001, 0.01, 0.1};
+  auto [addSlews, addLoads] = GridStudy::refinement(
+      slews, loads, {failingAt(1.25, 0.055, true, true), failingAt(1.25, 0.1, true, false)});
+  EXPECT_EQ(addSlews, (std::set<double>{1.25}));
+  EXPECT_TRUE(addLoads.empty());
+}
+
+TEST(GridStudy, TwistedCentreAddsBoth) {
+  std::vector<double> slews{0.1, 0.5, 2.0}, loads{0.001, 0.01, 0.1};
+  auto [addSlews, addLoads] = GridStudy::refinement(slews, loads, {failingAt(1.25, 0.055, true, true)});
+  EXPECT_EQ(addSlews, (std::set<double>{1.25}));
+  EXPECT_EQ(addLoads, (std::set<double>{0.055}));
+}
