@@ -247,10 +247,10 @@ std::map<std::string, double> Characterizer::clockToOutputRun(double slew, doubl
     parameters["p_" + data[i] + "_b"] = second[i] ? vdd : 0;
   }
 
-  std::vector<std::string> required{"tin_a", "tin_b"};
+  std::vector<std::string> required;
   for (const auto& output : model_->outputs())
     for (const auto* edge : {"a", "b"})
-      for (const auto* measure : {"t50", "tlo", "thi", "end", "q", "leak"})
+      for (const auto* measure : {"delay", "slew", "end", "q", "leak"})
         required.push_back(std::string(measure) + "_" + output.name + "_" + edge);
   auto values = simulate(parameters, required, {}, where);
 
@@ -270,9 +270,8 @@ std::map<std::string, double> Characterizer::clockToOutputRun(double slew, doubl
       std::string sense = level ? "rise" : "fall";
       double charge = values[key("q")] - values[key("leak")] * window;
       double energy = -vdd * charge - (level ? load * vdd * vdd : 0.0);
-      result["cell_" + sense + ":" + output.name] = values[key("t50")] - values["tin_" + edge];
-      result[sense + "_transition:" + output.name] =
-          std::fabs(values[key("thi")] - values[key("tlo")]) / header_.thresholds.slewDerate;
+      result["cell_" + sense + ":" + output.name] = values[key("delay")];
+      result[sense + "_transition:" + output.name] = std::fabs(values[key("slew")]) / header_.thresholds.slewDerate;
       result[sense + "_power:" + output.name] = energy;
     }
   }
@@ -362,9 +361,9 @@ std::map<std::string, double> Characterizer::asyncToOutputRun(const AsyncPin& pi
     parameters["p_" + data[i] + "_side"] = side[i] ? vdd : 0;
   }
 
-  std::vector<std::string> required{"tin_a"};
+  std::vector<std::string> required;
   for (const auto& output : model_->outputs())
-    for (const auto* measure : {"t50", "tlo", "thi", "end", "q", "leak"})
+    for (const auto* measure : {"delay", "slew", "end", "q", "leak"})
       required.push_back(std::string(measure) + "_" + output.name + "_a");
   auto values = simulate(parameters, required, {}, where);
 
@@ -378,9 +377,8 @@ std::map<std::string, double> Characterizer::asyncToOutputRun(const AsyncPin& pi
                             number(values[key("end")]) + " V");
     std::string sense = level ? "rise" : "fall";
     double charge = values[key("q")] - values[key("leak")] * window;
-    result["cell_" + sense + ":" + output.name] = values[key("t50")] - values["tin_a"];
-    result[sense + "_transition:" + output.name] =
-        std::fabs(values[key("thi")] - values[key("tlo")]) / header_.thresholds.slewDerate;
+    result["cell_" + sense + ":" + output.name] = values[key("delay")];
+    result[sense + "_transition:" + output.name] = std::fabs(values[key("slew")]) / header_.thresholds.slewDerate;
     result[sense + "_power:" + output.name] = -vdd * charge - (level ? load * vdd * vdd : 0.0);
   }
   return result;

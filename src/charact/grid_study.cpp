@@ -4,7 +4,9 @@
 #include <cmath>
 #include <cstdio>
 #include <ostream>
+#include <fstream>
 #include <set>
+#include <sstream>
 #include <tuple>
 #include <stdexcept>
 #include <thread>
@@ -15,9 +17,13 @@ double MidpointError::error() const {
   return std::fabs(measured - interpolated) / std::fabs(measured);
 }
 
-GridStudy::GridStudy(const CharacterizeOptions& settings, int workers, double limit, int rounds,
+bool MidpointError::exceeds(double limit, double floor) const {
+  return std::fabs(measured - interpolated) > std::max(limit * std::fabs(measured), floor);
+}
+
+GridStudy::GridStudy(const CharacterizeOptions& settings, int workers, double limit, double floor, int rounds,
                      std::ostream& progress)
-    : limit_(limit), rounds_(rounds), progress_(progress) {
+    : limit_(limit), floor_(floor), rounds_(rounds), progress_(progress) {
   if (workers < 1)
     throw std::invalid_argument("grid study needs one worker at least");
   for (int k = 0; k < workers; ++k) {
@@ -46,6 +52,21 @@ GridStudy::GridStudy(const CharacterizeOptions& settings, int workers, double li
   };
   slews_ = read("index_1");
   loads_ = read("index_2");
+
+  // points of an earlier run of the same study in the same folder
+  cacheFile_ = settings.runFolder + "/points.csv";
+  std::ifstream cache(cacheFile_);
+  std::string line;
+  while (std::getline(cache, line)) {
+    std::istringstream fields(line);
+    std::string slew, load, table, value;
+    if (!std::getline(fields, slew, ',') || !std::getline(fields, load, ',') || !std::getline(fields, table, ',') ||
+        !std::getline(fields, value))
+      throw std::runtime_error(cacheFile_ + ": garbled line '" + line + "'");
+    cache_[{std::stod(slew), std::stod(load)}][table] = std::stod(value);
+  }
+  if (!cache_.empty())
+    progress_ << "grid study: " << cache_.size() << " points read from " << cacheFile_ << "\n";
 }
 
 std::vector<double> GridStudy::midpoints(const std::vector<double>& axis) {
@@ -152,21 +173,33 @@ void GridStudy::measure(const std::vector<std::pair<double, double>>& points) {
   for (const auto& failure : failures)
     if (failure)
       std::rethrow_exception(failure);
+  std::ofstream file(cacheFile_, std::ios::app);
+  file.precision(12);
   for (const auto& result : results)
-    for (const auto& [point, values] : result)
+    for (const auto& [point, values] : result) {
       cache_[point].insert(values.begin(), values.end());
+      for (const auto& [table, value] : values)
+        file << point.first << "," << point.second << "," << table << "," << value << "\n";
+    }
 }
 
-// A midpoint along one axis asks for a point on that axis. A centre asks for
-// the axis whose own midpoints on the cell's edges fail too, so a table that
-// bends only with load does not double the slew axis; a centre whose edges
-// all pass is a twist and gets both.
+// A midpoint along one axis asks for a point on that axis. A failing centre
+// asks for the axis whose midpoints on the same cell's edges are further
+// off, so a table that bends only with load does not grow the slew axis.
 std::pair<std::set<double>, std::set<double>> GridStudy::refinement(const std::vector<double>& slews,
                                                                     const std::vector<double>& loads,
-                                                                    const std::vector<MidpointError>& failing) {
-  std::set<std::tuple<std::string, double, double>> failed;
-  for (const auto& error : failing)
-    failed.insert({error.table, error.slew, error.load});
+                                                                    const std::vector<MidpointError>& errors,
+                                                                    double limit, double floor) {
+  std::map<std::tuple<std::string, double, double>, double> offBy;
+  for (const auto& error : errors)
+    offBy[{error.table, error.slew, error.load}] = std::fabs(error.measured - error.interpolated);
+  auto edge = [&](const std::string& table, double slew, double load) {
+    auto found = offBy.find({table, slew, load});
+    if (found == offBy.end())
+      throw std::runtime_error("grid study: no midpoint of " + table + " at slew " + std::to_string(slew) +
+                               ", load " + std::to_string(load));
+    return found->second;
+  };
   auto neighbours = [](const std::vector<double>& axis, double value) {
     auto upper = std::upper_bound(axis.begin(), axis.end(), value);
     if (upper == axis.begin() || upper == axis.end())
@@ -175,7 +208,9 @@ std::pair<std::set<double>, std::set<double>> GridStudy::refinement(const std::v
   };
 
   std::set<double> addSlews, addLoads;
-  for (const auto& error : failing) {
+  for (const auto& error : errors) {
+    if (!error.exceeds(limit, floor))
+      continue;
     if (error.slewMidpoint && !error.loadMidpoint) {
       addSlews.insert(error.slew);
     } else if (error.loadMidpoint && !error.slewMidpoint) {
@@ -183,11 +218,11 @@ std::pair<std::set<double>, std::set<double>> GridStudy::refinement(const std::v
     } else {
       auto [slewLow, slewHigh] = neighbours(slews, error.slew);
       auto [loadLow, loadHigh] = neighbours(loads, error.load);
-      bool alongLoad = failed.count({error.table, slewLow, error.load}) || failed.count({error.table, slewHigh, error.load});
-      bool alongSlew = failed.count({error.table, error.slew, loadLow}) || failed.count({error.table, error.slew, loadHigh});
-      if (alongLoad || !alongSlew)
+      double alongLoad = std::max(edge(error.table, slewLow, error.load), edge(error.table, slewHigh, error.load));
+      double alongSlew = std::max(edge(error.table, error.slew, loadLow), edge(error.table, error.slew, loadHigh));
+      if (alongLoad >= alongSlew)
         addLoads.insert(error.load);
-      if (alongSlew || !alongLoad)
+      if (alongSlew >= alongLoad)
         addSlews.insert(error.slew);
     }
   }
@@ -220,12 +255,10 @@ void GridStudy::run() {
     record.loads = loads_;
     record.midpoints = errors.size();
     record.worst = errors.front();
-    for (const auto& error : errors) {
-      if (error.error() <= limit_)
-        break;
-      record.failing.push_back(error);
-    }
-    auto [addSlews, addLoads] = refinement(slews_, loads_, record.failing);
+    for (const auto& error : errors)
+      if (error.exceeds(limit_, floor_))
+        record.failing.push_back(error);
+    auto [addSlews, addLoads] = refinement(slews_, loads_, errors, limit_, floor_);
     history_.push_back(record);
     progress_ << "grid study round " << round + 1 << ": worst " << record.worst.error() * 100 << "% on "
               << record.worst.table << ", " << record.failing.size() << " midpoints over the limit\n";
@@ -260,7 +293,8 @@ void GridStudy::report(std::ostream& out, const std::string& command) const {
   out << "Made by `" << command << "`.\n\n";
   out << "Every delay and slew table of the cell was measured at the midpoint of every interval, along each axis and "
          "at the centre of each cell of the grid, and compared with linear interpolation of the measured grid "
-         "points. The limit is " << limit_ * 100 << "% of the measured value.\n\n";
+         "points. The limit is " << limit_ * 100 << "% of the measured value or " << floor_ * 1e12
+      << " ps, whichever is larger.\n\n";
   out << "| round | slews | loads | midpoints | worst error | worst table, slew, load | over the limit |\n";
   out << "|---|---|---|---|---|---|---|\n";
   for (size_t k = 0; k < history_.size(); ++k) {

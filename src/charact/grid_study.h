@@ -24,15 +24,19 @@ struct MidpointError {
   double measured = 0;
   double interpolated = 0;
   double error() const;
+  // Over the limit: off by more than `limit` of the value and by more than `floor` seconds
+  bool exceeds(double limit, double floor) const;
 };
 
 // Measures the midpoints of every interval of every delay and slew table,
 // in both axes and at the centres, and adds index points where a midpoint
 // is off linear interpolation by more than the limit, round after round.
+// The limit has a floor in seconds, as the arc limit it is a share of has.
 // The points are shared among workers, each an ngspice session of its own.
 class GridStudy {
  public:
-  GridStudy(const CharacterizeOptions& settings, int workers, double limit, int rounds, std::ostream& progress);
+  GridStudy(const CharacterizeOptions& settings, int workers, double limit, double floor, int rounds,
+            std::ostream& progress);
   ~GridStudy();
 
   void run();
@@ -47,10 +51,12 @@ class GridStudy {
   // grid point and every midpoint.
   static std::vector<MidpointError> check(const std::vector<double>& slews, const std::vector<double>& loads,
                                           const Measured& measured);
-  // The slews and loads to add for the failing midpoints of a grid
+  // The slews and loads to add for the midpoints over the limit, given every
+  // midpoint error of the grid
   static std::pair<std::set<double>, std::set<double>> refinement(const std::vector<double>& slews,
                                                                   const std::vector<double>& loads,
-                                                                  const std::vector<MidpointError>& failing);
+                                                                  const std::vector<MidpointError>& errors,
+                                                                  double limit, double floor);
   // Midpoints of consecutive values, rounded to four significant digits
   static std::vector<double> midpoints(const std::vector<double>& axis);
 
@@ -66,10 +72,12 @@ class GridStudy {
 
   std::vector<std::unique_ptr<Characterizer>> workers_;
   double limit_;
+  double floor_;
   int rounds_;
   std::ostream& progress_;
   std::vector<double> slews_, loads_;
   Measured cache_;
+  std::string cacheFile_;
   std::vector<Round> history_;
   bool converged_ = false;
 };

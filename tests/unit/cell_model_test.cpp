@@ -101,8 +101,8 @@ TEST(DeckTemplate, RepeatsAndRefusesHalfFilledDecks) {
                               {"slew_lower", "0.2"}, {"slew_upper", "0.8"}, {"clock", "CLK"},
                               {"held", ""}, {"instances", ""}};
   auto text = deck.expand(values, {{"out", {"Q", "Q_N"}}, {"data", {"D"}}});
-  EXPECT_NE(text.find("t50_Q_a"), std::string::npos);
-  EXPECT_NE(text.find("t50_Q_N_b"), std::string::npos);
+  EXPECT_NE(text.find("delay_Q_a"), std::string::npos);
+  EXPECT_NE(text.find("slew_Q_N_b"), std::string::npos);
   EXPECT_EQ(text.find("{{"), std::string::npos);
   values.erase("clock");
   EXPECT_THROW(deck.expand(values, {{"out", {"Q"}}, {"data", {"D"}}}), std::runtime_error);

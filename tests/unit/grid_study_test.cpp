@@ -73,39 +73,66 @@ TEST(GridStudy, MissingPointFails) {
 
 namespace {
 
-ubtau::charact::MidpointError failingAt(double slew, double load, bool alongSlew, bool alongLoad) {
-  ubtau::charact::MidpointError error;
-  error.table = "cell_rise:Q";
-  error.slew = slew;
-  error.load = load;
-  error.slewMidpoint = alongSlew;
-  error.loadMidpoint = alongLoad;
-  error.measured = 1;
-  error.interpolated = 0.9;
-  return error;
+ubtau::charact::MidpointError offBy(double slew, double load, bool alongSlew, bool alongLoad, double error) {
+  ubtau::charact::MidpointError midpoint;
+  midpoint.table = "cell_rise:Q";
+  midpoint.slew = slew;
+  midpoint.load = load;
+  midpoint.slewMidpoint = alongSlew;
+  midpoint.loadMidpoint = alongLoad;
+  midpoint.measured = 100e-12;
+  midpoint.interpolated = 100e-12 - error;
+  return midpoint;
+}
+
+// Every midpoint of a 2 x 2 grid: the centre is 3 ps off, its load edges
+// and its slew edges as given
+std::vector<ubtau::charact::MidpointError> cell(double loadEdges, double slewEdges) {
+  return {offBy(0.3, 0.0055, true, true, 3e-12),     offBy(0.1, 0.0055, false, true, loadEdges),
+          offBy(0.5, 0.0055, false, true, loadEdges), offBy(0.3, 0.001, true, false, slewEdges),
+          offBy(0.3, 0.01, true, false, slewEdges)};
 }
 
 }  // namespace
 
 TEST(GridStudy, CentreBendingWithLoadAddsOnlyALoad) {
-  std::vector<double> slews{0.1, 0.5, 2.0}, loads{0.001, 0.01, 0.1};
-  auto [addSlews, addLoads] = GridStudy::refinement(
-      slews, loads, {failingAt(0.3, 0.0055, true, true), failingAt(0.1, 0.0055, false, true)});
+  auto [addSlews, addLoads] = GridStudy::refinement({0.1, 0.5}, {0.001, 0.01}, cell(1.4e-12, 0.2e-12), 0.015, 0.6e-12);
   EXPECT_TRUE(addSlews.empty());
   EXPECT_EQ(addLoads, (std::set<double>{0.0055}));
 }
 
 TEST(GridStudy, CentreBendingWithSlewAddsOnlyASlew) {
-  std::vector<double> slews{0.1, 0.5, 2.0}, loads{0.001, 0.01, 0.1};
-  auto [addSlews, addLoads] = GridStudy::refinement(
-      slews, loads, {failingAt(1.25, 0.055, true, true), failingAt(1.25, 0.1, true, false)});
-  EXPECT_EQ(addSlews, (std::set<double>{1.25}));
+  auto [addSlews, addLoads] = GridStudy::refinement({0.1, 0.5}, {0.001, 0.01}, cell(0.2e-12, 1.4e-12), 0.015, 0.6e-12);
+  EXPECT_EQ(addSlews, (std::set<double>{0.3}));
   EXPECT_TRUE(addLoads.empty());
 }
 
-TEST(GridStudy, TwistedCentreAddsBoth) {
-  std::vector<double> slews{0.1, 0.5, 2.0}, loads{0.001, 0.01, 0.1};
-  auto [addSlews, addLoads] = GridStudy::refinement(slews, loads, {failingAt(1.25, 0.055, true, true)});
-  EXPECT_EQ(addSlews, (std::set<double>{1.25}));
-  EXPECT_EQ(addLoads, (std::set<double>{0.055}));
+TEST(GridStudy, EvenCentreAddsBoth) {
+  auto [addSlews, addLoads] = GridStudy::refinement({0.1, 0.5}, {0.001, 0.01}, cell(1.0e-12, 1.0e-12), 0.015, 0.6e-12);
+  EXPECT_EQ(addSlews, (std::set<double>{0.3}));
+  EXPECT_EQ(addLoads, (std::set<double>{0.0055}));
+}
+
+TEST(GridStudy, PassingGridAddsNothing) {
+  auto errors = cell(0.1e-12, 0.1e-12);
+  errors.front() = offBy(0.3, 0.0055, true, true, 0.5e-12);
+  auto [addSlews, addLoads] = GridStudy::refinement({0.1, 0.5}, {0.001, 0.01}, errors, 0.015, 0.6e-12);
+  EXPECT_TRUE(addSlews.empty());
+  EXPECT_TRUE(addLoads.empty());
+}
+
+TEST(GridStudy, LimitAndFloorJustPastEach) {
+  ubtau::charact::MidpointError error;
+  // 100 ps: the percentage governs, 1.5 ps
+  error.measured = 100e-12;
+  error.interpolated = 100e-12 - 1.5e-12 * (1 - 1e-6);
+  EXPECT_FALSE(error.exceeds(0.015, 0.6e-12));
+  error.interpolated = 100e-12 - 1.5e-12 * (1 + 1e-6);
+  EXPECT_TRUE(error.exceeds(0.015, 0.6e-12));
+  // 30 ps: the floor governs, 0.6 ps
+  error.measured = 30e-12;
+  error.interpolated = 30e-12 + 0.6e-12 * (1 - 1e-6);
+  EXPECT_FALSE(error.exceeds(0.015, 0.6e-12));
+  error.interpolated = 30e-12 + 0.6e-12 * (1 + 1e-6);
+  EXPECT_TRUE(error.exceeds(0.015, 0.6e-12));
 }
