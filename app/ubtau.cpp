@@ -45,7 +45,6 @@ int characterize(const std::vector<std::string>& arguments, const std::string& c
   options::notify(values);
   if (output.empty())
     output = settings.projectRoot + "/build/lib/" + settings.corner + "/" + settings.cell + ".lib";
-  settings.command = command;
 
   ubtau::charact::Characterizer characterizer(settings, std::cerr);
   auto library = characterizer.run();
@@ -82,7 +81,6 @@ int gridStudy(const std::vector<std::string>& arguments, const std::string& comm
     return 0;
   }
   options::notify(values);
-  settings.command = command;
   if (settings.runFolder.empty())
     settings.runFolder = settings.projectRoot + "/build/run/grid-study/" + settings.cell;
   ubtau::charact::GridStudy study(settings, workers, limit, floorPs * 1e-12, rounds, std::cerr);

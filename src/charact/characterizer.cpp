@@ -223,7 +223,6 @@ Measurements Characterizer::simulate(const std::map<std::string, double>& parame
   commands.push_back("run");
   auto place = currentDeck_ + " at " + where;
   auto output = session_->run(commands);
-  ++runs_;
   checkSimulatorOutput(output, place);
   auto result = Measurements::parse(output, required, place, optional);
   session_->run({"destroy all"});
@@ -238,8 +237,11 @@ std::map<std::string, double> Characterizer::clockToOutputRun(double slew, doubl
                                                               const std::vector<bool>& second,
                                                               const std::string& where) {
   double rampTime = ramp(slew), settleTime = settle(rampTime, load), vdd = corner_.vdd;
-  std::map<std::string, double> parameters{
-      {"ramp", rampTime}, {"load", load}, {"settle", settleTime}, {"tmax", maxStep(rampTime)}};
+  // the leakage average before each edge needs several steps inside it
+  std::map<std::string, double> parameters{{"ramp", rampTime},
+                                           {"load", load},
+                                           {"settle", settleTime},
+                                           {"tmax", std::min(maxStep(rampTime), settleTime / 16)}};
   const auto& data = model_->dataPins();
   for (size_t i = 0; i < data.size(); ++i) {
     parameters["p_" + data[i] + "_prep"] = prep[i] ? vdd : 0;
@@ -351,7 +353,7 @@ std::map<std::string, double> Characterizer::asyncToOutputRun(const AsyncPin& pi
   std::map<std::string, double> parameters{{"ramp", rampTime},
                                            {"load", load},
                                            {"settle", settleTime},
-                                           {"tmax", maxStep(rampTime)},
+                                           {"tmax", std::min(maxStep(rampTime), settleTime / 16)},
                                            {"p_clock_side", clockSide ? vdd : 0},
                                            {"async_on", pin.activeLevel ? vdd : 0},
                                            {"async_off", pin.activeLevel ? 0 : vdd}};
@@ -809,7 +811,7 @@ void Characterizer::characterizeInputPins(liberty::Group& cell) {
     for (double slew : slews) {
       double rampTime = ramp(slew * header_.units.time), settleTime = settle(rampTime, outputLoad);
       std::map<std::string, double> parameters{{"ramp", rampTime},
-                                               {"tmax", maxStep(rampTime)},
+                                               {"tmax", std::min(maxStep(rampTime), settleTime / 16)},
                                                {"settle", settleTime},
                                                {"load", outputLoad},
                                                {"rest", restHigh ? vdd : 0},

@@ -23,13 +23,7 @@ struct CharacterizeOptions {
   std::string projectRoot = ".";  // holds cells/ and decks/
   std::string runFolder;          // the session's own folder
   std::string kitName = "ihp-sg13g2";
-  std::string command;            // written into the first line of the library
   int searchSteps = 10;           // bisection steps of every constraint
-};
-
-// The measured tables of one timing or power group, in SI.
-struct MeasuredTable {
-  liberty::Table table;  // indices in Liberty units, values in SI
 };
 
 // The written library: the kit's header as shipped (units, thresholds,
@@ -61,9 +55,6 @@ class Characterizer {
   int transients() const { return session_ ? session_->transients() : 0; }
 
  private:
-  struct Point;
-  struct Edge;
-
   void prepare();
   double ramp(double slew) const;
   double settle(double ramp, double load) const;
@@ -117,7 +108,6 @@ class Characterizer {
   std::vector<std::string> ports_;
   std::unique_ptr<NgspiceSession> session_;
   std::string currentDeck_;
-  int runs_ = 0;
 };
 
 }  // namespace ubtau::charact
