@@ -23,12 +23,15 @@ v{{async}} {{async}} 0 pwl(0 {async_off} {ta} {async_off} {ta+ramp} {async_on} {
 
 .tran {tmax/10} {tstop} 0 {tmax}
 
+* every output carries the table's load
 * each output: delay from the asserting edge, 20-80 slew (negative on a
-* falling edge), settled level, supply charge and leakage before the edge
+* falling edge) and settled level
 .meas tran delay_{{out}}_a trig v({{async}}) val={thin*vdd} cross=1 td={ta} targ v(o_{{out}}) val={thout*vdd} cross=1 td={ta}
 .meas tran slew_{{out}}_a trig v(o_{{out}}) val={lo*vdd} cross=1 td={ta} targ v(o_{{out}}) val={hi*vdd} cross=1 td={ta}
 .meas tran end_{{out}}_a find v(o_{{out}}) at={tb}
-.meas tran q_{{out}}_a integ i(vdd_{{out}}) from={ta} to={tb}
-.meas tran leak_{{out}}_a avg i(vdd_{{out}}) from={ta-settle/4} to={ta}
+
+* supply charge of the edge and leakage before it
+.meas tran q_a integ i(vdd_dut) from={ta} to={tb}
+.meas tran leak_a avg i(vdd_dut) from={ta-settle/4} to={ta}
 
 .end

@@ -21,17 +21,20 @@ v{{data}} {{data}} 0 pwl(0 {p_{{data}}_prep} {t0+tdata} {p_{{data}}_prep} {t0+td
 
 .tran {tmax/10} {tstop} 0 {tmax}
 
+* every output carries the table's load
 * each output at both edges: delay from the clock, 20-80 slew (negative on a
-* falling edge), settled level, supply charge and leakage before the edge
+* falling edge) and settled level
 .meas tran delay_{{out}}_a trig v({{clock}}) val={thin*vdd} rise=1 td={ta} targ v(o_{{out}}) val={thout*vdd} cross=1 td={ta}
 .meas tran slew_{{out}}_a trig v(o_{{out}}) val={lo*vdd} cross=1 td={ta} targ v(o_{{out}}) val={hi*vdd} cross=1 td={ta}
 .meas tran end_{{out}}_a find v(o_{{out}}) at={ta+h}
-.meas tran q_{{out}}_a integ i(vdd_{{out}}) from={ta} to={ta+h}
-.meas tran leak_{{out}}_a avg i(vdd_{{out}}) from={ta-settle/4} to={ta}
 .meas tran delay_{{out}}_b trig v({{clock}}) val={thin*vdd} rise=1 td={tb} targ v(o_{{out}}) val={thout*vdd} cross=1 td={tb}
 .meas tran slew_{{out}}_b trig v(o_{{out}}) val={lo*vdd} cross=1 td={tb} targ v(o_{{out}}) val={hi*vdd} cross=1 td={tb}
 .meas tran end_{{out}}_b find v(o_{{out}}) at={tb+h}
-.meas tran q_{{out}}_b integ i(vdd_{{out}}) from={tb} to={tb+h}
-.meas tran leak_{{out}}_b avg i(vdd_{{out}}) from={tb-settle/4} to={tb}
+
+* supply charge of each edge and leakage before it
+.meas tran q_a integ i(vdd_dut) from={ta} to={ta+h}
+.meas tran leak_a avg i(vdd_dut) from={ta-settle/4} to={ta}
+.meas tran q_b integ i(vdd_dut) from={tb} to={tb+h}
+.meas tran leak_b avg i(vdd_dut) from={tb-settle/4} to={tb}
 
 .end

@@ -75,7 +75,8 @@ and rows from 13 on were found while building the characteriser.
      - medium
      - Budget of 1.5% for table interpolation. A one-time study at tt measures every interval
        midpoint and fixes denser indices in the template.
-     - ``reports/grid-study.md``; signoff ``arcs`` between grid points.
+     - ``reports/grid-study.md`` (six rounds to an 18 x 12 grid, five midpoints 0.7 ps over the limit
+       listed as ``misses:`` rows); signoff ``arcs`` between grid points.
    * - 9
      - CI lines added to 55 of 60 minutes before four fresh fault builds and the repeated solver bench.
      - medium
@@ -130,3 +131,19 @@ and rows from 13 on were found while building the characteriser.
        not kept) the supply current after 20 us lay within 0.1% of the operating point of the same
        state.
      - Signoff ``arcs`` leakage items at every corner.
+   * - 16
+     - Each output was measured with the other one open. The sign-off's runs load every output with
+       the table's load, and there Q's clock-to-output delay came out 2.4% faster (245.0 ps against
+       the table's 250.9 ps at tt, 174 ps slew, 3.8 fF, in the run of ``signoff run
+       signoff/ubtau.toml`` on the libraries of that time; a one-off run of our deck with Q_N loaded
+       gave the same 245.0 ps).
+     - medium
+     - Every output carries the table's load in the delay decks, one instance with one supply; the
+       internal energy of an edge goes into the table of each output that switches at it.
+     - Signoff ``arcs`` delay and slew items at every corner.
+   * - 17
+     - The leakage average before an edge failed as a measure when the 100 ps step ceiling left no
+       time point inside its window (tt, 18.6 ps slew, 5.2 fF, in the grid study).
+     - medium
+     - The step ceiling of the delay decks is also at most a sixteenth of the settling time.
+     - Every characterisation; a failed measure fails the cell with the deck and point named.

@@ -149,39 +149,23 @@ DeckTemplate::Values Characterizer::deckValues() const {
   };
 }
 
-// One instance per measured output, each with its own supply, so that the
-// other output is open and the supply charge belongs to one arc. With
-// `shared`, one instance carries a load on every output.
-std::string Characterizer::instances(bool shared) const {
+// The cell with every output loaded and a supply of its own
+std::string Characterizer::instances() const {
   std::ostringstream text;
-  auto line = [&](const std::string& instance, const std::string& supply, const std::string& measured) {
-    text << "x" << instance;
-    for (const auto& port : ports_) {
-      if (port == "VDD")
-        text << " " << supply;
-      else if (port == "VSS")
-        text << " 0";
-      else if (std::find(model_->inputs().begin(), model_->inputs().end(), port) != model_->inputs().end())
-        text << " " << port;
-      else if (shared || port == measured)
-        text << " o_" << port;
-      else
-        text << " open_" << instance << "_" << port;
-    }
-    text << " " << options_.cell << "\n";
-  };
-  if (shared) {
-    text << "vdd_dut vdd_dut 0 {vdd}\n";
-    line("dut", "vdd_dut", "");
-    for (const auto& output : model_->outputs())
-      text << "cload_" << output.name << " o_" << output.name << " 0 {load}\n";
-  } else {
-    for (const auto& output : model_->outputs()) {
-      text << "vdd_" << output.name << " vdd_" << output.name << " 0 {vdd}\n";
-      line(output.name, "vdd_" + output.name, output.name);
-      text << "cload_" << output.name << " o_" << output.name << " 0 {load}\n";
-    }
+  text << "vdd_dut vdd_dut 0 {vdd}\nxdut";
+  for (const auto& port : ports_) {
+    if (port == "VDD")
+      text << " vdd_dut";
+    else if (port == "VSS")
+      text << " 0";
+    else if (std::find(model_->inputs().begin(), model_->inputs().end(), port) != model_->inputs().end())
+      text << " " << port;
+    else
+      text << " o_" << port;
   }
+  text << " " << options_.cell << "\n";
+  for (const auto& output : model_->outputs())
+    text << "cload_" << output.name << " o_" << output.name << " 0 {load}\n";
   return text.str();
 }
 
@@ -249,10 +233,10 @@ std::map<std::string, double> Characterizer::clockToOutputRun(double slew, doubl
     parameters["p_" + data[i] + "_b"] = second[i] ? vdd : 0;
   }
 
-  std::vector<std::string> required;
+  std::vector<std::string> required{"q_a", "leak_a", "q_b", "leak_b"};
   for (const auto& output : model_->outputs())
     for (const auto* edge : {"a", "b"})
-      for (const auto* measure : {"delay", "slew", "end", "q", "leak"})
+      for (const auto* measure : {"delay", "slew", "end"})
         required.push_back(std::string(measure) + "_" + output.name + "_" + edge);
   auto values = simulate(parameters, required, {}, where);
 
@@ -260,18 +244,23 @@ std::map<std::string, double> Characterizer::clockToOutputRun(double slew, doubl
   if (model_->nextState(prep) == stateA || stateA == stateB)
     throw std::runtime_error(where + ": side states do not switch the flip-flop");
 
+  // Every output carries the load, so each edge's internal energy is the
+  // supply's less leakage and the charge of the outputs that rise; it goes
+  // into the table of every output that switches at that edge.
   double window = rampTime + settleTime;
   std::map<std::string, double> result;
-  for (const auto& output : model_->outputs()) {
-    for (const auto& [edge, state] : {std::pair<std::string, bool>{"a", stateA}, {"b", stateB}}) {
+  for (const auto& [edge, state] : {std::pair<std::string, bool>{"a", stateA}, {"b", stateB}}) {
+    double energy = -vdd * (values["q_" + edge] - values["leak_" + edge] * window);
+    for (const auto& output : model_->outputs())
+      if (state != output.inverted)
+        energy -= load * vdd * vdd;
+    for (const auto& output : model_->outputs()) {
       bool level = state != output.inverted;
       auto key = [&](const std::string& measure) { return measure + "_" + output.name + "_" + edge; };
       if (!atRail(values[key("end")], level, vdd))
         throw SimulationError(currentDeck_ + " at " + where + ": " + output.name + " ends at " +
                               number(values[key("end")]) + " V after edge " + edge);
       std::string sense = level ? "rise" : "fall";
-      double charge = values[key("q")] - values[key("leak")] * window;
-      double energy = -vdd * charge - (level ? load * vdd * vdd : 0.0);
       result["cell_" + sense + ":" + output.name] = values[key("delay")];
       result[sense + "_transition:" + output.name] = std::fabs(values[key("slew")]) / header_.thresholds.slewDerate;
       result[sense + "_power:" + output.name] = energy;
@@ -300,14 +289,14 @@ std::map<std::string, double> Characterizer::clockToOutputPoint(double slew, dou
 void Characterizer::loadClockToOutput() {
   auto values = deckValues();
   values["held"] = held({});
-  values["instances"] = instances(false);
+  values["instances"] = instances();
   load("ff_clock_to_output", values, {{"out", outputNames()}, {"data", model_->dataPins()}});
 }
 
 void Characterizer::loadAsyncToOutput(const AsyncPin& pin) {
   auto values = deckValues();
   values["held"] = held({pin.name});
-  values["instances"] = instances(false);
+  values["instances"] = instances();
   values["async"] = pin.name;
   load("ff_async_to_output", values, {{"out", outputNames()}, {"data", model_->dataPins()}});
 }
@@ -363,13 +352,17 @@ std::map<std::string, double> Characterizer::asyncToOutputRun(const AsyncPin& pi
     parameters["p_" + data[i] + "_side"] = side[i] ? vdd : 0;
   }
 
-  std::vector<std::string> required;
+  std::vector<std::string> required{"q_a", "leak_a"};
   for (const auto& output : model_->outputs())
-    for (const auto* measure : {"delay", "slew", "end", "q", "leak"})
+    for (const auto* measure : {"delay", "slew", "end"})
       required.push_back(std::string(measure) + "_" + output.name + "_a");
   auto values = simulate(parameters, required, {}, where);
 
   double window = rampTime + settleTime;
+  double energy = -vdd * (values["q_a"] - values["leak_a"] * window);
+  for (const auto& output : model_->outputs())
+    if (pin.forcedState != output.inverted)
+      energy -= load * vdd * vdd;
   std::map<std::string, double> result;
   for (const auto& output : model_->outputs()) {
     bool level = pin.forcedState != output.inverted;
@@ -378,10 +371,9 @@ std::map<std::string, double> Characterizer::asyncToOutputRun(const AsyncPin& pi
       throw SimulationError(currentDeck_ + " at " + where + ": " + output.name + " ends at " +
                             number(values[key("end")]) + " V");
     std::string sense = level ? "rise" : "fall";
-    double charge = values[key("q")] - values[key("leak")] * window;
     result["cell_" + sense + ":" + output.name] = values[key("delay")];
     result[sense + "_transition:" + output.name] = std::fabs(values[key("slew")]) / header_.thresholds.slewDerate;
-    result[sense + "_power:" + output.name] = -vdd * charge - (level ? load * vdd * vdd : 0.0);
+    result[sense + "_power:" + output.name] = energy;
   }
   return result;
 }
@@ -528,7 +520,7 @@ double Characterizer::dataConstraint(const std::string& pin, bool hold, bool ris
 void Characterizer::characterizeDataConstraints(liberty::Group& cell) {
   auto values = deckValues();
   values["held"] = held({});
-  values["instances"] = instances(true);
+  values["instances"] = instances();
   load("ff_data_constraint", values, {{"out", outputNames()}, {"data", model_->dataPins()}});
 
   auto dataSlews = axis("constraint_template", "index_1"), clockSlews = axis("constraint_template", "index_2");
@@ -625,7 +617,7 @@ void Characterizer::characterizeAsyncConstraints(liberty::Group& cell) {
     const auto& pin = model_->async(arc.pin);
     auto values = deckValues();
     values["held"] = held({pin.name});
-    values["instances"] = instances(true);
+    values["instances"] = instances();
     values["async"] = pin.name;
     load("ff_async_constraint", values, {{"out", outputNames()}, {"data", model_->dataPins()}});
 
@@ -748,7 +740,7 @@ void Characterizer::characterizePulseWidths(liberty::Group& cell) {
     if (arc.timingType != "min_pulse_width")
       continue;
     auto values = deckValues();
-    values["instances"] = instances(true);
+    values["instances"] = instances();
     auto& timing = timingGroup(cell, arc.pin, arc.relatedPin, arc.timingType);
     if (arc.pin == model_->clock()) {
       const auto& pin = model_->asyncPins().at(0);
@@ -804,7 +796,7 @@ void Characterizer::characterizeInputPins(liberty::Group& cell) {
       others << "v" << other << " " << other << " 0 " << (otherHigh ? "{vdd}" : "0") << "\n";
     }
     values["held"] = others.str();
-    values["instances"] = instances(true);
+    values["instances"] = instances();
     load("input_pin", values, {{"out", outputNames()}});
 
     std::vector<double> riseCap, fallCap, risePower, fallPower;
@@ -961,7 +953,7 @@ void Characterizer::characterizeLeakage(liberty::Group& cell) {
   values["quiet"] = number(quiet);
   values["stop"] = number(states.size() * window + 10 * pico);
   values["sources"] = sources.str();
-  values["instances"] = instances(true);
+  values["instances"] = instances();
   load("leakage", values, {{"state", names}, {"out", outputNames()}});
 
   std::vector<std::string> required;

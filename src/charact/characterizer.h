@@ -65,7 +65,7 @@ class Characterizer {
   Measurements simulate(const std::map<std::string, double>& parameters, const std::vector<std::string>& required,
                         const std::vector<std::string>& optional, const std::string& where);
   DeckTemplate::Values deckValues() const;
-  std::string instances(bool shared) const;
+  std::string instances() const;
   std::string held(const std::vector<std::string>& driven) const;
   std::vector<std::string> outputNames() const;
   std::vector<double> axis(const std::string& templateName, const std::string& index) const;

@@ -65,8 +65,9 @@ GridStudy::GridStudy(const CharacterizeOptions& settings, int workers, double li
       throw std::runtime_error(cacheFile_ + ": garbled line '" + line + "'");
     cache_[{std::stod(slew), std::stod(load)}][table] = std::stod(value);
   }
-  if (!cache_.empty())
-    progress_ << "grid study: " << cache_.size() << " points read from " << cacheFile_ << "\n";
+  cachedPoints_ = cache_.size();
+  if (cachedPoints_ > 0)
+    progress_ << "grid study: " << cachedPoints_ << " points read from " << cacheFile_ << "\n";
 }
 
 std::vector<double> GridStudy::midpoints(const std::vector<double>& axis) {
@@ -295,6 +296,9 @@ void GridStudy::report(std::ostream& out, const std::string& command) const {
          "at the centre of each cell of the grid, and compared with linear interpolation of the measured grid "
          "points. The limit is " << limit_ * 100 << "% of the measured value or " << floor_ * 1e12
       << " ps, whichever is larger.\n\n";
+  if (cachedPoints_ > 0)
+    out << "Of the points, " << cachedPoints_ << " were read from `points.csv` in the run folder, where an earlier run "
+        << "of the same command on the same template had measured them.\n\n";
   out << "| round | slews | loads | midpoints | worst error | worst table, slew, load | over the limit |\n";
   out << "|---|---|---|---|---|---|---|\n";
   for (size_t k = 0; k < history_.size(); ++k) {
@@ -319,9 +323,15 @@ void GridStudy::report(std::ostream& out, const std::string& command) const {
       out << line;
     }
   }
-  out << "\n" << (converged_ ? "The study converged." : "The study did not converge within its rounds.")
-      << " The indices " << (converged_ ? "fixed in the template" : "of the last round") << " are:\n\n";
-  out << "```\nindex_1 (\"" << list(slews_) << "\");\nindex_2 (\"" << list(loads_) << "\");\n```\n";
+  // without convergence the last measured grid stands, with its misses above
+  const auto& slews = converged_ ? slews_ : history_.back().slews;
+  const auto& loads = converged_ ? loads_ : history_.back().loads;
+  if (converged_)
+    out << "\nThe study converged. The indices fixed in the template are:\n\n";
+  else
+    out << "\nThe study did not converge within its rounds. The indices of its last measured round, whose "
+           "midpoints over the limit are listed above, are:\n\n";
+  out << "```\nindex_1 (\"" << list(slews) << "\");\nindex_2 (\"" << list(loads) << "\");\n```\n";
 }
 
 }  // namespace ubtau::charact

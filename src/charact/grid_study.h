@@ -78,6 +78,7 @@ class GridStudy {
   std::vector<double> slews_, loads_;
   Measured cache_;
   std::string cacheFile_;
+  size_t cachedPoints_ = 0;
   std::vector<Round> history_;
   bool converged_ = false;
 };
