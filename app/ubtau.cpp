@@ -61,7 +61,7 @@ int characterize(const std::vector<std::string>& arguments, const std::string& c
 
 int gridStudy(const std::vector<std::string>& arguments, const std::string& command) {
   ubtau::charact::CharacterizeOptions settings;
-  double limit = 0.015, floorPs = 0.6;
+  double limit = 0.015;
   int rounds = 4, workers = 1;
   options::options_description description("ubtau grid-study");
   description.add_options()
@@ -69,7 +69,6 @@ int gridStudy(const std::vector<std::string>& arguments, const std::string& comm
       ("cell", options::value(&settings.cell)->required(), "cell whose template indices are studied")
       ("corner", options::value(&settings.corner)->default_value("tt"), "corner of the study")
       ("limit", options::value(&limit)->default_value(0.015), "largest midpoint error against interpolation")
-      ("floor", options::value(&floorPs)->default_value(0.6), "the limit in ps where that is larger")
       ("rounds", options::value(&rounds)->default_value(4), "rounds of added index points at most")
       ("workers", options::value(&workers)->default_value(1), "ngspice sessions sharing the points")
       ("root", options::value(&settings.projectRoot)->default_value("."), "project folder with cells/ and decks/")
@@ -83,7 +82,7 @@ int gridStudy(const std::vector<std::string>& arguments, const std::string& comm
   options::notify(values);
   if (settings.runFolder.empty())
     settings.runFolder = settings.projectRoot + "/build/run/grid-study/" + settings.cell;
-  ubtau::charact::GridStudy study(settings, workers, limit, floorPs * 1e-12, rounds, std::cerr);
+  ubtau::charact::GridStudy study(settings, workers, limit, rounds, std::cerr);
   study.run();
   study.report(std::cout, command);
   return study.converged() ? 0 : 1;

@@ -3,8 +3,8 @@ library (ubtau_template_sg13g2_dfrbp_1) {
   lu_table_template (delay_template) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.1353, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.107, 1.263, 1.574, 1.885, 2.196, 2.352, 2.391, 2.43, 2.469, 2.5074");
-    index_2 ("0.001, 0.0017, 0.0024, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.885, 2.5074");
+    index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   lu_table_template (constraint_template) {
     variable_1 : constrained_pin_transition;
@@ -19,8 +19,8 @@ library (ubtau_template_sg13g2_dfrbp_1) {
   power_lut_template (power_template) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.1353, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.107, 1.263, 1.574, 1.885, 2.196, 2.352, 2.391, 2.43, 2.469, 2.5074");
-    index_2 ("0.001, 0.0017, 0.0024, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.885, 2.5074");
+    index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   power_lut_template (input_power_template) {
     variable_1 : input_transition_time;

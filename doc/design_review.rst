@@ -75,8 +75,8 @@ and rows from 13 on were found while building the characteriser.
      - medium
      - Budget of 1.5% for table interpolation. A one-time study at tt measures every interval
        midpoint and fixes denser indices in the template.
-     - ``reports/grid-study.md`` (six rounds to an 18 x 12 grid, five midpoints 0.7 ps over the limit
-       listed as ``misses:`` rows); signoff ``arcs`` between grid points.
+     - ``reports/grid-study.md`` (four rounds to a 10 x 10 grid, every midpoint within 1.5%); signoff
+       ``arcs`` between grid points.
    * - 9
      - CI lines added to 55 of 60 minutes before four fresh fault builds and the repeated solver bench.
      - medium
@@ -112,15 +112,15 @@ and rows from 13 on were found while building the characteriser.
      - ``NgspiceSession.UndefinedParameterFailsInsteadOfWaiting``.
    * - 14
      - With a 50 ps step ceiling and the default truncation control, a 19 ps output edge came out
-       as 28 ps, while a 2 ps ceiling made every run three times slower. At ``reltol=1e-4`` the
-       20-80 slew of Q_N at 1 fF still wandered by 0.3 ps from one input slew to the next, and the
-       first grid study read that noise as curvature and doubled the slew axis. (One-off runs of
-       ``decks/ff_clock_to_output.sp`` at tt with the ceiling and options edited for each run; the
-       runs are not kept.)
+       as 28 ps, while a 2 ps ceiling made every run three times slower. At ``reltol=1e-5`` alone,
+       a 40 ps edge of Q_N under a 4 ns input ramp at 1 fF still came out 1.7 ps slow (41.2 against
+       39.4 ps at ``reltol=1e-6`` and a 1 ps ceiling), the sign-off's runs gave 39.6 ps, and the grid
+       study read such errors as curvature: it grew the slew axis to 18 points without converging.
+       (One-off runs of ``decks/ff_clock_to_output.sp`` at tt with the options edited for each run;
+       the runs are not kept.)
      - medium
-     - ``reltol=1e-5`` with a 100 ps ceiling. In the same one-off runs the Q_N slew at 1 fF moved
-       by 0.05 ps between neighbouring input slews, and a 19 ps edge came within 0.1 ps of the 2 ps
-       run, for about a third more time per run.
+     - ``reltol=1e-5 trtol=0.3`` with a 100 ps ceiling. In the same one-off runs that edge came
+       within 0.1 ps of the tight run, and the study then converged at 10 x 10 in four rounds.
      - ``reports/grid-study.md``; signoff ``arcs`` delay and slew items at every corner.
    * - 15
      - Leakage averaged over the last 2 ns of a 6 ns window came out 15 times the kit's (9.4 nW

@@ -93,8 +93,9 @@ double Characterizer::settle(double rampTime, double load) const {
   return 0.4 * nano + 1.5 * rampTime + 10.0 * nano / pico * load;
 }
 
-// With reltol=1e-5 the truncation error control resolves a 20 ps output
-// edge to 0.1 ps at a 100 ps ceiling; a 2 ps ceiling took twice as long.
+// With reltol=1e-5 and trtol=0.3 the truncation error control resolves a
+// 40 ps output edge under a 4 ns input ramp to 0.1 ps at a 100 ps ceiling;
+// at the default trtol that edge came out 1.7 ps slow.
 double Characterizer::maxStep(double) const {
   return 100 * pico;
 }
@@ -139,7 +140,7 @@ DeckTemplate::Values Characterizer::deckValues() const {
       {"models", corner_.modelSection},
       {"netlist", kit_.netlist},
       {"temperature", number(corner_.temperature)},
-      {"options", "reltol=1e-5"},
+      {"options", "reltol=1e-5 trtol=0.3"},
       {"vdd", number(corner_.vdd)},
       {"input_threshold", number(thresholds.inputRise)},
       {"output_threshold", number(thresholds.outputRise)},

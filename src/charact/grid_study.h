@@ -24,19 +24,17 @@ struct MidpointError {
   double measured = 0;
   double interpolated = 0;
   double error() const;
-  // Over the limit: off by more than `limit` of the value and by more than `floor` seconds
-  bool exceeds(double limit, double floor) const;
+  // Off by more than `limit` of the measured value
+  bool exceeds(double limit) const;
 };
 
 // Measures the midpoints of every interval of every delay and slew table,
 // in both axes and at the centres, and adds index points where a midpoint
 // is off linear interpolation by more than the limit, round after round.
-// The limit has a floor in seconds, as the arc limit it is a share of has.
 // The points are shared among workers, each an ngspice session of its own.
 class GridStudy {
  public:
-  GridStudy(const CharacterizeOptions& settings, int workers, double limit, double floor, int rounds,
-            std::ostream& progress);
+  GridStudy(const CharacterizeOptions& settings, int workers, double limit, int rounds, std::ostream& progress);
   ~GridStudy();
 
   void run();
@@ -56,7 +54,7 @@ class GridStudy {
   static std::pair<std::set<double>, std::set<double>> refinement(const std::vector<double>& slews,
                                                                   const std::vector<double>& loads,
                                                                   const std::vector<MidpointError>& errors,
-                                                                  double limit, double floor);
+                                                                  double limit);
   // Midpoints of consecutive values, rounded to four significant digits
   static std::vector<double> midpoints(const std::vector<double>& axis);
 
@@ -72,7 +70,6 @@ class GridStudy {
 
   std::vector<std::unique_ptr<Characterizer>> workers_;
   double limit_;
-  double floor_;
   int rounds_;
   std::ostream& progress_;
   std::vector<double> slews_, loads_;

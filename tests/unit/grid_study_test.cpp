@@ -96,19 +96,19 @@ std::vector<ubtau::charact::MidpointError> cell(double loadEdges, double slewEdg
 }  // namespace
 
 TEST(GridStudy, CentreBendingWithLoadAddsOnlyALoad) {
-  auto [addSlews, addLoads] = GridStudy::refinement({0.1, 0.5}, {0.001, 0.01}, cell(1.4e-12, 0.2e-12), 0.015, 0.6e-12);
+  auto [addSlews, addLoads] = GridStudy::refinement({0.1, 0.5}, {0.001, 0.01}, cell(1.4e-12, 0.2e-12), 0.015);
   EXPECT_TRUE(addSlews.empty());
   EXPECT_EQ(addLoads, (std::set<double>{0.0055}));
 }
 
 TEST(GridStudy, CentreBendingWithSlewAddsOnlyASlew) {
-  auto [addSlews, addLoads] = GridStudy::refinement({0.1, 0.5}, {0.001, 0.01}, cell(0.2e-12, 1.4e-12), 0.015, 0.6e-12);
+  auto [addSlews, addLoads] = GridStudy::refinement({0.1, 0.5}, {0.001, 0.01}, cell(0.2e-12, 1.4e-12), 0.015);
   EXPECT_EQ(addSlews, (std::set<double>{0.3}));
   EXPECT_TRUE(addLoads.empty());
 }
 
 TEST(GridStudy, EvenCentreAddsBoth) {
-  auto [addSlews, addLoads] = GridStudy::refinement({0.1, 0.5}, {0.001, 0.01}, cell(1.0e-12, 1.0e-12), 0.015, 0.6e-12);
+  auto [addSlews, addLoads] = GridStudy::refinement({0.1, 0.5}, {0.001, 0.01}, cell(1.0e-12, 1.0e-12), 0.015);
   EXPECT_EQ(addSlews, (std::set<double>{0.3}));
   EXPECT_EQ(addLoads, (std::set<double>{0.0055}));
 }
@@ -116,23 +116,18 @@ TEST(GridStudy, EvenCentreAddsBoth) {
 TEST(GridStudy, PassingGridAddsNothing) {
   auto errors = cell(0.1e-12, 0.1e-12);
   errors.front() = offBy(0.3, 0.0055, true, true, 0.5e-12);
-  auto [addSlews, addLoads] = GridStudy::refinement({0.1, 0.5}, {0.001, 0.01}, errors, 0.015, 0.6e-12);
+  auto [addSlews, addLoads] = GridStudy::refinement({0.1, 0.5}, {0.001, 0.01}, errors, 0.015);
   EXPECT_TRUE(addSlews.empty());
   EXPECT_TRUE(addLoads.empty());
 }
 
-TEST(GridStudy, LimitAndFloorJustPastEach) {
+TEST(GridStudy, LimitJustPastEachSide) {
   ubtau::charact::MidpointError error;
-  // 100 ps: the percentage governs, 1.5 ps
-  error.measured = 100e-12;
-  error.interpolated = 100e-12 - 1.5e-12 * (1 - 1e-6);
-  EXPECT_FALSE(error.exceeds(0.015, 0.6e-12));
-  error.interpolated = 100e-12 - 1.5e-12 * (1 + 1e-6);
-  EXPECT_TRUE(error.exceeds(0.015, 0.6e-12));
-  // 30 ps: the floor governs, 0.6 ps
   error.measured = 30e-12;
-  error.interpolated = 30e-12 + 0.6e-12 * (1 - 1e-6);
-  EXPECT_FALSE(error.exceeds(0.015, 0.6e-12));
-  error.interpolated = 30e-12 + 0.6e-12 * (1 + 1e-6);
-  EXPECT_TRUE(error.exceeds(0.015, 0.6e-12));
+  error.interpolated = 30e-12 - 0.45e-12 * (1 - 1e-6);
+  EXPECT_FALSE(error.exceeds(0.015));
+  error.interpolated = 30e-12 - 0.45e-12 * (1 + 1e-6);
+  EXPECT_TRUE(error.exceeds(0.015));
+  error.interpolated = 30e-12 + 0.45e-12 * (1 + 1e-6);
+  EXPECT_TRUE(error.exceeds(0.015));
 }
