@@ -461,7 +461,6 @@ double Characterizer::dataConstraint(const std::string& pin, bool hold, bool ris
       prep = withPin(oldValue);
       mid = last = withPin(!oldValue);
     } else {
-      oldValue = !risingData;
       prep = last = withPin(!oldValue);
       mid = withPin(oldValue);
     }
