@@ -3,11 +3,17 @@
 
 #include <fstream>
 #include <iostream>
+#include <sstream>
 #include <sys/stat.h>
 
+#include "cases/cases.h"
 #include "charact/characterizer.h"
 #include "charact/grid_study.h"
+#include "invariants/truth_bench.h"
 #include "liberty/liberty.h"
+#include "moments/moments.h"
+#include "spef/spef_reader.h"
+#include "spef/spef_writer.h"
 
 namespace options = boost::program_options;
 
@@ -88,6 +94,147 @@ int gridStudy(const std::vector<std::string>& arguments, const std::string& comm
   return study.converged() ? 0 : 1;
 }
 
+// Every case is generated before anything is written, so a refusal leaves the folder as it was
+int cases(const std::vector<std::string>& arguments) {
+  std::string output, libertyPath;
+  options::options_description description("ubtau cases");
+  description.add_options()
+      ("help", "this text")
+      ("output", options::value(&output)->default_value("tests/cases"), "folder of the nets; unseen/ goes below it")
+      ("lib", options::value(&libertyPath)->default_value("lib/tt/sg13g2_dfrbp_1.lib"),
+       "Liberty of the driving cell, for the largest load index");
+  options::variables_map values;
+  options::store(options::command_line_parser(arguments).options(description).run(), values);
+  if (values.count("help")) {
+    std::cout << description;
+    return 0;
+  }
+  options::notify(values);
+
+  const std::string generatedBy = "ubtau cases";
+  double limit = 0.8 * ubtau::cases::largestLoadIndex(libertyPath, ubtau::cases::driverCell, ubtau::cases::driverPin);
+
+  struct Set {
+    std::string folder;
+    std::vector<ubtau::cases::GeneratedNet> nets;
+  };
+  std::vector<Set> sets{{output, {}}, {output + "/unseen", {}}};
+  for (const auto& spec : ubtau::cases::developmentCases())
+    sets[0].nets.push_back(ubtau::cases::generateNet(spec, limit));
+  for (const auto& spec : ubtau::cases::unseenCases())
+    sets[1].nets.push_back(ubtau::cases::generateNet(spec, limit));
+
+  for (const auto& set : sets) {
+    makeParents(set.folder + "/manifest.csv");
+    std::vector<ubtau::cases::ManifestRow> rows;
+    for (const auto& net : set.nets) {
+      ubtau::spef::SpefStyle style;
+      style.cap = net.spec.units.picofarad ? ubtau::spef::SpefStyle::Cap::pf : ubtau::spef::SpefStyle::Cap::ff;
+      style.res = net.spec.units.kilohm ? ubtau::spef::SpefStyle::Res::kohm : ubtau::spef::SpefStyle::Res::ohm;
+      style.nameMap = net.spec.units.nameMap;
+      style.design = net.spec.name;
+      style.date = "seed " + std::to_string(net.spec.seed);
+      style.program = generatedBy;
+      style.version = "1.0";
+      ubtau::spef::writeSpef(set.folder + "/" + net.spec.name + ".spef", {net.tree}, style);
+
+      std::ofstream deck(set.folder + "/" + net.spec.name + ".sp");
+      ubtau::cases::writeTruthDeck(deck, net, generatedBy);
+      if (!deck)
+        throw std::runtime_error("cannot write the truth deck of " + net.spec.name);
+      rows.push_back(ubtau::cases::manifestRow(net));
+    }
+    std::ofstream manifest(set.folder + "/manifest.csv");
+    ubtau::cases::writeManifest(manifest, rows, generatedBy);
+    if (!manifest)
+      throw std::runtime_error("cannot write " + set.folder + "/manifest.csv");
+    std::cerr << "wrote " << set.nets.size() << " nets to " << set.folder << "\n";
+  }
+  return 0;
+}
+
+// adding zero turns the root's -0 into 0
+std::string scientific(double value) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.9e", value + 0.0);
+  return text;
+}
+
+int moments(const std::vector<std::string>& arguments) {
+  std::string spefPath, output, runFolder;
+  bool simulate = false;
+  options::options_description description("ubtau moments");
+  description.add_options()
+      ("help", "this text")
+      ("spef", options::value(&spefPath)->required(), "SPEF with one detailed net")
+      ("simulate", options::bool_switch(&simulate), "add ngspice's step response: t50, slew_10_90, sigma_as_rise")
+      ("output", options::value(&output), "CSV to write (default standard output)")
+      ("run-folder", options::value(&runFolder), "ngspice run folder (default build/moments/NET)");
+  options::positional_options_description positional;
+  positional.add("spef", 1);
+  options::variables_map values;
+  options::store(options::command_line_parser(arguments).options(description).positional(positional).run(), values);
+  if (values.count("help")) {
+    std::cout << "usage: ubtau moments NET.spef [options]\nValues are SI (s, s^2, s^3).\n" << description;
+    return 0;
+  }
+  options::notify(values);
+
+  auto tree = ubtau::spef::readNet(spefPath);
+  auto moments = ubtau::moments::computeMoments(tree);
+  auto figures = ubtau::moments::figures(moments);
+
+  // step response of the same wire, compared and never gated
+  ubtau::invariants::TruthResult truth;
+  if (simulate) {
+    if (runFolder.empty())
+      runFolder = "build/moments/" + tree.net;
+    makeParents(runFolder + "/net.sp");
+    std::string deckPath = runFolder + "/net.sp";
+    {
+      std::ofstream deck(deckPath);
+      deck << "* " << tree.net << " from " << spefPath << "\n";
+      ubtau::cases::writeSubcircuit(deck, tree);
+      if (!deck)
+        throw std::runtime_error("cannot write " + deckPath);
+    }
+    ubtau::invariants::TruthBench bench(runFolder);
+    truth = bench.run(tree, deckPath, {ubtau::invariants::standardInputs().front()});
+  }
+
+  std::ostringstream csv;
+  csv << "node,m1,m2,m3,elmore,sigma,mu3,skew,lower_bound,ln2_estimate";
+  if (simulate)
+    csv << ",t50,slew_10_90,sigma_as_rise";
+  csv << "\n";
+  for (int i = 0; i < tree.size(); ++i) {
+    const auto& node = figures[i];
+    csv << tree.name[i];
+    for (double value : {moments.m1[i], moments.m2[i], moments.m3[i], node.elmore, node.sigma, node.mu3, node.skew,
+                         node.lowerBound, node.ln2Estimate})
+      csv << "," << scientific(value);
+    if (simulate) {
+      if (i == 0)
+        csv << ",,," << scientific(node.sigma);
+      else
+        csv << "," << scientific(truth.t50[0][i]) << "," << scientific(truth.slew[0][i]) << ","
+            << scientific(node.sigma);
+    }
+    csv << "\n";
+  }
+
+  if (output.empty()) {
+    std::cout << csv.str();
+    return 0;
+  }
+  makeParents(output);
+  std::ofstream file(output);
+  file << csv.str();
+  if (!file)
+    throw std::runtime_error("cannot write " + output);
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -95,6 +242,8 @@ int main(int argc, char** argv) {
       "usage: ubtau COMMAND [options]\n"
       "  characterize   characterise one cell at one corner into Liberty\n"
       "  grid-study     check the template's indices at interval midpoints\n"
+      "  cases          write the generated nets, truth decks and manifests of tests/cases\n"
+      "  moments        per-node moments and delay bounds of a SPEF net, as CSV\n"
       "'ubtau COMMAND --help' lists the options\n";
   if (argc < 2) {
     std::cerr << usage;
@@ -107,6 +256,10 @@ int main(int argc, char** argv) {
       return characterize(arguments, joined(argc, argv));
     if (subcommand == "grid-study")
       return gridStudy(arguments, joined(argc, argv));
+    if (subcommand == "cases")
+      return cases(arguments);
+    if (subcommand == "moments")
+      return moments(arguments);
     std::cerr << usage;
     return 2;
   } catch (const std::exception& error) {

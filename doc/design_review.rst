@@ -4,7 +4,9 @@ Design review
 The plan was broken by reviewers who had no part in it, working concrete cases through it. Each finding
 is kept here with its fix and the test or run that covers it. Rows whose part is not built yet say so,
 and the part carries the rule when it lands. Rows 10 to 12 are cases from a second reading of the plan,
-and rows from 13 on were found while building the characteriser.
+rows 13 to 17 were found while building the characteriser, row 18 comes from the reading of the issues
+for the pi, the solver and the effective capacitance, and row 19 was found while building the invariant
+tests.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +37,9 @@ and rows from 13 on were found while building the characteriser.
      - high
      - Misses are an exact committed list of ``misses:`` rows; an unlisted miss fails, a listed row
        that passes fails, rows are never patterns.
-     - Not built yet (``brief:invariants`` and the fault rows).
+     - ``Invariants.HoldOnEveryNodeOrAreListed`` on every case, with ``ListedMisses`` tests (a pattern,
+       a duplicate or a row without values is refused); the ``[[fault]]`` entries ``elmore_full_path``,
+       ``mu3_sign`` and ``spef_femtofarad_as_picofarad`` in ``signoff/ubtau.toml``.
    * - 4
      - An ideal ramp at the driver pin leaves the far capacitance to charge through the wire alone:
        a 200-node chain's far sink came out 10% early in delay and 45% short in slew.
@@ -60,8 +64,10 @@ and rows from 13 on were found while building the characteriser.
      - medium
      - Lookups outside the grid are refused unless extrapolation is allowed, then linear on the edge
        segment and counted. The generator's load cap comes with the cases.
-     - ``TableLookup`` tests just past each edge, refused and then allowed and counted. The manifest
-       part is not built yet (``brief:cases``).
+     - ``TableLookup`` tests just past each edge, refused and then allowed and counted;
+       ``Manifest.LoadsStayWithinTheDriversTable`` on every net of ``tests/cases`` and ``unseen/``
+       (0.8 of the 0.3 pF index, two named ``_over`` edge cases past it) and
+       ``Generator.ScalesJustPastTheLimit``.
    * - 7
      - ``.ci/run`` failed only on SIGNOFF FAIL or ERROR, but SIGNOFF OPEN exits 0, so a missed
        accuracy row on the pending list would pass CI.
@@ -81,7 +87,8 @@ and rows from 13 on were found while building the characteriser.
      - CI lines added to 55 of 60 minutes before four fresh fault builds and the repeated solver bench.
      - medium
      - Faults build one test target through ccache on one small case; the solver bench runs once.
-     - CI time on two cores in the closing note of each landing; faults not built yet.
+     - CI time on two cores in the closing note of each landing; the three faults of this landing
+       build one test target through ccache and run it on one case (unbalanced_10_b).
    * - 10
      - NLDM tables give two equations (50% delay, 20-80 slew) for the three unknowns of the driver
        (ramp start, duration, Rd). A 60 ps slew at 50 fF fits a 100 ps ramp with Rd = 0, a step
@@ -103,7 +110,9 @@ and rows from 13 on were found while building the characteriser.
      - high
      - The 0.1 ps floor is for the solver against ngspice only. The invariants allow 0.5% of the
        node's Elmore delay, with ngspice steps and tolerances set to resolve it.
-     - Not built yet (``brief:invariants``).
+     - ``InvariantChecks`` tests just inside and just past 0.5% of T_D for each check;
+       ``TruthBench.TighterRunAgrees`` (largest change 5.8e-5 of T_D against a run with ten times
+       smaller steps and tolerances a hundred times tighter, chain_200_a and star_5_a).
    * - 13
      - A deck with an undefined parameter makes ngspice in pipe mode ask "Run Spice anyway? y/n" into
        a buffered pipe and take the session's end marker as its answer, so both sides wait forever.
@@ -147,3 +156,17 @@ and rows from 13 on were found while building the characteriser.
      - medium
      - The step ceiling of the delay decks is also at most a sixteenth of the settling time.
      - Every characterisation; a failed measure fails the cell with the deck and point named.
+   * - 18
+     - Sinks on the five cells that have no written Liberty yet have no pin capacitance, and OpenSTA
+       links such a case only as a black box with a warning.
+     - high
+     - Sinks are inputs of sg13g2_dfrbp_1 (D, CLK, RESET_B) until the other cells are written.
+     - ``Manifest.SinkCellsAreInTheLiberty`` on every net of ``tests/cases`` and ``unseen/``.
+   * - 19
+     - The area between input and output, measured as ``integ par('v(in)-v(node)')``, stops ngspice
+       with "More than 99 function calls to par()" on any net of more than 99 nodes (a 200-node chain
+       in a trial deck, not kept).
+     - medium
+     - The difference is formed with ``let`` in the deck's control block and integrated with
+       ``meas ... integ``; a missing measure fails the run.
+     - Every truth run of ``Invariants.HoldOnEveryNodeOrAreListed``, the 200-node cases included.

@@ -22,6 +22,18 @@ std::string lower(std::string text) {
   return text;
 }
 
+void copyFile(const std::string& from, const std::string& to) {
+  std::ifstream in(from, std::ios::binary);
+  if (!in)
+    throw SimulationError("cannot read " + from);
+  std::ofstream out(to, std::ios::binary);
+  out << in.rdbuf();
+  if (!out)
+    throw SimulationError("cannot write " + to);
+}
+
+}  // namespace
+
 void makeFolders(const std::string& path) {
   std::string partial;
   std::istringstream parts(path);
@@ -36,18 +48,6 @@ void makeFolders(const std::string& path) {
       throw SimulationError("cannot create " + partial + ": " + std::strerror(errno));
   }
 }
-
-void copyFile(const std::string& from, const std::string& to) {
-  std::ifstream in(from, std::ios::binary);
-  if (!in)
-    throw SimulationError("cannot read " + from);
-  std::ofstream out(to, std::ios::binary);
-  out << in.rdbuf();
-  if (!out)
-    throw SimulationError("cannot write " + to);
-}
-
-}  // namespace
 
 Measurements Measurements::parse(const std::string& output, const std::vector<std::string>& required,
                                  const std::string& where, const std::vector<std::string>& optional) {

@@ -15,6 +15,9 @@ class SimulationError : public std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
+// Makes the folder and its parents; an error names the one that failed
+void makeFolders(const std::string& path);
+
 // The values of the .meas lines of one run. Every required name must be
 // present with a number; a line that ngspice marks as failed, a missing name
 // or a run cut short is a SimulationError naming the deck and the point. An

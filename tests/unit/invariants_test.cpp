@@ -1,0 +1,96 @@
+#include <cmath>
+#include <map>
+#include <string>
+#include <vector>
+
+#include <gtest/gtest.h>
+
+#include "cases/cases.h"
+#include "invariants/checks.h"
+#include "invariants/truth_bench.h"
+#include "moments/moments.h"
+#include "spef/spef_reader.h"
+
+using namespace ubtau;
+
+namespace {
+
+const std::string root = UBTAU_SOURCE_DIR;
+const std::string runRoot = UBTAU_BINARY_DIR "/truth";
+
+std::vector<std::string> caseNames() {
+  std::vector<std::string> names;
+  for (const auto& row : cases::readManifest(root + "/tests/cases/manifest.csv"))
+    names.push_back(row.name);
+  return names;
+}
+
+}  // namespace
+
+// Every node of every case, for the step and the four ramps
+class Invariants : public testing::TestWithParam<std::string> {};
+
+TEST_P(Invariants, HoldOnEveryNodeOrAreListed) {
+  const std::string& name = GetParam();
+  auto tree = spef::readNet(root + "/tests/cases/" + name + ".spef");
+  auto moments = moments::computeMoments(tree);
+  invariants::TruthBench bench(runRoot + "/" + name);
+  auto truth = bench.run(tree, root + "/tests/cases/" + name + ".sp", invariants::standardInputs());
+
+  auto misses = invariants::checkInvariants(name, tree, moments, truth);
+  auto comparison = invariants::compareWithList(name, misses, invariants::listedMisses(root + "/signoff/pending"));
+  EXPECT_TRUE(comparison.exact()) << comparison.describe();
+}
+
+INSTANTIATE_TEST_SUITE_P(Cases, Invariants, testing::ValuesIn(caseNames()),
+                         [](const testing::TestParamInfo<std::string>& info) { return info.param; });
+
+// Every listed row names a case, a node of it and a check that exists
+TEST(ListedMisses, NameCasesNodesAndChecks) {
+  auto listed = invariants::listedMisses(root + "/signoff/pending");
+  auto names = caseNames();
+  std::vector<std::string> checks{"mu2", "mu3", "additive"};
+  for (const auto& input : invariants::standardInputs())
+    for (const char* kind : {"lower-", "upper-", "area-", "gap-rise-", "gap-path-"})
+      checks.push_back(kind + input.name);
+
+  for (const auto& [key, reason] : listed) {
+    std::string rest = key.substr(std::string("misses:").size());
+    auto first = rest.find('/');
+    auto last = rest.rfind('/');
+    ASSERT_TRUE(first != std::string::npos && last > first) << key;
+    std::string caseName = rest.substr(0, first);
+    std::string node = rest.substr(first + 1, last - first - 1);
+    std::string check = rest.substr(last + 1);
+    ASSERT_NE(std::find(names.begin(), names.end(), caseName), names.end()) << key << ": no such case";
+    auto tree = spef::readNet(root + "/tests/cases/" + caseName + ".spef");
+    EXPECT_GT(tree.find(node), 0) << key << ": no such node below the driver";
+    EXPECT_NE(std::find(checks.begin(), checks.end(), check), checks.end()) << key << ": no such check";
+  }
+}
+
+// The reference is tight enough: a run with ten times smaller steps and
+// tighter tolerances moves no delay or area by a fifth of the margin
+TEST(TruthBench, TighterRunAgrees) {
+  invariants::BenchOptions tight;
+  tight.options = "reltol=1e-8 abstol=1e-17 vntol=1e-11 chgtol=1e-24";
+  tight.stepFraction /= 10;
+  tight.rampFraction /= 10;
+  tight.stepCeiling /= 10;
+  for (const std::string name : {std::string("chain_200_a"), std::string("star_5_a")}) {
+    auto tree = spef::readNet(root + "/tests/cases/" + name + ".spef");
+    auto figures = moments::figures(moments::computeMoments(tree));
+    std::string deck = root + "/tests/cases/" + name + ".sp";
+    auto normal = invariants::TruthBench(runRoot + "/normal-" + name).run(tree, deck, invariants::standardInputs());
+    auto tighter = invariants::TruthBench(runRoot + "/tight-" + name, tight).run(tree, deck, invariants::standardInputs());
+
+    double worst = 0;
+    for (size_t k = 0; k < normal.inputs.size(); ++k)
+      for (int i = 1; i < tree.size(); ++i) {
+        worst = std::max(worst, std::fabs(normal.t50[k][i] - tighter.t50[k][i]) / figures[i].elmore);
+        worst = std::max(worst, std::fabs(normal.area[k][i] - tighter.area[k][i]) / figures[i].elmore);
+      }
+    EXPECT_LT(worst, invariants::Margins{}.simulation / 5) << name;
+    std::printf("%s: largest change against the tighter run %.3g of T_D\n", name.c_str(), worst);
+  }
+}

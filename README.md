@@ -2,7 +2,7 @@
 
 ubtau is a net-analysis kit for the IHP sg13g2 sequential cells. It characterises the flip-flops, latches and clock gates with ngspice into Liberty, and (in later landings) reads RC trees from SPEF, computes their moments, Elmore bounds, pi models and effective capacitance, and writes reduced SPEF and SDF. Every figure is checked against ngspice and OpenSTA.
 
-This landing carries the characteriser and its first cell, sg13g2_dfrbp_1, at the three corners tt, ss and ff. The parts still to come are listed in `signoff/pending`.
+So far it carries the characteriser with its first cell, sg13g2_dfrbp_1, at the three corners tt, ss and ff, and the first part of the net analysis: the generated test nets, the SPEF reader and the moment engine with its invariants against ngspice. The parts still to come are listed in `signoff/pending`.
 
 ## Two commands
 
@@ -38,18 +38,52 @@ Delay and slew tables are measured at every grid point in every sensitising side
 
 The grid of the delay tables comes from a study at tt (`ubtau grid-study`, `reports/grid-study.md`). It measures the midpoint of every interval of every delay and slew table, along each axis and at the centres, and adds index points until each midpoint lies within 1.5% of linear interpolation. Starting from the kit's 7 x 7 grid it converged in four rounds at 10 x 10, mostly by splitting the first load interval, where the slews bend most.
 
+## Nets, moments and bounds
+
+`ubtau moments NET.spef` reads one detailed net, roots the tree at the driver pin (the `*CONN` pin of direction O) and writes one CSV row a node: `m1`, `m2`, `m3`, `elmore`, `sigma`, `mu3`, `skew`, `lower_bound` and `ln2_estimate`, all in SI (s, s², s³). With `--simulate` it also runs ngspice on the same wire under a step and adds the simulated `t50` and `slew_10_90` beside `sigma_as_rise`; these are for comparison and nothing is gated on them.
+
+The moments follow "The Elmore Delay as a Bound for RC Trees with Generalized Input Signals", section II: m_q = (-1)^q / q! times the integral of t^q h(t), so m1 = -T_D. Each order takes two passes over the preorder arrays, the downstream charge going up and the moment coming down. The central moments are mu2 = 2 m2 - m1² and mu3 = -6 m3 + 6 m1 m2 - 2 m1³, and the lower bound is max(T_D - sigma, 0). The driving-point admittance moments y1..y3 come from the same sums.
+
+The reader takes IEEE 1481 detailed nets with `*NAME_MAP`, `*PORTS` and the header units. It refuses a coupling capacitor, a loop, a node with no path to the driver, a second driver, a zero or negative resistance, a negative capacitance, a missing unit and any line it cannot parse, naming the file and line, and then writes nothing.
+
+### Test nets
+
+`ubtau cases` writes the nets of `tests/cases/` and `tests/cases/unseen/` from fixed seeds, one seed a net, listed with topology, size and load in each folder's `manifest.csv`. There are chains, stars (one segment to a hub, then branches) and unbalanced trees (one subtree takes most of the nodes at every split) of 5 to 200 nodes, with segments of 1 to 30 ohm and nodes of 0.05 to 2 fF. The driver is Q of sg13g2_dfrbp_1 and the sinks are its inputs. Node capacitances are scaled so that the wire plus 5 fF a sink is at most 0.8 of the last load index of the driver's table (0.24 pF); `star_200_over` and `unbalanced_200_over` are kept past that as edge cases. The SPEF files use FF or PF, OHM or KOHM, some with a name map. Each net is also written as a SPICE subcircuit in SI straight from the generator (`NAME.sp`), and every ngspice run uses that deck, so no reference passes through the reader. A test regenerates every file and compares the bytes.
+
+### Invariant tests
+
+`Invariants.HoldOnEveryNodeOrAreListed` runs ngspice in batch on the truth deck of every net of `tests/cases` for a step and 0-100% ramps of 10, 50, 200 and 1000 ps (`reltol=1e-6`, `abstol=1e-15`, `vntol=1e-9`, `chgtol=1e-22`, a step ceiling of a hundredth of the sum of path time constants or 1/2000 of the ramp, at most 1 ps). On every node it checks:
+
+| check | holds when |
+|---|---|
+| `lower-INPUT`, `upper-INPUT` | max(T_D - sigma, 0) <= t50 <= T_D |
+| `mu2`, `mu3` | mu2 and mu3 are not below -1e-12 of m1² and abs(m1)³ |
+| `additive` | the parent's mu2 and mu3 plus those of the parent-to-node stage, computed on its own, equal the node's to 1e-9 |
+| `area-INPUT` | the integral of v(in) - v(node) equals T_D |
+| `gap-rise-INPUT` | (T_D - t50) / T_D is no larger than at the next faster input |
+| `gap-path-INPUT` | (T_D - t50) / T_D is no larger than at the parent |
+
+Every comparison with ngspice allows 0.5% of the node's Elmore delay (in gap units, 0.005). `TruthBench.TighterRunAgrees` shows that the reference is well inside that: ten times smaller steps and tolerances a hundred times tighter move no delay or area by more than 5.8e-5 of T_D on chain_200_a and star_5_a. A miss stands in `signoff/pending` as an exact row `misses:CASE/NODE/CHECK` with its values. A miss that is not listed fails, and so does a listed row that passes or a row with a `*`. The gap along a path is not a theorem for every edge, and the two listed misses are both of that kind.
+
+Three faults are planted as patches in `tests/faults/` and run by `signoff run` as `[[fault]]` entries: the Elmore sum with each node's full path resistance, the 6 m1 m2 term of mu3 negated, and a SPEF capacitance in FF read as PF. Each builds only `invariants_tests` in a fresh `build/fault` of the copy, through ccache, and runs it on `unbalanced_10_b`.
+
 ## Layout
 
 | folder | contents |
 |---|---|
 | `src/liberty` | Liberty reader and writer, NLDM lookup, header units |
 | `src/charact` | decks, the ngspice session, measurements, searches, the characteriser |
+| `src/rctree`, `src/spef` | the RC tree in preorder arrays, the SPEF reader and writer |
+| `src/moments` | moments, central moments and bounds, and a dense second method for the tests |
+| `src/cases`, `src/invariants` | the net generator and truth decks, the truth runs and invariant checks |
 | `app/` | the `ubtau` command |
 | `cells/`, `decks/` | Liberty templates and SPICE deck templates |
 | `lib/CORNER/` | the written libraries, one per cell and corner, generated |
 | `designs/` | the shift register that Yosys maps onto every written library |
 | `signoff/` | `ubtau.toml`, the locked limits and `pending` |
-| `tests/` | GoogleTest units, the Yosys mapping test, fixtures |
+| `tests/` | GoogleTest units, the Yosys mapping test, fixtures from elsewhere (`fixtures/`) |
+| `tests/cases/` | the generated nets, truth decks and manifests (generated by `ubtau cases`, committed) |
+| `tests/faults/` | the planted faults, as patches, and the script that builds their test |
 | `reports/`, `doc/` | short reports and the design review table |
 
 CI (`.ci/run`) installs the packages, runs `make test`, rebuilds the sample sg13g2_dfrbp_1 at tt into `build/lib/`, runs `signoff run signoff/ubtau.toml` whole and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR and when a pending row names an accuracy check.
