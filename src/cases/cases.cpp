@@ -33,7 +33,7 @@ class TreeGrower {
   TreeGrower(const std::string& net, Draw& draw) : draw_(draw) {
     tree_.net = net;
     add(-1, std::string("drv:") + driverPin, 0.0);
-    tree_.pins.push_back({tree_.name[0], driverCell, true, 0});
+    tree_.pins.push_back({tree_.name[0], driverCell, true, false, 0});
   }
 
   int segment(int from) {
@@ -53,7 +53,7 @@ class TreeGrower {
     std::string pin = sinkPins[draw_.integer(0, 2)];
     std::string name = "s" + std::to_string(++sinks_) + ":" + pin;
     tree_.name[node] = name;
-    tree_.pins.push_back({name, sinkCell, false, node});
+    tree_.pins.push_back({name, sinkCell, false, false, node});
   }
 
   rctree::RcTree& tree() { return tree_; }

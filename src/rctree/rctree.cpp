@@ -1,6 +1,7 @@
 #include "rctree/rctree.h"
 
 #include <map>
+#include <set>
 #include <numeric>
 
 namespace ubtau::rctree {
@@ -124,6 +125,7 @@ RcTree TreeBuilder::build(SourceLine netWhere) const {
     double ohms;
   };
   std::vector<Frame> stack{{driver->name, -1, 0.0}};
+  std::set<std::string> queued{driver->name};
   while (!stack.empty()) {
     Frame frame = stack.back();
     stack.pop_back();
@@ -141,10 +143,7 @@ RcTree TreeBuilder::build(SourceLine netWhere) const {
       used[*r] = true;
       const auto& resistor = resistors_[*r];
       const std::string& other = resistor.a == frame.node ? resistor.b : resistor.a;
-      bool waiting = false;
-      for (const auto& pending : stack)
-        waiting = waiting || pending.node == other;
-      if (index.count(other) || waiting)
+      if (index.count(other) || !queued.insert(other).second)
         throw InputError(resistor.where.file, resistor.where.line,
                          "resistor " + resistor.a + " " + resistor.b + " closes a loop in net " + net_);
       stack.push_back({other, here, resistor.value});

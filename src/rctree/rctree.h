@@ -24,6 +24,7 @@ struct Pin {
   std::string name;       // INSTANCE:PIN, or a port name
   std::string cell;       // from *D, empty for a port
   bool driver = false;    // direction O (or I for an input port)
+  bool port = false;      // *P, a port of the design
   int node = -1;          // index in the tree
 };
 

@@ -482,6 +482,7 @@ void SpefReader::connection(const Fields& fields) {
   Pin pin;
   pin.name = pinName;
   pin.cell = port ? "" : cell;
+  pin.port = port;
   pin.driver = port ? direction == "I" : direction == "O";
   net_->builder.addPin(pin, here());
 }

@@ -23,7 +23,9 @@ std::string number(double value) {
 }
 
 bool isPort(const Pin& pin, char delimiter) {
-  return pin.cell.empty() && pin.name.find(delimiter) == std::string::npos;
+  if (pin.port && pin.name.find(delimiter) != std::string::npos)
+    throw std::invalid_argument("port " + pin.name + " has the delimiter '" + std::string(1, delimiter) + "' in its name");
+  return pin.port;
 }
 
 std::string instanceOf(const std::string& pinName, char delimiter) {

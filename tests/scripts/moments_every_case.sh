@@ -67,6 +67,14 @@ awk -F, 'function off(value, expected) { return (value - expected) / expected > 
          $1 == "n:1" { if (off($5, 3e-13)) bad = "elmore at n:1 " $5 }
          END { if (!found) bad = "no row for s1:D"; if (bad != "") { print "hand chain: " bad; exit 1 } }' "$work/hand.csv"
 
+# a refused net names the file and line and writes nothing
+sed 's/^2 s1:D 2$/2 s1:D other:1 2/' "$work/hand.spef" > "$work/coupled.spef"
+if "$ubtau" moments "$work/coupled.spef" --output "$work/coupled.csv" 2> "$work/coupled.err"; then
+  echo "a coupling capacitor passed"; exit 1
+fi
+grep -q "coupled.spef:24:" "$work/coupled.err" || { echo "refusal without file and line: $(cat "$work/coupled.err")"; exit 1; }
+[ ! -e "$work/coupled.csv" ] || { echo "a refused net wrote a report"; exit 1; }
+
 # a missing file must fail
 if "$ubtau" moments "$work/nokit.spef" 2>/dev/null; then echo "a missing SPEF passed"; exit 1; fi
 echo "ubtau moments ran on $count cases"

@@ -77,7 +77,7 @@ TEST(TruthBench, TighterRunAgrees) {
   tight.stepFraction /= 10;
   tight.rampFraction /= 10;
   tight.stepCeiling /= 10;
-  for (const std::string name : {std::string("chain_200_a"), std::string("star_5_a")}) {
+  for (const std::string& name : std::vector<std::string>{"chain_200_a", "star_5_a"}) {
     auto tree = spef::readNet(root + "/tests/cases/" + name + ".spef");
     auto figures = moments::figures(moments::computeMoments(tree));
     std::string deck = root + "/tests/cases/" + name + ".sp";

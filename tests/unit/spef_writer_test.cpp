@@ -23,7 +23,7 @@ RcTree twoBranches() {
   builder.addPin({"u1:X", "sg13g2_buf_1", true}, built);
   builder.addPin({"u2:A", "sg13g2_inv_1", false}, built);
   builder.addPin({"u3:A", "sg13g2_inv_1", false}, built);
-  builder.addPin({"out1", "", false}, built);
+  builder.addPin({"out1", "", false, true}, built);
   builder.addResistor("u1:X", "n1:1", 12.5, built);
   builder.addResistor("n1:1", "n1:2", 33.3, built);
   builder.addResistor("n1:2", "u2:A", 7.25, built);
@@ -41,7 +41,7 @@ RcTree twoBranches() {
 RcTree portDriven() {
   SourceLine built{"built", 0};
   TreeBuilder builder("in1");
-  builder.addPin({"in1", "", true}, built);
+  builder.addPin({"in1", "", true, true}, built);
   builder.addPin({"u4:A", "sg13g2_inv_1", false}, built);
   builder.addResistor("in1", "u4:A", 1500, built);
   builder.addCapacitance("u4:A", 2.5e-15, built);

@@ -40,7 +40,7 @@ The grid of the delay tables comes from a study at tt (`ubtau grid-study`, `repo
 
 ## Nets, moments and bounds
 
-`ubtau moments NET.spef` reads one detailed net, roots the tree at the driver pin (the `*CONN` pin of direction O) and writes one CSV row a node: `m1`, `m2`, `m3`, `elmore`, `sigma`, `mu3`, `skew`, `lower_bound` and `ln2_estimate`, all in SI (s, s², s³). With `--simulate` it also runs ngspice on the same wire under a step and adds the simulated `t50` and `slew_10_90` beside `sigma_as_rise`; these are for comparison and nothing is gated on them.
+`ubtau moments NET.spef` reads one detailed net, roots the tree at the driver pin (the `*CONN` pin of direction O) and writes one CSV row a node: `m1`, `m2`, `m3`, `elmore`, `sigma`, `mu3`, `skew`, `lower_bound` and `ln2_estimate`, all in SI (s, s², s³). With `--simulate` it also runs ngspice on the same wire under a step and adds the simulated `t50` and `slew_10_90` beside `sigma_as_rise`; these are for comparison and nothing is gated on them. `reports/moments.md` (written by `scripts/moments-report`) sums them up over every case: the measured 10-90 slew runs at about 2.1 to 2.2 times sigma at the median node.
 
 The moments follow "The Elmore Delay as a Bound for RC Trees with Generalized Input Signals", section II: m_q = (-1)^q / q! times the integral of t^q h(t), so m1 = -T_D. Each order takes two passes over the preorder arrays, the downstream charge going up and the moment coming down. The central moments are mu2 = 2 m2 - m1² and mu3 = -6 m3 + 6 m1 m2 - 2 m1³, and the lower bound is max(T_D - sigma, 0). The driving-point admittance moments y1..y3 come from the same sums.
 
