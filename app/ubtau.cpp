@@ -4,11 +4,11 @@
 #include <fstream>
 #include <iostream>
 #include <sstream>
-#include <sys/stat.h>
 
 #include "cases/cases.h"
 #include "charact/characterizer.h"
 #include "charact/grid_study.h"
+#include "charact/ngspice.h"
 #include "invariants/truth_bench.h"
 #include "liberty/liberty.h"
 #include "moments/moments.h"
@@ -26,9 +26,27 @@ std::string joined(int argc, char** argv) {
   return text;
 }
 
+// The parent folders of a file about to be written
 void makeParents(const std::string& path) {
-  for (size_t slash = path.find('/', 1); slash != std::string::npos; slash = path.find('/', slash + 1))
-    mkdir(path.substr(0, slash).c_str(), 0755);
+  auto slash = path.rfind('/');
+  if (slash != std::string::npos && slash > 0)
+    ubtau::charact::makeFolders(path.substr(0, slash));
+}
+
+// Parses the options; false when --help was asked for and printed
+bool parse(const std::vector<std::string>& arguments, const options::options_description& description,
+           options::variables_map& values, const options::positional_options_description* positional = nullptr,
+           const std::string& usage = "") {
+  auto parser = options::command_line_parser(arguments).options(description);
+  if (positional)
+    parser.positional(*positional);
+  options::store(parser.run(), values);
+  if (values.count("help")) {
+    std::cout << usage << description;
+    return false;
+  }
+  options::notify(values);
+  return true;
 }
 
 int characterize(const std::vector<std::string>& arguments, const std::string& command) {
@@ -43,12 +61,8 @@ int characterize(const std::vector<std::string>& arguments, const std::string& c
       ("root", options::value(&settings.projectRoot)->default_value("."), "project folder with cells/ and decks/")
       ("run-folder", options::value(&settings.runFolder), "ngspice run folder (default build/run/CELL/CORNER)");
   options::variables_map values;
-  options::store(options::command_line_parser(arguments).options(description).run(), values);
-  if (values.count("help")) {
-    std::cout << description;
+  if (!parse(arguments, description, values))
     return 0;
-  }
-  options::notify(values);
   if (output.empty())
     output = settings.projectRoot + "/build/lib/" + settings.corner + "/" + settings.cell + ".lib";
 
@@ -80,12 +94,8 @@ int gridStudy(const std::vector<std::string>& arguments, const std::string& comm
       ("root", options::value(&settings.projectRoot)->default_value("."), "project folder with cells/ and decks/")
       ("run-folder", options::value(&settings.runFolder), "ngspice run folder");
   options::variables_map values;
-  options::store(options::command_line_parser(arguments).options(description).run(), values);
-  if (values.count("help")) {
-    std::cout << description;
+  if (!parse(arguments, description, values))
     return 0;
-  }
-  options::notify(values);
   if (settings.runFolder.empty())
     settings.runFolder = settings.projectRoot + "/build/run/grid-study/" + settings.cell;
   ubtau::charact::GridStudy study(settings, workers, limit, rounds, std::cerr);
@@ -104,14 +114,9 @@ int cases(const std::vector<std::string>& arguments) {
       ("lib", options::value(&libertyPath)->default_value("lib/tt/sg13g2_dfrbp_1.lib"),
        "Liberty of the driving cell, for the largest load index");
   options::variables_map values;
-  options::store(options::command_line_parser(arguments).options(description).run(), values);
-  if (values.count("help")) {
-    std::cout << description;
+  if (!parse(arguments, description, values))
     return 0;
-  }
-  options::notify(values);
 
-  const std::string generatedBy = "ubtau cases";
   double limit = 0.8 * ubtau::cases::largestLoadIndex(libertyPath, ubtau::cases::driverCell, ubtau::cases::driverPin);
 
   struct Set {
@@ -128,24 +133,16 @@ int cases(const std::vector<std::string>& arguments) {
     makeParents(set.folder + "/manifest.csv");
     std::vector<ubtau::cases::ManifestRow> rows;
     for (const auto& net : set.nets) {
-      ubtau::spef::SpefStyle style;
-      style.cap = net.spec.units.picofarad ? ubtau::spef::SpefStyle::Cap::pf : ubtau::spef::SpefStyle::Cap::ff;
-      style.res = net.spec.units.kilohm ? ubtau::spef::SpefStyle::Res::kohm : ubtau::spef::SpefStyle::Res::ohm;
-      style.nameMap = net.spec.units.nameMap;
-      style.design = net.spec.name;
-      style.date = "seed " + std::to_string(net.spec.seed);
-      style.program = generatedBy;
-      style.version = "1.0";
-      ubtau::spef::writeSpef(set.folder + "/" + net.spec.name + ".spef", {net.tree}, style);
+      ubtau::spef::writeSpef(set.folder + "/" + net.spec.name + ".spef", {net.tree}, ubtau::cases::spefStyle(net.spec));
 
       std::ofstream deck(set.folder + "/" + net.spec.name + ".sp");
-      ubtau::cases::writeTruthDeck(deck, net, generatedBy);
+      ubtau::cases::writeTruthDeck(deck, net, ubtau::cases::generatedBy);
       if (!deck)
         throw std::runtime_error("cannot write the truth deck of " + net.spec.name);
       rows.push_back(ubtau::cases::manifestRow(net));
     }
     std::ofstream manifest(set.folder + "/manifest.csv");
-    ubtau::cases::writeManifest(manifest, rows, generatedBy);
+    ubtau::cases::writeManifest(manifest, rows, ubtau::cases::generatedBy);
     if (!manifest)
       throw std::runtime_error("cannot write " + set.folder + "/manifest.csv");
     std::cerr << "wrote " << set.nets.size() << " nets to " << set.folder << "\n";
@@ -173,12 +170,9 @@ int moments(const std::vector<std::string>& arguments) {
   options::positional_options_description positional;
   positional.add("spef", 1);
   options::variables_map values;
-  options::store(options::command_line_parser(arguments).options(description).positional(positional).run(), values);
-  if (values.count("help")) {
-    std::cout << "usage: ubtau moments NET.spef [options]\nValues are SI (s, s^2, s^3).\n" << description;
+  if (!parse(arguments, description, values, &positional,
+             "usage: ubtau moments NET.spef [options]\nValues are SI (s, s^2, s^3).\n"))
     return 0;
-  }
-  options::notify(values);
 
   auto tree = ubtau::spef::readNet(spefPath);
   auto moments = ubtau::moments::computeMoments(tree);

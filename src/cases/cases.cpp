@@ -259,6 +259,18 @@ std::vector<CaseSpec> unseenCases() {
   return caseGrid("unseen", "u", seed, style);
 }
 
+spef::SpefStyle spefStyle(const CaseSpec& spec) {
+  spef::SpefStyle style;
+  style.cap = spec.units.picofarad ? spef::SpefStyle::Cap::pf : spef::SpefStyle::Cap::ff;
+  style.res = spec.units.kilohm ? spef::SpefStyle::Res::kohm : spef::SpefStyle::Res::ohm;
+  style.nameMap = spec.units.nameMap;
+  style.design = spec.name;
+  style.date = "seed " + std::to_string(spec.seed);
+  style.program = generatedBy;
+  style.version = "1.0";
+  return style;
+}
+
 std::string spiceNode(const std::string& spefName) {
   std::string node = spefName;
   std::replace(node.begin(), node.end(), ':', '_');

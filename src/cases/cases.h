@@ -8,6 +8,7 @@
 #include <vector>
 
 #include "rctree/rctree.h"
+#include "spef/spef_writer.h"
 
 namespace ubtau::cases {
 
@@ -37,6 +38,7 @@ inline const char* const sinkCell = "sg13g2_dfrbp_1";
 inline const char* const driverCell = "sg13g2_dfrbp_1";
 inline const char* const driverPin = "Q";
 inline constexpr double sinkAllowance = 5e-15;  // F per sink pin, for the load limit
+inline const char* const generatedBy = "ubtau cases";
 
 struct GeneratedNet {
   CaseSpec spec;
@@ -70,6 +72,10 @@ double largestLoadIndex(const std::string& libertyPath, const std::string& cell,
 // The fixed case lists: 54 development nets and 18 unseen ones
 std::vector<CaseSpec> developmentCases();
 std::vector<CaseSpec> unseenCases();
+
+// Units, name map and the fixed header of a case's SPEF, so the same seed
+// gives the same bytes
+spef::SpefStyle spefStyle(const CaseSpec& spec);
 
 // The truth deck: the wire as a SPICE subcircuit in SI, ports the driver pin
 // and the sink pins in pin order. Node names are the SPEF names with ':' as '_'.

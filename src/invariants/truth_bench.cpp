@@ -26,6 +26,11 @@ std::string number(double value) {
   return text;
 }
 
+std::string lower(std::string text) {
+  std::transform(text.begin(), text.end(), text.begin(), ::tolower);
+  return text;
+}
+
 // Port names of the deck's .subckt line and its continuations
 std::vector<std::string> subcircuitPorts(const std::string& truthDeck) {
   std::ifstream file(truthDeck);
@@ -40,9 +45,7 @@ std::vector<std::string> subcircuitPorts(const std::string& truthDeck) {
     if (!(words >> word))
       continue;
     if (!inside) {
-      std::string lowered = word;
-      std::transform(lowered.begin(), lowered.end(), lowered.begin(), ::tolower);
-      if (lowered != ".subckt")
+      if (lower(word) != ".subckt")
         continue;
       inside = true;
       words >> word;  // the subcircuit's name
@@ -55,11 +58,6 @@ std::vector<std::string> subcircuitPorts(const std::string& truthDeck) {
   if (ports.empty())
     throw charact::SimulationError("truth deck " + truthDeck + " has no .subckt with ports");
   return ports;
-}
-
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(), ::tolower);
-  return text;
 }
 
 // ngspice -b, one thread, output to a file

@@ -133,24 +133,16 @@ TEST(Generator, ReproducesEveryCommittedFile) {
     for (const auto& spec : specs) {
       auto net = cases::generateNet(spec, limit);
       std::ostringstream deck;
-      cases::writeTruthDeck(deck, net, "ubtau cases");
+      cases::writeTruthDeck(deck, net, cases::generatedBy);
       EXPECT_EQ(deck.str(), fileText(folder + "/" + spec.name + ".sp")) << spec.name;
       rows.push_back(cases::manifestRow(net));
 
-      spef::SpefStyle style;
-      style.cap = spec.units.picofarad ? spef::SpefStyle::Cap::pf : spef::SpefStyle::Cap::ff;
-      style.res = spec.units.kilohm ? spef::SpefStyle::Res::kohm : spef::SpefStyle::Res::ohm;
-      style.nameMap = spec.units.nameMap;
-      style.design = spec.name;
-      style.date = "seed " + std::to_string(spec.seed);
-      style.program = "ubtau cases";
-      style.version = "1.0";
       std::ostringstream text;
-      spef::writeSpef(text, {net.tree}, style);
+      spef::writeSpef(text, {net.tree}, cases::spefStyle(spec));
       EXPECT_EQ(text.str(), fileText(folder + "/" + spec.name + ".spef")) << spec.name;
     }
     std::ostringstream manifest;
-    cases::writeManifest(manifest, rows, "ubtau cases");
+    cases::writeManifest(manifest, rows, cases::generatedBy);
     EXPECT_EQ(manifest.str(), fileText(folder + "/manifest.csv")) << folder;
   }
 }

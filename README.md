@@ -63,7 +63,7 @@ The reader takes IEEE 1481 detailed nets with `*NAME_MAP`, `*PORTS` and the head
 | `gap-rise-INPUT` | (T_D - t50) / T_D is no larger than at the next faster input |
 | `gap-path-INPUT` | (T_D - t50) / T_D is no larger than at the parent |
 
-Every comparison with ngspice allows 0.5% of the node's Elmore delay (in gap units, 0.005). `TruthBench.TighterRunAgrees` shows that the reference is well inside that: ten times smaller steps and tolerances a hundred times tighter move no delay or area by more than 5.8e-5 of T_D on chain_200_a and star_5_a. A miss stands in `signoff/pending` as an exact row `misses:CASE/NODE/CHECK` with its values. A miss that is not listed fails, and so does a listed row that passes or a row with a `*`. The gap along a path is not a theorem for every edge, and the two listed misses are both of that kind.
+Every comparison with ngspice allows 0.5% of the node's Elmore delay (in gap units, 0.005). `TruthBench.TighterRunAgrees` shows that the reference is well inside that (its printed figures, from `ctest --test-dir build -R TruthBench -V`): ten times smaller steps and tolerances a hundred times tighter move no delay or area by more than 5.8e-5 of T_D on chain_200_a and star_5_a. A miss stands in `signoff/pending` as an exact row `misses:CASE/NODE/CHECK` with its values. A miss that is not listed fails, and so does a listed row that passes or a row with a `*`. The gap along a path is not a theorem for every edge, and the two listed misses are both of that kind.
 
 Three faults are planted as patches in `tests/faults/` and run by `signoff run` as `[[fault]]` entries: the Elmore sum with each node's full path resistance, the 6 m1 m2 term of mu3 negated, and a SPEF capacitance in FF read as PF. Each builds only `invariants_tests` in a fresh `build/fault` of the copy, through ccache, and runs it on `unbalanced_10_b`.
 
