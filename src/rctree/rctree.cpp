@@ -103,16 +103,12 @@ RcTree TreeBuilder::build(SourceLine netWhere) const {
   if (!driver)
     throw InputError(netWhere.file, netWhere.line, "net " + net_ + " has no driver pin");
 
-  // adjacency over every named node
+  // resistors at each node
   std::map<std::string, std::vector<int>> edges;
   for (int r = 0; r < static_cast<int>(resistors_.size()); ++r) {
     edges[resistors_[r].a].push_back(r);
     edges[resistors_[r].b].push_back(r);
   }
-  for (const auto& element : capacitors_)
-    edges[element.a];
-  for (const auto& [pin, where] : pins_)
-    edges[pin.name];
 
   // depth-first from the driver, in preorder
   RcTree tree;
@@ -143,7 +139,7 @@ RcTree TreeBuilder::build(SourceLine netWhere) const {
       used[*r] = true;
       const auto& resistor = resistors_[*r];
       const std::string& other = resistor.a == frame.node ? resistor.b : resistor.a;
-      if (index.count(other) || !queued.insert(other).second)
+      if (!queued.insert(other).second)
         throw InputError(resistor.where.file, resistor.where.line,
                          "resistor " + resistor.a + " " + resistor.b + " closes a loop in net " + net_);
       stack.push_back({other, here, resistor.value});
