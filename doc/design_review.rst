@@ -6,7 +6,7 @@ is kept here with its fix and the test or run that covers it. Rows whose part is
 and the part carries the rule when it lands. Rows 10 to 12 are cases from a second reading of the plan,
 rows 13 to 17 were found while building the characteriser, row 18 comes from the reading of the issues
 for the pi, the solver and the effective capacitance, and row 19 was found while building the invariant
-tests.
+tests, and row 20 while reading the reduced SPEF back into OpenSTA.
 
 .. list-table::
    :header-rows: 1
@@ -23,14 +23,19 @@ tests.
        capacitance and the C1/C2 fault could never be seen.
      - high
      - Lumped only when y2 and y3 are exactly zero; every other net keeps its pi.
-     - Not built yet (pi synthesis, ``brief:pi``).
+     - ``PiModel.NoResistanceIsOneCapacitor`` and ``PiModel.OneOhmOneFemtofaradKeepsItsPi`` on either
+       side of the rule; ``PiMoments.MatchTheTreeOrAreListed`` on every case, which also fails on a
+       lumped pi; the ``[[fault]]`` entry ``pi_capacitor_swap``.
    * - 2
      - ``*C2_R1_C1`` lists the driver-side capacitor first while the paper's C1 is the driver side.
        Written in the paper's order, 337 fF landed at the driver of a net whose near capacitor is
        68 fF, and OpenSTA read it without a warning.
      - high
      - Fields are named ``near``, ``resistance`` and ``far`` in code; the near one is written first.
-     - Not built yet (``brief:reduced-spef``).
+     - ``reduce_hand_and_refusals`` (one resistor with 1 fF at the driver, written as
+       ``*C2_R1_C1 1 0.1 3.72044``); the ``ReducedSpef`` round trips; the OpenSTA test, where
+       ``find_pi_elmore`` on the read file equals ubtau's pi and OpenSTA's own reduction of the detailed
+       net agrees with it.
    * - 3
      - Invariant failures were to be listed as misses automatically, so a planted fault would list its
        own failures and pass.
@@ -161,7 +166,9 @@ tests.
        links such a case only as a black box with a warning.
      - high
      - Sinks are inputs of sg13g2_dfrbp_1 (D, CLK, RESET_B) until the other cells are written.
-     - ``Manifest.SinkCellsAreInTheLiberty`` on every net of ``tests/cases`` and ``unseen/``.
+     - ``Manifest.SinkCellsAreInTheLiberty`` on every net of ``tests/cases`` and ``unseen/``;
+       ``OpenSta.ReadsAndReducesLikeUbtau`` links every case of ``tests/cases`` from its Verilog with no
+       warning.
    * - 19
      - The area between input and output, measured as ``integ par('v(in)-v(node)')``, stops ngspice
        with "More than 99 function calls to par()" on any net of more than 99 nodes (a 200-node chain
@@ -170,3 +177,16 @@ tests.
      - The difference is formed with ``let`` in the deck's control block and integrated with
        ``meas ... integ``; a missing measure fails the run.
      - Every truth run of ``Invariants.HoldOnEveryNodeOrAreListed``, the 200-node cases included.
+   * - 20
+     - OpenSTA 3.1 files the pi of a reduced SPEF under the rise edge only. After ``read_spef`` of a
+       written ``*R_NET``, ``find_pi_elmore`` on the driver has no fall pi, and the falling CLK to Q
+       arc is timed with the load pins' capacitance alone. On chain_200_a the fall delay drops from
+       451.8 ps (detailed SPEF) to 157.6 ps (reduced), and on star_5_c, the closest case, from 176.7 to
+       170.2 ps. The rise edge agrees to 1.3e-4.
+     - high
+     - None in ubtau, because ``*C2_R1_C1`` has no edge. The pi is written once and is read back
+       exactly on rise. A timing run from reduced SPEF in OpenSTA must take its falling driver delays
+       from elsewhere (SDF, or the detailed SPEF), which the path proof has to respect.
+     - ``OpenSta.ReadsAndReducesLikeUbtau`` on every case, whose ``opensta-read-pi-fall`` check misses
+       on each and is listed by name in ``signoff/pending``; the delays of both sessions are printed
+       side by side.

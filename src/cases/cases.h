@@ -83,6 +83,11 @@ std::string spiceNode(const std::string& spefName);
 void writeSubcircuit(std::ostream& out, const rctree::RcTree& tree);
 void writeTruthDeck(std::ostream& out, const GeneratedNet& net, const std::string& generatedBy);
 
+// The driver and sink instances as a Verilog module named after the net, so
+// that OpenSTA can link the case. The other inputs of every instance are
+// ports named after the pins in lower case.
+void writeVerilog(std::ostream& out, const GeneratedNet& net, const std::string& generatedBy);
+
 // One manifest row a net
 struct ManifestRow {
   std::string name, set, topology;
@@ -92,7 +97,7 @@ struct ManifestRow {
   bool nameMap = false;
   double wireFemtofarad = 0, totalLoadFemtofarad = 0, limitFemtofarad = 0;
   bool inRange = true;
-  std::string spef, deck;  // paths relative to the manifest's folder
+  std::string spef, deck, verilog;  // paths relative to the manifest's folder
 };
 
 ManifestRow manifestRow(const GeneratedNet& net);

@@ -151,12 +151,12 @@ std::map<std::string, std::string> listedMisses(const std::string& pendingPath) 
 }
 
 ListComparison compareWithList(const std::string& caseName, const std::vector<Miss>& misses,
-                               const std::map<std::string, std::string>& listed) {
+                               const std::map<std::string, std::string>& listed, const CheckOwner& owns) {
   ListComparison result;
   std::string prefix = "misses:" + caseName + "/";
   std::map<std::string, bool> seen;
   for (const auto& [key, reason] : listed)
-    if (key.rfind(prefix, 0) == 0)
+    if (key.rfind(prefix, 0) == 0 && owns(key.substr(key.rfind('/') + 1)))
       seen[key] = false;
   for (const auto& miss : misses) {
     auto found = seen.find(miss.key());
@@ -169,6 +169,18 @@ ListComparison compareWithList(const std::string& caseName, const std::vector<Mi
     if (!missed)
       result.passing.push_back(key);
   return result;
+}
+
+bool isInvariantCheck(const std::string& check) {
+  static const std::vector<std::string> whole = {"mu2", "mu3", "additive"};
+  static const std::vector<std::string> perInput = {"lower-", "upper-", "area-", "gap-rise-", "gap-path-"};
+  for (const auto& name : whole)
+    if (check == name)
+      return true;
+  for (const auto& prefix : perInput)
+    if (check.rfind(prefix, 0) == 0)
+      return true;
+  return false;
 }
 
 std::string ListComparison::describe() const {

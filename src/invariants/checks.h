@@ -1,6 +1,7 @@
 // The invariants of an RC tree's moments against its truth runs
 #pragma once
 
+#include <functional>
 #include <map>
 #include <string>
 #include <vector>
@@ -47,14 +48,19 @@ std::vector<Miss> checkMoments(const std::string& caseName, const rctree::RcTree
 // *), a row listed twice or a row with no values is refused.
 std::map<std::string, std::string> listedMisses(const std::string& pendingPath);
 
-// Compares the misses of one case with the rows listed for it
+// Compares the misses of one case with the rows listed for it. Only rows whose
+// check the caller owns take part, so that each test keeps its own rows exact.
 struct ListComparison {
   std::vector<Miss> unlisted;          // missed, not on the list
   std::vector<std::string> passing;    // listed, but passed
   bool exact() const { return unlisted.empty() && passing.empty(); }
   std::string describe() const;
 };
+using CheckOwner = std::function<bool(const std::string& check)>;
 ListComparison compareWithList(const std::string& caseName, const std::vector<Miss>& misses,
-                               const std::map<std::string, std::string>& listed);
+                               const std::map<std::string, std::string>& listed, const CheckOwner& owns);
+
+// The checks that checkInvariants and checkMoments make
+bool isInvariantCheck(const std::string& check);
 
 }  // namespace ubtau::invariants

@@ -1,6 +1,8 @@
 // SPEF reader for detailed nets
 #include "spef/spef_reader.h"
 
+#include "spef/reduced_spef.h"
+
 #include <cctype>
 #include <charconv>
 #include <cmath>
@@ -164,12 +166,18 @@ struct NetRead {
   SourceLine where;
 };
 
+// A detailed file holds *D_NET nets, a reduced one *R_NET nets
+enum class NetKind { detailed, reduced };
+
 class SpefReader {
  public:
-  SpefReader(std::istream& in, std::string file) : in_(in), file_(std::move(file)) {}
+  SpefReader(std::istream& in, std::string file, NetKind kind = NetKind::detailed)
+      : in_(in), file_(std::move(file)), kind_(kind) {}
 
   std::vector<NetRead> read();
   int lineCount() const { return lineNumber_; }
+  const SpefHeader& header() const { return header_; }
+  std::vector<ReducedNet> takeReduced() { return std::move(reduced_); }
 
  private:
   enum class Section { header, nameMap, netNames, ports, nets };
@@ -180,6 +188,15 @@ class SpefReader {
     SourceLine where;
     TreeBuilder builder;
     NetSection section = NetSection::start;
+  };
+
+  // An *R_NET is read in this order
+  enum class ReducedStep { start, driver, cell, pi, loads };
+  struct OpenReducedNet {
+    ReducedNet net;
+    SourceLine where;
+    ReducedStep step = ReducedStep::start;
+    std::set<std::string> loadPins;
   };
 
   SourceLine here() const { return {file_, lineNumber_}; }
@@ -199,16 +216,25 @@ class SpefReader {
   void connection(const Fields& fields);
   void endNet();
 
+  void beginReducedNet(const Fields& fields);
+  void reducedKeyword(const Fields& fields);
+  void step(ReducedStep expected, ReducedStep next, const std::string& word);
+  double positive(const Field& field, const UnitScale& scale, const std::string& what, bool zero) const;
+
   std::istream& in_;
   std::string file_;
+  NetKind kind_;
+  SpefHeader header_;
   int lineNumber_ = 0;
   Section section_ = Section::header;
   char delimiter_ = ':';
   NameMap nameMap_;
   UnitScale time_, capacitance_, resistance_, inductance_;
   std::optional<OpenNet> net_;
+  std::optional<OpenReducedNet> reducedNet_;
   std::map<std::string, int> netLines_;
   std::vector<NetRead> nets_;
+  std::vector<ReducedNet> reduced_;
 };
 
 std::vector<NetRead> SpefReader::read() {
@@ -228,6 +254,8 @@ std::vector<NetRead> SpefReader::read() {
 
   if (net_)
     refuse(net_->where, "net " + net_->name + " has no *END");
+  if (reducedNet_)
+    refuse(reducedNet_->where, "net " + reducedNet_->net.net + " has no *END");
   requireUnits("the end of the file");
   return std::move(nets_);
 }
@@ -251,14 +279,19 @@ void SpefReader::keyword(const Fields& fields) {
   const std::string& word = fields[0].text;
   if (net_)
     return netKeyword(fields);
-  if (word == "*D_NET")
+  if (reducedNet_)
+    return reducedKeyword(fields);
+  if (word == "*D_NET" && kind_ == NetKind::detailed)
     return beginNet(fields);
-  if (word == "*R_NET" || word == "*D_PNET" || word == "*R_PNET")
-    refuse(here(), word + " is not supported; only *D_NET nets are read");
+  if (word == "*R_NET" && kind_ == NetKind::reduced)
+    return beginReducedNet(fields);
+  if (word == "*D_NET" || word == "*R_NET" || word == "*D_PNET" || word == "*R_PNET")
+    refuse(here(), word + " is not supported; only " + (kind_ == NetKind::detailed ? "*D_NET" : "*R_NET") +
+                       " nets are read here");
   if (netWords.count(word))
     refuse(here(), word + " outside a *D_NET");
   if (section_ == Section::nets)
-    refuse(here(), word + " after the first *D_NET");
+    refuse(here(), word + " after the first net");
 
   if (word == "*NAME_MAP" || word == "*PORTS") {
     fieldCount(fields, 1, word);
@@ -279,6 +312,8 @@ void SpefReader::headerKeyword(const Fields& fields) {
 
   if (textWords.count(word)) {
     fieldCount(fields, 2, word);
+    if (word == "*DESIGN")
+      header_.design = fields[1].text;
   } else if (word == "*DESIGN_FLOW") {
     if (fields.size() < 2)
       refuse(here(), "*DESIGN_FLOW without a value");
@@ -288,7 +323,7 @@ void SpefReader::headerKeyword(const Fields& fields) {
     if (mark.size() != 1 || std::string("./:|").find(mark[0]) == std::string::npos)
       refuse(here(), word + " '" + mark + "' is not one of . / : |");
     if (word == "*DELIMITER")
-      delimiter_ = mark[0];
+      delimiter_ = header_.delimiter = mark[0];
   } else if (word == "*BUS_DELIMITER") {
     if (fields.size() != 2 && fields.size() != 3)
       refuse(here(), "*BUS_DELIMITER has " + std::to_string(fields.size()) + " fields, expected 2 or 3");
@@ -296,8 +331,10 @@ void SpefReader::headerKeyword(const Fields& fields) {
     unit(fields, timeWords, time_);
   } else if (word == "*C_UNIT") {
     unit(fields, capacitanceWords, capacitance_);
+    header_.picofarad = capacitance_.toSi(1) == 1e-12;
   } else if (word == "*R_UNIT") {
     unit(fields, resistanceWords, resistance_);
+    header_.kilohm = resistance_.toSi(1) == 1e3;
   } else if (word == "*L_UNIT") {
     unit(fields, inductanceWords, inductance_);
   } else {
@@ -329,11 +366,14 @@ void SpefReader::unit(const Fields& fields, const std::vector<UnitWord>& words, 
 void SpefReader::entry(const Fields& fields) {
   if (net_)
     return netEntry(fields);
+  if (reducedNet_)
+    refuse(here(), "unexpected '" + fields[0].text + "' in net " + reducedNet_->net.net);
 
   switch (section_) {
     case Section::nameMap:
       fieldCount(fields, 2, "name map entry");
       nameMap_.define(fields[0].text, fields[1].text, here());
+      header_.nameMap = true;
       return;
     case Section::ports: {
       if (fields.size() < 2)
@@ -389,7 +429,7 @@ std::string SpefReader::attributes(const Fields& fields, size_t from) const {
 // Nets
 
 void SpefReader::beginNet(const Fields& fields) {
-  requireUnits("the first *D_NET");
+  requireUnits("the first net");
   bool confidence = fields.size() == 5 && fields[3].text == "*V";
   if (fields.size() != 3 && !confidence)
     refuse(here(), "*D_NET has " + std::to_string(fields.size()) + " fields, expected a net name and a total capacitance");
@@ -493,7 +533,121 @@ void SpefReader::endNet() {
   nets_.push_back({net.builder.build(net.where), net.where});
 }
 
+// Reduced nets
+
+double SpefReader::positive(const Field& field, const UnitScale& scale, const std::string& what, bool zero) const {
+  double value = parseNumber(field, here(), what);
+  if (value < 0 || (!zero && value == 0))
+    refuse(here(), what + " " + field.text + (zero ? " is negative" : " is not positive"));
+  return scale.toSi(value);
+}
+
+void SpefReader::beginReducedNet(const Fields& fields) {
+  requireUnits("the first net");
+  if (!time_.set())
+    refuse(here(), "no *T_UNIT in the header before the first *R_NET");
+  bool confidence = fields.size() == 5 && fields[3].text == "*V";
+  if (fields.size() != 3 && !confidence)
+    refuse(here(), "*R_NET has " + std::to_string(fields.size()) + " fields, expected a net name and a total capacitance");
+  std::string netName = name(fields[1]);
+  positive(fields[2], capacitance_, "total capacitance", true);
+  if (confidence && !isCount(fields[4].text))
+    refuse(here(), "routing confidence '" + fields[4].text + "' is not a number");
+
+  auto [first, fresh] = netLines_.emplace(netName, lineNumber_);
+  if (!fresh)
+    refuse(here(), "net " + netName + " appears twice (first at line " + std::to_string(first->second) + ")");
+  reducedNet_ = OpenReducedNet{};
+  reducedNet_->net.net = netName;
+  reducedNet_->where = here();
+  section_ = Section::nets;
+}
+
+void SpefReader::step(ReducedStep expected, ReducedStep next, const std::string& word) {
+  if (reducedNet_->step != expected)
+    refuse(here(), word + " out of order in net " + reducedNet_->net.net +
+                       " (expected *DRIVER, *CELL, *C2_R1_C1, *LOADS, then *RC lines)");
+  reducedNet_->step = next;
+}
+
+void SpefReader::reducedKeyword(const Fields& fields) {
+  const std::string& word = fields[0].text;
+  OpenReducedNet& open = *reducedNet_;
+  ReducedNet& net = open.net;
+
+  if (word == "*DRIVER") {
+    if (open.step != ReducedStep::start)
+      refuse(here(), "second *DRIVER in net " + net.net + "; one driver a net is read");
+    step(ReducedStep::start, ReducedStep::driver, word);
+    fieldCount(fields, 2, word);
+    net.driver = name(fields[1]);
+  } else if (word == "*CELL") {
+    step(ReducedStep::driver, ReducedStep::cell, word);
+    fieldCount(fields, 2, word);
+    net.driverCell = name(fields[1]);
+  } else if (word == "*C2_R1_C1") {
+    step(ReducedStep::cell, ReducedStep::pi, word);
+    fieldCount(fields, 4, word);
+    net.pi.near = positive(fields[1], capacitance_, "near capacitance", true);
+    net.pi.resistance = positive(fields[2], resistance_, "resistance", true);
+    net.pi.far = positive(fields[3], capacitance_, "far capacitance", true);
+  } else if (word == "*LOADS") {
+    step(ReducedStep::pi, ReducedStep::loads, word);
+    fieldCount(fields, 1, word);
+  } else if (word == "*RC") {
+    if (open.step != ReducedStep::loads)
+      refuse(here(), "*RC outside *LOADS in net " + net.net);
+    if (fields.size() > 3 && (fields[3].text == "*Q" || fields[3].text == "*K"))
+      refuse(here(), "pole and residue descriptions (" + fields[3].text + ") are not supported");
+    fieldCount(fields, 3, word);
+    ReducedLoad load{name(fields[1]), positive(fields[2], time_, "RC delay", true)};
+    if (!open.loadPins.insert(load.pin).second)
+      refuse(here(), "load " + load.pin + " is listed twice in net " + net.net);
+    net.loads.push_back(load);
+  } else if (word == "*END") {
+    fieldCount(fields, 1, word);
+    if (open.step != ReducedStep::loads)
+      refuse(here(), "net " + net.net + " ends before its *DRIVER, *CELL, *C2_R1_C1 and *LOADS");
+    reduced_.push_back(std::move(net));
+    reducedNet_.reset();
+  } else if (word == "*R_NET" || word == "*D_NET") {
+    refuse(open.where, "net " + net.net + " has no *END before the " + word + " at line " + std::to_string(lineNumber_));
+  } else {
+    refuse(here(), "unknown keyword " + word + " inside net " + net.net);
+  }
+}
+
 }  // namespace
+
+std::vector<ReducedNet> readReducedSpef(std::istream& in, const std::string& file) {
+  SpefReader reader(in, file, NetKind::reduced);
+  reader.read();
+  auto nets = reader.takeReduced();
+  if (nets.empty())
+    throw InputError(file, reader.lineCount(), "no *R_NET in the file");
+  return nets;
+}
+
+std::vector<ReducedNet> readReducedSpef(const std::string& path) {
+  std::ifstream in(path);
+  if (!in)
+    throw InputError(path, 0, "cannot open SPEF file " + path);
+  return readReducedSpef(in, path);
+}
+
+SpefFile readSpefFile(const std::string& path) {
+  std::ifstream in(path);
+  if (!in)
+    throw InputError(path, 0, "cannot open SPEF file " + path);
+  SpefReader reader(in, path);
+  SpefFile result;
+  for (NetRead& net : reader.read())
+    result.nets.push_back(std::move(net.tree));
+  result.header = reader.header();
+  if (result.nets.empty())
+    throw InputError(path, reader.lineCount(), "no *D_NET in the file");
+  return result;
+}
 
 std::vector<RcTree> readSpef(std::istream& in, const std::string& file) {
   SpefReader reader(in, file);

@@ -1,7 +1,10 @@
 // SPEF writer for RC trees
 #include "spef/spef_writer.h"
 
+#include "spef/reduced_spef.h"
+
 #include <charconv>
+#include <cmath>
 #include <fstream>
 #include <map>
 #include <set>
@@ -77,6 +80,35 @@ class NameIndex {
   std::vector<std::string> names_;
 };
 
+void writeHeader(std::ostream& out, const SpefStyle& style, const std::vector<std::string>& comment) {
+  bool femto = style.cap == SpefStyle::Cap::ff;
+  bool kilo = style.res == SpefStyle::Res::kohm;
+  out << "*SPEF \"IEEE 1481-1998\"\n";
+  for (const auto& line : comment)
+    out << "// " << line << "\n";
+  out << "*DESIGN \"" << style.design << "\"\n"
+      << "*DATE \"" << style.date << "\"\n"
+      << "*VENDOR \"" << style.vendor << "\"\n"
+      << "*PROGRAM \"" << style.program << "\"\n"
+      << "*VERSION \"" << style.version << "\"\n"
+      << "*DESIGN_FLOW \"" << style.designFlow << "\"\n"
+      << "*DIVIDER /\n"
+      << "*DELIMITER " << style.delimiter << "\n"
+      << "*BUS_DELIMITER [ ]\n"
+      << "*T_UNIT 1 PS\n"
+      << "*C_UNIT 1 " << (femto ? "FF" : "PF") << "\n"
+      << "*R_UNIT 1 " << (kilo ? "KOHM" : "OHM") << "\n"
+      << "*L_UNIT 1 HENRY\n";
+}
+
+void writeNameMap(std::ostream& out, const NameIndex& names) {
+  if (names.names().empty())
+    return;
+  out << "\n*NAME_MAP\n";
+  for (size_t i = 0; i < names.names().size(); ++i)
+    out << "*" << i + 1 << " " << names.names()[i] << "\n";
+}
+
 }  // namespace
 
 void writeSpef(std::ostream& out, const std::vector<RcTree>& trees, const SpefStyle& style) {
@@ -88,21 +120,7 @@ void writeSpef(std::ostream& out, const std::vector<RcTree>& trees, const SpefSt
   double resistanceScale = kilo ? 1e3 : 1;
   char delimiter = style.delimiter;
 
-  // header
-  out << "*SPEF \"IEEE 1481-1998\"\n"
-      << "*DESIGN \"" << style.design << "\"\n"
-      << "*DATE \"" << style.date << "\"\n"
-      << "*VENDOR \"" << style.vendor << "\"\n"
-      << "*PROGRAM \"" << style.program << "\"\n"
-      << "*VERSION \"" << style.version << "\"\n"
-      << "*DESIGN_FLOW \"" << style.designFlow << "\"\n"
-      << "*DIVIDER /\n"
-      << "*DELIMITER " << delimiter << "\n"
-      << "*BUS_DELIMITER [ ]\n"
-      << "*T_UNIT 1 PS\n"
-      << "*C_UNIT 1 " << (femto ? "FF" : "PF") << "\n"
-      << "*R_UNIT 1 " << (kilo ? "KOHM" : "OHM") << "\n"
-      << "*L_UNIT 1 HENRY\n";
+  writeHeader(out, style, {});
 
   // name map
   NameIndex names(style.nameMap, delimiter);
@@ -112,11 +130,7 @@ void writeSpef(std::ostream& out, const std::vector<RcTree>& trees, const SpefSt
       if (!isPort(pin, delimiter))
         names.add(instanceOf(pin.name, delimiter));
   }
-  if (!names.names().empty()) {
-    out << "\n*NAME_MAP\n";
-    for (size_t i = 0; i < names.names().size(); ++i)
-      out << "*" << i + 1 << " " << names.names()[i] << "\n";
-  }
+  writeNameMap(out, names);
 
   // ports
   std::set<std::string> portSeen;
@@ -171,6 +185,46 @@ void writeSpef(std::ostream& out, const std::vector<RcTree>& trees, const SpefSt
     for (int i = 1; i < tree.size(); ++i)
       out << i << " " << names.node(tree.name[i]) << " " << names.node(tree.name[tree.parent[i]]) << " "
           << number(tree.resistance[i] / resistanceScale) << "\n";
+    out << "*END\n";
+  }
+}
+
+void writeReducedSpef(std::ostream& out, const std::vector<ReducedNet>& nets, const SpefStyle& style,
+                      const std::vector<std::string>& comment) {
+  double capacitanceScale = style.cap == SpefStyle::Cap::ff ? 1e15 : 1e12;
+  double resistanceScale = style.res == SpefStyle::Res::kohm ? 1e3 : 1;
+  char delimiter = style.delimiter;
+  auto instance = [&](const std::string& pin) {
+    return pin.find(delimiter) == std::string::npos ? std::string() : instanceOf(pin, delimiter);
+  };
+  for (const ReducedNet& net : nets) {
+    if (net.driver.empty() || net.driverCell.empty())
+      throw std::invalid_argument("net " + net.net + ": a reduced net needs a driver pin and its cell");
+    for (double value : {net.pi.near, net.pi.resistance, net.pi.far})
+      if (!(value >= 0) || !std::isfinite(value))
+        throw std::invalid_argument("net " + net.net + ": pi value " + number(value) + " is not a finite, non-negative number");
+  }
+
+  writeHeader(out, style, comment);
+
+  NameIndex names(style.nameMap, delimiter);
+  for (const ReducedNet& net : nets) {
+    names.add(net.net);
+    names.add(instance(net.driver));
+    for (const ReducedLoad& load : net.loads)
+      names.add(instance(load.pin));
+  }
+  writeNameMap(out, names);
+
+  for (const ReducedNet& net : nets) {
+    out << "\n*R_NET " << names.net(net.net) << " " << number(net.pi.total() * capacitanceScale) << "\n"
+        << "*DRIVER " << names.node(net.driver) << "\n"
+        << "*CELL " << net.driverCell << "\n"
+        << "*C2_R1_C1 " << number(net.pi.near * capacitanceScale) << " " << number(net.pi.resistance / resistanceScale)
+        << " " << number(net.pi.far * capacitanceScale) << "\n"
+        << "*LOADS\n";
+    for (const ReducedLoad& load : net.loads)
+      out << "*RC " << names.node(load.pin) << " " << number(load.elmore * 1e12) << "\n";
     out << "*END\n";
   }
 }

@@ -39,7 +39,8 @@ std::string temporaryFile(const std::string& text) {
 }
 
 const char* const header =
-    "name,set,topology,nodes,sinks,seed,c_unit,r_unit,name_map,wire_ff,total_load_ff,limit_ff,in_range,spef,deck\n";
+    "name,set,topology,nodes,sinks,seed,c_unit,r_unit,name_map,wire_ff,total_load_ff,limit_ff,in_range,spef,deck,"
+    "verilog\n";
 
 }  // namespace
 
@@ -50,6 +51,7 @@ TEST(Manifest, EveryFileIsInTheCheckout) {
     for (const auto& row : cases::readManifest(folder + "/manifest.csv")) {
       EXPECT_TRUE(exists(folder + "/" + row.spef)) << folder << "/" << row.spef << " is missing";
       EXPECT_TRUE(exists(folder + "/" + row.deck)) << folder << "/" << row.deck << " is missing";
+      EXPECT_TRUE(exists(folder + "/" + row.verilog)) << folder << "/" << row.verilog << " is missing";
     }
 }
 
@@ -137,6 +139,10 @@ TEST(Generator, ReproducesEveryCommittedFile) {
       EXPECT_EQ(deck.str(), fileText(folder + "/" + spec.name + ".sp")) << spec.name;
       rows.push_back(cases::manifestRow(net));
 
+      std::ostringstream verilog;
+      cases::writeVerilog(verilog, net, cases::generatedBy);
+      EXPECT_EQ(verilog.str(), fileText(folder + "/" + spec.name + ".v")) << spec.name;
+
       std::ostringstream text;
       spef::writeSpef(text, {net.tree}, cases::spefStyle(spec));
       EXPECT_EQ(text.str(), fileText(folder + "/" + spec.name + ".spef")) << spec.name;
@@ -209,7 +215,7 @@ TEST(ManifestReader, RefusesAWrongHeader) {
 
 TEST(ManifestReader, RefusesAGarbledRowAtItsLine) {
   auto path = temporaryFile(std::string("# comment\n") + header +
-                            "chain_5_a,cases,chain,5x,1,1001,FF,OHM,no,1,2,240,yes,a.spef,a.sp\n");
+                            "chain_5_a,cases,chain,5x,1,1001,FF,OHM,no,1,2,240,yes,a.spef,a.sp,a.v\n");
   try {
     cases::readManifest(path);
     FAIL() << "garbled node count accepted";
@@ -218,14 +224,18 @@ TEST(ManifestReader, RefusesAGarbledRowAtItsLine) {
   }
   auto shortRow = temporaryFile(std::string(header) + "chain_5_a,cases,chain,5\n");
   EXPECT_THROW(cases::readManifest(shortRow), rctree::InputError);
+  auto noNetlist = temporaryFile(std::string(header) +
+                                 "chain_5_a,cases,chain,5,1,1001,FF,OHM,no,1,2,240,yes,a.spef,a.sp,\n");
+  EXPECT_THROW(cases::readManifest(noNetlist), rctree::InputError);
+  EXPECT_THROW(cases::readManifest(shortRow), rctree::InputError);
   auto badTopology = temporaryFile(std::string(header) +
-                                   "chain_5_a,cases,ring,5,1,1001,FF,OHM,no,1,2,240,yes,a.spef,a.sp\n");
+                                   "chain_5_a,cases,ring,5,1,1001,FF,OHM,no,1,2,240,yes,a.spef,a.sp,a.v\n");
   EXPECT_THROW(cases::readManifest(badTopology), rctree::InputError);
 }
 
 TEST(ManifestReader, ReadsAGoodRow) {
   auto path = temporaryFile(std::string(header) +
-                            "chain_5_a,cases,chain,5,1,1001,FF,OHM,no,1.5,6.5,240.000,yes,a.spef,a.sp\n");
+                            "chain_5_a,cases,chain,5,1,1001,FF,OHM,no,1.5,6.5,240.000,yes,a.spef,a.sp,a.v\n");
   auto rows = cases::readManifest(path);
   ASSERT_EQ(rows.size(), 1u);
   EXPECT_EQ(rows[0].nodes, 5);

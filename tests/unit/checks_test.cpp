@@ -195,15 +195,40 @@ TEST(ListedMisses, ComparisonIsExactPerCase) {
   invariants::Miss area{"chain_5_a", "n1", "area-step", ""};
   invariants::Miss other{"chain_5_a", "n2", "area-step", ""};
 
-  EXPECT_TRUE(invariants::compareWithList("chain_5_a", {area}, listed).exact());
+  auto all = [](const std::string&) { return true; };
+  EXPECT_TRUE(invariants::compareWithList("chain_5_a", {area}, listed, all).exact());
 
-  auto passing = invariants::compareWithList("chain_5_a", {}, listed);
+  auto passing = invariants::compareWithList("chain_5_a", {}, listed, all);
   EXPECT_EQ(passing.passing, std::vector<std::string>{"misses:chain_5_a/n1/area-step"});
   EXPECT_TRUE(passing.unlisted.empty());
 
-  auto unlisted = invariants::compareWithList("chain_5_a", {area, other}, listed);
+  auto unlisted = invariants::compareWithList("chain_5_a", {area, other}, listed, all);
   ASSERT_EQ(unlisted.unlisted.size(), 1u);
   EXPECT_EQ(unlisted.unlisted[0].key(), "misses:chain_5_a/n2/area-step");
+}
+
+// A row of another test's check is left to that test
+TEST(ListedMisses, ComparisonKeepsToItsOwnChecks) {
+  std::map<std::string, std::string> listed{{"misses:chain_5_a/n1/area-step", "values"},
+                                            {"misses:chain_5_a/drv:Q/pi-moments-wire", "values"}};
+  invariants::Miss area{"chain_5_a", "n1", "area-step", ""};
+  invariants::Miss pi{"chain_5_a", "drv:Q", "pi-moments-wire", ""};
+
+  EXPECT_TRUE(invariants::compareWithList("chain_5_a", {area}, listed, invariants::isInvariantCheck).exact());
+  EXPECT_FALSE(invariants::compareWithList("chain_5_a", {}, listed, invariants::isInvariantCheck).exact());
+
+  auto owner = [](const std::string& check) { return check.rfind("pi-", 0) == 0; };
+  auto passing = invariants::compareWithList("chain_5_a", {}, listed, owner);
+  EXPECT_EQ(passing.passing, std::vector<std::string>{"misses:chain_5_a/drv:Q/pi-moments-wire"});
+  EXPECT_TRUE(invariants::compareWithList("chain_5_a", {pi}, listed, owner).exact());
+}
+
+TEST(ListedMisses, InvariantChecksAreKnownByName) {
+  for (const char* check : {"mu2", "mu3", "additive", "lower-step", "upper-ramp10", "area-ramp1000", "gap-rise-ramp50",
+                            "gap-path-ramp200"})
+    EXPECT_TRUE(invariants::isInvariantCheck(check)) << check;
+  for (const char* check : {"pi-moments-wire", "opensta-reduction-rise", "mu", "additive-step", ""})
+    EXPECT_FALSE(invariants::isInvariantCheck(check)) << check;
 }
 
 // The truth bench fails rather than returning nothing

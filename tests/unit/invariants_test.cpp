@@ -38,7 +38,8 @@ TEST_P(Invariants, HoldOnEveryNodeOrAreListed) {
   auto truth = bench.run(tree, root + "/tests/cases/" + name + ".sp", invariants::standardInputs());
 
   auto misses = invariants::checkInvariants(name, tree, moments, truth);
-  auto comparison = invariants::compareWithList(name, misses, invariants::listedMisses(root + "/signoff/pending"));
+  auto comparison = invariants::compareWithList(name, misses, invariants::listedMisses(root + "/signoff/pending"),
+                                                 invariants::isInvariantCheck);
   EXPECT_TRUE(comparison.exact()) << comparison.describe();
 }
 
@@ -62,6 +63,8 @@ TEST(ListedMisses, NameCasesNodesAndChecks) {
     std::string caseName = rest.substr(0, first);
     std::string node = rest.substr(first + 1, last - first - 1);
     std::string check = rest.substr(last + 1);
+    if (check.rfind("pi-", 0) == 0 || check.rfind("opensta-", 0) == 0)
+      continue;  // the pi and OpenSTA tests name their own rows
     ASSERT_NE(std::find(names.begin(), names.end(), caseName), names.end()) << key << ": no such case";
     auto tree = spef::readNet(root + "/tests/cases/" + caseName + ".spef");
     EXPECT_GT(tree.find(node), 0) << key << ": no such node below the driver";

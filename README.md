@@ -44,11 +44,11 @@ The grid of the delay tables comes from a study at tt (`ubtau grid-study`, `repo
 
 The moments follow "The Elmore Delay as a Bound for RC Trees with Generalized Input Signals", section II: m_q = (-1)^q / q! times the integral of t^q h(t), so m1 = -T_D. Each order takes two passes over the preorder arrays, the downstream charge going up and the moment coming down. The central moments are mu2 = 2 m2 - m1² and mu3 = -6 m3 + 6 m1 m2 - 2 m1³, and the lower bound is max(T_D - sigma, 0). The driving-point admittance moments y1..y3 come from the same sums.
 
-The reader takes IEEE 1481 detailed nets with `*NAME_MAP`, `*PORTS` and the header units. It refuses a coupling capacitor, a loop, a node with no path to the driver, a second driver, a zero or negative resistance, a negative capacitance, a missing unit and any line it cannot parse, naming the file and line, and then writes nothing.
+The reader takes IEEE 1481 detailed nets with `*NAME_MAP`, `*PORTS` and the header units, and reduced nets (`*R_NET`) in a file of their own. It refuses a coupling capacitor, a loop, a node with no path to the driver, a second driver, a zero or negative resistance, a negative capacitance, a missing unit and any line it cannot parse, naming the file and line, and then writes nothing.
 
 ### Test nets
 
-`ubtau cases` writes the nets of `tests/cases/` and `tests/cases/unseen/` from fixed seeds, one seed a net, listed with topology, size and load in each folder's `manifest.csv`. There are chains, stars (one segment to a hub, then branches) and unbalanced trees (one subtree takes most of the nodes at every split) of 5 to 200 nodes, with segments of 1 to 30 ohm and nodes of 0.05 to 2 fF. The driver is Q of sg13g2_dfrbp_1 and the sinks are its inputs. Node capacitances are scaled so that the wire plus 5 fF a sink is at most 0.8 of the last load index of the driver's table (0.24 pF); `star_200_over` and `unbalanced_200_over` are kept past that as edge cases. The SPEF files use FF or PF, OHM or KOHM, some with a name map. Each net is also written as a SPICE subcircuit in SI straight from the generator (`NAME.sp`), and every ngspice run uses that deck, so no reference passes through the reader. A test regenerates every file and compares the bytes.
+`ubtau cases` writes the nets of `tests/cases/` and `tests/cases/unseen/` from fixed seeds, one seed a net, listed with topology, size and load in each folder's `manifest.csv`. There are chains, stars (one segment to a hub, then branches) and unbalanced trees (one subtree takes most of the nodes at every split) of 5 to 200 nodes, with segments of 1 to 30 ohm and nodes of 0.05 to 2 fF. The driver is Q of sg13g2_dfrbp_1 and the sinks are its inputs. Node capacitances are scaled so that the wire plus 5 fF a sink is at most 0.8 of the last load index of the driver's table (0.24 pF); `star_200_over` and `unbalanced_200_over` are kept past that as edge cases. The SPEF files use FF or PF, OHM or KOHM, some with a name map. Each net is also written as a SPICE subcircuit in SI straight from the generator (`NAME.sp`), and every ngspice run uses that deck, so no reference passes through the reader. A Verilog module per net (`NAME.v`, the driver and sink instances with the net named as in the SPEF) lets OpenSTA link every case. A test regenerates every file and compares the bytes.
 
 ### Invariant tests
 
@@ -65,7 +65,37 @@ The reader takes IEEE 1481 detailed nets with `*NAME_MAP`, `*PORTS` and the head
 
 Every comparison with ngspice allows 0.5% of the node's Elmore delay (in gap units, 0.005). `TruthBench.TighterRunAgrees` shows that the reference is well inside that (its printed figures, from `ctest --test-dir build -R TruthBench -V`): ten times smaller steps and tolerances a hundred times tighter move no delay or area by more than 5.8e-5 of T_D on chain_200_a and star_5_a. A miss stands in `signoff/pending` as an exact row `misses:CASE/NODE/CHECK` with its values. A miss that is not listed fails, and so does a listed row that passes or a row with a `*`. The gap along a path is not a theorem for every edge, and the two listed misses are both of that kind.
 
-Three faults are planted as patches in `tests/faults/` and run by `signoff run` as `[[fault]]` entries: the Elmore sum with each node's full path resistance, the 6 m1 m2 term of mu3 negated, and a SPEF capacitance in FF read as PF. Each builds only `invariants_tests` in a fresh `build/fault` of the copy, through ccache, and runs it on `unbalanced_10_b`.
+Four faults are planted as patches in `tests/faults/` and run by `signoff run` as `[[fault]]` entries: the Elmore sum with each node's full path resistance, the 6 m1 m2 term of mu3 negated, a SPEF capacitance in FF read as PF, and the two capacitors of the pi swapped. Each builds only its test target (`invariants_tests` or `pi_tests`) in a fresh `build/fault` of the copy, through ccache, and runs it on `unbalanced_10_b`.
+
+## Pi models and the reduced SPEF
+
+`ubtau reduce NET.spef --lib LIB` writes a reduced SPEF with one `*R_NET` a net. The driving point of each tree is matched by a pi (O'Brien and Savarino, as cited in Lemma 2 of the Elmore bound paper) from its first three admittance moments, where y1 is the total capacitance, y2 < 0 and y3 > 0:
+
+| value | formula | written as |
+|---|---|---|
+| far capacitor | y2² / y3 | third number of `*C2_R1_C1` |
+| resistance | -y3² / y2³ | second number |
+| near capacitor (at the driver) | y1 - far | first number |
+
+SPEF and OpenSTA call the near capacitor C2 and the far one C1, the paper the other way round, so the code says `near` and `far`. Only a net with no resistance at all (y2 and y3 exactly zero) becomes one capacitor, and the command says so on standard error. Every other net keeps its pi, because y3 is far below 1e-30 in SI on every real net. Moments that no RC tree can have (y1 <= 0, y2 > 0, y3 < 0) are refused with the net named. `*LOADS` carries each load's Elmore delay in `*RC`. The header keeps the input's capacitance and resistance units (FF or PF, OHM or KOHM) and name map.
+
+OpenSTA takes a reduced pi as the whole load of the driver and adds no pin capacitance to it. So each written pi and `*RC` includes the input capacitance of the load pins from the Liberty given with `--lib` (the `capacitance` attribute, or `rise_capacitance` or `fall_capacitance` with `--pin-capacitance`), and the file's header comment says so. A sink on a cell that no Liberty given has is refused. The moments of the wire alone are the paper's RC tree and stay in `ubtau moments`.
+
+`PiMoments.MatchTheTreeOrAreListed` forms the pi of every case, on the wire alone and with the load pins, and compares its own moments in closed form (y1 = near + far, y2 = -R far², y3 = R² far³) with the tree's to 1e-9 relative. A miss would stand as a row `misses:CASE/drv:Q/pi-moments-wire` or `pi-moments-pins`, and none misses.
+
+### Reading it back in OpenSTA
+
+`OpenSta.ReadsAndReducesLikeUbtau` runs two OpenSTA sessions on every case of `tests/cases` (`sta/reduced_net.tcl` and `sta/detailed_net.tcl`, which share `sta/net_setup.tcl`). Each links the case's Verilog against `lib/tt`, reads one SPEF, times the path through the driver and prints its values on lines that begin with `result`. Any line with a warning or error fails the test.
+
+| check | compares | within |
+|---|---|---|
+| `opensta-read-pi-rise`, `opensta-read-pi-fall` | `find_pi_elmore` after reading ubtau's reduced SPEF, against the written pi | 1e-6 |
+| `opensta-read-elmore` | `find_elmore` to each load, against its `*RC` | 1e-6 |
+| `opensta-reduction-rise`, `opensta-reduction-fall` | OpenSTA's own reduction of the detailed SPEF, against ubtau's pi with `rise_capacitance` or `fall_capacitance` | 1e-3 |
+
+OpenSTA reduces each edge with that edge's pin capacitance, so the second computation is compared per edge rather than against the mean `capacitance`. On the 56 cases the largest differences were 8.5e-8 (read pi), 9.0e-8 (read Elmore) and 1.3e-7 (OpenSTA's reduction, star_10_c), all at the float precision that OpenSTA stores (`build/tests/opensta_tests --gtest_filter='Cases/*'`).
+
+OpenSTA 3.1 keeps a reduced pi under rise only, so `opensta-read-pi-fall` misses on every case and stands in `signoff/pending` once a case. The test also prints the CLK to Q delay at the driver from both sessions side by side. Rise agrees to 1.3e-4, while fall from the reduced file sees only the load pins and comes out 4% (star_5_c) to 65% (chain_200_a) early (design review row 20).
 
 ## Layout
 
@@ -73,13 +103,15 @@ Three faults are planted as patches in `tests/faults/` and run by `signoff run` 
 |---|---|
 | `src/liberty` | Liberty reader and writer, NLDM lookup, header units |
 | `src/charact` | decks, the ngspice session, measurements, searches, the characteriser |
-| `src/rctree`, `src/spef` | the RC tree in preorder arrays, the SPEF reader and writer |
+| `src/rctree`, `src/spef` | the RC tree in preorder arrays, the SPEF reader and writer for detailed and reduced nets |
 | `src/moments` | moments, central moments and bounds, and a dense second method for the tests |
-| `src/cases`, `src/invariants` | the net generator and truth decks, the truth runs and invariant checks |
+| `src/pi` | the pi model from y1..y3 and the load pin capacitances from Liberty |
+| `src/cases`, `src/invariants` | the net generator, truth decks and netlists, the truth runs and invariant checks |
 | `app/` | the `ubtau` command |
 | `cells/`, `decks/` | Liberty templates and SPICE deck templates |
 | `lib/CORNER/` | the written libraries, one per cell and corner, generated |
 | `designs/` | the shift register that Yosys maps onto every written library |
+| `sta/` | OpenSTA sessions that read a case with its detailed or reduced SPEF |
 | `signoff/` | `ubtau.toml`, the locked limits and `pending` |
 | `tests/` | GoogleTest units, the Yosys mapping test, fixtures from elsewhere (`fixtures/`) |
 | `tests/cases/` | the generated nets, truth decks and manifests (generated by `ubtau cases`, committed) |
