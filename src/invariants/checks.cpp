@@ -5,6 +5,7 @@
 #include <cstdio>
 #include <fstream>
 #include <sstream>
+#include <stdexcept>
 
 namespace ubtau::invariants {
 
@@ -169,6 +170,17 @@ ListComparison compareWithList(const std::string& caseName, const std::vector<Mi
     if (!missed)
       result.passing.push_back(key);
   return result;
+}
+
+Miss missFromKey(const std::string& key) {
+  const std::string prefix = "misses:";
+  auto first = key.find('/');
+  auto last = key.rfind('/');
+  if (key.rfind(prefix, 0) != 0 || first == std::string::npos || last <= first + 1 || first == prefix.size() ||
+      last + 1 == key.size())
+    throw std::invalid_argument("'" + key + "' is not misses:CASE/NODE/CHECK");
+  return {key.substr(prefix.size(), first - prefix.size()), key.substr(first + 1, last - first - 1),
+          key.substr(last + 1), ""};
 }
 
 bool isInvariantCheck(const std::string& check) {

@@ -44,6 +44,10 @@ std::vector<Miss> checkInvariants(const std::string& caseName, const rctree::RcT
 std::vector<Miss> checkMoments(const std::string& caseName, const rctree::RcTree& tree,
                                const moments::Moments& moments, const Margins& margins = {});
 
+// The case, node and check of a row key; a key without "misses:" and two
+// slashes is refused
+Miss missFromKey(const std::string& key);
+
 // The misses: rows of a pending list, key to reason. A pattern row (with a
 // *), a row listed twice or a row with no values is refused.
 std::map<std::string, std::string> listedMisses(const std::string& pendingPath);

@@ -49,6 +49,14 @@ awk 'function off(value, expected) { return (value - expected) / expected > 1e-9
      END { if (found != 2) bad = bad " " found " of 2 lines"; if (bad != "") { print "hand: " bad; exit 1 } }' \
   "$work/hand.reduced.spef"
 
+# a net with no resistance at all is one capacitor, and the command says so
+sed -n '1,/^\*D_NET/p' "$work/hand.spef" > "$work/lumped.spef"
+printf '\n*CONN\n*I drv:Q O *D sg13g2_dfrbp_1\n\n*CAP\n1 drv:Q 2\n*END\n' >> "$work/lumped.spef"
+"$ubtau" reduce "$work/lumped.spef" --lib "$lib" --output "$work/lumped.reduced.spef" 2> "$work/lumped.err"
+grep -q "net n has no resistance; its pi is one capacitor" "$work/lumped.err" ||
+  { echo "lumped: not reported: $(cat "$work/lumped.err")"; exit 1; }
+grep -qx '\*C2_R1_C1 2 0 0' "$work/lumped.reduced.spef" || { echo "lumped: $(grep C2_R1_C1 "$work/lumped.reduced.spef")"; exit 1; }
+
 # refusals name the file and line, or the net, and write nothing
 refused() {
   local what="$1" words="$2"
@@ -66,4 +74,4 @@ refused "a missing Liberty" "nokit.lib" "$work/hand.spef" --lib "$work/nokit.lib
 sed 's/^\*I s1:D I \*D sg13g2_dfrbp_1$/*I s1:D I *D nokit_dff/' "$work/hand.spef" > "$work/unknown.spef"
 refused "a sink cell with no Liberty" "net n: load pin s1:D" "$work/unknown.spef" --lib "$lib"
 refused "an unknown pin attribute" "rise" "$work/hand.spef" --lib "$lib" --pin-capacitance rise
-echo "ubtau reduce passed the hand net and five refusals"
+echo "ubtau reduce passed the hand net, the one-capacitor net and five refusals"

@@ -223,6 +223,16 @@ TEST(ListedMisses, ComparisonKeepsToItsOwnChecks) {
   EXPECT_TRUE(invariants::compareWithList("chain_5_a", {pi}, listed, owner).exact());
 }
 
+TEST(ListedMisses, KeysSplitIntoCaseNodeAndCheck) {
+  auto miss = invariants::missFromKey("misses:chain_5_a/drv:Q/pi-moments-wire");
+  EXPECT_EQ(miss.caseName, "chain_5_a");
+  EXPECT_EQ(miss.node, "drv:Q");
+  EXPECT_EQ(miss.check, "pi-moments-wire");
+  EXPECT_EQ(invariants::missFromKey("misses:a/top/u1:A/area-step").node, "top/u1:A");
+  for (const char* garbled : {"misses:a/area-step", "brief:a/b/c", "misses:/b/c", "misses:a/b/", "misses:a//c"})
+    EXPECT_THROW(invariants::missFromKey(garbled), std::invalid_argument) << garbled;
+}
+
 TEST(ListedMisses, InvariantChecksAreKnownByName) {
   for (const char* check : {"mu2", "mu3", "additive", "lower-step", "upper-ramp10", "area-ramp1000", "gap-rise-ramp50",
                             "gap-path-ramp200"})

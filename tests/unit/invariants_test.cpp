@@ -56,13 +56,7 @@ TEST(ListedMisses, NameCasesNodesAndChecks) {
       checks.push_back(kind + input.name);
 
   for (const auto& [key, reason] : listed) {
-    std::string rest = key.substr(std::string("misses:").size());
-    auto first = rest.find('/');
-    auto last = rest.rfind('/');
-    ASSERT_TRUE(first != std::string::npos && last > first) << key;
-    std::string caseName = rest.substr(0, first);
-    std::string node = rest.substr(first + 1, last - first - 1);
-    std::string check = rest.substr(last + 1);
+    auto [caseName, node, check, values] = invariants::missFromKey(key);
     if (check.rfind("pi-", 0) == 0 || check.rfind("opensta-", 0) == 0)
       continue;  // the pi and OpenSTA tests name their own rows
     ASSERT_NE(std::find(names.begin(), names.end(), caseName), names.end()) << key << ": no such case";

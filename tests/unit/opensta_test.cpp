@@ -456,13 +456,7 @@ INSTANTIATE_TEST_SUITE_P(Cases, OpenSta, testing::ValuesIn(caseNames()),
 TEST(ListedOpenStaMisses, NameCasesAndPins) {
   auto names = caseNames();
   for (const auto& [key, reason] : invariants::listedMisses(root + "/signoff/pending")) {
-    std::string rest = key.substr(std::string("misses:").size());
-    auto first = rest.find('/');
-    auto last = rest.rfind('/');
-    ASSERT_TRUE(first != std::string::npos && last > first) << key;
-    std::string caseName = rest.substr(0, first);
-    std::string node = rest.substr(first + 1, last - first - 1);
-    std::string check = rest.substr(last + 1);
+    auto [caseName, node, check, values] = invariants::missFromKey(key);
     if (!ownsOpenStaCheck(check))
       continue;
 

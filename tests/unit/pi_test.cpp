@@ -226,14 +226,12 @@ INSTANTIATE_TEST_SUITE_P(Cases, PiMoments, testing::ValuesIn(caseNames()),
 TEST(ListedPiMisses, NameCasesAndDrivers) {
   auto names = caseNames();
   for (const auto& [key, reason] : invariants::listedMisses(root + "/signoff/pending")) {
-    std::string check = key.substr(key.rfind('/') + 1);
+    auto [caseName, node, check, values] = invariants::missFromKey(key);
     if (check.rfind("pi-", 0) != 0)
       continue;
     EXPECT_TRUE(isPiCheck(check)) << key << ": no such check";
-    std::string rest = key.substr(std::string("misses:").size());
-    std::string caseName = rest.substr(0, rest.find('/'));
     ASSERT_NE(std::find(names.begin(), names.end(), caseName), names.end()) << key << ": no such case";
     auto tree = spef::readNet(root + "/tests/cases/" + caseName + ".spef");
-    EXPECT_EQ(rest.substr(caseName.size() + 1, rest.rfind('/') - caseName.size() - 1), tree.name[0]) << key;
+    EXPECT_EQ(node, tree.name[0]) << key;
   }
 }

@@ -7,6 +7,8 @@
 #include "spef/reduced_spef.h"
 #include "spef/spef_reader.h"
 
+#include "marked_line.h"
+
 using ubtau::rctree::InputError;
 using namespace ubtau::spef;
 
@@ -70,14 +72,7 @@ const std::string goodNet = R"(*R_NET n1 9.2
 
 // The line marked "// refused" must be the one named
 void expectRefused(const std::string& text, const std::string& words) {
-  int marked = 0;
-  std::istringstream lines(text);
-  std::string line;
-  for (int number = 1; std::getline(lines, line); ++number)
-    if (line.find("// refused") != std::string::npos) {
-      marked = number;
-      break;
-    }
+  int marked = ubtau::samples::markedLine(text);
   ASSERT_GT(marked, 0) << "no line marked in the text";
   try {
     readText(text);

@@ -6,6 +6,8 @@
 
 #include "spef/spef_reader.h"
 
+#include "marked_line.h"
+
 using ubtau::rctree::InputError;
 using ubtau::rctree::RcTree;
 using namespace ubtau::spef;
@@ -50,14 +52,7 @@ double capacitanceAt(const RcTree& tree, const std::string& node) {
 
 // The text marks the line that must be refused with "// refused"
 void expectRefused(const std::string& text, const std::string& words) {
-  int marked = 0;
-  std::istringstream lines(text);
-  std::string line;
-  for (int number = 1; std::getline(lines, line); ++number)
-    if (line.find("// refused") != std::string::npos) {
-      marked = number;
-      break;
-    }
+  int marked = ubtau::samples::markedLine(text);
   ASSERT_GT(marked, 0) << "no line marked in the text";
 
   try {
