@@ -45,6 +45,7 @@ void emit(const std::string& text, const std::string& output) {
   makeParents(output);
   std::ofstream file(output);
   file << text;
+  file.close();
   if (!file)
     throw std::runtime_error("cannot write " + output);
 }
@@ -281,6 +282,9 @@ int reduce(const std::vector<std::string>& arguments, const std::string& command
         net.loads.push_back({pin.name, -moments.m1[pin.node]});
       }
     }
+    if (net.driverCell.empty())
+      throw std::invalid_argument("net " + tree.net + " is driven by the port " + net.driver +
+                                  ", and *CELL of a reduced net needs a driving cell");
     if (net.pi.lumped())
       std::cerr << "net " << tree.net << " has no resistance; its pi is one capacitor of " << net.pi.near << " F\n";
     nets.push_back(net);
@@ -291,6 +295,8 @@ int reduce(const std::vector<std::string>& arguments, const std::string& command
   style.res = input.header.kilohm ? ubtau::spef::SpefStyle::Res::kohm : ubtau::spef::SpefStyle::Res::ohm;
   style.nameMap = input.header.nameMap;
   style.delimiter = input.header.delimiter;
+  style.divider = input.header.divider;
+  style.busDelimiter = input.header.busDelimiter;
   style.design = input.header.design;
   style.program = "ubtau reduce";
   style.version = "1.0";

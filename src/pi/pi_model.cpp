@@ -32,7 +32,7 @@ PiModel synthesize(const AdmittanceMoments& moments, const std::string& net) {
   if (!std::isfinite(y1) || !std::isfinite(y2) || !std::isfinite(y3))
     throw ImpossibleMoments(net, "admittance moments are not finite (" + values(moments) + ")");
   if (!(y1 > 0))
-    throw ImpossibleMoments(net, "no RC tree has y1 <= 0 (" + values(moments) + ")");
+    throw ImpossibleMoments(net, "a net with no capacitance (y1 <= 0) has no pi (" + values(moments) + ")");
   if (y2 > 0)
     throw ImpossibleMoments(net, "no RC tree has y2 > 0 (" + values(moments) + ")");
   if (y3 < 0)
@@ -48,6 +48,11 @@ PiModel synthesize(const AdmittanceMoments& moments, const std::string& net) {
   pi.resistance = -(y3 * y3) / (y2 * y2 * y2);
   pi.far = (y2 * y2) / y3;
   pi.near = y1 - pi.far;
+
+  // A net with nothing at the driver side gives a near capacitance of zero
+  // less a few units of rounding, which is kept as zero
+  if (pi.near < 0 && pi.near >= -1e-12 * y1)
+    pi.near = 0;
   if (pi.near < 0)
     throw ImpossibleMoments(net, "the far capacitance " + number(pi.far) + " F exceeds y1 (" +
                                      values(moments) + ")");

@@ -36,8 +36,9 @@ class ImpossibleMoments : public std::invalid_argument {
 };
 
 // resistance = -y3^2 / y2^3, far = y2^2 / y3, near = y1 - far. Only y2 and
-// y3 both exactly zero give one capacitor; y1 <= 0, y2 > 0, y3 < 0, one of
-// y2 and y3 zero without the other, or a negative near are refused.
+// y3 both exactly zero give one capacitor. y1 <= 0, y2 > 0, y3 < 0, one of
+// y2 and y3 zero without the other, and a near below zero by more than
+// rounding (1e-12 of y1) are refused.
 PiModel synthesize(const AdmittanceMoments& moments, const std::string& net);
 
 // The pi's own moments in closed form: y1 = near + far,

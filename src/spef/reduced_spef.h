@@ -18,8 +18,8 @@ struct ReducedLoad {
 
 struct ReducedNet {
   std::string net;
-  std::string driver;      // INSTANCE:PIN or a port
-  std::string driverCell;  // empty for a port
+  std::string driver;      // INSTANCE:PIN
+  std::string driverCell;  // required, so a net driven by a port has no reduced form here
   pi::PiModel pi;
   std::vector<ReducedLoad> loads;
 };

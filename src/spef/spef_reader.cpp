@@ -324,9 +324,12 @@ void SpefReader::headerKeyword(const Fields& fields) {
       refuse(here(), word + " '" + mark + "' is not one of . / : |");
     if (word == "*DELIMITER")
       delimiter_ = header_.delimiter = mark[0];
+    else
+      header_.divider = mark[0];
   } else if (word == "*BUS_DELIMITER") {
     if (fields.size() != 2 && fields.size() != 3)
       refuse(here(), "*BUS_DELIMITER has " + std::to_string(fields.size()) + " fields, expected 2 or 3");
+    header_.busDelimiter = fields[1].text + (fields.size() == 3 ? " " + fields[2].text : "");
   } else if (word == "*T_UNIT") {
     unit(fields, timeWords, time_);
   } else if (word == "*C_UNIT") {

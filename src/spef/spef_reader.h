@@ -18,6 +18,8 @@ std::vector<rctree::RcTree> readSpef(std::istream& in, const std::string& file);
 struct SpefHeader {
   std::string design;
   char delimiter = ':';
+  char divider = '/';
+  std::string busDelimiter = "[ ]";
   bool picofarad = false;  // *C_UNIT 1 PF, else written as 1 FF
   bool kilohm = false;     // *R_UNIT 1 KOHM, else written as 1 OHM
   bool nameMap = false;

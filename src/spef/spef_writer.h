@@ -17,6 +17,8 @@ struct SpefStyle {
   Res res = Res::ohm;
   bool nameMap = false;  // net and instance names as *1, *2, ...
   char delimiter = ':';  // the one the tree's pin names use
+  char divider = '/';    // of hierarchical names
+  std::string busDelimiter = "[ ]";
   std::string design = "ubtau";
   std::string date;  // a fixed text, so that the same trees give the same bytes
   std::string vendor = "ubtau";

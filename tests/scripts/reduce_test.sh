@@ -43,11 +43,19 @@ SPEF
 grep -qx '\*R_UNIT 1 KOHM' "$work/hand.reduced.spef" || { echo "hand: the input's resistance unit was not kept"; exit 1; }
 grep -q '^// .*because OpenSTA takes a reduced pi as the whole load' "$work/hand.reduced.spef" ||
   { echo "hand: no header comment on the pin capacitance"; exit 1; }
-awk 'function off(value, expected) { return (value - expected) / expected > 1e-9 || (expected - value) / expected > 1e-9 }
+awk 'function off(value, expected) {
+       if (value !~ /^[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$/) return 1
+       return (value - expected) / expected > 1e-9 || (expected - value) / expected > 1e-9 }
      $1 == "*C2_R1_C1" { found++; if (off($2, 1) || off($3, 0.1) || off($4, 3.72044)) bad = "pi " $2 " " $3 " " $4 }
      $1 == "*RC" { found++; if ($2 != "s1:D" || off($3, 0.372044)) bad = "RC " $2 " " $3 }
      END { if (found != 2) bad = bad " " found " of 2 lines"; if (bad != "") { print "hand: " bad; exit 1 } }' \
   "$work/hand.reduced.spef"
+
+# the header's divider and bus delimiter are kept
+sed 's|^\*DIVIDER /$|*DIVIDER .|; s|^\*BUS_DELIMITER \[ \]$|*BUS_DELIMITER < >|' "$work/hand.spef" > "$work/divider.spef"
+"$ubtau" reduce "$work/divider.spef" --lib "$lib" --output "$work/divider.reduced.spef"
+grep -qx '\*DIVIDER \.' "$work/divider.reduced.spef" && grep -qx '\*BUS_DELIMITER < >' "$work/divider.reduced.spef" ||
+  { echo "divider: not kept"; exit 1; }
 
 # a net with no resistance at all is one capacitor, and the command says so
 sed -n '1,/^\*D_NET/p' "$work/hand.spef" > "$work/lumped.spef"
@@ -73,5 +81,7 @@ refused "a missing SPEF" "nokit.spef" "$work/nokit.spef" --lib "$lib"
 refused "a missing Liberty" "nokit.lib" "$work/hand.spef" --lib "$work/nokit.lib"
 sed 's/^\*I s1:D I \*D sg13g2_dfrbp_1$/*I s1:D I *D nokit_dff/' "$work/hand.spef" > "$work/unknown.spef"
 refused "a sink cell with no Liberty" "net n: load pin s1:D" "$work/unknown.spef" --lib "$lib"
+sed 's/^\*I drv:Q O \*D sg13g2_dfrbp_1$/*P drv I/; s/drv:Q/drv/g' "$work/hand.spef" > "$work/port.spef"
+refused "a net driven by a port" "driven by the port drv" "$work/port.spef" --lib "$lib"
 refused "an unknown pin attribute" "rise" "$work/hand.spef" --lib "$lib" --pin-capacitance rise
-echo "ubtau reduce passed the hand net, the one-capacitor net and five refusals"
+echo "ubtau reduce passed the hand net, the one-capacitor net and six refusals"

@@ -76,6 +76,20 @@ TEST(PiModel, OneResistorIsItsOwnPi) {
   EXPECT_FALSE(model.lumped());
 }
 
+// Nothing at the driver: near comes out as zero less rounding, and stays zero
+TEST(PiModel, NothingAtTheDriverGivesNoNearCapacitor) {
+  for (double resistance : {100.0, 7.1, 0.3})
+    for (double far : {1e-15, 3e-15, 2.72044e-15}) {
+      auto tree = rootOnly();
+      addNode(tree, 0, resistance, far);
+      auto model = pi::synthesize(treeMoments(tree), "no_near");
+      EXPECT_GE(model.near, 0.0) << resistance << " ohm, " << far << " F";
+      EXPECT_LE(model.near, 1e-12 * far) << resistance << " ohm, " << far << " F";
+      EXPECT_TRUE(closeTo(model.far, far, kHand)) << model.far;
+      EXPECT_TRUE(closeTo(model.resistance, resistance, kHand)) << model.resistance;
+    }
+}
+
 // 1 fF at the driver, 10 ohm to 2 fF, 20 ohm to 3 fF:
 //   m1 = -10 (5 fF) = -5e-14 s and -5e-14 - 20 (3 fF) = -1.1e-13 s
 //   y2 = 2f (-5e-14) + 3f (-1.1e-13) = -4.3e-28
@@ -146,6 +160,8 @@ TEST(PiModel, RefusesImpossibleSigns) {
   expectRefused({1e-15, 0, 1e-41}, "only one of y2 and y3");
   expectRefused({1e-15, -1e-28, 0}, "only one of y2 and y3");
   expectRefused({1e-15, -1e-28, 1e-42}, "exceeds y1");
+  expectRefused({1e-15, -1e-30, 1e-45 * (1 - 2e-12)}, "exceeds y1");
+  EXPECT_EQ(pi::synthesize({1e-15, -1e-30, 1e-45 * (1 - 0.5e-12)}, "within_rounding").near, 0.0);
   expectRefused({NAN, -1e-28, 1e-41}, "not finite");
 }
 

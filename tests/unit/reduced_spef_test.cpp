@@ -119,6 +119,18 @@ TEST(ReducedSpef, PicofaradKilohmAndNameMapRoundTrip) {
   expectSame(nets[1], second);
 }
 
+TEST(ReducedSpef, DividerAndBusDelimiterAreTheStyles) {
+  SpefStyle style;
+  style.divider = '.';
+  style.busDelimiter = "< >";
+  auto net = sampleNet();
+  net.driver = "top.u1:Q";
+  auto text = written({net}, style);
+  EXPECT_NE(text.find("*DIVIDER .\n"), std::string::npos) << text;
+  EXPECT_NE(text.find("*BUS_DELIMITER < >\n"), std::string::npos) << text;
+  EXPECT_EQ(readText(text)[0].driver, "top.u1:Q");
+}
+
 TEST(ReducedSpef, CommentFollowsTheFirstLine) {
   auto text = written({sampleNet()}, SpefStyle{});
   EXPECT_EQ(text.rfind("*SPEF \"IEEE 1481-1998\"\n// a header comment\n*DESIGN", 0), 0u) << text;

@@ -48,7 +48,7 @@ The reader takes IEEE 1481 detailed nets with `*NAME_MAP`, `*PORTS` and the head
 
 ### Test nets
 
-`ubtau cases` writes the nets of `tests/cases/` and `tests/cases/unseen/` from fixed seeds, one seed a net, listed with topology, size and load in each folder's `manifest.csv`. There are chains, stars (one segment to a hub, then branches) and unbalanced trees (one subtree takes most of the nodes at every split) of 5 to 200 nodes, with segments of 1 to 30 ohm and nodes of 0.05 to 2 fF. The driver is Q of sg13g2_dfrbp_1 and the sinks are its inputs. Node capacitances are scaled so that the wire plus 5 fF a sink is at most 0.8 of the last load index of the driver's table (0.24 pF); `star_200_over` and `unbalanced_200_over` are kept past that as edge cases. The SPEF files use FF or PF, OHM or KOHM, some with a name map. Each net is also written as a SPICE subcircuit in SI straight from the generator (`NAME.sp`), and every ngspice run uses that deck, so no reference passes through the reader. A Verilog module per net (`NAME.v`, the driver and sink instances with the net named as in the SPEF) lets OpenSTA link every case. A test regenerates every file and compares the bytes.
+`ubtau cases` writes the nets of `tests/cases/` and `tests/cases/unseen/` from fixed seeds, one seed a net, listed with topology, size and load in each folder's `manifest.csv`. There are chains, stars (one segment to a hub, then branches) and unbalanced trees (one subtree takes most of the nodes at every split) of 5 to 200 nodes, with segments of 1 to 30 ohm and nodes of 0.05 to 2 fF. The driver is Q of sg13g2_dfrbp_1 and the sinks are its inputs. Node capacitances are scaled so that the wire plus 5 fF a sink is at most 0.8 of the last load index of the driver's table (0.24 pF); `star_200_over` and `unbalanced_200_over` are kept past that as edge cases. The SPEF files use FF or PF, OHM or KOHM, some with a name map. Each net is also written as a SPICE subcircuit in SI straight from the generator (`NAME.sp`), and every ngspice run uses that deck, so no reference passes through the reader. A Verilog module per net (`NAME.v`, the driver and sink instances with the net named as in the SPEF) lets OpenSTA link the case. The OpenSTA test links those of `tests/cases`, and the unseen nets are not given to OpenSTA yet. A test regenerates every file and compares the bytes.
 
 ### Invariant tests
 
@@ -77,7 +77,7 @@ Four faults are planted as patches in `tests/faults/` and run by `signoff run` a
 | resistance | -y3² / y2³ | second number |
 | near capacitor (at the driver) | y1 - far | first number |
 
-SPEF and OpenSTA call the near capacitor C2 and the far one C1, the paper the other way round, so the code says `near` and `far`. Only a net with no resistance at all (y2 and y3 exactly zero) becomes one capacitor, and the command says so on standard error. Every other net keeps its pi, because y3 is far below 1e-30 in SI on every real net. Moments that no RC tree can have (y1 <= 0, y2 > 0, y3 < 0) are refused with the net named. `*LOADS` carries each load's Elmore delay in `*RC`. The header keeps the input's capacitance and resistance units (FF or PF, OHM or KOHM) and name map.
+SPEF and OpenSTA call the near capacitor C2 and the far one C1, the paper the other way round, so the code says `near` and `far`. Only a net with no resistance at all (y2 and y3 exactly zero) becomes one capacitor, and the command says so on standard error. Every other net keeps its pi, because y3 is far below 1e-30 in SI on every real net. Moments that no RC tree can have (y1 <= 0, y2 > 0, y3 < 0) are refused with the net named. `*LOADS` carries each load's Elmore delay in `*RC`. The header keeps the input's capacitance and resistance units (FF or PF, OHM or KOHM, any other unit is written in FF or OHM), its divider, delimiters and name map. A net driven by a port is refused, because `*CELL` needs the driving cell, and a refused net leaves no file.
 
 OpenSTA takes a reduced pi as the whole load of the driver and adds no pin capacitance to it. So each written pi and `*RC` includes the input capacitance of the load pins from the Liberty given with `--lib` (the `capacitance` attribute, or `rise_capacitance` or `fall_capacitance` with `--pin-capacitance`), and the file's header comment says so. A sink on a cell that no Liberty given has is refused. The moments of the wire alone are the paper's RC tree and stay in `ubtau moments`.
 
