@@ -282,9 +282,6 @@ int reduce(const std::vector<std::string>& arguments, const std::string& command
         net.loads.push_back({pin.name, -moments.m1[pin.node]});
       }
     }
-    if (net.driverCell.empty())
-      throw std::invalid_argument("net " + tree.net + " is driven by the port " + net.driver +
-                                  ", and *CELL of a reduced net needs a driving cell");
     if (net.pi.lumped())
       std::cerr << "net " << tree.net << " has no resistance; its pi is one capacitor of " << net.pi.near << " F\n";
     nets.push_back(net);

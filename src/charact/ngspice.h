@@ -6,6 +6,7 @@
 #include <stdexcept>
 #include <string>
 #include <sys/types.h>
+#include <utility>
 #include <vector>
 
 namespace ubtau::charact {
@@ -17,6 +18,13 @@ class SimulationError : public std::runtime_error {
 
 // Makes the folder and its parents; an error names the one that failed
 void makeFolders(const std::string& path);
+
+// Runs a program with standard output and error in one log. A failed start,
+// a signal, a non-zero exit or, when timeoutSeconds is above 0, a run past it
+// is a SimulationError naming the log.
+using Environment = std::vector<std::pair<std::string, std::string>>;
+void runProgram(const std::vector<std::string>& arguments, const std::string& logPath,
+                const Environment& environment = {}, int timeoutSeconds = 0);
 
 // The values of the .meas lines of one run. Every required name must be
 // present with a number; a line that ngspice marks as failed, a missing name

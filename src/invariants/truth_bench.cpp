@@ -1,17 +1,13 @@
 #include "invariants/truth_bench.h"
 
 #include <algorithm>
-#include <cerrno>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
-#include <fcntl.h>
 #include <fstream>
 #include <limits>
 #include <map>
 #include <sstream>
-#include <sys/wait.h>
-#include <unistd.h>
 
 #include "cases/cases.h"
 #include "charact/ngspice.h"
@@ -58,28 +54,6 @@ std::vector<std::string> subcircuitPorts(const std::string& truthDeck) {
   if (ports.empty())
     throw charact::SimulationError("truth deck " + truthDeck + " has no .subckt with ports");
   return ports;
-}
-
-// ngspice -b, one thread, output to a file
-void runBatch(const std::string& program, const std::string& deckPath, const std::string& outputPath) {
-  pid_t child = fork();
-  if (child < 0)
-    throw charact::SimulationError("cannot start " + program);
-  if (child == 0) {
-    setenv("OMP_NUM_THREADS", "1", 1);
-    int output = open(outputPath.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-    if (output < 0 || dup2(output, 1) < 0 || dup2(output, 2) < 0)
-      _exit(127);
-    execlp(program.c_str(), program.c_str(), "-b", deckPath.c_str(), static_cast<char*>(nullptr));
-    _exit(127);
-  }
-  int status = 0;
-  while (waitpid(child, &status, 0) < 0 && errno == EINTR) {
-  }
-  if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
-    throw charact::SimulationError(program + " failed on " + deckPath + " (exit " +
-                                   std::to_string(WIFEXITED(status) ? WEXITSTATUS(status) : -1) + "), see " +
-                                   outputPath);
 }
 
 }  // namespace
@@ -164,7 +138,7 @@ TruthResult TruthBench::run(const rctree::RcTree& tree, const std::string& truth
       if (!file)
         throw charact::SimulationError("cannot write " + deckPath);
     }
-    runBatch(options_.program, deckPath, outputPath);
+    charact::runProgram({options_.program, "-b", deckPath}, outputPath, {{"OMP_NUM_THREADS", "1"}});
 
     std::vector<std::string> required;
     for (int i = 1; i < tree.size(); ++i)

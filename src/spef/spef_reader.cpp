@@ -219,7 +219,7 @@ class SpefReader {
   void beginReducedNet(const Fields& fields);
   void reducedKeyword(const Fields& fields);
   void step(ReducedStep expected, ReducedStep next, const std::string& word);
-  double positive(const Field& field, const UnitScale& scale, const std::string& what, bool zero) const;
+  double nonNegative(const Field& field, const UnitScale& scale, const std::string& what) const;
 
   std::istream& in_;
   std::string file_;
@@ -538,10 +538,10 @@ void SpefReader::endNet() {
 
 // Reduced nets
 
-double SpefReader::positive(const Field& field, const UnitScale& scale, const std::string& what, bool zero) const {
+double SpefReader::nonNegative(const Field& field, const UnitScale& scale, const std::string& what) const {
   double value = parseNumber(field, here(), what);
-  if (value < 0 || (!zero && value == 0))
-    refuse(here(), what + " " + field.text + (zero ? " is negative" : " is not positive"));
+  if (value < 0)
+    refuse(here(), what + " " + field.text + " is negative");
   return scale.toSi(value);
 }
 
@@ -553,7 +553,7 @@ void SpefReader::beginReducedNet(const Fields& fields) {
   if (fields.size() != 3 && !confidence)
     refuse(here(), "*R_NET has " + std::to_string(fields.size()) + " fields, expected a net name and a total capacitance");
   std::string netName = name(fields[1]);
-  positive(fields[2], capacitance_, "total capacitance", true);
+  nonNegative(fields[2], capacitance_, "total capacitance");
   if (confidence && !isCount(fields[4].text))
     refuse(here(), "routing confidence '" + fields[4].text + "' is not a number");
 
@@ -581,7 +581,7 @@ void SpefReader::reducedKeyword(const Fields& fields) {
   if (word == "*DRIVER") {
     if (open.step != ReducedStep::start)
       refuse(here(), "second *DRIVER in net " + net.net + "; one driver a net is read");
-    step(ReducedStep::start, ReducedStep::driver, word);
+    open.step = ReducedStep::driver;
     fieldCount(fields, 2, word);
     net.driver = name(fields[1]);
   } else if (word == "*CELL") {
@@ -591,9 +591,9 @@ void SpefReader::reducedKeyword(const Fields& fields) {
   } else if (word == "*C2_R1_C1") {
     step(ReducedStep::cell, ReducedStep::pi, word);
     fieldCount(fields, 4, word);
-    net.pi.near = positive(fields[1], capacitance_, "near capacitance", true);
-    net.pi.resistance = positive(fields[2], resistance_, "resistance", true);
-    net.pi.far = positive(fields[3], capacitance_, "far capacitance", true);
+    net.pi.near = nonNegative(fields[1], capacitance_, "near capacitance");
+    net.pi.resistance = nonNegative(fields[2], resistance_, "resistance");
+    net.pi.far = nonNegative(fields[3], capacitance_, "far capacitance");
   } else if (word == "*LOADS") {
     step(ReducedStep::pi, ReducedStep::loads, word);
     fieldCount(fields, 1, word);
@@ -603,7 +603,7 @@ void SpefReader::reducedKeyword(const Fields& fields) {
     if (fields.size() > 3 && (fields[3].text == "*Q" || fields[3].text == "*K"))
       refuse(here(), "pole and residue descriptions (" + fields[3].text + ") are not supported");
     fieldCount(fields, 3, word);
-    ReducedLoad load{name(fields[1]), positive(fields[2], time_, "RC delay", true)};
+    ReducedLoad load{name(fields[1]), nonNegative(fields[2], time_, "RC delay")};
     if (!open.loadPins.insert(load.pin).second)
       refuse(here(), "load " + load.pin + " is listed twice in net " + net.net);
     net.loads.push_back(load);
@@ -620,6 +620,13 @@ void SpefReader::reducedKeyword(const Fields& fields) {
   }
 }
 
+std::ifstream openSpef(const std::string& path) {
+  std::ifstream in(path);
+  if (!in)
+    throw InputError(path, 0, "cannot open SPEF file " + path);
+  return in;
+}
+
 }  // namespace
 
 std::vector<ReducedNet> readReducedSpef(std::istream& in, const std::string& file) {
@@ -632,16 +639,12 @@ std::vector<ReducedNet> readReducedSpef(std::istream& in, const std::string& fil
 }
 
 std::vector<ReducedNet> readReducedSpef(const std::string& path) {
-  std::ifstream in(path);
-  if (!in)
-    throw InputError(path, 0, "cannot open SPEF file " + path);
+  std::ifstream in = openSpef(path);
   return readReducedSpef(in, path);
 }
 
 SpefFile readSpefFile(const std::string& path) {
-  std::ifstream in(path);
-  if (!in)
-    throw InputError(path, 0, "cannot open SPEF file " + path);
+  std::ifstream in = openSpef(path);
   SpefReader reader(in, path);
   SpefFile result;
   for (NetRead& net : reader.read())
@@ -661,9 +664,7 @@ std::vector<RcTree> readSpef(std::istream& in, const std::string& file) {
 }
 
 std::vector<RcTree> readSpef(const std::string& path) {
-  std::ifstream in(path);
-  if (!in)
-    throw InputError(path, 0, "cannot open SPEF file " + path);
+  std::ifstream in = openSpef(path);
   return readSpef(in, path);
 }
 
@@ -679,9 +680,7 @@ RcTree readNet(std::istream& in, const std::string& file) {
 }
 
 RcTree readNet(const std::string& path) {
-  std::ifstream in(path);
-  if (!in)
-    throw InputError(path, 0, "cannot open SPEF file " + path);
+  std::ifstream in = openSpef(path);
   return readNet(in, path);
 }
 

@@ -80,6 +80,15 @@ class NameIndex {
   std::vector<std::string> names_;
 };
 
+// Written value per SI value
+struct Scales {
+  double capacitance, resistance;
+};
+
+Scales scalesOf(const SpefStyle& style) {
+  return {style.cap == SpefStyle::Cap::ff ? 1e15 : 1e12, style.res == SpefStyle::Res::kohm ? 1e3 : 1};
+}
+
 void writeHeader(std::ostream& out, const SpefStyle& style, const std::vector<std::string>& comment) {
   bool femto = style.cap == SpefStyle::Cap::ff;
   bool kilo = style.res == SpefStyle::Res::kohm;
@@ -114,10 +123,7 @@ void writeNameMap(std::ostream& out, const NameIndex& names) {
 void writeSpef(std::ostream& out, const std::vector<RcTree>& trees, const SpefStyle& style) {
   for (const RcTree& tree : trees)
     checkTree(tree);
-  bool femto = style.cap == SpefStyle::Cap::ff;
-  bool kilo = style.res == SpefStyle::Res::kohm;
-  double capacitanceScale = femto ? 1e15 : 1e12;
-  double resistanceScale = kilo ? 1e3 : 1;
+  auto [capacitanceScale, resistanceScale] = scalesOf(style);
   char delimiter = style.delimiter;
 
   writeHeader(out, style, {});
@@ -191,15 +197,17 @@ void writeSpef(std::ostream& out, const std::vector<RcTree>& trees, const SpefSt
 
 void writeReducedSpef(std::ostream& out, const std::vector<ReducedNet>& nets, const SpefStyle& style,
                       const std::vector<std::string>& comment) {
-  double capacitanceScale = style.cap == SpefStyle::Cap::ff ? 1e15 : 1e12;
-  double resistanceScale = style.res == SpefStyle::Res::kohm ? 1e3 : 1;
+  auto [capacitanceScale, resistanceScale] = scalesOf(style);
   char delimiter = style.delimiter;
   auto instance = [&](const std::string& pin) {
     return pin.find(delimiter) == std::string::npos ? std::string() : instanceOf(pin, delimiter);
   };
   for (const ReducedNet& net : nets) {
-    if (net.driver.empty() || net.driverCell.empty())
-      throw std::invalid_argument("net " + net.net + ": a reduced net needs a driver pin and its cell");
+    if (net.driver.empty())
+      throw std::invalid_argument("net " + net.net + " has no driver");
+    if (net.driverCell.empty())
+      throw std::invalid_argument("net " + net.net + ": the driver " + net.driver +
+                                  " has no cell (a port?), and *CELL of a reduced net needs the driving cell");
     for (double value : {net.pi.near, net.pi.resistance, net.pi.far})
       if (!(value >= 0) || !std::isfinite(value))
         throw std::invalid_argument("net " + net.net + ": pi value " + number(value) + " is not a finite, non-negative number");

@@ -82,6 +82,6 @@ refused "a missing Liberty" "nokit.lib" "$work/hand.spef" --lib "$work/nokit.lib
 sed 's/^\*I s1:D I \*D sg13g2_dfrbp_1$/*I s1:D I *D nokit_dff/' "$work/hand.spef" > "$work/unknown.spef"
 refused "a sink cell with no Liberty" "net n: load pin s1:D" "$work/unknown.spef" --lib "$lib"
 sed 's/^\*I drv:Q O \*D sg13g2_dfrbp_1$/*P drv I/; s/drv:Q/drv/g' "$work/hand.spef" > "$work/port.spef"
-refused "a net driven by a port" "driven by the port drv" "$work/port.spef" --lib "$lib"
+refused "a net driven by a port" "the driver drv has no cell" "$work/port.spef" --lib "$lib"
 refused "an unknown pin attribute" "rise" "$work/hand.spef" --lib "$lib" --pin-capacitance rise
 echo "ubtau reduce passed the hand net, the one-capacitor net and six refusals"

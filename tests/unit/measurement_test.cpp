@@ -97,3 +97,22 @@ TEST(NgspiceSession, MeasuresAnRcStep) {
   EXPECT_NEAR(values["t50"], 0.5e-12 + std::log(2.0) * 1e-9, 5e-12);
   EXPECT_EQ(session.transients(), 1);
 }
+
+// The program runner fails on every way a run can go wrong
+TEST(RunProgram, FailsOnExitStartAndTimeOut) {
+  std::string log = "/tmp/ubtau-run-program.log";
+  EXPECT_NO_THROW(ubtau::charact::runProgram({"sh", "-c", "echo $UBTAU_VALUE", "sh"}, log, {{"UBTAU_VALUE", "seen"}}));
+  std::ifstream written(log);
+  std::string line;
+  std::getline(written, line);
+  EXPECT_EQ(line, "seen");
+
+  EXPECT_THROW(ubtau::charact::runProgram({"false"}, log), SimulationError);
+  EXPECT_THROW(ubtau::charact::runProgram({"/tmp/nokit/missing-program"}, log), SimulationError);
+  try {
+    ubtau::charact::runProgram({"sleep", "5"}, log, {}, 1);
+    FAIL() << "a run past its time-out passed";
+  } catch (const SimulationError& error) {
+    EXPECT_NE(std::string(error.what()).find("timed out"), std::string::npos) << error.what();
+  }
+}

@@ -1,11 +1,8 @@
 #include <algorithm>
 #include <cerrno>
-#include <chrono>
 #include <cmath>
-#include <csignal>
 #include <cstdio>
 #include <cstdlib>
-#include <fcntl.h>
 #include <filesystem>
 #include <fstream>
 #include <map>
@@ -13,15 +10,13 @@
 #include <sstream>
 #include <stdexcept>
 #include <string>
-#include <sys/wait.h>
-#include <thread>
-#include <unistd.h>
 #include <utility>
 #include <vector>
 
 #include <gtest/gtest.h>
 
 #include "cases/cases.h"
+#include "charact/ngspice.h"
 #include "invariants/checks.h"
 #include "pi/pi_model.h"
 #include "spef/reduced_spef.h"
@@ -69,51 +64,6 @@ std::string readText(const std::string& path) {
   std::ostringstream text;
   text << file.rdbuf();
   return text.str();
-}
-
-// Running programs
-using Environment = std::vector<std::pair<std::string, std::string>>;
-
-// Runs a program with stdout and stderr in one log. A failed start, a
-// signal, a time-out or a non-zero exit throws, naming the log.
-void runProgram(const std::vector<std::string>& arguments, const Environment& environment,
-                const std::string& logPath) {
-  pid_t child = fork();
-  if (child < 0)
-    throw std::runtime_error("cannot start " + arguments[0]);
-  if (child == 0) {
-    for (const auto& [name, value] : environment)
-      setenv(name.c_str(), value.c_str(), 1);
-    int output = open(logPath.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-    if (output < 0 || dup2(output, 1) < 0 || dup2(output, 2) < 0)
-      _exit(127);
-    std::vector<char*> argv;
-    for (const auto& argument : arguments)
-      argv.push_back(const_cast<char*>(argument.c_str()));
-    argv.push_back(nullptr);
-    execvp(argv[0], argv.data());
-    _exit(127);
-  }
-
-  auto deadline = std::chrono::steady_clock::now() + std::chrono::seconds(runSeconds);
-  int status = 0;
-  while (true) {
-    pid_t done = waitpid(child, &status, WNOHANG);
-    if (done == child)
-      break;
-    if (done < 0 && errno != EINTR)
-      throw std::runtime_error("lost " + arguments[0] + ", see " + logPath);
-    if (std::chrono::steady_clock::now() > deadline) {
-      kill(child, SIGKILL);
-      waitpid(child, &status, 0);
-      throw std::runtime_error(arguments[0] + " timed out after " + std::to_string(runSeconds) + " s, see " +
-                               logPath);
-    }
-    std::this_thread::sleep_for(std::chrono::milliseconds(20));
-  }
-  if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
-    throw std::runtime_error(arguments[0] + " failed (exit " +
-                             std::to_string(WIFEXITED(status) ? WEXITSTATUS(status) : -1) + "), see " + logPath);
 }
 
 // Parsing the session output
@@ -270,7 +220,7 @@ class CaseRun {
       arguments.push_back("--pin-capacitance");
       arguments.push_back(pinCapacitance);
     }
-    runProgram(arguments, {}, folder_ + "/reduce-" + pinCapacitance + ".log");
+    charact::runProgram(arguments, folder_ + "/reduce-" + pinCapacitance + ".log", {}, runSeconds);
 
     auto nets = spef::readReducedSpef(output);
     if (nets.size() != 1 || nets[0].net != name_)
@@ -281,12 +231,12 @@ class CaseRun {
   StaSession session(SessionKind kind, const std::string& spef) {
     std::string stem = kind == SessionKind::reduced ? "reduced_net" : "detailed_net";
     std::string log = folder_ + "/" + stem + ".log";
-    runProgram({"sta", "-no_init", "-exit", root + "/sta/" + stem + ".tcl"},
-               {{"UBTAU_DESIGN", name_},
-                {"UBTAU_LIBERTY", liberty},
-                {"UBTAU_VERILOG", verilog_},
-                {"UBTAU_SPEF", spef}},
-               log);
+    charact::runProgram({"sta", "-no_init", "-exit", root + "/sta/" + stem + ".tcl"}, log,
+                        {{"UBTAU_DESIGN", name_},
+                         {"UBTAU_LIBERTY", liberty},
+                         {"UBTAU_VERILOG", verilog_},
+                         {"UBTAU_SPEF", spef}},
+                        runSeconds);
     try {
       return parseSession(readText(log), kind);
     } catch (const StaOutputError& error) {
