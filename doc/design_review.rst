@@ -182,7 +182,8 @@ tests, and row 20 while reading the reduced SPEF back into OpenSTA.
        written ``*R_NET``, ``find_pi_elmore`` on the driver has no fall pi, and the falling CLK to Q
        arc is timed with the load pins' capacitance alone. On chain_200_a the fall delay drops from
        451.8 ps (detailed SPEF) to 157.6 ps (reduced), and on star_5_c, the closest case, from 176.7 to
-       170.2 ps. The rise edge agrees to 1.3e-4.
+       170.2 ps. The rise edge agrees to 1.3e-4 (all figures printed by
+       ``build/tests/opensta_tests --gtest_filter='Cases/*'``).
      - high
      - None in ubtau, because ``*C2_R1_C1`` has no edge. The pi is written once and is read back
        exactly on rise. A timing run from reduced SPEF in OpenSTA must take its falling driver delays

@@ -95,7 +95,7 @@ OpenSTA takes a reduced pi as the whole load of the driver and adds no pin capac
 
 OpenSTA reduces each edge with that edge's pin capacitance, so the second computation is compared per edge rather than against the mean `capacitance`. On the 56 cases the largest differences were 8.5e-8 (read pi), 9.0e-8 (read Elmore) and 1.3e-7 (OpenSTA's reduction, star_10_c), all at the float precision that OpenSTA stores (`build/tests/opensta_tests --gtest_filter='Cases/*'`).
 
-OpenSTA 3.1 keeps a reduced pi under rise only, so `opensta-read-pi-fall` misses on every case and stands in `signoff/pending` once a case. The test also prints the CLK to Q delay at the driver from both sessions side by side. Rise agrees to 1.3e-4, while fall from the reduced file sees only the load pins and comes out 4% (star_5_c) to 65% (chain_200_a) early (design review row 20).
+OpenSTA 3.1 keeps a reduced pi under rise only, so `opensta-read-pi-fall` misses on every case and stands in `signoff/pending` once a case. The test also prints the CLK to Q delay at the driver from both sessions side by side (same command as above). Rise agrees to 1.3e-4, while fall from the reduced file sees only the load pins and comes out 4% (star_5_c) to 65% (chain_200_a) early (design review row 20).
 
 ## Layout
 
