@@ -1,9 +1,11 @@
 // ubtau command line
 #include <boost/program_options.hpp>
 
+#include <algorithm>
 #include <fstream>
 #include <iostream>
 #include <sstream>
+#include <unordered_map>
 
 #include "cases/cases.h"
 #include "charact/characterizer.h"
@@ -14,6 +16,8 @@
 #include "moments/moments.h"
 #include "pi/load_pins.h"
 #include "pi/pi_model.h"
+#include "sim/crossings.h"
+#include "sim/deck.h"
 #include "spef/reduced_spef.h"
 #include "spef/spef_reader.h"
 #include "spef/spef_writer.h"
@@ -309,6 +313,69 @@ int reduce(const std::vector<std::string>& arguments, const std::string& command
   return 0;
 }
 
+// Delay and slews of every node, or of the nodes named, from the deck's own
+// transient run
+int simulate(const std::vector<std::string>& arguments) {
+  std::string deckPath, output, nodeList;
+  bool statistics = false;
+  options::options_description description("ubtau simulate");
+  description.add_options()
+      ("help", "this text")
+      ("deck", options::value(&deckPath)->required(), "SPICE deck of R, C, one V, .subckt, .tran")
+      ("nodes", options::value(&nodeList), "comma-separated nodes (default every node but the input)")
+      ("statistics", options::bool_switch(&statistics), "steps taken, on standard error")
+      ("output", options::value(&output), "CSV to write (default standard output)");
+  options::positional_options_description positional;
+  positional.add("deck", 1);
+  options::variables_map values;
+  if (!parse(arguments, description, values, &positional, "usage: ubtau simulate DECK.sp [options]\n"))
+    return 0;
+
+  auto deck = ubtau::sim::readDeck(deckPath);
+  auto network = ubtau::sim::buildNetwork(deck);
+  std::unordered_map<std::string, int> index;
+  for (int i = 0; i < network.size(); ++i)
+    index[network.name[i]] = i;
+
+  std::vector<int> nodes;
+  if (nodeList.empty()) {
+    for (const auto& node : deck.nodes)
+      if (index.at(node) != 0)
+        nodes.push_back(index.at(node));
+  } else {
+    std::istringstream names(nodeList);
+    std::string node;
+    while (std::getline(names, node, ',')) {
+      std::transform(node.begin(), node.end(), node.begin(), ::tolower);
+      auto found = index.find(node);
+      if (found == index.end())
+        throw std::runtime_error("node " + node + " is not in " + deckPath);
+      if (found->second == 0)
+        throw std::runtime_error("node " + node + " is the input itself");
+      nodes.push_back(found->second);
+    }
+  }
+
+  ubtau::sim::Transient transient(network, deck.stopTime, deck.maxStep);
+  ubtau::sim::CrossingFinder finder(network, nodes);
+  auto count = transient.run([&](const ubtau::sim::StepView& step) { return finder.observe(step); });
+  auto timings = finder.timings();
+  if (statistics)
+    std::cerr << network.size() << " nodes, " << count.accepted << " steps (" << count.eulerSteps
+              << " backward Euler), " << count.rejected << " rejected\n";
+
+  std::ostringstream csv;
+  csv << "node,delay_ps,slew_20_80_ps,slew_10_90_ps\n";
+  char row[160];
+  for (size_t n = 0; n < nodes.size(); ++n) {
+    std::snprintf(row, sizeof row, ",%.9g,%.9g,%.9g\n", timings[n].delay * 1e12, timings[n].slew2080 * 1e12,
+                  timings[n].slew1090 * 1e12);
+    csv << network.name[nodes[n]] << row;
+  }
+  emit(csv.str(), output);
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -319,6 +386,7 @@ int main(int argc, char** argv) {
       "  cases          write the generated nets, truth decks and manifests of tests/cases\n"
       "  moments        per-node moments and delay bounds of a SPEF net, as CSV\n"
       "  reduce         driving-point pi of every SPEF net, as a reduced SPEF\n"
+      "  simulate       delays and slews of an RC deck from ubtau's own transient run\n"
       "'ubtau COMMAND --help' lists the options\n";
   if (argc < 2) {
     std::cerr << usage;
@@ -337,6 +405,8 @@ int main(int argc, char** argv) {
       return moments(arguments);
     if (subcommand == "reduce")
       return reduce(arguments, joined(argc, argv));
+    if (subcommand == "simulate")
+      return simulate(arguments);
     std::cerr << usage;
     return 2;
   } catch (const std::exception& error) {

@@ -6,7 +6,8 @@ is kept here with its fix and the test or run that covers it. Rows whose part is
 and the part carries the rule when it lands. Rows 10 to 12 are cases from a second reading of the plan,
 rows 13 to 17 were found while building the characteriser, row 18 comes from the reading of the issues
 for the pi, the solver and the effective capacitance, and row 19 was found while building the invariant
-tests, and row 20 while reading the reduced SPEF back into OpenSTA.
+tests, row 20 while reading the reduced SPEF back into OpenSTA, and rows 21 to 24 while building the
+transient solver.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +92,8 @@ tests, and row 20 while reading the reduced SPEF back into OpenSTA.
    * - 9
      - CI lines added to 55 of 60 minutes before four fresh fault builds and the repeated solver bench.
      - medium
-     - Faults build one test target through ccache on one small case; the solver bench runs once.
+     - Faults build one test target through ccache on one small case; the solver bench is one
+       command, which signoff 1.6c nonetheless runs at each corner (row 24).
      - CI time on two cores in the closing note of each landing; the three faults of this landing
        build one test target through ccache and run it on one case (unbalanced_10_b).
    * - 10
@@ -191,3 +193,38 @@ tests, and row 20 while reading the reduced SPEF back into OpenSTA.
      - ``OpenSta.ReadsAndReducesLikeUbtau`` on every case, whose ``opensta-read-pi-fall`` check misses
        on each and is listed by name in ``signoff/pending``; the delays of both sessions are printed
        side by side.
+   * - 21
+     - With the local truncation error taken from divided differences of the node slopes, a chain of
+       10k sections (2 kohm and 500 fF in all) under a 50 ps ramp took 6158 steps against 324 for 1k
+       sections. A node whose own time constant is far below the step keeps the trapezoidal ringing in
+       its slope, amplified by the ratio of step to time constant, so the control held the step near
+       0.1 ps.
+     - medium
+     - The error comes from divided differences of the node voltages since the latest corner, as in
+       SPICE.
+     - The chain table of ``reports/solver.md`` (330 to 335 steps from 1k to 100k sections);
+       ``TransientStiff.NoRingingAfterAStep``.
+   * - 22
+     - With longer steps, the crossing placed on the cubic through both ends' voltages and slopes put
+       the 50% point of unbalanced_100_c node 1 under the 1 ns ramp at 0.29 ps against ngspice's
+       0.63 ps (an error ratio of 3.5). The node's own time constant is near 1e-18 s, so its slope
+       holds the ringing of row 21.
+     - high
+     - The crossing is placed on the polynomial through the step's ends and up to two earlier
+       voltages of the same segment; the slopes are not used.
+     - ``TransientHand.StiffNodeUnderSlowRampTrailsByItsElmoreDelay``; the solver bench on every node
+       of every case.
+   * - 23
+     - ngspice looks for a relative ``.include`` in its working folder before the including deck's
+       folder. A bench trial started from a folder that held another ``deck.sp`` took that one as the
+       reference, with no message.
+     - high
+     - ngspice is started inside each job's own folder.
+     - Every job of the solver bench and ``NgspiceReference.IsTight``.
+   * - 24
+     - signoff 1.6c runs a command bench with ``no_corners`` at each of the three corners of
+       ``ubtau.limits.toml`` at the same time, so the solver bench costs three times its CPU in CI.
+     - medium
+     - None in ubtau; the bench is written to run in its own ``SIGNOFF_DIR`` and is cheap enough to
+       repeat. The three figures of each run are judged.
+     - CI time on two cores in the closing note.

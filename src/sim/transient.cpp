@@ -1,0 +1,219 @@
+#include "sim/transient.h"
+
+#include <algorithm>
+#include <cmath>
+
+namespace ubtau::sim {
+
+namespace {
+
+std::string seconds(double value) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.6g s", value);
+  return text;
+}
+
+}  // namespace
+
+Transient::Transient(const Network& network, double stopTime, double maxStep, TransientOptions options)
+    : network_(network), stopTime_(stopTime), maxStep_(maxStep), options_(options), solver_(network) {
+  int count = network.size();
+  if (count < 2)
+    throw SolverError("the net has no node below the driven node " + (count ? network.name[0] : std::string("")));
+  if (!(stopTime > 0))
+    throw SolverError("the stop time must be above 0");
+
+  // corners of the input inside the run, then the stop time
+  for (double corner : network.input.time)
+    if (corner > 0 && corner < stopTime)
+      breakpoints_.push_back(corner);
+  breakpoints_.push_back(stopTime);
+
+  rootOnly_.assign(count, 0);
+  rootOnly_[0] = 1;
+  rootAndCapacitors_.assign(count, 0);
+  for (int i = 0; i < count; ++i) {
+    rootAndCapacitors_[i] = i == 0 || network.capacitance[i] > 0;
+    inverseCapacitance_.push_back(network.capacitance[i] > 0 ? 1.0 / network.capacitance[i] : 0.0);
+    hasAlgebraic_ = hasAlgebraic_ || !rootAndCapacitors_[i];
+  }
+
+  auto [low, high] = std::minmax_element(network.input.value.begin(), network.input.value.end());
+  double swing = network.input.value.empty() ? 0.0 : *high - *low;
+  tolerance_ = options.tolerance * (swing > 0 ? swing : 1.0);
+
+  voltage_.assign(count, 0.0);
+  slope_.assign(count, 0.0);
+  older_.assign(count, 0.0);
+  oldest_.assign(count, 0.0);
+  nextVoltage_.assign(count, 0.0);
+  nextSlope_.assign(count, 0.0);
+  diagonal_.assign(count, 0.0);
+  rhs_.assign(count, 0.0);
+  zeros_.assign(count, 0.0);
+}
+
+namespace {
+
+// Slopes of the capacitive nodes from the currents into them
+void capacitorSlopes(const Network& network, const std::vector<double>& inverseCapacitance,
+                     const std::vector<double>& voltage, std::vector<double>& slope) {
+  int count = network.size();
+  std::fill(slope.begin() + 1, slope.end(), 0.0);
+  for (int i = 1; i < count; ++i) {
+    int up = network.parent[i];
+    double current = network.conductance[i] * (voltage[up] - voltage[i]);
+    slope[i] += current - network.shunt[i] * voltage[i];
+    if (up > 0)
+      slope[up] -= current;
+  }
+  for (int i = 1; i < count; ++i)
+    slope[i] *= inverseCapacitance[i];
+}
+
+}  // namespace
+
+void Transient::solveStep(double t, double h, bool euler) {
+  int count = network_.size();
+  double inverse = 1.0 / h;
+  for (int i = 1; i < count; ++i) {
+    double c = network_.capacitance[i];
+    if (euler) {
+      diagonal_[i] = c * inverse;
+      rhs_[i] = diagonal_[i] * voltage_[i];
+    } else {
+      diagonal_[i] = 2 * c * inverse;
+      rhs_[i] = diagonal_[i] * voltage_[i] + c * slope_[i];
+    }
+  }
+  diagonal_[0] = 0;
+  rhs_[0] = 0;
+  nextVoltage_[0] = network_.input.at(t + h);
+  solver_.solve(diagonal_, rhs_, rootOnly_, nextVoltage_);
+
+  // a node with no capacitor follows its neighbours, so its slope is the
+  // resistive solve of theirs
+  capacitorSlopes(network_, inverseCapacitance_, nextVoltage_, nextSlope_);
+  nextSlope_[0] = (nextVoltage_[0] - voltage_[0]) / h;
+  if (hasAlgebraic_) {
+    std::fill(rhs_.begin(), rhs_.end(), 0.0);
+    solver_.solve(zeros_, rhs_, rootAndCapacitors_, nextSlope_);
+  }
+}
+
+// Largest local truncation error over the capacitive nodes, against the
+// tolerance. It comes from divided differences of the voltages since the
+// latest corner, as in SPICE, because one taken from the slopes grows with the
+// step over the fastest time constant and would hold a stiff net to tiny steps.
+double Transient::stepError(double h, bool euler) const {
+  double t1 = time_[0] + h, t0 = time_[0], tOlder = time_[1], tOldest = time_[2];
+  double inverseH = 1.0 / h, inverseOld = 1.0 / (t0 - tOlder), inverseOldest = 1.0 / (tOlder - tOldest);
+  double inverseNew2 = 1.0 / (t1 - tOlder), inverseOld2 = 1.0 / (t0 - tOldest), inverse3 = 1.0 / (t1 - tOldest);
+  int kind = points_ < 2 ? 0 : euler || points_ < 3 ? 1 : 2;
+  double worst = 0;
+  for (int i = 1; i < network_.size(); ++i) {
+    if (inverseCapacitance_[i] == 0)
+      continue;
+    double error;
+    if (kind == 0) {
+      // first step after a corner: h^2/2 v'' from the slopes at both ends
+      error = 0.5 * h * std::fabs(nextSlope_[i] - slope_[i]);
+    } else {
+      double new1 = (nextVoltage_[i] - voltage_[i]) * inverseH;
+      double old1 = (voltage_[i] - older_[i]) * inverseOld;
+      double new2 = (new1 - old1) * inverseNew2;
+      if (kind == 1) {
+        error = h * h * std::fabs(new2);
+      } else {
+        double oldest1 = (older_[i] - oldest_[i]) * inverseOldest;
+        double old2 = (old1 - oldest1) * inverseOld2;
+        error = 0.5 * h * h * h * std::fabs((new2 - old2) * inverse3);
+      }
+    }
+    worst = std::max(worst, error);
+  }
+  return worst / tolerance_;
+}
+
+TransientCount Transient::run(const std::function<bool(const StepView&)>& observer) {
+  TransientCount tally;
+
+  // DC point: capacitors open, the input at its value at time 0
+  std::fill(rhs_.begin(), rhs_.end(), 0.0);
+  voltage_[0] = network_.input.at(0);
+  solver_.solve(zeros_, rhs_, rootOnly_, voltage_);
+  std::fill(slope_.begin(), slope_.end(), 0.0);
+
+  double t = 0;
+  double smallest = options_.shrinkLimit * stopTime_;
+  size_t next = 0;
+  double h = std::min(breakpoints_[0], stopTime_) * 1e-3;
+  int eulerLeft = options_.eulerSteps;
+  time_[0] = 0;
+  points_ = 1;
+
+  while (next < breakpoints_.size()) {
+    double corner = breakpoints_[next];
+    if (maxStep_ > 0)
+      h = std::min(h, maxStep_);
+    bool landing = false;
+    if (t + h >= corner - 1e-12 * h) {
+      h = corner - t;
+      landing = true;
+    } else if (t + 2 * h > corner) {
+      h = 0.5 * (corner - t);
+    }
+
+    // the input's slope over this step, for the driven node and the nodes with no capacitor
+    bool euler = eulerLeft > 0 || points_ < 3;
+    slope_[0] = (network_.input.at(t + h) - network_.input.at(t)) / h;
+    if (hasAlgebraic_) {
+      std::fill(rhs_.begin(), rhs_.end(), 0.0);
+      solver_.solve(zeros_, rhs_, rootAndCapacitors_, slope_);
+    }
+    solveStep(t, h, euler);
+
+    double error = stepError(h, euler);
+    double order = euler ? 2.0 : 3.0;
+    if (++tally.accepted + tally.rejected > options_.stepLimit)
+      throw SolverError("the run took more than " + std::to_string(options_.stepLimit) + " steps, at " + seconds(t));
+    if (error > 1.0) {
+      --tally.accepted;
+      ++tally.rejected;
+      h *= std::max(0.2, 0.9 * std::pow(error, -1.0 / order));
+      if (h < smallest)
+        throw SolverError("the step fell below " + seconds(smallest) + " at " + seconds(t));
+      continue;
+    }
+    if (euler)
+      ++tally.eulerSteps;
+
+    double end = landing ? corner : t + h;
+    bool more = observer(StepView{t, end, voltage_, nextVoltage_, std::min(points_ - 1, 2), time_[1], time_[2], older_,
+                                  oldest_});
+    slope_.swap(nextSlope_);
+    oldest_.swap(older_);
+    older_.swap(voltage_);
+    voltage_.swap(nextVoltage_);
+    time_[2] = time_[1];
+    time_[1] = time_[0];
+    time_[0] = end;
+    points_ = std::min(points_ + 1, 4);
+    t = end;
+    if (!more)
+      break;
+
+    double grow = error > 0 ? std::min(2.0, 0.9 * std::pow(error, -1.0 / order)) : 2.0;
+    h *= std::max(grow, 0.2);
+    if (landing) {
+      ++next;
+      eulerLeft = options_.eulerSteps;
+      points_ = 1;
+    } else {
+      --eulerLeft;
+    }
+  }
+  return tally;
+}
+
+}  // namespace ubtau::sim
