@@ -6,8 +6,8 @@ is kept here with its fix and the test or run that covers it. Rows whose part is
 and the part carries the rule when it lands. Rows 10 to 12 are cases from a second reading of the plan,
 rows 13 to 17 were found while building the characteriser, row 18 comes from the reading of the issues
 for the pi, the solver and the effective capacitance, and row 19 was found while building the invariant
-tests, row 20 while reading the reduced SPEF back into OpenSTA, and rows 21 to 24 while building the
-transient solver.
+tests, row 20 while reading the reduced SPEF back into OpenSTA, rows 21 to 24 while building the
+transient solver, and rows 25 to 28 from a fresh reading of it.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +196,7 @@ transient solver.
    * - 21
      - With the local truncation error taken from divided differences of the node slopes, a chain of
        10k sections (2 kohm and 500 fF in all) under a 50 ps ramp took 6158 steps against 324 for 1k
-       sections. A node whose own time constant is far below the step keeps the trapezoidal ringing in
+       sections (a run of ``solver_timing`` before the change). A node whose own time constant is far below the step keeps the trapezoidal ringing in
        its slope, amplified by the ratio of step to time constant, so the control held the step near
        0.1 ps.
      - medium
@@ -228,3 +228,33 @@ transient solver.
      - None in ubtau; the bench is written to run in its own ``SIGNOFF_DIR`` and is cheap enough to
        repeat. The three figures of each run are judged.
      - CI time on two cores in the closing note.
+   * - 25
+     - The first step after a corner still took its error from the slopes, and a step below 1e-9 of
+       TSTOP stopped the run. Decks that ngspice runs were refused: two RC sections with TSTOP of
+       10 us, chain_200_a behind a 5 ohm resistor under the step, and a 10 mohm section at the driver
+       (time constant 1e-16 s) with TSTOP of 20 ns.
+     - high
+     - The first step's error is one backward Euler step against two of half the size. The floor in
+       seconds is gone; the run fails after 20 million steps or when a step no longer advances the
+       time.
+     - ``TransientStiff.TinyDriverSectionWithALongStopTime`` at TSTOP of 20 ns and 10 us against the
+       closed form.
+   * - 26
+     - A deck line holding only a form feed, or only carriage returns, crashed the reader (an empty
+       card).
+     - high
+     - Any line of whitespace is blank.
+     - ``DeckLines.LinesOfOtherWhitespaceAreBlank``.
+   * - 27
+     - The input's swing ended at its first reversal, so a 1 mV dip half way up a 0 to 1 V PWL made
+       the swing 0 to 0.5 V and the 50% delay 11.4 ps against 15.0 ps at the 0.5 V level. A small
+       undershoot before the rise made the edge a falling one.
+     - medium
+     - The swing runs from the value at time 0 to the value farthest from it.
+     - ``InputEdge.RunsToTheValueFarthestFromTheStart``.
+   * - 28
+     - The bench printed its error ratios to four significant digits, so a ratio of 1.00004 would read
+       as 1 and meet a limit of at most 1.
+     - medium
+     - The figures are printed to nine significant digits.
+     - ``SolverComparison.FigureJustPastTheLimitIsNotRoundedToIt``.

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 
 namespace ubtau::bench {
 
@@ -14,6 +15,12 @@ constexpr double absoluteFloor = 0.1e-12;  // s
 
 double errorRatio(double solver, double reference) {
   return std::fabs(solver - reference) / std::max(relativeLimit * std::fabs(reference), absoluteFloor);
+}
+
+std::string figureLine(const std::string& name, double value) {
+  char text[64];
+  std::snprintf(text, sizeof text, " = %.9g", value);
+  return name + text;
 }
 
 double PointResult::slewRatio() const {

@@ -17,6 +17,10 @@ struct NodeTiming {
 // that is larger; 1 is the limit
 double errorRatio(double solver, double reference);
 
+// "name = value" for the sign-off, at full precision so that a ratio just
+// past 1 is never printed as 1
+std::string figureLine(const std::string& name, double value);
+
 struct PointResult {
   std::string caseName, input, node;
   NodeTiming solver, reference;

@@ -209,8 +209,8 @@ int runBench(int argc, char** argv) {
 
   for (const auto& input : inputs)
     std::cout << worstLine(input.name, worstByInput.at(input.name)) << "\n";
-  std::cout << "delay_error_ratio = " << ratio(worstDelay) << "\n";
-  std::cout << "slew_error_ratio = " << ratio(worstSlew) << "\n";
+  std::cout << bench::figureLine("delay_error_ratio", worstDelay) << "\n";
+  std::cout << bench::figureLine("slew_error_ratio", worstSlew) << "\n";
   std::cout << "points_compared = " << points << std::endl;
 
   double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();

@@ -175,6 +175,9 @@ int main(int argc, char** argv) {
     }
 
     std::cout << "## ngspice settings on " << title << " (" << timed->nodes.size() << " nodes)\n\n"
+              << "Each setting ran the same deck.sp and is compared with the reference on every node. The loosest "
+                 "setting that meets the limit is the first one below the reference, in this order, whose worst "
+                 "ratio is at most 1.\n\n"
               << "| setting | worst error ratio against the reference | CPU s, one run |\n|---|---|---|\n";
     for (size_t s = 0; s < settings.size(); ++s)
       std::cout << "| " << settings[s].name << " | " << number(ratio[s]) << " | " << number(once[s].cpu) << " |\n";
@@ -195,6 +198,8 @@ int main(int argc, char** argv) {
       }
     std::vector<std::string> labels{"ubtau simulate", "ngspice -b, reference", "ngspice -b, " + settings[matched].name};
     std::cout << "## Run time, median of " << repeat << " interleaved runs\n\n"
+              << "Each program ran as its own process in the same folder, one after the other in turn, and the "
+                 "kernel's account of the child gives its CPU time.\n\n"
               << "| program | wall s | CPU s | wall ratio to ubtau | CPU ratio to ubtau |\n|---|---|---|---|---|\n";
     for (size_t c = 0; c < commands.size(); ++c)
       std::cout << "| " << labels[c] << " | " << number(median(wall[c])) << " | " << number(median(cpu[c])) << " | "
@@ -203,6 +208,9 @@ int main(int argc, char** argv) {
 
     // chains of fixed total R and C, so every length has the same time constants
     std::cout << "\n## Chains, ubtau simulate, every node reported\n\n"
+              << "Every chain has 2 kohm and 500 fF in all, so its time constants do not change with its length, "
+                 "and runs under a 50 ps ramp to 10 ns. The step count stays the same, so the CPU time per node "
+                 "shows how a run grows with the net.\n\n"
               << "| nodes | steps | wall s | CPU s | CPU per node, us | CPU per node and step, ns | peak memory, MB |\n"
               << "|---|---|---|---|---|---|---|\n";
     for (int nodes : {1000, 10000, 100000}) {

@@ -91,18 +91,11 @@ class StepPolynomial {
 InputEdge inputEdge(const Waveform& input) {
   InputEdge edge;
   edge.from = edge.to = input.at(0);
-  size_t k = 0;
-  while (k < input.value.size() && (input.time[k] <= 0 || input.value[k] == edge.from))
-    ++k;
-  if (k == input.value.size())
+  for (size_t k = 0; k < input.value.size(); ++k)
+    if (input.time[k] > 0 && std::fabs(input.value[k] - edge.from) > std::fabs(edge.to - edge.from))
+      edge.to = input.value[k];
+  if (edge.to == edge.from)
     throw SolverError("the input never switches");
-  bool rising = input.value[k] > edge.from;
-  edge.to = input.value[k];
-  for (++k; k < input.value.size(); ++k) {
-    if (rising ? input.value[k] < edge.to : input.value[k] > edge.to)
-      break;
-    edge.to = input.value[k];
-  }
   return edge;
 }
 

@@ -7,8 +7,8 @@
 
 namespace ubtau::sim {
 
-// The input's first edge: from its value at time 0 to the end of the first
-// monotone run of corners that leaves it
+// The input's swing: from its value at time 0 to the value farthest from it.
+// Every level is crossed first in that direction.
 struct InputEdge {
   double from = 0, to = 0;  // V
   bool rising() const { return to > from; }

@@ -196,8 +196,10 @@ DeckText splitCards(const std::string& text, const std::string& path) {
       continue;
     }
     std::string content = withoutComment(line);
-    size_t first = content.find_first_not_of(" \t");
-    if (first == std::string::npos || content[first] == '*')
+    size_t first = 0;
+    while (first < content.size() && isSpace(content[first]))
+      ++first;
+    if (first == content.size() || content[first] == '*')
       continue;
     if (content[first] == '+') {
       if (deck.cards.empty())

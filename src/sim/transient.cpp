@@ -51,6 +51,8 @@ Transient::Transient(const Network& network, double stopTime, double maxStep, Tr
   diagonal_.assign(count, 0.0);
   rhs_.assign(count, 0.0);
   zeros_.assign(count, 0.0);
+  halfway_.assign(count, 0.0);
+  halves_.assign(count, 0.0);
 }
 
 namespace {
@@ -102,36 +104,50 @@ void Transient::solveStep(double t, double h, bool euler) {
 }
 
 // Largest local truncation error over the capacitive nodes, against the
-// tolerance. It comes from divided differences of the voltages since the
+// tolerance. It comes from divided differences of the node voltages since the
 // latest corner, as in SPICE, because one taken from the slopes grows with the
 // step over the fastest time constant and would hold a stiff net to tiny steps.
 double Transient::stepError(double h, bool euler) const {
   double t1 = time_[0] + h, t0 = time_[0], tOlder = time_[1], tOldest = time_[2];
   double inverseH = 1.0 / h, inverseOld = 1.0 / (t0 - tOlder), inverseOldest = 1.0 / (tOlder - tOldest);
   double inverseNew2 = 1.0 / (t1 - tOlder), inverseOld2 = 1.0 / (t0 - tOldest), inverse3 = 1.0 / (t1 - tOldest);
-  int kind = points_ < 2 ? 0 : euler || points_ < 3 ? 1 : 2;
+  bool trapezoidal = !euler && points_ >= 3;
   double worst = 0;
   for (int i = 1; i < network_.size(); ++i) {
     if (inverseCapacitance_[i] == 0)
       continue;
+    double new1 = (nextVoltage_[i] - voltage_[i]) * inverseH;
+    double old1 = (voltage_[i] - older_[i]) * inverseOld;
+    double new2 = (new1 - old1) * inverseNew2;
     double error;
-    if (kind == 0) {
-      // first step after a corner: h^2/2 v'' from the slopes at both ends
-      error = 0.5 * h * std::fabs(nextSlope_[i] - slope_[i]);
+    if (!trapezoidal) {
+      error = h * h * std::fabs(new2);
     } else {
-      double new1 = (nextVoltage_[i] - voltage_[i]) * inverseH;
-      double old1 = (voltage_[i] - older_[i]) * inverseOld;
-      double new2 = (new1 - old1) * inverseNew2;
-      if (kind == 1) {
-        error = h * h * std::fabs(new2);
-      } else {
-        double oldest1 = (older_[i] - oldest_[i]) * inverseOldest;
-        double old2 = (old1 - oldest1) * inverseOld2;
-        error = 0.5 * h * h * h * std::fabs((new2 - old2) * inverse3);
-      }
+      double oldest1 = (older_[i] - oldest_[i]) * inverseOldest;
+      double old2 = (old1 - oldest1) * inverseOld2;
+      error = 0.5 * h * h * h * std::fabs((new2 - old2) * inverse3);
     }
     worst = std::max(worst, error);
   }
+  return worst / tolerance_;
+}
+
+// The first step after a corner has no earlier point, so its error is the
+// difference between one backward Euler step and two of half the size. The
+// whole step is kept in nextVoltage_.
+double Transient::firstStepError(double t, double h) {
+  solveStep(t, 0.5 * h, true);
+  halfway_.swap(nextVoltage_);
+  voltage_.swap(halfway_);
+  solveStep(t + 0.5 * h, 0.5 * h, true);
+  voltage_.swap(halfway_);
+  halves_.swap(nextVoltage_);
+  solveStep(t, h, true);
+
+  double worst = 0;
+  for (int i = 1; i < network_.size(); ++i)
+    if (inverseCapacitance_[i] != 0)
+      worst = std::max(worst, 2 * std::fabs(halves_[i] - nextVoltage_[i]));
   return worst / tolerance_;
 }
 
@@ -145,7 +161,6 @@ TransientCount Transient::run(const std::function<bool(const StepView&)>& observ
   std::fill(slope_.begin(), slope_.end(), 0.0);
 
   double t = 0;
-  double smallest = options_.shrinkLimit * stopTime_;
   size_t next = 0;
   double h = std::min(breakpoints_[0], stopTime_) * 1e-3;
   int eulerLeft = options_.eulerSteps;
@@ -171,9 +186,15 @@ TransientCount Transient::run(const std::function<bool(const StepView&)>& observ
       std::fill(rhs_.begin(), rhs_.end(), 0.0);
       solver_.solve(zeros_, rhs_, rootAndCapacitors_, slope_);
     }
-    solveStep(t, h, euler);
-
-    double error = stepError(h, euler);
+    double error;
+    if (points_ < 2) {
+      error = firstStepError(t, h);
+    } else {
+      solveStep(t, h, euler);
+      error = stepError(h, euler);
+    }
+    if (std::isnan(error))
+      throw SolverError("the step error is not a number at " + seconds(t));
     double order = euler ? 2.0 : 3.0;
     if (++tally.accepted + tally.rejected > options_.stepLimit)
       throw SolverError("the run took more than " + std::to_string(options_.stepLimit) + " steps, at " + seconds(t));
@@ -181,8 +202,8 @@ TransientCount Transient::run(const std::function<bool(const StepView&)>& observ
       --tally.accepted;
       ++tally.rejected;
       h *= std::max(0.2, 0.9 * std::pow(error, -1.0 / order));
-      if (h < smallest)
-        throw SolverError("the step fell below " + seconds(smallest) + " at " + seconds(t));
+      if (!(t + h > t))
+        throw SolverError("the step vanished against the time " + seconds(t));
       continue;
     }
     if (euler)

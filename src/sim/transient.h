@@ -21,7 +21,6 @@ struct TransientOptions {
   double tolerance = 1e-6;
   int eulerSteps = 2;           // after each corner of the input
   long stepLimit = 20'000'000;  // accepted and rejected steps together
-  double shrinkLimit = 1e-9;    // smallest step, as a share of the stop time
 };
 
 // One accepted step from start to end, with up to two earlier points since
@@ -51,6 +50,7 @@ class Transient {
 
  private:
   double stepError(double h, bool euler) const;
+  double firstStepError(double t, double h);
   void solveStep(double t, double h, bool euler);
 
   const Network& network_;
@@ -68,7 +68,7 @@ class Transient {
   double time_[3] = {0, 0, 0};
   int points_ = 0;
   std::vector<double> nextVoltage_, nextSlope_;
-  std::vector<double> diagonal_, rhs_, zeros_;
+  std::vector<double> diagonal_, rhs_, zeros_, halfway_, halves_;
 };
 
 }  // namespace ubtau::sim

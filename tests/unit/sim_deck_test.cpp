@@ -215,6 +215,13 @@ TEST(DeckLines, CarriageReturnsAreDropped) {
   EXPECT_EQ(deck.resistors[0].ohms, 1e3);
 }
 
+// a form feed, or a line of carriage returns left by a twice-converted file
+TEST(DeckLines, LinesOfOtherWhitespaceAreBlank) {
+  Deck deck = parseDeck("title\nr1 a 0 1k\n\f\n \r\r\n\v\nc1 a 0 1f\n.tran 1p 1n\n.end\n", path);
+  EXPECT_EQ(deck.resistors.size(), 1u);
+  EXPECT_EQ(deck.capacitors.size(), 1u);
+}
+
 TEST(DeckLines, TextAfterEndIsIgnored) {
   Deck deck = parseDeck("title\nr1 a 0 1\n.tran 1p 1n\n.end\nl1 a 0 1n\n+ garbage\n.include x\n", path);
   EXPECT_EQ(deck.endLine, 4);

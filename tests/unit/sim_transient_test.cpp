@@ -219,3 +219,44 @@ TEST(TransientHand, StiffNodeUnderSlowRampTrailsByItsElmoreDelay) {
   expectRelative(timing[0].delay, r1 * (c1 + c2), 1e-4);
   expectRelative(timing[1].delay, r1 * (c1 + c2) + r2 * c2, 1e-4);
 }
+
+// A dip or an undershoot on the way does not make a swing of its own
+TEST(InputEdge, RunsToTheValueFarthestFromTheStart) {
+  auto dip = inputEdge(Waveform{{0, 10e-12, 11e-12, 20e-12}, {0, 0.5, 0.499, 1}});
+  EXPECT_EQ(dip.from, 0.0);
+  EXPECT_EQ(dip.to, 1.0);
+  auto undershoot = inputEdge(Waveform{{0, 5e-12, 25e-12}, {0, -0.02, 1}});
+  EXPECT_EQ(undershoot.to, 1.0);
+  auto pulse = inputEdge(Waveform{{1e-12, 2e-12, 5e-12, 6e-12}, {0.2, 1.2, 1.2, 0.2}});
+  EXPECT_EQ(pulse.from, 0.2);
+  EXPECT_EQ(pulse.to, 1.2);
+  EXPECT_DOUBLE_EQ(firstCrossing(Waveform{{0, 10e-12, 11e-12, 20e-12}, {0, 0.5, 0.499, 1}}, dip, 0.5), 10e-12);
+}
+
+// Two sections under a step: v = 1 + a exp(s1 t) + b exp(s2 t) at each node
+void expectTwoSectionsMatchClosedForm(double r1, double c1, double r2, double c2, double stop) {
+  Eigen::Matrix2d system;
+  system << -(1 / r1 + 1 / r2) / c1, 1 / (r2 * c1), 1 / (r2 * c2), -1 / (r2 * c2);
+  Eigen::EigenSolver<Eigen::Matrix2d> modes(system);
+  Eigen::Matrix2d vectors = modes.eigenvectors().real();
+  Eigen::Vector2d rates = modes.eigenvalues().real();
+  Eigen::Vector2d weights = vectors.colPivHouseholderQr().solve(Eigen::Vector2d(-1, -1));
+  auto timing = simulate(chain({r1, r2}, {c1, c2}, ramp(1e-18)), stop, {1, 2});
+  for (int k = 0; k < 2; ++k) {
+    auto response = [&](double t) {
+      return 1 + vectors(k, 0) * weights(0) * std::exp(rates(0) * t) + vectors(k, 1) * weights(1) * std::exp(rates(1) * t);
+    };
+    double end = 30 * (r1 * (c1 + c2) + r2 * c2);
+    expectRelative(timing[k].slew1090, crossing(response, 0.9, end) - crossing(response, 0.1, end), 1e-4);
+    if (k == 1)
+      expectRelative(timing[k].delay, crossing(response, 0.5, end), 1e-4);
+  }
+}
+
+// A 10 mohm section at the driver has a time constant of 1e-16 s. The first
+// step after each corner once took its error from the slopes, which held it
+// below 1e-9 of a 20 ns stop time and stopped the run.
+TEST(TransientStiff, TinyDriverSectionWithALongStopTime) {
+  expectTwoSectionsMatchClosedForm(10e-3, 10e-15, 10e3, 10e-15, 20e-9);
+  expectTwoSectionsMatchClosedForm(10e-3, 10e-15, 10e3, 10e-15, 10e-6);
+}

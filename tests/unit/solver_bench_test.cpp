@@ -76,6 +76,12 @@ TEST(SolverComparison, FloorIsATenthOfAPicosecond) {
   EXPECT_NEAR(bench::errorRatio(0.05e-12, 0.0), 0.5, 1e-9);
 }
 
+TEST(SolverComparison, FigureJustPastTheLimitIsNotRoundedToIt) {
+  EXPECT_EQ(bench::figureLine("delay_error_ratio", 1.00004), "delay_error_ratio = 1.00004");
+  EXPECT_EQ(bench::figureLine("slew_error_ratio", 1 + 1e-8), "slew_error_ratio = 1.00000001");
+  EXPECT_EQ(bench::figureLine("points_compared", 19045), "points_compared = 19045");
+}
+
 TEST(SolverComparison, WorstPickInBothOrders) {
   auto small = point("small", 0.2, 0.1, 0.1);
   auto large = point("large", 0.7, 0.1, 0.1);

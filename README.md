@@ -99,24 +99,26 @@ OpenSTA 3.1 keeps a reduced pi under rise only, so `opensta-read-pi-fall` misses
 
 ## Transient solver
 
-`ubtau simulate DECK.sp [--nodes a,b] [--output FILE]` runs the same deck text as ngspice and writes, for every node but ground and the input (or for the nodes named), the 50% delay from the input's 50% point and the node's own 20-80 and 10-90 slews as CSV in ps:
+`ubtau simulate DECK.sp [--nodes a,b] [--output FILE]` runs the same deck text as ngspice and writes, for every node but ground and the input (or for the nodes named), the 50% delay from the input's 50% point and the node's own 20-80 and 10-90 slews as CSV in ps. For chain_200_a under the 50 ps ramp (the deck that `scripts/solver-report` times) the row of the far sink is:
 
 ```
 node,delay_ps,slew_20_80_ps,slew_10_90_ps
-t_s1_clk,220.597961,319.775607,510.482781
+t_s1_clk,220.597941,319.775681,510.482943
 ```
+
+The levels are shares of the input's swing, which runs from the source's value at time 0 to the value farthest from it, and each is taken at its first crossing in that direction. A node that never crosses a level before TSTOP is an error.
 
 It reads a SPICE subset: R, C to ground, one V source to ground (DC, PWL or PULSE with ngspice's defaults), `.subckt` of these with `X` instances, one `.tran` and `.end`, with SPICE's scale suffixes. Nodes inside an instance are named as ngspice prints them (`xnet.chain_200_a_1`). Anything else is refused with the file and line, and so are a PWL whose times do not increase, a missing `.tran` or `.end`, a capacitor between two nodes, a second source, a source across a node with only capacitors, a loop of resistors and a node with no DC path to the input. TSTEP of `.tran` is a print step and does not bound ubtau's step; TMAX does when it is given.
 
-The resistors form a tree from the driven node, so each step is solved by one elimination from the leaves to the root and one back, in O(N) with no fill. The integration is the trapezoidal rule with two backward Euler steps after every corner of the input. The step follows the local truncation error, from divided differences of the node voltages since the latest corner, which must stay below 1e-6 of the input's swing; it grows at most twice and shrinks at most five times a step. Slope-based estimates are not used, because on a node whose own time constant is far below the step the slope carries the trapezoidal ringing, and they held a 10k-node chain to 0.1 ps steps. A crossing is placed on the polynomial through the step's two ends and up to two earlier points of the same segment. The run stops at TSTOP or once every node has crossed 90%, and a node that never crosses a level is an error. Limits are a count of 20 million steps and a smallest step of 1e-9 of TSTOP.
+The resistors form a tree from the driven node, so each step is solved by one elimination from the leaves to the root and one back, in O(N) with no fill. The integration is the trapezoidal rule with two backward Euler steps after every corner of the input. The local truncation error of every capacitive node must stay below 1e-6 of the input's swing. It comes from divided differences of the node voltages since the latest corner, as in SPICE, and on the first step after a corner, which has no earlier point, from one backward Euler step against two of half the size. The step grows at most twice and shrinks at most five times a step. Error estimates from the node slopes are not used, because on a node whose own time constant is far below the step the slope carries the trapezoidal ringing (design review rows 21, 22 and 25). A crossing is placed on the polynomial through the step's two ends and up to two earlier points of the same segment. The run stops at TSTOP or once every node has crossed every level. It fails after 20 million steps, accepted and rejected, and when a step becomes too small to advance the time.
 
 ### Against ngspice
 
 `benches/solver` (the `solver_bench` program) simulates every case of `tests/cases` under the step and the four ramps, with `ubtau simulate` and with `ngspice -b` on the same `deck.sp`. The ngspice side includes the deck with `reltol=1e-6 abstol=1e-15 vntol=1e-9`, and the deck's `.tran 0.1p STOP` caps its step at 0.1 ps. Every node is compared, and the error ratio is |ubtau - ngspice| over 0.5% of the ngspice value or 0.1 ps, whichever is larger. `signoff run` takes `delay_error_ratio`, `slew_error_ratio` and `points_compared` from it against `signoff/solver.limits.toml`. A failed run, a failed measure, an unparsed CSV line or a node set that differs stops the bench with an error.
 
-In a run of `build/benches/solver/solver_bench --ubtau build/app/ubtau --workers 3 --run-folder /tmp/bench3` the worst delay ratio was 0.0253 (unbalanced_200_c node 8 under the step, 0.9226 against 0.9201 ps), the worst slew ratio 0.0253 (chain_50_a node 3 under the 10 ps ramp, 8.7841 against 8.7866 ps), over 19045 node and input pairs. `reports/solver.md` has the worst node of each input and the run times.
+`reports/solver.md` (written by `scripts/solver-report`) holds the figures of one run, the worst node of each input with both values, and the run times.
 
-`NgspiceReference.IsTight` shows why the reference needs its settings. On chain_200_a under the step, ngspice at its default tolerances with a print step of STOP/100 misses the reference by an error ratio of 9.7, while a run with tolerances ten times tighter and half the step agrees to 0.0083. At TSTEP 0.1 ps the defaults come much closer (the settings table of `reports/solver.md`), so the step cap carries most of the reference's accuracy.
+`NgspiceReference.IsTight` shows that the reference is tight and that looser settings are not. On chain_200_a under the step, ngspice at its default tolerances with a print step of STOP/100 misses the reference by an error ratio of 9.7, while a run with tolerances ten times tighter and half the step agrees to 0.0083. Most of the reference's accuracy comes from the 0.1 ps step cap: the defaults at TSTEP 0.1 ps agree with the reference (the settings table of `reports/solver.md`).
 
 signoff 1.6c runs a `no_corners` command at each of the three corners of `ubtau.limits.toml`, at the same time, so the bench runs three times in CI with two workers each.
 
