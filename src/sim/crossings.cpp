@@ -163,7 +163,8 @@ std::vector<NodeTiming> CrossingFinder::timings() const {
     for (int k = 0; k < levels; ++k)
       if (std::isnan(t[k]))
         throw SolverError("node " + network_.name[nodes_[n]] + " never crosses " +
-                          std::to_string(static_cast<int>(shares[k] * 100)) + "% of the input's edge before the stop time");
+                          std::to_string(static_cast<int>(shares[k] * 100)) +
+                          "% of the input's swing before the stop time");
     result.push_back({t[2] - inputMidpoint_, t[3] - t[1], t[4] - t[0]});
   }
   return result;

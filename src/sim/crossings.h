@@ -1,4 +1,4 @@
-// Delays and slews of the nodes, from the first crossings of the input's edge
+// Delays and slews of the nodes, from their first crossings of the input's swing
 #pragma once
 
 #include <vector>

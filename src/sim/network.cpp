@@ -159,35 +159,29 @@ TreeSolver::TreeSolver(const Network& network)
   }
 }
 
-void TreeSolver::solve(const std::vector<double>& diagonal, std::vector<double>& rhs, const std::vector<char>& fixed,
-                       std::vector<double>& x) {
+void TreeSolver::solve(const std::vector<double>& diagonal, std::vector<double>& rhs, std::vector<double>& x) {
   int count = network_.size();
   for (int i = 0; i < count; ++i)
     pivot_[i] = baseDiagonal_[i] + diagonal[i];
 
   // leaves to root, keeping each pivot's inverse for the way back
   for (int i = count - 1; i > 0; --i) {
+    pivot_[i] = 1.0 / pivot_[i];
     int up = network_.parent[i];
-    double g = network_.conductance[i];
-    if (fixed[i]) {
-      if (!fixed[up])
-        rhs[up] += g * x[i];
+    if (up == 0) {
+      rhs[i] += network_.conductance[i] * x[0];
       continue;
     }
-    pivot_[i] = 1.0 / pivot_[i];
-    if (!fixed[up]) {
-      double share = g * pivot_[i];
-      pivot_[up] -= g * share;
-      rhs[up] += share * rhs[i];
-    }
+    double share = network_.conductance[i] * pivot_[i];
+    pivot_[up] -= network_.conductance[i] * share;
+    rhs[up] += share * rhs[i];
   }
 
   // root to leaves
-  if (!fixed[0])
-    x[0] = rhs[0] / pivot_[0];
-  for (int i = 1; i < count; ++i)
-    if (!fixed[i])
-      x[i] = (rhs[i] + network_.conductance[i] * x[network_.parent[i]]) * pivot_[i];
+  for (int i = 1; i < count; ++i) {
+    int up = network_.parent[i];
+    x[i] = (up == 0 ? rhs[i] : rhs[i] + network_.conductance[i] * x[up]) * pivot_[i];
+  }
 }
 
 }  // namespace ubtau::sim

@@ -29,15 +29,14 @@ struct Network {
 // node with no DC path to the source.
 Network buildNetwork(const Deck& deck);
 
-// Solves (diagonal + G) x = rhs on the tree, where G holds the resistors
-// between nodes and to ground. Fixed nodes keep the value given in x. One
-// sweep from the leaves to the root and one back, with no fill.
+// Solves (diagonal + G) x = rhs on the tree for every node below the root,
+// whose value x[0] is given. G holds the resistors between nodes and to
+// ground. One sweep from the leaves to the root and one back, with no fill.
 class TreeSolver {
  public:
   explicit TreeSolver(const Network& network);
 
-  void solve(const std::vector<double>& diagonal, std::vector<double>& rhs, const std::vector<char>& fixed,
-             std::vector<double>& x);
+  void solve(const std::vector<double>& diagonal, std::vector<double>& rhs, std::vector<double>& x);
 
  private:
   const Network& network_;

@@ -29,14 +29,8 @@ Transient::Transient(const Network& network, double stopTime, double maxStep, Tr
       breakpoints_.push_back(corner);
   breakpoints_.push_back(stopTime);
 
-  rootOnly_.assign(count, 0);
-  rootOnly_[0] = 1;
-  rootAndCapacitors_.assign(count, 0);
-  for (int i = 0; i < count; ++i) {
-    rootAndCapacitors_[i] = i == 0 || network.capacitance[i] > 0;
+  for (int i = 0; i < count; ++i)
     inverseCapacitance_.push_back(network.capacitance[i] > 0 ? 1.0 / network.capacitance[i] : 0.0);
-    hasAlgebraic_ = hasAlgebraic_ || !rootAndCapacitors_[i];
-  }
 
   auto [low, high] = std::minmax_element(network.input.value.begin(), network.input.value.end());
   double swing = network.input.value.empty() ? 0.0 : *high - *low;
@@ -91,16 +85,9 @@ void Transient::solveStep(double t, double h, bool euler) {
   diagonal_[0] = 0;
   rhs_[0] = 0;
   nextVoltage_[0] = network_.input.at(t + h);
-  solver_.solve(diagonal_, rhs_, rootOnly_, nextVoltage_);
+  solver_.solve(diagonal_, rhs_, nextVoltage_);
 
-  // a node with no capacitor follows its neighbours, so its slope is the
-  // resistive solve of theirs
   capacitorSlopes(network_, inverseCapacitance_, nextVoltage_, nextSlope_);
-  nextSlope_[0] = (nextVoltage_[0] - voltage_[0]) / h;
-  if (hasAlgebraic_) {
-    std::fill(rhs_.begin(), rhs_.end(), 0.0);
-    solver_.solve(zeros_, rhs_, rootAndCapacitors_, nextSlope_);
-  }
 }
 
 // Largest local truncation error over the capacitive nodes, against the
@@ -157,7 +144,7 @@ TransientCount Transient::run(const std::function<bool(const StepView&)>& observ
   // DC point: capacitors open, the input at its value at time 0
   std::fill(rhs_.begin(), rhs_.end(), 0.0);
   voltage_[0] = network_.input.at(0);
-  solver_.solve(zeros_, rhs_, rootOnly_, voltage_);
+  solver_.solve(zeros_, rhs_, voltage_);
   std::fill(slope_.begin(), slope_.end(), 0.0);
 
   double t = 0;
@@ -179,13 +166,7 @@ TransientCount Transient::run(const std::function<bool(const StepView&)>& observ
       h = 0.5 * (corner - t);
     }
 
-    // the input's slope over this step, for the driven node and the nodes with no capacitor
     bool euler = eulerLeft > 0 || points_ < 3;
-    slope_[0] = (network_.input.at(t + h) - network_.input.at(t)) / h;
-    if (hasAlgebraic_) {
-      std::fill(rhs_.begin(), rhs_.end(), 0.0);
-      solver_.solve(zeros_, rhs_, rootAndCapacitors_, slope_);
-    }
     double error;
     if (points_ < 2) {
       error = firstStepError(t, h);

@@ -58,9 +58,7 @@ class Transient {
   TransientOptions options_;
   TreeSolver solver_;
   std::vector<double> breakpoints_;
-  std::vector<char> rootOnly_, rootAndCapacitors_;
   std::vector<double> inverseCapacitance_;
-  bool hasAlgebraic_ = false;
   double tolerance_ = 0;
 
   // the last points since the latest corner, newest first

@@ -114,8 +114,7 @@ TEST(TreeSolverDc, ShuntDividesTheInput) {
                                         "tree.sp"));
   TreeSolver solver(network);
   std::vector<double> zeros(network.size(), 0.0), rhs(network.size(), 0.0), x(network.size(), 0.0);
-  std::vector<char> fixed{1, 0};
   x[0] = 1.0;
-  solver.solve(zeros, rhs, fixed, x);
+  solver.solve(zeros, rhs, x);
   EXPECT_NEAR(x[1], 0.7, 1e-15);
 }

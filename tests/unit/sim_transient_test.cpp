@@ -156,8 +156,6 @@ TEST(TreeSolver, MatchesADenseSolve) {
 
   int count = network.size();
   std::vector<double> diagonal{0, 0.3, 0.2, 0.1, 0.05}, rhs{0, 1, -2, 3, 0.5}, x(count, 0.0);
-  std::vector<char> fixed(count, 0);
-  fixed[0] = 1;
   x[0] = 0.7;
 
   Eigen::MatrixXd matrix = Eigen::MatrixXd::Zero(count - 1, count - 1);
@@ -177,7 +175,7 @@ TEST(TreeSolver, MatchesADenseSolve) {
   Eigen::VectorXd dense = matrix.lu().solve(right);
 
   TreeSolver solver(network);
-  solver.solve(diagonal, rhs, fixed, x);
+  solver.solve(diagonal, rhs, x);
   for (int i = 1; i < count; ++i)
     EXPECT_NEAR(x[i], dense(i - 1), 1e-12 * std::fabs(dense(i - 1))) << network.name[i];
 }

@@ -5,7 +5,7 @@ Made on 2026-12-20 on a machine of 8 cores (Intel(R) Xeon(R) Processor @ 2.00GHz
 
 ## Every case, step and ramps
 
-The bench compared 19045 node and input pairs in 41.5 s of wall time. The error ratio is |ubtau - ngspice| over 0.5% of the ngspice value or 0.1 ps, whichever is larger, and the limit is 1.
+The bench compared 19045 node and input pairs in 41.0 s of wall time. The error ratio is |ubtau - ngspice| over 0.5% of the ngspice value or 0.1 ps, whichever is larger, and the limit is 1.
 
 | figure | value | limit |
 |---|---|---|
@@ -29,16 +29,16 @@ Each setting ran the same deck.sp and is compared with the reference on every no
 
 | setting | worst error ratio against the reference | CPU s, one run |
 |---|---|---|
-| reference | 0 | 3.35125 |
-| defaults, TSTEP = TSTOP/50 | 6.45908 | 0.171315 |
-| defaults, TSTEP = TSTOP/200 | 5.06946 | 0.186612 |
-| defaults, TSTEP = TSTOP/1000 | 0.706671 | 0.213806 |
-| reltol=1e-4, TSTEP = TSTOP/50 | 4.15576 | 0.199137 |
-| reltol=1e-4, TSTEP = TSTOP/200 | 4.02502 | 0.202131 |
-| reltol=1e-4, TSTEP = TSTOP/1000 | 0.706671 | 0.252544 |
-| reltol=1e-5, TSTEP = TSTOP/50 | 2.1086 | 0.195626 |
-| reltol=1e-5, TSTEP = TSTOP/200 | 1.29717 | 0.182349 |
-| defaults, TSTEP = 0.1 ps | 0 | 3.5681 |
+| reference | 0 | 3.13469 |
+| defaults, TSTEP = TSTOP/50 | 6.45908 | 0.19109 |
+| defaults, TSTEP = TSTOP/200 | 5.06946 | 0.254318 |
+| defaults, TSTEP = TSTOP/1000 | 0.706671 | 0.24034 |
+| reltol=1e-4, TSTEP = TSTOP/50 | 4.15576 | 0.227182 |
+| reltol=1e-4, TSTEP = TSTOP/200 | 4.02502 | 0.263532 |
+| reltol=1e-4, TSTEP = TSTOP/1000 | 0.706671 | 0.251218 |
+| reltol=1e-5, TSTEP = TSTOP/50 | 2.1086 | 0.181974 |
+| reltol=1e-5, TSTEP = TSTOP/200 | 1.29717 | 0.200054 |
+| defaults, TSTEP = 0.1 ps | 0 | 3.20913 |
 
 ubtau simulate against the reference: worst error ratio 0.0160232
 
@@ -48,9 +48,9 @@ Each program ran as its own process in the same folder, one after the other in t
 
 | program | wall s | CPU s | wall ratio to ubtau | CPU ratio to ubtau |
 |---|---|---|---|---|
-| ubtau simulate | 0.0137387 | 0.012066 | 1 | 1 |
-| ngspice -b, reference | 3.42794 | 3.4133 | 249.509 | 282.886 |
-| ngspice -b, defaults, TSTEP = TSTOP/1000 | 0.240587 | 0.236776 | 17.5116 | 19.6234 |
+| ubtau simulate | 0.0123165 | 0.010468 | 1 | 1 |
+| ngspice -b, reference | 2.94171 | 2.93301 | 238.844 | 280.188 |
+| ngspice -b, defaults, TSTEP = TSTOP/1000 | 0.221307 | 0.220241 | 17.9684 | 21.0395 |
 
 ## Chains, ubtau simulate, every node reported
 
@@ -58,6 +58,6 @@ Every chain has 2 kohm and 500 fF in all, so its time constants do not change wi
 
 | nodes | steps | wall s | CPU s | CPU per node, us | CPU per node and step, ns | peak memory, MB |
 |---|---|---|---|---|---|---|
-| 1000 | 329 | 0.0408803 | 0.040063 | 40.063 | 121.772 | 5.17969 |
-| 10000 | 330 | 0.416672 | 0.412143 | 41.2143 | 124.892 | 19.7344 |
-| 100000 | 330 | 4.55999 | 4.55366 | 45.5366 | 137.99 | 160.273 |
+| 1000 | 329 | 0.042565 | 0.041655 | 41.655 | 126.611 | 5.08594 |
+| 10000 | 330 | 0.424143 | 0.419213 | 41.9213 | 127.034 | 19.5898 |
+| 100000 | 330 | 3.98136 | 3.96549 | 39.6549 | 120.167 | 160.41 |
