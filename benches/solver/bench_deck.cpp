@@ -10,6 +10,7 @@
 #include <set>
 #include <sstream>
 
+#include "charact/kit.h"
 #include "charact/ngspice.h"
 #include "spef/spef_reader.h"
 
@@ -38,32 +39,6 @@ std::string readText(const std::string& path) {
   std::stringstream text;
   text << file.rdbuf();
   return text.str();
-}
-
-// Name and ports of the first .subckt, continuation lines included
-std::pair<std::string, std::vector<std::string>> subcircuitHeader(const std::string& text, const std::string& where) {
-  std::istringstream lines(text);
-  std::string line, word, name;
-  std::vector<std::string> ports;
-  bool inside = false;
-  while (std::getline(lines, line)) {
-    std::istringstream words(line);
-    if (!(words >> word))
-      continue;
-    if (!inside) {
-      if (lower(word) != ".subckt")
-        continue;
-      inside = true;
-      words >> name;
-    } else if (word != "+") {
-      break;
-    }
-    while (words >> word)
-      ports.push_back(word);
-  }
-  if (name.empty() || ports.empty())
-    throw SimulationError(where + " has no .subckt with ports");
-  return {name, ports};
 }
 
 std::vector<std::string> measureNames(const std::string& kind, size_t count) {
@@ -99,9 +74,7 @@ BenchCase loadCase(const std::string& casesFolder, const cases::ManifestRow& row
   benchCase.name = row.name;
   std::string deckPath = casesFolder + "/" + row.deck;
   benchCase.subcircuit = readText(deckPath);
-  auto [name, ports] = subcircuitHeader(benchCase.subcircuit, deckPath);
-  if (name != row.name)
-    throw SimulationError(deckPath + " defines .subckt " + name + ", not " + row.name);
+  auto ports = charact::subcircuitPorts(deckPath, row.name);
   benchCase.ports = ports;
 
   auto tree = spef::readNet(casesFolder + "/" + row.spef);
@@ -169,6 +142,14 @@ std::string referenceDeck(const BenchCase& benchCase, const std::string& title, 
   }
   out << "quit\n.endc\n.end\n";
   return out.str();
+}
+
+void writeFile(const std::string& path, const std::string& text) {
+  std::ofstream file(path);
+  file << text;
+  file.close();
+  if (!file)
+    throw SimulationError("cannot write " + path);
 }
 
 void runNgspice(const std::string& folder, const std::string& deck, const std::string& log) {

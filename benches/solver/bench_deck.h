@@ -40,6 +40,9 @@ std::string referenceDeck(const BenchCase& benchCase, const std::string& title, 
 inline const char* const referenceOptions = "reltol=1e-6 abstol=1e-15 vntol=1e-9";
 inline const char* const solverHeader = "node,delay_ps,slew_20_80_ps,slew_10_90_ps";
 
+// A SimulationError when the file can't be written whole
+void writeFile(const std::string& path, const std::string& text);
+
 // ngspice -b on a deck in its folder; the log is written beside it
 void runNgspice(const std::string& folder, const std::string& deck, const std::string& log);
 

@@ -31,14 +31,6 @@ struct Outcome {
   std::string error;
 };
 
-void writeFile(const std::string& path, const std::string& text) {
-  std::ofstream file(path);
-  file << text;
-  file.close();
-  if (!file)
-    throw charact::SimulationError("cannot write " + path);
-}
-
 // The refusal that ubtau printed last, for the failure message
 std::string lastLine(const std::string& path) {
   std::ifstream file(path);
@@ -52,8 +44,8 @@ std::string lastLine(const std::string& path) {
 std::vector<bench::PointResult> runJob(const Job& job, const std::string& ubtau) {
   const auto& benchCase = *job.benchCase;
   charact::makeFolders(job.folder);
-  writeFile(job.folder + "/deck.sp", bench::solverDeck(benchCase, job.input));
-  writeFile(job.folder + "/reference.sp",
+  bench::writeFile(job.folder + "/deck.sp", bench::solverDeck(benchCase, job.input));
+  bench::writeFile(job.folder + "/reference.sp",
             bench::referenceDeck(benchCase, "tight reference of " + benchCase.name + " under " + job.input.name,
                                  bench::referenceOptions, "run"));
 

@@ -5,13 +5,9 @@
 #include <algorithm>
 #include <chrono>
 #include <cstdio>
-#include <fcntl.h>
 #include <fstream>
 #include <iostream>
 #include <sstream>
-#include <sys/resource.h>
-#include <sys/wait.h>
-#include <unistd.h>
 
 #include "charact/ngspice.h"
 #include "solver/bench_deck.h"
@@ -26,33 +22,16 @@ struct Usage {
   long peakKilobytes = 0;
 };
 
-// One run of a program with its output in a log, timed by the kernel's own
-// account of the child
+// One run of a program in its folder, with its output in a log there
 Usage timedRun(const std::vector<std::string>& arguments, const std::string& folder, const std::string& log) {
+  std::vector<std::string> inFolder{"env", "-C", folder};
+  inFolder.insert(inFolder.end(), arguments.begin(), arguments.end());
   auto start = std::chrono::steady_clock::now();
-  pid_t child = fork();
-  if (child < 0)
-    throw charact::SimulationError("cannot start " + arguments[0]);
-  if (child == 0) {
-    setenv("OMP_NUM_THREADS", "1", 1);
-    int output = open((folder + "/" + log).c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-    if (output < 0 || dup2(output, 1) < 0 || dup2(output, 2) < 0 || chdir(folder.c_str()) != 0)
-      _exit(127);
-    std::vector<char*> argv;
-    for (const auto& argument : arguments)
-      argv.push_back(const_cast<char*>(argument.c_str()));
-    argv.push_back(nullptr);
-    execvp(argv[0], argv.data());
-    _exit(127);
-  }
-  int status = 0;
-  struct rusage usage {};
-  if (wait4(child, &status, 0, &usage) != child || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
-    throw charact::SimulationError(arguments[0] + " failed, see " + folder + "/" + log);
+  auto usage = charact::runProgram(inFolder, folder + "/" + log, {{"OMP_NUM_THREADS", "1"}});
   Usage result;
   result.wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-  result.cpu = usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
-  result.peakKilobytes = usage.ru_maxrss;
+  result.cpu = usage.cpuSeconds;
+  result.peakKilobytes = usage.peakKilobytes;
   return result;
 }
 
@@ -60,14 +39,6 @@ double median(std::vector<double> values) {
   std::sort(values.begin(), values.end());
   size_t n = values.size();
   return n % 2 ? values[n / 2] : 0.5 * (values[n / 2 - 1] + values[n / 2]);
-}
-
-void writeFile(const std::string& path, const std::string& text) {
-  std::ofstream file(path);
-  file << text;
-  file.close();
-  if (!file)
-    throw charact::SimulationError("cannot write " + path);
 }
 
 std::string number(double value) {
@@ -135,7 +106,7 @@ int main(int argc, char** argv) {
     double stop = bench::stopTime(*timed, input);
     std::string folder = runFolder + "/deck";
     charact::makeFolders(folder);
-    writeFile(folder + "/deck.sp", bench::solverDeck(*timed, input));
+    bench::writeFile(folder + "/deck.sp", bench::solverDeck(*timed, input));
 
     std::string title = caseName + " under " + inputName;
     // the reference, then ngspice settings from the loosest on
@@ -153,11 +124,13 @@ int main(int argc, char** argv) {
     std::vector<std::string> deckNames;
     std::vector<std::vector<bench::NodeTiming>> results;
     for (size_t s = 0; s < settings.size(); ++s) {
-      std::string analysis = settings[s].printStep > 0 ? "tran " + number(settings[s].printStep) + " " + number(stop) : "run";
+      std::string analysis =
+          settings[s].printStep > 0 ? "tran " + number(settings[s].printStep) + " " + number(stop) : "run";
       std::string name = "ngspice_" + std::to_string(s) + ".sp";
-      writeFile(folder + "/" + name, bench::referenceDeck(*timed, title + ", " + settings[s].name, settings[s].options, analysis));
+      std::string where = title + ", " + settings[s].name;
+      bench::writeFile(folder + "/" + name, bench::referenceDeck(*timed, where, settings[s].options, analysis));
       timedRun({"ngspice", "-b", name}, folder, name + ".log");
-      results.push_back(bench::readReference(folder + "/" + name + ".log", timed->nodes, title + " " + settings[s].name));
+      results.push_back(bench::readReference(folder + "/" + name + ".log", timed->nodes, where));
       deckNames.push_back(name);
     }
     timedRun({ubtauPath, "simulate", "deck.sp", "--output", "ubtau.csv", "--statistics"}, folder, "ubtau.log");
@@ -224,7 +197,7 @@ int main(int argc, char** argv) {
         deck << "r" << i << " n" << i - 1 << " n" << i << " " << number(segmentR) << "\nc" << i << " n" << i << " 0 "
              << number(segmentC) << "\n";
       deck << ".tran 0.1p 10n\n.end\n";
-      writeFile(chainFolder + "/deck.sp", deck.str());
+      bench::writeFile(chainFolder + "/deck.sp", deck.str());
       auto usage = timedRun({ubtauPath, "simulate", "deck.sp", "--output", "ubtau.csv", "--statistics"}, chainFolder,
                             "ubtau.log");
       std::ifstream log(chainFolder + "/ubtau.log");
@@ -233,8 +206,9 @@ int main(int argc, char** argv) {
       auto at = text.find(" nodes, ");
       if (at == std::string::npos || std::sscanf(text.c_str() + at, " nodes, %ld steps", &steps) != 1 || steps <= 0)
         throw std::runtime_error("no step count in " + chainFolder + "/ubtau.log");
+      double perNode = usage.cpu / nodes;
       std::cout << "| " << nodes << " | " << steps << " | " << number(usage.wall) << " | " << number(usage.cpu) << " | "
-                << number(usage.cpu / nodes * 1e6) << " | " << number(usage.cpu / (double(nodes) * steps) * 1e9) << " | "
+                << number(perNode * 1e6) << " | " << number(perNode / steps * 1e9) << " | "
                 << number(usage.peakKilobytes / 1024.0) << " |\n";
     }
   } catch (const std::exception& error) {

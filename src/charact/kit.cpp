@@ -82,6 +82,14 @@ std::vector<std::string> subcircuitPorts(const std::string& netlist, const std::
     std::string port;
     while (words >> port)
       ports.push_back(port);
+    // ports on continuation lines
+    while (std::getline(in, line)) {
+      std::istringstream more(line);
+      if (!(more >> port) || port != "+")
+        break;
+      while (more >> port)
+        ports.push_back(port);
+    }
     if (ports.empty())
       throw std::runtime_error(netlist + ":" + std::to_string(number) + ": subcircuit " + cell + " has no ports");
     return ports;

@@ -34,7 +34,7 @@ struct Kit {
 Kit locateKit(const std::string& pdkRoot, const std::string& kitName);
 Kit locateKitFromEnvironment(const std::string& kitName = "ihp-sg13g2");
 
-// Ports of a subcircuit in the order of its .subckt line
+// Ports of a subcircuit in the order of its .subckt line and its continuations
 std::vector<std::string> subcircuitPorts(const std::string& netlist, const std::string& cell);
 
 // Cell area in square microns from the kit's LEF SIZE statement

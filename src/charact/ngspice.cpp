@@ -11,6 +11,7 @@
 #include <sstream>
 #include <fcntl.h>
 #include <sys/stat.h>
+#include <sys/resource.h>
 #include <sys/wait.h>
 #include <thread>
 #include <unistd.h>
@@ -52,8 +53,8 @@ void makeFolders(const std::string& path) {
   }
 }
 
-void runProgram(const std::vector<std::string>& arguments, const std::string& logPath,
-                const Environment& environment, int timeoutSeconds) {
+ProgramUsage runProgram(const std::vector<std::string>& arguments, const std::string& logPath,
+                        const Environment& environment, int timeoutSeconds) {
   pid_t child = fork();
   if (child < 0)
     throw SimulationError("cannot start " + arguments[0]);
@@ -73,8 +74,9 @@ void runProgram(const std::vector<std::string>& arguments, const std::string& lo
 
   auto deadline = std::chrono::steady_clock::now() + std::chrono::seconds(timeoutSeconds);
   int status = 0;
+  struct rusage usage {};
   while (true) {
-    pid_t done = waitpid(child, &status, timeoutSeconds > 0 ? WNOHANG : 0);
+    pid_t done = wait4(child, &status, timeoutSeconds > 0 ? WNOHANG : 0, &usage);
     if (done == child)
       break;
     if (done < 0 && errno != EINTR)
@@ -91,6 +93,12 @@ void runProgram(const std::vector<std::string>& arguments, const std::string& lo
   if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
     throw SimulationError(arguments[0] + " failed (exit " + std::to_string(WIFEXITED(status) ? WEXITSTATUS(status) : -1) +
                           "), see " + logPath);
+
+  ProgramUsage result;
+  result.cpuSeconds =
+      usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+  result.peakKilobytes = usage.ru_maxrss;
+  return result;
 }
 
 Measurements Measurements::parse(const std::string& output, const std::vector<std::string>& required,

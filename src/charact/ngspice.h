@@ -21,10 +21,15 @@ void makeFolders(const std::string& path);
 
 // Runs a program with standard output and error in one log. A failed start,
 // a signal, a non-zero exit or, when timeoutSeconds is above 0, a run past it
-// is a SimulationError naming the log.
+// is a SimulationError naming the log. It returns the kernel's account of the
+// finished child.
 using Environment = std::vector<std::pair<std::string, std::string>>;
-void runProgram(const std::vector<std::string>& arguments, const std::string& logPath,
-                const Environment& environment = {}, int timeoutSeconds = 0);
+struct ProgramUsage {
+  double cpuSeconds = 0;    // user and system
+  long peakKilobytes = 0;  // resident
+};
+ProgramUsage runProgram(const std::vector<std::string>& arguments, const std::string& logPath,
+                        const Environment& environment = {}, int timeoutSeconds = 0);
 
 // The values of the .meas lines of one run. Every required name must be
 // present with a number; a line that ngspice marks as failed, a missing name

@@ -10,6 +10,7 @@
 #include <sstream>
 
 #include "cases/cases.h"
+#include "charact/kit.h"
 #include "charact/ngspice.h"
 
 namespace ubtau::invariants {
@@ -25,35 +26,6 @@ std::string number(double value) {
 std::string lower(std::string text) {
   std::transform(text.begin(), text.end(), text.begin(), ::tolower);
   return text;
-}
-
-// Port names of the deck's .subckt line and its continuations
-std::vector<std::string> subcircuitPorts(const std::string& truthDeck) {
-  std::ifstream file(truthDeck);
-  if (!file)
-    throw charact::SimulationError("cannot read truth deck " + truthDeck);
-  std::vector<std::string> ports;
-  std::string line;
-  bool inside = false;
-  while (std::getline(file, line)) {
-    std::istringstream words(line);
-    std::string word;
-    if (!(words >> word))
-      continue;
-    if (!inside) {
-      if (lower(word) != ".subckt")
-        continue;
-      inside = true;
-      words >> word;  // the subcircuit's name
-    } else if (word != "+") {
-      break;
-    }
-    while (words >> word)
-      ports.push_back(word);
-  }
-  if (ports.empty())
-    throw charact::SimulationError("truth deck " + truthDeck + " has no .subckt with ports");
-  return ports;
 }
 
 }  // namespace
@@ -77,7 +49,12 @@ double TruthBench::pathTimeConstantSum(const rctree::RcTree& tree) {
 
 std::string TruthBench::deck(const rctree::RcTree& tree, const std::string& truthDeck, const Input& input,
                              double timeStep, double stopTime) const {
-  auto ports = subcircuitPorts(truthDeck);
+  std::vector<std::string> ports;
+  try {
+    ports = charact::subcircuitPorts(truthDeck, tree.net);
+  } catch (const std::runtime_error& error) {
+    throw charact::SimulationError(std::string("truth deck ") + error.what());
+  }
   if (lower(ports[0]) != lower(cases::spiceNode(tree.name[0])))
     throw charact::SimulationError("truth deck " + truthDeck + " starts with port " + ports[0] + ", not the driver " +
                                    tree.name[0]);

@@ -116,3 +116,13 @@ TEST(RunProgram, FailsOnExitStartAndTimeOut) {
     EXPECT_NE(std::string(error.what()).find("timed out"), std::string::npos) << error.what();
   }
 }
+
+// A busy child's own CPU time and memory, not the waiting parent's
+TEST(RunProgram, ReturnsTheChildsUsage) {
+  std::string log = "/tmp/ubtau-run-program-usage.log";
+  auto idle = ubtau::charact::runProgram({"sleep", "0.3"}, log);
+  EXPECT_LT(idle.cpuSeconds, 0.1);
+  auto busy = ubtau::charact::runProgram({"sh", "-c", "i=0; while [ $i -lt 100000 ]; do i=$((i+1)); done"}, log);
+  EXPECT_GT(busy.cpuSeconds, 0.1);
+  EXPECT_GT(busy.peakKilobytes, 0);
+}

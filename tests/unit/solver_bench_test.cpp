@@ -34,13 +34,6 @@ invariants::Input input(const std::string& name) {
   throw std::runtime_error("no input " + name);
 }
 
-void writeFile(const std::string& path, const std::string& text) {
-  std::ofstream file(path);
-  file << text;
-  if (!file)
-    throw std::runtime_error("cannot write " + path);
-}
-
 bench::PointResult point(const std::string& node, double delayRatio, double slew2080Ratio, double slew1090Ratio) {
   bench::PointResult result;
   result.node = node;
@@ -189,7 +182,7 @@ TEST(SolverResults, FailedMeasureFails) {
       "delay_1             =  1.200000e-11 targ=  1.700000e-11 trig=  5.000000e-12\n"
       "slew2080_1          =  2.000000e-11 targ=  3.000000e-11 trig=  1.000000e-11\n"
       "slew1090_1          =  3.000000e-11 targ=  3.500000e-11 trig=  5.000000e-12\n";
-  writeFile(folder + "/good.log", good);
+  bench::writeFile(folder + "/good.log", good);
   auto timings = bench::readReference(folder + "/good.log", {"t_s1_d"}, "good log");
   ASSERT_EQ(timings.size(), 1u);
   EXPECT_DOUBLE_EQ(timings[0].delay, 1.2e-11);
@@ -201,7 +194,7 @@ TEST(SolverResults, FailedMeasureFails) {
       "slew2080_1          =  2.000000e-11 targ=  3.000000e-11 trig=  1.000000e-11\n"
       " meas tran slew1090_1 trig v(t_s1_d) val=0.1 rise=1 targ v(t_s1_d) val=0.9 rise=1 failed!\n"
       "Error: measure  slew1090_1  trig(TARG) : out of interval\n";
-  writeFile(folder + "/failed.log", failed);
+  bench::writeFile(folder + "/failed.log", failed);
   EXPECT_THROW(bench::readReference(folder + "/failed.log", {"t_s1_d"}, "failed log"), SimulationError);
   EXPECT_THROW(bench::readReference(folder + "/good.log", {"t_s1_d", "xnet.net_1"}, "short log"), SimulationError);
 }
@@ -290,12 +283,12 @@ TEST(NgspiceReference, IsTight) {
   // to show what the tight reference guards against.
   char coarseStep[32];
   std::snprintf(coarseStep, sizeof coarseStep, "%.9g", stop / 100);
-  writeFile(folder + "/deck.sp", bench::solverDeck(chain, step));
-  writeFile(folder + "/reference.sp",
+  bench::writeFile(folder + "/deck.sp", bench::solverDeck(chain, step));
+  bench::writeFile(folder + "/reference.sp",
             bench::referenceDeck(chain, "tight reference of chain_200_a under step", bench::referenceOptions, "run"));
-  writeFile(folder + "/default.sp",
+  bench::writeFile(folder + "/default.sp",
             bench::referenceDeck(chain, "default tolerances of chain_200_a under step", "", tran(coarseStep, stop)));
-  writeFile(folder + "/tighter.sp",
+  bench::writeFile(folder + "/tighter.sp",
             bench::referenceDeck(chain, "tighter run of chain_200_a under step", "reltol=1e-7 abstol=1e-16 vntol=1e-10",
                                  tran("0.05p", stop)));
 

@@ -5,7 +5,7 @@ Made on 2026-12-20 on a machine of 8 cores (Intel(R) Xeon(R) Processor @ 2.00GHz
 
 ## Every case, step and ramps
 
-The bench compared 19045 node and input pairs in 41.0 s of wall time. The error ratio is |ubtau - ngspice| over 0.5% of the ngspice value or 0.1 ps, whichever is larger, and the limit is 1.
+The bench compared 19045 node and input pairs in 44.2 s of wall time. The error ratio is |ubtau - ngspice| over 0.5% of the ngspice value or 0.1 ps, whichever is larger, and the limit is 1.
 
 | figure | value | limit |
 |---|---|---|
@@ -29,16 +29,16 @@ Each setting ran the same deck.sp and is compared with the reference on every no
 
 | setting | worst error ratio against the reference | CPU s, one run |
 |---|---|---|
-| reference | 0 | 3.13469 |
-| defaults, TSTEP = TSTOP/50 | 6.45908 | 0.19109 |
-| defaults, TSTEP = TSTOP/200 | 5.06946 | 0.254318 |
-| defaults, TSTEP = TSTOP/1000 | 0.706671 | 0.24034 |
-| reltol=1e-4, TSTEP = TSTOP/50 | 4.15576 | 0.227182 |
-| reltol=1e-4, TSTEP = TSTOP/200 | 4.02502 | 0.263532 |
-| reltol=1e-4, TSTEP = TSTOP/1000 | 0.706671 | 0.251218 |
-| reltol=1e-5, TSTEP = TSTOP/50 | 2.1086 | 0.181974 |
-| reltol=1e-5, TSTEP = TSTOP/200 | 1.29717 | 0.200054 |
-| defaults, TSTEP = 0.1 ps | 0 | 3.20913 |
+| reference | 0 | 3.46611 |
+| defaults, TSTEP = TSTOP/50 | 6.45908 | 0.175659 |
+| defaults, TSTEP = TSTOP/200 | 5.06946 | 0.202254 |
+| defaults, TSTEP = TSTOP/1000 | 0.706671 | 0.290431 |
+| reltol=1e-4, TSTEP = TSTOP/50 | 4.15576 | 0.186023 |
+| reltol=1e-4, TSTEP = TSTOP/200 | 4.02502 | 0.29792 |
+| reltol=1e-4, TSTEP = TSTOP/1000 | 0.706671 | 0.258144 |
+| reltol=1e-5, TSTEP = TSTOP/50 | 2.1086 | 0.156736 |
+| reltol=1e-5, TSTEP = TSTOP/200 | 1.29717 | 0.301883 |
+| defaults, TSTEP = 0.1 ps | 0 | 3.04194 |
 
 ubtau simulate against the reference: worst error ratio 0.0160232
 
@@ -48,9 +48,9 @@ Each program ran as its own process in the same folder, one after the other in t
 
 | program | wall s | CPU s | wall ratio to ubtau | CPU ratio to ubtau |
 |---|---|---|---|---|
-| ubtau simulate | 0.0123165 | 0.010468 | 1 | 1 |
-| ngspice -b, reference | 2.94171 | 2.93301 | 238.844 | 280.188 |
-| ngspice -b, defaults, TSTEP = TSTOP/1000 | 0.221307 | 0.220241 | 17.9684 | 21.0395 |
+| ubtau simulate | 0.0108786 | 0.010015 | 1 | 1 |
+| ngspice -b, reference | 2.98785 | 2.98667 | 274.653 | 298.22 |
+| ngspice -b, defaults, TSTEP = TSTOP/1000 | 0.181912 | 0.180786 | 16.7219 | 18.0515 |
 
 ## Chains, ubtau simulate, every node reported
 
@@ -58,6 +58,6 @@ Every chain has 2 kohm and 500 fF in all, so its time constants do not change wi
 
 | nodes | steps | wall s | CPU s | CPU per node, us | CPU per node and step, ns | peak memory, MB |
 |---|---|---|---|---|---|---|
-| 1000 | 329 | 0.042565 | 0.041655 | 41.655 | 126.611 | 5.08594 |
-| 10000 | 330 | 0.424143 | 0.419213 | 41.9213 | 127.034 | 19.5898 |
-| 100000 | 330 | 3.98136 | 3.96549 | 39.6549 | 120.167 | 160.41 |
+| 1000 | 329 | 0.0450359 | 0.044537 | 44.537 | 135.371 | 5.04688 |
+| 10000 | 330 | 0.309081 | 0.308633 | 30.8633 | 93.5252 | 19.6875 |
+| 100000 | 330 | 4.08801 | 4.08595 | 40.8595 | 123.817 | 160.332 |
