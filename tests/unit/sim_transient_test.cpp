@@ -81,9 +81,9 @@ TEST(TransientHand, OneRcUnderSaturatedRamp) {
                  1e-4);
 }
 
-// Two sections under a step: v2 = 1 + a exp(s1 t) + b exp(s2 t)
-TEST(TransientHand, TwoNodeChainUnderStep) {
-  double r1 = 50, c1 = 0.4e-12, r2 = 120, c2 = 0.9e-12;
+// Two sections under a step: v = 1 + a exp(s1 t) + b exp(s2 t) at each node.
+// A node that settles inside the step's own 1e-18 s has no delay to compare.
+void expectTwoSectionsMatchClosedForm(double r1, double c1, double r2, double c2, double stop, bool nearDelay) {
   Eigen::Matrix2d system;
   system << -(1 / r1 + 1 / r2) / c1, 1 / (r2 * c1), 1 / (r2 * c2), -1 / (r2 * c2);
   Eigen::EigenSolver<Eigen::Matrix2d> modes(system);
@@ -91,19 +91,22 @@ TEST(TransientHand, TwoNodeChainUnderStep) {
   Eigen::Vector2d rates = modes.eigenvalues().real();
   // starts from 0 against the final value 1 at both nodes
   Eigen::Vector2d weights = vectors.colPivHouseholderQr().solve(Eigen::Vector2d(-1, -1));
-  auto node = [&](int k) {
-    return [&, k](double t) {
+  auto timing = simulate(chain({r1, r2}, {c1, c2}, ramp(1e-18)), stop, {1, 2});
+  double end = 30 * (r1 * (c1 + c2) + r2 * c2);
+  for (int k = 0; k < 2; ++k) {
+    auto response = [&](double t) {
       return 1 + vectors(k, 0) * weights(0) * std::exp(rates(0) * t) + vectors(k, 1) * weights(1) * std::exp(rates(1) * t);
     };
-  };
-  double stop = 30 * (r1 * (c1 + c2) + r2 * c2);
-  auto timing = simulate(chain({r1, r2}, {c1, c2}, ramp(1e-18)), stop, {1, 2});
-  for (int k = 0; k < 2; ++k) {
-    auto response = node(k);
-    expectRelative(timing[k].delay, crossing(response, 0.5, stop), 1e-4);
-    expectRelative(timing[k].slew1090, crossing(response, 0.9, stop) - crossing(response, 0.1, stop), 1e-4);
-    expectRelative(timing[k].slew2080, crossing(response, 0.8, stop) - crossing(response, 0.2, stop), 1e-4);
+    if (k == 1 || nearDelay)
+      expectRelative(timing[k].delay, crossing(response, 0.5, end), 1e-4);
+    expectRelative(timing[k].slew1090, crossing(response, 0.9, end) - crossing(response, 0.1, end), 1e-4);
+    expectRelative(timing[k].slew2080, crossing(response, 0.8, end) - crossing(response, 0.2, end), 1e-4);
   }
+}
+
+TEST(TransientHand, TwoNodeChainUnderStep) {
+  double r1 = 50, c1 = 0.4e-12, r2 = 120, c2 = 0.9e-12;
+  expectTwoSectionsMatchClosedForm(r1, c1, r2, c2, 30 * (r1 * (c1 + c2) + r2 * c2), true);
 }
 
 // A node with no capacitor between two resistors is one resistor of their sum
@@ -231,30 +234,10 @@ TEST(InputEdge, RunsToTheValueFarthestFromTheStart) {
   EXPECT_DOUBLE_EQ(firstCrossing(Waveform{{0, 10e-12, 11e-12, 20e-12}, {0, 0.5, 0.499, 1}}, dip, 0.5), 10e-12);
 }
 
-// Two sections under a step: v = 1 + a exp(s1 t) + b exp(s2 t) at each node
-void expectTwoSectionsMatchClosedForm(double r1, double c1, double r2, double c2, double stop) {
-  Eigen::Matrix2d system;
-  system << -(1 / r1 + 1 / r2) / c1, 1 / (r2 * c1), 1 / (r2 * c2), -1 / (r2 * c2);
-  Eigen::EigenSolver<Eigen::Matrix2d> modes(system);
-  Eigen::Matrix2d vectors = modes.eigenvectors().real();
-  Eigen::Vector2d rates = modes.eigenvalues().real();
-  Eigen::Vector2d weights = vectors.colPivHouseholderQr().solve(Eigen::Vector2d(-1, -1));
-  auto timing = simulate(chain({r1, r2}, {c1, c2}, ramp(1e-18)), stop, {1, 2});
-  for (int k = 0; k < 2; ++k) {
-    auto response = [&](double t) {
-      return 1 + vectors(k, 0) * weights(0) * std::exp(rates(0) * t) + vectors(k, 1) * weights(1) * std::exp(rates(1) * t);
-    };
-    double end = 30 * (r1 * (c1 + c2) + r2 * c2);
-    expectRelative(timing[k].slew1090, crossing(response, 0.9, end) - crossing(response, 0.1, end), 1e-4);
-    if (k == 1)
-      expectRelative(timing[k].delay, crossing(response, 0.5, end), 1e-4);
-  }
-}
-
 // A 10 mohm section at the driver has a time constant of 1e-16 s. The first
 // step after each corner once took its error from the slopes, which held it
 // below 1e-9 of a 20 ns stop time and stopped the run.
 TEST(TransientStiff, TinyDriverSectionWithALongStopTime) {
-  expectTwoSectionsMatchClosedForm(10e-3, 10e-15, 10e3, 10e-15, 20e-9);
-  expectTwoSectionsMatchClosedForm(10e-3, 10e-15, 10e3, 10e-15, 10e-6);
+  expectTwoSectionsMatchClosedForm(10e-3, 10e-15, 10e3, 10e-15, 20e-9, false);
+  expectTwoSectionsMatchClosedForm(10e-3, 10e-15, 10e3, 10e-15, 10e-6, false);
 }
