@@ -207,8 +207,8 @@ transient solver, and rows 25 to 28 from a fresh reading of it.
    * - 22
      - With longer steps, the crossing placed on the cubic through both ends' voltages and slopes put
        the 50% point of unbalanced_100_c node 1 under the 1 ns ramp at 0.29 ps against ngspice's
-       0.63 ps (an error ratio of 3.5). The node's own time constant is near 1e-18 s, so its slope
-       holds the ringing of row 21.
+       0.63 ps (an error ratio of 3.5, printed by ``solver_bench`` before the fix). The node's own
+       time constant is near 1e-18 s, so its slope holds the ringing of row 21.
      - high
      - The crossing is placed on the polynomial through the step's ends and up to two earlier
        voltages of the same segment; the slopes are not used.
@@ -247,7 +247,8 @@ transient solver, and rows 25 to 28 from a fresh reading of it.
      - ``DeckLines.LinesOfOtherWhitespaceAreBlank``.
    * - 27
      - The input's swing ended at its first reversal, so a 1 mV dip half way up a 0 to 1 V PWL made
-       the swing 0 to 0.5 V and the 50% delay 11.4 ps against 15.0 ps at the 0.5 V level. A small
+       the swing 0 to 0.5 V and the 50% delay 11.4 ps against 15.0 ps at the 0.5 V level (``ubtau
+       simulate`` before the fix and ``ngspice -b`` on that deck). A small
        undershoot before the rise made the edge a falling one.
      - medium
      - The swing runs from the value at time 0 to the value farthest from it.

@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <chrono>
 #include <cstdio>
+#include <filesystem>
 #include <fstream>
 #include <iostream>
 #include <sstream>
@@ -86,7 +87,8 @@ int main(int argc, char** argv) {
     }
     options::notify(values);
 
-    ubtauPath = std::string(realpath(ubtauPath.c_str(), nullptr) ?: ubtauPath.c_str());
+    // every program runs inside its own folder
+    ubtauPath = std::filesystem::absolute(ubtauPath).string();
     charact::makeFolders(runFolder);
 
     // the 200-node deck

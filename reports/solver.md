@@ -5,7 +5,7 @@ Made on 2026-12-20 on a machine of 8 cores (Intel(R) Xeon(R) Processor @ 2.00GHz
 
 ## Every case, step and ramps
 
-The bench compared 19045 node and input pairs in 44.2 s of wall time. The error ratio is |ubtau - ngspice| over 0.5% of the ngspice value or 0.1 ps, whichever is larger, and the limit is 1.
+The bench compared 19045 node and input pairs in 44.6 s of wall time. The error ratio is |ubtau - ngspice| over 0.5% of the ngspice value or 0.1 ps, whichever is larger, and the limit is 1.
 
 | figure | value | limit |
 |---|---|---|
@@ -29,16 +29,16 @@ Each setting ran the same deck.sp and is compared with the reference on every no
 
 | setting | worst error ratio against the reference | CPU s, one run |
 |---|---|---|
-| reference | 0 | 3.46611 |
-| defaults, TSTEP = TSTOP/50 | 6.45908 | 0.175659 |
-| defaults, TSTEP = TSTOP/200 | 5.06946 | 0.202254 |
-| defaults, TSTEP = TSTOP/1000 | 0.706671 | 0.290431 |
-| reltol=1e-4, TSTEP = TSTOP/50 | 4.15576 | 0.186023 |
-| reltol=1e-4, TSTEP = TSTOP/200 | 4.02502 | 0.29792 |
-| reltol=1e-4, TSTEP = TSTOP/1000 | 0.706671 | 0.258144 |
-| reltol=1e-5, TSTEP = TSTOP/50 | 2.1086 | 0.156736 |
-| reltol=1e-5, TSTEP = TSTOP/200 | 1.29717 | 0.301883 |
-| defaults, TSTEP = 0.1 ps | 0 | 3.04194 |
+| reference | 0 | 3.43551 |
+| defaults, TSTEP = TSTOP/50 | 6.45908 | 0.17711 |
+| defaults, TSTEP = TSTOP/200 | 5.06946 | 0.172066 |
+| defaults, TSTEP = TSTOP/1000 | 0.706671 | 0.226254 |
+| reltol=1e-4, TSTEP = TSTOP/50 | 4.15576 | 0.241226 |
+| reltol=1e-4, TSTEP = TSTOP/200 | 4.02502 | 0.188269 |
+| reltol=1e-4, TSTEP = TSTOP/1000 | 0.706671 | 0.249309 |
+| reltol=1e-5, TSTEP = TSTOP/50 | 2.1086 | 0.203945 |
+| reltol=1e-5, TSTEP = TSTOP/200 | 1.29717 | 0.192057 |
+| defaults, TSTEP = 0.1 ps | 0 | 3.46901 |
 
 ubtau simulate against the reference: worst error ratio 0.0160232
 
@@ -48,9 +48,9 @@ Each program ran as its own process in the same folder, one after the other in t
 
 | program | wall s | CPU s | wall ratio to ubtau | CPU ratio to ubtau |
 |---|---|---|---|---|
-| ubtau simulate | 0.0108786 | 0.010015 | 1 | 1 |
-| ngspice -b, reference | 2.98785 | 2.98667 | 274.653 | 298.22 |
-| ngspice -b, defaults, TSTEP = TSTOP/1000 | 0.181912 | 0.180786 | 16.7219 | 18.0515 |
+| ubtau simulate | 0.0136146 | 0.012549 | 1 | 1 |
+| ngspice -b, reference | 3.22087 | 3.21501 | 236.575 | 256.197 |
+| ngspice -b, defaults, TSTEP = TSTOP/1000 | 0.215065 | 0.214128 | 15.7966 | 17.0634 |
 
 ## Chains, ubtau simulate, every node reported
 
@@ -58,6 +58,6 @@ Every chain has 2 kohm and 500 fF in all, so its time constants do not change wi
 
 | nodes | steps | wall s | CPU s | CPU per node, us | CPU per node and step, ns | peak memory, MB |
 |---|---|---|---|---|---|---|
-| 1000 | 329 | 0.0450359 | 0.044537 | 44.537 | 135.371 | 5.04688 |
-| 10000 | 330 | 0.309081 | 0.308633 | 30.8633 | 93.5252 | 19.6875 |
-| 100000 | 330 | 4.08801 | 4.08595 | 40.8595 | 123.817 | 160.332 |
+| 1000 | 329 | 0.0468914 | 0.046218 | 46.218 | 140.48 | 5.03125 |
+| 10000 | 330 | 0.43103 | 0.430479 | 43.0479 | 130.448 | 19.8672 |
+| 100000 | 330 | 4.41148 | 4.40191 | 44.0191 | 133.391 | 160.34 |
