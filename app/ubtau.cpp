@@ -8,10 +8,15 @@
 #include <unordered_map>
 
 #include "cases/cases.h"
+#include "ceff/delay_report.h"
+#include "ceff/driver_arc.h"
+#include "ceff/effective_capacitance.h"
+#include "ceff/sink_timing.h"
 #include "charact/characterizer.h"
 #include "charact/grid_study.h"
 #include "charact/ngspice.h"
 #include "invariants/truth_bench.h"
+#include "liberty/header.h"
 #include "liberty/liberty.h"
 #include "moments/moments.h"
 #include "pi/load_pins.h"
@@ -376,6 +381,113 @@ int simulate(const std::vector<std::string>& arguments) {
   return 0;
 }
 
+// Ceff of the driver arc, then every sink through the full tree. Every
+// figure is found before anything is written, so a refusal leaves no file.
+int delay(const std::vector<std::string>& arguments, const std::string& command) {
+  std::string spefPath, arcText, edgeText, output;
+  std::vector<std::string> libertyPaths;
+  double slew = 0;
+  int iterations = 50;
+  options::options_description description("ubtau delay");
+  description.add_options()
+      ("help", "this text")
+      ("spef", options::value(&spefPath)->required(), "SPEF with one detailed net")
+      ("lib", options::value(&libertyPaths)->required()->composing(),
+       "Liberty of the driving cell and of the load cells (repeatable)")
+      ("arc", options::value(&arcText)->required(), "RELATED-OUTPUT, the output being the net's driver pin")
+      ("edge", options::value(&edgeText)->required(), "rise or fall, of the output")
+      ("slew", options::value(&slew)->required(), "input slew in the Liberty's time unit")
+      ("iterations", options::value(&iterations)->default_value(50), "Ceff iterations at most")
+      ("output", options::value(&output), "report to write (default standard output)");
+  options::positional_options_description positional;
+  positional.add("spef", 1);
+  options::variables_map values;
+  if (!parse(arguments, description, values, &positional,
+             "usage: ubtau delay NET.spef --lib LIB --arc CLK-Q --edge rise --slew S [options]\n"))
+    return 0;
+
+  auto dash = arcText.find('-');
+  if (dash == std::string::npos || dash == 0 || dash + 1 == arcText.size())
+    throw std::invalid_argument("--arc '" + arcText + "' is not RELATED-OUTPUT");
+  std::string relatedPin = arcText.substr(0, dash), outputPin = arcText.substr(dash + 1);
+  auto edge = ubtau::ceff::edgeFromName(edgeText);
+  if (!(slew > 0))
+    throw std::invalid_argument("--slew must be above zero");
+
+  // the driver pin must be the arc's output
+  auto tree = ubtau::spef::readNet(spefPath);
+  const ubtau::rctree::Pin* driver = nullptr;
+  for (const auto& pin : tree.pins)
+    if (pin.driver)
+      driver = &pin;
+  if (!driver || driver->port)
+    throw std::invalid_argument("net " + tree.net + " is not driven by a cell pin");
+  std::string driverPort = driver->name.substr(driver->name.find_last_of(":/.|") + 1);
+  if (driverPort != outputPin)
+    throw std::invalid_argument("net " + tree.net + " is driven by " + driver->name + ", not by the arc's output " +
+                                outputPin);
+
+  // the arc from the Liberty that holds the driving cell
+  std::vector<ubtau::liberty::Group> libraries;
+  const ubtau::liberty::Group* driverLibrary = nullptr;
+  for (const auto& path : libertyPaths)
+    libraries.push_back(ubtau::liberty::readLibertyFile(path));
+  for (const auto& library : libraries)
+    if (library.child("cell", driver->cell)) {
+      if (driverLibrary)
+        throw std::invalid_argument("cell " + driver->cell + " is in more than one Liberty given");
+      driverLibrary = &library;
+    }
+  if (!driverLibrary)
+    throw std::invalid_argument("no Liberty given has the driving cell " + driver->cell);
+  auto arc = ubtau::ceff::findArc(*driverLibrary, driver->cell, relatedPin, outputPin, edge);
+  const auto& thresholds = arc.header.thresholds;
+  bool rising = edge == ubtau::ceff::Edge::rise;
+  if ((rising ? thresholds.outputRise : thresholds.outputFall) != 0.5 ||
+      (rising ? thresholds.slewLowerRise : thresholds.slewLowerFall) != 0.2 ||
+      (rising ? thresholds.slewUpperRise : thresholds.slewUpperFall) != 0.8)
+    throw std::invalid_argument(libertyPaths.front() +
+                                ": sinks are timed at 50% and 20-80%, and the header gives other thresholds");
+
+  // the pi of the wire with the load pins of this edge
+  auto which = rising ? ubtau::pi::PinCapacitance::rise : ubtau::pi::PinCapacitance::fall;
+  auto loaded = ubtau::pi::LoadPins(libertyPaths, which).withLoads(tree);
+  auto moments = ubtau::moments::computeMoments(loaded);
+  auto pi = ubtau::pi::synthesize({moments.y1, moments.y2, moments.y3}, tree.net);
+
+  ubtau::ceff::CeffOptions settings;
+  settings.iterationLimit = iterations;
+  double inputSlew = slew * arc.header.units.time;
+  auto driverModel = ubtau::ceff::effectiveCapacitance(arc, pi, inputSlew, settings);
+  auto sinks = ubtau::ceff::timeSinks(loaded, driverModel.ramp, edge);
+
+  ubtau::ceff::DelayReport report;
+  report.net = tree.net;
+  report.cell = driver->cell;
+  report.relatedPin = relatedPin;
+  report.outputPin = outputPin;
+  report.edge = edgeText;
+  report.timingType = arc.timingType;
+  report.inputSlew = inputSlew;
+  report.piNear = pi.near;
+  report.piResistance = pi.resistance;
+  report.piFar = pi.far;
+  report.ceff = driverModel.ceff;
+  report.cellDelay = driverModel.delay;
+  report.cellSlew = driverModel.slew;
+  report.rd = driverModel.ramp.resistance;
+  report.rdLimited = driverModel.ramp.limited;
+  report.rampStart = driverModel.ramp.start;
+  report.rampDuration = driverModel.ramp.duration;
+  report.iterations = driverModel.iterations;
+  report.sinks = sinks;
+
+  std::ostringstream text;
+  ubtau::ceff::writeDelayReport(text, report, arc.header.units, command);
+  emit(text.str(), output);
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -387,6 +499,7 @@ int main(int argc, char** argv) {
       "  moments        per-node moments and delay bounds of a SPEF net, as CSV\n"
       "  reduce         driving-point pi of every SPEF net, as a reduced SPEF\n"
       "  simulate       delays and slews of an RC deck from ubtau's own transient run\n"
+      "  delay          Ceff of a driver arc and the delay and slew of every sink of a SPEF net\n"
       "'ubtau COMMAND --help' lists the options\n";
   if (argc < 2) {
     std::cerr << usage;
@@ -407,6 +520,8 @@ int main(int argc, char** argv) {
       return reduce(arguments, joined(argc, argv));
     if (subcommand == "simulate")
       return simulate(arguments);
+    if (subcommand == "delay")
+      return delay(arguments, joined(argc, argv));
     std::cerr << usage;
     return 2;
   } catch (const std::exception& error) {
