@@ -3,7 +3,7 @@ JOBS ?= 2
 CELL ?= sg13g2_dfrbp_1
 CORNER ?= tt
 
-.PHONY: run test setup build library
+.PHONY: run test setup build library ceff-report
 
 run: build
 	./build/app/ubtau characterize --cell $(CELL) --corner $(CORNER)
@@ -21,3 +21,7 @@ build: setup
 # the committed library of one cell and corner (CI rebuilds tt into build/lib)
 library: build
 	./build/app/ubtau characterize --cell $(CELL) --corner $(CORNER) --output lib/$(CORNER)/$(CELL).lib
+
+# the effective-capacitance bench on the development nets at every corner, into reports/ceff.md
+ceff-report: build
+	./scripts/ceff-report --workers $(JOBS)

@@ -7,7 +7,8 @@ and the part carries the rule when it lands. Rows 10 to 12 are cases from a seco
 rows 13 to 17 were found while building the characteriser, row 18 comes from the reading of the issues
 for the pi, the solver and the effective capacitance, and row 19 was found while building the invariant
 tests, row 20 while reading the reduced SPEF back into OpenSTA, rows 21 to 24 while building the
-transient solver, and rows 25 to 28 from a fresh reading of it.
+transient solver, rows 25 to 28 from a fresh reading of it, rows 29 and 30 from the plan's review
+of the issues for the effective capacitance, and rows 31 and 32 were found while building it.
 
 .. list-table::
    :header-rows: 1
@@ -52,7 +53,11 @@ transient solver, and rows 25 to 28 from a fresh reading of it.
      - high
      - The driver is a ramp behind a Thevenin resistance, proven on 200-node development nets before
        the unseen run.
-     - Not built yet (``brief:ceff``).
+     - ``benches/ceff`` on the nine 200-node development nets at tt, ss and ff (``reports/ceff.md``):
+       with Rd every sink delay is within the limit, and the slews of far sinks of resistive nets
+       still miss (worst error ratio 1.96 at ff), listed as ``ceff-thevenin`` rows of
+       ``signoff/pending`` until the output-stage driver lands. The unseen run is not made yet
+       (``brief:proof-unseen``).
    * - 5
      - Every side state that ``when`` allows was measured, and an opaque latch, a disabled gate or an
        asserted reset gives no crossing, so every cell failed. The push-out rule had no reference on a
@@ -88,7 +93,9 @@ transient solver, and rows 25 to 28 from a fresh reading of it.
      - Budget of 1.5% for table interpolation. A one-time study at tt measures every interval
        midpoint and fixes denser indices in the template.
      - ``reports/grid-study.md`` (four rounds to a 10 x 10 grid, every midpoint within 1.5%); signoff
-       ``arcs`` between grid points.
+       ``arcs`` between grid points; the development-net bench, whose input slews are drawn off the
+       grid and whose Ceff falls between load indices, so its figures include the interpolation
+       (``reports/ceff.md``).
    * - 9
      - CI lines added to 55 of 60 minutes before four fresh fault builds and the repeated solver bench.
      - medium
@@ -101,9 +108,12 @@ transient solver, and rows 25 to 28 from a fresh reading of it.
        (ramp start, duration, Rd). A 60 ps slew at 50 fF fits a 100 ps ramp with Rd = 0, a step
        behind 866 ohm and everything between, and these give different far-sink timing.
      - high
-     - Rd will be taken from the change of table delay with load around Ceff, and only the ramp's
-       start and duration fitted to the 50% delay and the 20-80 slew.
-     - Not built yet (``brief:ceff``).
+     - Rd is ln 2 times the change of the table's delay over 1 fF at the pi's total capacitance, as
+       OpenSTA's DMP calculator takes it, and stays fixed through the iteration. Only the ramp's start
+       and duration are fitted to the 50% delay and the 20-80 slew.
+     - ``DriverResistance.IsLogTwoTimesTheSlopeOfALinearTable`` (rise and fall);
+       ``RampFit.ReproducesTheTablesOwnClockToQFallAtTwoTenthsPicofarad``; the hand checks of
+       ``RampResponse`` and ``EffectiveCapacitance``; the development-net bench (``reports/ceff.md``).
    * - 11
      - The clock-gate hold test accepts a truncated GCLK pulse: GCLK passes 90% on time, then drops
        while CLK is still high, so bisection settles on a runt pulse and an optimistic hold ships.
@@ -259,3 +269,48 @@ transient solver, and rows 25 to 28 from a fresh reading of it.
      - medium
      - The figures are printed to nine significant digits.
      - ``SolverComparison.FigureJustPastTheLimitIsNotRoundedToIt``.
+   * - 29
+     - Rd taken as the slope of the table's delay over load leaves no fit on falling outputs at large
+       loads. CLK to Q fall at tt, 18.6 ps, 0.2 pF: the slope is 2191 ohm, a step behind it gives a
+       20-80 time of 607 ps against the table's 601 ps, and a ramp behind Rd is never faster than a
+       step.
+     - high
+     - Rd is ln 2 times the slope, as in OpenSTA's DMP calculator, and is held at slew / (Ceff ln 4)
+       where it would pass that bound. The ramp is then a step, and the report says
+       ``rd_limited = yes``.
+     - ``RampFit.ReproducesTheTablesOwnClockToQFallAtTwoTenthsPicofarad`` (slope 2191 ohm, no fit with
+       the slope alone, the fit with ln 2 of it reproduces delay and slew);
+       ``RampFit.ASlopePastTheStepBoundIsLimitedToAStep``;
+       ``EffectiveCapacitance.ATableThatBreaksTheStepBoundIsLimitedAndSaysSo``; the "Rd limited"
+       column of ``reports/ceff.md`` (no job of the development run was limited).
+   * - 30
+     - The tables load Q and Q_N alike, and a proof deck with the other output at 1 fF sees CLK to Q
+       about 2% slower than the lookup assumed.
+     - high
+     - The proof decks load the other output with a capacitor equal to the arc's Ceff. A run with the
+       other output at the table's smallest load index is reported beside it and not gated.
+     - ``benches/ceff``; the section "The other output light" of ``reports/ceff.md`` (chain_200_a,
+       CLK to Q rise at tt: the sink's ngspice delay is 918.3 ps with Q_N at Ceff and 927.0 ps with
+       Q_N light).
+   * - 31
+     - Ceff matched to the charge that the pi took by the lumped waveform's 50% time came out short,
+       because the pi's own pin crosses later. The cell driving that Ceff crossed 50% at 473.6 ps
+       against 558.9 ps for the cell driving the tree (chain_200_b, CLK to Q_N rise at tt), playback
+       error ratios of 3.05, 2.52 and 2.93 at tt, ss and ff and sink delay ratios up to 1.56
+       (``scripts/ceff-report`` before the fix, with the same slews; the run is not kept).
+     - high
+     - Each load is taken at its own 50% point: Ceff holds at its 50% point the charge that the same
+       source pushed into the pi by the pi's 50% point. The same run then gives playback ratios of
+       0.65, 0.62 and 0.59 and sink delay ratios of at most 0.99.
+     - ``EffectiveCapacitance.ShieldedFarCapacitorCountsInPart`` (the fixed point holds the pi's
+       charge at its own 50% point); the playback column of ``reports/ceff.md``.
+   * - 32
+     - The damped iteration, half the charge-matched step each time, took up to 49 of its 50
+       iterations (chain_200_b, CLK to Q fall at tt, in one-off ``ubtau delay`` runs that are not
+       kept), because the matched charge follows Ceff with a slope of about 0.7.
+     - medium
+     - After the first damped step, the step is stretched by the secant of the matched charge over
+       Ceff, to at most four times the charge-matched step.
+     - ``EffectiveCapacitance.OneIterationShortOfTheLimitFailsWithTheLastValues``; the
+       ``delay_hand_and_refusals`` refusal after one iteration; the development run, in which every
+       job converged.

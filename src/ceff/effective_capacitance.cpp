@@ -95,9 +95,12 @@ CeffResult effectiveCapacitance(const DriverArc& arc, const pi::PiModel& pi, dou
                           shares);
     result.iterations = iteration;
 
-    // charge into the pi up to the delay, against Ceff's
+    // Each load is taken at its own 50% point: the lumped Ceff holds Ceff
+    // times the share there, the pi what the same source pushed into it by
+    // the time its own pin got there. Matching at the lumped waveform's time
+    // instead left Ceff short on resistive nets (design review row 31).
     RampResponse onPi({result.ramp.resistance, result.ramp.duration}, pi);
-    double matched = onPi.charge(result.delay - result.ramp.start) / shares.middle;
+    double matched = onPi.charge(onPi.pinCrossing(shares.middle)) / shares.middle;
 
     // Ceff's own damped step, stretched by the secant of the matched charge:
     // the matched value follows Ceff with a slope of about 0.7 on long

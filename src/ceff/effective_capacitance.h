@@ -55,9 +55,10 @@ class NotConverged : public std::runtime_error {
 };
 
 // Ceff starts at the pi's total. Each iteration looks the delay and slew up
-// at Ceff, fits the ramp, and moves Ceff towards the capacitance that takes
-// the same charge as the pi up to the delay: by the damping share first,
-// then by the secant's share, up to largestGain times the whole step.
+// at Ceff, fits the ramp, and moves Ceff towards the capacitance that holds,
+// at its 50% point, the charge that the same source pushed into the pi by
+// the pi's own 50% point: by the damping share first, then by the secant's
+// share, up to largestGain times the whole step.
 // A lookup outside the tables' grid is refused (liberty::OutOfGrid).
 CeffResult effectiveCapacitance(const DriverArc& arc, const pi::PiModel& pi, double inputSlew,
                                 const CeffOptions& options = {});

@@ -188,6 +188,12 @@ TEST(EffectiveCapacitance, ShieldedFarCapacitorCountsInPart) {
   EXPECT_LT(result.ceff, pi.total());
   liberty::TableLookup delayTable(arc.delay, liberty::TableLookup::Extrapolation::refuse);
   EXPECT_NEAR(result.delay, delayTable.value(55 * pico, result.ceff), 1e-15);
+
+  // at the fixed point the pi holds Ceff's charge when its own pin is at 50%
+  ceff::RampResponse onPi({result.ramp.resistance, result.ramp.duration}, pi);
+  EXPECT_NEAR(onPi.charge(onPi.pinCrossing(0.5)) / 0.5, result.ceff, 1e-3 * result.ceff);
+  // which comes later than the lumped waveform's 50% point on a shielded pi
+  EXPECT_GT(onPi.pinCrossing(0.5), result.delay - result.ramp.start);
 }
 
 TEST(EffectiveCapacitance, OneIterationShortOfTheLimitFailsWithTheLastValues) {
@@ -367,4 +373,31 @@ TEST(DelayReport, RefusesMissingGarbledAndRepeatedLines) {
   EXPECT_THROW(read(replaced("net = n", "nett = n")), ceff::ReportError);
   EXPECT_THROW(read(""), ceff::ReportError);
   EXPECT_THROW(ceff::readDelayReportFile("/nonexistent/report.txt"), ceff::ReportError);
+}
+
+// The closed form of the pi against the transient solver on the same three nodes
+TEST(RampResponse, PiMatchesTheTransientSolver) {
+  pi::PiModel pi{37 * femto, 1556, 180 * femto};
+  double rd = 1900, start = 30 * pico, length = 700 * pico;
+  ceff::RampResponse closed({rd, length}, pi);
+
+  // a one-sink tree: the pin with the near capacitor, the far one behind R
+  rctree::RcTree tree;
+  tree.net = "pi";
+  tree.name = {"drv:Q", "s1:D"};
+  tree.parent = {-1, 0};
+  tree.resistance = {0, pi.resistance};
+  tree.capacitance = {pi.near, pi.far};
+  tree.pins = {{"drv:Q", "cell", true, false, 0}, {"s1:D", "cell", false, false, 1}};
+  ceff::RampFit driver{rd, start, length, false};
+  auto sinks = ceff::timeSinks(tree, driver, Edge::rise);
+
+  // the far node from the closed form: charge = near v1 + far v2
+  auto far = [&](double t) { return (closed.charge(t) - pi.near * closed.pin(t)) / pi.far; };
+  double low = 0, high = 1e-8;
+  for (int step = 0; step < 200; ++step) {
+    double middle = 0.5 * (low + high);
+    (far(middle) < 0.5 ? low : high) = middle;
+  }
+  EXPECT_NEAR(sinks[0].delay, start + low, 1e-4 * (start + low));
 }

@@ -1,0 +1,472 @@
+// ubtau delay against ngspice runs of sg13g2_dfrbp_1 driving each case's full RC tree
+#include <boost/program_options.hpp>
+
+#include <algorithm>
+#include <atomic>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <limits>
+#include <set>
+#include <sstream>
+#include <thread>
+#include <unistd.h>
+
+#include "charact/kit.h"
+#include "charact/ngspice.h"
+#include "comparison.h"
+#include "liberty/liberty.h"
+#include "proof_deck.h"
+#include "solver/bench_deck.h"
+#include "solver/comparison.h"
+
+namespace options = boost::program_options;
+using namespace ubtau;
+using namespace ubtau::ceffbench;
+using charact::SimulationError;
+
+namespace {
+
+struct Settings {
+  std::string ubtau, lib, spiceInit;
+  DeckSetup setup;
+};
+
+struct Job {
+  const ProofNet* net = nullptr;
+  const ArcClass* arc = nullptr;
+  const ceff::DriverArc* driver = nullptr;
+  double slew = 0;  // s
+  bool light = false;
+  std::string folder;
+};
+
+struct Outcome {
+  std::vector<SinkRow> rows;
+  std::vector<PlaybackRow> playbacks;
+  std::string error;
+};
+
+std::string absolute(const std::string& path) {
+  return std::filesystem::absolute(path).lexically_normal().string();
+}
+
+std::string environment(const char* name) {
+  const char* value = std::getenv(name);
+  return value ? value : "";
+}
+
+std::string number(double value, const char* format = "%.9g") {
+  char text[48];
+  std::snprintf(text, sizeof text, format, value);
+  return text;
+}
+
+// The refusal that ubtau printed last, for the failure message
+std::string lastLine(const std::string& path) {
+  std::ifstream file(path);
+  std::string line, last;
+  while (std::getline(file, line))
+    if (!line.empty())
+      last = line;
+  return last.empty() ? "" : ": " + last;
+}
+
+std::vector<std::string> splitList(const std::string& text) {
+  std::vector<std::string> items;
+  std::istringstream parts(text);
+  std::string item;
+  while (std::getline(parts, item, ','))
+    if (!item.empty())
+      items.push_back(item);
+  return items;
+}
+
+ceff::DelayReport runUbtau(const Settings& settings, const Job& job) {
+  const auto& arc = *job.arc;
+  std::string reportPath = job.folder + "/ubtau_delay.txt", logPath = job.folder + "/ubtau_delay.log";
+  // a stale report must never be read as this run's
+  std::remove(reportPath.c_str());
+  double slewInUnits = job.slew / job.driver->header.units.time;
+
+  // ubtau times the net from its driver pin, so a Q_N arc on a net of Q
+  // gets a copy of the SPEF whose driver is Q_N; the wire and sinks stay
+  std::string spef = job.net->spef;
+  const auto& driverPin = job.net->driverPin;
+  if (driverPin.substr(driverPin.find_last_of(":/.|") + 1) != arc.output) {
+    spef = job.folder + "/" + job.net->name + ".spef";
+    std::ifstream original(job.net->spef);
+    std::stringstream text;
+    text << original.rdbuf();
+    if (!original)
+      throw SimulationError("cannot read " + job.net->spef);
+    bench::writeFile(spef, spefWithDriverPin(text.str(), arc.output, job.net->spef));
+  }
+
+  try {
+    charact::runProgram({settings.ubtau, "delay", spef, "--lib", settings.lib, "--arc", arc.arc(), "--edge",
+                         arc.edgeName(), "--slew", number(slewInUnits), "--output", reportPath},
+                        logPath);
+  } catch (const SimulationError& error) {
+    throw SimulationError("ubtau delay: " + std::string(error.what()) + lastLine(logPath));
+  }
+
+  auto report = ceff::readDelayReportFile(reportPath);
+  if (report.net != job.net->name)
+    throw SimulationError(reportPath + ": net " + report.net + ", not " + job.net->name);
+  if (report.relatedPin != arc.related || report.outputPin != arc.output || report.edge != arc.edgeName())
+    throw SimulationError(reportPath + ": arc " + report.relatedPin + "-" + report.outputPin + " " + report.edge +
+                          ", not " + arc.label());
+  if (std::fabs(report.inputSlew - job.slew) > 1e-6 * job.slew)
+    throw SimulationError(reportPath + ": input slew " + number(report.inputSlew) + " s, not " + number(job.slew));
+  if (!(report.ceff > 0))
+    throw SimulationError(reportPath + ": Ceff " + number(report.ceff) + " F");
+  return report;
+}
+
+// Per sink the largest delay and slew over the side states, and the largest
+// driver-pin delay of each testbench
+struct Slowest {
+  std::vector<double> delay, slew;
+  double treeDriver = 0, lumpedDriver = 0;
+};
+
+RunResult simulate(const Settings& settings, const Job& job, const DeckPoint& point, const std::string& folder,
+                   const std::string& name, const std::string& where) {
+  auto plan = probes(*job.arc, *job.net, point.fullTree);
+  charact::makeFolders(folder);
+  std::string logPath = folder + "/" + name + ".log";
+  std::remove(logPath.c_str());
+  bench::writeFile(folder + "/" + name + ".sp", proofDeck(settings.setup, *job.net, *job.arc, *job.driver, point));
+  runNgspice(folder, name + ".sp", name + ".log", settings.spiceInit);
+  auto run = readRun(logPath, plan, where);
+  checkStarts(run, plan, job.arc->outputRises(), where);
+  return run;
+}
+
+Slowest runTestbenches(const Settings& settings, const Job& job, const ceff::DelayReport& report, OtherLoad load) {
+  const auto& net = *job.net;
+  Slowest slowest;
+  slowest.delay.assign(net.sinks.size(), -std::numeric_limits<double>::infinity());
+  slowest.slew = slowest.delay;
+  slowest.treeDriver = slowest.lumpedDriver = -std::numeric_limits<double>::infinity();
+
+  double otherLoad = load == OtherLoad::ceff ? report.ceff : job.driver->delay.index2.front();
+  std::string base = load == OtherLoad::ceff ? job.folder : job.folder + "/light";
+  for (const auto& side : sideStates(*job.arc)) {
+    std::string folder = side.name.empty() ? base : base + "/" + side.name;
+    std::string where = net.name + " " + job.arc->label() + (side.name.empty() ? "" : " " + side.name) + ", other " +
+                        otherLoadName(load);
+
+    DeckPoint point{job.slew, report.ceff, otherLoad, true, side};
+    auto tree = simulate(settings, job, point, folder, "tree", where + ", full tree");
+    auto treeProbes = probes(*job.arc, net, true);
+    for (size_t k = 0; k < net.sinks.size(); ++k) {
+      slowest.delay[k] = std::max(slowest.delay[k], tree.delay.at(treeProbes.sinks[k]));
+      slowest.slew[k] = std::max(slowest.slew[k], tree.slew.at(treeProbes.sinks[k]));
+    }
+    slowest.treeDriver = std::max(slowest.treeDriver, tree.delay.at(treeProbes.driver));
+
+    point.fullTree = false;
+    auto lumped = simulate(settings, job, point, folder, "playback", where + ", lumped Ceff");
+    slowest.lumpedDriver = std::max(slowest.lumpedDriver, lumped.delay.at(treeProbes.driver));
+  }
+  return slowest;
+}
+
+Outcome runJob(const Settings& settings, const Job& job) {
+  charact::makeFolders(job.folder);
+  auto report = runUbtau(settings, job);
+  auto reported = matchSinks(report, *job.net);
+
+  Outcome outcome;
+  std::vector<OtherLoad> loads{OtherLoad::ceff};
+  if (job.light)
+    loads.push_back(OtherLoad::light);
+  for (auto load : loads) {
+    auto slowest = runTestbenches(settings, job, report, load);
+    JobKey key{job.net->name, job.arc->arc(), job.arc->edgeName(), load};
+    for (size_t k = 0; k < reported.size(); ++k) {
+      auto row = compareSink(key, reported[k].pin, reported[k].delay, slowest.delay[k], reported[k].slew,
+                             slowest.slew[k]);
+      row.inputSlew = job.slew;
+      row.ceff = report.ceff;
+      row.rd = report.rd;
+      row.rdLimited = report.rdLimited;
+      outcome.rows.push_back(row);
+    }
+    outcome.playbacks.push_back(comparePlayback(key, slowest.lumpedDriver, slowest.treeDriver));
+  }
+  return outcome;
+}
+
+// Results
+
+std::string picoseconds(double seconds) {
+  return number(seconds * 1e12, "%.4f");
+}
+
+std::string full(double value) {
+  return number(value, "%.17g");
+}
+
+void writeRows(const std::string& path, const std::string& corner, const std::vector<Outcome>& outcomes) {
+  std::ofstream file(path);
+  file << "corner,net,arc,edge,other_load,input_slew_ps,ceff_ff,rd_ohm,rd_limited,sink,ubtau_delay_ps,"
+          "ngspice_delay_ps,delay_ratio,ubtau_slew_ps,ngspice_slew_ps,slew_ratio\n";
+  for (const auto& outcome : outcomes)
+    for (const auto& row : outcome.rows)
+      file << corner << "," << row.key.net << "," << row.key.arc << "," << row.key.edge << ","
+           << otherLoadName(row.key.otherLoad) << "," << full(row.inputSlew * 1e12) << "," << full(row.ceff * 1e15)
+           << "," << full(row.rd) << "," << (row.rdLimited ? "yes" : "no") << "," << row.sink << ","
+           << full(row.ubtauDelay * 1e12) << "," << full(row.ngspiceDelay * 1e12) << "," << full(row.delayRatio) << ","
+           << full(row.ubtauSlew * 1e12) << "," << full(row.ngspiceSlew * 1e12) << "," << full(row.slewRatio) << "\n";
+  file.close();
+  if (!file)
+    throw SimulationError("cannot write " + path);
+}
+
+void writePlaybacks(const std::string& path, const std::string& corner, const std::vector<Outcome>& outcomes) {
+  std::ofstream file(path);
+  file << "corner,net,arc,edge,other_load,lumped_delay_ps,tree_delay_ps,ratio\n";
+  for (const auto& outcome : outcomes)
+    for (const auto& playback : outcome.playbacks)
+      file << corner << "," << playback.key.net << "," << playback.key.arc << "," << playback.key.edge << ","
+           << otherLoadName(playback.key.otherLoad) << "," << full(playback.lumpedDelay * 1e12) << ","
+           << full(playback.treeDelay * 1e12) << "," << full(playback.ratio) << "\n";
+  file.close();
+  if (!file)
+    throw SimulationError("cannot write " + path);
+}
+
+std::string describe(const SinkRow& row, double ubtau, double ngspice, double ratio) {
+  return row.key.net + " " + row.sink + " ubtau " + picoseconds(ubtau) + " ps, ngspice " + picoseconds(ngspice) +
+         " ps, ratio " + number(ratio, "%.4g");
+}
+
+void printWorst(const std::string& prefix, const std::vector<SinkRow>& rows, const std::vector<PlaybackRow>& playbacks,
+                OtherLoad load) {
+  WorstByArc worst;
+  for (const auto& row : rows)
+    if (row.key.otherLoad == load)
+      worst.add(row);
+  for (const auto& arc : arcClasses()) {
+    const auto* pick = worst.find(arc.label());
+    if (!pick)
+      continue;
+    const auto& delay = *pick->delay();
+    const auto& slew = *pick->slew();
+    std::cout << prefix << "worst delay " << arc.label() << ": "
+              << describe(delay, delay.ubtauDelay, delay.ngspiceDelay, delay.delayRatio) << "\n";
+    std::cout << prefix << "worst slew " << arc.label() << ": "
+              << describe(slew, slew.ubtauSlew, slew.ngspiceSlew, slew.slewRatio) << "\n";
+  }
+
+  const PlaybackRow* worstPlayback = nullptr;
+  for (const auto& playback : playbacks)
+    if (playback.key.otherLoad == load && (!worstPlayback || playback.ratio > worstPlayback->ratio))
+      worstPlayback = &playback;
+  if (worstPlayback)
+    std::cout << prefix << "worst playback: " << worstPlayback->key.net << " " << worstPlayback->key.arcClass()
+              << " lumped " << picoseconds(worstPlayback->lumpedDelay) << " ps, tree "
+              << picoseconds(worstPlayback->treeDelay) << " ps, ratio " << number(worstPlayback->ratio, "%.4g")
+              << "\n";
+}
+
+// Setup
+
+std::string deckHeader(const charact::Corner& corner, std::string& netlist, std::string& spiceInit) {
+  std::string header = environment("SIGNOFF_HEADER"), cells = environment("SIGNOFF_NETLIST");
+  if (!header.empty() && !cells.empty()) {
+    netlist = cells;
+    spiceInit.clear();
+    return ".include \"" + header + "\"\n.include \"" + cells + "\"";
+  }
+  auto kit = charact::locateKitFromEnvironment();
+  netlist = kit.netlist;
+  spiceInit = kit.spiceInit;
+  return ".lib " + kit.modelLibrary + " " + corner.modelSection + "\n.temp " + number(corner.temperature) +
+         "\n.param vdd=" + number(corner.vdd) + "\n.include " + kit.netlist;
+}
+
+int runBench(int argc, char** argv) {
+  auto started = std::chrono::steady_clock::now();
+
+  std::string casesFolder, ubtau, lib, cornerName, runFolder, netList, lightList;
+  int workers = 2;
+  std::uint64_t seed = 0;
+  options::options_description description("ceff_bench");
+  description.add_options()
+      ("help", "this text")
+      ("cases", options::value(&casesFolder)->default_value("tests/cases"), "folder of manifest.csv and the nets")
+      ("nets", options::value(&netList), "nets to run, a,b,c (default every in-range net of the manifest)")
+      ("ubtau", options::value(&ubtau)->required(), "ubtau binary")
+      ("lib", options::value(&lib), "Liberty of sg13g2_dfrbp_1 (default lib/CORNER/sg13g2_dfrbp_1.lib)")
+      ("corner", options::value(&cornerName), "tt, ss or ff (default $SIGNOFF_CORNER, else tt)")
+      ("workers", options::value(&workers)->default_value(2), "jobs at a time, one ngspice or ubtau process each")
+      ("run-folder", options::value(&runFolder), "where every run is written (default $SIGNOFF_DIR, else build/ceff-bench/CORNER)")
+      ("seed", options::value(&seed)->default_value(7301), "seed of the input slew draws")
+      ("light-other", options::value(&lightList), "nets that also run with the other output at the smallest load index")
+      ("tight", "reltol and step ceiling ten times tighter, for a convergence check");
+  options::variables_map values;
+  options::store(options::parse_command_line(argc, argv, description), values);
+  if (values.count("help")) {
+    std::cout << description;
+    return 0;
+  }
+  options::notify(values);
+  if (workers < 1)
+    throw std::invalid_argument("--workers must be at least 1");
+
+  if (cornerName.empty())
+    cornerName = environment("SIGNOFF_CORNER").empty() ? "tt" : environment("SIGNOFF_CORNER");
+  const auto& corner = charact::findCorner(cornerName);
+  if (lib.empty())
+    lib = "lib/" + corner.name + "/sg13g2_dfrbp_1.lib";
+  if (runFolder.empty())
+    runFolder = environment("SIGNOFF_DIR").empty() ? "build/ceff-bench/" + corner.name : environment("SIGNOFF_DIR");
+  if (access(ubtau.c_str(), X_OK) != 0)
+    throw std::invalid_argument("ubtau binary " + ubtau + " is missing or not executable");
+
+  Settings settings;
+  settings.ubtau = absolute(ubtau);
+  settings.lib = absolute(lib);
+  runFolder = absolute(runFolder);
+  bool tight = values.count("tight") > 0;
+
+  // testbench setup
+  std::string netlist;
+  auto& setup = settings.setup;
+  setup.corner = corner.name;
+  setup.header = deckHeader(corner, netlist, settings.spiceInit);
+  setup.options = tight ? "reltol=1e-6 trtol=0.3" : "reltol=1e-5 trtol=0.3";
+  // With trtol=0.3 a 10 ps ceiling holds every sink delay and slew within
+  // 0.2% of a run at reltol=1e-6 and a 1 ps ceiling.
+  setup.stepCeiling = tight ? 1e-12 : 10e-12;
+  setup.templateFolder = std::string(UBTAU_SOURCE_DIR) + "/decks";
+  setup.cellPorts = charact::subcircuitPorts(netlist, cellName);
+  for (const char* port : {"Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"})
+    if (std::find(setup.cellPorts.begin(), setup.cellPorts.end(), port) == setup.cellPorts.end())
+      throw std::runtime_error(netlist + ": " + cellName + " has no port " + port);
+
+  // arcs of the Liberty
+  auto library = liberty::readLibertyFile(settings.lib);
+  std::vector<ceff::DriverArc> drivers;
+  for (const auto& arc : arcClasses()) {
+    drivers.push_back(ceff::findArc(library, cellName, arc.related, arc.output, arc.edge));
+    if (drivers.back().timingType != arc.timingType)
+      throw std::runtime_error(settings.lib + ": " + arc.label() + " is " + drivers.back().timingType + ", not " +
+                               arc.timingType);
+  }
+  const auto& thresholds = drivers.front().header.thresholds;
+  if (thresholds.inputRise != thresholds.inputFall || thresholds.outputRise != thresholds.outputFall ||
+      thresholds.slewLowerRise != thresholds.slewLowerFall || thresholds.slewUpperRise != thresholds.slewUpperFall)
+    throw std::runtime_error(settings.lib + ": rise and fall thresholds differ; the input ramp takes one of each");
+
+  // nets
+  pi::LoadPins rise({settings.lib}, pi::PinCapacitance::rise), fall({settings.lib}, pi::PinCapacitance::fall);
+  auto rows = selectRows(cases::readManifest(casesFolder + "/manifest.csv"), splitList(netList));
+  std::vector<ProofNet> nets;
+  for (const auto& row : rows)
+    nets.push_back(loadNet(casesFolder, row, rise, fall));
+  std::set<std::string> light;
+  for (const auto& name : splitList(lightList)) {
+    if (std::none_of(nets.begin(), nets.end(), [&](const auto& net) { return net.name == name; }))
+      throw std::invalid_argument("--light-other net " + name + " is not among the nets run");
+    light.insert(name);
+  }
+
+  // jobs
+  std::vector<Job> jobs;
+  for (const auto& net : nets)
+    for (size_t a = 0; a < arcClasses().size(); ++a) {
+      Job job;
+      job.net = &net;
+      job.arc = &arcClasses()[a];
+      job.driver = &drivers[a];
+      job.slew = drawSlew(jobSeed(seed, net.name, a), drivers[a].delay.index1);
+      job.light = light.count(net.name) > 0;
+      job.folder = runFolder + "/" + net.name + "/" + job.arc->folder();
+      jobs.push_back(job);
+    }
+
+  // workers
+  std::vector<Outcome> outcomes(jobs.size());
+  std::atomic<size_t> next{0};
+  std::atomic<bool> failed{false};
+  auto work = [&] {
+    while (!failed) {
+      size_t index = next++;
+      if (index >= jobs.size())
+        return;
+      try {
+        outcomes[index] = runJob(settings, jobs[index]);
+      } catch (const std::exception& error) {
+        outcomes[index].error = error.what();
+        failed = true;
+      }
+    }
+  };
+  std::vector<std::thread> threads;
+  for (int w = 0; w < workers; ++w)
+    threads.emplace_back(work);
+  for (auto& thread : threads)
+    thread.join();
+
+  if (failed) {
+    for (size_t index = 0; index < jobs.size(); ++index)
+      if (!outcomes[index].error.empty())
+        std::cerr << "ceff_bench: " << jobs[index].net->name << " " << jobs[index].arc->label() << ": "
+                  << outcomes[index].error << "\n";
+    std::cerr << "ceff_bench: stopped after a failed job, no figures\n";
+    return 1;
+  }
+
+  // results
+  std::vector<SinkRow> allRows;
+  std::vector<PlaybackRow> allPlaybacks;
+  for (const auto& outcome : outcomes) {
+    allRows.insert(allRows.end(), outcome.rows.begin(), outcome.rows.end());
+    allPlaybacks.insert(allPlaybacks.end(), outcome.playbacks.begin(), outcome.playbacks.end());
+  }
+  writeRows(runFolder + "/ceff_rows.csv", corner.name, outcomes);
+  writePlaybacks(runFolder + "/ceff_playback.csv", corner.name, outcomes);
+
+  printWorst("", allRows, allPlaybacks, OtherLoad::ceff);
+  auto ceffFigures = figures(allRows, allPlaybacks, OtherLoad::ceff);
+  if (ceffFigures.sinks == 0)
+    throw std::runtime_error("no sink was compared");
+  std::cout << bench::figureLine("delay_error_ratio", ceffFigures.delay) << "\n";
+  std::cout << bench::figureLine("slew_error_ratio", ceffFigures.slew) << "\n";
+  std::cout << bench::figureLine("playback_error_ratio", ceffFigures.playback) << "\n";
+  std::cout << bench::figureLine("sinks_compared", static_cast<double>(ceffFigures.sinks)) << "\n";
+  if (!light.empty()) {
+    printWorst("light other ", allRows, allPlaybacks, OtherLoad::light);
+    auto other = figures(allRows, allPlaybacks, OtherLoad::light);
+    std::cout << bench::figureLine("light_other_delay_error_ratio", other.delay) << "\n";
+    std::cout << bench::figureLine("light_other_slew_error_ratio", other.slew) << "\n";
+    std::cout << bench::figureLine("light_other_playback_error_ratio", other.playback) << "\n";
+    std::cout << bench::figureLine("light_other_sinks_compared", static_cast<double>(other.sinks)) << "\n";
+  }
+  std::cout << std::flush;
+
+  double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+  std::cerr << "ceff_bench: " << jobs.size() << " jobs on " << workers << " workers in " << number(seconds, "%.1f")
+            << " s wall" << (tight ? ", tight tolerances" : "") << "\n";
+  return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  try {
+    return runBench(argc, argv);
+  } catch (const std::exception& error) {
+    std::cerr << "ceff_bench: " << error.what() << "\n";
+    return 1;
+  }
+}

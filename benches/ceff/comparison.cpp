@@ -1,0 +1,69 @@
+#include "comparison.h"
+
+#include <algorithm>
+#include <cmath>
+
+namespace ubtau::ceffbench {
+
+namespace {
+
+constexpr double relativeLimit = 0.05;
+constexpr double absoluteFloor = 2e-12;  // s
+
+}  // namespace
+
+double errorRatio(double ubtau, double ngspice) {
+  return std::fabs(ubtau - ngspice) / std::max(relativeLimit * std::fabs(ngspice), absoluteFloor);
+}
+
+std::string otherLoadName(OtherLoad load) {
+  return load == OtherLoad::ceff ? "ceff" : "light";
+}
+
+SinkRow compareSink(const JobKey& key, const std::string& sink, double ubtauDelay, double ngspiceDelay,
+                    double ubtauSlew, double ngspiceSlew) {
+  SinkRow row;
+  row.key = key;
+  row.sink = sink;
+  row.ubtauDelay = ubtauDelay;
+  row.ngspiceDelay = ngspiceDelay;
+  row.delayRatio = errorRatio(ubtauDelay, ngspiceDelay);
+  row.ubtauSlew = ubtauSlew;
+  row.ngspiceSlew = ngspiceSlew;
+  row.slewRatio = errorRatio(ubtauSlew, ngspiceSlew);
+  return row;
+}
+
+PlaybackRow comparePlayback(const JobKey& key, double lumpedDelay, double treeDelay) {
+  return {key, lumpedDelay, treeDelay, errorRatio(lumpedDelay, treeDelay)};
+}
+
+void WorstPick::add(const SinkRow& row) {
+  if (!delay_ || row.delayRatio > delay_->delayRatio)
+    delay_ = row;
+  if (!slew_ || row.slewRatio > slew_->slewRatio)
+    slew_ = row;
+}
+
+const WorstPick* WorstByArc::find(const std::string& arcClass) const {
+  auto found = picks_.find(arcClass);
+  return found == picks_.end() ? nullptr : &found->second;
+}
+
+Figures figures(const std::vector<SinkRow>& rows, const std::vector<PlaybackRow>& playbacks, OtherLoad load) {
+  Figures result;
+  for (const auto& row : rows)
+    if (row.key.otherLoad == load) {
+      result.delay = std::max(result.delay, row.delayRatio);
+      result.slew = std::max(result.slew, row.slewRatio);
+      ++result.sinks;
+    }
+  for (const auto& playback : playbacks)
+    if (playback.key.otherLoad == load) {
+      result.playback = std::max(result.playback, playback.ratio);
+      ++result.playbacks;
+    }
+  return result;
+}
+
+}  // namespace ubtau::ceffbench

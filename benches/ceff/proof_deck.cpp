@@ -1,0 +1,403 @@
+#include "proof_deck.h"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <random>
+#include <set>
+#include <sstream>
+
+#include "charact/deck.h"
+#include "charact/kit.h"
+#include "charact/ngspice.h"
+#include "spef/spef_reader.h"
+
+namespace ubtau::ceffbench {
+
+namespace {
+
+using charact::SimulationError;
+
+std::string number(double value) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.10g", value);
+  return text;
+}
+
+std::string lower(std::string text) {
+  for (auto& c : text)
+    c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return text;
+}
+
+std::string readText(const std::string& path) {
+  std::ifstream file(path);
+  if (!file)
+    throw SimulationError("cannot read " + path);
+  std::stringstream text;
+  text << file.rdbuf();
+  return text.str();
+}
+
+std::string outputNode(const std::string& pin) {
+  return "o_" + lower(pin);
+}
+
+// Liberty thresholds as voltages over vdd, in the order the edge crosses them
+struct Levels {
+  double input, output, first, last;
+};
+
+Levels levels(const ArcClass& arc, const ceff::DriverArc& driver) {
+  const auto& thresholds = driver.header.thresholds;
+  Levels result{};
+  result.input = arc.async() ? thresholds.inputFall : thresholds.inputRise;
+  if (arc.outputRises()) {
+    result.output = thresholds.outputRise;
+    result.first = thresholds.slewLowerRise;
+    result.last = thresholds.slewUpperRise;
+  } else {
+    result.output = thresholds.outputFall;
+    result.first = thresholds.slewUpperFall;
+    result.last = thresholds.slewLowerFall;
+  }
+  return result;
+}
+
+}  // namespace
+
+const std::vector<ArcClass>& arcClasses() {
+  static const std::vector<ArcClass> classes = {
+      {"CLK", "Q", ceff::Edge::rise, "rising_edge"},  {"CLK", "Q", ceff::Edge::fall, "rising_edge"},
+      {"CLK", "Q_N", ceff::Edge::rise, "rising_edge"}, {"CLK", "Q_N", ceff::Edge::fall, "rising_edge"},
+      {"RESET_B", "Q", ceff::Edge::fall, "clear"},     {"RESET_B", "Q_N", ceff::Edge::rise, "preset"},
+  };
+  return classes;
+}
+
+std::vector<SideState> sideStates(const ArcClass& arc) {
+  if (!arc.async())
+    return {SideState{}};
+  std::vector<SideState> states;
+  for (bool clock : {false, true})
+    for (bool data : {false, true})
+      states.push_back({std::string("clk") + (clock ? "1" : "0") + "_d" + (data ? "1" : "0"), clock, data});
+  return states;
+}
+
+std::vector<cases::ManifestRow> selectRows(const std::vector<cases::ManifestRow>& rows,
+                                           const std::vector<std::string>& names) {
+  std::set<std::string> wanted(names.begin(), names.end());
+  for (const auto& name : wanted) {
+    bool found = std::any_of(rows.begin(), rows.end(), [&](const auto& row) { return row.name == name; });
+    if (!found)
+      throw std::invalid_argument("net " + name + " is not in the manifest");
+  }
+  std::vector<cases::ManifestRow> selected;
+  for (const auto& row : rows)
+    if (wanted.empty() ? row.inRange : wanted.count(row.name) > 0)
+      selected.push_back(row);
+  if (selected.empty())
+    throw std::invalid_argument("the manifest has no net to run");
+  return selected;
+}
+
+double ProofNet::totalLoad(bool outputRises) const {
+  double total = wireCapacitance;
+  for (const auto& sink : sinks)
+    total += sink.capacitance(outputRises);
+  return total;
+}
+
+ProofNet loadNet(const std::string& casesFolder, const cases::ManifestRow& row, const pi::LoadPins& rise,
+                 const pi::LoadPins& fall) {
+  namespace fs = std::filesystem;
+  ProofNet net;
+  net.name = row.name;
+  net.spef = fs::absolute(fs::path(casesFolder) / row.spef).lexically_normal().string();
+  net.deck = fs::absolute(fs::path(casesFolder) / row.deck).lexically_normal().string();
+
+  auto tree = spef::readNet(net.spef);
+  auto ports = charact::subcircuitPorts(net.deck, row.name);
+  if (lower(ports.front()) != lower(cases::spiceNode(tree.name[0])))
+    throw SimulationError(net.deck + " starts with port " + ports.front() + ", not the driver " + tree.name[0]);
+  net.wireCapacitance = tree.totalCapacitance();
+  net.driverPin = tree.name[0];
+
+  std::map<std::string, const rctree::Pin*> sinkPins;
+  for (const auto& pin : tree.pins)
+    if (!pin.driver)
+      sinkPins[lower(cases::spiceNode(pin.name))] = &pin;
+  for (size_t p = 1; p < ports.size(); ++p) {
+    auto found = sinkPins.find(lower(ports[p]));
+    if (found == sinkPins.end())
+      throw SimulationError(net.deck + ": port " + ports[p] + " is no sink pin of " + net.spef);
+    const auto& pin = *found->second;
+    ProofSink sink;
+    sink.pin = pin.name;
+    sink.node = "t_" + lower(ports[p]);
+    if (!pin.port) {
+      sink.riseCapacitance = rise.capacitance(row.name, pin);
+      sink.fallCapacitance = fall.capacitance(row.name, pin);
+    }
+    net.sinks.push_back(sink);
+    sinkPins.erase(found);
+  }
+  if (!sinkPins.empty())
+    throw SimulationError(net.spef + ": sink " + sinkPins.begin()->second->name + " is no port of " + net.deck);
+  return net;
+}
+
+std::string spefWithDriverPin(const std::string& text, const std::string& pin, const std::string& where) {
+  std::istringstream lines(text);
+  std::string line, driver;
+  while (std::getline(lines, line)) {
+    std::istringstream words(line);
+    std::string keyword, name, direction;
+    if (words >> keyword >> name >> direction && keyword == "*I" && direction == "O") {
+      if (!driver.empty())
+        throw SimulationError(where + ": two driver pins, " + driver + " and " + name);
+      driver = name;
+    }
+  }
+  if (driver.empty())
+    throw SimulationError(where + ": no *I entry of direction O");
+  auto split = driver.find_last_of(":/.|");
+  if (split == std::string::npos)
+    throw SimulationError(where + ": driver " + driver + " names no instance pin");
+  std::string renamed = driver.substr(0, split + 1) + pin;
+
+  std::ostringstream out;
+  auto boundary = [](char c) { return std::isspace(static_cast<unsigned char>(c)) != 0; };
+  for (size_t at = 0; at < text.size();) {
+    bool starts = (at == 0 || boundary(text[at - 1])) && text.compare(at, driver.size(), driver) == 0;
+    size_t end = at + driver.size();
+    if (starts && (end == text.size() || boundary(text[end]))) {
+      out << renamed;
+      at = end;
+    } else {
+      out << text[at++];
+    }
+  }
+  return out.str();
+}
+
+std::vector<ceff::SinkTiming> matchSinks(const ceff::DelayReport& report, const ProofNet& net) {
+  std::map<std::string, const ceff::SinkTiming*> reported;
+  for (const auto& sink : report.sinks) {
+    bool known = std::any_of(net.sinks.begin(), net.sinks.end(), [&](const auto& own) { return own.pin == sink.pin; });
+    if (!known)
+      throw SimulationError("report sink " + sink.pin + " is not a sink of the deck of " + net.name);
+    if (!reported.emplace(sink.pin, &sink).second)
+      throw SimulationError("report sink " + sink.pin + " is given twice");
+  }
+  std::vector<ceff::SinkTiming> ordered;
+  for (const auto& sink : net.sinks) {
+    auto found = reported.find(sink.pin);
+    if (found == reported.end())
+      throw SimulationError("sink " + sink.pin + " of " + net.name + " is missing from the report");
+    ordered.push_back(*found->second);
+  }
+  return ordered;
+}
+
+double unitUniform(std::uint64_t bits) {
+  return static_cast<double>(bits >> 11) * 0x1.0p-53;
+}
+
+std::uint64_t jobSeed(std::uint64_t seed, const std::string& net, size_t arcIndex) {
+  // FNV-1a of the name, so a net draws the same slews whatever else is run
+  std::uint64_t hash = 0xcbf29ce484222325ull;
+  for (unsigned char c : net) {
+    hash ^= c;
+    hash *= 0x100000001b3ull;
+  }
+  return seed + hash + arcIndex;
+}
+
+double drawSlew(std::uint64_t seed, const std::vector<double>& index) {
+  if (index.size() < 2 || !(index.front() > 0) || !(index.back() > index.front()))
+    throw std::invalid_argument("a slew index needs two rising positive values");
+  std::mt19937_64 engine(seed);
+  double span = std::log(index.back() / index.front());
+  for (int attempt = 0; attempt < 10000; ++attempt) {
+    double slew = index.front() * std::exp(span * unitUniform(engine()));
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", slew);
+    slew = std::strtod(text, nullptr);
+    bool near = std::any_of(index.begin(), index.end(),
+                            [&](double value) { return std::fabs(slew - value) <= 0.01 * value; });
+    if (!near && slew >= index.front() && slew <= index.back())
+      return slew;
+  }
+  throw std::runtime_error("no slew off the index in 10000 draws");
+}
+
+bool startWithinRail(double value, double rail, double vdd) {
+  return std::fabs(value - rail) <= 1e-3 * vdd;
+}
+
+Probes probes(const ArcClass& arc, const ProofNet& net, bool fullTree) {
+  Probes result;
+  result.driver = outputNode(arc.output);
+  result.other = outputNode(arc.otherOutput());
+  if (fullTree)
+    for (const auto& sink : net.sinks)
+      result.sinks.push_back(sink.node);
+  return result;
+}
+
+double inputRamp(const ceff::DriverArc& arc, double slew) {
+  const auto& thresholds = arc.header.thresholds;
+  return slew * thresholds.slewDerate / (thresholds.slewUpperRise - thresholds.slewLowerRise);
+}
+
+// The heaviest in-range net at ss (0.24 pF behind about 6 kohm) comes within
+// 0.1% of its rail about 7 RC after the edge. Two windows of 20 kohm times
+// the load, the other output's included, sit between the capturing edge and
+// the measured one, which leaves room for both outputs settling in turn.
+double settleTime(double ramp, double load) {
+  return 0.5e-9 + 1.5 * ramp + 20e3 * load;
+}
+
+std::string proofDeck(const DeckSetup& setup, const ProofNet& net, const ArcClass& arc,
+                      const ceff::DriverArc& driver, const DeckPoint& point) {
+  auto plan = probes(arc, net, point.fullTree);
+  double ramp = inputRamp(driver, point.slew);
+  double load = (point.fullTree ? net.totalLoad(arc.outputRises()) : point.ceff) + point.otherLoad;
+  auto threshold = levels(arc, driver);
+
+  // cell, supply and loads
+  std::ostringstream instances;
+  instances << "vdd_dut vdd_dut 0 {vdd}\nxdut";
+  for (const auto& port : setup.cellPorts) {
+    if (port == "VDD")
+      instances << " vdd_dut";
+    else if (port == "VSS")
+      instances << " 0";
+    else if (port == "Q" || port == "Q_N")
+      instances << " " << outputNode(port);
+    else
+      instances << " " << port;
+  }
+  instances << " " << cellName << "\n";
+  if (point.fullTree) {
+    instances << ".include \"" << net.deck << "\"\n";
+    instances << "xnet " << plan.driver;
+    for (const auto& sink : net.sinks)
+      instances << " " << sink.node;
+    instances << " " << net.name << "\n";
+    for (const auto& sink : net.sinks)
+      instances << "cload_" << sink.node << " " << sink.node << " 0 " << number(sink.capacitance(arc.outputRises()))
+                << "\n";
+  } else {
+    instances << "cload_" << plan.driver << " " << plan.driver << " 0 " << number(point.ceff) << "\n";
+  }
+  instances << "cother " << plan.other << " 0 " << number(point.otherLoad);
+
+  charact::DeckTemplate::Values values{
+      {"net", net.name},
+      {"arc", arc.arc()},
+      {"edge", arc.edgeName()},
+      {"corner", setup.corner},
+      {"header", setup.header},
+      {"options", setup.options},
+      {"ramp", number(ramp)},
+      {"settle", number(settleTime(ramp, load))},
+      {"tmax", number(setup.stepCeiling)},
+      {"input_threshold", number(threshold.input)},
+      {"output_threshold", number(threshold.output)},
+      {"slew_first", number(threshold.first)},
+      {"slew_last", number(threshold.last)},
+      {"instances", instances.str()},
+      {"other", plan.other},
+      {"direction", arc.outputRises() ? "rise" : "fall"},
+  };
+  std::string templateName;
+  if (arc.async()) {
+    templateName = "ceff_async_proof.sp";
+    values["clock_side"] = point.side.clock ? "{vdd}" : "0";
+    values["d_side"] = point.side.data ? "{vdd}" : "0";
+  } else {
+    templateName = "ceff_clock_proof.sp";
+    bool measuredData = (arc.output == "Q") == arc.outputRises();
+    values["d_prep"] = measuredData ? "0" : "{vdd}";
+    values["d_measured"] = measuredData ? "{vdd}" : "0";
+  }
+
+  std::vector<std::string> probeNodes{plan.driver};
+  probeNodes.insert(probeNodes.end(), plan.sinks.begin(), plan.sinks.end());
+  charact::DeckTemplate deckTemplate(setup.templateFolder + "/" + templateName);
+  return deckTemplate.expand(values, {{"probe", probeNodes}, {"sink", plan.sinks}});
+}
+
+void runNgspice(const std::string& folder, const std::string& deck, const std::string& log,
+                const std::string& spiceInit) {
+  // The kit's start-up file leaves ngspice on two threads; the run is to
+  // have one, as the sign-off's own start-up file gives it.
+  if (!spiceInit.empty()) {
+    std::ofstream copy(folder + "/.spiceinit");
+    copy << readText(spiceInit) << "\nset num_threads=1\n";
+    copy.close();
+    if (!copy)
+      throw SimulationError("cannot write " + folder + "/.spiceinit");
+  }
+  charact::Environment environment{{"OMP_NUM_THREADS", "1"}};
+  if (!spiceInit.empty())
+    environment.emplace_back("PDK", "ihp-sg13g2");
+  charact::runProgram({"env", "-C", folder, "ngspice", "-b", deck}, folder + "/" + log, environment);
+}
+
+RunResult readRun(const std::string& logPath, const Probes& probes, const std::string& where) {
+  std::ifstream file(logPath);
+  if (!file)
+    throw SimulationError(where + ": no ngspice log " + logPath);
+  std::stringstream text;
+  text << file.rdbuf();
+  charact::checkSimulatorOutput(text.str(), where);
+
+  std::vector<std::string> nodes{probes.driver};
+  nodes.insert(nodes.end(), probes.sinks.begin(), probes.sinks.end());
+  std::vector<std::string> required{"supply", "start_other"};
+  for (const auto& node : nodes) {
+    required.push_back("start_" + node);
+    required.push_back("delay_" + node);
+  }
+  for (const auto& node : probes.sinks)
+    required.push_back("slew_" + node);
+  auto values = charact::Measurements::parse(text.str(), required, where);
+  for (const auto& name : required)
+    if (!std::isfinite(values[name]))
+      throw SimulationError(where + ": measure " + name + " is not a finite number");
+
+  RunResult run;
+  run.supply = values["supply"];
+  run.otherStart = values["start_other"];
+  for (const auto& node : nodes) {
+    run.start[node] = values["start_" + node];
+    run.delay[node] = values["delay_" + node];
+  }
+  for (const auto& node : probes.sinks)
+    run.slew[node] = values["slew_" + node];
+  return run;
+}
+
+void checkStarts(const RunResult& run, const Probes& probes, bool outputRises, const std::string& where) {
+  if (!(run.supply > 0))
+    throw SimulationError(where + ": supply reads " + number(run.supply) + " V");
+  double rail = outputRises ? 0 : run.supply, otherRail = outputRises ? run.supply : 0;
+  auto check = [&](const std::string& node, double value, double expected) {
+    if (!startWithinRail(value, expected, run.supply))
+      throw SimulationError(where + ": " + node + " starts at " + number(value) + " V, not within 0.1% of vdd of " +
+                            number(expected) + " V; the settling window is too short");
+  };
+  check(probes.other, run.otherStart, otherRail);
+  for (const auto& [node, value] : run.start)
+    check(node, value, rail);
+}
+
+}  // namespace ubtau::ceffbench

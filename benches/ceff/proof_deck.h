@@ -1,0 +1,146 @@
+// Testbenches of sg13g2_dfrbp_1 driving a case's RC tree or a lumped Ceff, and reading their runs
+#pragma once
+
+#include <cstdint>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "cases/cases.h"
+#include "ceff/delay_report.h"
+#include "ceff/driver_arc.h"
+#include "pi/load_pins.h"
+
+namespace ubtau::ceffbench {
+
+inline const char* const cellName = "sg13g2_dfrbp_1";
+
+struct ArcClass {
+  std::string related, output;
+  ceff::Edge edge = ceff::Edge::rise;
+  std::string timingType;  // rising_edge, clear, preset
+
+  bool async() const { return timingType != "rising_edge"; }
+  bool outputRises() const { return edge == ceff::Edge::rise; }
+  std::string arc() const { return related + "-" + output; }
+  std::string edgeName() const { return ceff::edgeName(edge); }
+  std::string label() const { return arc() + " " + edgeName(); }
+  std::string folder() const { return arc() + "_" + edgeName(); }
+  std::string otherOutput() const { return output == "Q" ? "Q_N" : "Q"; }
+};
+
+// CLK-Q rise and fall, CLK-Q_N rise and fall, RESET_B-Q fall, RESET_B-Q_N rise
+const std::vector<ArcClass>& arcClasses();
+
+// Levels of CLK and D while RESET_B falls. A clock arc has one state, with
+// an empty name, whose levels are not used.
+struct SideState {
+  std::string name;  // clk0_d1, the run's folder
+  bool clock = false, data = false;
+};
+std::vector<SideState> sideStates(const ArcClass& arc);
+
+// Rows named in --nets, in manifest order, or every in-range row when no
+// name is given. A name that the manifest lacks is refused.
+std::vector<cases::ManifestRow> selectRows(const std::vector<cases::ManifestRow>& rows,
+                                           const std::vector<std::string>& names);
+
+struct ProofSink {
+  std::string pin;   // INSTANCE:PIN as the SPEF names it
+  std::string node;  // testbench node, t_ and the deck's port in lower case
+  double riseCapacitance = 0, fallCapacitance = 0;  // F, from the Liberty
+
+  double capacitance(bool outputRises) const { return outputRises ? riseCapacitance : fallCapacitance; }
+};
+
+struct ProofNet {
+  std::string name;
+  std::string spef, deck;  // absolute paths
+  std::string driverPin;   // INSTANCE:PIN as the SPEF names it
+  std::vector<ProofSink> sinks;  // in the deck's port order
+  double wireCapacitance = 0;    // F
+
+  double totalLoad(bool outputRises) const;  // wire and sink pins
+};
+
+// The SPEF's sinks and the deck's ports must name the same pins, the
+// driver first in the deck
+ProofNet loadNet(const std::string& casesFolder, const cases::ManifestRow& row, const pi::LoadPins& rise,
+                 const pi::LoadPins& fall);
+
+// The SPEF text with its driver pin (the *I entry of direction O) renamed
+// to the given pin of the same instance, so that a net of drv:Q can be timed
+// from Q_N. Every whole-word use of the old name is renamed.
+std::string spefWithDriverPin(const std::string& text, const std::string& pin, const std::string& where);
+
+// The report's sink timing in the net's sink order. A report sink that the
+// net lacks, a repeated one and a net sink the report lacks are refused.
+std::vector<ceff::SinkTiming> matchSinks(const ceff::DelayReport& report, const ProofNet& net);
+
+// [0, 1) from the top 53 bits of one draw, the same with every standard library
+double unitUniform(std::uint64_t bits);
+
+// An input slew drawn log-uniform over [index.front(), index.back()], kept to
+// six significant digits and drawn again while within 1% of an index value
+double drawSlew(std::uint64_t seed, const std::vector<double>& index);
+
+// The seed of one net and arc class, from the bench's seed and the net's name
+std::uint64_t jobSeed(std::uint64_t seed, const std::string& net, size_t arcIndex);
+
+// Within 0.1% of vdd of the rail
+bool startWithinRail(double value, double rail, double vdd);
+
+// What every testbench of a run shares
+struct DeckSetup {
+  std::string corner;
+  std::string header;      // models, temperature, vdd and the cells, or the sign-off includes
+  std::string options;     // the .option line
+  double stepCeiling = 0;  // s
+  std::vector<std::string> cellPorts;
+  std::string templateFolder;  // decks/ of the project
+};
+
+// One testbench: the cell and the full tree, or the cell and a lumped Ceff
+struct DeckPoint {
+  double slew = 0;       // s, as the Liberty indexes it
+  double ceff = 0;       // F
+  double otherLoad = 0;  // F, on the output the arc does not drive
+  bool fullTree = true;
+  SideState side;
+};
+
+// The nodes a testbench measures: the driver pin first, then the sinks
+struct Probes {
+  std::string driver, other;
+  std::vector<std::string> sinks;
+};
+Probes probes(const ArcClass& arc, const ProofNet& net, bool fullTree);
+
+double inputRamp(const ceff::DriverArc& arc, double slew);  // s, 0 to 100%
+double settleTime(double ramp, double load);                // s
+
+std::string proofDeck(const DeckSetup& setup, const ProofNet& net, const ArcClass& arc,
+                      const ceff::DriverArc& driver, const DeckPoint& point);
+
+// ngspice -b in the run's folder with one thread; the log is written beside
+// the deck. A kit start-up file, when given, is copied into the folder first
+// and PDK is set to the kit; the sign-off brings its own.
+void runNgspice(const std::string& folder, const std::string& deck, const std::string& log,
+                const std::string& spiceInit);
+
+struct RunResult {
+  double supply = 0;      // V
+  double otherStart = 0;  // V
+  std::map<std::string, double> start, delay, slew;  // by node; V, s, s
+};
+
+// A simulator error in the log, a failed, missing or garbled measure and a
+// log that does not exist are each a SimulationError
+RunResult readRun(const std::string& logPath, const Probes& probes, const std::string& where);
+
+// Every measured node at its rail when the input edge starts: the driver
+// pin and the sinks at 0 before a rising output edge, the other output at
+// the opposite rail. The first node off the rail is named.
+void checkStarts(const RunResult& run, const Probes& probes, bool outputRises, const std::string& where);
+
+}  // namespace ubtau::ceffbench

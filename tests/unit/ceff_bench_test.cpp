@@ -1,0 +1,368 @@
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <set>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include <gtest/gtest.h>
+
+#include "charact/kit.h"
+#include "charact/ngspice.h"
+#include "comparison.h"
+#include "liberty/liberty.h"
+#include "proof_deck.h"
+#include "solver/bench_deck.h"
+#include "spef/spef_reader.h"
+
+using namespace ubtau;
+using namespace ubtau::ceffbench;
+using charact::SimulationError;
+
+namespace {
+
+const std::string root = UBTAU_SOURCE_DIR;
+const std::string casesFolder = root + "/tests/cases";
+const std::string libertyPath = root + "/lib/tt/sg13g2_dfrbp_1.lib";
+const std::string scratch = std::string(UBTAU_BINARY_DIR) + "/ceff-bench-test";
+
+const ArcClass& arcClass(const std::string& label) {
+  for (const auto& arc : arcClasses())
+    if (arc.label() == label)
+      return arc;
+  throw std::runtime_error("no arc class " + label);
+}
+
+ProofNet net(const std::string& name) {
+  pi::LoadPins rise({libertyPath}, pi::PinCapacitance::rise), fall({libertyPath}, pi::PinCapacitance::fall);
+  auto rows = selectRows(cases::readManifest(casesFolder + "/manifest.csv"), {name});
+  return loadNet(casesFolder, rows.front(), rise, fall);
+}
+
+ceff::DriverArc driver(const ArcClass& arc) {
+  auto library = liberty::readLibertyFile(libertyPath);
+  return ceff::findArc(library, cellName, arc.related, arc.output, arc.edge);
+}
+
+SinkRow row(const std::string& arcClassLabel, const std::string& sink, double delayRatio, double slewRatio) {
+  SinkRow result;
+  auto space = arcClassLabel.find(' ');
+  result.key.arc = arcClassLabel.substr(0, space);
+  result.key.edge = arcClassLabel.substr(space + 1);
+  result.sink = sink;
+  result.delayRatio = delayRatio;
+  result.slewRatio = slewRatio;
+  return result;
+}
+
+std::string writeLog(const std::string& name, const std::string& text) {
+  charact::makeFolders(scratch);
+  std::string path = scratch + "/" + name;
+  bench::writeFile(path, text);
+  return path;
+}
+
+// What ngspice prints for a one-sink tree run, less the measure left out
+std::string measureLines(const std::string& leftOut = "") {
+  std::string text = "Circuit: * test\n\n  Measurements for Transient Analysis\n\n";
+  for (const auto& [name, value] : std::vector<std::pair<std::string, std::string>>{
+           {"supply", "1.200000e+00"},
+           {"start_other", "1.199999e+00"},
+           {"start_o_q", "5.4e-08"},
+           {"delay_o_q", "2.370592e-10 targ=  6.787059e-09 trig=  6.550000e-09"},
+           {"start_t_s1_reset_b", "5.4e-08"},
+           {"delay_t_s1_reset_b", "2.372413e-10 targ=  6.787241e-09 trig=  6.550000e-09"},
+           {"slew_t_s1_reset_b", "4.042935e-11 targ=  6.809532e-09 trig=  6.769103e-09"}})
+    if (name != leftOut)
+      text += name + std::string(20 - name.size(), ' ') + "=  " + value + "\n";
+  return text;
+}
+
+Probes oneSink() {
+  Probes result;
+  result.driver = "o_q";
+  result.other = "o_q_n";
+  result.sinks = {"t_s1_reset_b"};
+  return result;
+}
+
+}  // namespace
+
+// error ratio
+TEST(CeffComparison, FivePercentOfTheReference) {
+  EXPECT_GT(errorRatio(105.01e-12, 100e-12), 1.0);
+  EXPECT_LT(errorRatio(104.99e-12, 100e-12), 1.0);
+  EXPECT_GT(errorRatio(94.99e-12, 100e-12), 1.0);
+  EXPECT_LT(errorRatio(95.01e-12, 100e-12), 1.0);
+}
+
+TEST(CeffComparison, TwoPicosecondFloor) {
+  EXPECT_GT(errorRatio(22.01e-12, 20e-12), 1.0);
+  EXPECT_LT(errorRatio(21.99e-12, 20e-12), 1.0);
+  EXPECT_GT(errorRatio(17.99e-12, 20e-12), 1.0);
+  EXPECT_LT(errorRatio(18.01e-12, 20e-12), 1.0);
+}
+
+TEST(CeffComparison, PlaybackTakesTheTreeAsReference) {
+  auto playback = comparePlayback({"chain_5_a", "CLK-Q", "rise", OtherLoad::ceff}, 210e-12, 200e-12);
+  EXPECT_NEAR(playback.ratio, 1.0, 1e-9);
+}
+
+// worst picks
+TEST(CeffComparison, WorstPickPerArcClassInBothOrders) {
+  auto small = row("CLK-Q rise", "s1:CLK", 0.2, 0.9);
+  auto large = row("CLK-Q rise", "s2:CLK", 0.7, 0.1);
+  auto other = row("RESET_B-Q fall", "s3:D", 3.0, 3.0);
+
+  WorstByArc forward, backward;
+  for (const auto& each : {small, large, other})
+    forward.add(each);
+  for (const auto& each : {other, large, small})
+    backward.add(each);
+  for (const auto* worst : {&forward, &backward}) {
+    const auto* pick = worst->find("CLK-Q rise");
+    ASSERT_NE(pick, nullptr);
+    EXPECT_EQ(pick->delay()->sink, "s2:CLK");
+    EXPECT_EQ(pick->slew()->sink, "s1:CLK");
+    EXPECT_EQ(worst->find("RESET_B-Q fall")->delay()->sink, "s3:D");
+    EXPECT_EQ(worst->find("CLK-Q fall"), nullptr);
+  }
+}
+
+TEST(CeffComparison, TieKeepsTheFirst) {
+  WorstByArc worst;
+  worst.add(row("CLK-Q_N fall", "first", 0.5, 0.5));
+  worst.add(row("CLK-Q_N fall", "second", 0.5, 0.5));
+  EXPECT_EQ(worst.find("CLK-Q_N fall")->delay()->sink, "first");
+  EXPECT_EQ(worst.find("CLK-Q_N fall")->slew()->sink, "first");
+}
+
+TEST(CeffComparison, FiguresKeepTheLightRowsApart) {
+  auto ceffRow = row("CLK-Q rise", "s1:CLK", 0.4, 0.3);
+  auto lightRow = row("CLK-Q rise", "s1:CLK", 2.0, 2.0);
+  lightRow.key.otherLoad = OtherLoad::light;
+  auto result = figures({ceffRow, lightRow}, {}, OtherLoad::ceff);
+  EXPECT_EQ(result.sinks, 1u);
+  EXPECT_DOUBLE_EQ(result.delay, 0.4);
+  EXPECT_DOUBLE_EQ(result.slew, 0.3);
+}
+
+// ngspice's output
+TEST(CeffRun, ReadsEveryMeasure) {
+  auto run = readRun(writeLog("whole.log", measureLines()), oneSink(), "whole");
+  EXPECT_DOUBLE_EQ(run.supply, 1.2);
+  EXPECT_DOUBLE_EQ(run.delay.at("o_q"), 2.370592e-10);
+  EXPECT_DOUBLE_EQ(run.delay.at("t_s1_reset_b"), 2.372413e-10);
+  EXPECT_DOUBLE_EQ(run.slew.at("t_s1_reset_b"), 4.042935e-11);
+  EXPECT_NO_THROW(checkStarts(run, oneSink(), true, "whole"));
+  EXPECT_THROW(checkStarts(run, oneSink(), false, "whole"), SimulationError);
+}
+
+TEST(CeffRun, MissingMeasureFails) {
+  auto path = writeLog("missing.log", measureLines("slew_t_s1_reset_b"));
+  EXPECT_THROW(readRun(path, oneSink(), "missing"), SimulationError);
+}
+
+TEST(CeffRun, FailedMeasureFails) {
+  auto text = measureLines("delay_t_s1_reset_b");
+  text += "Error: measure  delay_t_s1_reset_b  targ(TARG) : out of interval\n"
+          " .meas tran delay_t_s1_reset_b trig v(clk) val=6e-01 rise=1 td=6.4e-09 targ v(t_s1_reset_b) val=6e-01 "
+          "rise=1 td=6.4e-09 failed!\n";
+  EXPECT_THROW(readRun(writeLog("failed.log", text), oneSink(), "failed"), SimulationError);
+}
+
+TEST(CeffRun, GarbledValueFails) {
+  auto text = measureLines("delay_o_q") + "delay_o_q           =  2.37e-1x0\n";
+  EXPECT_THROW(readRun(writeLog("garbled.log", text), oneSink(), "garbled"), SimulationError);
+}
+
+TEST(CeffRun, AbsentLogFails) {
+  EXPECT_THROW(readRun(scratch + "/no-such.log", oneSink(), "absent"), SimulationError);
+}
+
+TEST(CeffRun, SimulatorErrorFails) {
+  auto text = measureLines() + "Error: unknown subckt: xnet o_q t_s1_reset_b chain_5_a\n";
+  EXPECT_THROW(readRun(writeLog("error.log", text), oneSink(), "error"), SimulationError);
+}
+
+// the report against the deck
+TEST(CeffReport, SinksMatchTheDeck) {
+  auto chain = net("chain_5_a");
+  ceff::DelayReport report;
+  report.sinks = {{"s1:RESET_B", 100e-12, 40e-12}};
+  auto matched = matchSinks(report, chain);
+  ASSERT_EQ(matched.size(), 1u);
+  EXPECT_EQ(matched[0].pin, "s1:RESET_B");
+
+  report.sinks.push_back({"s2:CLK", 100e-12, 40e-12});
+  EXPECT_THROW(matchSinks(report, chain), SimulationError);
+  report.sinks.clear();
+  EXPECT_THROW(matchSinks(report, chain), SimulationError);
+}
+
+TEST(CeffReport, DriverPinRenamedForQN) {
+  for (const std::string name : {"chain_5_a", "chain_5_c"}) {
+    std::ifstream file(casesFolder + "/" + name + ".spef");
+    std::stringstream text;
+    text << file.rdbuf();
+    auto renamed = spefWithDriverPin(text.str(), "Q_N", name);
+    std::istringstream in(renamed);
+    auto tree = spef::readNet(in, name);
+    auto original = spef::readNet(casesFolder + "/" + name + ".spef");
+    EXPECT_EQ(tree.name[0], "drv:Q_N") << name;
+    EXPECT_EQ(tree.size(), original.size());
+    EXPECT_DOUBLE_EQ(tree.totalCapacitance(), original.totalCapacitance());
+    EXPECT_EQ(tree.pins.size(), original.pins.size());
+  }
+  EXPECT_EQ(net("chain_5_c").driverPin, "drv:Q");
+  EXPECT_THROW(spefWithDriverPin("*D_NET n 1\n*CONN\n*I s1:D I\n*END\n", "Q_N", "no driver"), SimulationError);
+}
+
+TEST(CeffReport, UnknownNetIsRefused) {
+  auto rows = cases::readManifest(casesFolder + "/manifest.csv");
+  EXPECT_THROW(selectRows(rows, {"chain_5_a", "chain_7_z"}), std::invalid_argument);
+  auto chosen = selectRows(rows, {"star_20_a", "chain_5_a"});
+  ASSERT_EQ(chosen.size(), 2u);
+  EXPECT_EQ(chosen[0].name, "chain_5_a");
+  for (const auto& each : selectRows(rows, {}))
+    EXPECT_TRUE(each.inRange) << each.name;
+}
+
+// start check
+TEST(CeffStart, ATenthOfAPercentOfVdd) {
+  double vdd = 1.2;
+  EXPECT_FALSE(startWithinRail(0.0011 * vdd, 0, vdd));
+  EXPECT_TRUE(startWithinRail(0.0009 * vdd, 0, vdd));
+  EXPECT_FALSE(startWithinRail(-0.0011 * vdd, 0, vdd));
+  EXPECT_FALSE(startWithinRail(vdd - 0.0011 * vdd, vdd, vdd));
+  EXPECT_TRUE(startWithinRail(vdd - 0.0009 * vdd, vdd, vdd));
+  EXPECT_FALSE(startWithinRail(vdd + 0.0011 * vdd, vdd, vdd));
+}
+
+// input slews
+TEST(CeffDraw, OffTheGridAndRepeatable) {
+  auto index = driver(arcClass("CLK-Q rise")).delay.index1;
+  std::vector<double> first, second;
+  for (std::uint64_t job = 0; job < 200; ++job) {
+    first.push_back(drawSlew(7301 + job, index));
+    second.push_back(drawSlew(7301 + job, index));
+  }
+  EXPECT_EQ(first, second);
+  for (double slew : first) {
+    EXPECT_GE(slew, index.front());
+    EXPECT_LE(slew, index.back());
+    for (double value : index)
+      EXPECT_GT(std::fabs(slew - value), 0.01 * value) << slew;
+  }
+  EXPECT_GT(std::set<double>(first.begin(), first.end()).size(), 190u);
+  EXPECT_NE(drawSlew(1, index), drawSlew(2, index));
+}
+
+TEST(CeffDraw, ANetDrawsTheSameSlewsWhateverElseRuns) {
+  EXPECT_EQ(jobSeed(7301, "chain_200_a", 2), jobSeed(7301, "chain_200_a", 2));
+  EXPECT_NE(jobSeed(7301, "chain_200_a", 2), jobSeed(7301, "chain_200_b", 2));
+  EXPECT_NE(jobSeed(7301, "chain_200_a", 2), jobSeed(7301, "chain_200_a", 3));
+  EXPECT_NE(jobSeed(7301, "chain_200_a", 2), jobSeed(7302, "chain_200_a", 2));
+}
+
+TEST(CeffDraw, UnitUniformUsesTheTopBits) {
+  EXPECT_EQ(unitUniform(0), 0.0);
+  EXPECT_LT(unitUniform(~std::uint64_t(0)), 1.0);
+  EXPECT_EQ(unitUniform(std::uint64_t(1) << 63), 0.5);
+}
+
+// testbench text
+TEST(CeffDeck, FullTreeOfChain5a) {
+  auto chain = net("chain_5_a");
+  const auto& arc = arcClass("CLK-Q rise");
+  DeckSetup setup;
+  setup.corner = "tt";
+  setup.header = "* models and cells";
+  setup.options = "reltol=1e-5 trtol=0.3";
+  setup.stepCeiling = 10e-12;
+  setup.cellPorts = {"Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"};
+  setup.templateFolder = root + "/decks";
+  DeckPoint point{0.2e-9, 7.5e-15, 7.5e-15, true, {}};
+  auto text = proofDeck(setup, chain, arc, driver(arc), point);
+
+  ASSERT_EQ(chain.sinks.size(), 1u);
+  EXPECT_EQ(chain.sinks[0].node, "t_s1_reset_b");
+  char sinkLoad[96];
+  std::snprintf(sinkLoad, sizeof sinkLoad, "cload_t_s1_reset_b t_s1_reset_b 0 %.10g\n",
+                chain.sinks[0].riseCapacitance);
+  EXPECT_GT(chain.sinks[0].riseCapacitance, 1e-15);
+  EXPECT_NE(text.find(sinkLoad), std::string::npos) << text;
+  EXPECT_NE(text.find("xdut o_q o_q_n CLK D RESET_B vdd_dut 0 sg13g2_dfrbp_1\n"), std::string::npos);
+  EXPECT_NE(text.find("xnet o_q t_s1_reset_b chain_5_a\n"), std::string::npos);
+  EXPECT_NE(text.find("cother o_q_n 0 7.5e-15\n"), std::string::npos);
+  EXPECT_NE(text.find(".param d_prep=0 d_measured={vdd}"), std::string::npos);
+  EXPECT_NE(text.find(".meas tran delay_t_s1_reset_b trig v(CLK) val={thin*vdd} rise=1 td={ta} "
+                      "targ v(t_s1_reset_b) val={thout*vdd} rise=1 td={ta}"),
+            std::string::npos);
+  EXPECT_NE(text.find(".meas tran delay_o_q trig v(CLK)"), std::string::npos);
+  EXPECT_NE(text.find(".meas tran slew_t_s1_reset_b trig v(t_s1_reset_b) val={first*vdd} rise=1 td={ta} "
+                      "targ v(t_s1_reset_b) val={last*vdd} rise=1 td={ta}"),
+            std::string::npos);
+  EXPECT_NE(text.find(".meas tran start_t_s1_reset_b find v(t_s1_reset_b) at={ta}"), std::string::npos);
+  EXPECT_NE(text.find(".meas tran start_other find v(o_q_n) at={ta}"), std::string::npos);
+  EXPECT_EQ(text.find("{{"), std::string::npos);
+
+  point.fullTree = false;
+  auto lumped = proofDeck(setup, chain, arc, driver(arc), point);
+  EXPECT_NE(lumped.find("cload_o_q o_q 0 7.5e-15\n"), std::string::npos);
+  EXPECT_EQ(lumped.find("xnet"), std::string::npos);
+  EXPECT_EQ(lumped.find("slew_"), std::string::npos);
+}
+
+TEST(CeffDeck, ClearFallsOnTheSideState) {
+  auto chain = net("chain_5_a");
+  const auto& arc = arcClass("RESET_B-Q fall");
+  DeckSetup setup;
+  setup.header = "* models and cells";
+  setup.cellPorts = {"Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"};
+  setup.templateFolder = root + "/decks";
+  auto states = sideStates(arc);
+  ASSERT_EQ(states.size(), 4u);
+  DeckPoint point{0.2e-9, 7.5e-15, 7.5e-15, true, states[2]};
+  EXPECT_EQ(states[2].name, "clk1_d0");
+  auto text = proofDeck(setup, chain, arc, driver(arc), point);
+  EXPECT_NE(text.find(".param clock_side={vdd} d_side=0"), std::string::npos);
+  EXPECT_NE(text.find("trig v(RESET_B) val={thin*vdd} fall=1 td={ta} targ v(t_s1_reset_b) val={thout*vdd} fall=1"),
+            std::string::npos);
+  char sinkLoad[96];
+  std::snprintf(sinkLoad, sizeof sinkLoad, "t_s1_reset_b 0 %.10g\n", chain.sinks[0].fallCapacitance);
+  EXPECT_NE(text.find(sinkLoad), std::string::npos);
+}
+
+// one short ngspice run of the full tree
+TEST(CeffNgspice, Chain5aClockToQRise) {
+  auto kit = charact::locateKitFromEnvironment();
+  const auto& corner = charact::findCorner("tt");
+  auto chain = net("chain_5_a");
+  const auto& arc = arcClass("CLK-Q rise");
+  DeckSetup setup;
+  setup.corner = "tt";
+  setup.header = ".lib " + kit.modelLibrary + " " + corner.modelSection + "\n.temp 25\n.param vdd=1.2\n.include " +
+                 kit.netlist;
+  setup.options = "reltol=1e-5 trtol=0.3";
+  setup.stepCeiling = 10e-12;
+  setup.cellPorts = charact::subcircuitPorts(kit.netlist, cellName);
+  setup.templateFolder = root + "/decks";
+  DeckPoint point{0.15e-9, 6e-15, 6e-15, true, {}};
+
+  std::string folder = scratch + "/chain_5_a";
+  charact::makeFolders(folder);
+  std::remove((folder + "/tree.log").c_str());
+  bench::writeFile(folder + "/tree.sp", proofDeck(setup, chain, arc, driver(arc), point));
+  runNgspice(folder, "tree.sp", "tree.log", kit.spiceInit);
+  auto plan = probes(arc, chain, true);
+  auto run = readRun(folder + "/tree.log", plan, "chain_5_a");
+  EXPECT_NO_THROW(checkStarts(run, plan, true, "chain_5_a"));
+  double driverDelay = run.delay.at("o_q"), sinkDelay = run.delay.at("t_s1_reset_b");
+  EXPECT_GT(driverDelay, 50e-12);
+  EXPECT_LT(driverDelay, 1e-9);
+  EXPECT_GT(sinkDelay, driverDelay);
+  EXPECT_GT(run.slew.at("t_s1_reset_b"), 5e-12);
+}

@@ -2,7 +2,7 @@
 
 ubtau is a net-analysis kit for the IHP sg13g2 sequential cells. It characterises the flip-flops, latches and clock gates with ngspice into Liberty, and (in later landings) reads RC trees from SPEF, computes their moments, Elmore bounds, pi models and effective capacitance, and writes reduced SPEF and SDF. Every figure is checked against ngspice and OpenSTA.
 
-So far it carries the characteriser with its first cell, sg13g2_dfrbp_1, at the three corners tt, ss and ff, and the first part of the net analysis: the generated test nets, the SPEF reader and the moment engine with its invariants against ngspice, the pi models and the reduced SPEF, and the transient solver. The parts still to come are listed in `signoff/pending`.
+So far it carries the characteriser with its first cell, sg13g2_dfrbp_1, at the three corners tt, ss and ff, and the first part of the net analysis: the generated test nets, the SPEF reader and the moment engine with its invariants against ngspice, the pi models and the reduced SPEF, the transient solver, and the effective capacitance with the sink timing through it. The parts still to come are listed in `signoff/pending`.
 
 ## Two commands
 
@@ -122,6 +122,33 @@ The resistors form a tree from the driven node, so each step is solved by one el
 
 signoff 1.6c runs a `no_corners` command at each of the three corners of `ubtau.limits.toml`, at the same time, so the bench runs three times in CI with two workers each.
 
+## Effective capacitance and sink timing
+
+`ubtau delay NET.spef --lib LIB --arc CLK-Q --edge rise --slew S` times one driver arc of the cell that drives the net (the arc's output must be the net's driver pin) at the input slew S, in the Liberty's time unit. It writes the pi, Ceff, the cell's delay and slew from the tables at Ceff, the driver resistance and ramp, then one CSV row per load pin with its delay from the input's 50% point to the pin's 50% point and its 20-80 slew, all in the Liberty's units (named in the report's first lines). A refusal writes nothing.
+
+The driver follows Dartu, Menezes and Pileggi ("Performance computation for precharacterized CMOS gates with RC loads"): a saturated ramp behind a resistance Rd. The tree carries the wire and every load pin's `rise_capacitance` or `fall_capacitance` (by the output's edge), and its pi comes from the first three admittance moments as in `ubtau reduce`.
+
+| step | what is done |
+|---|---|
+| Rd | ln 2 times the change of the table's delay over 1 fF at the pi's total capacitance, as OpenSTA's DMP calculator takes it |
+| ramp | start and duration such that the ramp behind Rd into a lumped Ceff gives the table's 50% delay and 20-80 slew at Ceff |
+| step bound | a ramp behind Rd is never faster than a step, so where Rd Ceff ln 4 would reach the table's slew, Rd is held at that bound and the ramp becomes a step (`rd_limited = yes`) |
+| Ceff | the capacitance that holds at its 50% point the charge that the same source pushed into the pi by the pi's own 50% point |
+| iteration | from the pi's total; the first step is half the charge-matched one, later steps are stretched by the secant of the matched charge (at most four times); converged when Ceff moves by less than 1e-4 of itself, an error after 50 iterations with the last values |
+| sinks | the same ramp behind Rd drives the full tree in the transient solver |
+
+The waveforms of the ramp into a lumped capacitor or a pi come in closed form from the two modes of the pi, so the fit and the charge match involve no time stepping. Every table lookup must lie inside the grid; `ubtau delay` never extrapolates. The header's thresholds must be 50% and 20-80%, because the sinks are timed at those levels.
+
+Each load is taken at its own 50% point because the pi's pin, shielded by its resistance, crosses later than the lumped Ceff under the same source. Matching the charge at the lumped waveform's 50% time left Ceff short, and the cell driving that Ceff crossed 50% up to 15% before the cell driving the tree (design review row 31).
+
+On the far sinks of resistive nets this driver still gives slews that are too short, because a ramp behind a fixed resistance does not have the waveform of a real output stage under resistive shielding. `reports/ceff.md` gives the figures on the development nets (every delay within the limit, the slews of the rising arcs at every corner and of all arcs at ff past it), and the arc classes that miss stand in `signoff/pending`.
+
+### Against the transistor-level cell
+
+`benches/ceff` (the `ceff_bench` program) runs, for every net it is given and every arc class of sg13g2_dfrbp_1 that ends in an output (CLK to Q and to Q_N, rise and fall, RESET_B to Q clear and to Q_N preset), one input slew drawn off the grid from a fixed seed. ngspice runs the kit's netlist of the cell driving the full tree, each sink loaded by its pin capacitance from our Liberty and the other output by a capacitor equal to the arc's Ceff (the tables load both outputs alike). ubtau times the same sinks with `ubtau delay`. Every sink's delay and 20-80 slew are compared, and so is the playback: the cell driving the lumped Ceff against the cell driving the full tree, by the 50% delay at the driver pin. The error ratio is |ubtau - ngspice| over 5% of the ngspice value or 2 ps, whichever is larger. The bench prints `delay_error_ratio`, `slew_error_ratio`, `playback_error_ratio` and `sinks_compared`.
+
+`scripts/ceff-report` runs it on the development nets at tt, ss and ff and writes `reports/ceff.md`. `make ceff-report` does the same. The unseen nets of `tests/cases/unseen/` are not read by it.
+
 ## Layout
 
 | folder | contents |
@@ -132,12 +159,13 @@ signoff 1.6c runs a `no_corners` command at each of the three corners of `ubtau.
 | `src/moments` | moments, central moments and bounds, and a dense second method for the tests |
 | `src/pi` | the pi model from y1..y3 and the load pin capacitances from Liberty |
 | `src/sim` | the SPICE subset reader, the RC tree and its elimination, the transient run and its crossings |
+| `src/ceff` | the driver arc's tables, the ramp behind Rd in closed form, its fit, the Ceff iteration, sink timing and the `ubtau delay` report |
 | `src/cases`, `src/invariants` | the net generator, truth decks and netlists, the truth runs and invariant checks |
 | `app/` | the `ubtau` command |
 | `cells/`, `decks/` | Liberty templates and SPICE deck templates |
 | `lib/CORNER/` | the written libraries, one per cell and corner, generated |
 | `designs/` | the shift register that Yosys maps onto every written library |
-| `benches/` | the solver's bench against ngspice (`solver`) and its run-time benchmark (`timing`) |
+| `benches/` | the solver's bench against ngspice (`solver`), its run-time benchmark (`timing`) and the effective-capacitance bench against the transistor-level cell (`ceff`) |
 | `sta/` | OpenSTA sessions that read a case with its detailed or reduced SPEF |
 | `signoff/` | `ubtau.toml`, the locked limits and `pending` |
 | `tests/` | GoogleTest units, the Yosys mapping test, fixtures from elsewhere (`fixtures/`) |
