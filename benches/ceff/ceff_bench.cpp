@@ -2,7 +2,6 @@
 #include <boost/program_options.hpp>
 
 #include <algorithm>
-#include <atomic>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -13,7 +12,6 @@
 #include <limits>
 #include <set>
 #include <sstream>
-#include <thread>
 #include <unistd.h>
 
 #include "charact/kit.h"
@@ -396,26 +394,15 @@ int runBench(int argc, char** argv) {
 
   // workers
   std::vector<Outcome> outcomes(jobs.size());
-  std::atomic<size_t> next{0};
-  std::atomic<bool> failed{false};
-  auto work = [&] {
-    while (!failed) {
-      size_t index = next++;
-      if (index >= jobs.size())
-        return;
-      try {
-        outcomes[index] = runJob(settings, jobs[index]);
-      } catch (const std::exception& error) {
-        outcomes[index].error = error.what();
-        failed = true;
-      }
+  auto errors = bench::runJobs(jobs.size(), workers, [&](size_t index) {
+    outcomes[index] = runJob(settings, jobs[index]);
+  });
+  bool failed = false;
+  for (size_t index = 0; index < jobs.size(); ++index)
+    if (!errors[index].empty()) {
+      outcomes[index].error = errors[index];
+      failed = true;
     }
-  };
-  std::vector<std::thread> threads;
-  for (int w = 0; w < workers; ++w)
-    threads.emplace_back(work);
-  for (auto& thread : threads)
-    thread.join();
 
   if (failed) {
     for (size_t index = 0; index < jobs.size(); ++index)

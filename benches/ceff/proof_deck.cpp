@@ -14,6 +14,7 @@
 #include "charact/deck.h"
 #include "charact/kit.h"
 #include "charact/ngspice.h"
+#include "solver/bench_deck.h"
 #include "spef/spef_reader.h"
 
 namespace ubtau::ceffbench {
@@ -28,23 +29,11 @@ std::string number(double value) {
   return text;
 }
 
-std::string lower(std::string text) {
-  for (auto& c : text)
-    c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return text;
-}
-
-std::string readText(const std::string& path) {
-  std::ifstream file(path);
-  if (!file)
-    throw SimulationError("cannot read " + path);
-  std::stringstream text;
-  text << file.rdbuf();
-  return text.str();
-}
+using bench::lowerCase;
+using bench::readText;
 
 std::string outputNode(const std::string& pin) {
-  return "o_" + lower(pin);
+  return "o_" + lowerCase(pin);
 }
 
 // Liberty thresholds as voltages over vdd, in the order the edge crosses them
@@ -123,7 +112,7 @@ ProofNet loadNet(const std::string& casesFolder, const cases::ManifestRow& row, 
 
   auto tree = spef::readNet(net.spef);
   auto ports = charact::subcircuitPorts(net.deck, row.name);
-  if (lower(ports.front()) != lower(cases::spiceNode(tree.name[0])))
+  if (lowerCase(ports.front()) != lowerCase(cases::spiceNode(tree.name[0])))
     throw SimulationError(net.deck + " starts with port " + ports.front() + ", not the driver " + tree.name[0]);
   net.wireCapacitance = tree.totalCapacitance();
   net.driverPin = tree.name[0];
@@ -131,15 +120,15 @@ ProofNet loadNet(const std::string& casesFolder, const cases::ManifestRow& row, 
   std::map<std::string, const rctree::Pin*> sinkPins;
   for (const auto& pin : tree.pins)
     if (!pin.driver)
-      sinkPins[lower(cases::spiceNode(pin.name))] = &pin;
+      sinkPins[lowerCase(cases::spiceNode(pin.name))] = &pin;
   for (size_t p = 1; p < ports.size(); ++p) {
-    auto found = sinkPins.find(lower(ports[p]));
+    auto found = sinkPins.find(lowerCase(ports[p]));
     if (found == sinkPins.end())
       throw SimulationError(net.deck + ": port " + ports[p] + " is no sink pin of " + net.spef);
     const auto& pin = *found->second;
     ProofSink sink;
     sink.pin = pin.name;
-    sink.node = "t_" + lower(ports[p]);
+    sink.node = "t_" + lowerCase(ports[p]);
     if (!pin.port) {
       sink.riseCapacitance = rise.capacitance(row.name, pin);
       sink.fallCapacitance = fall.capacitance(row.name, pin);

@@ -1,6 +1,7 @@
 #include "solver/bench_deck.h"
 
 #include <algorithm>
+#include <atomic>
 #include <cctype>
 #include <cmath>
 #include <cstdio>
@@ -9,6 +10,7 @@
 #include <map>
 #include <set>
 #include <sstream>
+#include <thread>
 
 #include "charact/kit.h"
 #include "charact/ngspice.h"
@@ -24,21 +26,6 @@ std::string number(double value) {
   char text[32];
   std::snprintf(text, sizeof text, "%.9g", value);
   return text;
-}
-
-std::string lower(std::string text) {
-  for (auto& c : text)
-    c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return text;
-}
-
-std::string readText(const std::string& path) {
-  std::ifstream file(path);
-  if (!file)
-    throw SimulationError("cannot read " + path);
-  std::stringstream text;
-  text << file.rdbuf();
-  return text.str();
 }
 
 std::vector<std::string> measureNames(const std::string& kind, size_t count) {
@@ -80,13 +67,13 @@ BenchCase loadCase(const std::string& casesFolder, const cases::ManifestRow& row
   auto tree = spef::readNet(casesFolder + "/" + row.spef);
   if (tree.size() < 2)
     throw SimulationError(row.spef + " has no node below the driver");
-  if (lower(ports[0]) != lower(cases::spiceNode(tree.name[0])))
+  if (lowerCase(ports[0]) != lowerCase(cases::spiceNode(tree.name[0])))
     throw SimulationError(deckPath + " starts with port " + ports[0] + ", not the driver " + tree.name[0]);
   std::set<std::string> sinkPorts;
   for (size_t p = 1; p < ports.size(); ++p)
-    sinkPorts.insert(lower(ports[p]));
+    sinkPorts.insert(lowerCase(ports[p]));
   for (int i = 1; i < tree.size(); ++i) {
-    std::string node = lower(cases::spiceNode(tree.name[i]));
+    std::string node = lowerCase(cases::spiceNode(tree.name[i]));
     benchCase.nodes.push_back(sinkPorts.count(node) ? "t_" + node : "xnet." + node);
   }
   benchCase.pathTimeConstantSum = invariants::TruthBench::pathTimeConstantSum(tree);
@@ -116,7 +103,7 @@ std::string solverDeck(const BenchCase& benchCase, const invariants::Input& inpu
   out << "vin in 0 pwl(0 0 " << number(input.rise) << " 1)\n";
   out << "xnet in";
   for (size_t p = 1; p < benchCase.ports.size(); ++p)
-    out << " t_" << lower(benchCase.ports[p]);
+    out << " t_" << lowerCase(benchCase.ports[p]);
   out << " " << benchCase.name << "\n";
   out << ".tran 0.1p " << number(stopTime(benchCase, input)) << "\n";
   out << ".end\n";
@@ -142,6 +129,46 @@ std::string referenceDeck(const BenchCase& benchCase, const std::string& title, 
   }
   out << "quit\n.endc\n.end\n";
   return out.str();
+}
+
+std::string lowerCase(std::string text) {
+  for (auto& c : text)
+    c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return text;
+}
+
+std::string readText(const std::string& path) {
+  std::ifstream file(path);
+  if (!file)
+    throw SimulationError("cannot read " + path);
+  std::stringstream text;
+  text << file.rdbuf();
+  return text.str();
+}
+
+std::vector<std::string> runJobs(size_t count, int workers, const std::function<void(size_t)>& job) {
+  std::vector<std::string> errors(count);
+  std::atomic<size_t> next{0};
+  std::atomic<bool> failed{false};
+  auto work = [&] {
+    while (!failed) {
+      size_t index = next++;
+      if (index >= count)
+        return;
+      try {
+        job(index);
+      } catch (const std::exception& error) {
+        errors[index] = error.what();
+        failed = true;
+      }
+    }
+  };
+  std::vector<std::thread> threads;
+  for (int w = 0; w < workers; ++w)
+    threads.emplace_back(work);
+  for (auto& thread : threads)
+    thread.join();
+  return errors;
 }
 
 void writeFile(const std::string& path, const std::string& text) {

@@ -1,6 +1,7 @@
 // Solver decks and ngspice references of the cases, and reading both results
 #pragma once
 
+#include <functional>
 #include <istream>
 #include <string>
 #include <vector>
@@ -42,6 +43,16 @@ inline const char* const solverHeader = "node,delay_ps,slew_20_80_ps,slew_10_90_
 
 // A SimulationError when the file can't be written whole
 void writeFile(const std::string& path, const std::string& text);
+
+// The whole file; a SimulationError when it can't be read
+std::string readText(const std::string& path);
+
+std::string lowerCase(std::string text);
+
+// Runs job(index) for every index on `workers` threads. Once a job has
+// thrown, no further job starts. The errors come back by index, empty for a
+// job that passed or never ran.
+std::vector<std::string> runJobs(size_t count, int workers, const std::function<void(size_t)>& job);
 
 // ngspice -b on a deck in its folder; the log is written beside it
 void runNgspice(const std::string& folder, const std::string& deck, const std::string& log);

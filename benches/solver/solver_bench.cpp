@@ -1,14 +1,12 @@
 // ubtau simulate against tight ngspice runs of the same decks
 #include <boost/program_options.hpp>
 
-#include <atomic>
 #include <chrono>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
 #include <map>
-#include <thread>
 #include <unistd.h>
 
 #include "charact/ngspice.h"
@@ -156,26 +154,15 @@ int runBench(int argc, char** argv) {
 
   // workers
   std::vector<Outcome> outcomes(jobs.size());
-  std::atomic<size_t> next{0};
-  std::atomic<bool> failed{false};
-  auto work = [&] {
-    while (!failed) {
-      size_t index = next++;
-      if (index >= jobs.size())
-        return;
-      try {
-        outcomes[index].points = runJob(jobs[index], ubtau);
-      } catch (const std::exception& error) {
-        outcomes[index].error = error.what();
-        failed = true;
-      }
+  auto errors = bench::runJobs(jobs.size(), workers, [&](size_t index) {
+    outcomes[index].points = runJob(jobs[index], ubtau);
+  });
+  bool failed = false;
+  for (size_t index = 0; index < jobs.size(); ++index)
+    if (!errors[index].empty()) {
+      outcomes[index].error = errors[index];
+      failed = true;
     }
-  };
-  std::vector<std::thread> threads;
-  for (int w = 0; w < workers; ++w)
-    threads.emplace_back(work);
-  for (auto& thread : threads)
-    thread.join();
 
   if (failed) {
     for (size_t index = 0; index < jobs.size(); ++index)
