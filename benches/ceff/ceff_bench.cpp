@@ -97,12 +97,7 @@ ceff::DelayReport runUbtau(const Settings& settings, const Job& job) {
   const auto& driverPin = job.net->driverPin;
   if (driverPin.substr(driverPin.find_last_of(":/.|") + 1) != arc.output) {
     spef = job.folder + "/" + job.net->name + ".spef";
-    std::ifstream original(job.net->spef);
-    std::stringstream text;
-    text << original.rdbuf();
-    if (!original)
-      throw SimulationError("cannot read " + job.net->spef);
-    bench::writeFile(spef, spefWithDriverPin(text.str(), arc.output, job.net->spef));
+    bench::writeFile(spef, spefWithDriverPin(bench::readText(job.net->spef), arc.output, job.net->spef));
   }
 
   try {
