@@ -443,11 +443,13 @@ int delay(const std::vector<std::string>& arguments, const std::string& command)
   auto arc = ubtau::ceff::findArc(*driverLibrary, driver->cell, relatedPin, outputPin, edge);
   const auto& thresholds = arc.header.thresholds;
   bool rising = edge == ubtau::ceff::Edge::rise;
-  if ((rising ? thresholds.outputRise : thresholds.outputFall) != 0.5 ||
-      (rising ? thresholds.slewLowerRise : thresholds.slewLowerFall) != 0.2 ||
-      (rising ? thresholds.slewUpperRise : thresholds.slewUpperFall) != 0.8)
-    throw std::invalid_argument(libertyPaths.front() +
-                                ": sinks are timed at 50% and 20-80%, and the header gives other thresholds");
+  // the report gives the sinks' 20-80 times beside the table's slews, so they must mean the same
+  if ((rising ? thresholds.outputRise : thresholds.outputFall) != 0.5 || thresholds.inputRise != 0.5 ||
+      thresholds.inputFall != 0.5 || (rising ? thresholds.slewLowerRise : thresholds.slewLowerFall) != 0.2 ||
+      (rising ? thresholds.slewUpperRise : thresholds.slewUpperFall) != 0.8 || thresholds.slewDerate != 1)
+    throw std::invalid_argument(driverLibrary->file +
+                                ": sinks are timed from the input's 50% point at 50% and 20-80% with no slew derate, "
+                                "and the header gives other thresholds");
 
   // the pi of the wire with the load pins of this edge
   auto which = rising ? ubtau::pi::PinCapacitance::rise : ubtau::pi::PinCapacitance::fall;

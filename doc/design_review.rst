@@ -54,8 +54,9 @@ of the issues for the effective capacitance, and rows 31 and 32 were found while
      - The driver is a ramp behind a Thevenin resistance, proven on 200-node development nets before
        the unseen run.
      - ``benches/ceff`` on the nine 200-node development nets at tt, ss and ff (``reports/ceff.md``):
-       with Rd every sink delay is within the limit, and the slews of far sinks of resistive nets
-       still miss (worst error ratio 1.96 at ff), listed as ``ceff-thevenin`` rows of
+       with Rd every sink delay is within the limit, and the slews still miss on the heavy nets,
+       near sinks as well as far ones, because the ramp behind Rd is short in slew already at the
+       driver pin (worst error ratio 1.96 at ff). They stand as ``ceff-thevenin`` rows of
        ``signoff/pending`` until the output-stage driver lands. The unseen run is not made yet
        (``brief:proof-unseen``).
    * - 5
@@ -93,9 +94,9 @@ of the issues for the effective capacitance, and rows 31 and 32 were found while
      - Budget of 1.5% for table interpolation. A one-time study at tt measures every interval
        midpoint and fixes denser indices in the template.
      - ``reports/grid-study.md`` (four rounds to a 10 x 10 grid, every midpoint within 1.5%); signoff
-       ``arcs`` between grid points; the development-net bench, whose input slews are drawn off the
-       grid and whose Ceff falls between load indices, so its figures include the interpolation
-       (``reports/ceff.md``).
+       ``arcs`` between grid points; the development-net bench draws its input slews off the grid
+       (``reports/ceff.md``), but its Ceffs lie between 85 and 192 fF and do not reach the first
+       load intervals, which the light nets of the output-stage bench are to cover.
    * - 9
      - CI lines added to 55 of 60 minutes before four fresh fault builds and the repeated solver bench.
      - medium
@@ -305,12 +306,15 @@ of the issues for the effective capacitance, and rows 31 and 32 were found while
      - ``EffectiveCapacitance.ShieldedFarCapacitorCountsInPart`` (the fixed point holds the pi's
        charge at its own 50% point); the playback column of ``reports/ceff.md``.
    * - 32
-     - The damped iteration, half the charge-matched step each time, took up to 49 of its 50
-       iterations (chain_200_b, CLK to Q fall at tt, in one-off ``ubtau delay`` runs that are not
-       kept), because the matched charge follows Ceff with a slope of about 0.7.
+     - The damped iteration, half the charge-matched step each time, shrinks the error by
+       1 - (1 - slope) / 2 per iteration, where the slope is how the matched charge follows Ceff.
+       With the charge matched at the lumped waveform's time (row 31) the slope was 0.73 and
+       chain_200_b, CLK to Q fall at tt, took 49 of the 50 iterations; with the matching of row 31 it
+       is at most 0.37 and the same net takes 21 (one-off ``ubtau delay`` runs and a fresh reader's
+       study over seven nets, none kept).
      - medium
      - After the first damped step, the step is stretched by the secant of the matched charge over
-       Ceff, to at most four times the charge-matched step.
+       Ceff, to at most four times the charge-matched step; the same net then takes 5.
      - ``EffectiveCapacitance.OneIterationShortOfTheLimitFailsWithTheLastValues``; the
        ``delay_hand_and_refusals`` refusal after one iteration; the development run, in which every
        job converged.

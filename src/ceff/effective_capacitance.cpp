@@ -102,9 +102,9 @@ CeffResult effectiveCapacitance(const DriverArc& arc, const pi::PiModel& pi, dou
     RampResponse onPi({result.ramp.resistance, result.ramp.duration}, pi);
     double matched = onPi.charge(onPi.pinCrossing(shares.middle)) / shares.middle;
 
-    // Ceff's own damped step, stretched by the secant of the matched charge:
-    // the matched value follows Ceff with a slope of about 0.7 on long
-    // chains, where the plain damped step took up to 49 iterations
+    // The damped step shrinks the error by 1 - damping (1 - slope) per
+    // iteration, where slope is how the matched value follows Ceff; the
+    // secant takes that slope out (design review row 32)
     double gain = options.damping;
     if (iteration > 1) {
       double slope = (matched - previousMatched) / (ceff - previousCeff);

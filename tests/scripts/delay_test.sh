@@ -62,6 +62,10 @@ refuse "load past the grid" "outside" "$cases/star_200_over.spef" --lib "$lib" -
 refuse "edge" "neither rise nor fall" "$cases/chain_5_a.spef" --lib "$lib" --arc CLK-Q --edge up --slew 0.1
 refuse "arc" "is not RELATED-OUTPUT" "$cases/chain_5_a.spef" --lib "$lib" --arc CLKQ --edge rise --slew 0.1
 refuse "missing net" "cannot" "$work/none.spef" --lib "$lib" --arc CLK-Q --edge rise --slew 0.1
+sed 's/slew_derate_from_library : 1;/slew_derate_from_library : 0.5;/' "$lib" > "$work/derated.lib"
+refuse "slew derate" "no slew derate" "$cases/chain_5_a.spef" --lib "$work/derated.lib" --arc CLK-Q --edge rise --slew 0.1
+sed 's/input_threshold_pct_fall : 50;/input_threshold_pct_fall : 30;/' "$lib" > "$work/input30.lib"
+refuse "input threshold" "other thresholds" "$cases/chain_5_a.spef" --lib "$work/input30.lib" --arc CLK-Q --edge rise --slew 0.1
 refuse "one iteration" "did not converge in 1 iterations" "$cases/chain_200_a.spef" --lib "$lib" --arc CLK-Q --edge rise --slew 0.1 --iterations 1
 
 exit $status

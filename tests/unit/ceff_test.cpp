@@ -51,6 +51,18 @@ ceff::DriverArc linearArc(Edge edge, double resistance, double slewBase, double 
   return arc;
 }
 
+// The driver pin with its capacitor and one sink behind a resistor
+rctree::RcTree oneSink(double near, double resistance, double far) {
+  rctree::RcTree tree;
+  tree.net = "hand";
+  tree.name = {"drv:Q", "s1:D"};
+  tree.parent = {-1, 0};
+  tree.resistance = {0, resistance};
+  tree.capacitance = {near, far};
+  tree.pins = {{"drv:Q", "cell", true, false, 0}, {"s1:D", "cell", false, false, 1}};
+  return tree;
+}
+
 }  // namespace
 
 // Hand checks of the closed form
@@ -268,13 +280,7 @@ TEST(DriverArc, SharesFollowTheOutputsDirection) {
 // Sinks through the tree
 
 TEST(SinkTiming, OneSinkBehindBothResistancesMatchesTheClosedForm) {
-  rctree::RcTree tree;
-  tree.net = "hand";
-  tree.name = {"drv:Q", "s1:D"};
-  tree.parent = {-1, 0};
-  tree.resistance = {0, 1000};
-  tree.capacitance = {0, 100 * femto};
-  tree.pins = {{"drv:Q", "cell", true, false, 0}, {"s1:D", "cell", false, false, 1}};
+  auto tree = oneSink(0, 1000, 100 * femto);
 
   ceff::RampFit driver{2000, 40 * pico, 80 * pico, false};
   ceff::RampResponse closed({3000, 80 * pico}, {100 * femto, 0, 0});
@@ -291,13 +297,7 @@ TEST(SinkTiming, OneSinkBehindBothResistancesMatchesTheClosedForm) {
 }
 
 TEST(SinkTiming, AStepDriverTimesLikeTheClosedForm) {
-  rctree::RcTree tree;
-  tree.net = "hand";
-  tree.name = {"drv:Q", "s1:D"};
-  tree.parent = {-1, 0};
-  tree.resistance = {0, 1000};
-  tree.capacitance = {0, 100 * femto};
-  tree.pins = {{"drv:Q", "cell", true, false, 0}, {"s1:D", "cell", false, false, 1}};
+  auto tree = oneSink(0, 1000, 100 * femto);
   ceff::RampFit step{2000, -10 * pico, 0, true};
   auto sinks = ceff::timeSinks(tree, step, Edge::rise);
   double tau = 3000 * 100 * femto;
@@ -382,13 +382,7 @@ TEST(RampResponse, PiMatchesTheTransientSolver) {
   ceff::RampResponse closed({rd, length}, pi);
 
   // a one-sink tree: the pin with the near capacitor, the far one behind R
-  rctree::RcTree tree;
-  tree.net = "pi";
-  tree.name = {"drv:Q", "s1:D"};
-  tree.parent = {-1, 0};
-  tree.resistance = {0, pi.resistance};
-  tree.capacitance = {pi.near, pi.far};
-  tree.pins = {{"drv:Q", "cell", true, false, 0}, {"s1:D", "cell", false, false, 1}};
+  auto tree = oneSink(pi.near, pi.resistance, pi.far);
   ceff::RampFit driver{rd, start, length, false};
   auto sinks = ceff::timeSinks(tree, driver, Edge::rise);
 

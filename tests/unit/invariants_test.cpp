@@ -62,13 +62,22 @@ TEST(ListedMisses, NameCasesNodesAndChecks) {
       continue;  // the pi and OpenSTA tests name their own rows
     ASSERT_NE(std::find(names.begin(), names.end(), caseName), names.end()) << key << ": no such case";
     auto tree = spef::readNet(root + "/tests/cases/" + caseName + ".spef");
-    EXPECT_GT(tree.find(node), 0) << key << ": no such node below the driver";
-    // scripts/ceff-report keeps its own rows exact; here they must name a figure, corner and arc
-    static const std::regex ceffCheck("ceff-thevenin-(delay|slew)-(tt|ss|ff)-(CLK|RESET_B)-(Q|Q_N)-(rise|fall)");
+
+    // scripts/ceff-report keeps its own rows exact; here they must name a figure, corner and arc,
+    // and a playback row the driving instance's output of that arc
+    static const std::regex ceffCheck(
+        "ceff-(thevenin-(delay|slew)|playback)-(tt|ss|ff)-(CLK|RESET_B)-(Q|Q_N)-(rise|fall)");
+    std::smatch parts;
     if (check.rfind("ceff-", 0) == 0)
-      EXPECT_TRUE(std::regex_match(check, ceffCheck)) << key << ": no such check";
+      ASSERT_TRUE(std::regex_match(check, parts, ceffCheck)) << key << ": no such check";
     else
       EXPECT_NE(std::find(checks.begin(), checks.end(), check), checks.end()) << key << ": no such check";
+    if (check.rfind("ceff-playback-", 0) == 0) {
+      std::string instance = tree.name[0].substr(0, tree.name[0].find(':'));
+      EXPECT_EQ(node, instance + ":" + parts[5].str()) << key << ": not the arc's output of the driver";
+    } else {
+      EXPECT_GT(tree.find(node), 0) << key << ": no such node below the driver";
+    }
   }
 }
 

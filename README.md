@@ -141,7 +141,7 @@ The waveforms of the ramp into a lumped capacitor or a pi come in closed form fr
 
 Each load is taken at its own 50% point because the pi's pin, shielded by its resistance, crosses later than the lumped Ceff under the same source. Matching the charge at the lumped waveform's 50% time left Ceff short, and the cell driving that Ceff crossed 50% up to 15% before the cell driving the tree (design review row 31).
 
-On the far sinks of resistive nets this driver still gives slews that are too short, because a ramp behind a fixed resistance does not have the waveform of a real output stage under resistive shielding. `reports/ceff.md` gives the figures on the development nets (every delay within the limit, the slews of the rising arcs at every corner and of all arcs at ff past it), and the arc classes that miss stand in `signoff/pending`.
+On the heavy nets this driver still gives slews that are too short. The ramp behind a fixed resistance does not have the waveform of a real output stage, so the slew is already short at the driver pin, and near sinks miss as well as far ones (every sink of unbalanced_200_b on CLK to Q rise at ff). `reports/ceff.md` gives the figures on the development nets (every delay and playback within the limit, the slews of the rising arcs at every corner and of all arcs at ff past it), and the arc classes that miss stand in `signoff/pending`.
 
 ### Against the transistor-level cell
 
