@@ -406,10 +406,7 @@ int delay(const std::vector<std::string>& arguments, const std::string& command)
              "usage: ubtau delay NET.spef --lib LIB --arc CLK-Q --edge rise --slew S [options]\n"))
     return 0;
 
-  auto dash = arcText.find('-');
-  if (dash == std::string::npos || dash == 0 || dash + 1 == arcText.size())
-    throw std::invalid_argument("--arc '" + arcText + "' is not RELATED-OUTPUT");
-  std::string relatedPin = arcText.substr(0, dash), outputPin = arcText.substr(dash + 1);
+  auto [relatedPin, outputPin] = ubtau::ceff::splitArc(arcText);
   auto edge = ubtau::ceff::edgeFromName(edgeText);
   if (!(slew > 0))
     throw std::invalid_argument("--slew must be above zero");
@@ -422,8 +419,7 @@ int delay(const std::vector<std::string>& arguments, const std::string& command)
       driver = &pin;
   if (!driver || driver->port)
     throw std::invalid_argument("net " + tree.net + " is not driven by a cell pin");
-  std::string driverPort = driver->name.substr(driver->name.find_last_of(":/.|") + 1);
-  if (driverPort != outputPin)
+  if (ubtau::rctree::pinOf(driver->name) != outputPin)
     throw std::invalid_argument("net " + tree.net + " is driven by " + driver->name + ", not by the arc's output " +
                                 outputPin);
 

@@ -95,7 +95,7 @@ ceff::DelayReport runUbtau(const Settings& settings, const Job& job) {
   // gets a copy of the SPEF whose driver is Q_N; the wire and sinks stay
   std::string spef = job.net->spef;
   const auto& driverPin = job.net->driverPin;
-  if (driverPin.substr(driverPin.find_last_of(":/.|") + 1) != arc.output) {
+  if (rctree::pinOf(driverPin) != arc.output) {
     spef = job.folder + "/" + job.net->name + ".spef";
     bench::writeFile(spef, spefWithDriverPin(bench::readText(job.net->spef), arc.output, job.net->spef));
   }

@@ -1,11 +1,14 @@
 #include "ceff/delay_report.h"
 
+#include "ceff/driver_arc.h"
+
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <map>
 #include <sstream>
+#include <tuple>
 
 namespace ubtau::ceff {
 
@@ -155,11 +158,11 @@ DelayReport readDelayReport(std::istream& in, const std::string& where) {
   DelayReport report;
   report.net = texts["net"];
   report.cell = texts["cell"];
-  auto dash = texts["arc"].find('-');
-  if (dash == std::string::npos || dash == 0 || dash + 1 == texts["arc"].size())
-    throw ReportError(where + ": arc '" + texts["arc"] + "' is not RELATED-OUTPUT");
-  report.relatedPin = texts["arc"].substr(0, dash);
-  report.outputPin = texts["arc"].substr(dash + 1);
+  try {
+    std::tie(report.relatedPin, report.outputPin) = splitArc(texts["arc"]);
+  } catch (const std::invalid_argument& error) {
+    throw ReportError(where + ": " + error.what());
+  }
   report.edge = texts["edge"];
   if (report.edge != "rise" && report.edge != "fall")
     throw ReportError(where + ": edge '" + report.edge + "' is neither rise nor fall");

@@ -12,6 +12,13 @@ Edge edgeFromName(const std::string& name) {
   throw std::invalid_argument("edge '" + name + "' is neither rise nor fall");
 }
 
+std::pair<std::string, std::string> splitArc(const std::string& text) {
+  auto dash = text.find('-');
+  if (dash == std::string::npos || dash == 0 || dash + 1 == text.size())
+    throw std::invalid_argument("arc '" + text + "' is not RELATED-OUTPUT");
+  return {text.substr(0, dash), text.substr(dash + 1)};
+}
+
 std::string edgeName(Edge edge) { return edge == Edge::rise ? "rise" : "fall"; }
 
 double DriverArc::outputThreshold() const {

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <string>
+#include <utility>
 
 #include "liberty/header.h"
 #include "liberty/liberty.h"
@@ -11,6 +12,9 @@ namespace ubtau::ceff {
 
 enum class Edge { rise, fall };
 Edge edgeFromName(const std::string& name);  // "rise" or "fall"
+
+// RELATED-OUTPUT (CLK-Q) into its two pins; std::invalid_argument otherwise
+std::pair<std::string, std::string> splitArc(const std::string& text);
 std::string edgeName(Edge edge);
 
 // Tables in SI: index1 the input slew (s), index2 the output load (F),

@@ -55,7 +55,7 @@ double LoadPins::capacitance(const std::string& net, const rctree::Pin& pin) con
   if (cell == cells_.end())
     throw std::invalid_argument("net " + net + ": load pin " + pin.name + " is on cell '" + pin.cell +
                                 "', which no Liberty given has");
-  std::string port = pin.name.substr(pin.name.find_last_of(":/.|") + 1);
+  std::string port = rctree::pinOf(pin.name);
   auto found = cell->second.find(port);
   if (found == cell->second.end())
     throw std::invalid_argument("net " + net + ": cell " + pin.cell + " has no pin " + port + " with a capacitance");

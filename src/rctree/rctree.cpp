@@ -6,6 +6,8 @@
 
 namespace ubtau::rctree {
 
+std::string pinOf(const std::string& name) { return name.substr(name.find_last_of(":/.|") + 1); }
+
 InputError::InputError(const std::string& file, int line, const std::string& message)
     : std::runtime_error(file + ":" + std::to_string(line) + ": " + message), file_(file), line_(line) {}
 

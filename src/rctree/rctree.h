@@ -28,6 +28,9 @@ struct Pin {
   int node = -1;          // index in the tree
 };
 
+// The pin of INSTANCE:PIN (any of the SPEF delimiters), or a port's whole name
+std::string pinOf(const std::string& name);
+
 // Nodes in preorder: parent[i] < i for every i > 0, node 0 is the driver pin.
 // Values are SI (ohm, F).
 struct RcTree {

@@ -366,6 +366,8 @@ TEST(DelayReport, RefusesMissingGarbledAndRepeatedLines) {
   EXPECT_THROW(read(replaced("ceff = 0.0025", "ceff = nan")), ceff::ReportError);
   EXPECT_THROW(read(replaced("rd = 1\n", "rd = 1\nrd = 2\n")), ceff::ReportError);
   EXPECT_THROW(read(replaced("edge = rise", "edge = up")), ceff::ReportError);
+  EXPECT_THROW(read(replaced("arc = CLK-Q", "arc = CLKQ")), ceff::ReportError);
+  EXPECT_THROW(read(replaced("arc = CLK-Q", "arc = CLK-")), ceff::ReportError);
   EXPECT_THROW(read(replaced("s1:D,0.3,0.06", "s1:D,0.3")), ceff::ReportError);
   EXPECT_THROW(read(replaced("s1:D,0.3,0.06", "s1:D,0.3,0.06\ns1:D,0.3,0.06")), ceff::ReportError);
   EXPECT_THROW(read(replaced("s1:D,0.3,0.06\n", "")), ceff::ReportError);
