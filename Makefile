@@ -3,7 +3,7 @@ JOBS ?= 2
 CELL ?= sg13g2_dfrbp_1
 CORNER ?= tt
 
-.PHONY: run test setup build library ceff-report
+.PHONY: run test setup build library ceff-report stage-report
 
 run: build
 	./build/app/ubtau characterize --cell $(CELL) --corner $(CORNER)
@@ -18,10 +18,14 @@ build: setup
 	cmake -S . -B build -DCMAKE_BUILD_TYPE=Release
 	cmake --build build -j $(JOBS)
 
-# the committed library of one cell and corner (CI rebuilds tt into build/lib)
+# the committed library of one cell and corner, with its .stage beside it (CI rebuilds tt into build/lib)
 library: build
 	./build/app/ubtau characterize --cell $(CELL) --corner $(CORNER) --output lib/$(CORNER)/$(CELL).lib
 
 # the effective-capacitance bench on the development nets at every corner, into reports/ceff.md
 ceff-report: build
 	./scripts/ceff-report --workers $(JOBS)
+
+# the output stages of the committed libraries replayed at tt, ss and ff, into reports/stage.md
+stage-report: build
+	./scripts/stage-report

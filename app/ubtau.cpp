@@ -26,6 +26,7 @@
 #include "spef/reduced_spef.h"
 #include "spef/spef_reader.h"
 #include "spef/spef_writer.h"
+#include "stage/stage_model.h"
 
 namespace options = boost::program_options;
 
@@ -83,7 +84,7 @@ int characterize(const std::vector<std::string>& arguments, const std::string& c
       ("help", "this text")
       ("cell", options::value(&settings.cell)->required(), "cell to characterise (a template in cells/)")
       ("corner", options::value(&settings.corner)->required(), "tt, ss or ff")
-      ("output", options::value(&output), "Liberty to write (default build/lib/CORNER/CELL.lib)")
+      ("output", options::value(&output), "Liberty to write (default build/lib/CORNER/CELL.lib); the .stage goes beside it")
       ("root", options::value(&settings.projectRoot)->default_value("."), "project folder with cells/ and decks/")
       ("run-folder", options::value(&settings.runFolder), "ngspice run folder (default build/run/CELL/CORNER)");
   options::variables_map values;
@@ -101,7 +102,15 @@ int characterize(const std::vector<std::string>& arguments, const std::string& c
   ubtau::liberty::writeLiberty(file, library);
   if (!file)
     throw std::runtime_error("cannot write " + output);
-  std::cerr << "wrote " << output << " (" << characterizer.transients() << " ngspice transients)\n";
+
+  // the output stages beside the Liberty, with its name
+  auto dot = output.rfind('.'), slash = output.rfind('/');
+  auto stagePath = (dot == std::string::npos || (slash != std::string::npos && dot < slash) ? output
+                                                                                             : output.substr(0, dot)) +
+                   ".stage";
+  ubtau::stage::writeStageFile(stagePath, characterizer.stageFile(), command);
+  std::cerr << "wrote " << output << " and " << stagePath << " (" << characterizer.transients()
+            << " ngspice transients)\n";
   return 0;
 }
 

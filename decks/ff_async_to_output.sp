@@ -30,6 +30,10 @@ v{{async}} {{async}} 0 pwl(0 {async_off} {ta} {async_off} {ta+ramp} {async_on} {
 .meas tran slew_{{out}}_a trig v(o_{{out}}) val={lo*vdd} cross=1 td={ta} targ v(o_{{out}}) val={hi*vdd} cross=1 td={ta}
 .meas tran end_{{out}}_a find v(o_{{out}}) at={tb}
 
+* the gate of each output's stage: the time from the input's threshold at
+* which it crosses each level of its swing
+{{stage_probes}}
+
 * supply charge of the edge and leakage before it
 .meas tran q_a integ i(vdd_dut) from={ta} to={tb}
 .meas tran leak_a avg i(vdd_dut) from={ta-settle/4} to={ta}

@@ -31,6 +31,10 @@ v{{data}} {{data}} 0 pwl(0 {p_{{data}}_prep} {t0+tdata} {p_{{data}}_prep} {t0+td
 .meas tran slew_{{out}}_b trig v(o_{{out}}) val={lo*vdd} cross=1 td={tb} targ v(o_{{out}}) val={hi*vdd} cross=1 td={tb}
 .meas tran end_{{out}}_b find v(o_{{out}}) at={tb+h}
 
+* the gate of each output's stage: the time from the input's threshold at
+* which it crosses each level of its swing
+{{stage_probes}}
+
 * supply charge of each edge and leakage before it
 .meas tran q_a integ i(vdd_dut) from={ta} to={ta+h}
 .meas tran leak_a avg i(vdd_dut) from={ta-settle/4} to={ta}

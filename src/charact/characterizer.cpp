@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <limits>
 #include <numeric>
 #include <optional>
@@ -10,7 +11,9 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "charact/output_stage.h"
 #include "charact/search.h"
+#include "charact/stage_characterizer.h"
 
 namespace ubtau::charact {
 
@@ -42,14 +45,40 @@ void keepGreatest(std::map<std::string, double>& kept, const std::map<std::strin
   }
 }
 
-std::string bits(const std::vector<std::string>& pins, const std::vector<bool>& values) {
+std::string bits(const std::vector<std::string>& pins, const std::vector<bool>& values,
+                 const std::string& separator = " ") {
   std::string text;
   for (size_t i = 0; i < pins.size(); ++i)
-    text += (i ? " " : "") + pins[i] + "=" + (values[i] ? "1" : "0");
+    text += (i ? separator : "") + pins[i] + "=" + (values[i] ? "1" : "0");
   return text;
 }
 
+// The measures of the internal nodes at one edge
+std::vector<std::string> probeNames(const FlipFlopModel& model, const std::string& edge) {
+  std::vector<std::string> names;
+  for (const auto& output : model.outputs())
+    for (size_t k = 0; k < stage::waveformLevels().size(); ++k)
+      names.push_back("stage_" + output.name + "_" + edge + "_" + std::to_string(k));
+  return names;
+}
+
 }  // namespace
+
+void keepSlowest(PointRun& kept, const PointRun& run) {
+  for (const auto& [key, waveform] : run.waveforms) {
+    auto colon = key.find(':');
+    if (colon == std::string::npos)
+      throw std::logic_error("waveform key " + key + " names no output");
+    auto delayKey = "cell_" + key.substr(0, colon) + key.substr(colon);
+    auto mine = run.values.find(delayKey);
+    if (mine == run.values.end())
+      throw std::logic_error("waveform " + key + " comes without its delay");
+    auto found = kept.values.find(delayKey);
+    if (found == kept.values.end() || slowestIndex({found->second, mine->second}) == 1)
+      kept.waveforms[key] = waveform;
+  }
+  keepGreatest(kept.values, run.values);
+}
 
 Characterizer::Characterizer(const CharacterizeOptions& options, std::ostream& progress)
     : options_(options), progress_(progress), corner_(findCorner(options.corner)) {
@@ -76,6 +105,9 @@ void Characterizer::prepare() {
     throw std::runtime_error(kit_.liberty(corner_) + ": rise and fall thresholds differ; the decks take one of each");
 
   ports_ = subcircuitPorts(kit_.netlist, options_.cell);
+  auto devices = subcircuitDevices(kit_.netlist, options_.cell);
+  for (const auto& output : model_->outputs())
+    stages_.push_back(findOutputStage(devices, options_.cell, output.name));
   if (options_.runFolder.empty())
     options_.runFolder = options_.projectRoot + "/build/run/" + options_.cell + "/" + options_.corner;
   session_ = std::make_unique<NgspiceSession>(options_.runFolder, kit_.spiceInit, kit_.name);
@@ -196,7 +228,8 @@ void Characterizer::load(const std::string& deck, const DeckTemplate::Values& va
 
 Measurements Characterizer::simulate(const std::map<std::string, double>& parameters,
                                      const std::vector<std::string>& required,
-                                     const std::vector<std::string>& optional, const std::string& where) {
+                                     const std::vector<std::string>& optional, const std::string& where,
+                                     const FollowUp& followUp) {
   std::vector<std::string> commands;
   // ngspice keeps parameter names in lower case
   for (const auto& [name, value] : parameters) {
@@ -210,17 +243,101 @@ Measurements Characterizer::simulate(const std::map<std::string, double>& parame
   auto output = session_->run(commands);
   checkSimulatorOutput(output, place);
   auto result = Measurements::parse(output, required, place, optional);
+  if (followUp) {
+    auto [commands, names] = followUp(result);
+    auto more = session_->run(commands);
+    checkSimulatorOutput(more, place);
+    result.merge(Measurements::parse(more, names, place));
+  }
+  if (!dump_.empty())
+    checkSimulatorOutput(session_->run({"set wr_singlescale", "set numdgt=12", "wrdata raw_waveform.txt " + dump_,
+                                        "unset wr_singlescale"}),
+                         place);
   session_->run({"destroy all"});
   return result;
 }
 
+// The data before a clock edge and at it ("D=0>D=1"), which names the run
+std::string Characterizer::clockSideState(const std::vector<bool>& before, const std::vector<bool>& at) const {
+  const auto& data = model_->dataPins();
+  return data.empty() ? std::string("-") : bits(data, before, ",") + ">" + bits(data, at, ",");
+}
+
+// Internal nodes of the output stages. The deck measures each node at the
+// edge's start and at the end of its window; the crossings of every level of
+// that swing are then measured on the same run, from the input's threshold.
+
+std::string Characterizer::stageProbes(const std::vector<std::pair<std::string, std::string>>& edges) const {
+  std::ostringstream text;
+  for (const auto& [edge, end] : edges)
+    for (size_t o = 0; o < stages_.size(); ++o) {
+      auto name = model_->outputs()[o].name + "_" + edge;
+      auto node = "v(xdut." + stages_[o].gate + ")";
+      text << ".meas tran gate_start_" << name << " find " << node << " at={t" << edge << "}\n";
+      text << ".meas tran gate_end_" << name << " find " << node << " at={" << end << "}\n";
+    }
+  return text.str();
+}
+
+std::vector<std::string> Characterizer::probeCommands(const Measurements& values, const EdgeProbe& probe,
+                                                      const std::string& where) const {
+  std::vector<std::string> commands;
+  const auto& levels = stage::waveformLevels();
+  double vdd = corner_.vdd;
+  for (size_t o = 0; o < stages_.size(); ++o) {
+    const auto& output = model_->outputs()[o];
+    auto name = output.name + "_" + probe.edge;
+    double start = values["gate_start_" + name], end = values["gate_end_" + name];
+    bool high = probe.state != output.inverted;
+    // the gate swings against its output, from rail to rail within 10%
+    if (!atRail(start, high, vdd) || !atRail(end, !high, vdd))
+      throw SimulationError(currentDeck_ + " at " + where + ": " + stages_[o].gate + " of " + output.name +
+                            " moves from " + number(start) + " V to " + number(end) + " V at edge " + probe.edge);
+    for (size_t k = 0; k < levels.size(); ++k)
+      commands.push_back("meas tran stage_" + name + "_" + std::to_string(k) + " trig v(" + probe.input + ") val=" +
+                         number(header_.thresholds.inputRise * vdd) + (probe.rising ? " rise=1" : " fall=1") +
+                         " td=" + number(probe.start) + " targ v(xdut." + stages_[o].gate +
+                         ") val=" + number(start + levels[k] * (end - start)) + " cross=1 td=" + number(probe.start));
+  }
+  return commands;
+}
+
+std::map<std::string, stage::WaveformPoint> Characterizer::probedWaveforms(const Measurements& values,
+                                                                           const EdgeProbe& probe,
+                                                                           const std::string& where) const {
+  std::map<std::string, stage::WaveformPoint> waveforms;
+  const auto& levels = stage::waveformLevels();
+  for (size_t o = 0; o < stages_.size(); ++o) {
+    const auto& output = model_->outputs()[o];
+    auto name = output.name + "_" + probe.edge;
+    stage::WaveformPoint point;
+    point.sideState = probe.sideState;
+    point.start = values["gate_start_" + name];
+    point.end = values["gate_end_" + name];
+    for (size_t k = 0; k < levels.size(); ++k) {
+      double time = values["stage_" + name + "_" + std::to_string(k)];
+      if (!(time < probe.window - probe.crossing))
+        throw SimulationError(currentDeck_ + " at " + where + ": " + stages_[o].gate + " of " + output.name +
+                              " crosses " + number(100 * levels[k]) + "% of its swing after the edge's window");
+      point.times.push_back(time);
+    }
+    try {
+      stage::GateWaveform check(point.times, point.start, point.end);
+    } catch (const stage::StageError& error) {
+      throw SimulationError(currentDeck_ + " at " + where + ": " + stages_[o].gate + " of " + output.name + ": " +
+                            error.what());
+    }
+    bool high = probe.state != output.inverted;
+    waveforms[std::string(high ? "rise" : "fall") + ":" + output.name] = point;
+  }
+  return waveforms;
+}
+
 // Clock to output
 
-std::map<std::string, double> Characterizer::clockToOutputRun(double slew, double load,
-                                                              const std::vector<bool>& prep,
-                                                              const std::vector<bool>& first,
-                                                              const std::vector<bool>& second,
-                                                              const std::string& where) {
+PointRun Characterizer::clockToOutputRun(double slew, double load, const std::vector<bool>& prep,
+                                        const std::vector<bool>& first, const std::vector<bool>& second,
+                                        const std::string& where) {
   double rampTime = ramp(slew), settleTime = settle(rampTime, load), vdd = corner_.vdd;
   // the leakage average before each edge needs several steps inside it
   std::map<std::string, double> parameters{{"ramp", rampTime},
@@ -234,23 +351,42 @@ std::map<std::string, double> Characterizer::clockToOutputRun(double slew, doubl
     parameters["p_" + data[i] + "_b"] = second[i] ? vdd : 0;
   }
 
-  std::vector<std::string> required{"q_a", "leak_a", "q_b", "leak_b"};
-  for (const auto& output : model_->outputs())
-    for (const auto* edge : {"a", "b"})
-      for (const auto* measure : {"delay", "slew", "end"})
-        required.push_back(std::string(measure) + "_" + output.name + "_" + edge);
-  auto values = simulate(parameters, required, {}, where);
-
   bool stateA = model_->nextState(first), stateB = model_->nextState(second);
   if (model_->nextState(prep) == stateA || stateA == stateB)
     throw std::runtime_error(where + ": side states do not switch the flip-flop");
+  // the edges' windows, as the deck places them
+  double window = rampTime + settleTime, firstEdge = 50 * pico + 2 * window;
+  double crossing = header_.thresholds.inputRise * rampTime;
+  std::vector<EdgeProbe> probes{
+      {"a", model_->clock(), true, firstEdge, crossing, window, stateA, clockSideState(prep, first)},
+      {"b", model_->clock(), true, firstEdge + 2 * window, crossing, window, stateB, clockSideState(first, second)}};
+
+  std::vector<std::string> required{"q_a", "leak_a", "q_b", "leak_b"};
+  for (const auto& output : model_->outputs())
+    for (const auto* edge : {"a", "b"})
+      for (const auto* measure : {"delay", "slew", "end", "gate_start", "gate_end"})
+        required.push_back(std::string(measure) + "_" + output.name + "_" + edge);
+  auto values = simulate(parameters, required, {}, where, [&](const Measurements& measured) {
+    std::pair<std::vector<std::string>, std::vector<std::string>> probing;
+    for (const auto& probe : probes) {
+      for (auto& command : probeCommands(measured, probe, where))
+        probing.first.push_back(command);
+      for (auto& name : probeNames(*model_, probe.edge))
+        probing.second.push_back(name);
+    }
+    return probing;
+  });
 
   // Every output carries the load, so each edge's internal energy is the
   // supply's less leakage and the charge of the outputs that rise; it goes
   // into the table of every output that switches at that edge.
-  double window = rampTime + settleTime;
-  std::map<std::string, double> result;
+  PointRun run;
+  auto& result = run.values;
+  for (const auto& probe : probes)
+    for (auto& [key, point] : probedWaveforms(values, probe, where))
+      run.waveforms[key] = point;
   for (const auto& [edge, state] : {std::pair<std::string, bool>{"a", stateA}, {"b", stateB}}) {
+
     double energy = -vdd * (values["q_" + edge] - values["leak_" + edge] * window);
     for (const auto& output : model_->outputs())
       if (state != output.inverted)
@@ -267,22 +403,26 @@ std::map<std::string, double> Characterizer::clockToOutputRun(double slew, doubl
       result[sense + "_power:" + output.name] = energy;
     }
   }
-  return result;
+  return run;
 }
 
 std::map<std::string, double> Characterizer::clockToOutputPoint(double slew, double load) {
+  return clockToOutputKept(slew, load).values;
+}
+
+PointRun Characterizer::clockToOutputKept(double slew, double load) {
   auto rising = model_->assignmentsFor(true);
   auto falling = model_->assignmentsFor(false);
   if (rising.empty() || falling.empty())
     throw std::runtime_error(options_.cell + ": next_state cannot take both values");
-  std::map<std::string, double> slowest;
+  PointRun slowest;
   size_t count = std::max(rising.size(), falling.size());
   for (size_t k = 0; k < count; ++k) {
     const auto& first = rising[k % rising.size()];
     const auto& second = falling[k % falling.size()];
     auto where = "slew " + number(slew) + " s, load " + number(load) + " F, " +
                  bits(model_->dataPins(), first) + " then " + bits(model_->dataPins(), second);
-    keepGreatest(slowest, clockToOutputRun(slew, load, second, first, second, where));
+    keepSlowest(slowest, clockToOutputRun(slew, load, second, first, second, where));
   }
   return slowest;
 }
@@ -291,6 +431,7 @@ void Characterizer::loadClockToOutput() {
   auto values = deckValues();
   values["held"] = held({});
   values["instances"] = instances();
+  values["stage_probes"] = stageProbes({{"a", "ta+h"}, {"b", "tb+h"}});
   load("ff_clock_to_output", values, {{"out", outputNames()}, {"data", model_->dataPins()}});
 }
 
@@ -299,6 +440,7 @@ void Characterizer::loadAsyncToOutput(const AsyncPin& pin) {
   values["held"] = held({pin.name});
   values["instances"] = instances();
   values["async"] = pin.name;
+  values["stage_probes"] = stageProbes({{"a", "tb"}});
   load("ff_async_to_output", values, {{"out", outputNames()}, {"data", model_->dataPins()}});
 }
 
@@ -307,11 +449,14 @@ void Characterizer::characterizeClockArcs(liberty::Group& cell) {
 
   auto slews = axis("delay_template", "index_1"), loads = axis("delay_template", "index_2");
   std::map<std::string, std::vector<double>> tables;
+  std::map<std::string, std::vector<stage::WaveformPoint>> waveforms;
   for (size_t i = 0; i < slews.size(); ++i) {
     for (size_t j = 0; j < loads.size(); ++j) {
-      auto point = clockToOutputPoint(slews[i] * header_.units.time, loads[j] * header_.units.capacitance);
-      for (const auto& [key, value] : point)
+      auto point = clockToOutputKept(slews[i] * header_.units.time, loads[j] * header_.units.capacitance);
+      for (const auto& [key, value] : point.values)
         tables[key].push_back(value);
+      for (const auto& [key, waveform] : point.waveforms)
+        waveforms[key].push_back(waveform);
     }
     progress_ << options_.cell << " " << options_.corner << ": " << model_->clock() << " to outputs, slew "
               << slews[i] << " done (" << (i + 1) << "/" << slews.size() << ")\n";
@@ -326,14 +471,35 @@ void Characterizer::characterizeClockArcs(liberty::Group& cell) {
     for (const auto* type : {"rise_power", "fall_power"})
       addTable(power, type, "power_template", slews, loads, tables.at(std::string(type) + ":" + output.name),
                header_.units.capacitance * header_.units.voltage * header_.units.voltage);
+    for (const auto* sense : {"rise", "fall"})
+      addWaveforms(model_->clock(), output.name, "rising_edge", sense, slews, loads,
+                   waveforms.at(std::string(sense) + ":" + output.name));
   }
+}
+
+void Characterizer::addWaveforms(const std::string& related, const std::string& pin, const std::string& timingType,
+                                 const std::string& edge, const std::vector<double>& slews,
+                                 const std::vector<double>& loads, std::vector<stage::WaveformPoint> points) {
+  if (points.size() != slews.size() * loads.size())
+    throw std::runtime_error(options_.cell + ": " + related + " to " + pin + " " + edge + " has " +
+                             std::to_string(points.size()) + " waveforms for its grid");
+  stage::ArcWaveforms arc;
+  arc.relatedPin = related;
+  arc.pin = pin;
+  arc.timingType = timingType;
+  arc.edge = edge;
+  for (double slew : slews)
+    arc.slews.push_back(slew * header_.units.time);
+  for (double load : loads)
+    arc.loads.push_back(load * header_.units.capacitance);
+  arc.points = std::move(points);
+  stageFile_.arcs.push_back(std::move(arc));
 }
 
 // Clear and preset to output
 
-std::map<std::string, double> Characterizer::asyncToOutputRun(const AsyncPin& pin, double slew, double load,
-                                                              bool clockSide, const std::vector<bool>& side,
-                                                              const std::string& where) {
+PointRun Characterizer::asyncToOutputRun(const AsyncPin& pin, double slew, double load, bool clockSide,
+                                        const std::vector<bool>& side, const std::string& where) {
   double rampTime = ramp(slew), settleTime = settle(rampTime, load), vdd = corner_.vdd;
   auto prepAssignments = model_->assignmentsFor(!pin.forcedState);
   if (prepAssignments.empty())
@@ -353,18 +519,28 @@ std::map<std::string, double> Characterizer::asyncToOutputRun(const AsyncPin& pi
     parameters["p_" + data[i] + "_side"] = side[i] ? vdd : 0;
   }
 
+  // an asserting fall crosses the threshold after 1 - threshold of its ramp
+  double threshold = header_.thresholds.inputRise;
+  double window = rampTime + settleTime;
+  EdgeProbe probe{"a", pin.name, pin.activeLevel, 50 * pico + 2 * window,
+                  (pin.activeLevel ? threshold : 1 - threshold) * rampTime, window, pin.forcedState,
+                  model_->clock() + "=" + (clockSide ? "1" : "0") + (data.empty() ? "" : ",") + bits(data, side, ",")};
+
   std::vector<std::string> required{"q_a", "leak_a"};
   for (const auto& output : model_->outputs())
-    for (const auto* measure : {"delay", "slew", "end"})
+    for (const auto* measure : {"delay", "slew", "end", "gate_start", "gate_end"})
       required.push_back(std::string(measure) + "_" + output.name + "_a");
-  auto values = simulate(parameters, required, {}, where);
+  auto values = simulate(parameters, required, {}, where, [&](const Measurements& measured) {
+    return std::make_pair(probeCommands(measured, probe, where), probeNames(*model_, "a"));
+  });
 
-  double window = rampTime + settleTime;
   double energy = -vdd * (values["q_a"] - values["leak_a"] * window);
   for (const auto& output : model_->outputs())
     if (pin.forcedState != output.inverted)
       energy -= load * vdd * vdd;
-  std::map<std::string, double> result;
+  PointRun run;
+  auto& result = run.values;
+  run.waveforms = probedWaveforms(values, probe, where);
   for (const auto& output : model_->outputs()) {
     bool level = pin.forcedState != output.inverted;
     auto key = [&](const std::string& measure) { return measure + "_" + output.name + "_a"; };
@@ -376,13 +552,17 @@ std::map<std::string, double> Characterizer::asyncToOutputRun(const AsyncPin& pi
     result[sense + "_transition:" + output.name] = std::fabs(values[key("slew")]) / header_.thresholds.slewDerate;
     result[sense + "_power:" + output.name] = energy;
   }
-  return result;
+  return run;
 }
 
 // Every side state in which the pin still forces the outputs: the clock at
 // either level and every data value.
 std::map<std::string, double> Characterizer::asyncToOutputPoint(const AsyncPin& pin, double slew, double load) {
-  std::map<std::string, double> slowest;
+  return asyncToOutputKept(pin, slew, load).values;
+}
+
+PointRun Characterizer::asyncToOutputKept(const AsyncPin& pin, double slew, double load) {
+  PointRun slowest;
   const auto& data = model_->dataPins();
   size_t count = size_t(1) << data.size();
   for (bool clockSide : {false, true}) {
@@ -392,7 +572,7 @@ std::map<std::string, double> Characterizer::asyncToOutputPoint(const AsyncPin& 
         side[i] = (code >> i) & 1;
       auto where = pin.name + " slew " + number(slew) + " s, load " + number(load) + " F, " + model_->clock() + "=" +
                    (clockSide ? "1 " : "0 ") + bits(data, side);
-      keepGreatest(slowest, asyncToOutputRun(pin, slew, load, clockSide, side, where));
+      keepSlowest(slowest, asyncToOutputRun(pin, slew, load, clockSide, side, where));
     }
   }
   return slowest;
@@ -404,11 +584,15 @@ void Characterizer::characterizeAsyncArcs(liberty::Group& cell) {
     loadAsyncToOutput(pin);
 
     std::map<std::string, std::vector<double>> tables;
+    std::map<std::string, std::vector<stage::WaveformPoint>> waveforms;
     for (size_t i = 0; i < slews.size(); ++i) {
-      for (size_t j = 0; j < loads.size(); ++j)
-        for (const auto& [key, value] :
-             asyncToOutputPoint(pin, slews[i] * header_.units.time, loads[j] * header_.units.capacitance))
+      for (size_t j = 0; j < loads.size(); ++j) {
+        auto point = asyncToOutputKept(pin, slews[i] * header_.units.time, loads[j] * header_.units.capacitance);
+        for (const auto& [key, value] : point.values)
           tables[key].push_back(value);
+        for (const auto& [key, waveform] : point.waveforms)
+          waveforms[key].push_back(waveform);
+      }
       progress_ << options_.cell << " " << options_.corner << ": " << pin.name << " to outputs, slew " << slews[i]
                 << " done (" << (i + 1) << "/" << slews.size() << ")\n";
     }
@@ -424,6 +608,8 @@ void Characterizer::characterizeAsyncArcs(liberty::Group& cell) {
       auto& power = powerGroup(cell, output.name, pin.name);
       addTable(power, sense + "_power", "power_template", slews, loads, tables.at(sense + "_power:" + output.name),
                header_.units.capacitance * header_.units.voltage * header_.units.voltage);
+      addWaveforms(pin.name, output.name, rising ? "preset" : "clear", sense, slews, loads,
+                   waveforms.at(sense + ":" + output.name));
     }
   }
 }
@@ -980,6 +1166,111 @@ void Characterizer::characterizeLeakage(liberty::Group& cell) {
   progress_ << options_.cell << " " << options_.corner << ": leakage of " << states.size() << " states done\n";
 }
 
+// Output stages: the two devices of every output on their own
+
+const stage::OutputStage& Characterizer::outputStage(const std::string& pin) const {
+  for (const auto& stage : stages_)
+    if (stage.pin == pin)
+      return stage;
+  throw std::runtime_error(options_.cell + " has no output " + pin);
+}
+
+Characterizer::RawWaveform Characterizer::rawWaveform(const stage::ArcWaveforms& arc, size_t slewIndex,
+                                                      size_t loadIndex) {
+  return rawWaveform(arc, arc.slews.at(slewIndex), arc.loads.at(loadIndex),
+                     arc.point(slewIndex, loadIndex).sideState);
+}
+
+Characterizer::RawWaveform Characterizer::rawWaveform(const stage::ArcWaveforms& arc, double slew, double load,
+                                                      const std::string& wanted) {
+  double rampTime = ramp(slew), settleTime = settle(rampTime, load), threshold = header_.thresholds.inputRise;
+  double window = rampTime + settleTime, firstEdge = 50 * pico + 2 * window;
+  auto where = arc.relatedPin + " to " + arc.pin + " " + arc.edge + " at slew " + number(slew) + " s, load " +
+               number(load) + " F, " + wanted;
+  bool high = arc.edge == "rise";
+  bool inverted = false;
+  for (const auto& output : model_->outputs())
+    if (output.name == arc.pin)
+      inverted = output.inverted;
+  dump_ = "v(xdut." + outputStage(arc.pin).gate + ")";
+  struct DumpOff {
+    std::string& dump;
+    ~DumpOff() { dump.clear(); }
+  } dumpOff{dump_};
+
+  // the run of the kept side state, as the tables made it
+  PointRun run;
+  double edgeStart = -1, crossing = 0;
+  const auto& data = model_->dataPins();
+  if (arc.timingType == "rising_edge") {
+    loadClockToOutput();
+    auto rising = model_->assignmentsFor(true), falling = model_->assignmentsFor(false);
+    size_t count = std::max(rising.size(), falling.size());
+    for (size_t k = 0; k < count && edgeStart < 0; ++k) {
+      const auto& first = rising[k % rising.size()];
+      const auto& second = falling[k % falling.size()];
+      bool atFirst = (model_->nextState(first) != inverted) == high;
+      if ((atFirst ? clockSideState(second, first) : clockSideState(first, second)) != wanted)
+        continue;
+      run = clockToOutputRun(slew, load, second, first, second, where);
+      edgeStart = atFirst ? firstEdge : firstEdge + 2 * window;
+      crossing = threshold * rampTime;
+    }
+  } else {
+    const auto& pin = model_->async(arc.relatedPin);
+    loadAsyncToOutput(pin);
+    for (bool clockSide : {false, true})
+      for (size_t code = 0; code < (size_t(1) << data.size()) && edgeStart < 0; ++code) {
+        std::vector<bool> side(data.size());
+        for (size_t i = 0; i < side.size(); ++i)
+          side[i] = (code >> i) & 1;
+        auto text = model_->clock() + "=" + (clockSide ? "1" : "0") + (data.empty() ? "" : ",") + bits(data, side, ",");
+        if (text != wanted)
+          continue;
+        run = asyncToOutputRun(pin, slew, load, clockSide, side, where);
+        edgeStart = firstEdge;
+        crossing = (pin.activeLevel ? threshold : 1 - threshold) * rampTime;
+      }
+  }
+  if (edgeStart < 0)
+    throw std::runtime_error(where + ": no run of " + options_.cell + " has that side state");
+
+  RawWaveform raw;
+  raw.windowStart = -crossing;
+  raw.delay = run.values.at("cell_" + arc.edge + ":" + arc.pin);
+  raw.slew = run.values.at(arc.edge + "_transition:" + arc.pin);
+  auto path = session_->runFolder() + "/raw_waveform.txt";
+  std::ifstream in(path);
+  if (!in)
+    throw SimulationError(where + ": no " + path);
+  std::string line;
+  while (std::getline(in, line)) {
+    std::istringstream words(line);
+    double time = 0, voltage = 0;
+    std::string extra;
+    if (!(words >> time >> voltage) || (words >> extra))
+      throw SimulationError(path + ": garbled line '" + line + "'");
+    // ngspice leaves points femtoseconds apart after its breakpoints; as PWL
+    // corners they stall the replay's own time step
+    bool apart = raw.samples.empty() || time - edgeStart - crossing - raw.samples.back().first >= 1e-14;
+    if (time >= edgeStart && time <= edgeStart + window && apart)
+      raw.samples.push_back({time - edgeStart - crossing, voltage});
+  }
+  if (raw.samples.size() < 2)
+    throw SimulationError(path + ": no samples in the edge's window");
+  return raw;
+}
+
+void Characterizer::characterizeStages() {
+  if (!currentDeck_.empty()) {
+    session_->run({"remcirc"});
+    currentDeck_.clear();
+  }
+  StageCharacterizer characterizer(*session_, kit_, corner_, options_.projectRoot, progress_);
+  for (const auto& stage : stages_)
+    stageFile_.outputs.push_back(characterizer.characterize(stage));
+}
+
 // Writing
 
 liberty::Group& Characterizer::timingGroup(liberty::Group& cell, const std::string& pin, const std::string& related,
@@ -1046,6 +1337,14 @@ liberty::Group Characterizer::run() {
   for (auto& pin : cell.groups)
     if (pin.type == "pin" && unquote(pin.simple("direction").value_or("")) == "output")
       pin.setSimple("max_capacitance", liberty::formatNumber(axis("delay_template", "index_2").back()));
+
+  stageFile_ = {};
+  stageFile_.cell = options_.cell;
+  stageFile_.corner = corner_.name;
+  stageFile_.vdd = corner_.vdd;
+  stageFile_.temperature = corner_.temperature;
+  stageFile_.netlist = kit_.netlist.substr(kit_.netlist.rfind('/') + 1);
+  characterizeStages();
 
   characterizeClockArcs(cell);
   characterizeAsyncArcs(cell);

@@ -1,6 +1,7 @@
 // Characterisation of one sequential cell at one corner
 #pragma once
 
+#include <functional>
 #include <iosfwd>
 #include <map>
 #include <memory>
@@ -14,6 +15,7 @@
 #include "liberty/header.h"
 #include "liberty/liberty.h"
 #include "liberty/table.h"
+#include "stage/stage_model.h"
 
 namespace ubtau::charact {
 
@@ -25,6 +27,19 @@ struct CharacterizeOptions {
   std::string kitName = "ihp-sg13g2";
   int searchSteps = 10;           // bisection steps of every constraint
 };
+
+// One transient of a clock or asynchronous point: its delays, slews and
+// energies keyed "cell_rise:Q" and so on, and the internal node's crossing
+// times of each output keyed by the output's edge ("rise:Q").
+struct PointRun {
+  std::map<std::string, double> values;
+  std::map<std::string, stage::WaveformPoint> waveforms;
+};
+
+// Keeps the slowest value of each key over the side states. A waveform
+// comes with its output's delay: it is replaced exactly when the run's delay
+// for that edge ("cell_rise:Q") is the one kept.
+void keepSlowest(PointRun& kept, const PointRun& run);
 
 // The written library: the kit's header as shipped (units, thresholds,
 // operating conditions), our index templates and the measured cell.
@@ -48,6 +63,24 @@ class Characterizer {
   std::map<std::string, double> clockToOutputPoint(double slew, double load);
   std::map<std::string, double> asyncToOutputPoint(const AsyncPin& pin, double slew, double load);
 
+  // The internal node of an arc's output at one grid point, from the same
+  // deck and side state (the one the .stage file names) as the tables, or at
+  // any slew and load in a side state given: its
+  // samples in s from the input's threshold crossing and V, over the edge's
+  // window, with the cell's own delay and slew of that run.
+  struct RawWaveform {
+    std::vector<std::pair<double, double>> samples;
+    double windowStart = 0;  // s from the input's threshold crossing
+    double delay = 0;
+    double slew = 0;
+  };
+  RawWaveform rawWaveform(const stage::ArcWaveforms& arc, size_t slewIndex, size_t loadIndex);
+  RawWaveform rawWaveform(const stage::ArcWaveforms& arc, double slew, double load, const std::string& sideState);
+  const stage::OutputStage& outputStage(const std::string& pin) const;
+
+  // The output stages and internal waveforms measured by run()
+  const stage::StageFile& stageFile() const { return stageFile_; }
+
   const FlipFlopModel& model() const { return *model_; }
   const liberty::Header& header() const { return header_; }
   const liberty::Group& cellTemplate() const { return *cellTemplate_; }
@@ -62,19 +95,48 @@ class Characterizer {
   std::string number(double value) const;
 
   void load(const std::string& deck, const DeckTemplate::Values& values, const DeckTemplate::Repeats& repeats);
+  // A follow-up gives commands run on the same transient before it is
+  // destroyed, and the measures they must print.
+  using FollowUp =
+      std::function<std::pair<std::vector<std::string>, std::vector<std::string>>(const Measurements& measured)>;
   Measurements simulate(const std::map<std::string, double>& parameters, const std::vector<std::string>& required,
-                        const std::vector<std::string>& optional, const std::string& where);
+                        const std::vector<std::string>& optional, const std::string& where,
+                        const FollowUp& followUp = nullptr);
   DeckTemplate::Values deckValues() const;
   std::string instances() const;
   std::string held(const std::vector<std::string>& driven) const;
   std::vector<std::string> outputNames() const;
   std::vector<double> axis(const std::string& templateName, const std::string& index) const;
 
-  std::map<std::string, double> clockToOutputRun(double slew, double load, const std::vector<bool>& prep,
-                                                 const std::vector<bool>& first, const std::vector<bool>& second,
-                                                 const std::string& where);
-  std::map<std::string, double> asyncToOutputRun(const AsyncPin& pin, double slew, double load, bool clockSide,
-                                                 const std::vector<bool>& side, const std::string& where);
+  // One measured edge of a run, for the probes of the internal nodes
+  struct EdgeProbe {
+    std::string edge;   // a, b
+    std::string input;  // the pin that switches
+    bool rising = true;
+    double start = 0;     // s, the input's ramp begins
+    double crossing = 0;  // s after start, the input's threshold crossing
+    double window = 0;    // s after start, the end of the edge's settle
+    bool state = false;   // the flip-flop's after the edge
+    std::string sideState;
+  };
+  std::string clockSideState(const std::vector<bool>& before, const std::vector<bool>& at) const;
+  std::string stageProbes(const std::vector<std::pair<std::string, std::string>>& edges) const;
+  std::vector<std::string> probeCommands(const Measurements& values, const EdgeProbe& probe,
+                                         const std::string& where) const;
+  std::map<std::string, stage::WaveformPoint> probedWaveforms(const Measurements& values, const EdgeProbe& probe,
+                                                              const std::string& where) const;
+
+  PointRun clockToOutputRun(double slew, double load, const std::vector<bool>& prep, const std::vector<bool>& first,
+                            const std::vector<bool>& second, const std::string& where);
+  PointRun asyncToOutputRun(const AsyncPin& pin, double slew, double load, bool clockSide,
+                            const std::vector<bool>& side, const std::string& where);
+  PointRun clockToOutputKept(double slew, double load);
+  PointRun asyncToOutputKept(const AsyncPin& pin, double slew, double load);
+
+  void characterizeStages();
+  void addWaveforms(const std::string& related, const std::string& pin, const std::string& timingType,
+                    const std::string& edge, const std::vector<double>& slews, const std::vector<double>& loads,
+                    std::vector<stage::WaveformPoint> points);
 
   void characterizeClockArcs(liberty::Group& cell);
   void characterizeAsyncArcs(liberty::Group& cell);
@@ -108,6 +170,9 @@ class Characterizer {
   std::vector<std::string> ports_;
   std::unique_ptr<NgspiceSession> session_;
   std::string currentDeck_;
+  std::vector<stage::OutputStage> stages_;  // in the order of model_->outputs()
+  std::string dump_;                        // vectors written after each run, when set
+  stage::StageFile stageFile_;
 };
 
 }  // namespace ubtau::charact

@@ -152,6 +152,12 @@ Measurements Measurements::parse(const std::string& output, const std::vector<st
   return result;
 }
 
+void Measurements::merge(const Measurements& other) {
+  for (const auto& [name, value] : other.values_)
+    if (!values_.emplace(name, value).second)
+      throw SimulationError(where_ + ": measure " + name + " given twice");
+}
+
 Measurements Measurements::parseFile(const std::string& path, const std::vector<std::string>& required,
                                      const std::string& where, const std::vector<std::string>& optional) {
   std::ifstream in(path);

@@ -45,6 +45,8 @@ class Measurements {
 
   double operator[](const std::string& name) const;
   bool has(const std::string& name) const;
+  // Adds the other's values; a name measured twice is an error
+  void merge(const Measurements& other);
   const std::map<std::string, double>& values() const { return values_; }
 
  private:

@@ -99,7 +99,7 @@ TEST(DeckTemplate, RepeatsAndRefusesHalfFilledDecks) {
                               {"netlist", "n.sp"}, {"temperature", "25"}, {"options", "reltol=1e-4"},
                               {"vdd", "1.2"}, {"input_threshold", "0.5"}, {"output_threshold", "0.5"},
                               {"slew_lower", "0.2"}, {"slew_upper", "0.8"}, {"clock", "CLK"},
-                              {"held", ""}, {"instances", ""}};
+                              {"held", ""}, {"instances", ""}, {"stage_probes", ""}};
   auto text = deck.expand(values, {{"out", {"Q", "Q_N"}}, {"data", {"D"}}});
   EXPECT_NE(text.find("delay_Q_a"), std::string::npos);
   EXPECT_NE(text.find("slew_Q_N_b"), std::string::npos);

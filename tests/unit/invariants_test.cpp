@@ -58,8 +58,8 @@ TEST(ListedMisses, NameCasesNodesAndChecks) {
 
   for (const auto& [key, reason] : listed) {
     auto [caseName, node, check, values] = invariants::missFromKey(key);
-    if (check.rfind("pi-", 0) == 0 || check.rfind("opensta-", 0) == 0)
-      continue;  // the pi and OpenSTA tests name their own rows
+    if (check.rfind("pi-", 0) == 0 || check.rfind("opensta-", 0) == 0 || check.rfind("stage-", 0) == 0)
+      continue;  // the pi, OpenSTA and stage replay tests name their own rows
     ASSERT_NE(std::find(names.begin(), names.end(), caseName), names.end()) << key << ": no such case";
     auto tree = spef::readNet(root + "/tests/cases/" + caseName + ".spef");
 

@@ -1,0 +1,63 @@
+// Replay of stored internal waveforms through the output stage's own devices
+#pragma once
+
+#include <set>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace ubtau::stagebench {
+
+// One grid point of one arc: the cell's own delay and slew from its run, and
+// the two devices' into the point's load under the raw and the rebuilt gate
+struct ReplayRow {
+  std::string arc;  // CLK-Q rise
+  size_t slewIndex = 0, loadIndex = 0;
+  std::string sideState;
+  double cellDelay = 0, cellSlew = 0;
+  double rawDelay = 0, rawSlew = 0;
+  double rebuiltDelay = 0, rebuiltSlew = 0;
+
+  double delayError() const;  // rebuilt against raw
+  double slewError() const;
+  bool holds(double limit) const { return delayError() <= limit && slewError() <= limit; }
+};
+
+// |value - reference| / reference; a reference that is not a positive finite
+// number, or a value that is not finite, is refused
+double relativeError(double value, double reference);
+
+// The greatest delay or slew error over the rows; ties keep the first row
+// and delay before slew. No rows is an error.
+struct WorstReplay {
+  double error = 0;
+  size_t row = 0;
+  std::string figure;  // delay or slew
+};
+WorstReplay worstReplay(const std::vector<ReplayRow>& rows);
+
+// The middle of a grid cell has a limit of its own, and a row past it must
+// stand in the pending list as misses:CELL/ARC:EDGE:I:J/stage-between-FIGURE-CORNER
+// (misses:sg13g2_dfrbp_1/RESET_B-Q_N:rise:0:0/stage-between-slew-tt); a listed
+// row of the corner that holds is stale.
+std::string betweenKey(const std::string& cell, const std::string& corner, const ReplayRow& row,
+                       const std::string& figure);
+// The listed keys of one cell and corner; an unreadable list is an error
+std::set<std::string> listedBetween(const std::string& pendingPath, const std::string& cell,
+                                    const std::string& corner);
+struct BetweenVerdict {
+  std::vector<std::string> unlisted;  // past the limit and not listed
+  std::vector<std::string> listed;    // past the limit and listed
+  std::vector<std::string> stale;     // listed but within the limit
+  bool holds() const { return unlisted.empty() && stale.empty(); }
+};
+BetweenVerdict judgeBetween(const std::vector<ReplayRow>& rows, double limit, const std::set<std::string>& listed,
+                            const std::string& cell, const std::string& corner);
+
+// The points of a PWL source, one "+ time voltage" line each (no newline after
+// the last), with `shift`
+// added to every time. A time that is not finite, below zero after the
+// shift, or not after the one before it is refused.
+std::string pwlLines(const std::vector<std::pair<double, double>>& points, double shift);
+
+}  // namespace ubtau::stagebench

@@ -1,0 +1,87 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <unistd.h>
+
+#include "charact/deck.h"
+#include "charact/kit.h"
+#include "charact/ngspice.h"
+#include "charact/stage_characterizer.h"
+#include "stage/stage_model.h"
+
+using namespace ubtau;
+
+namespace {
+
+std::string committed(const std::string& corner) {
+  return std::string(UBTAU_SOURCE_DIR) + "/lib/" + corner + "/sg13g2_dfrbp_1.stage";
+}
+
+// i(vpin) of the stage's two devices at one operating point, in A
+double operatingPoint(const stage::OutputStage& stage, const charact::Corner& corner, double gate, double pin) {
+  auto kit = charact::locateKitFromEnvironment();
+  auto folder = std::filesystem::temp_directory_path() / ("ubtau_stage_op_" + std::to_string(getpid()));
+  charact::NgspiceSession session(folder.string(), kit.spiceInit, kit.name);
+  std::ofstream deck(folder / "op.sp");
+  deck << "* ubtau stage operating point\n.lib " << kit.modelLibrary << " " << corner.modelSection << "\n.temp "
+       << corner.temperature << "\nvdd_stage vdd_stage 0 " << corner.vdd << "\nvgate gate 0 " << gate
+       << "\nvpin pin 0 " << pin << "\n"
+       << charact::stageDevices(stage) << "\n.end\n";
+  deck.close();
+  charact::checkSimulatorOutput(session.run({"source op.sp"}), "op.sp");
+  auto output = session.run({"op", "print i(vpin)"});
+  charact::checkSimulatorOutput(output, "op.sp");
+  auto values = charact::Measurements::parse(output, {"i(vpin)"}, "op.sp");
+  std::filesystem::remove_all(folder);
+  return values["i(vpin)"];
+}
+
+}  // namespace
+
+// The second simulation of the current table: a grid point and a cell's
+// centre against ngspice's own operating point of the same devices. The
+// point is off the diagonal, so swapped axes or a flipped sign show.
+TEST(CurrentTable, MatchesAnOperatingPoint) {
+  auto file = stage::readStageFile(committed("tt"), "sg13g2_dfrbp_1", "tt");
+  const auto& model = file.output("Q");
+  const auto& table = model.current;
+  double gate = table.gateVoltages.at(8), pin = table.pinVoltages.at(22);
+  double direct = operatingPoint(model.stage, charact::findCorner("tt"), gate, pin);
+  EXPECT_NEAR(table.at(gate, pin), direct, 1e-3 * std::fabs(direct));
+  EXPECT_GT(std::fabs(table.at(pin, gate) - direct), 0.1 * std::fabs(direct));
+
+  double largest = 0;
+  for (double value : table.values)
+    largest = std::max(largest, std::fabs(value));
+  double centreGate = (table.gateVoltages[12] + table.gateVoltages[13]) / 2;
+  double centrePin = (table.pinVoltages[3] + table.pinVoltages[4]) / 2;
+  double centre = operatingPoint(model.stage, charact::findCorner("tt"), centreGate, centrePin);
+  EXPECT_LE(std::fabs(table.at(centreGate, centrePin) - centre), model.gridError * largest * (1 + 1e-6));
+}
+
+// A lightly loaded pin overshoots to 1.392 V at ff
+TEST(CurrentTable, HoldsTheOvershootAtFf) {
+  auto file = stage::readStageFile(committed("ff"), "sg13g2_dfrbp_1", "ff");
+  for (const auto& model : file.outputs) {
+    const auto& table = model.current;
+    EXPECT_NO_THROW(table.at(0.0, 1.39));
+    EXPECT_NO_THROW(table.at(1.39, -0.14));
+    EXPECT_THROW(table.at(0.0, 1.32 + 0.15 + 1e-6), stage::StageError);
+    EXPECT_THROW(table.at(-0.15 - 1e-6, 0.6), stage::StageError);
+    EXPECT_LE(model.gridError, 0.005);
+  }
+}
+
+TEST(StageFile, CommittedCornersCarryEveryArc) {
+  for (const auto* corner : {"tt", "ss", "ff"}) {
+    auto file = stage::readStageFile(committed(corner), "sg13g2_dfrbp_1", corner);
+    EXPECT_EQ(file.outputs.size(), 2u) << corner;
+    EXPECT_EQ(file.arcs.size(), 6u) << corner;
+    for (const auto& arc : file.arcs)
+      EXPECT_EQ(arc.points.size(), 100u) << corner << " " << arc.relatedPin << "-" << arc.pin << " " << arc.edge;
+    EXPECT_THROW(stage::readStageFile(committed(corner), "sg13g2_dfrbp_2", corner), stage::StageError);
+  }
+}
