@@ -8,7 +8,9 @@ rows 13 to 17 were found while building the characteriser, row 18 comes from the
 for the pi, the solver and the effective capacitance, and row 19 was found while building the invariant
 tests, row 20 while reading the reduced SPEF back into OpenSTA, rows 21 to 24 while building the
 transient solver, rows 25 to 28 from a fresh reading of it, rows 29 and 30 from the plan's review
-of the issues for the effective capacitance, and rows 31 and 32 were found while building it.
+of the issues for the effective capacitance, and rows 31 and 32 were found while building it. Rows 33
+to 37 are rows 26 and 28 to 31 of the plan's review, which land with the output stage, and rows 38
+to 40 were found while building it.
 
 .. list-table::
    :header-rows: 1
@@ -318,3 +320,88 @@ of the issues for the effective capacitance, and rows 31 and 32 were found while
      - ``EffectiveCapacitance.OneIterationShortOfTheLimitFailsWithTheLastValues``; the
        ``delay_hand_and_refusals`` refusal after one iteration; the development run, in which every
        job converged.
+   * - 33
+     - The ramp behind Rd misses the far sinks of long resistive nets. On a 150-node chain of 2.3 kohm
+       and 209 fF, CLK to Q rise at tt comes out 4.5% early in delay and 6.9% short in slew, and no
+       variant of Rd holds both edges. On the development nets the sink slews of the rising arcs miss
+       at every corner and of all arcs at ff (``reports/ceff.md``, slew error ratios up to 1.96).
+     - high
+     - The output stage of every output is characterised from our own ngspice runs: its DC current
+       I(Vgate, Vpin), its pin-to-ground and gate-to-pin capacitances and the internal node's
+       waveform at every grid point, in ``lib/CORNER/CELL.stage``. Sink timing through it, with the
+       Thevenin ramp kept for the Ceff iteration and as the reported baseline, is not built yet; the
+       development-net bench with both drivers and the unseen gate come with it.
+     - ``CurrentTable.MatchesAnOperatingPoint`` (the table against ngspice's operating point of the
+       same two devices); ``stage_replay_tt``, ``stage_replay_ss`` and ``stage_replay_ff``. The
+       misses stay in ``signoff/pending`` until the sinks are timed through the stage.
+   * - 34
+     - Internal waveforms kept at 5% steps lose the part of the swing that still drives the output:
+       on the 150-node chain a waveform held at 95% puts the far sink 6.5% late, and a literal 100%
+       point, which the node reaches only nanoseconds later, gives +4.4% to +5.8%.
+     - high
+     - The crossings are kept at 5% steps to 95%, then at 97, 98, 99, 99.5, 99.8, 99.9, 99.95 and
+       99.99%, with no 100% point.
+     - ``GateWaveform.LevelsKeepTheTailAndNoFullSwing``; the ``.stage`` reader refuses any other
+       list of levels; ``stage_replay`` rebuilds stored points from the file, at the heaviest grid
+       point too, and drives the two devices with them against the raw waveform.
+   * - 35
+     - The clear and preset arcs keep their delay and their slew from different side states, so a
+       stored waveform and a proof deck can come from different states.
+     - high
+     - Each point's waveform comes from the run whose delay the table kept, and that side state is
+       written beside it in the ``.stage`` file. The proof decks that set it come with the sink
+       timing through the stage.
+     - ``KeepSlowest.WaveformFollowsTheKeptDelay`` (delay and slew from different runs, in both
+       orders, and a tie); ``stage_replay`` runs each point again in the state the file names, so a
+       waveform filed under the wrong state fails it (at tt the replayed clear points are kept in
+       CLK=0,D=1 and CLK=1,D=1, the preset points in CLK=1,D=0 and CLK=1,D=1, ``reports/stage.md``).
+   * - 36
+     - A lightly loaded pin overshoots the rails (1.256 V at tt and 1.392 V at ff on a 5-node net),
+       so a current table swept only between the rails is left on every edge.
+     - medium
+     - Both voltages are swept from 0.15 V below ground to 0.15 V above the supply at each corner.
+     - ``CurrentTable.HoldsTheOvershootAtFf`` (1.39 V inside, just past 1.47 V refused).
+   * - 37
+     - A cap of 100 kB cannot hold the waveforms of a 10 x 10 grid.
+     - medium
+     - The file states its number format (``%.7g``) and units; about 250 kB per cell and corner is
+       allowed, and the README says why the file is a model's tables and not a stored waveform.
+     - The committed files of sg13g2_dfrbp_1 are 198,846, 199,410 and 199,125 bytes at tt, ss and
+       ff (``reports/stage.md``).
+   * - 38
+     - A latch node can stop short of its rail within the edge's window. net5, the gate of Q_N,
+       reached 1.19960 V (99.97% of the rail) by the end of the window at tt, 18.6 ps and 1 fF,
+       so a swing taken from rail to rail had no 99.99% crossing and the first characterisation
+       run refused the cell.
+     - high
+     - The swing is the node's own: its voltage at the edge's start and at the end of its window,
+       both stored with the point. The levels are measured on the same run by ``meas`` commands
+       after those two values are known, so no transient is added.
+     - The characterisation of sg13g2_dfrbp_1 at tt, ss and ff; ``ArcWaveforms.EachLevelBilinearOverTheGrid``
+       (the swing's ends are interpolated with the times); the reader refuses a gate that swings
+       the same way as its output.
+   * - 39
+     - Straight lines between the kept levels put the slew of a lightly loaded pin up to 0.87% off
+       the raw waveform's (CLK to Q_N fall at tt, 18.6 ps and 1 fF: 31.67 ps against 31.40 ps), past
+       the replay's 0.5%. Curvature inside each 5% step is lost; the part below 5% does not matter.
+     - medium
+     - The waveform is rebuilt as a cubic through the knots with a natural spline's slopes, limited as
+       Fritsch and Carlson do so that it never turns back or overshoots. The same point then comes
+       out 0.11% off. A plain spline turned back in the long tail of CLK to Q rise.
+     - ``stage_replay`` at every corner (worst 0.20%, 0.32% and 0.29% at tt, ss and ff, ``reports/stage.md``);
+       ``GateWaveform.StraightCrossingsStayStraight`` and ``GateWaveform.FastEdgeSlowTailNeverOvershoots``.
+   * - 40
+     - The side state that a clear or preset table keeps can flip between neighbouring grid points,
+       and the two states give the latch node waveforms of different shape. RESET_B to Q_N rise at
+       tt keeps CLK=1,D=0 at (0, 0) and (1, 0) and CLK=0,D=1 at (0, 1) and (1, 1); in the middle of
+       that cell (42.4 ps, 1.95 fF) the interpolated waveform gives the stage a 33.29 ps slew against
+       40.75 ps from the raw gate of the slowest state, 18.3% off. Elsewhere the middles of the two
+       cells replayed at each corner stay within 1.4%.
+     - high
+     - None yet. The file keeps one waveform a point, the one whose delay the table kept. Keeping every
+       state's waveform, or taking the arc's states from one region, would change the file or the
+       rule of row 35, so the case stands in ``signoff/pending`` as a ``misses:`` row with its
+       values until the sink timing through the stage shows how much of it reaches a sink.
+     - ``stage_replay`` in the middle of two grid cells of every arc at every corner, with a limit of
+       1.5% (the table interpolation's share of the budget); its misses must stand in
+       ``signoff/pending`` and its listed rows must still miss (``StageBetween`` tests).

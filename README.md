@@ -7,7 +7,7 @@ So far it carries the characteriser with its first cell, sg13g2_dfrbp_1, at the 
 ## Two commands
 
 ```
-make run     # characterise sg13g2_dfrbp_1 at tt into build/lib/tt/sg13g2_dfrbp_1.lib
+make run     # characterise sg13g2_dfrbp_1 at tt into build/lib/tt/sg13g2_dfrbp_1.lib and .stage
 make test    # build and run every test
 ```
 
@@ -122,6 +122,20 @@ The resistors form a tree from the driven node, so each step is solved by one el
 
 signoff 1.6c runs a `no_corners` command at each of the three corners of `ubtau.limits.toml`, at the same time, so the bench runs three times in CI with two workers each.
 
+### The output stage
+
+Every output of these cells is driven by a plain inverter: two devices whose drains are the pin and whose gates share one internal node (`net1` for Q of sg13g2_dfrbp_1, the slave latch node `net5` for Q_N). The characteriser reads that pair from the kit's netlist and refuses a cell whose output is driven any other way. Beside each Liberty it writes `lib/CORNER/CELL.stage`, the tables of that inverter at the corner. They are a model's tables, like the current vectors of a CCS Liberty, and not a stored simulation result; ubtau alone reads them, because neither OpenSTA nor Yosys reads such a model.
+
+| table | how it is measured |
+|---|---|
+| DC current I(Vgate, Vpin) into the pin | `decks/stage_current.sp`: a DC sweep of the two devices with the corner's models, temperature and supply, both voltages from 0.15 V below ground to 0.15 V above the supply, because a lightly loaded pin overshoots the rails. The grid starts at 16 points a side and is refined until bilinear interpolation at the centre of every cell lies within 0.5% of the largest current, checked by a second sweep at those centres (`grid_error` in the file). |
+| pin to ground, gate to pin capacitance | `decks/stage_capacitance.sp`: one node held, the other driven up and down at the same slope. At each level the DC current is the same on both legs, so half the difference of the pin current over the slope is the capacitance. Each is kept as a table over both voltages, or as one value when it varies by no more than 5% between the rails. |
+| internal waveforms | the same clock-to-output and clear or preset transients that fill the delay tables. At every grid point the internal node's voltage at the edge's start and at the end of its window is measured, and then, on the same run, the time from the input's threshold at which it crosses 5%, 10%, ... 95%, 97, 98, 99, 99.5, 99.8, 99.9, 99.95 and 99.99% of that swing. A latch node can sit just short of its rail for hundreds of picoseconds while the output still moves, so the swing is the measured one and there is no 100% point. |
+
+ubtau rebuilds a point's waveform as a cubic through the kept levels with the slopes of a natural spline, limited so that it never turns back or passes a level (Fritsch and Carlson), and interpolates the crossing times bilinearly in input slew and load. Each point's waveform comes from the side state whose delay the table kept, and that state is written beside it (`CLK=1,D=0` for a clear, `D=0>D=1` for the data before a clock edge and at it): the clear and preset arcs can keep their delay and their slew from different states. A missing crossing fails the point and the cell. The file states its units (ps, V, uA, fF) and number format (`%.7g`), names the kit's device lines, and is refused by its reader, with file and line, when a line is garbled or missing, a unit is unknown, or it belongs to another cell or corner.
+
+`stage_replay` (in `benches/stage`) checks a stored point against the run it came from. It runs the point's transient again in the stored side state, records the internal node, and drives the kit's two devices into the point's load once from that raw waveform and once from the waveform rebuilt from the file as ubtau uses it. Delay and slew at the pin must agree within 0.5% at three grid points of every arc (the first, (3, 8) and the last). A lost tail or a wrong side state shows here, where a playback of ubtau's own waveform would not. The middle of two grid cells, where the crossing times are interpolated, is replayed the same way against the slowest of the cell corners' side states, with a limit of 1.5% (the table interpolation's share of the error budget); a miss there must stand in `signoff/pending` as a `misses:` row. The ctest entries `stage_replay_tt`, `_ss` and `_ff` run it on the committed files, and `make stage-report` writes `reports/stage.md`.
+
 ## Effective capacitance and sink timing
 
 `ubtau delay NET.spef --lib LIB --arc CLK-Q --edge rise --slew S` times one driver arc of the cell that drives the net (the arc's output must be the net's driver pin) at the input slew S, in the Liberty's time unit. It writes the pi, Ceff, the cell's delay and slew from the tables at Ceff, the driver resistance and ramp, then one CSV row per load pin with its delay from the input's 50% point to the pin's 50% point and its 20-80 slew, all in the Liberty's units (named in the report's first lines). A refusal writes nothing.
@@ -154,7 +168,8 @@ On the heavy nets this driver still gives slews that are too short. The ramp beh
 | folder | contents |
 |---|---|
 | `src/liberty` | Liberty reader and writer, NLDM lookup, header units |
-| `src/charact` | decks, the ngspice session, measurements, searches, the characteriser |
+| `src/charact` | decks, the ngspice session, measurements, searches, the characteriser and its output stages |
+| `src/stage` | the output stage's tables and internal waveforms, their lookups and the `.stage` file |
 | `src/rctree`, `src/spef` | the RC tree in preorder arrays, the SPEF reader and writer for detailed and reduced nets |
 | `src/moments` | moments, central moments and bounds, and a dense second method for the tests |
 | `src/pi` | the pi model from y1..y3 and the load pin capacitances from Liberty |
@@ -163,9 +178,9 @@ On the heavy nets this driver still gives slews that are too short. The ramp beh
 | `src/cases`, `src/invariants` | the net generator, truth decks and netlists, the truth runs and invariant checks |
 | `app/` | the `ubtau` command |
 | `cells/`, `decks/` | Liberty templates and SPICE deck templates |
-| `lib/CORNER/` | the written libraries, one per cell and corner, generated |
+| `lib/CORNER/` | the written libraries and their `.stage` files, one per cell and corner, generated |
 | `designs/` | the shift register that Yosys maps onto every written library |
-| `benches/` | the solver's bench against ngspice (`solver`), its run-time benchmark (`timing`) and the effective-capacitance bench against the transistor-level cell (`ceff`) |
+| `benches/` | the solver's bench against ngspice (`solver`), its run-time benchmark (`timing`), the effective-capacitance bench against the transistor-level cell (`ceff`) and the replay of stored internal waveforms (`stage`) |
 | `sta/` | OpenSTA sessions that read a case with its detailed or reduced SPEF |
 | `signoff/` | `ubtau.toml`, the locked limits and `pending` |
 | `tests/` | GoogleTest units, the Yosys mapping test, fixtures from elsewhere (`fixtures/`) |
