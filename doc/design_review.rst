@@ -332,7 +332,8 @@ to 40 were found while building it.
        Thevenin ramp kept for the Ceff iteration and as the reported baseline, is not built yet; the
        development-net bench with both drivers and the unseen gate come with it.
      - ``CurrentTable.MatchesAnOperatingPoint`` (the table against ngspice's operating point of the
-       same two devices); ``stage_replay_tt``, ``stage_replay_ss`` and ``stage_replay_ff``. The
+       same two devices); ``CapacitanceTable.MatchesAnAcAnalysis`` (both capacitances against
+       ngspice's small-signal analysis at one knot, 1.7098 and 1.2647 fF alike); ``stage_replay_tt``, ``stage_replay_ss`` and ``stage_replay_ff``. The
        misses stay in ``signoff/pending`` until the sinks are timed through the stage.
    * - 34
      - Internal waveforms kept at 5% steps lose the part of the swing that still drives the output:

@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -39,7 +40,49 @@ double operatingPoint(const stage::OutputStage& stage, const charact::Corner& co
   return values["i(vpin)"];
 }
 
+// The imaginary part of i(vpin) over omega with an AC source on the pin or
+// on the gate, the other node held: -dQ/dVpin or dQ/dVgate of the pin's charge
+double acCapacitance(const stage::OutputStage& stage, const charact::Corner& corner, double gate, double pin,
+                     bool drivePin) {
+  auto kit = charact::locateKitFromEnvironment();
+  auto folder = std::filesystem::temp_directory_path() / ("ubtau_stage_ac_" + std::to_string(getpid()));
+  charact::NgspiceSession session(folder.string(), kit.spiceInit, kit.name);
+  std::ofstream deck(folder / "ac.sp");
+  deck << "* ubtau stage capacitance by ac\n.lib " << kit.modelLibrary << " " << corner.modelSection << "\n.temp "
+       << corner.temperature << "\nvdd_stage vdd_stage 0 " << corner.vdd << "\nvgate gate 0 dc " << gate << " ac "
+       << (drivePin ? 0 : 1) << "\nvpin pin 0 dc " << pin << " ac " << (drivePin ? 1 : 0) << "\n"
+       << charact::stageDevices(stage) << "\n.end\n";
+  deck.close();
+  charact::checkSimulatorOutput(session.run({"source ac.sp"}), "ac.sp");
+  auto output = session.run({"ac lin 1 1e9 1e9", "let current = imag(i(vpin))", "print current"});
+  charact::checkSimulatorOutput(output, "ac.sp");
+  auto values = charact::Measurements::parse(output, {"current"}, "ac.sp");
+  std::filesystem::remove_all(folder);
+  double omega = 2 * M_PI * 1e9;
+  return drivePin ? -values["current"] / omega : values["current"] / omega;
+}
+
 }  // namespace
+
+// The second simulation of the capacitance tables: ngspice's small-signal
+// analysis at one knot off the diagonal. The pin's whole capacitance is the
+// two tables' sum, and the gate to pin one alone, so a swap or a factor of 2
+// shows.
+TEST(CapacitanceTable, MatchesAnAcAnalysis) {
+  auto file = stage::readStageFile(committed("tt"), "sg13g2_dfrbp_1", "tt");
+  const auto& model = file.output("Q_N");
+  const auto& table = model.gateDrainCapacitance;
+  ASSERT_FALSE(table.constant());
+  double gate = table.gateVoltages.at(5), pin = table.pinVoltages.at(11);
+  auto corner = charact::findCorner("tt");
+  double whole = acCapacitance(model.stage, corner, gate, pin, true);
+  double gateDrain = acCapacitance(model.stage, corner, gate, pin, false);
+  EXPECT_NEAR(model.drainCapacitance.at(gate, pin) + table.at(gate, pin), whole, 0.01 * whole);
+  EXPECT_NEAR(table.at(gate, pin), gateDrain, 0.01 * gateDrain);
+  std::printf("at %.2f V gate, %.2f V pin: %.5g fF and %.5g fF from the tables, %.5g fF and %.5g fF by ac\n", gate,
+              pin, 1e15 * (model.drainCapacitance.at(gate, pin) + table.at(gate, pin)), 1e15 * table.at(gate, pin),
+              1e15 * whole, 1e15 * gateDrain);
+}
 
 // The second simulation of the current table: a grid point and a cell's
 // centre against ngspice's own operating point of the same devices. The
