@@ -344,7 +344,11 @@ to 40 were found while building it.
        99.99%, with no 100% point.
      - ``GateWaveform.LevelsKeepTheTailAndNoFullSwing``; the ``.stage`` reader refuses any other
        list of levels; ``stage_replay`` rebuilds stored points from the file, at the heaviest grid
-       point too, and drives the two devices with them against the raw waveform.
+       point too, and drives the two devices with them against the raw waveform. Into a lumped load
+       that is a weak guard of the tail: a copy of the tt file with every time past 98% pulled in to
+       0.1 ps after the one before missed the 0.5% only at CLK to Q_N fall (3, 8) and (9, 9), by up
+       to 1.2% (one-off run, not kept). The far sinks of the resistive development nets, with the
+       sink timing through the stage, are the test that the row needs.
    * - 35
      - The clear and preset arcs keep their delay and their slew from different side states, so a
        stored waveform and a proof deck can come from different states.
@@ -355,7 +359,9 @@ to 40 were found while building it.
      - ``KeepSlowest.WaveformFollowsTheKeptDelay`` (delay and slew from different runs, in both
        orders, and a tie); ``stage_replay`` runs each point again in the state the file names, so a
        waveform filed under the wrong state fails it (at tt the replayed clear points are kept in
-       CLK=0,D=1 and CLK=1,D=1, the preset points in CLK=1,D=0 and CLK=1,D=1, ``reports/stage.md``).
+       CLK=0,D=1 and CLK=1,D=1, the preset points in CLK=1,D=0 and CLK=1,D=1, ``reports/stage.md``;
+       a copy of the tt file with the CLK level of every clear and preset state flipped missed at
+       three of the four heavy points, by 2.4% to 11.2% in delay, one-off run, not kept).
    * - 36
      - A lightly loaded pin overshoots the rails (1.256 V at tt and 1.392 V at ff on a 5-node net),
        so a current table swept only between the rails is left on every edge.
