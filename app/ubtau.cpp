@@ -2,6 +2,8 @@
 #include <boost/program_options.hpp>
 
 #include <algorithm>
+#include <cmath>
+#include <filesystem>
 #include <fstream>
 #include <iostream>
 #include <sstream>
@@ -393,7 +395,7 @@ int simulate(const std::vector<std::string>& arguments) {
 // Ceff of the driver arc, then every sink through the full tree. Every
 // figure is found before anything is written, so a refusal leaves no file.
 int delay(const std::vector<std::string>& arguments, const std::string& command) {
-  std::string spefPath, arcText, edgeText, output;
+  std::string spefPath, arcText, edgeText, output, driverName, stagePath, cornerName;
   std::vector<std::string> libertyPaths;
   double slew = 0;
   int iterations = 50;
@@ -407,6 +409,10 @@ int delay(const std::vector<std::string>& arguments, const std::string& command)
       ("edge", options::value(&edgeText)->required(), "rise or fall, of the output")
       ("slew", options::value(&slew)->required(), "input slew in the Liberty's time unit")
       ("iterations", options::value(&iterations)->default_value(50), "Ceff iterations at most")
+      ("driver", options::value(&driverName)->default_value("stage"),
+       "what drives the tree: stage (the characterised output stage) or thevenin (the ramp behind Rd)")
+      ("stage", options::value(&stagePath), "output-stage file (default CELL.stage beside the driver's Liberty)")
+      ("corner", options::value(&cornerName), "corner of the stage file (default the Liberty's folder name)")
       ("output", options::value(&output), "report to write (default standard output)");
   options::positional_options_description positional;
   positional.add("spef", 1);
@@ -419,6 +425,8 @@ int delay(const std::vector<std::string>& arguments, const std::string& command)
   auto edge = ubtau::ceff::edgeFromName(edgeText);
   if (!(slew > 0))
     throw std::invalid_argument("--slew must be above zero");
+  if (driverName != "stage" && driverName != "thevenin")
+    throw std::invalid_argument("--driver must be stage or thevenin, not " + driverName);
 
   // the driver pin must be the arc's output
   auto tree = ubtau::spef::readNet(spefPath);
@@ -466,7 +474,35 @@ int delay(const std::vector<std::string>& arguments, const std::string& command)
   settings.iterationLimit = iterations;
   double inputSlew = slew * arc.header.units.time;
   auto driverModel = ubtau::ceff::effectiveCapacitance(arc, pi, inputSlew, settings);
-  auto sinks = ubtau::ceff::timeSinks(loaded, driverModel.ramp, edge);
+
+  ubtau::ceff::TreeTiming timing;
+  std::string sideState = "-";
+  if (driverName == "thevenin") {
+    timing = ubtau::ceff::timeSinks(loaded, driverModel.ramp, edge);
+  } else {
+    // the stage file beside the Liberty, for the corner that its folder names
+    namespace fs = std::filesystem;
+    fs::path libertyPath(driverLibrary->file);
+    if (stagePath.empty())
+      stagePath = (libertyPath.parent_path() / (driver->cell + ".stage")).string();
+    if (cornerName.empty())
+      cornerName = fs::absolute(libertyPath).parent_path().filename().string();
+    auto stageFile = ubtau::stage::readStageFile(stagePath, driver->cell, cornerName);
+    const auto& header = arc.header;
+    if (std::fabs(stageFile.vdd - header.nominalVoltage) > 1e-6 * header.nominalVoltage ||
+        std::fabs(stageFile.temperature - header.nominalTemperature) > 1e-6)
+      throw std::invalid_argument(stagePath + " is for " + std::to_string(stageFile.vdd) + " V and " +
+                                  std::to_string(stageFile.temperature) + " C, and " + driverLibrary->file +
+                                  " for " + std::to_string(header.nominalVoltage) + " V and " +
+                                  std::to_string(header.nominalTemperature) + " C");
+    const auto& waveforms = stageFile.arc(relatedPin, outputPin, edgeText);
+    if (waveforms.timingType != arc.timingType)
+      throw std::invalid_argument(stagePath + ": " + arcText + " " + edgeText + " is " + waveforms.timingType +
+                                  " there and " + arc.timingType + " in the Liberty");
+    auto gate = waveforms.at(inputSlew, driverModel.ceff);
+    sideState = waveforms.sideStateAt(inputSlew, driverModel.ceff);
+    timing = ubtau::ceff::timeSinksThroughStage(loaded, stageFile.output(outputPin), gate, stageFile.vdd, edge);
+  }
 
   ubtau::ceff::DelayReport report;
   report.net = tree.net;
@@ -487,7 +523,11 @@ int delay(const std::vector<std::string>& arguments, const std::string& command)
   report.rampStart = driverModel.ramp.start;
   report.rampDuration = driverModel.ramp.duration;
   report.iterations = driverModel.iterations;
-  report.sinks = sinks;
+  report.driver = driverName;
+  report.sideState = sideState;
+  report.driverDelay = timing.driver.delay;
+  report.driverSlew = timing.driver.slew;
+  report.sinks = timing.sinks;
 
   std::ostringstream text;
   ubtau::ceff::writeDelayReport(text, report, arc.header.units, command);
@@ -506,7 +546,7 @@ int main(int argc, char** argv) {
       "  moments        per-node moments and delay bounds of a SPEF net, as CSV\n"
       "  reduce         driving-point pi of every SPEF net, as a reduced SPEF\n"
       "  simulate       delays and slews of an RC deck from ubtau's own transient run\n"
-      "  delay          Ceff of a driver arc and the delay and slew of every sink of a SPEF net\n"
+      "  delay          Ceff of a driver arc, and every sink of a SPEF net through its output stage\n"
       "'ubtau COMMAND --help' lists the options\n";
   if (argc < 2) {
     std::cerr << usage;

@@ -37,10 +37,10 @@ double strictNumber(const std::string& text, const std::string& at) {
 }
 
 const char* const textNames[] = {"net", "cell", "arc", "edge", "timing_type", "time_unit", "capacitance_unit",
-                                 "resistance_unit", "rd_limited"};
+                                 "resistance_unit", "rd_limited", "driver", "side_state"};
 const char* const numberNames[] = {"input_slew", "pi_near",     "pi_resistance", "pi_far",        "ceff",
                                    "cell_delay", "cell_slew",   "rd",            "ramp_start",    "ramp_duration",
-                                   "iterations"};
+                                   "iterations", "driver_delay", "driver_slew"};
 const char* const sinkHeader = "sink,delay,slew";
 
 }  // namespace
@@ -82,6 +82,10 @@ void writeDelayReport(std::ostream& out, const DelayReport& report, const libert
   out << "ramp_start = " << time(report.rampStart) << "\n";
   out << "ramp_duration = " << time(report.rampDuration) << "\n";
   out << "iterations = " << report.iterations << "\n";
+  out << "driver = " << report.driver << "\n";
+  out << "side_state = " << report.sideState << "\n";
+  out << "driver_delay = " << time(report.driverDelay) << "\n";
+  out << "driver_slew = " << time(report.driverSlew) << "\n";
   out << "\n" << sinkHeader << "\n";
   for (const auto& sink : report.sinks)
     out << sink.pin << "," << time(sink.delay) << "," << time(sink.slew) << "\n";
@@ -170,6 +174,10 @@ DelayReport readDelayReport(std::istream& in, const std::string& where) {
   if (texts["rd_limited"] != "yes" && texts["rd_limited"] != "no")
     throw ReportError(where + ": rd_limited is '" + texts["rd_limited"] + "', not yes or no");
   report.rdLimited = texts["rd_limited"] == "yes";
+  report.driver = texts["driver"];
+  if (report.driver != "stage" && report.driver != "thevenin")
+    throw ReportError(where + ": driver '" + report.driver + "' is neither stage nor thevenin");
+  report.sideState = texts["side_state"];
 
   report.inputSlew = numbers["input_slew"] * time;
   report.piNear = numbers["pi_near"] * cap;
@@ -182,6 +190,8 @@ DelayReport readDelayReport(std::istream& in, const std::string& where) {
   report.rampStart = numbers["ramp_start"] * time;
   report.rampDuration = numbers["ramp_duration"] * time;
   report.iterations = static_cast<int>(numbers["iterations"]);
+  report.driverDelay = numbers["driver_delay"] * time;
+  report.driverSlew = numbers["driver_slew"] * time;
 
   for (const auto& [number, row] : rows) {
     std::string at = where + ":" + std::to_string(number);

@@ -31,6 +31,10 @@ struct DelayReport {
   double rampStart = 0;               // s, from the input's 50% point
   double rampDuration = 0;            // s, 0 to 100%
   int iterations = 0;
+  std::string driver;                 // stage or thevenin, what drove the tree
+  std::string sideState;              // the stage point's side state, "-" for thevenin
+  double driverDelay = 0;             // s, input 50% to the driver pin's 50% on the tree run
+  double driverSlew = 0;              // s, 20-80 at the driver pin on that run
   std::vector<SinkTiming> sinks;
 };
 

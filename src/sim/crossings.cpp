@@ -123,6 +123,19 @@ CrossingFinder::CrossingFinder(const Network& network, std::vector<int> nodes)
   nearest_.assign(nodes_.size(), level_[0]);
 }
 
+CrossingFinder::CrossingFinder(const Network& network, std::vector<int> nodes, const InputEdge& edge,
+                               double reference)
+    : network_(network), nodes_(std::move(nodes)), edge_(edge), inputMidpoint_(reference) {
+  if (edge.to == edge.from)
+    throw SolverError("the swing of the crossings is zero");
+  for (int k = 0; k < levels; ++k)
+    level_[k] = edge_.level(shares[k]);
+  crossing_.assign(nodes_.size() * levels, std::numeric_limits<double>::quiet_NaN());
+  for (size_t n = 0; n < nodes_.size(); ++n)
+    active_.push_back(n);
+  nearest_.assign(nodes_.size(), level_[0]);
+}
+
 bool CrossingFinder::observe(const StepView& step) {
   bool rising = edge_.rising();
   StepPolynomial polynomial(step);

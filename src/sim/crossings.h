@@ -30,6 +30,9 @@ struct NodeTiming {
 class CrossingFinder {
  public:
   CrossingFinder(const Network& network, std::vector<int> nodes);
+  // For a run with a driven root: the levels are shares of the given swing
+  // and delays are taken from the given time
+  CrossingFinder(const Network& network, std::vector<int> nodes, const InputEdge& edge, double reference);
 
   bool observe(const StepView& step);  // false once every node has crossed every level
   std::vector<NodeTiming> timings() const;  // SolverError naming a node that never crossed

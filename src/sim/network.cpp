@@ -184,4 +184,34 @@ void TreeSolver::solve(const std::vector<double>& diagonal, std::vector<double>&
   }
 }
 
+TreeSolver::RootLoad TreeSolver::reduce(const std::vector<double>& diagonal, std::vector<double>& rhs) {
+  int count = network_.size();
+  for (int i = 0; i < count; ++i)
+    pivot_[i] = baseDiagonal_[i] + diagonal[i];
+
+  RootLoad load;
+  load.slope = network_.shunt[0];
+  for (int i = count - 1; i > 0; --i) {
+    pivot_[i] = 1.0 / pivot_[i];
+    int up = network_.parent[i];
+    double share = network_.conductance[i] * pivot_[i];
+    if (up == 0) {
+      // the branch below a child of the root, seen from the root
+      load.slope += network_.conductance[i] * (1 - share);
+      load.offset += share * rhs[i];
+      continue;
+    }
+    pivot_[up] -= network_.conductance[i] * share;
+    rhs[up] += share * rhs[i];
+  }
+  return load;
+}
+
+void TreeSolver::backSubstitute(const std::vector<double>& rhs, std::vector<double>& x) const {
+  for (int i = 1; i < network_.size(); ++i) {
+    int up = network_.parent[i];
+    x[i] = (rhs[i] + network_.conductance[i] * x[up]) * pivot_[i];
+  }
+}
+
 }  // namespace ubtau::sim

@@ -38,6 +38,16 @@ class TreeSolver {
 
   void solve(const std::vector<double>& diagonal, std::vector<double>& rhs, std::vector<double>& x);
 
+  // The same sweep from the leaves with x[0] left open: the current that the
+  // root then pushes into the tree is slope * x[0] - offset. backSubstitute
+  // finishes the solve once x[0] is known, from the rhs that reduce left.
+  struct RootLoad {
+    double slope = 0;   // S
+    double offset = 0;  // A
+  };
+  RootLoad reduce(const std::vector<double>& diagonal, std::vector<double>& rhs);
+  void backSubstitute(const std::vector<double>& rhs, std::vector<double>& x) const;
+
  private:
   const Network& network_;
   std::vector<double> baseDiagonal_;

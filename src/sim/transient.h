@@ -21,6 +21,36 @@ struct TransientOptions {
   double tolerance = 1e-6;
   int eulerSteps = 2;           // after each corner of the input
   long stepLimit = 20'000'000;  // accepted and rejected steps together
+  // a driven root: iterations per solve, and the move that ends them as a share of the swing
+  int newtonLimit = 60;
+  double newtonTolerance = 1e-10;
+};
+
+// A nonlinear driver in place of the input source: a current into the root
+// node and a capacitance of the driver's own at the root, both functions of
+// time and of the root's voltage, with their derivatives in that voltage
+struct RootCurrent {
+  double current = 0;           // A, into the root
+  double currentSlope = 0;      // A/V
+  double capacitance = 0;       // F, root to ground, besides the tree's own
+  double capacitanceSlope = 0;  // F/V
+};
+
+class RootDrive {
+ public:
+  virtual ~RootDrive() = default;
+  virtual RootCurrent at(double time, double voltage) const = 0;
+  virtual std::vector<double> corners() const = 0;  // s, where the drive's slope jumps
+  virtual double lowest() const = 0;   // V, the range the drive can be evaluated on
+  virtual double highest() const = 0;  // V
+  virtual double swing() const = 0;    // V, the scale of the step error
+};
+
+// The root's Newton iteration did not converge within its count, or the
+// root's voltage left the drive's range
+class RootError : public SolverError {
+ public:
+  using SolverError::SolverError;
 };
 
 // One accepted step from start to end, with up to two earlier points since
@@ -37,12 +67,18 @@ struct StepView {
 
 struct TransientCount {
   long accepted = 0, rejected = 0, eulerSteps = 0;
+  int newtonMost = 0;  // the most iterations one root solve took
 };
 
 class Transient {
  public:
   // maxStep 0 leaves the step to the error control alone
   Transient(const Network& network, double stopTime, double maxStep = 0, TransientOptions options = {});
+  // The root is driven by the drive and the network's input is not used.
+  // Each step eliminates the tree to the root and solves the root's equation
+  // by Newton's method, kept inside a bracket that bisection falls back on.
+  Transient(const Network& network, const RootDrive& drive, double stopTime, double maxStep = 0,
+            TransientOptions options = {});
 
   // Runs from the DC point at time 0 to the stop time, or until the
   // observer returns false after a step
@@ -52,8 +88,14 @@ class Transient {
   double stepError(double h, bool euler) const;
   double firstStepError(double t, double h);
   void solveStep(double t, double h, bool euler);
+  void solveRoot(double t, double h, bool euler);
+  void allocate();
+  double rootVoltage(double time, double rate, double past, double old, double guess,
+                     const TreeSolver::RootLoad& load);
 
   const Network& network_;
+  const RootDrive* drive_ = nullptr;
+  int firstNode_ = 1;  // the first node whose step error counts
   double stopTime_, maxStep_;
   TransientOptions options_;
   TreeSolver solver_;
@@ -65,6 +107,7 @@ class Transient {
   std::vector<double> voltage_, slope_, older_, oldest_;
   double time_[3] = {0, 0, 0};
   int points_ = 0;
+  int newtonMost_ = 0;
   std::vector<double> nextVoltage_, nextSlope_;
   std::vector<double> diagonal_, rhs_, zeros_, halfway_, halves_;
 };

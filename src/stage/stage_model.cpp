@@ -179,6 +179,15 @@ GateWaveform ArcWaveforms::at(double slew, double load) const {
   return GateWaveform(std::move(times), start, end);
 }
 
+const std::string& ArcWaveforms::sideStateAt(double slew, double load) const {
+  checkGrid(*this);
+  Interval row = locateOnGrid(*this, slews, "slew", slew, "s");
+  Interval column = locateOnGrid(*this, loads, "load", load, "F");
+  size_t slewIndex = row.low + (row.share > 0.5 ? 1 : 0);
+  size_t loadIndex = column.low + (column.share > 0.5 ? 1 : 0);
+  return point(slewIndex, loadIndex).sideState;
+}
+
 // Gate waveform
 
 namespace {

@@ -96,6 +96,9 @@ struct ArcWaveforms {
   // Each level's time, and the swing's ends, interpolated bilinearly at
   // (slew, load). A slew or load outside the grid is refused.
   GateWaveform at(double slew, double load) const;
+  // The side state of the grid point that weighs most in at(slew, load); on
+  // equal weights the lower slew index, then the lower load index
+  const std::string& sideStateAt(double slew, double load) const;
 };
 
 // The node's voltage against time, rebuilt from crossing times. The knots

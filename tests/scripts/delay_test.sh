@@ -68,4 +68,28 @@ sed 's/input_threshold_pct_fall : 50;/input_threshold_pct_fall : 30;/' "$lib" > 
 refuse "input threshold" "other thresholds" "$cases/chain_5_a.spef" --lib "$work/input30.lib" --arc CLK-Q --edge rise --slew 0.1
 refuse "one iteration" "did not converge in 1 iterations" "$cases/chain_200_a.spef" --lib "$lib" --arc CLK-Q --edge rise --slew 0.1 --iterations 1
 
+# both drivers from the same Ceff; the stage names its side state and the file beside the Liberty
+if "$ubtau" delay "$cases/chain_5_a.spef" --lib "$lib" --arc CLK-Q --edge rise --slew 0.1 --driver thevenin \
+    --output "$work/thevenin.txt"; then
+  [ "$(value driver "$work/rise.txt")" = stage ] || fail "stage is not the default driver"
+  [ "$(value side_state "$work/rise.txt")" = "D=0>D=1" ] || fail "side state of the rise: $(value side_state "$work/rise.txt")"
+  [ "$(value driver "$work/thevenin.txt")" = thevenin ] || fail "thevenin driver not written"
+  [ "$(value side_state "$work/thevenin.txt")" = - ] || fail "thevenin wrote a side state"
+  [ "$(value ceff "$work/thevenin.txt")" = "$(value ceff "$work/rise.txt")" ] || fail "the drivers' Ceff differ"
+else
+  fail "chain_5_a thevenin refused"
+fi
+mkdir -p "$work/tt" "$work/ss"
+cp "$lib" "$work/tt/sg13g2_dfrbp_1.lib"
+refuse "driver" "must be stage or thevenin" "$cases/chain_5_a.spef" --lib "$lib" --arc CLK-Q --edge rise --slew 0.1 --driver ramp
+refuse "no stage file" "$work/tt/sg13g2_dfrbp_1.stage" "$cases/chain_5_a.spef" --lib "$work/tt/sg13g2_dfrbp_1.lib" \
+  --arc CLK-Q --edge rise --slew 0.1
+refuse "stage of another corner" "for corner ss, not tt" "$cases/chain_5_a.spef" --lib "$lib" --arc CLK-Q --edge rise \
+  --slew 0.1 --stage "$root/lib/ss/sg13g2_dfrbp_1.stage"
+refuse "corner given" "for corner tt, not ff" "$cases/chain_5_a.spef" --lib "$lib" --arc CLK-Q --edge rise --slew 0.1 \
+  --corner ff
+sed 's/^supply 1.2$/supply 1.08/' "$root/lib/tt/sg13g2_dfrbp_1.stage" > "$work/tt/sg13g2_dfrbp_1.stage"
+refuse "stage of another supply" "is for 1.08" "$cases/chain_5_a.spef" --lib "$work/tt/sg13g2_dfrbp_1.lib" --arc CLK-Q \
+  --edge rise --slew 0.1
+
 exit $status

@@ -285,7 +285,7 @@ TEST(SinkTiming, OneSinkBehindBothResistancesMatchesTheClosedForm) {
   ceff::RampFit driver{2000, 40 * pico, 80 * pico, false};
   ceff::RampResponse closed({3000, 80 * pico}, {100 * femto, 0, 0});
   for (Edge edge : {Edge::rise, Edge::fall}) {
-    auto sinks = ceff::timeSinks(tree, driver, edge);
+    auto sinks = ceff::timeSinks(tree, driver, edge).sinks;
     ASSERT_EQ(sinks.size(), 1u);
     EXPECT_EQ(sinks[0].pin, "s1:D");
     // the solver holds its local error to 1e-6 of the swing a step
@@ -299,7 +299,7 @@ TEST(SinkTiming, OneSinkBehindBothResistancesMatchesTheClosedForm) {
 TEST(SinkTiming, AStepDriverTimesLikeTheClosedForm) {
   auto tree = oneSink(0, 1000, 100 * femto);
   ceff::RampFit step{2000, -10 * pico, 0, true};
-  auto sinks = ceff::timeSinks(tree, step, Edge::rise);
+  auto sinks = ceff::timeSinks(tree, step, Edge::rise).sinks;
   double tau = 3000 * 100 * femto;
   EXPECT_NEAR(sinks[0].delay, -10 * pico + tau * std::log(2.0), 1e-4 * tau);
   EXPECT_NEAR(sinks[0].slew, tau * std::log(4.0), 1e-4 * tau);
@@ -327,6 +327,10 @@ TEST(DelayReport, RoundTripsInTheLibertysUnits) {
   report.rampStart = -5 * pico;
   report.rampDuration = 0;
   report.iterations = 3;
+  report.driver = "stage";
+  report.sideState = "CLK=1,D=0";
+  report.driverDelay = 172 * pico;
+  report.driverSlew = 29 * pico;
   report.sinks = {{"s1:CLK", 180 * pico, 31 * pico}, {"s2:D", 181 * pico, 32 * pico}};
 
   std::stringstream text;
@@ -342,6 +346,10 @@ TEST(DelayReport, RoundTripsInTheLibertysUnits) {
   EXPECT_NEAR(back.rampStart, report.rampStart, 1e-21);
   ASSERT_EQ(back.sinks.size(), 2u);
   EXPECT_NEAR(back.sinks[1].delay, 181 * pico, 1e-21);
+  EXPECT_EQ(back.driver, "stage");
+  EXPECT_EQ(back.sideState, "CLK=1,D=0");
+  EXPECT_NEAR(back.driverDelay, 172 * pico, 1e-21);
+  EXPECT_NEAR(back.driverSlew, 29 * pico, 1e-21);
 }
 
 TEST(DelayReport, RefusesMissingGarbledAndRepeatedLines) {
@@ -349,7 +357,8 @@ TEST(DelayReport, RefusesMissingGarbledAndRepeatedLines) {
       "net = n\ncell = c\narc = CLK-Q\nedge = rise\ntiming_type = rising_edge\ntime_unit = 1ns\n"
       "capacitance_unit = 1pf\nresistance_unit = 1kohm\ninput_slew = 0.1\npi_near = 0.001\n"
       "pi_resistance = 0.1\npi_far = 0.002\nceff = 0.0025\ncell_delay = 0.2\ncell_slew = 0.05\nrd = 1\n"
-      "rd_limited = no\nramp_start = 0.01\nramp_duration = 0.1\niterations = 4\n\nsink,delay,slew\ns1:D,0.3,0.06\n";
+      "rd_limited = no\nramp_start = 0.01\nramp_duration = 0.1\niterations = 4\ndriver = thevenin\nside_state = -\n"
+      "driver_delay = 0.21\ndriver_slew = 0.05\n\nsink,delay,slew\ns1:D,0.3,0.06\n";
   auto read = [](const std::string& text) {
     std::istringstream in(text);
     return ceff::readDelayReport(in, "report");
@@ -373,6 +382,9 @@ TEST(DelayReport, RefusesMissingGarbledAndRepeatedLines) {
   EXPECT_THROW(read(replaced("s1:D,0.3,0.06\n", "")), ceff::ReportError);
   EXPECT_THROW(read(replaced("time_unit = 1ns", "time_unit = 1nV")), ceff::ReportError);
   EXPECT_THROW(read(replaced("net = n", "nett = n")), ceff::ReportError);
+  EXPECT_THROW(read(replaced("driver = thevenin", "driver = ramp")), ceff::ReportError);
+  EXPECT_THROW(read(replaced("side_state = -\n", "")), ceff::ReportError);
+  EXPECT_THROW(read(replaced("driver_delay = 0.21", "driver_delay = 0.21ns")), ceff::ReportError);
   EXPECT_THROW(read(""), ceff::ReportError);
   EXPECT_THROW(ceff::readDelayReportFile("/nonexistent/report.txt"), ceff::ReportError);
 }
@@ -386,7 +398,7 @@ TEST(RampResponse, PiMatchesTheTransientSolver) {
   // a one-sink tree: the pin with the near capacitor, the far one behind R
   auto tree = oneSink(pi.near, pi.resistance, pi.far);
   ceff::RampFit driver{rd, start, length, false};
-  auto sinks = ceff::timeSinks(tree, driver, Edge::rise);
+  auto sinks = ceff::timeSinks(tree, driver, Edge::rise).sinks;
 
   // the far node from the closed form: charge = near v1 + far v2
   auto far = [&](double t) { return (closed.charge(t) - pi.near * closed.pin(t)) / pi.far; };

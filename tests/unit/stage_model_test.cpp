@@ -152,6 +152,22 @@ TEST(ArcWaveforms, RefusesOutsideTheGrid) {
   EXPECT_EQ(arc.point(2, 1).times, sampleTimes(2, 1));
 }
 
+TEST(ArcWaveforms, SideStateOfTheHeaviestCorner) {
+  ArcWaveforms arc = sampleArc();
+  for (size_t i = 0; i < 3; ++i)
+    for (size_t j = 0; j < 3; ++j)
+      arc.points[i * 3 + j].sideState = "s" + std::to_string(i) + "l" + std::to_string(j);
+
+  // 40 to 200 ps and 5 to 20 fF, at a share of 0.3 on one axis and 0.7 on the other, both ways
+  EXPECT_EQ(arc.sideStateAt(88e-12, 15.5e-15), "s1l2");
+  EXPECT_EQ(arc.sideStateAt(152e-12, 9.5e-15), "s2l1");
+  // on equal weights the lower index, and a grid point is its own
+  EXPECT_EQ(arc.sideStateAt(120e-12, 12.5e-15), "s1l1");
+  EXPECT_EQ(arc.sideStateAt(10e-12, 20e-15), "s0l2");
+  expectRefusal([&] { arc.sideStateAt(300e-12, 3e-15); }, {"CLK-Q fall", "slew 3e-10"});
+  expectRefusal([&] { arc.sideStateAt(25e-12, 0.5e-15); }, {"CLK-Q fall", "load 5e-16"});
+}
+
 // Gate waveform
 
 TEST(GateWaveform, Rising) {
