@@ -22,7 +22,7 @@ build: setup
 library: build
 	./build/app/ubtau characterize --cell $(CELL) --corner $(CORNER) --output lib/$(CORNER)/$(CELL).lib
 
-# the effective-capacitance bench on the development nets at every corner, into reports/ceff.md
+# the effective-capacitance bench, stage and Thevenin drivers, on the development nets at every corner, into reports/ceff.md
 ceff-report: build
 	./scripts/ceff-report --workers $(JOBS)
 

@@ -10,7 +10,8 @@ tests, row 20 while reading the reduced SPEF back into OpenSTA, rows 21 to 24 wh
 transient solver, rows 25 to 28 from a fresh reading of it, rows 29 and 30 from the plan's review
 of the issues for the effective capacitance, and rows 31 and 32 were found while building it. Rows 33
 to 37 are rows 26 and 28 to 31 of the plan's review, which land with the output stage, and rows 38
-to 40 were found while building it.
+to 40 were found while building it. Rows 41 and 42 are rows 27 and 32 of the plan's review, which
+land with the sink timing through the stage, and rows 43 and 44 were found while building it.
 
 .. list-table::
    :header-rows: 1
@@ -328,13 +329,17 @@ to 40 were found while building it.
      - high
      - The output stage of every output is characterised from our own ngspice runs: its DC current
        I(Vgate, Vpin), its pin-to-ground and gate-to-pin capacitances and the internal node's
-       waveform at every grid point, in ``lib/CORNER/CELL.stage``. Sink timing through it, with the
-       Thevenin ramp kept for the Ceff iteration and as the reported baseline, is not built yet; the
-       development-net bench with both drivers and the unseen gate come with it.
+       waveform at every grid point, in ``lib/CORNER/CELL.stage``. Sinks are timed through it
+       (``ubtau delay --driver stage``, the default), with the Thevenin ramp kept for the Ceff
+       iteration and as the reported baseline. On the development nets, light ones included, the
+       worst sink error ratios with the stage are 0.097, 0.094 and 0.191 at tt, ss and ff (at most
+       1% of the sink's value), against 4.70, 5.32 and 4.53 in slew with the ramp.
      - ``CurrentTable.MatchesAnOperatingPoint`` (the table against ngspice's operating point of the
        same two devices); ``CapacitanceTable.MatchesAnAcAnalysis`` (both capacitances against
-       ngspice's small-signal analysis at one knot, 1.7098 and 1.2647 fF alike); ``stage_replay_tt``, ``stage_replay_ss`` and ``stage_replay_ff``. The
-       misses stay in ``signoff/pending`` until the sinks are timed through the stage.
+       ngspice's small-signal analysis at one knot, 1.7098 and 1.2647 fF alike); ``stage_replay_tt``,
+       ``stage_replay_ss`` and ``stage_replay_ff``; ``stage_playback_tt``, ``_ss`` and ``_ff``;
+       ``reports/ceff.md`` (both drivers per arc class and corner). The unseen gate is not built yet.
+       The ramp's misses stay in ``signoff/pending`` as the baseline's.
    * - 34
      - Internal waveforms kept at 5% steps lose the part of the swing that still drives the output:
        on the 150-node chain a waveform held at 95% puts the far sink 6.5% late, and a literal 100%
@@ -347,21 +352,27 @@ to 40 were found while building it.
        point too, and drives the two devices with them against the raw waveform. Into a lumped load
        that is a weak guard of the tail: a copy of the tt file with every time past 98% pulled in to
        0.1 ps after the one before missed the 0.5% only at CLK to Q_N fall (3, 8) and (9, 9), by up
-       to 1.2% (one-off run, not kept). The far sinks of the resistive development nets, with the
-       sink timing through the stage, are the test that the row needs.
+       to 1.2% (one-off run, not kept). Through the stage on the three 200-node chains at tt, that
+       copy moves the far sinks by up to 0.9% in delay and 0.46% in slew (CLK to Q_N fall), against
+       at most 0.21% and 0.28% off ngspice with the committed file (one-off ``ubtau delay`` runs
+       against the development run's ngspice figures, not kept). A tail lost past 98% is therefore
+       seen but is well inside the 5% limit, so no gate catches it.
    * - 35
      - The clear and preset arcs keep their delay and their slew from different side states, so a
        stored waveform and a proof deck can come from different states.
      - high
      - Each point's waveform comes from the run whose delay the table kept, and that side state is
-       written beside it in the ``.stage`` file. The proof decks that set it come with the sink
-       timing through the stage.
+       written beside it in the ``.stage`` file. ``ubtau delay`` names the state of the grid point
+       that weighs most at (slew, Ceff), and every proof deck sets that state and is read back
+       against it.
      - ``KeepSlowest.WaveformFollowsTheKeptDelay`` (delay and slew from different runs, in both
        orders, and a tie); ``stage_replay`` runs each point again in the state the file names, so a
        waveform filed under the wrong state fails it (at tt the replayed clear points are kept in
        CLK=0,D=1 and CLK=1,D=1, the preset points in CLK=1,D=0 and CLK=1,D=1, ``reports/stage.md``;
        a copy of the tt file with the CLK level of every clear and preset state flipped missed at
-       three of the four heavy points, by 2.4% to 11.2% in delay, one-off run, not kept).
+       three of the four heavy points, by 2.4% to 11.2% in delay, one-off run, not kept);
+       ``ArcWaveforms.SideStateOfTheHeaviestCorner``; ``CeffSideState.AsyncDeckSetsTheStageFileState``
+       and ``CeffSideState.DeckThatSetsAnotherStateIsRefused``.
    * - 36
      - A lightly loaded pin overshoots the rails (1.256 V at tt and 1.392 V at ff on a 5-node net),
        so a current table swept only between the rails is left on every edge.
@@ -412,3 +423,50 @@ to 40 were found while building it.
      - ``stage_replay`` in the middle of two grid cells of every arc at every corner, with a limit of
        1.5% (the table interpolation's share of the budget); its misses must stand in
        ``signoff/pending`` and its listed rows must still miss (``StageBetween`` tests).
+   * - 41
+     - A falling-edge proof deck that clocks Q high and then low 3 ns later starts the fall from
+       1.18 V instead of 1.2 V on a 150-node chain, because the far capacitance is still charging,
+       and the measured fall comes out 2% early against every model.
+     - medium
+     - Every proof deck waits a settling window of 0.5 ns, 1.5 input ramps and 20 kohm times the
+       whole load between edges, and every measured node (driver pin, sinks and the other output)
+       must start within 0.1% of the supply of its rail at the measured edge, or the run fails.
+     - ``CeffStart.ATenthOfAPercentOfVdd`` (0.11% off either rail fails on both sides of it, and
+       0.09% inside passes); the development run of ``reports/ceff.md``, where no run failed the check. The
+       playback bench holds every node of its decks to the same 0.1% at the gate's first knot.
+   * - 42
+     - Every planned check ran on heavy nets, where the stage's own capacitance hardly shows:
+       0.5 fF more at the root moves the 150-node chain's far sink by 0.18% but the slew of a
+       5-node net at 20 ps by 1.97 ps, just inside the 2 ps floor.
+     - medium
+     - The playback runs on chain_200_b at the middle slew index and on the lightest development net
+       (chain_5_c, 10.3 fF) at the first slew index, with a limit of 0.5% or 0.1 ps, for all six
+       arc classes at every corner. The development bench adds chain_5_c, star_5_c and
+       unbalanced_5_c to the nine 200-node nets.
+     - ``stage_playback_tt``, ``stage_playback_ss`` and ``stage_playback_ff`` (worst ratios 0.32,
+       0.24 and 0.35 of that limit, every worst on chain_5_c but the ff slew, which is the driver
+       pin of chain_200_b on RESET_B to Q fall); the light nets of ``reports/ceff.md``.
+   * - 43
+     - The stage's run starts at the gate's first knot, where the rebuilt cubic already has a slope.
+       The DC point took that slope into the gate-to-pin coupling, so on the hand check of 2 fF
+       against 20 fF it put a current of the order of amperes into the pin and left the current
+       table before the first step.
+     - medium
+     - The gate holds before its first knot, so the drive sees no gate slope at time 0 and the DC
+       point is the stage's true operating point.
+     - ``StageDrive.GateCouplingSharesItsChargeWithThePin`` (the pin starts at the rail within
+       1 nV and moves by the charge shared through Cgd within 1e-4 of the supply).
+   * - 44
+     - A clear or preset table keeps its slew from the slowest side state, while the stage carries
+       the state whose delay was kept, so the two drivers time the sinks of one event in different
+       states. On chain_5_c, RESET_B to Q_N rise at tt and 519.8 ps, the deck in the stage's state
+       (CLK=1,D=1) gives a sink slew of 57.1 ps, the ramp from the table's slew 70.5 ps (error ratio
+       4.70), and the same deck with CLK low 71.0 ps (one-off run, not kept). The stage's sink
+       slews of these arcs can therefore lie up to a fifth below the slowest state's.
+     - medium
+     - None yet. The stage follows ngspice in the state it names, which is what the proof checks.
+       A sink slew that covers every state would need each state's waveform in the file, the choice
+       left open in row 40. The ramp's misses on chain_5_c stand in ``signoff/pending``.
+     - The RESET_B to Q_N rows of ``reports/ceff.md`` (the ramp's slew ratios of 4.70, 5.32 and 4.53
+       on chain_5_c against the stage's at most 0.06).
+

@@ -9,7 +9,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
-#include <limits>
+#include <map>
 #include <set>
 #include <sstream>
 #include <unistd.h>
@@ -30,7 +30,7 @@ using charact::SimulationError;
 namespace {
 
 struct Settings {
-  std::string ubtau, lib, spiceInit;
+  std::string ubtau, lib, stage, spiceInit;
   DeckSetup setup;
 };
 
@@ -44,7 +44,7 @@ struct Job {
 };
 
 struct Outcome {
-  std::vector<SinkRow> rows;
+  std::vector<SinkRow> rows, driverPins;
   std::vector<PlaybackRow> playbacks;
   std::string error;
 };
@@ -84,9 +84,10 @@ std::vector<std::string> splitList(const std::string& text) {
   return items;
 }
 
-ceff::DelayReport runUbtau(const Settings& settings, const Job& job) {
+ceff::DelayReport runUbtau(const Settings& settings, const Job& job, Driver driver) {
   const auto& arc = *job.arc;
-  std::string reportPath = job.folder + "/ubtau_delay.txt", logPath = job.folder + "/ubtau_delay.log";
+  std::string base = job.folder + "/ubtau_delay_" + driverName(driver);
+  std::string reportPath = base + ".txt", logPath = base + ".log";
   // a stale report must never be read as this run's
   std::remove(reportPath.c_str());
   double slewInUnits = job.slew / job.driver->header.units.time;
@@ -102,7 +103,8 @@ ceff::DelayReport runUbtau(const Settings& settings, const Job& job) {
 
   try {
     charact::runProgram({settings.ubtau, "delay", spef, "--lib", settings.lib, "--arc", arc.arc(), "--edge",
-                         arc.edgeName(), "--slew", number(slewInUnits), "--output", reportPath},
+                         arc.edgeName(), "--slew", number(slewInUnits), "--driver", driverName(driver), "--stage",
+                         settings.stage, "--corner", settings.setup.corner, "--output", reportPath},
                         logPath);
   } catch (const SimulationError& error) {
     throw SimulationError("ubtau delay: " + std::string(error.what()) + lastLine(logPath));
@@ -118,81 +120,85 @@ ceff::DelayReport runUbtau(const Settings& settings, const Job& job) {
     throw SimulationError(reportPath + ": input slew " + number(report.inputSlew) + " s, not " + number(job.slew));
   if (!(report.ceff > 0))
     throw SimulationError(reportPath + ": Ceff " + number(report.ceff) + " F");
+  if (report.driver != driverName(driver))
+    throw SimulationError(reportPath + ": driver " + report.driver + ", not " + driverName(driver));
+  if (!(report.driverDelay > 0) || !(report.driverSlew > 0))
+    throw SimulationError(reportPath + ": driver pin delay " + number(report.driverDelay) + " s, slew " +
+                          number(report.driverSlew) + " s");
   return report;
 }
 
-// Per sink the largest delay and slew over the side states, and the largest
-// driver-pin delay of each testbench
-struct Slowest {
-  std::vector<double> delay, slew;
-  double treeDriver = 0, lumpedDriver = 0;
-};
-
-RunResult simulate(const Settings& settings, const Job& job, const DeckPoint& point, const std::string& folder,
-                   const std::string& name, const std::string& where) {
+RunResult simulate(const Settings& settings, const Job& job, const DeckPoint& point, const std::string& reportState,
+                   const std::string& folder, const std::string& name, const std::string& where) {
   auto plan = probes(*job.arc, *job.net, point.fullTree);
   charact::makeFolders(folder);
-  std::string logPath = folder + "/" + name + ".log";
+  std::string deckPath = folder + "/" + name + ".sp", logPath = folder + "/" + name + ".log";
   std::remove(logPath.c_str());
-  bench::writeFile(folder + "/" + name + ".sp", proofDeck(settings.setup, *job.net, *job.arc, *job.driver, point));
+  bench::writeFile(deckPath, proofDeck(settings.setup, *job.net, *job.arc, *job.driver, point));
+  checkDeckState(*job.arc, bench::readText(deckPath), reportState, where);
   runNgspice(folder, name + ".sp", name + ".log", settings.spiceInit);
   auto run = readRun(logPath, plan, where);
   checkStarts(run, plan, job.arc->outputRises(), where);
   return run;
 }
 
-Slowest runTestbenches(const Settings& settings, const Job& job, const ceff::DelayReport& report, OtherLoad load) {
-  const auto& net = *job.net;
-  Slowest slowest;
-  slowest.delay.assign(net.sinks.size(), -std::numeric_limits<double>::infinity());
-  slowest.slew = slowest.delay;
-  slowest.treeDriver = slowest.lumpedDriver = -std::numeric_limits<double>::infinity();
-
-  double otherLoad = load == OtherLoad::ceff ? report.ceff : job.driver->delay.index2.front();
-  std::string base = load == OtherLoad::ceff ? job.folder : job.folder + "/light";
-  for (const auto& side : sideStates(*job.arc)) {
-    std::string folder = side.name.empty() ? base : base + "/" + side.name;
-    std::string where = net.name + " " + job.arc->label() + (side.name.empty() ? "" : " " + side.name) + ", other " +
-                        otherLoadName(load);
-
-    DeckPoint point{job.slew, report.ceff, otherLoad, true, side};
-    auto tree = simulate(settings, job, point, folder, "tree", where + ", full tree");
-    auto treeProbes = probes(*job.arc, net, true);
-    for (size_t k = 0; k < net.sinks.size(); ++k) {
-      slowest.delay[k] = std::max(slowest.delay[k], tree.delay.at(treeProbes.sinks[k]));
-      slowest.slew[k] = std::max(slowest.slew[k], tree.slew.at(treeProbes.sinks[k]));
-    }
-    slowest.treeDriver = std::max(slowest.treeDriver, tree.delay.at(treeProbes.driver));
-
-    point.fullTree = false;
-    auto lumped = simulate(settings, job, point, folder, "playback", where + ", lumped Ceff");
-    slowest.lumpedDriver = std::max(slowest.lumpedDriver, lumped.delay.at(treeProbes.driver));
-  }
-  return slowest;
-}
-
 Outcome runJob(const Settings& settings, const Job& job) {
+  const auto& net = *job.net;
+  const auto& arc = *job.arc;
   charact::makeFolders(job.folder);
-  auto report = runUbtau(settings, job);
-  auto reported = matchSinks(report, *job.net);
+  std::string where = net.name + " " + arc.label();
+
+  // both drivers, and the side state that the stage report names
+  std::map<Driver, ceff::DelayReport> reports;
+  std::map<Driver, std::vector<ceff::SinkTiming>> reported;
+  for (auto driver : drivers()) {
+    reports[driver] = runUbtau(settings, job, driver);
+    reported[driver] = matchSinks(reports[driver], net);
+  }
+  checkReportPair(reports[Driver::stage], reports[Driver::thevenin], where);
+  const auto& stateName = reports[Driver::stage].sideState;
+  auto side = parseSideState(arc, stateName, where + ", stage report");
+  double ceff = reports[Driver::stage].ceff;
+  const auto& original = net.driverPin;
+  std::string drivingPin = original.substr(0, original.size() - rctree::pinOf(original).size()) + arc.output;
 
   Outcome outcome;
   std::vector<OtherLoad> loads{OtherLoad::ceff};
   if (job.light)
     loads.push_back(OtherLoad::light);
   for (auto load : loads) {
-    auto slowest = runTestbenches(settings, job, report, load);
-    JobKey key{job.net->name, job.arc->arc(), job.arc->edgeName(), load};
-    for (size_t k = 0; k < reported.size(); ++k) {
-      auto row = compareSink(key, reported[k].pin, reported[k].delay, slowest.delay[k], reported[k].slew,
-                             slowest.slew[k]);
-      row.inputSlew = job.slew;
-      row.ceff = report.ceff;
-      row.rd = report.rd;
-      row.rdLimited = report.rdLimited;
-      outcome.rows.push_back(row);
+    double otherLoad = load == OtherLoad::ceff ? ceff : job.driver->delay.index2.front();
+    std::string folder = load == OtherLoad::ceff ? job.folder : job.folder + "/light";
+    std::string run = where + " " + stateName + ", other " + otherLoadName(load);
+
+    DeckPoint point{job.slew, ceff, otherLoad, true, side};
+    auto tree = simulate(settings, job, point, stateName, folder, "tree", run + ", full tree");
+    point.fullTree = false;
+    auto lumped = simulate(settings, job, point, stateName, folder, "playback", run + ", lumped Ceff");
+
+    auto plan = probes(arc, net, true);
+    JobKey key{net.name, arc.arc(), arc.edgeName(), load};
+    for (auto driver : drivers()) {
+      const auto& report = reports[driver];
+      auto fill = [&](SinkRow row) {
+        row.sideState = stateName;
+        row.inputSlew = job.slew;
+        row.ceff = report.ceff;
+        row.rd = report.rd;
+        row.rdLimited = report.rdLimited;
+        return row;
+      };
+      for (size_t k = 0; k < net.sinks.size(); ++k) {
+        const auto& sink = reported[driver][k];
+        const auto& node = plan.sinks[k];
+        outcome.rows.push_back(fill(compareSink(key, driver, sink.pin, sink.delay, tree.delay.at(node), sink.slew,
+                                                tree.slew.at(node))));
+      }
+      outcome.driverPins.push_back(fill(compareSink(key, driver, drivingPin, report.driverDelay,
+                                                    tree.delay.at(plan.driver), report.driverSlew,
+                                                    tree.slew.at(plan.driver))));
     }
-    outcome.playbacks.push_back(comparePlayback(key, slowest.lumpedDriver, slowest.treeDriver));
+    outcome.playbacks.push_back(comparePlayback(key, lumped.delay.at(plan.driver), tree.delay.at(plan.driver)));
   }
   return outcome;
 }
@@ -207,17 +213,19 @@ std::string full(double value) {
   return number(value, "%.17g");
 }
 
-void writeRows(const std::string& path, const std::string& corner, const std::vector<Outcome>& outcomes) {
+void writeRows(const std::string& path, const std::string& corner, const std::vector<Outcome>& outcomes,
+               std::vector<SinkRow> Outcome::*which) {
   std::ofstream file(path);
-  file << "corner,net,arc,edge,other_load,input_slew_ps,ceff_ff,rd_ohm,rd_limited,sink,ubtau_delay_ps,"
-          "ngspice_delay_ps,delay_ratio,ubtau_slew_ps,ngspice_slew_ps,slew_ratio\n";
+  file << "corner,net,arc,edge,other_load,driver,side_state,input_slew_ps,ceff_ff,rd_ohm,rd_limited,sink,"
+          "ubtau_delay_ps,ngspice_delay_ps,delay_ratio,ubtau_slew_ps,ngspice_slew_ps,slew_ratio\n";
   for (const auto& outcome : outcomes)
-    for (const auto& row : outcome.rows)
+    for (const auto& row : outcome.*which)
       file << corner << "," << row.key.net << "," << row.key.arc << "," << row.key.edge << ","
-           << otherLoadName(row.key.otherLoad) << "," << full(row.inputSlew * 1e12) << "," << full(row.ceff * 1e15)
-           << "," << full(row.rd) << "," << (row.rdLimited ? "yes" : "no") << "," << row.sink << ","
-           << full(row.ubtauDelay * 1e12) << "," << full(row.ngspiceDelay * 1e12) << "," << full(row.delayRatio) << ","
-           << full(row.ubtauSlew * 1e12) << "," << full(row.ngspiceSlew * 1e12) << "," << full(row.slewRatio) << "\n";
+           << otherLoadName(row.key.otherLoad) << "," << driverName(row.driver) << ",\"" << row.sideState << "\","
+           << full(row.inputSlew * 1e12) << "," << full(row.ceff * 1e15) << "," << full(row.rd) << ","
+           << (row.rdLimited ? "yes" : "no") << "," << row.sink << "," << full(row.ubtauDelay * 1e12) << ","
+           << full(row.ngspiceDelay * 1e12) << "," << full(row.delayRatio) << "," << full(row.ubtauSlew * 1e12)
+           << "," << full(row.ngspiceSlew * 1e12) << "," << full(row.slewRatio) << "\n";
   file.close();
   if (!file)
     throw SimulationError("cannot write " + path);
@@ -241,23 +249,30 @@ std::string describe(const SinkRow& row, double ubtau, double ngspice, double ra
          " ps, ratio " + number(ratio, "%.4g");
 }
 
-void printWorst(const std::string& prefix, const std::vector<SinkRow>& rows, const std::vector<PlaybackRow>& playbacks,
-                OtherLoad load) {
-  WorstByArc worst;
+void printWorst(const std::string& prefix, const std::vector<SinkRow>& rows, const std::vector<SinkRow>& driverPins,
+                const std::vector<PlaybackRow>& playbacks, OtherLoad load) {
+  WorstByArc worst, worstPin;
   for (const auto& row : rows)
     if (row.key.otherLoad == load)
       worst.add(row);
-  for (const auto& arc : arcClasses()) {
-    const auto* pick = worst.find(arc.label());
+  for (const auto& row : driverPins)
+    if (row.key.otherLoad == load)
+      worstPin.add(row);
+  auto print = [&](const std::string& name, const WorstPick* pick, const std::string& arc) {
     if (!pick)
-      continue;
+      return;
     const auto& delay = *pick->delay();
     const auto& slew = *pick->slew();
-    std::cout << prefix << "worst delay " << arc.label() << ": "
+    std::cout << prefix << name << " delay " << arc << ": "
               << describe(delay, delay.ubtauDelay, delay.ngspiceDelay, delay.delayRatio) << "\n";
-    std::cout << prefix << "worst slew " << arc.label() << ": "
+    std::cout << prefix << name << " slew " << arc << ": "
               << describe(slew, slew.ubtauSlew, slew.ngspiceSlew, slew.slewRatio) << "\n";
-  }
+  };
+  for (auto driver : drivers())
+    for (const auto& arc : arcClasses()) {
+      print(driverName(driver) + " worst", worst.find(driver, arc.label()), arc.label());
+      print(driverName(driver) + " driver pin", worstPin.find(driver, arc.label()), arc.label());
+    }
 
   const PlaybackRow* worstPlayback = nullptr;
   for (const auto& playback : playbacks)
@@ -268,6 +283,23 @@ void printWorst(const std::string& prefix, const std::vector<SinkRow>& rows, con
               << " lumped " << picoseconds(worstPlayback->lumpedDelay) << " ps, tree "
               << picoseconds(worstPlayback->treeDelay) << " ps, ratio " << number(worstPlayback->ratio, "%.4g")
               << "\n";
+}
+
+// The stage driver's figures keep the names the sign-off reads
+void printFigures(const std::string& prefix, const std::vector<SinkRow>& rows,
+                  const std::vector<PlaybackRow>& playbacks, OtherLoad load) {
+  auto stage = figures(rows, playbacks, load, Driver::stage);
+  auto thevenin = figures(rows, playbacks, load, Driver::thevenin);
+  if (stage.sinks == 0 || stage.sinks != thevenin.sinks || stage.playbacks == 0)
+    throw std::runtime_error(prefix + "sinks compared: " + std::to_string(stage.sinks) + " with the stage, " +
+                             std::to_string(thevenin.sinks) + " with the ramp behind Rd, " +
+                             std::to_string(stage.playbacks) + " playbacks");
+  std::cout << bench::figureLine(prefix + "delay_error_ratio", stage.delay) << "\n";
+  std::cout << bench::figureLine(prefix + "slew_error_ratio", stage.slew) << "\n";
+  std::cout << bench::figureLine(prefix + "thevenin_delay_error_ratio", thevenin.delay) << "\n";
+  std::cout << bench::figureLine(prefix + "thevenin_slew_error_ratio", thevenin.slew) << "\n";
+  std::cout << bench::figureLine(prefix + "playback_error_ratio", stage.playback) << "\n";
+  std::cout << bench::figureLine(prefix + "sinks_compared", static_cast<double>(stage.sinks)) << "\n";
 }
 
 // Setup
@@ -289,7 +321,7 @@ std::string deckHeader(const charact::Corner& corner, std::string& netlist, std:
 int runBench(int argc, char** argv) {
   auto started = std::chrono::steady_clock::now();
 
-  std::string casesFolder, ubtau, lib, cornerName, runFolder, netList, lightList;
+  std::string casesFolder, ubtau, lib, stage, cornerName, runFolder, netList, lightList;
   int workers = 2;
   std::uint64_t seed = 0;
   options::options_description description("ceff_bench");
@@ -299,6 +331,7 @@ int runBench(int argc, char** argv) {
       ("nets", options::value(&netList), "nets to run, a,b,c (default every in-range net of the manifest)")
       ("ubtau", options::value(&ubtau)->required(), "ubtau binary")
       ("lib", options::value(&lib), "Liberty of sg13g2_dfrbp_1 (default lib/CORNER/sg13g2_dfrbp_1.lib)")
+      ("stage", options::value(&stage), "output stages of sg13g2_dfrbp_1 for ubtau (default lib/CORNER/sg13g2_dfrbp_1.stage)")
       ("corner", options::value(&cornerName), "tt, ss or ff (default $SIGNOFF_CORNER, else tt)")
       ("workers", options::value(&workers)->default_value(2), "jobs at a time, one ngspice or ubtau process each")
       ("run-folder", options::value(&runFolder), "where every run is written (default $SIGNOFF_DIR, else build/ceff-bench/CORNER)")
@@ -320,14 +353,19 @@ int runBench(int argc, char** argv) {
   const auto& corner = charact::findCorner(cornerName);
   if (lib.empty())
     lib = "lib/" + corner.name + "/sg13g2_dfrbp_1.lib";
+  if (stage.empty())
+    stage = "lib/" + corner.name + "/sg13g2_dfrbp_1.stage";
   if (runFolder.empty())
     runFolder = environment("SIGNOFF_DIR").empty() ? "build/ceff-bench/" + corner.name : environment("SIGNOFF_DIR");
   if (access(ubtau.c_str(), X_OK) != 0)
     throw std::invalid_argument("ubtau binary " + ubtau + " is missing or not executable");
+  if (access(stage.c_str(), R_OK) != 0)
+    throw std::invalid_argument("stage file " + stage + " is missing or unreadable");
 
   Settings settings;
   settings.ubtau = absolute(ubtau);
   settings.lib = absolute(lib);
+  settings.stage = absolute(stage);
   runFolder = absolute(runFolder);
   bool tight = values.count("tight") > 0;
 
@@ -348,14 +386,14 @@ int runBench(int argc, char** argv) {
 
   // arcs of the Liberty
   auto library = liberty::readLibertyFile(settings.lib);
-  std::vector<ceff::DriverArc> drivers;
+  std::vector<ceff::DriverArc> driverArcs;
   for (const auto& arc : arcClasses()) {
-    drivers.push_back(ceff::findArc(library, cellName, arc.related, arc.output, arc.edge));
-    if (drivers.back().timingType != arc.timingType)
-      throw std::runtime_error(settings.lib + ": " + arc.label() + " is " + drivers.back().timingType + ", not " +
+    driverArcs.push_back(ceff::findArc(library, cellName, arc.related, arc.output, arc.edge));
+    if (driverArcs.back().timingType != arc.timingType)
+      throw std::runtime_error(settings.lib + ": " + arc.label() + " is " + driverArcs.back().timingType + ", not " +
                                arc.timingType);
   }
-  const auto& thresholds = drivers.front().header.thresholds;
+  const auto& thresholds = driverArcs.front().header.thresholds;
   if (thresholds.inputRise != thresholds.inputFall || thresholds.outputRise != thresholds.outputFall ||
       thresholds.slewLowerRise != thresholds.slewLowerFall || thresholds.slewUpperRise != thresholds.slewUpperFall)
     throw std::runtime_error(settings.lib + ": rise and fall thresholds differ; the input ramp takes one of each");
@@ -380,8 +418,8 @@ int runBench(int argc, char** argv) {
       Job job;
       job.net = &net;
       job.arc = &arcClasses()[a];
-      job.driver = &drivers[a];
-      job.slew = drawSlew(jobSeed(seed, net.name, a), drivers[a].delay.index1);
+      job.driver = &driverArcs[a];
+      job.slew = drawSlew(jobSeed(seed, net.name, a), driverArcs[a].delay.index1);
       job.light = light.count(net.name) > 0;
       job.folder = runFolder + "/" + net.name + "/" + job.arc->folder();
       jobs.push_back(job);
@@ -409,30 +447,22 @@ int runBench(int argc, char** argv) {
   }
 
   // results
-  std::vector<SinkRow> allRows;
+  std::vector<SinkRow> allRows, allPins;
   std::vector<PlaybackRow> allPlaybacks;
   for (const auto& outcome : outcomes) {
     allRows.insert(allRows.end(), outcome.rows.begin(), outcome.rows.end());
+    allPins.insert(allPins.end(), outcome.driverPins.begin(), outcome.driverPins.end());
     allPlaybacks.insert(allPlaybacks.end(), outcome.playbacks.begin(), outcome.playbacks.end());
   }
-  writeRows(runFolder + "/ceff_rows.csv", corner.name, outcomes);
+  writeRows(runFolder + "/ceff_rows.csv", corner.name, outcomes, &Outcome::rows);
+  writeRows(runFolder + "/ceff_driver_pin.csv", corner.name, outcomes, &Outcome::driverPins);
   writePlaybacks(runFolder + "/ceff_playback.csv", corner.name, outcomes);
 
-  printWorst("", allRows, allPlaybacks, OtherLoad::ceff);
-  auto ceffFigures = figures(allRows, allPlaybacks, OtherLoad::ceff);
-  if (ceffFigures.sinks == 0)
-    throw std::runtime_error("no sink was compared");
-  std::cout << bench::figureLine("delay_error_ratio", ceffFigures.delay) << "\n";
-  std::cout << bench::figureLine("slew_error_ratio", ceffFigures.slew) << "\n";
-  std::cout << bench::figureLine("playback_error_ratio", ceffFigures.playback) << "\n";
-  std::cout << bench::figureLine("sinks_compared", static_cast<double>(ceffFigures.sinks)) << "\n";
+  printWorst("", allRows, allPins, allPlaybacks, OtherLoad::ceff);
+  printFigures("", allRows, allPlaybacks, OtherLoad::ceff);
   if (!light.empty()) {
-    printWorst("light other ", allRows, allPlaybacks, OtherLoad::light);
-    auto other = figures(allRows, allPlaybacks, OtherLoad::light);
-    std::cout << bench::figureLine("light_other_delay_error_ratio", other.delay) << "\n";
-    std::cout << bench::figureLine("light_other_slew_error_ratio", other.slew) << "\n";
-    std::cout << bench::figureLine("light_other_playback_error_ratio", other.playback) << "\n";
-    std::cout << bench::figureLine("light_other_sinks_compared", static_cast<double>(other.sinks)) << "\n";
+    printWorst("light other ", allRows, allPins, allPlaybacks, OtherLoad::light);
+    printFigures("light_other_", allRows, allPlaybacks, OtherLoad::light);
   }
   std::cout << std::flush;
 

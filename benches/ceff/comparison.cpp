@@ -20,10 +20,20 @@ std::string otherLoadName(OtherLoad load) {
   return load == OtherLoad::ceff ? "ceff" : "light";
 }
 
-SinkRow compareSink(const JobKey& key, const std::string& sink, double ubtauDelay, double ngspiceDelay,
-                    double ubtauSlew, double ngspiceSlew) {
+std::string driverName(Driver driver) {
+  return driver == Driver::stage ? "stage" : "thevenin";
+}
+
+const std::vector<Driver>& drivers() {
+  static const std::vector<Driver> both{Driver::stage, Driver::thevenin};
+  return both;
+}
+
+SinkRow compareSink(const JobKey& key, Driver driver, const std::string& sink, double ubtauDelay,
+                    double ngspiceDelay, double ubtauSlew, double ngspiceSlew) {
   SinkRow row;
   row.key = key;
+  row.driver = driver;
   row.sink = sink;
   row.ubtauDelay = ubtauDelay;
   row.ngspiceDelay = ngspiceDelay;
@@ -45,15 +55,16 @@ void WorstPick::add(const SinkRow& row) {
     slew_ = row;
 }
 
-const WorstPick* WorstByArc::find(const std::string& arcClass) const {
-  auto found = picks_.find(arcClass);
+const WorstPick* WorstByArc::find(Driver driver, const std::string& arcClass) const {
+  auto found = picks_.find({driver, arcClass});
   return found == picks_.end() ? nullptr : &found->second;
 }
 
-Figures figures(const std::vector<SinkRow>& rows, const std::vector<PlaybackRow>& playbacks, OtherLoad load) {
+Figures figures(const std::vector<SinkRow>& rows, const std::vector<PlaybackRow>& playbacks, OtherLoad load,
+                Driver driver) {
   Figures result;
   for (const auto& row : rows)
-    if (row.key.otherLoad == load) {
+    if (row.key.otherLoad == load && row.driver == driver) {
       result.delay = std::max(result.delay, row.delayRatio);
       result.slew = std::max(result.slew, row.slewRatio);
       ++result.sinks;

@@ -1,9 +1,10 @@
-// Error ratios of ubtau delay against ngspice, and the worst sink of each arc class
+// Error ratios of ubtau delay against ngspice, and the worst sink of each driver and arc class
 #pragma once
 
 #include <map>
 #include <optional>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace ubtau::ceffbench {
@@ -16,6 +17,11 @@ double errorRatio(double ubtau, double ngspice);
 enum class OtherLoad { ceff, light };
 std::string otherLoadName(OtherLoad load);
 
+// What drove the tree in ubtau: the characterised output stage, or the ramp behind Rd
+enum class Driver { stage, thevenin };
+std::string driverName(Driver driver);
+const std::vector<Driver>& drivers();  // stage first
+
 struct JobKey {
   std::string net;
   std::string arc;   // RELATED-OUTPUT
@@ -25,9 +31,11 @@ struct JobKey {
   std::string arcClass() const { return arc + " " + edge; }
 };
 
-// Every value in SI
+// One sink, or the driver pin, timed by one driver; every value in SI
 struct SinkRow {
   JobKey key;
+  Driver driver = Driver::stage;
+  std::string sideState;  // the testbench's, as the .stage file names it
   double inputSlew = 0, ceff = 0, rd = 0;
   bool rdLimited = false;
   std::string sink;
@@ -40,8 +48,8 @@ struct PlaybackRow {
   double lumpedDelay = 0, treeDelay = 0, ratio = 0;
 };
 
-SinkRow compareSink(const JobKey& key, const std::string& sink, double ubtauDelay, double ngspiceDelay,
-                    double ubtauSlew, double ngspiceSlew);
+SinkRow compareSink(const JobKey& key, Driver driver, const std::string& sink, double ubtauDelay,
+                    double ngspiceDelay, double ubtauSlew, double ngspiceSlew);
 PlaybackRow comparePlayback(const JobKey& key, double lumpedDelay, double treeDelay);
 
 // The sink with the largest delay ratio and the one with the largest slew
@@ -56,22 +64,24 @@ class WorstPick {
   std::optional<SinkRow> delay_, slew_;
 };
 
-// One WorstPick for every arc class, named as JobKey::arcClass gives it
+// One WorstPick for every driver and arc class, the class named as
+// JobKey::arcClass gives it
 class WorstByArc {
  public:
-  void add(const SinkRow& row) { picks_[row.key.arcClass()].add(row); }
-  // nullptr for an arc class with no row
-  const WorstPick* find(const std::string& arcClass) const;
+  void add(const SinkRow& row) { picks_[{row.driver, row.key.arcClass()}].add(row); }
+  // nullptr for a driver and arc class with no row
+  const WorstPick* find(Driver driver, const std::string& arcClass) const;
 
  private:
-  std::map<std::string, WorstPick> picks_;
+  std::map<std::pair<Driver, std::string>, WorstPick> picks_;
 };
 
-// Largest ratios over a set of rows
+// Largest ratios over the rows of one driver and other load
 struct Figures {
   double delay = 0, slew = 0, playback = 0;
   size_t sinks = 0, playbacks = 0;
 };
-Figures figures(const std::vector<SinkRow>& rows, const std::vector<PlaybackRow>& playbacks, OtherLoad load);
+Figures figures(const std::vector<SinkRow>& rows, const std::vector<PlaybackRow>& playbacks, OtherLoad load,
+                Driver driver);
 
 }  // namespace ubtau::ceffbench

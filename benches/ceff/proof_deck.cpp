@@ -68,14 +68,113 @@ const std::vector<ArcClass>& arcClasses() {
   return classes;
 }
 
-std::vector<SideState> sideStates(const ArcClass& arc) {
-  if (!arc.async())
-    return {SideState{}};
-  std::vector<SideState> states;
-  for (bool clock : {false, true})
-    for (bool data : {false, true})
-      states.push_back({std::string("clk") + (clock ? "1" : "0") + "_d" + (data ? "1" : "0"), clock, data});
-  return states;
+std::string SideState::name() const {
+  auto level = [](bool high) { return high ? "1" : "0"; };
+  if (async)
+    return std::string("CLK=") + level(clock) + ",D=" + level(data);
+  return std::string("D=") + level(dataBefore) + ">D=" + level(dataAt);
+}
+
+namespace {
+
+// "PIN=0" or "PIN=1"
+bool parseLevel(const std::string& text, const std::string& pin, bool& level) {
+  if (text.size() != pin.size() + 2 || text.compare(0, pin.size() + 1, pin + "=") != 0)
+    return false;
+  char value = text.back();
+  if (value != '0' && value != '1')
+    return false;
+  level = value == '1';
+  return true;
+}
+
+}  // namespace
+
+SideState parseSideState(const ArcClass& arc, const std::string& name, const std::string& where) {
+  SideState state;
+  state.async = arc.async();
+  bool parsed = false;
+  if (state.async) {
+    auto comma = name.find(',');
+    parsed = comma != std::string::npos && parseLevel(name.substr(0, comma), "CLK", state.clock) &&
+             parseLevel(name.substr(comma + 1), "D", state.data);
+  } else {
+    auto arrow = name.find('>');
+    parsed = arrow != std::string::npos && parseLevel(name.substr(0, arrow), "D", state.dataBefore) &&
+             parseLevel(name.substr(arrow + 1), "D", state.dataAt);
+  }
+  if (!parsed)
+    throw SimulationError(where + ": side state '" + name + "' is not of the form " +
+                          (state.async ? "CLK=0,D=1" : "D=0>D=1") + " that " + arc.label() + " takes");
+  return state;
+}
+
+SideState clockDeckState(const ArcClass& arc) {
+  SideState state;
+  if (arc.async())
+    throw std::invalid_argument(arc.label() + " is no clock arc");
+  state.dataAt = (arc.output == "Q") == arc.outputRises();
+  state.dataBefore = !state.dataAt;
+  return state;
+}
+
+DeckState deckSideState(const ArcClass& arc, const std::string& deck, const std::string& where) {
+  const std::string first = arc.async() ? "clock_side" : "d_prep", second = arc.async() ? "d_side" : "d_measured";
+  const std::string commentStart = "* side state ";
+  std::map<std::string, std::string> levels;
+  std::vector<std::string> comments;
+  int paramLines = 0;
+
+  std::istringstream lines(deck);
+  std::string line;
+  while (std::getline(lines, line)) {
+    if (line.compare(0, commentStart.size(), commentStart) == 0) {
+      comments.push_back(line.substr(commentStart.size()));
+      continue;
+    }
+    std::istringstream words(line);
+    std::string word;
+    if (!(words >> word) || lowerCase(word) != ".param" || line.find(first + "=") == std::string::npos)
+      continue;
+    ++paramLines;
+    while (words >> word) {
+      auto equals = word.find('=');
+      if (equals != std::string::npos)
+        levels[word.substr(0, equals)] = word.substr(equals + 1);
+    }
+  }
+  if (paramLines != 1 || comments.size() != 1)
+    throw SimulationError(where + ": the deck has " + std::to_string(paramLines) + " .param lines of " + first +
+                          " and " + std::to_string(comments.size()) + " side state comments, not one of each");
+
+  DeckState result;
+  result.comment = comments.front();
+  result.levels.async = arc.async();
+  auto read = [&](const std::string& key) {
+    auto found = levels.find(key);
+    if (found == levels.end())
+      throw SimulationError(where + ": the deck sets no " + key);
+    if (found->second != "0" && found->second != "{vdd}")
+      throw SimulationError(where + ": the deck sets " + key + "=" + found->second + ", neither 0 nor {vdd}");
+    return found->second == "{vdd}";
+  };
+  if (arc.async()) {
+    result.levels.clock = read(first);
+    result.levels.data = read(second);
+  } else {
+    result.levels.dataBefore = read(first);
+    result.levels.dataAt = read(second);
+  }
+  return result;
+}
+
+void checkDeckState(const ArcClass& arc, const std::string& deck, const std::string& reportState,
+                    const std::string& where) {
+  auto reported = parseSideState(arc, reportState, where);
+  auto written = deckSideState(arc, deck, where);
+  if (written.levels != reported || written.comment != reported.name())
+    throw SimulationError(where + ": the deck sets side state " + written.levels.name() + " (its comment says " +
+                          written.comment + "), the report names " + reportState);
 }
 
 std::vector<cases::ManifestRow> selectRows(const std::vector<cases::ManifestRow>& rows,
@@ -194,6 +293,35 @@ std::vector<ceff::SinkTiming> matchSinks(const ceff::DelayReport& report, const 
   return ordered;
 }
 
+void checkReportPair(const ceff::DelayReport& stage, const ceff::DelayReport& thevenin, const std::string& where) {
+  if (stage.driver != "stage" || thevenin.driver != "thevenin")
+    throw SimulationError(where + ": the reports were driven by " + stage.driver + " and " + thevenin.driver +
+                          ", not stage and thevenin");
+  if (stage.ceff != thevenin.ceff)
+    throw SimulationError(where + ": Ceff " + number(stage.ceff) + " F with the stage, " + number(thevenin.ceff) +
+                          " F with the ramp behind Rd; they come from one iteration");
+  if (stage.inputSlew != thevenin.inputSlew)
+    throw SimulationError(where + ": input slew " + number(stage.inputSlew) + " s with the stage, " +
+                          number(thevenin.inputSlew) + " s with the ramp behind Rd");
+  if (thevenin.sideState != "-")
+    throw SimulationError(where + ": the Thevenin report names side state " + thevenin.sideState + ", not -");
+
+  std::set<std::string> stagePins, theveninPins;
+  for (const auto& sink : stage.sinks)
+    stagePins.insert(sink.pin);
+  for (const auto& sink : thevenin.sinks)
+    theveninPins.insert(sink.pin);
+  for (const auto& pin : stagePins)
+    if (!theveninPins.count(pin))
+      throw SimulationError(where + ": sink " + pin + " is in the stage report and not in the Thevenin one");
+  for (const auto& pin : theveninPins)
+    if (!stagePins.count(pin))
+      throw SimulationError(where + ": sink " + pin + " is in the Thevenin report and not in the stage one");
+  if (stage.sinks.size() != thevenin.sinks.size())
+    throw SimulationError(where + ": " + std::to_string(stage.sinks.size()) + " sink rows with the stage, " +
+                          std::to_string(thevenin.sinks.size()) + " with the ramp behind Rd");
+}
+
 double unitUniform(std::uint64_t bits) {
   return static_cast<double>(bits >> 11) * 0x1.0p-53;
 }
@@ -306,22 +434,31 @@ std::string proofDeck(const DeckSetup& setup, const ProofNet& net, const ArcClas
       {"other", plan.other},
       {"direction", arc.outputRises() ? "rise" : "fall"},
   };
+  const auto& side = point.side;
+  if (side.async != arc.async())
+    throw SimulationError(arc.label() + ": side state " + side.name() + " is of the other kind of arc");
+  values["side_state"] = side.name();
+  auto level = [](bool high) { return high ? "{vdd}" : "0"; };
   std::string templateName;
   if (arc.async()) {
     templateName = "ceff_async_proof.sp";
-    values["clock_side"] = point.side.clock ? "{vdd}" : "0";
-    values["d_side"] = point.side.data ? "{vdd}" : "0";
+    values["clock_side"] = level(side.clock);
+    values["d_side"] = level(side.data);
   } else {
+    // Q must move on the measured edge, so D's levels follow from the arc
+    auto settable = clockDeckState(arc);
+    if (side != settable)
+      throw SimulationError(arc.label() + ": the side state " + side.name() + " cannot be set; the clock deck sets " +
+                            settable.name());
     templateName = "ceff_clock_proof.sp";
-    bool measuredData = (arc.output == "Q") == arc.outputRises();
-    values["d_prep"] = measuredData ? "0" : "{vdd}";
-    values["d_measured"] = measuredData ? "{vdd}" : "0";
+    values["d_prep"] = level(side.dataBefore);
+    values["d_measured"] = level(side.dataAt);
   }
 
   std::vector<std::string> probeNodes{plan.driver};
   probeNodes.insert(probeNodes.end(), plan.sinks.begin(), plan.sinks.end());
   charact::DeckTemplate deckTemplate(setup.templateFolder + "/" + templateName);
-  return deckTemplate.expand(values, {{"probe", probeNodes}, {"sink", plan.sinks}});
+  return deckTemplate.expand(values, {{"probe", probeNodes}});
 }
 
 void runNgspice(const std::string& folder, const std::string& deck, const std::string& log,
@@ -355,9 +492,8 @@ RunResult readRun(const std::string& logPath, const Probes& probes, const std::s
   for (const auto& node : nodes) {
     required.push_back("start_" + node);
     required.push_back("delay_" + node);
-  }
-  for (const auto& node : probes.sinks)
     required.push_back("slew_" + node);
+  }
   auto values = charact::Measurements::parse(text.str(), required, where);
   for (const auto& name : required)
     if (!std::isfinite(values[name]))
@@ -369,9 +505,8 @@ RunResult readRun(const std::string& logPath, const Probes& probes, const std::s
   for (const auto& node : nodes) {
     run.start[node] = values["start_" + node];
     run.delay[node] = values["delay_" + node];
-  }
-  for (const auto& node : probes.sinks)
     run.slew[node] = values["slew_" + node];
+  }
   return run;
 }
 

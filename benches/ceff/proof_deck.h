@@ -32,13 +32,41 @@ struct ArcClass {
 // CLK-Q rise and fall, CLK-Q_N rise and fall, RESET_B-Q fall, RESET_B-Q_N rise
 const std::vector<ArcClass>& arcClasses();
 
-// Levels of CLK and D while RESET_B falls. A clock arc has one state, with
-// an empty name, whose levels are not used.
+// The side pins' levels on the measured edge, named as the .stage file names
+// a point's state. A clear or preset holds CLK and D while RESET_B falls
+// ("CLK=1,D=0"); a clock arc moves D between the capturing edge of the
+// opposite state and the measured one ("D=0>D=1", before and at the edge).
 struct SideState {
-  std::string name;  // clk0_d1, the run's folder
-  bool clock = false, data = false;
+  bool async = false;
+  bool clock = false, data = false;         // clear and preset
+  bool dataBefore = false, dataAt = false;  // clock arcs
+
+  std::string name() const;
+  bool operator==(const SideState& other) const { return name() == other.name(); }
+  bool operator!=(const SideState& other) const { return !(*this == other); }
 };
-std::vector<SideState> sideStates(const ArcClass& arc);
+
+// The state a report or a deck names for the arc. A garbled name and one of
+// the other kind of arc are refused.
+SideState parseSideState(const ArcClass& arc, const std::string& name, const std::string& where);
+
+// The one state the clock deck can set for a clock arc: D moves to the level
+// that gives the output the arc's edge
+SideState clockDeckState(const ArcClass& arc);
+
+// The state that a deck's text sets, from its side-level .param line, and the
+// state its comment names. A deck that sets no state or a level other than 0
+// or {vdd} is refused.
+struct DeckState {
+  SideState levels;
+  std::string comment;
+};
+DeckState deckSideState(const ArcClass& arc, const std::string& deck, const std::string& where);
+
+// The deck must set the state that the report names, in its levels and its
+// comment; a difference is refused with both named
+void checkDeckState(const ArcClass& arc, const std::string& deck, const std::string& reportState,
+                    const std::string& where);
 
 // Rows named in --nets, in manifest order, or every in-range row when no
 // name is given. A name that the manifest lacks is refused.
@@ -77,6 +105,11 @@ std::string spefWithDriverPin(const std::string& text, const std::string& pin, c
 // net lacks, a repeated one and a net sink the report lacks are refused.
 std::vector<ceff::SinkTiming> matchSinks(const ceff::DelayReport& report, const ProofNet& net);
 
+// The stage and Thevenin reports of one job come from the same Ceff
+// iteration, so a pair whose Ceff, input slew or sinks differ, or whose
+// drivers are not stage and thevenin in that order, is refused
+void checkReportPair(const ceff::DelayReport& stage, const ceff::DelayReport& thevenin, const std::string& where);
+
 // [0, 1) from the top 53 bits of one draw, the same with every standard library
 double unitUniform(std::uint64_t bits);
 
@@ -106,7 +139,7 @@ struct DeckPoint {
   double ceff = 0;       // F
   double otherLoad = 0;  // F, on the output the arc does not drive
   bool fullTree = true;
-  SideState side;
+  SideState side;        // a clock arc's must be clockDeckState's
 };
 
 // The nodes a testbench measures: the driver pin first, then the sinks
@@ -131,7 +164,7 @@ void runNgspice(const std::string& folder, const std::string& deck, const std::s
 struct RunResult {
   double supply = 0;      // V
   double otherStart = 0;  // V
-  std::map<std::string, double> start, delay, slew;  // by node; V, s, s
+  std::map<std::string, double> start, delay, slew;  // by node, the driver pin too; V, s, s
 };
 
 // A simulator error in the log, a failed, missing or garbled measure and a

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# scripts/ceff-report on made-up bench runs: the worst pick, the limit, the pending list, bad input
+# scripts/ceff-report on made-up bench runs: the worst pick per driver, the limit, the pending list, bad input
 set -uo pipefail
 root=$1
 work=$(mktemp -d)
@@ -7,31 +7,47 @@ trap 'rm -rf "$work"' EXIT
 status=0
 fail() { echo "FAIL: $*"; status=1; }
 
-# one corner of rows: every arc class on chain_200_a, with the other output at Ceff and light,
-# two sinks of chain_200_b on CLK-Q rise whose slew ratios are given in order, and the
-# playback ratio of chain_200_b on CLK-Q fall
+# one corner of rows, each sink timed by both drivers: every arc class on chain_200_a, with the other
+# output at Ceff and light, two sinks of chain_200_b on CLK-Q rise whose slew ratios are given in order,
+# stage first, and the playback ratio of chain_200_b on CLK-Q fall
 make_run() {
-  local folder=$1 first=$2 second=$3 playback=${4:-0.2}
+  local folder=$1 stage_first=$2 stage_second=$3 thevenin_first=$4 thevenin_second=$5 playback=${6:-0.2}
   mkdir -p "$folder"
   echo "the made-up runs of ceff_report_test.sh" > "$folder/../made.txt"
-  python3 - "$folder" "$first" "$second" "$playback" <<'PY'
+  python3 - "$folder" "$stage_first" "$stage_second" "$thevenin_first" "$thevenin_second" "$playback" <<'PY'
 import sys
-folder, first, second, played = sys.argv[1], sys.argv[2], sys.argv[3], sys.argv[4]
+folder, played = sys.argv[1], sys.argv[6]
+second = {"stage": (sys.argv[2], sys.argv[3]), "thevenin": (sys.argv[4], sys.argv[5])}
 arcs = [("CLK-Q", "rise"), ("CLK-Q", "fall"), ("CLK-Q_N", "rise"), ("CLK-Q_N", "fall"),
         ("RESET_B-Q", "fall"), ("RESET_B-Q_N", "rise")]
-with open(f"{folder}/ceff_rows.csv", "w") as rows, open(f"{folder}/ceff_playback.csv", "w") as playback:
-    rows.write("corner,net,arc,edge,other_load,input_slew_ps,ceff_ff,rd_ohm,rd_limited,sink,ubtau_delay_ps,"
-               "ngspice_delay_ps,delay_ratio,ubtau_slew_ps,ngspice_slew_ps,slew_ratio\n")
+state = {"CLK-Q rise": "D=0>D=1", "CLK-Q fall": "D=1>D=0", "CLK-Q_N rise": "D=1>D=0", "CLK-Q_N fall": "D=0>D=1",
+         "RESET_B-Q fall": "CLK=0,D=1", "RESET_B-Q_N rise": "CLK=1,D=0"}
+header = ("corner,net,arc,edge,other_load,driver,side_state,input_slew_ps,ceff_ff,rd_ohm,rd_limited,sink,"
+          "ubtau_delay_ps,ngspice_delay_ps,delay_ratio,ubtau_slew_ps,ngspice_slew_ps,slew_ratio\n")
+with open(f"{folder}/ceff_rows.csv", "w") as rows, open(f"{folder}/ceff_driver_pin.csv", "w") as pins, \
+        open(f"{folder}/ceff_playback.csv", "w") as playback:
+    rows.write(header)
+    pins.write(header)
     playback.write("corner,net,arc,edge,other_load,lumped_delay_ps,tree_delay_ps,ratio\n")
     for arc, edge in arcs:
+        side = f'"{state[f"{arc} {edge}"]}"'
+        output = arc.split("-")[1]
         for other in ("ceff", "light"):
-            rows.write(f"tt,chain_200_a,{arc},{edge},{other},100,50,1500,no,s1:CLK,500,510,0.4,300,305,0.3\n")
+            for driver in ("stage", "thevenin"):
+                rows.write(f"tt,chain_200_a,{arc},{edge},{other},{driver},{side},100,50,1500,no,s1:CLK,"
+                           f"500,510,0.25,300,305,0.3\n")
+                pins.write(f"tt,chain_200_a,{arc},{edge},{other},{driver},{side},100,50,1500,no,drv:{output},"
+                           f"200,201,0.1,100,102,0.4\n")
             playback.write(f"tt,chain_200_a,{arc},{edge},{other},200,201,0.1\n")
-    for sink, ratio in (("s1:D", first), ("s2:D", second)):
-        rows.write(f"tt,chain_200_b,CLK-Q,rise,ceff,100,50,1500,no,{sink},500,510,0.4,300,330,{ratio}\n")
+    for driver in ("stage", "thevenin"):
+        for sink, ratio in zip(("s1:D", "s2:D"), second[driver]):
+            rows.write(f"tt,chain_200_b,CLK-Q,rise,ceff,{driver},D=0>D=1,100,50,1500,no,{sink},"
+                       f"500,510,0.25,300,330,{ratio}\n")
+        pins.write(f"tt,chain_200_b,CLK-Q,rise,ceff,{driver},D=0>D=1,100,50,1500,no,drv:Q,200,201,0.1,100,102,0.4\n")
     playback.write(f"tt,chain_200_b,CLK-Q,fall,ceff,190,200,{played}\n")
 with open(f"{folder}/bench.txt", "w") as text:
-    text.write("delay_error_ratio = 0.4\nslew_error_ratio = 0.3\nplayback_error_ratio = 0.1\nsinks_compared = 8\n")
+    text.write("delay_error_ratio = 0.4\nslew_error_ratio = 0.3\nthevenin_delay_error_ratio = 0.4\n"
+               "thevenin_slew_error_ratio = 0.3\nplayback_error_ratio = 0.1\nsinks_compared = 8\n")
 with open(f"{folder}/bench.err", "w") as text:
     text.write("ceff_bench: 6 jobs on 2 workers in 12.5 s wall\n")
 PY
@@ -43,68 +59,122 @@ report() {
 }
 
 # nothing past the limit, an empty list
-make_run "$work/run/tt" 0.9 1.0
+make_run "$work/run/tt" 0.9 1.0 0.9 1.0
 : > "$work/pending"
 report || fail "a run within the limit was refused: $(cat "$work/error.txt")"
-grep -q "0 miss the limit in sink delay, 0 in sink slew and 0 in the playback" "$work/ceff.md" || fail "summary of a clean run"
+grep -q "0 miss the limit in sink delay and 0 in sink slew with the stage driver, 0 and 0 with the Thevenin driver, and 0 in the playback" \
+  "$work/ceff.md" || fail "summary of a clean run"
 [ -s "$work/misses.txt" ] && fail "a ratio of exactly 1 was taken as a miss"
 
-# just past the limit, the worst of two in either order, the list without it
-for order in "1.2 1.5" "1.5 1.2"; do
-  set -- $order
-  make_run "$work/run/tt" "$1" "$2"
-  : > "$work/pending"
-  report && fail "a miss not on the list passed ($order)"
-  worst=$([ "$1" = 1.5 ] && echo s1:D || echo s2:D)
-  grep -q "^misses:chain_200_b/$worst/ceff-thevenin-slew-tt-CLK-Q-rise " "$work/misses.txt" ||
-    fail "worst sink not named ($order): $(cat "$work/misses.txt")"
-  grep -q "the worst of 2 of" "$work/misses.txt" || fail "count of sinks past the limit ($order)"
-  cp "$work/misses.txt" "$work/pending"
-  report || fail "the exact list was refused ($order): $(cat "$work/error.txt")"
+# just past the limit, the worst of two in either order, for each driver with the other within it
+for driver in stage thevenin; do
+  other=$([ $driver = stage ] && echo thevenin || echo stage)
+  for order in "1.2 1.5" "1.5 1.2"; do
+    set -- $order
+    if [ $driver = stage ]; then make_run "$work/run/tt" "$1" "$2" 0.9 0.5; else make_run "$work/run/tt" 0.9 0.5 "$1" "$2"; fi
+    : > "$work/pending"
+    report && fail "a $driver miss not on the list passed ($order)"
+    worst=$([ "$1" = 1.5 ] && echo s1:D || echo s2:D)
+    grep -q "^misses:chain_200_b/$worst/ceff-$driver-slew-tt-CLK-Q-rise " "$work/misses.txt" ||
+      fail "worst $driver sink not named ($order): $(cat "$work/misses.txt")"
+    grep -q "/ceff-$other-" "$work/misses.txt" && fail "a $driver miss was filed under $other ($order)"
+    [ "$(wc -l < "$work/misses.txt")" = 1 ] || fail "one $driver miss gave $(wc -l < "$work/misses.txt") rows ($order)"
+    grep -q "the worst of 2 of" "$work/misses.txt" || fail "count of $driver sinks past the limit ($order)"
+    cp "$work/misses.txt" "$work/pending"
+    report || fail "the exact $driver list was refused ($order): $(cat "$work/error.txt")"
+  done
 done
-make_run "$work/run/tt" 1.0001 0.5
+make_run "$work/run/tt" 1.0001 0.5 0.9 0.5
 : > "$work/pending"
-report && fail "a ratio of 1.0001 passed"
+report && fail "a stage ratio of 1.0001 passed"
+make_run "$work/run/tt" 0.9 0.5 0.5 1.0001
+report && fail "a Thevenin ratio of 1.0001 passed"
+
+# both drivers past the limit, each with its own worst sink
+make_run "$work/run/tt" 1.1 1.3 1.6 1.4
+report
+grep -q "^misses:chain_200_b/s2:D/ceff-stage-slew-tt-CLK-Q-rise .*error ratio 1.300" "$work/misses.txt" ||
+  fail "stage row of two drivers: $(cat "$work/misses.txt")"
+grep -q "^misses:chain_200_b/s1:D/ceff-thevenin-slew-tt-CLK-Q-rise .*error ratio 1.600" "$work/misses.txt" ||
+  fail "Thevenin row of two drivers: $(cat "$work/misses.txt")"
+
+# the goal of the stage driver
+make_run "$work/run/tt" 0.2 0.3 1.6 1.4
+report
+grep -q "ratio 0.3); every arc class reaches it at every corner" "$work/ceff.md" || fail "goal reached everywhere"
+make_run "$work/run/tt" 0.2 0.3001 0.1 0.1
+report
+grep -q "5 of the 6 reach it in both delay and slew: CLK-Q fall at tt," "$work/ceff.md" || fail "goal missed by 0.0001"
 
 # the playback just past the limit, named by the net's driver
-make_run "$work/run/tt" 0.9 0.5 1.0001
+make_run "$work/run/tt" 0.9 0.5 0.9 0.5 1.0001
 : > "$work/pending"
 report && fail "a playback of 1.0001 passed"
 grep -q "^misses:chain_200_b/drv:Q/ceff-playback-tt-CLK-Q-fall " "$work/misses.txt" ||
   fail "playback row: $(cat "$work/misses.txt")"
-make_run "$work/run/tt" 0.9 0.5 1.0
+make_run "$work/run/tt" 0.9 0.5 0.9 0.5 1.0
 report || fail "a playback of exactly 1 was refused: $(cat "$work/error.txt")"
 
 # a listed row that no longer misses, or with other values
-make_run "$work/run/tt" 1.2 1.5
+make_run "$work/run/tt" 1.2 1.5 0.9 0.5
 report
 cp "$work/misses.txt" "$work/pending"
-make_run "$work/run/tt" 0.9 0.5
+make_run "$work/run/tt" 0.9 0.5 0.9 0.5
 report && fail "a listed row that passes was kept"
-make_run "$work/run/tt" 1.2 1.6
+make_run "$work/run/tt" 1.2 1.6 0.9 0.5
 report && fail "a listed row with old values was kept"
 
 # bad input
-make_run "$work/run/tt" 0.9 0.5
+make_run "$work/run/tt" 0.9 0.5 0.9 0.5
 : > "$work/pending"
+report || fail "the clean run before the bad input was refused: $(cat "$work/error.txt")"
 sed -i 's/,slew_ratio$/,slew/' "$work/run/tt/ceff_rows.csv"
 report && fail "a missing column passed"
-make_run "$work/run/tt" 0.9 0.5
-sed -i '3s/,0.4,300,/,x0.4,300,/' "$work/run/tt/ceff_rows.csv"
+make_run "$work/run/tt" 0.9 0.5 0.9 0.5
+python3 - "$work/run/tt/ceff_rows.csv" <<'PY'
+import sys
+path = sys.argv[1]
+lines = [line.split(",") for line in open(path).read().splitlines()]
+column = lines[0].index("driver")
+open(path, "w").write("".join(",".join(fields[:column] + fields[column + 1:]) + "\n" for fields in lines))
+PY
+grep -q ",driver," "$work/run/tt/ceff_rows.csv" && fail "the test did not remove the driver column"
+report && fail "a missing driver column passed"
+make_run "$work/run/tt" 0.9 0.5 0.9 0.5
+sed -i '3s/,thevenin,/,thevenins,/' "$work/run/tt/ceff_rows.csv"
+report && fail "a garbled driver passed"
+make_run "$work/run/tt" 0.9 0.5 0.9 0.5
+sed -i '3s/,thevenin,/,stage,/' "$work/run/tt/ceff_rows.csv"
+report && fail "a sink timed by one driver twice passed"
+make_run "$work/run/tt" 0.9 0.5 0.9 0.5
+sed -i '/,thevenin,.*,s2:D,/d' "$work/run/tt/ceff_rows.csv"
+report && fail "a sink with no Thevenin row passed"
+make_run "$work/run/tt" 0.9 0.5 0.9 0.5
+sed -i '3s/,0.25,300,/,x0.25,300,/' "$work/run/tt/ceff_rows.csv"
 report && fail "a garbled number passed"
-make_run "$work/run/tt" 0.9 0.5
-sed -i 's/,s1:D,500,510,0.4,300,330,0.9$/,s1:D,500,510,nan,300,330,nan/' "$work/run/tt/ceff_rows.csv"
+make_run "$work/run/tt" 0.9 0.5 0.9 0.5
+sed -i 's/,stage,D=0>D=1,100,50,1500,no,s1:D,500,510,0.25,300,330,0.9$/,stage,D=0>D=1,100,50,1500,no,s1:D,500,510,nan,300,330,nan/' \
+  "$work/run/tt/ceff_rows.csv"
 grep -q nan "$work/run/tt/ceff_rows.csv" || fail "the test did not plant its nan"
 report && fail "a nan ratio passed"
-make_run "$work/run/tt" 0.9 0.5
+make_run "$work/run/tt" 0.9 0.5 0.9 0.5
+sed -i '2s/,0.1,100,102,/,x,100,102,/' "$work/run/tt/ceff_driver_pin.csv"
+report && fail "a garbled driver pin number passed"
+make_run "$work/run/tt" 0.9 0.5 0.9 0.5
+rm "$work/run/tt/ceff_driver_pin.csv"
+report && fail "a missing driver pin file passed"
+make_run "$work/run/tt" 0.9 0.5 0.9 0.5
 rm "$work/run/made.txt"
 report && fail "runs that no file describes passed"
-make_run "$work/run/tt" 0.9 0.5
-sed -i '/^sinks_compared/d' "$work/run/tt/bench.txt"
+make_run "$work/run/tt" 0.9 0.5 0.9 0.5
+sed -i '/^thevenin_slew_error_ratio/d' "$work/run/tt/bench.txt"
 report && fail "a missing figure passed"
-make_run "$work/run/tt" 0.9 0.5
+make_run "$work/run/tt" 0.9 0.5 0.9 0.5
 sed -i '/CLK-Q_N,fall/d' "$work/run/tt/ceff_rows.csv"
 report && fail "a missing arc class passed"
+make_run "$work/run/tt" 0.9 0.5 0.9 0.5
+sed -i '/chain_200_a,RESET_B-Q,fall,light,thevenin/d' "$work/run/tt/ceff_rows.csv"
+report && fail "a light run with one driver passed"
 rm -rf "$work/run/tt"
 report && fail "a missing run passed"
 

@@ -16,6 +16,7 @@
 #include "proof_deck.h"
 #include "solver/bench_deck.h"
 #include "spef/spef_reader.h"
+#include "stage/stage_model.h"
 
 using namespace ubtau;
 using namespace ubtau::ceffbench;
@@ -46,8 +47,10 @@ ceff::DriverArc driver(const ArcClass& arc) {
   return ceff::findArc(library, cellName, arc.related, arc.output, arc.edge);
 }
 
-SinkRow row(const std::string& arcClassLabel, const std::string& sink, double delayRatio, double slewRatio) {
+SinkRow row(const std::string& arcClassLabel, const std::string& sink, double delayRatio, double slewRatio,
+            Driver driver = Driver::stage) {
   SinkRow result;
+  result.driver = driver;
   auto space = arcClassLabel.find(' ');
   result.key.arc = arcClassLabel.substr(0, space);
   result.key.edge = arcClassLabel.substr(space + 1);
@@ -72,6 +75,7 @@ std::string measureLines(const std::string& leftOut = "") {
            {"start_other", "1.199999e+00"},
            {"start_o_q", "5.4e-08"},
            {"delay_o_q", "2.370592e-10 targ=  6.787059e-09 trig=  6.550000e-09"},
+           {"slew_o_q", "3.911224e-11 targ=  6.801532e-09 trig=  6.762420e-09"},
            {"start_t_s1_reset_b", "5.4e-08"},
            {"delay_t_s1_reset_b", "2.372413e-10 targ=  6.787241e-09 trig=  6.550000e-09"},
            {"slew_t_s1_reset_b", "4.042935e-11 targ=  6.809532e-09 trig=  6.769103e-09"}})
@@ -112,41 +116,83 @@ TEST(CeffComparison, PlaybackTakesTheTreeAsReference) {
 
 // worst picks
 TEST(CeffComparison, WorstPickPerArcClassInBothOrders) {
-  auto small = row("CLK-Q rise", "s1:CLK", 0.2, 0.9);
-  auto large = row("CLK-Q rise", "s2:CLK", 0.7, 0.1);
-  auto other = row("RESET_B-Q fall", "s3:D", 3.0, 3.0);
+  for (auto driver : drivers()) {
+    auto small = row("CLK-Q rise", "s1:CLK", 0.2, 0.9, driver);
+    auto large = row("CLK-Q rise", "s2:CLK", 0.7, 0.1, driver);
+    auto other = row("RESET_B-Q fall", "s3:D", 3.0, 3.0, driver);
+
+    WorstByArc forward, backward;
+    for (const auto& each : {small, large, other})
+      forward.add(each);
+    for (const auto& each : {other, large, small})
+      backward.add(each);
+    for (const auto* worst : {&forward, &backward}) {
+      const auto* pick = worst->find(driver, "CLK-Q rise");
+      ASSERT_NE(pick, nullptr);
+      EXPECT_EQ(pick->delay()->sink, "s2:CLK");
+      EXPECT_EQ(pick->slew()->sink, "s1:CLK");
+      EXPECT_EQ(worst->find(driver, "RESET_B-Q fall")->delay()->sink, "s3:D");
+      EXPECT_EQ(worst->find(driver, "CLK-Q fall"), nullptr);
+    }
+  }
+}
+
+TEST(CeffComparison, TwoDriversNeverMixed) {
+  auto stageSmall = row("CLK-Q rise", "stage small", 0.2, 0.3, Driver::stage);
+  auto stageLarge = row("CLK-Q rise", "stage large", 0.4, 0.5, Driver::stage);
+  auto theveninLarge = row("CLK-Q rise", "thevenin large", 1.9, 1.6, Driver::thevenin);
+  auto theveninSmall = row("CLK-Q rise", "thevenin small", 0.1, 0.1, Driver::thevenin);
 
   WorstByArc forward, backward;
-  for (const auto& each : {small, large, other})
+  for (const auto& each : {stageSmall, stageLarge, theveninLarge, theveninSmall})
     forward.add(each);
-  for (const auto& each : {other, large, small})
+  for (const auto& each : {theveninSmall, theveninLarge, stageLarge, stageSmall})
     backward.add(each);
   for (const auto* worst : {&forward, &backward}) {
-    const auto* pick = worst->find("CLK-Q rise");
-    ASSERT_NE(pick, nullptr);
-    EXPECT_EQ(pick->delay()->sink, "s2:CLK");
-    EXPECT_EQ(pick->slew()->sink, "s1:CLK");
-    EXPECT_EQ(worst->find("RESET_B-Q fall")->delay()->sink, "s3:D");
-    EXPECT_EQ(worst->find("CLK-Q fall"), nullptr);
+    const auto* stage = worst->find(Driver::stage, "CLK-Q rise");
+    const auto* thevenin = worst->find(Driver::thevenin, "CLK-Q rise");
+    ASSERT_NE(stage, nullptr);
+    ASSERT_NE(thevenin, nullptr);
+    EXPECT_EQ(stage->delay()->sink, "stage large");
+    EXPECT_EQ(stage->slew()->sink, "stage large");
+    EXPECT_EQ(thevenin->delay()->sink, "thevenin large");
+    EXPECT_EQ(thevenin->slew()->sink, "thevenin large");
   }
+
+  WorstByArc onlyThevenin;
+  onlyThevenin.add(theveninLarge);
+  EXPECT_EQ(onlyThevenin.find(Driver::stage, "CLK-Q rise"), nullptr);
 }
 
 TEST(CeffComparison, TieKeepsTheFirst) {
   WorstByArc worst;
   worst.add(row("CLK-Q_N fall", "first", 0.5, 0.5));
   worst.add(row("CLK-Q_N fall", "second", 0.5, 0.5));
-  EXPECT_EQ(worst.find("CLK-Q_N fall")->delay()->sink, "first");
-  EXPECT_EQ(worst.find("CLK-Q_N fall")->slew()->sink, "first");
+  EXPECT_EQ(worst.find(Driver::stage, "CLK-Q_N fall")->delay()->sink, "first");
+  EXPECT_EQ(worst.find(Driver::stage, "CLK-Q_N fall")->slew()->sink, "first");
 }
 
 TEST(CeffComparison, FiguresKeepTheLightRowsApart) {
   auto ceffRow = row("CLK-Q rise", "s1:CLK", 0.4, 0.3);
   auto lightRow = row("CLK-Q rise", "s1:CLK", 2.0, 2.0);
   lightRow.key.otherLoad = OtherLoad::light;
-  auto result = figures({ceffRow, lightRow}, {}, OtherLoad::ceff);
+  auto result = figures({ceffRow, lightRow}, {}, OtherLoad::ceff, Driver::stage);
   EXPECT_EQ(result.sinks, 1u);
   EXPECT_DOUBLE_EQ(result.delay, 0.4);
   EXPECT_DOUBLE_EQ(result.slew, 0.3);
+}
+
+TEST(CeffComparison, FiguresKeepTheDriversApart) {
+  auto stageRow = row("CLK-Q rise", "s1:CLK", 0.4, 0.3, Driver::stage);
+  auto theveninRow = row("CLK-Q rise", "s1:CLK", 0.6, 1.6, Driver::thevenin);
+  for (const auto& rows : {std::vector<SinkRow>{stageRow, theveninRow}, std::vector<SinkRow>{theveninRow, stageRow}}) {
+    auto stage = figures(rows, {}, OtherLoad::ceff, Driver::stage);
+    auto thevenin = figures(rows, {}, OtherLoad::ceff, Driver::thevenin);
+    EXPECT_EQ(stage.sinks, 1u);
+    EXPECT_DOUBLE_EQ(stage.slew, 0.3);
+    EXPECT_DOUBLE_EQ(thevenin.delay, 0.6);
+    EXPECT_DOUBLE_EQ(thevenin.slew, 1.6);
+  }
 }
 
 // ngspice's output
@@ -154,6 +200,7 @@ TEST(CeffRun, ReadsEveryMeasure) {
   auto run = readRun(writeLog("whole.log", measureLines()), oneSink(), "whole");
   EXPECT_DOUBLE_EQ(run.supply, 1.2);
   EXPECT_DOUBLE_EQ(run.delay.at("o_q"), 2.370592e-10);
+  EXPECT_DOUBLE_EQ(run.slew.at("o_q"), 3.911224e-11);
   EXPECT_DOUBLE_EQ(run.delay.at("t_s1_reset_b"), 2.372413e-10);
   EXPECT_DOUBLE_EQ(run.slew.at("t_s1_reset_b"), 4.042935e-11);
   EXPECT_NO_THROW(checkStarts(run, oneSink(), true, "whole"));
@@ -163,6 +210,8 @@ TEST(CeffRun, ReadsEveryMeasure) {
 TEST(CeffRun, MissingMeasureFails) {
   auto path = writeLog("missing.log", measureLines("slew_t_s1_reset_b"));
   EXPECT_THROW(readRun(path, oneSink(), "missing"), SimulationError);
+  path = writeLog("missing_driver_slew.log", measureLines("slew_o_q"));
+  EXPECT_THROW(readRun(path, oneSink(), "missing driver slew"), SimulationError);
 }
 
 TEST(CeffRun, FailedMeasureFails) {
@@ -200,6 +249,48 @@ TEST(CeffReport, SinksMatchTheDeck) {
   EXPECT_THROW(matchSinks(report, chain), SimulationError);
   report.sinks.clear();
   EXPECT_THROW(matchSinks(report, chain), SimulationError);
+}
+
+ceff::DelayReport reportOf(const std::string& driver, double ceff, std::vector<std::string> pins) {
+  ceff::DelayReport report;
+  report.driver = driver;
+  report.sideState = driver == "stage" ? "CLK=1,D=0" : "-";
+  report.ceff = ceff;
+  report.inputSlew = 60e-12;
+  for (const auto& pin : pins)
+    report.sinks.push_back({pin, 500e-12, 300e-12});
+  return report;
+}
+
+TEST(CeffReport, PairFromOneIteration) {
+  auto stage = reportOf("stage", 41.5e-15, {"s1:D", "s2:CLK"});
+  auto thevenin = reportOf("thevenin", 41.5e-15, {"s2:CLK", "s1:D"});
+  EXPECT_NO_THROW(checkReportPair(stage, thevenin, "pair"));
+
+  auto other = thevenin;
+  other.ceff = std::nextafter(41.5e-15, 1.0);
+  EXPECT_THROW(checkReportPair(stage, other, "ceff"), SimulationError);
+  EXPECT_THROW(checkReportPair(other, stage, "ceff"), SimulationError);
+
+  other = thevenin;
+  other.sinks[0].pin = "s3:D";
+  EXPECT_THROW(checkReportPair(stage, other, "sinks"), SimulationError);
+  other = thevenin;
+  other.sinks.pop_back();
+  EXPECT_THROW(checkReportPair(stage, other, "one sink fewer"), SimulationError);
+  EXPECT_THROW(checkReportPair(other, stage, "one sink more"), SimulationError);
+  other = thevenin;
+  other.sinks.push_back(other.sinks.front());
+  EXPECT_THROW(checkReportPair(stage, other, "a sink twice"), SimulationError);
+
+  EXPECT_THROW(checkReportPair(thevenin, stage, "drivers swapped"), SimulationError);
+  EXPECT_THROW(checkReportPair(stage, stage, "two stage reports"), SimulationError);
+  other = thevenin;
+  other.sideState = "CLK=1,D=0";
+  EXPECT_THROW(checkReportPair(stage, other, "a Thevenin side state"), SimulationError);
+  other = thevenin;
+  other.inputSlew = 61e-12;
+  EXPECT_THROW(checkReportPair(stage, other, "input slew"), SimulationError);
 }
 
 TEST(CeffReport, DriverPinRenamedForQN) {
@@ -274,9 +365,7 @@ TEST(CeffDraw, UnitUniformUsesTheTopBits) {
 }
 
 // testbench text
-TEST(CeffDeck, FullTreeOfChain5a) {
-  auto chain = net("chain_5_a");
-  const auto& arc = arcClass("CLK-Q rise");
+DeckSetup textSetup() {
   DeckSetup setup;
   setup.corner = "tt";
   setup.header = "* models and cells";
@@ -284,8 +373,14 @@ TEST(CeffDeck, FullTreeOfChain5a) {
   setup.stepCeiling = 10e-12;
   setup.cellPorts = {"Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"};
   setup.templateFolder = root + "/decks";
-  DeckPoint point{0.2e-9, 7.5e-15, 7.5e-15, true, {}};
-  auto text = proofDeck(setup, chain, arc, driver(arc), point);
+  return setup;
+}
+
+TEST(CeffDeck, FullTreeOfChain5a) {
+  auto chain = net("chain_5_a");
+  const auto& arc = arcClass("CLK-Q rise");
+  DeckPoint point{0.2e-9, 7.5e-15, 7.5e-15, true, clockDeckState(arc)};
+  auto text = proofDeck(textSetup(), chain, arc, driver(arc), point);
 
   ASSERT_EQ(chain.sinks.size(), 1u);
   EXPECT_EQ(chain.sinks[0].node, "t_s1_reset_b");
@@ -297,7 +392,7 @@ TEST(CeffDeck, FullTreeOfChain5a) {
   EXPECT_NE(text.find("xdut o_q o_q_n CLK D RESET_B vdd_dut 0 sg13g2_dfrbp_1\n"), std::string::npos);
   EXPECT_NE(text.find("xnet o_q t_s1_reset_b chain_5_a\n"), std::string::npos);
   EXPECT_NE(text.find("cother o_q_n 0 7.5e-15\n"), std::string::npos);
-  EXPECT_NE(text.find(".param d_prep=0 d_measured={vdd}"), std::string::npos);
+  EXPECT_NE(text.find("* side state D=0>D=1\n.param d_prep=0 d_measured={vdd}\n"), std::string::npos);
   EXPECT_NE(text.find(".meas tran delay_t_s1_reset_b trig v(CLK) val={thin*vdd} rise=1 td={ta} "
                       "targ v(t_s1_reset_b) val={thout*vdd} rise=1 td={ta}"),
             std::string::npos);
@@ -305,35 +400,149 @@ TEST(CeffDeck, FullTreeOfChain5a) {
   EXPECT_NE(text.find(".meas tran slew_t_s1_reset_b trig v(t_s1_reset_b) val={first*vdd} rise=1 td={ta} "
                       "targ v(t_s1_reset_b) val={last*vdd} rise=1 td={ta}"),
             std::string::npos);
+  EXPECT_NE(text.find(".meas tran slew_o_q trig v(o_q) val={first*vdd} rise=1 td={ta} "
+                      "targ v(o_q) val={last*vdd} rise=1 td={ta}"),
+            std::string::npos);
   EXPECT_NE(text.find(".meas tran start_t_s1_reset_b find v(t_s1_reset_b) at={ta}"), std::string::npos);
   EXPECT_NE(text.find(".meas tran start_other find v(o_q_n) at={ta}"), std::string::npos);
   EXPECT_EQ(text.find("{{"), std::string::npos);
+  EXPECT_NO_THROW(checkDeckState(arc, text, "D=0>D=1", "chain_5_a"));
 
   point.fullTree = false;
-  auto lumped = proofDeck(setup, chain, arc, driver(arc), point);
+  auto lumped = proofDeck(textSetup(), chain, arc, driver(arc), point);
   EXPECT_NE(lumped.find("cload_o_q o_q 0 7.5e-15\n"), std::string::npos);
   EXPECT_EQ(lumped.find("xnet"), std::string::npos);
-  EXPECT_EQ(lumped.find("slew_"), std::string::npos);
+  EXPECT_EQ(lumped.find("slew_t_"), std::string::npos);
+  EXPECT_NE(lumped.find(".meas tran slew_o_q "), std::string::npos);
 }
 
 TEST(CeffDeck, ClearFallsOnTheSideState) {
   auto chain = net("chain_5_a");
   const auto& arc = arcClass("RESET_B-Q fall");
-  DeckSetup setup;
-  setup.header = "* models and cells";
-  setup.cellPorts = {"Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"};
-  setup.templateFolder = root + "/decks";
-  auto states = sideStates(arc);
-  ASSERT_EQ(states.size(), 4u);
-  DeckPoint point{0.2e-9, 7.5e-15, 7.5e-15, true, states[2]};
-  EXPECT_EQ(states[2].name, "clk1_d0");
-  auto text = proofDeck(setup, chain, arc, driver(arc), point);
-  EXPECT_NE(text.find(".param clock_side={vdd} d_side=0"), std::string::npos);
+  DeckPoint point{0.2e-9, 7.5e-15, 7.5e-15, true, parseSideState(arc, "CLK=1,D=0", "test")};
+  auto text = proofDeck(textSetup(), chain, arc, driver(arc), point);
+  EXPECT_NE(text.find("* side state CLK=1,D=0\n.param clock_side={vdd} d_side=0\n"), std::string::npos);
   EXPECT_NE(text.find("trig v(RESET_B) val={thin*vdd} fall=1 td={ta} targ v(t_s1_reset_b) val={thout*vdd} fall=1"),
             std::string::npos);
   char sinkLoad[96];
   std::snprintf(sinkLoad, sizeof sinkLoad, "t_s1_reset_b 0 %.10g\n", chain.sinks[0].fallCapacitance);
   EXPECT_NE(text.find(sinkLoad), std::string::npos);
+}
+
+// side states against the .stage file
+TEST(CeffSideState, NamesParsedAndRefused) {
+  const auto& clear = arcClass("RESET_B-Q fall");
+  const auto& clock = arcClass("CLK-Q_N rise");
+  auto state = parseSideState(clear, "CLK=0,D=1", "test");
+  EXPECT_TRUE(state.async);
+  EXPECT_FALSE(state.clock);
+  EXPECT_TRUE(state.data);
+  EXPECT_EQ(state.name(), "CLK=0,D=1");
+  state = parseSideState(clock, "D=1>D=0", "test");
+  EXPECT_TRUE(state.dataBefore);
+  EXPECT_FALSE(state.dataAt);
+  EXPECT_EQ(state.name(), "D=1>D=0");
+
+  for (const std::string garbled : {"-", "", "CLK=1", "CLK=2,D=0", "CLK=1,D=0,", "CLK=1,X=0", "D=0,CLK=1",
+                                    "CLK=1,D=01", "D=0>D=1"})
+    EXPECT_THROW(parseSideState(clear, garbled, "test"), SimulationError) << garbled;
+  for (const std::string garbled : {"-", "D=0", "D=0>D=2", "D=0>>D=1", "CLK=1,D=0", "Q=0>D=1"})
+    EXPECT_THROW(parseSideState(clock, garbled, "test"), SimulationError) << garbled;
+}
+
+TEST(CeffSideState, ClockDeckSetsTheStageFileState) {
+  auto file = stage::readStageFile(root + "/lib/tt/sg13g2_dfrbp_1.stage", cellName, "tt");
+  auto chain = net("chain_5_a");
+  for (const auto& arc : arcClasses()) {
+    if (arc.async())
+      continue;
+    const auto& waveforms = file.arc(arc.related, arc.output, arc.edgeName());
+    for (const auto& point : waveforms.points)
+      ASSERT_EQ(point.sideState, clockDeckState(arc).name()) << arc.label();
+
+    auto state = parseSideState(arc, waveforms.point(4, 7).sideState, arc.label());
+    auto text = proofDeck(textSetup(), chain, arc, driver(arc), {0.2e-9, 7.5e-15, 7.5e-15, true, state});
+    EXPECT_NO_THROW(checkDeckState(arc, text, state.name(), arc.label()));
+
+    // the opposite move would not give the output this edge
+    auto opposite = state;
+    std::swap(opposite.dataBefore, opposite.dataAt);
+    EXPECT_THROW(proofDeck(textSetup(), chain, arc, driver(arc), {0.2e-9, 7.5e-15, 7.5e-15, true, opposite}),
+                 SimulationError);
+    EXPECT_THROW(checkDeckState(arc, text, opposite.name(), arc.label()), SimulationError);
+  }
+}
+
+TEST(CeffSideState, AsyncDeckSetsTheStageFileState) {
+  auto file = stage::readStageFile(root + "/lib/tt/sg13g2_dfrbp_1.stage", cellName, "tt");
+  auto chain = net("chain_5_a");
+  for (const auto& label : {"RESET_B-Q fall", "RESET_B-Q_N rise"}) {
+    const auto& arc = arcClass(label);
+    const auto& waveforms = file.arc(arc.related, arc.output, arc.edgeName());
+    const stage::WaveformPoint* chosen = nullptr;
+    for (const auto& point : waveforms.points)
+      if (point.sideState != "CLK=1,D=0") {
+        chosen = &point;
+        break;
+      }
+    ASSERT_NE(chosen, nullptr) << label;
+
+    auto state = parseSideState(arc, chosen->sideState, label);
+    auto text = proofDeck(textSetup(), chain, arc, driver(arc), {0.2e-9, 7.5e-15, 7.5e-15, true, state});
+    std::string levels = std::string(".param clock_side=") + (state.clock ? "{vdd}" : "0") +
+                         " d_side=" + (state.data ? "{vdd}" : "0") + "\n";
+    EXPECT_NE(text.find("* side state " + chosen->sideState + "\n" + levels), std::string::npos) << text;
+    auto written = deckSideState(arc, text, label);
+    EXPECT_EQ(written.levels.name(), chosen->sideState);
+    EXPECT_EQ(written.comment, chosen->sideState);
+    EXPECT_NO_THROW(checkDeckState(arc, text, chosen->sideState, label));
+
+    // a file state other than the deck's
+    auto other = state;
+    other.data = !other.data;
+    EXPECT_THROW(checkDeckState(arc, text, other.name(), label), SimulationError);
+    other = state;
+    other.clock = !other.clock;
+    EXPECT_THROW(checkDeckState(arc, text, other.name(), label), SimulationError);
+  }
+}
+
+TEST(CeffSideState, DeckThatSetsAnotherStateIsRefused) {
+  const auto& arc = arcClass("RESET_B-Q_N rise");
+  auto text = proofDeck(textSetup(), net("chain_5_a"), arc, driver(arc),
+                        {0.2e-9, 7.5e-15, 7.5e-15, true, parseSideState(arc, "CLK=0,D=1", "test")});
+  ASSERT_NO_THROW(checkDeckState(arc, text, "CLK=0,D=1", "test"));
+  auto replaced = [&](const std::string& from, const std::string& to) {
+    auto copy = text;
+    auto at = copy.find(from);
+    EXPECT_NE(at, std::string::npos) << from;
+    return at == std::string::npos ? copy : copy.replace(at, from.size(), to);
+  };
+
+  // levels and comment each against the report
+  EXPECT_THROW(checkDeckState(arc, replaced("d_side={vdd}", "d_side=0"), "CLK=0,D=1", "levels"), SimulationError);
+  EXPECT_THROW(checkDeckState(arc, replaced("* side state CLK=0,D=1", "* side state CLK=1,D=1"), "CLK=0,D=1",
+                              "comment"),
+               SimulationError);
+  // levels the deck cannot read, or none
+  EXPECT_THROW(checkDeckState(arc, replaced("d_side={vdd}", "d_side=0.6"), "CLK=0,D=1", "half"), SimulationError);
+  EXPECT_THROW(checkDeckState(arc, replaced(" d_side={vdd}", ""), "CLK=0,D=1", "no d_side"), SimulationError);
+  EXPECT_THROW(checkDeckState(arc, replaced(".param clock_side=", "* .param clock_side="), "CLK=0,D=1", "no line"),
+               SimulationError);
+  EXPECT_THROW(checkDeckState(arc, replaced("* side state CLK=0,D=1\n", ""), "CLK=0,D=1", "no comment"),
+               SimulationError);
+  EXPECT_THROW(checkDeckState(arc, text + ".param clock_side=0 d_side={vdd}\n", "CLK=0,D=1", "two lines"),
+               SimulationError);
+  // a garbled report state
+  EXPECT_THROW(checkDeckState(arc, text, "CLK=0;D=1", "garbled"), SimulationError);
+  // a clock arc's deck read as a clear's
+  const auto& clock = arcClass("CLK-Q_N rise");
+  auto clockText = proofDeck(textSetup(), net("chain_5_a"), clock, driver(clock),
+                             {0.2e-9, 7.5e-15, 7.5e-15, true, clockDeckState(clock)});
+  EXPECT_THROW(checkDeckState(arc, clockText, "CLK=0,D=1", "kind"), SimulationError);
+  EXPECT_THROW(proofDeck(textSetup(), net("chain_5_a"), arc, driver(arc),
+                         {0.2e-9, 7.5e-15, 7.5e-15, true, clockDeckState(clock)}),
+               SimulationError);
 }
 
 // one short ngspice run of the full tree
@@ -350,7 +559,7 @@ TEST(CeffNgspice, Chain5aClockToQRise) {
   setup.stepCeiling = 10e-12;
   setup.cellPorts = charact::subcircuitPorts(kit.netlist, cellName);
   setup.templateFolder = root + "/decks";
-  DeckPoint point{0.15e-9, 6e-15, 6e-15, true, {}};
+  DeckPoint point{0.15e-9, 6e-15, 6e-15, true, clockDeckState(arc)};
 
   std::string folder = scratch + "/chain_5_a";
   charact::makeFolders(folder);
@@ -365,4 +574,6 @@ TEST(CeffNgspice, Chain5aClockToQRise) {
   EXPECT_LT(driverDelay, 1e-9);
   EXPECT_GT(sinkDelay, driverDelay);
   EXPECT_GT(run.slew.at("t_s1_reset_b"), 5e-12);
+  EXPECT_GT(run.slew.at("o_q"), 5e-12);
+  EXPECT_LE(run.slew.at("o_q"), run.slew.at("t_s1_reset_b"));
 }

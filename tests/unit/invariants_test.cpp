@@ -66,7 +66,7 @@ TEST(ListedMisses, NameCasesNodesAndChecks) {
     // scripts/ceff-report keeps its own rows exact; here they must name a figure, corner and arc,
     // and a playback row the driving instance's output of that arc
     static const std::regex ceffCheck(
-        "ceff-(thevenin-(delay|slew)|playback)-(tt|ss|ff)-(CLK|RESET_B)-(Q|Q_N)-(rise|fall)");
+        "ceff-((stage|thevenin)-(delay|slew)|playback)-(tt|ss|ff)-(CLK|RESET_B)-(Q|Q_N)-(rise|fall)");
     std::smatch parts;
     if (check.rfind("ceff-", 0) == 0)
       ASSERT_TRUE(std::regex_match(check, parts, ceffCheck)) << key << ": no such check";

@@ -138,7 +138,9 @@ ubtau rebuilds a point's waveform as a cubic through the kept levels with the sl
 
 ## Effective capacitance and sink timing
 
-`ubtau delay NET.spef --lib LIB --arc CLK-Q --edge rise --slew S` times one driver arc of the cell that drives the net (the arc's output must be the net's driver pin) at the input slew S, in the Liberty's time unit. It writes the pi, Ceff, the cell's delay and slew from the tables at Ceff, the driver resistance and ramp, then one CSV row per load pin with its delay from the input's 50% point to the pin's 50% point and its 20-80 slew, all in the Liberty's units (named in the report's first lines). A refusal writes nothing.
+`ubtau delay NET.spef --lib LIB --arc CLK-Q --edge rise --slew S [--driver stage|thevenin]` times one driver arc of the cell that drives the net (the arc's output must be the net's driver pin) at the input slew S, in the Liberty's time unit. It writes the pi, Ceff, the cell's delay and slew from the tables at Ceff, the driver resistance and ramp, the driver that timed the tree, the driver pin's delay and 20-80 slew on that run, then one CSV row per load pin with its delay from the input's 50% point to the pin's 50% point and its 20-80 slew, all in the Liberty's units (named in the report's first lines). A refusal writes nothing. The driver pin's delay is the cell delay that the SDF will carry, and a sink's time less it is the interconnect delay.
+
+Ceff always comes from the Thevenin driver below. The tree is then timed through the characterised output stage (`--driver stage`, the default) or through the same ramp behind Rd (`--driver thevenin`, kept as the baseline).
 
 The driver follows Dartu, Menezes and Pileggi ("Performance computation for precharacterized CMOS gates with RC loads"): a saturated ramp behind a resistance Rd. The tree carries the wire and every load pin's `rise_capacitance` or `fall_capacitance` (by the output's edge), and its pi comes from the first three admittance moments as in `ubtau reduce`.
 
@@ -155,13 +157,29 @@ The waveforms of the ramp into a lumped capacitor or a pi come in closed form fr
 
 Each load is taken at its own 50% point because the pi's pin, shielded by its resistance, crosses later than the lumped Ceff under the same source. Matching the charge at the lumped waveform's 50% time left Ceff short, and the cell driving that Ceff crossed 50% up to 15% before the cell driving the tree (design review row 31).
 
-On the heavy nets this driver still gives slews that are too short. The ramp behind a fixed resistance does not have the waveform of a real output stage, so the slew is already short at the driver pin, and near sinks miss as well as far ones (every sink of unbalanced_200_b on CLK to Q rise at ff). `reports/ceff.md` gives the figures on the development nets (every delay and playback within the limit, the slews of the rising arcs at every corner and of all arcs at ff past it), and the arc classes that miss stand in `signoff/pending`.
+### Sinks through the output stage
+
+With `--driver stage` the internal node's waveform is taken from `CELL.stage` beside the driver's Liberty (or `--stage FILE`), interpolated at the input slew and Ceff. The file's corner is the Liberty's folder name unless `--corner` is given, and its supply and temperature must be the Liberty's nominal ones. The stage then drives the driver pin with
+
+    I(Vgate(t), V) - (Cd + Cgd) dV/dt + Cgd dVgate/dt
+
+where I is the DC current table and Cd and Cgd are the pin-to-ground and gate-to-pin capacitances at (Vgate, V). The tree below the pin is linear, so each step of the transient solver eliminates it to the root, which leaves one equation in the pin's voltage. That equation is solved by Newton's method inside a bracket, with bisection when a Newton step leaves it, to 1e-10 of the supply. A root that needs more than 60 iterations, or a pin that leaves the current table, fails the run with its time and values. The step control and the crossing search are the solver's own, with the pin counted as a node. The levels are shares of the supply. The report names the side state of the grid point that weighs most at (slew, Ceff), because that is the state a proof deck must set (design review row 35).
+
+The hand check is a stage that is a resistor from a source at vdd - Vgate, against the linear solver with that resistor and a step (`StageDrive.ResistorToTheRailTimesLikeAStepBehindIt`, within 1e-4). The gate holds at its 99.99% level after its last knot, so with a rail-to-rail gate the sink came out 1.2e-4 late in delay and 2.7e-4 in slew; the test sets the gate's swing so that its last level is the rail.
+
+### The Thevenin baseline
+
+The ramp behind Rd gives slews that are too short on the heavy nets. A ramp behind a fixed resistance does not have the waveform of a real output stage, so the slew is already short at the driver pin, and near sinks miss as well as far ones (every sink of unbalanced_200_b on CLK to Q rise at ff). It also takes its slew from the Liberty, which keeps the slowest slew of any side state, while the proof deck runs the state whose delay was kept. On chain_5_c, RESET_B to Q_N rise, that state (CLK=1,D=1 at tt) gives a 57.1 ps sink slew against 70.5 ps from the ramp, an error ratio of 4.7. The output stage carries the delay's own state, so it follows the deck there.
 
 ### Against the transistor-level cell
 
-`benches/ceff` (the `ceff_bench` program) runs, for every net it is given and every arc class of sg13g2_dfrbp_1 that ends in an output (CLK to Q and to Q_N, rise and fall, RESET_B to Q clear and to Q_N preset), one input slew drawn off the grid from a fixed seed. ngspice runs the kit's netlist of the cell driving the full tree, each sink loaded by its pin capacitance from our Liberty and the other output by a capacitor equal to the arc's Ceff (the tables load both outputs alike). ubtau times the same sinks with `ubtau delay`. Every sink's delay and 20-80 slew are compared, and so is the playback: the cell driving the lumped Ceff against the cell driving the full tree, by the 50% delay at the driver pin. The error ratio is |ubtau - ngspice| over 5% of the ngspice value or 2 ps, whichever is larger. The bench prints `delay_error_ratio`, `slew_error_ratio`, `playback_error_ratio` and `sinks_compared`.
+`benches/ceff` (the `ceff_bench` program) runs, for every net it is given and every arc class of sg13g2_dfrbp_1 that ends in an output (CLK to Q and to Q_N, rise and fall, RESET_B to Q clear and to Q_N preset), one input slew drawn off the grid from a fixed seed. ubtau times the sinks twice, with `ubtau delay --driver stage` and `--driver thevenin`, and both reports must carry the same Ceff. ngspice runs the kit's netlist of the cell driving the full tree, each sink loaded by its pin capacitance from our Liberty and the other output by a capacitor equal to the arc's Ceff (the tables load both outputs alike). The deck sets the side state that the stage report names (CLK and D while RESET_B falls, or D before and at the clock edge), and the deck is read back and refused when its levels differ from that state. Every node must start within 0.1% of the supply of its rail at the measured edge. Every sink's delay and 20-80 slew are compared for both drivers, and so are the driver pin and the playback: the cell driving the lumped Ceff against the cell driving the full tree, by the 50% delay at the driver pin. The error ratio is |ubtau - ngspice| over 5% of the ngspice value or 2 ps, whichever is larger. The bench prints `delay_error_ratio` and `slew_error_ratio` of the stage driver, `thevenin_delay_error_ratio` and `thevenin_slew_error_ratio`, `playback_error_ratio` and `sinks_compared`.
 
-`scripts/ceff-report` runs it on the development nets at tt, ss and ff and writes `reports/ceff.md`. `make ceff-report` does the same. The unseen nets of `tests/cases/unseen/` are not read by it.
+`scripts/ceff-report` runs it at tt, ss and ff on the nine 200-node development nets and on chain_5_c, star_5_c and unbalanced_5_c, and writes `reports/ceff.md`. `make ceff-report` does the same. The unseen nets of `tests/cases/unseen/` are not read by it. With the stage driver every sink is within 0.2 of the limit (1% error) at every corner; the Thevenin baseline misses in slew on 12 of the 18 arc classes and corners, which stand in `signoff/pending`.
+
+### Playback of the stage
+
+Neither OpenSTA nor Yosys reads the `.stage` file, so `benches/stage` (the `stage_playback` program, ctest `stage_playback_tt`, `_ss` and `_ff`) plays it back. For every arc class it takes chain_200_b at the middle slew index and the lightest development net (chain_5_c) at the first, runs `ubtau delay --driver stage`, rebuilds the gate waveform at the report's slew and Ceff, and has ngspice drive the same tree with the kit's two devices of the pin, their gate a PWL of that waveform (20 samples a knot interval). Every sink and the driver pin must agree within 0.5% or 0.1 ps in delay and slew. A miss must stand in `signoff/pending` as `misses:NET/PIN/stage-playback-FIGURE-CORNER-ARC-EDGE`; none does.
 
 ## Layout
 
@@ -174,7 +192,7 @@ On the heavy nets this driver still gives slews that are too short. The ramp beh
 | `src/moments` | moments, central moments and bounds, and a dense second method for the tests |
 | `src/pi` | the pi model from y1..y3 and the load pin capacitances from Liberty |
 | `src/sim` | the SPICE subset reader, the RC tree and its elimination, the transient run and its crossings |
-| `src/ceff` | the driver arc's tables, the ramp behind Rd in closed form, its fit, the Ceff iteration, sink timing and the `ubtau delay` report |
+| `src/ceff` | the driver arc's tables, the ramp behind Rd in closed form, its fit, the Ceff iteration, sink timing behind the ramp or through the output stage, and the `ubtau delay` report |
 | `src/cases`, `src/invariants` | the net generator, truth decks and netlists, the truth runs and invariant checks |
 | `app/` | the `ubtau` command |
 | `cells/`, `decks/` | Liberty templates and SPICE deck templates |
