@@ -10,6 +10,7 @@
 #include "charact/deck.h"
 #include "charact/ngspice.h"
 #include "proof_deck.h"
+#include "solver/comparison.h"
 
 namespace ubtau::stagebench {
 
@@ -17,8 +18,6 @@ namespace {
 
 using charact::SimulationError;
 
-constexpr double relativeLimit = 0.005;
-constexpr double absoluteFloor = 0.1e-12;  // s
 constexpr double pointTolerance = 1e-5;
 
 std::string number(double value) {
@@ -37,14 +36,10 @@ const char* const figures[] = {"delay", "slew"};
 
 // Limit
 
-double playbackLimit(double ngspice) {
-  return std::max(relativeLimit * std::fabs(ngspice), absoluteFloor);
-}
-
 double playbackRatio(double ubtau, double ngspice) {
   if (!std::isfinite(ubtau) || !std::isfinite(ngspice))
     throw std::invalid_argument("no error ratio of " + number(ubtau) + " s against " + number(ngspice) + " s");
-  return std::fabs(ubtau - ngspice) / playbackLimit(ngspice);
+  return bench::errorRatio(ubtau, ngspice);
 }
 
 double PlaybackRow::ratio(const std::string& figure) const {

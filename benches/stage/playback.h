@@ -13,11 +13,8 @@
 
 namespace ubtau::stagebench {
 
-// max(0.5% of the ngspice value, 0.1 ps)
-double playbackLimit(double ngspice);
-
-// |ubtau - ngspice| over the limit, 1 at the limit; a value that is not
-// finite is refused
+// |ubtau - ngspice| over 0.5% of the ngspice value or 0.1 ps, whichever is
+// larger (the solver bench's own ratio); a value that is not finite is refused
 double playbackRatio(double ubtau, double ngspice);
 
 // One pin of one run: a sink, or the driver pin on the same tree run

@@ -92,14 +92,10 @@ void capacitorSlopes(const Network& network, const std::vector<double>& inverseC
 
 }  // namespace
 
-void Transient::solveStep(double t, double h, bool euler) {
-  if (drive_) {
-    solveRoot(t, h, euler);
-    return;
-  }
-  int count = network_.size();
+// Companion conductances and currents of the capacitors below the root
+void Transient::fillStep(double h, bool euler) {
   double inverse = 1.0 / h;
-  for (int i = 1; i < count; ++i) {
+  for (int i = 1; i < network_.size(); ++i) {
     double c = network_.capacitance[i];
     if (euler) {
       diagonal_[i] = c * inverse;
@@ -111,6 +107,14 @@ void Transient::solveStep(double t, double h, bool euler) {
   }
   diagonal_[0] = 0;
   rhs_[0] = 0;
+}
+
+void Transient::solveStep(double t, double h, bool euler) {
+  if (drive_) {
+    solveRoot(t, h, euler);
+    return;
+  }
+  fillStep(h, euler);
   nextVoltage_[0] = network_.input.at(t + h);
   solver_.solve(diagonal_, rhs_, nextVoltage_);
 
@@ -164,20 +168,8 @@ double Transient::rootVoltage(double time, double rate, double past, double old,
 }
 
 void Transient::solveRoot(double t, double h, bool euler) {
-  int count = network_.size();
+  fillStep(h, euler);
   double inverse = 1.0 / h;
-  for (int i = 1; i < count; ++i) {
-    double c = network_.capacitance[i];
-    if (euler) {
-      diagonal_[i] = c * inverse;
-      rhs_[i] = diagonal_[i] * voltage_[i];
-    } else {
-      diagonal_[i] = 2 * c * inverse;
-      rhs_[i] = diagonal_[i] * voltage_[i] + c * slope_[i];
-    }
-  }
-  diagonal_[0] = 0;
-  rhs_[0] = 0;
   auto load = solver_.reduce(diagonal_, rhs_);
 
   double rate = euler ? inverse : 2 * inverse;

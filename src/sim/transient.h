@@ -87,6 +87,7 @@ class Transient {
  private:
   double stepError(double h, bool euler) const;
   double firstStepError(double t, double h);
+  void fillStep(double h, bool euler);
   void solveStep(double t, double h, bool euler);
   void solveRoot(double t, double h, bool euler);
   void allocate();

@@ -9,6 +9,7 @@
 #include "ceff/ramp_response.h"
 #include "ceff/sink_timing.h"
 #include "liberty/liberty.h"
+#include "sample_trees.h"
 
 using namespace ubtau;
 using ceff::Edge;
@@ -52,16 +53,6 @@ ceff::DriverArc linearArc(Edge edge, double resistance, double slewBase, double 
 }
 
 // The driver pin with its capacitor and one sink behind a resistor
-rctree::RcTree oneSink(double near, double resistance, double far) {
-  rctree::RcTree tree;
-  tree.net = "hand";
-  tree.name = {"drv:Q", "s1:D"};
-  tree.parent = {-1, 0};
-  tree.resistance = {0, resistance};
-  tree.capacitance = {near, far};
-  tree.pins = {{"drv:Q", "cell", true, false, 0}, {"s1:D", "cell", false, false, 1}};
-  return tree;
-}
 
 }  // namespace
 
@@ -280,7 +271,7 @@ TEST(DriverArc, SharesFollowTheOutputsDirection) {
 // Sinks through the tree
 
 TEST(SinkTiming, OneSinkBehindBothResistancesMatchesTheClosedForm) {
-  auto tree = oneSink(0, 1000, 100 * femto);
+  auto tree = samples::oneSink(0, 1000, 100 * femto);
 
   ceff::RampFit driver{2000, 40 * pico, 80 * pico, false};
   ceff::RampResponse closed({3000, 80 * pico}, {100 * femto, 0, 0});
@@ -297,7 +288,7 @@ TEST(SinkTiming, OneSinkBehindBothResistancesMatchesTheClosedForm) {
 }
 
 TEST(SinkTiming, AStepDriverTimesLikeTheClosedForm) {
-  auto tree = oneSink(0, 1000, 100 * femto);
+  auto tree = samples::oneSink(0, 1000, 100 * femto);
   ceff::RampFit step{2000, -10 * pico, 0, true};
   auto sinks = ceff::timeSinks(tree, step, Edge::rise).sinks;
   double tau = 3000 * 100 * femto;
@@ -396,7 +387,7 @@ TEST(RampResponse, PiMatchesTheTransientSolver) {
   ceff::RampResponse closed({rd, length}, pi);
 
   // a one-sink tree: the pin with the near capacitor, the far one behind R
-  auto tree = oneSink(pi.near, pi.resistance, pi.far);
+  auto tree = samples::oneSink(pi.near, pi.resistance, pi.far);
   ceff::RampFit driver{rd, start, length, false};
   auto sinks = ceff::timeSinks(tree, driver, Edge::rise).sinks;
 

@@ -1,4 +1,4 @@
-// RC trees and a relative comparison shared by the moment tests
+// RC trees and a relative comparison shared by the moment and sink timing tests
 #pragma once
 
 #include <gtest/gtest.h>
@@ -12,6 +12,18 @@
 #include "rctree/rctree.h"
 
 namespace ubtau::samples {
+
+// A driver pin and one sink behind a resistor, with a pin each
+inline rctree::RcTree oneSink(double near, double resistance, double far) {
+  rctree::RcTree tree;
+  tree.net = "hand";
+  tree.name = {"drv:Q", "s1:D"};
+  tree.parent = {-1, 0};
+  tree.resistance = {0, resistance};
+  tree.capacitance = {near, far};
+  tree.pins = {{"drv:Q", "cell", true, false, 0}, {"s1:D", "cell", false, false, 1}};
+  return tree;
+}
 
 inline rctree::RcTree rootOnly(double capacitance = 0) {
   rctree::RcTree tree;

@@ -4,6 +4,7 @@
 #include <string>
 
 #include "ceff/sink_timing.h"
+#include "sample_trees.h"
 #include "sim/network.h"
 #include "sim/transient.h"
 #include "stage/stage_model.h"
@@ -16,16 +17,6 @@ namespace {
 constexpr double pico = 1e-12, femto = 1e-15;
 constexpr double vdd = 1.2;
 
-rctree::RcTree hand(double near, double resistance, double far) {
-  rctree::RcTree tree;
-  tree.net = "hand";
-  tree.name = {"drv:Q", "s1:D"};
-  tree.parent = {-1, 0};
-  tree.resistance = {0, resistance};
-  tree.capacitance = {near, far};
-  tree.pins = {{"drv:Q", "cell", true, false, 0}, {"s1:D", "cell", false, false, 1}};
-  return tree;
-}
 
 stage::VoltageTable constant(const std::string& what, double value) {
   stage::VoltageTable table;
@@ -66,7 +57,7 @@ stage::GateWaveform gateStep(double at, bool rises) {
 
 TEST(StageDrive, ResistorToTheRailTimesLikeAStepBehindIt) {
   double resistance = 2000, at = 40 * pico;
-  auto tree = hand(20 * femto, 1000, 100 * femto);
+  auto tree = samples::oneSink(20 * femto, 1000, 100 * femto);
   auto model = resistorStage(resistance);
   for (Edge edge : {Edge::rise, Edge::fall}) {
     auto gate = gateStep(at, edge == Edge::fall);
@@ -93,14 +84,16 @@ TEST(StageDrive, DrainCapacitanceLoadsTheRootLikeTheTreesOwn) {
   auto model = resistorStage(resistance);
   model.drainCapacitance = constant("Q drain capacitance", 30 * femto);
   auto gate = gateStep(at, true);
-  auto staged = ceff::timeSinksThroughStage(hand(20 * femto, 800, 60 * femto), model, gate, vdd, Edge::fall);
-  auto linear = ceff::timeSinks(hand(50 * femto, 800, 60 * femto), ceff::RampFit{resistance, at, 0, false}, Edge::fall);
+  auto tree = samples::oneSink(20 * femto, 800, 60 * femto);
+  auto staged = ceff::timeSinksThroughStage(tree, model, gate, vdd, Edge::fall);
+  auto lumped = samples::oneSink(50 * femto, 800, 60 * femto);
+  auto linear = ceff::timeSinks(lumped, ceff::RampFit{resistance, at, 0, false}, Edge::fall);
   EXPECT_NEAR(staged.sinks[0].delay, linear.sinks[0].delay, 1e-4 * linear.sinks[0].delay);
   EXPECT_NEAR(staged.sinks[0].slew, linear.sinks[0].slew, 1e-4 * linear.sinks[0].slew);
 
   // without it the sink comes far earlier, so the test can see the capacitance
   model.drainCapacitance = constant("Q drain capacitance", 0);
-  auto bare = ceff::timeSinksThroughStage(hand(20 * femto, 800, 60 * femto), model, gate, vdd, Edge::fall);
+  auto bare = ceff::timeSinksThroughStage(tree, model, gate, vdd, Edge::fall);
   EXPECT_LT(bare.sinks[0].delay, 0.9 * staged.sinks[0].delay);
 }
 
@@ -134,7 +127,7 @@ TEST(StageDrive, GateCouplingSharesItsChargeWithThePin) {
 // Refusals
 
 TEST(StageDrive, ARootShortOfItsNewtonCountFailsWithItsValues) {
-  auto tree = hand(20 * femto, 1000, 100 * femto);
+  auto tree = samples::oneSink(20 * femto, 1000, 100 * femto);
   auto model = resistorStage(2000);
   model.drainCapacitance.what = "Q drain capacitance";
   auto gate = gateStep(40 * pico, false);
@@ -159,13 +152,13 @@ TEST(StageDrive, ARootShortOfItsNewtonCountFailsWithItsValues) {
 }
 
 TEST(StageDrive, APinThatLeavesTheCurrentTableFails) {
-  auto tree = hand(20 * femto, 1000, 100 * femto);
+  auto tree = samples::oneSink(20 * femto, 1000, 100 * femto);
   auto model = resistorStage(2000, 0.6);
   EXPECT_THROW(ceff::timeSinksThroughStage(tree, model, gateStep(40 * pico, false), vdd, Edge::rise), sim::RootError);
 }
 
 TEST(StageDrive, AGateThatMovesWithTheOutputIsRefused) {
-  auto tree = hand(20 * femto, 1000, 100 * femto);
+  auto tree = samples::oneSink(20 * femto, 1000, 100 * femto);
   auto model = resistorStage(2000);
   EXPECT_THROW(ceff::timeSinksThroughStage(tree, model, gateStep(40 * pico, true), vdd, Edge::rise),
                std::invalid_argument);
