@@ -419,7 +419,8 @@ land with the sink timing through the stage, and rows 43 and 44 were found while
      - None yet. The file keeps one waveform a point, the one whose delay the table kept. Keeping every
        state's waveform, or taking the arc's states from one region, would change the file or the
        rule of row 35, so the case stands in ``signoff/pending`` as a ``misses:`` row with its
-       values until the sink timing through the stage shows how much of it reaches a sink.
+       values. The sink timing through the stage does not settle it yet: the lightest development
+       net has a Ceff of about 9 fF, so no development run lands in that grid cell.
      - ``stage_replay`` in the middle of two grid cells of every arc at every corner, with a limit of
        1.5% (the table interpolation's share of the budget); its misses must stand in
        ``signoff/pending`` and its listed rows must still miss (``StageBetween`` tests).

@@ -134,7 +134,7 @@ Every output of these cells is driven by a plain inverter: two devices whose dra
 
 ubtau rebuilds a point's waveform as a cubic through the kept levels with the slopes of a natural spline, limited so that it never turns back or passes a level (Fritsch and Carlson), and interpolates the crossing times bilinearly in input slew and load. Each point's waveform comes from the side state whose delay the table kept, and that state is written beside it (`CLK=1,D=0` for a clear, `D=0>D=1` for the data before a clock edge and at it): the clear and preset arcs can keep their delay and their slew from different states. A missing crossing fails the point and the cell. The file states its units (ps, V, uA, fF) and number format (`%.7g`), names the kit's device lines, and is refused by its reader, with file and line, when a line is garbled or missing, a unit is unknown, or it belongs to another cell or corner.
 
-`stage_replay` (in `benches/stage`) checks a stored point against the run it came from. It runs the point's transient again in the stored side state, records the internal node, and drives the kit's two devices into the point's load once from that raw waveform and once from the waveform rebuilt from the file as ubtau uses it. Delay and slew at the pin must agree within 0.5% at three grid points of every arc (the first, (3, 8) and the last). A wrong side state shows here, where a playback of ubtau's own waveform would not. A lost tail shows less well, because into a lumped load the last percent of the gate moves the pin little: with every time past 98% pulled in to 0.1 ps after the one before, only CLK to Q_N fall at (3, 8) and (9, 9) went past 0.5% at tt (one-off run on an edited copy of the tt file, not kept). The resistive nets of the sink timing are the stronger test of the tail. The middle of two grid cells, where the crossing times are interpolated, is replayed the same way against the slowest of the cell corners' side states, with a limit of 1.5% (the table interpolation's share of the error budget); a miss there must stand in `signoff/pending` as a `misses:` row. The ctest entries `stage_replay_tt`, `_ss` and `_ff` run it on the committed files, and `make stage-report` writes `reports/stage.md`.
+`stage_replay` (in `benches/stage`) checks a stored point against the run it came from. It runs the point's transient again in the stored side state, records the internal node, and drives the kit's two devices into the point's load once from that raw waveform and once from the waveform rebuilt from the file as ubtau uses it. Delay and slew at the pin must agree within 0.5% at three grid points of every arc (the first, (3, 8) and the last). A wrong side state shows here, where a playback of ubtau's own waveform would not. A lost tail shows less well, because into a lumped load the last percent of the gate moves the pin little: with every time past 98% pulled in to 0.1 ps after the one before, only CLK to Q_N fall at (3, 8) and (9, 9) went past 0.5% at tt (one-off run on an edited copy of the tt file, not kept). Through the stage on the three 200-node chains the same copy moves the far sinks by up to 0.9% in delay (CLK to Q_N fall at tt, one-off `ubtau delay` runs against the development run's ngspice figures, not kept), which the sink timing sees but which is well inside its 5% limit. The middle of two grid cells, where the crossing times are interpolated, is replayed the same way against the slowest of the cell corners' side states, with a limit of 1.5% (the table interpolation's share of the error budget); a miss there must stand in `signoff/pending` as a `misses:` row. The ctest entries `stage_replay_tt`, `_ss` and `_ff` run it on the committed files, and `make stage-report` writes `reports/stage.md`.
 
 ## Effective capacitance and sink timing
 
