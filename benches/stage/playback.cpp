@@ -76,15 +76,8 @@ std::string playbackKey(const std::string& corner, const PlaybackRow& row, const
 }
 
 std::set<std::string> listedPlayback(const std::string& pendingPath, const std::string& corner) {
-  std::ifstream in(pendingPath);
-  if (!in)
-    throw std::runtime_error(pendingPath + ": cannot read the pending list");
   std::set<std::string> keys;
-  std::string line, key;
-  while (std::getline(in, line)) {
-    std::istringstream words(line);
-    if (!(words >> key) || key.rfind("misses:", 0) != 0)
-      continue;
+  for (const auto& key : missKeys(pendingPath)) {
     auto check = key.find("/stage-playback-");
     if (check == std::string::npos)
       continue;
@@ -99,22 +92,11 @@ std::set<std::string> listedPlayback(const std::string& pendingPath, const std::
 
 PlaybackVerdict judgePlayback(const std::vector<PlaybackRow>& rows, const std::set<std::string>& listed,
                               const std::string& corner) {
-  PlaybackVerdict verdict;
-  std::set<std::string> seen;
+  std::vector<std::pair<std::string, bool>> runKeys;
   for (const auto& row : rows)
-    for (const char* figure : figures) {
-      auto key = playbackKey(corner, row, figure);
-      seen.insert(key);
-      bool isListed = listed.count(key) > 0;
-      if (row.ratio(figure) > 1)
-        (isListed ? verdict.listed : verdict.unlisted).push_back(key);
-      else if (isListed)
-        verdict.stale.push_back(key);
-    }
-  for (const auto& key : listed)
-    if (!seen.count(key))
-      verdict.stale.push_back(key);
-  return verdict;
+    for (const char* figure : figures)
+      runKeys.emplace_back(playbackKey(corner, row, figure), row.ratio(figure) > 1);
+  return judgeMisses(runKeys, listed);
 }
 
 // Nets

@@ -8,6 +8,7 @@
 #include <vector>
 
 #include "cases/cases.h"
+#include "replay.h"
 #include "ceff/delay_report.h"
 #include "stage/stage_model.h"
 
@@ -47,12 +48,7 @@ WorstPlayback worstPlayback(const std::vector<PlaybackRow>& rows, const std::str
 std::string playbackKey(const std::string& corner, const PlaybackRow& row, const std::string& figure);
 // The listed keys of one corner; an unreadable list is an error
 std::set<std::string> listedPlayback(const std::string& pendingPath, const std::string& corner);
-struct PlaybackVerdict {
-  std::vector<std::string> unlisted;  // past the limit and not listed
-  std::vector<std::string> listed;    // past the limit and listed
-  std::vector<std::string> stale;     // listed but within the limit or not run
-  bool holds() const { return unlisted.empty() && stale.empty(); }
-};
+using PlaybackVerdict = MissVerdict;
 PlaybackVerdict judgePlayback(const std::vector<PlaybackRow>& rows, const std::set<std::string>& listed,
                               const std::string& corner);
 

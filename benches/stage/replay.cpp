@@ -50,17 +50,43 @@ std::string betweenKey(const std::string& cell, const std::string& corner, const
          corner;
 }
 
-std::set<std::string> listedBetween(const std::string& pendingPath, const std::string& cell,
-                                    const std::string& corner) {
+std::vector<std::string> missKeys(const std::string& pendingPath) {
   std::ifstream in(pendingPath);
   if (!in)
     throw std::runtime_error(pendingPath + ": cannot read the pending list");
-  std::set<std::string> keys;
+  std::vector<std::string> keys;
   std::string line, key;
-  std::string prefix = "misses:" + cell + "/", suffix = "-" + corner;
   while (std::getline(in, line)) {
     std::istringstream words(line);
-    if (!(words >> key) || key.rfind(prefix, 0) != 0)
+    if (words >> key && key.rfind("misses:", 0) == 0)
+      keys.push_back(key);
+  }
+  return keys;
+}
+
+MissVerdict judgeMisses(const std::vector<std::pair<std::string, bool>>& runKeys, const std::set<std::string>& listed) {
+  MissVerdict verdict;
+  std::set<std::string> seen;
+  for (const auto& [key, past] : runKeys) {
+    seen.insert(key);
+    bool isListed = listed.count(key) > 0;
+    if (past)
+      (isListed ? verdict.listed : verdict.unlisted).push_back(key);
+    else if (isListed)
+      verdict.stale.push_back(key);
+  }
+  for (const auto& key : listed)
+    if (!seen.count(key))
+      verdict.stale.push_back(key);
+  return verdict;
+}
+
+std::set<std::string> listedBetween(const std::string& pendingPath, const std::string& cell,
+                                    const std::string& corner) {
+  std::set<std::string> keys;
+  std::string prefix = "misses:" + cell + "/", suffix = "-" + corner;
+  for (const auto& key : missKeys(pendingPath)) {
+    if (key.rfind(prefix, 0) != 0)
       continue;
     auto check = key.substr(key.rfind('/') + 1);
     if (check.rfind("stage-between-", 0) == 0 && check.size() > suffix.size() &&
@@ -72,23 +98,12 @@ std::set<std::string> listedBetween(const std::string& pendingPath, const std::s
 
 BetweenVerdict judgeBetween(const std::vector<ReplayRow>& rows, double limit, const std::set<std::string>& listed,
                             const std::string& cell, const std::string& corner) {
-  BetweenVerdict verdict;
-  std::set<std::string> seen;
+  std::vector<std::pair<std::string, bool>> runKeys;
   for (const auto& row : rows)
     for (auto [figure, error] : {std::pair<const char*, double>{"delay", row.delayError()},
-                                 {"slew", row.slewError()}}) {
-      auto key = betweenKey(cell, corner, row, figure);
-      seen.insert(key);
-      bool isListed = listed.count(key) > 0;
-      if (error > limit)
-        (isListed ? verdict.listed : verdict.unlisted).push_back(key);
-      else if (isListed)
-        verdict.stale.push_back(key);
-    }
-  for (const auto& key : listed)
-    if (!seen.count(key))
-      verdict.stale.push_back(key);
-  return verdict;
+                                 {"slew", row.slewError()}})
+      runKeys.emplace_back(betweenKey(cell, corner, row, figure), error > limit);
+  return judgeMisses(runKeys, listed);
 }
 
 std::string pwlLines(const std::vector<std::pair<double, double>>& points, double shift) {

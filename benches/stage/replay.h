@@ -45,12 +45,20 @@ std::string betweenKey(const std::string& cell, const std::string& corner, const
 // The listed keys of one cell and corner; an unreadable list is an error
 std::set<std::string> listedBetween(const std::string& pendingPath, const std::string& cell,
                                     const std::string& corner);
-struct BetweenVerdict {
+// Every misses: key of a pending list; an unreadable list is an error
+std::vector<std::string> missKeys(const std::string& pendingPath);
+
+// Each run key, with whether it is past its limit, against the listed keys.
+// A listed key that is within its limit or was not run is stale.
+struct MissVerdict {
   std::vector<std::string> unlisted;  // past the limit and not listed
   std::vector<std::string> listed;    // past the limit and listed
-  std::vector<std::string> stale;     // listed but within the limit
+  std::vector<std::string> stale;     // listed but within the limit or not run
   bool holds() const { return unlisted.empty() && stale.empty(); }
 };
+MissVerdict judgeMisses(const std::vector<std::pair<std::string, bool>>& runKeys, const std::set<std::string>& listed);
+
+using BetweenVerdict = MissVerdict;
 BetweenVerdict judgeBetween(const std::vector<ReplayRow>& rows, double limit, const std::set<std::string>& listed,
                             const std::string& cell, const std::string& corner);
 
