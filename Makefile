@@ -3,7 +3,7 @@ JOBS ?= 2
 CELL ?= sg13g2_dfrbp_1
 CORNER ?= tt
 
-.PHONY: run test setup build library ceff-report stage-report
+.PHONY: run test setup build library ceff-report ceff-unseen stage-report
 
 run: build
 	./build/app/ubtau characterize --cell $(CELL) --corner $(CORNER)
@@ -22,9 +22,14 @@ build: setup
 library: build
 	./build/app/ubtau characterize --cell $(CELL) --corner $(CORNER) --output lib/$(CORNER)/$(CELL).lib
 
-# the effective-capacitance bench, stage and Thevenin drivers, on the development nets at every corner, into reports/ceff.md
+# the effective-capacitance bench, stage and Thevenin drivers, on the development nets at every corner,
+# into reports/ceff-development.md
 ceff-report: build
 	./scripts/ceff-report --workers $(JOBS)
+
+# the same on every unseen net, arc class and corner, with the error histograms, into reports/ceff.md
+ceff-unseen: build
+	./scripts/ceff-report --set unseen --workers $(JOBS)
 
 # the output stages of the committed libraries replayed at tt, ss and ff, into reports/stage.md
 stage-report: build
