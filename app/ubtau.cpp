@@ -7,13 +7,13 @@
 #include <fstream>
 #include <iostream>
 #include <sstream>
+#include <tuple>
 #include <unordered_map>
 
 #include "cases/cases.h"
 #include "ceff/delay_report.h"
 #include "ceff/driver_arc.h"
-#include "ceff/effective_capacitance.h"
-#include "ceff/sink_timing.h"
+#include "ceff/net_timing.h"
 #include "charact/characterizer.h"
 #include "charact/grid_study.h"
 #include "charact/ngspice.h"
@@ -23,6 +23,8 @@
 #include "moments/moments.h"
 #include "pi/load_pins.h"
 #include "pi/pi_model.h"
+#include "sdf/net_delays.h"
+#include "sdf/sdf_writer.h"
 #include "sim/crossings.h"
 #include "sim/deck.h"
 #include "spef/reduced_spef.h"
@@ -395,7 +397,7 @@ int simulate(const std::vector<std::string>& arguments) {
 // Ceff of the driver arc, then every sink through the full tree. Every
 // figure is found before anything is written, so a refusal leaves no file.
 int delay(const std::vector<std::string>& arguments, const std::string& command) {
-  std::string spefPath, arcText, edgeText, output, driverName, stagePath, cornerName;
+  std::string spefPath, arcText, edgeText, output, driverName, stagePath, cornerName, sideState;
   std::vector<std::string> libertyPaths;
   double slew = 0;
   int iterations = 50;
@@ -413,6 +415,8 @@ int delay(const std::vector<std::string>& arguments, const std::string& command)
        "what drives the tree: stage (the characterised output stage) or thevenin (the ramp behind Rd)")
       ("stage", options::value(&stagePath), "output-stage file (default CELL.stage beside the driver's Liberty)")
       ("corner", options::value(&cornerName), "corner of the stage file (default the Liberty's folder name)")
+      ("side-state", options::value(&sideState),
+       "time the stage in this one held side state (default every held state, the slowest of each pin)")
       ("output", options::value(&output), "report to write (default standard output)");
   options::positional_options_description positional;
   positional.add("spef", 1);
@@ -421,117 +425,86 @@ int delay(const std::vector<std::string>& arguments, const std::string& command)
              "usage: ubtau delay NET.spef --lib LIB --arc CLK-Q --edge rise --slew S [options]\n"))
     return 0;
 
-  auto [relatedPin, outputPin] = ubtau::ceff::splitArc(arcText);
-  auto edge = ubtau::ceff::edgeFromName(edgeText);
-  if (!(slew > 0))
-    throw std::invalid_argument("--slew must be above zero");
-  if (driverName != "stage" && driverName != "thevenin")
-    throw std::invalid_argument("--driver must be stage or thevenin, not " + driverName);
-
-  // the driver pin must be the arc's output
-  auto tree = ubtau::spef::readNet(spefPath);
-  const ubtau::rctree::Pin* driver = nullptr;
-  for (const auto& pin : tree.pins)
-    if (pin.driver)
-      driver = &pin;
-  if (!driver || driver->port)
-    throw std::invalid_argument("net " + tree.net + " is not driven by a cell pin");
-  if (ubtau::rctree::pinOf(driver->name) != outputPin)
-    throw std::invalid_argument("net " + tree.net + " is driven by " + driver->name + ", not by the arc's output " +
-                                outputPin);
-
-  // the arc from the Liberty that holds the driving cell
-  std::vector<ubtau::liberty::Group> libraries;
-  const ubtau::liberty::Group* driverLibrary = nullptr;
-  for (const auto& path : libertyPaths)
-    libraries.push_back(ubtau::liberty::readLibertyFile(path));
-  for (const auto& library : libraries)
-    if (library.child("cell", driver->cell)) {
-      if (driverLibrary)
-        throw std::invalid_argument("cell " + driver->cell + " is in more than one Liberty given");
-      driverLibrary = &library;
-    }
-  if (!driverLibrary)
-    throw std::invalid_argument("no Liberty given has the driving cell " + driver->cell);
-  auto arc = ubtau::ceff::findArc(*driverLibrary, driver->cell, relatedPin, outputPin, edge);
-  const auto& thresholds = arc.header.thresholds;
-  bool rising = edge == ubtau::ceff::Edge::rise;
-  // the report gives the sinks' 20-80 times beside the table's slews, so they must mean the same
-  if ((rising ? thresholds.outputRise : thresholds.outputFall) != 0.5 || thresholds.inputRise != 0.5 ||
-      thresholds.inputFall != 0.5 || (rising ? thresholds.slewLowerRise : thresholds.slewLowerFall) != 0.2 ||
-      (rising ? thresholds.slewUpperRise : thresholds.slewUpperFall) != 0.8 || thresholds.slewDerate != 1)
-    throw std::invalid_argument(driverLibrary->file +
-                                ": sinks are timed from the input's 50% point at 50% and 20-80% with no slew derate, "
-                                "and the header gives other thresholds");
-
-  // the pi of the wire with the load pins of this edge
-  auto which = rising ? ubtau::pi::PinCapacitance::rise : ubtau::pi::PinCapacitance::fall;
-  auto loaded = ubtau::pi::LoadPins(libertyPaths, which).withLoads(tree);
-  auto moments = ubtau::moments::computeMoments(loaded);
-  auto pi = ubtau::pi::synthesize({moments.y1, moments.y2, moments.y3}, tree.net);
-
-  ubtau::ceff::CeffOptions settings;
-  settings.iterationLimit = iterations;
-  double inputSlew = slew * arc.header.units.time;
-  auto driverModel = ubtau::ceff::effectiveCapacitance(arc, pi, inputSlew, settings);
-
-  ubtau::ceff::TreeTiming timing;
-  std::string sideState = "-";
-  if (driverName == "thevenin") {
-    timing = ubtau::ceff::timeSinks(loaded, driverModel.ramp, edge);
-  } else {
-    // the stage file beside the Liberty, for the corner that its folder names
-    namespace fs = std::filesystem;
-    fs::path libertyPath(driverLibrary->file);
-    if (stagePath.empty())
-      stagePath = (libertyPath.parent_path() / (driver->cell + ".stage")).string();
-    if (cornerName.empty())
-      cornerName = fs::absolute(libertyPath).parent_path().filename().string();
-    auto stageFile = ubtau::stage::readStageFile(stagePath, driver->cell, cornerName);
-    const auto& header = arc.header;
-    if (std::fabs(stageFile.vdd - header.nominalVoltage) > 1e-6 * header.nominalVoltage ||
-        std::fabs(stageFile.temperature - header.nominalTemperature) > 1e-6)
-      throw std::invalid_argument(stagePath + " is for " + std::to_string(stageFile.vdd) + " V and " +
-                                  std::to_string(stageFile.temperature) + " C, and " + driverLibrary->file +
-                                  " for " + std::to_string(header.nominalVoltage) + " V and " +
-                                  std::to_string(header.nominalTemperature) + " C");
-    const auto& waveforms = stageFile.arc(relatedPin, outputPin, edgeText);
-    if (waveforms.timingType != arc.timingType)
-      throw std::invalid_argument(stagePath + ": " + arcText + " " + edgeText + " is " + waveforms.timingType +
-                                  " there and " + arc.timingType + " in the Liberty");
-    auto gate = waveforms.at(inputSlew, driverModel.ceff);
-    sideState = waveforms.sideStateAt(inputSlew, driverModel.ceff);
-    timing = ubtau::ceff::timeSinksThroughStage(loaded, stageFile.output(outputPin), gate, stageFile.vdd, edge);
-  }
-
-  ubtau::ceff::DelayReport report;
-  report.net = tree.net;
-  report.cell = driver->cell;
-  report.relatedPin = relatedPin;
-  report.outputPin = outputPin;
-  report.edge = edgeText;
-  report.timingType = arc.timingType;
-  report.inputSlew = inputSlew;
-  report.piNear = pi.near;
-  report.piResistance = pi.resistance;
-  report.piFar = pi.far;
-  report.ceff = driverModel.ceff;
-  report.cellDelay = driverModel.delay;
-  report.cellSlew = driverModel.slew;
-  report.rd = driverModel.ramp.resistance;
-  report.rdLimited = driverModel.ramp.limited;
-  report.rampStart = driverModel.ramp.start;
-  report.rampDuration = driverModel.ramp.duration;
-  report.iterations = driverModel.iterations;
-  report.driver = driverName;
-  report.sideState = sideState;
-  report.driverDelay = timing.driver.delay;
-  report.driverSlew = timing.driver.slew;
-  report.sinks = timing.sinks;
+  ubtau::ceff::NetTimingRequest request;
+  std::tie(request.relatedPin, request.outputPin) = ubtau::ceff::splitArc(arcText);
+  request.edge = ubtau::ceff::edgeFromName(edgeText);
+  request.slew = slew;
+  request.driver = ubtau::ceff::driverKindFromName(driverName);
+  request.libertyPaths = libertyPaths;
+  request.stagePath = stagePath;
+  request.corner = cornerName;
+  request.sideState = sideState;
+  request.iterationLimit = iterations;
+  if (!sideState.empty() && request.driver != ubtau::ceff::DriverKind::stage)
+    throw std::invalid_argument("--side-state takes the stage driver only");
+  auto timing = ubtau::ceff::timeNet(spefPath, request);
 
   std::ostringstream text;
-  ubtau::ceff::writeDelayReport(text, report, arc.header.units, command);
+  ubtau::ceff::writeDelayReport(text, timing.report, timing.units, command);
   emit(text.str(), output);
+  return 0;
+}
+
+// IOPATH and INTERCONNECT delays of one net on every output edge of the
+// arc. Every figure is found before anything is written, so a refusal leaves
+// no file.
+int sdf(const std::vector<std::string>& arguments, const std::string& command) {
+  std::string spefPath, arcText, output, stagePath, cornerName, design;
+  std::vector<std::string> libertyPaths;
+  double slew = 0;
+  options::options_description description("ubtau sdf");
+  description.add_options()
+      ("help", "this text")
+      ("spef", options::value(&spefPath)->required(), "SPEF with one detailed net")
+      ("lib", options::value(&libertyPaths)->required()->composing(),
+       "Liberty of the driving cell and of the load cells (repeatable)")
+      ("slew", options::value(&slew)->required(), "input slew in the Liberty's time unit")
+      ("arc", options::value(&arcText), "RELATED-OUTPUT (default CLK and the net's driver pin)")
+      ("stage", options::value(&stagePath), "output-stage file (default CELL.stage beside the driver's Liberty)")
+      ("corner", options::value(&cornerName), "corner of the stage file (default the Liberty's folder name)")
+      ("design", options::value(&design), "design name and CELLTYPE of the interconnect (default the net's name)")
+      ("output", options::value(&output), "SDF to write (default standard output)");
+  options::positional_options_description positional;
+  positional.add("spef", 1);
+  options::variables_map values;
+  if (!parse(arguments, description, values, &positional, "usage: ubtau sdf NET.spef --lib LIB --slew S [options]\n"))
+    return 0;
+
+  auto input = ubtau::spef::readSpefFile(spefPath);
+  if (input.nets.size() != 1)
+    throw std::invalid_argument(spefPath + " holds " + std::to_string(input.nets.size()) +
+                                " nets, and ubtau sdf times exactly one");
+  const auto& tree = input.nets.front();
+  const auto& driver = ubtau::ceff::drivingPin(tree);
+  if (arcText.empty())
+    arcText = "CLK-" + ubtau::rctree::pinOf(driver.name);
+
+  ubtau::ceff::NetTimingRequest request;
+  std::tie(request.relatedPin, request.outputPin) = ubtau::ceff::splitArc(arcText);
+  request.libertyPaths = libertyPaths;
+  request.slew = slew;
+  request.stagePath = stagePath;
+  request.corner = cornerName;
+  auto arc = ubtau::ceff::describeArc(tree, libertyPaths, request.relatedPin, request.outputPin);
+
+  ubtau::sdf::NetDelays net;
+  net.design = design.empty() ? tree.net : design;
+  net.driverPin = driver.name;
+  net.delimiter = input.header.delimiter;
+  net.divider = input.header.divider;
+  net.timingSense = arc.timingSense;
+  for (auto edge : arc.edges) {
+    request.edge = edge;
+    auto timing = ubtau::ceff::timeNet(tree, request);
+    net.timeUnit = timing.units.time;
+    (edge == ubtau::ceff::Edge::rise ? net.rise : net.fall) = timing.report;
+  }
+
+  auto file = ubtau::sdf::netDelayFile(net);
+  file.comments = {"Generated by \"" + command + "\"; do not edit.",
+                   "IOPATH is the driver pin's 50% time after the related pin's 50% at the given slew, through the",
+                   "output stage into the whole net. INTERCONNECT is each load's 50% time less the driver pin's."};
+  emit(ubtau::sdf::sdfText(file), output);
   return 0;
 }
 
@@ -547,6 +520,7 @@ int main(int argc, char** argv) {
       "  reduce         driving-point pi of every SPEF net, as a reduced SPEF\n"
       "  simulate       delays and slews of an RC deck from ubtau's own transient run\n"
       "  delay          Ceff of a driver arc, and every sink of a SPEF net through its output stage\n"
+      "  sdf            IOPATH and INTERCONNECT delays of a SPEF net on every edge of its arc, as SDF\n"
       "'ubtau COMMAND --help' lists the options\n";
   if (argc < 2) {
     std::cerr << usage;
@@ -569,6 +543,8 @@ int main(int argc, char** argv) {
       return simulate(arguments);
     if (subcommand == "delay")
       return delay(arguments, joined(argc, argv));
+    if (subcommand == "sdf")
+      return sdf(arguments, joined(argc, argv));
     std::cerr << usage;
     return 2;
   } catch (const std::exception& error) {

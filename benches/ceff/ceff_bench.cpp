@@ -142,6 +142,17 @@ RunResult simulate(const Settings& settings, const Job& job, const DeckPoint& po
   return run;
 }
 
+// CLK=1,D=0 as CLK1_D0, a folder name
+std::string stateFolder(const SideState& state) {
+  std::string name;
+  for (char c : state.name())
+    if (c == ',' || c == '>')
+      name += '_';
+    else if (c != '=')
+      name += c;
+  return name;
+}
+
 Outcome runJob(const Settings& settings, const Job& job) {
   const auto& net = *job.net;
   const auto& arc = *job.arc;
@@ -156,8 +167,8 @@ Outcome runJob(const Settings& settings, const Job& job) {
     reported[driver] = matchSinks(reports[driver], net);
   }
   checkReportPair(reports[Driver::stage], reports[Driver::thevenin], where);
-  const auto& stateName = reports[Driver::stage].sideState;
-  auto side = parseSideState(arc, stateName, where + ", stage report");
+  const auto& heldText = reports[Driver::stage].sideState;
+  auto held = parseHeldStates(arc, heldText, where + ", stage report");
   double ceff = reports[Driver::stage].ceff;
   const auto& original = net.driverPin;
   std::string drivingPin = original.substr(0, original.size() - rctree::pinOf(original).size()) + arc.output;
@@ -168,20 +179,26 @@ Outcome runJob(const Settings& settings, const Job& job) {
     loads.push_back(OtherLoad::light);
   for (auto load : loads) {
     double otherLoad = load == OtherLoad::ceff ? ceff : job.driver->delay.index2.front();
-    std::string folder = load == OtherLoad::ceff ? job.folder : job.folder + "/light";
-    std::string run = where + " " + stateName + ", other " + otherLoadName(load);
+    std::string base = load == OtherLoad::ceff ? job.folder : job.folder + "/light";
 
-    DeckPoint point{job.slew, ceff, otherLoad, true, side};
-    auto tree = simulate(settings, job, point, stateName, folder, "tree", run + ", full tree");
-    point.fullTree = false;
-    auto lumped = simulate(settings, job, point, stateName, folder, "playback", run + ", lumped Ceff");
+    // one testbench pair a held state; every node keeps the latest 50% time
+    // and the slowest slew over them, as ubtau and the tables do
+    RunResult tree, lumped;
+    for (const auto& state : held) {
+      std::string folder = held.size() == 1 ? base : base + "/" + stateFolder(state);
+      std::string run = where + " " + state.name() + ", other " + otherLoadName(load);
+      DeckPoint point{job.slew, ceff, otherLoad, true, state};
+      keepSlowest(tree, simulate(settings, job, point, state.name(), folder, "tree", run + ", full tree"));
+      point.fullTree = false;
+      keepSlowest(lumped, simulate(settings, job, point, state.name(), folder, "playback", run + ", lumped Ceff"));
+    }
 
     auto plan = probes(arc, net, true);
     JobKey key{net.name, arc.arc(), arc.edgeName(), load};
     for (auto driver : drivers()) {
       const auto& report = reports[driver];
       auto fill = [&](SinkRow row) {
-        row.sideState = stateName;
+        row.sideState = heldText;
         row.inputSlew = job.slew;
         row.ceff = report.ceff;
         row.rd = report.rd;

@@ -12,8 +12,12 @@ constexpr double absoluteFloor = 2e-12;  // s
 
 }  // namespace
 
+double signedErrorRatio(double ubtau, double ngspice) {
+  return (ubtau - ngspice) / std::max(relativeLimit * std::fabs(ngspice), absoluteFloor);
+}
+
 double errorRatio(double ubtau, double ngspice) {
-  return std::fabs(ubtau - ngspice) / std::max(relativeLimit * std::fabs(ngspice), absoluteFloor);
+  return std::fabs(signedErrorRatio(ubtau, ngspice));
 }
 
 std::string otherLoadName(OtherLoad load) {

@@ -9,8 +9,11 @@
 
 namespace ubtau::ceffbench {
 
-// |ubtau - ngspice| over 5% of the ngspice value, or over 2 ps where that is
-// larger; 1 is the limit
+// (ubtau - ngspice) over 5% of the ngspice value, or over 2 ps where that is
+// larger, so positive when ubtau is late or slow
+double signedErrorRatio(double ubtau, double ngspice);
+
+// |signedErrorRatio|; 1 is the limit
 double errorRatio(double ubtau, double ngspice);
 
 // What the output that the arc does not drive is loaded with

@@ -109,6 +109,30 @@ SideState parseSideState(const ArcClass& arc, const std::string& name, const std
   return state;
 }
 
+std::vector<SideState> parseHeldStates(const ArcClass& arc, const std::string& text, const std::string& where) {
+  std::vector<SideState> states;
+  size_t start = 0;
+  while (true) {
+    auto end = text.find(';', start);
+    auto item = text.substr(start, end == std::string::npos ? std::string::npos : end - start);
+    auto state = parseSideState(arc, item, where);
+    if (std::find(states.begin(), states.end(), state) != states.end())
+      throw SimulationError(where + ": side state " + item + " is held twice in '" + text + "'");
+    states.push_back(state);
+    if (end == std::string::npos)
+      break;
+    start = end + 1;
+  }
+  return states;
+}
+
+std::string heldStatesText(const std::vector<SideState>& states) {
+  std::string text;
+  for (const auto& state : states)
+    text += (text.empty() ? "" : ";") + state.name();
+  return text;
+}
+
 SideState clockDeckState(const ArcClass& arc) {
   SideState state;
   if (arc.async())
@@ -508,6 +532,22 @@ RunResult readRun(const std::string& logPath, const Probes& probes, const std::s
     run.slew[node] = values["slew_" + node];
   }
   return run;
+}
+
+void keepSlowest(RunResult& kept, const RunResult& run) {
+  if (kept.delay.empty()) {
+    kept = run;
+    return;
+  }
+  for (const auto& [node, delay] : run.delay) {
+    auto found = kept.delay.find(node);
+    if (found == kept.delay.end())
+      throw std::logic_error("node " + node + " is in one run and not in the other");
+    found->second = std::max(found->second, delay);
+    kept.slew.at(node) = std::max(kept.slew.at(node), run.slew.at(node));
+  }
+  if (run.delay.size() != kept.delay.size())
+    throw std::logic_error("runs of one job measure different nodes");
 }
 
 void checkStarts(const RunResult& run, const Probes& probes, bool outputRises, const std::string& where) {

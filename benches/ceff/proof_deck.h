@@ -50,6 +50,11 @@ struct SideState {
 // the other kind of arc are refused.
 SideState parseSideState(const ArcClass& arc, const std::string& name, const std::string& where);
 
+// The held states that a stage report lists, joined by ';' in the stage
+// file's order. An empty item, a repeated state and a garbled one are refused.
+std::vector<SideState> parseHeldStates(const ArcClass& arc, const std::string& text, const std::string& where);
+std::string heldStatesText(const std::vector<SideState>& states);
+
 // The one state the clock deck can set for a clock arc: D moves to the level
 // that gives the output the arc's edge
 SideState clockDeckState(const ArcClass& arc);
@@ -170,6 +175,10 @@ struct RunResult {
 // A simulator error in the log, a failed, missing or garbled measure and a
 // log that does not exist are each a SimulationError
 RunResult readRun(const std::string& logPath, const Probes& probes, const std::string& where);
+
+// The latest delay and the slowest slew of each node over the runs kept so
+// far and this one; the first run is taken whole
+void keepSlowest(RunResult& kept, const RunResult& run);
 
 // Every measured node at its rail when the input edge starts: the driver
 // pin and the sinks at 0 before a rising output edge, the other output at

@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <map>
 #include <sstream>
 #include <stdexcept>
 
@@ -92,11 +93,16 @@ std::set<std::string> listedPlayback(const std::string& pendingPath, const std::
 
 PlaybackVerdict judgePlayback(const std::vector<PlaybackRow>& rows, const std::set<std::string>& listed,
                               const std::string& corner) {
-  std::vector<std::pair<std::string, bool>> runKeys;
+  // the held states of one pin share a key, which misses when any of them does
+  std::map<std::string, bool> past;
   for (const auto& row : rows)
-    for (const char* figure : figures)
-      runKeys.emplace_back(playbackKey(corner, row, figure), row.ratio(figure) > 1);
-  return judgeMisses(runKeys, listed);
+    for (const char* figure : figures) {
+      bool over = row.ratio(figure) > 1;
+      auto [found, added] = past.emplace(playbackKey(corner, row, figure), over);
+      if (!added)
+        found->second = found->second || over;
+    }
+  return judgeMisses({past.begin(), past.end()}, listed);
 }
 
 // Nets

@@ -3,6 +3,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <map>
 #include <sstream>
 #include <stdexcept>
 
@@ -65,18 +66,29 @@ std::vector<std::string> missKeys(const std::string& pendingPath) {
 }
 
 MissVerdict judgeMisses(const std::vector<std::pair<std::string, bool>>& runKeys, const std::set<std::string>& listed) {
+  // a key run more than once, once per held side state, is past when any run is
+  std::vector<std::string> order;
+  std::map<std::string, bool> past;
+  for (const auto& [key, isPast] : runKeys) {
+    auto found = past.find(key);
+    if (found == past.end()) {
+      order.push_back(key);
+      past[key] = isPast;
+    } else {
+      found->second = found->second || isPast;
+    }
+  }
+
   MissVerdict verdict;
-  std::set<std::string> seen;
-  for (const auto& [key, past] : runKeys) {
-    seen.insert(key);
+  for (const auto& key : order) {
     bool isListed = listed.count(key) > 0;
-    if (past)
+    if (past[key])
       (isListed ? verdict.listed : verdict.unlisted).push_back(key);
     else if (isListed)
       verdict.stale.push_back(key);
   }
   for (const auto& key : listed)
-    if (!seen.count(key))
+    if (!past.count(key))
       verdict.stale.push_back(key);
   return verdict;
 }

@@ -8,8 +8,9 @@
 
 namespace ubtau::stagebench {
 
-// One grid point of one arc: the cell's own delay and slew from its run, and
-// the two devices' into the point's load under the raw and the rebuilt gate
+// One grid point of one arc in one held side state: the cell's own delay and
+// slew from its run, and the two devices' into the point's load under the raw
+// and the rebuilt gate
 struct ReplayRow {
   std::string arc;  // CLK-Q rise
   size_t slewIndex = 0, loadIndex = 0;
@@ -49,7 +50,9 @@ std::set<std::string> listedBetween(const std::string& pendingPath, const std::s
 std::vector<std::string> missKeys(const std::string& pendingPath);
 
 // Each run key, with whether it is past its limit, against the listed keys.
-// A listed key that is within its limit or was not run is stale.
+// A key run several times (the held states of one arc share it) is past when
+// any of its runs is. A listed key that is within its limit or was not run is
+// stale.
 struct MissVerdict {
   std::vector<std::string> unlisted;  // past the limit and not listed
   std::vector<std::string> listed;    // past the limit and listed

@@ -72,9 +72,10 @@ struct Job {
   const ceffbench::ArcClass* arc = nullptr;
   const ceff::DriverArc* driver = nullptr;
   double slew = 0;  // s
+  std::string sideState;  // the held state played back
   std::string folder;
 
-  std::string label() const { return net->name + " " + arc->label(); }
+  std::string label() const { return net->name + " " + arc->label() + " " + sideState; }
 };
 
 struct Outcome {
@@ -83,6 +84,17 @@ struct Outcome {
   std::string sideState;
   double deviation = 0;  // PWL against the curve, share of the swing
 };
+
+// CLK=1,D=0 as CLK1_D0, a folder name
+std::string stateFolder(const std::string& state) {
+  std::string name;
+  for (char c : state)
+    if (c == ',' || c == '>')
+      name += '_';
+    else if (c != '=')
+      name += c;
+  return name;
+}
 
 // ubtau
 
@@ -104,7 +116,7 @@ ceff::DelayReport runUbtau(const Settings& settings, const Job& job) {
   try {
     charact::runProgram({settings.ubtau, "delay", spef, "--lib", settings.lib, "--stage", settings.stagePath, "--arc",
                          arc.arc(), "--edge", arc.edgeName(), "--slew", number(slewInUnits, "%.9g"), "--driver",
-                         "stage", "--output", reportPath},
+                         "stage", "--side-state", job.sideState, "--output", reportPath},
                         logPath);
   } catch (const SimulationError& error) {
     throw SimulationError("ubtau delay: " + std::string(error.what()) + lastLine(logPath));
@@ -112,6 +124,8 @@ ceff::DelayReport runUbtau(const Settings& settings, const Job& job) {
 
   auto report = ceff::readDelayReportFile(reportPath);
   stagebench::checkReport(report, {job.net->name, arc.related, arc.output, arc.edgeName(), job.slew}, reportPath);
+  if (report.sideState != job.sideState)
+    throw SimulationError(reportPath + ": side state " + report.sideState + ", not " + job.sideState);
   return report;
 }
 
@@ -129,8 +143,9 @@ Deck playbackDeck(const Settings& settings, const Job& job, const ceff::DelayRep
   const auto& thresholds = job.driver->header.thresholds;
   bool rises = arc.outputRises();
 
-  // the gate as ubtau rebuilds it, from the report's slew and Ceff
-  auto gate = settings.stageFile.arc(arc.related, arc.output, arc.edgeName()).at(report.inputSlew, report.ceff);
+  // the gate as ubtau rebuilds it, from the report's slew and Ceff, in the job's held state
+  auto gate = settings.stageFile.arc(arc.related, arc.output, arc.edgeName(), job.sideState)
+                  .at(report.inputSlew, report.ceff);
   auto knots = gate.corners();
   double firstKnot = knots.front().first, lastKnot = knots.back().first;
 
@@ -353,20 +368,27 @@ int runBench(int argc, char** argv) {
   for (const auto& name : {heavyName, lightName})
     nets.push_back(ceffbench::loadNet(casesFolder, ceffbench::selectRows(manifest, {name}).front(), rise, fall));
 
-  // jobs, the heavy net at the middle slew index and the light one at the first
+  // jobs, the heavy net at the middle slew index and the light one at the first, each held state apart
   std::vector<Job> jobs;
   for (size_t n = 0; n < nets.size(); ++n)
     for (size_t a = 0; a < ceffbench::arcClasses().size(); ++a) {
-      Job job;
-      job.net = &nets[n];
-      job.arc = &ceffbench::arcClasses()[a];
-      job.driver = &drivers[a];
-      const auto& index = drivers[a].delay.index1;
-      if (index.empty())
-        throw std::runtime_error(settings.lib + ": " + job.arc->label() + " has no slew index");
-      job.slew = n == 0 ? index[index.size() / 2] : index.front();
-      job.folder = runFolder + "/" + job.net->name + "/" + job.arc->folder();
-      jobs.push_back(job);
+      const auto& arc = ceffbench::arcClasses()[a];
+      auto held = stageFile.heldStates(arc.related, arc.output, arc.edgeName());
+      for (const auto* waveforms : held) {
+        Job job;
+        job.net = &nets[n];
+        job.arc = &arc;
+        job.driver = &drivers[a];
+        job.sideState = waveforms->sideState;
+        const auto& index = drivers[a].delay.index1;
+        if (index.empty())
+          throw std::runtime_error(settings.lib + ": " + job.arc->label() + " has no slew index");
+        job.slew = n == 0 ? index[index.size() / 2] : index.front();
+        job.folder = runFolder + "/" + job.net->name + "/" + job.arc->folder();
+        if (held.size() > 1)
+          job.folder += "/" + stateFolder(job.sideState);
+        jobs.push_back(job);
+      }
     }
 
   std::vector<Outcome> outcomes(jobs.size());

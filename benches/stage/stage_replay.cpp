@@ -12,7 +12,6 @@
 #include "charact/deck.h"
 #include "charact/kit.h"
 #include "charact/ngspice.h"
-#include "charact/search.h"
 #include "charact/stage_characterizer.h"
 #include "replay.h"
 #include "stage/stage_model.h"
@@ -157,15 +156,16 @@ int main(int argc, char** argv) {
 
     // one point: the raw gate and the rebuilt one through the same devices
     auto replay = [&](const stage::ArcWaveforms& arc, size_t i, size_t j, double slew, double load,
-                      const charact::Characterizer::RawWaveform& raw, const std::string& sideState,
-                      const std::string& place) {
+                      const charact::Characterizer::RawWaveform& raw, const std::string& place) {
       const auto& outputStage = file.output(arc.pin).stage;
       auto rebuilt = arc.at(slew, load).samples(20);
 
       // both gates share one time base: the edge's window starts 50 ps in and the
       // run ends 20 ps after it, off the last PWL corner
       double shift = 50 * pico - raw.windowStart, stop = raw.samples.back().first + shift + 20 * pico;
-      auto name = arc.relatedPin + "_" + arc.pin + "_" + arc.edge + "_" + place;
+      auto held = file.heldStates(arc.relatedPin, arc.pin, arc.edge);
+      size_t state = std::find(held.begin(), held.end(), &arc) - held.begin();
+      auto name = arc.relatedPin + "_" + arc.pin + "_" + arc.edge + "_" + place + "_state" + std::to_string(state);
       auto fromRaw = deck.run(name, outputStage, "raw", raw.samples, shift, stop, load);
       auto fromFile = deck.run(name, outputStage, "rebuilt", rebuilt, shift, stop, load);
 
@@ -173,7 +173,7 @@ int main(int argc, char** argv) {
       row.arc = arc.relatedPin + "-" + arc.pin + " " + arc.edge;
       row.slewIndex = i;
       row.loadIndex = j;
-      row.sideState = sideState;
+      row.sideState = arc.sideState;
       row.cellDelay = raw.delay;
       row.cellSlew = raw.slew;
       row.rawDelay = fromRaw.delay;
@@ -191,16 +191,15 @@ int main(int argc, char** argv) {
       return row;
     };
 
-    // the grid points, gated
+    // the grid points of every held state, gated
     std::vector<stagebench::ReplayRow> rows;
     for (const auto& arc : file.arcs)
       for (auto [i, j] : points)
         rows.push_back(replay(arc, i, j, arc.slews.at(i), arc.loads.at(j), characterizer.rawWaveform(arc, i, j),
-                              arc.point(i, j).sideState, "at_" + std::to_string(i) + "_" + std::to_string(j)));
+                              "at_" + std::to_string(i) + "_" + std::to_string(j)));
 
-    // the middle of a grid cell, where the crossing times are interpolated;
-    // the raw run takes the slowest of the corners' side states, as the
-    // tables would
+    // the middle of a grid cell, where the crossing times are interpolated
+    // within the held state, against that state's own run
     std::vector<stagebench::ReplayRow> between;
     for (const auto& arc : file.arcs)
       for (auto [i, j] : cells) {
@@ -208,26 +207,15 @@ int main(int argc, char** argv) {
           throw std::invalid_argument("--between " + std::to_string(i) + "," + std::to_string(j) +
                                       " has no grid cell above it");
         double slew = std::sqrt(arc.slews[i] * arc.slews[i + 1]), load = std::sqrt(arc.loads[j] * arc.loads[j + 1]);
-        std::vector<std::string> states;
-        for (auto [a, b] : {std::pair<size_t, size_t>{i, j}, {i, j + 1}, {i + 1, j}, {i + 1, j + 1}})
-          if (std::find(states.begin(), states.end(), arc.point(a, b).sideState) == states.end())
-            states.push_back(arc.point(a, b).sideState);
-        std::vector<charact::Characterizer::RawWaveform> runs;
-        std::vector<double> delays;
-        for (const auto& state : states) {
-          runs.push_back(characterizer.rawWaveform(arc, slew, load, state));
-          delays.push_back(runs.back().delay);
-        }
-        size_t slowest = charact::slowestIndex(delays);
-        between.push_back(replay(arc, i, j, slew, load, runs[slowest], states[slowest],
+        between.push_back(replay(arc, i, j, slew, load, characterizer.rawWaveform(arc, slew, load, arc.sideState),
                                  "between_" + std::to_string(i) + "_" + std::to_string(j)));
       }
 
     auto report = [&](const std::string& name, const std::vector<stagebench::ReplayRow>& set) {
       auto worst = stagebench::worstReplay(set);
       const auto& row = set[worst.row];
-      std::cout << name << " " << number(worst.error, "%.9g") << " (" << worst.figure << " of " << row.arc << " at "
-                << row.slewIndex << "," << row.loadIndex << ")\n";
+      std::cout << name << " " << number(worst.error, "%.9g") << " (" << worst.figure << " of " << row.arc << " in "
+                << row.sideState << " at " << row.slewIndex << "," << row.loadIndex << ")\n";
     };
     report("replay_error", rows);
     if (!between.empty())

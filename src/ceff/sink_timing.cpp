@@ -187,4 +187,23 @@ TreeTiming timeSinksThroughStage(const rctree::RcTree& tree, const stage::StageM
   return result;
 }
 
+void keepSlowest(TreeTiming& kept, const TreeTiming& run) {
+  if (kept.driver.pin.empty() && kept.sinks.empty()) {
+    kept = run;
+    return;
+  }
+  if (run.driver.pin != kept.driver.pin || run.sinks.size() != kept.sinks.size())
+    throw std::logic_error("runs of one net time different pins");
+  auto keep = [](SinkTiming& mine, const SinkTiming& other) {
+    if (mine.pin != other.pin)
+      throw std::logic_error("pin " + other.pin + " where " + mine.pin + " was timed");
+    mine.delay = std::max(mine.delay, other.delay);
+    mine.slew = std::max(mine.slew, other.slew);
+  };
+  keep(kept.driver, run.driver);
+  for (size_t k = 0; k < run.sinks.size(); ++k)
+    keep(kept.sinks[k], run.sinks[k]);
+  kept.newtonMost = std::max(kept.newtonMost, run.newtonMost);
+}
+
 }  // namespace ubtau::ceff

@@ -24,6 +24,11 @@ struct TreeTiming {
 // starts at driver.start and reaches the driver pin through Rd.
 TreeTiming timeSinks(const rctree::RcTree& tree, const RampFit& driver, Edge edge);
 
+// Each pin's latest 50% time and slowest slew over the runs kept so far and
+// this one, which must time the same pins in the same order; an empty
+// `kept` takes the run whole
+void keepSlowest(TreeTiming& kept, const TreeTiming& run);
+
 // The output stage as the current into the driver pin: the DC current at the
 // gate's voltage, less the charge of the stage's capacitances, plus what the
 // gate couples through its capacitance to the pin. Time 0 of the run is the

@@ -80,6 +80,44 @@ void keepSlowest(PointRun& kept, const PointRun& run) {
   keepGreatest(kept.values, run.values);
 }
 
+void collectRuns(std::map<std::string, EdgeRuns>& edges, const std::vector<PointRun>& runs, size_t point) {
+  for (const auto& run : runs)
+    for (const auto& [key, waveform] : run.waveforms) {
+      auto colon = key.find(':');
+      if (colon == std::string::npos)
+        throw std::logic_error("waveform key " + key + " names no output");
+      auto sense = key.substr(0, colon), pin = key.substr(colon + 1);
+      auto delay = run.values.find("cell_" + key);
+      auto slew = run.values.find(sense + "_transition:" + pin);
+      if (delay == run.values.end() || slew == run.values.end())
+        throw std::logic_error("waveform " + key + " comes without its delay and slew");
+
+      auto& edge = edges[key];
+      auto& timings = edge.timings;
+      size_t index = std::find_if(timings.begin(), timings.end(),
+                                  [&](const StateTiming& timing) { return timing.state == waveform.sideState; }) -
+                     timings.begin();
+      if (index == timings.size()) {
+        if (point != 0)
+          throw std::logic_error("waveform " + key + " has side state " + waveform.sideState + " first at grid point " +
+                                 std::to_string(point));
+        timings.push_back({waveform.sideState, {}, {}});
+        edge.waveforms.emplace_back();
+      }
+      if (timings[index].delays.size() != point)
+        throw std::logic_error("waveform " + key + " has side state " + waveform.sideState + " twice at grid point " +
+                               std::to_string(point));
+      timings[index].delays.push_back(delay->second);
+      timings[index].slews.push_back(slew->second);
+      edge.waveforms[index].push_back(waveform);
+    }
+  for (const auto& [key, edge] : edges)
+    for (const auto& timing : edge.timings)
+      if (timing.delays.size() != point + 1)
+        throw std::logic_error("waveform " + key + " has no run in side state " + timing.state + " at grid point " +
+                               std::to_string(point));
+}
+
 Characterizer::Characterizer(const CharacterizeOptions& options, std::ostream& progress)
     : options_(options), progress_(progress), corner_(findCorner(options.corner)) {
   prepare();
@@ -410,20 +448,27 @@ std::map<std::string, double> Characterizer::clockToOutputPoint(double slew, dou
   return clockToOutputKept(slew, load).values;
 }
 
-PointRun Characterizer::clockToOutputKept(double slew, double load) {
+std::vector<PointRun> Characterizer::clockToOutputRuns(double slew, double load) {
   auto rising = model_->assignmentsFor(true);
   auto falling = model_->assignmentsFor(false);
   if (rising.empty() || falling.empty())
     throw std::runtime_error(options_.cell + ": next_state cannot take both values");
-  PointRun slowest;
+  std::vector<PointRun> runs;
   size_t count = std::max(rising.size(), falling.size());
   for (size_t k = 0; k < count; ++k) {
     const auto& first = rising[k % rising.size()];
     const auto& second = falling[k % falling.size()];
     auto where = "slew " + number(slew) + " s, load " + number(load) + " F, " +
                  bits(model_->dataPins(), first) + " then " + bits(model_->dataPins(), second);
-    keepSlowest(slowest, clockToOutputRun(slew, load, second, first, second, where));
+    runs.push_back(clockToOutputRun(slew, load, second, first, second, where));
   }
+  return runs;
+}
+
+PointRun Characterizer::clockToOutputKept(double slew, double load) {
+  PointRun slowest;
+  for (const auto& run : clockToOutputRuns(slew, load))
+    keepSlowest(slowest, run);
   return slowest;
 }
 
@@ -449,14 +494,16 @@ void Characterizer::characterizeClockArcs(liberty::Group& cell) {
 
   auto slews = axis("delay_template", "index_1"), loads = axis("delay_template", "index_2");
   std::map<std::string, std::vector<double>> tables;
-  std::map<std::string, std::vector<stage::WaveformPoint>> waveforms;
+  std::map<std::string, EdgeRuns> waveforms;
   for (size_t i = 0; i < slews.size(); ++i) {
     for (size_t j = 0; j < loads.size(); ++j) {
-      auto point = clockToOutputKept(slews[i] * header_.units.time, loads[j] * header_.units.capacitance);
+      auto runs = clockToOutputRuns(slews[i] * header_.units.time, loads[j] * header_.units.capacitance);
+      PointRun point;
+      for (const auto& run : runs)
+        keepSlowest(point, run);
       for (const auto& [key, value] : point.values)
         tables[key].push_back(value);
-      for (const auto& [key, waveform] : point.waveforms)
-        waveforms[key].push_back(waveform);
+      collectRuns(waveforms, runs, i * loads.size() + j);
     }
     progress_ << options_.cell << " " << options_.corner << ": " << model_->clock() << " to outputs, slew "
               << slews[i] << " done (" << (i + 1) << "/" << slews.size() << ")\n";
@@ -479,21 +526,36 @@ void Characterizer::characterizeClockArcs(liberty::Group& cell) {
 
 void Characterizer::addWaveforms(const std::string& related, const std::string& pin, const std::string& timingType,
                                  const std::string& edge, const std::vector<double>& slews,
-                                 const std::vector<double>& loads, std::vector<stage::WaveformPoint> points) {
-  if (points.size() != slews.size() * loads.size())
-    throw std::runtime_error(options_.cell + ": " + related + " to " + pin + " " + edge + " has " +
-                             std::to_string(points.size()) + " waveforms for its grid");
-  stage::ArcWaveforms arc;
-  arc.relatedPin = related;
-  arc.pin = pin;
-  arc.timingType = timingType;
-  arc.edge = edge;
-  for (double slew : slews)
-    arc.slews.push_back(slew * header_.units.time);
-  for (double load : loads)
-    arc.loads.push_back(load * header_.units.capacitance);
-  arc.points = std::move(points);
-  stageFile_.arcs.push_back(std::move(arc));
+                                 const std::vector<double>& loads, const EdgeRuns& runs) {
+  auto name = related + " to " + pin + " " + edge;
+  auto held = chooseHeldStates(runs.timings);
+  for (const auto& state : held) {
+    size_t index = 0;
+    while (runs.timings[index].state != state)
+      ++index;
+    const auto& points = runs.waveforms[index];
+    if (points.size() != slews.size() * loads.size())
+      throw std::runtime_error(options_.cell + ": " + name + " in " + state + " has " + std::to_string(points.size()) +
+                               " waveforms for its grid");
+    stage::ArcWaveforms arc;
+    arc.relatedPin = related;
+    arc.pin = pin;
+    arc.timingType = timingType;
+    arc.edge = edge;
+    arc.sideState = state;
+    for (double slew : slews)
+      arc.slews.push_back(slew * header_.units.time);
+    for (double load : loads)
+      arc.loads.push_back(load * header_.units.capacitance);
+    arc.points = points;
+    stageFile_.arcs.push_back(std::move(arc));
+  }
+
+  std::string list;
+  for (const auto& state : held)
+    list += " " + state;
+  progress_ << options_.cell << " " << options_.corner << ": " << name << " holds " << held.size() << " of "
+            << runs.timings.size() << " side states:" << list << "\n";
 }
 
 // Clear and preset to output
@@ -561,8 +623,8 @@ std::map<std::string, double> Characterizer::asyncToOutputPoint(const AsyncPin& 
   return asyncToOutputKept(pin, slew, load).values;
 }
 
-PointRun Characterizer::asyncToOutputKept(const AsyncPin& pin, double slew, double load) {
-  PointRun slowest;
+std::vector<PointRun> Characterizer::asyncToOutputRuns(const AsyncPin& pin, double slew, double load) {
+  std::vector<PointRun> runs;
   const auto& data = model_->dataPins();
   size_t count = size_t(1) << data.size();
   for (bool clockSide : {false, true}) {
@@ -572,9 +634,16 @@ PointRun Characterizer::asyncToOutputKept(const AsyncPin& pin, double slew, doub
         side[i] = (code >> i) & 1;
       auto where = pin.name + " slew " + number(slew) + " s, load " + number(load) + " F, " + model_->clock() + "=" +
                    (clockSide ? "1 " : "0 ") + bits(data, side);
-      keepSlowest(slowest, asyncToOutputRun(pin, slew, load, clockSide, side, where));
+      runs.push_back(asyncToOutputRun(pin, slew, load, clockSide, side, where));
     }
   }
+  return runs;
+}
+
+PointRun Characterizer::asyncToOutputKept(const AsyncPin& pin, double slew, double load) {
+  PointRun slowest;
+  for (const auto& run : asyncToOutputRuns(pin, slew, load))
+    keepSlowest(slowest, run);
   return slowest;
 }
 
@@ -584,14 +653,16 @@ void Characterizer::characterizeAsyncArcs(liberty::Group& cell) {
     loadAsyncToOutput(pin);
 
     std::map<std::string, std::vector<double>> tables;
-    std::map<std::string, std::vector<stage::WaveformPoint>> waveforms;
+    std::map<std::string, EdgeRuns> waveforms;
     for (size_t i = 0; i < slews.size(); ++i) {
       for (size_t j = 0; j < loads.size(); ++j) {
-        auto point = asyncToOutputKept(pin, slews[i] * header_.units.time, loads[j] * header_.units.capacitance);
+        auto runs = asyncToOutputRuns(pin, slews[i] * header_.units.time, loads[j] * header_.units.capacitance);
+        PointRun point;
+        for (const auto& run : runs)
+          keepSlowest(point, run);
         for (const auto& [key, value] : point.values)
           tables[key].push_back(value);
-        for (const auto& [key, waveform] : point.waveforms)
-          waveforms[key].push_back(waveform);
+        collectRuns(waveforms, runs, i * loads.size() + j);
       }
       progress_ << options_.cell << " " << options_.corner << ": " << pin.name << " to outputs, slew " << slews[i]
                 << " done (" << (i + 1) << "/" << slews.size() << ")\n";
@@ -1177,8 +1248,12 @@ const stage::OutputStage& Characterizer::outputStage(const std::string& pin) con
 
 Characterizer::RawWaveform Characterizer::rawWaveform(const stage::ArcWaveforms& arc, size_t slewIndex,
                                                       size_t loadIndex) {
-  return rawWaveform(arc, arc.slews.at(slewIndex), arc.loads.at(loadIndex),
-                     arc.point(slewIndex, loadIndex).sideState);
+  const auto& point = arc.point(slewIndex, loadIndex);
+  if (point.sideState != arc.sideState)
+    throw std::runtime_error(arc.relatedPin + " to " + arc.pin + " " + arc.edge + " in " + arc.sideState +
+                             ": point (" + std::to_string(slewIndex) + ", " + std::to_string(loadIndex) +
+                             ") is in side state " + point.sideState);
+  return rawWaveform(arc, arc.slews.at(slewIndex), arc.loads.at(loadIndex), arc.sideState);
 }
 
 Characterizer::RawWaveform Characterizer::rawWaveform(const stage::ArcWaveforms& arc, double slew, double load,
@@ -1198,7 +1273,7 @@ Characterizer::RawWaveform Characterizer::rawWaveform(const stage::ArcWaveforms&
     ~DumpOff() { dump.clear(); }
   } dumpOff{dump_};
 
-  // the run of the kept side state, as the tables made it
+  // the run of the side state, as the tables made it
   PointRun run;
   double edgeStart = -1, crossing = 0;
   const auto& data = model_->dataPins();

@@ -10,6 +10,7 @@
 
 #include "charact/cell_model.h"
 #include "charact/deck.h"
+#include "charact/held_states.h"
 #include "charact/kit.h"
 #include "charact/ngspice.h"
 #include "liberty/header.h"
@@ -41,6 +42,19 @@ struct PointRun {
 // for that edge ("cell_rise:Q") is the one kept.
 void keepSlowest(PointRun& kept, const PointRun& run);
 
+// Every side state's runs of one output edge over an arc's grid: the delay
+// and slew of each state at each point, and its waveforms beside them. The
+// states are in the order of the runs, the template's fixed order.
+struct EdgeRuns {
+  std::vector<StateTiming> timings;
+  std::vector<std::vector<stage::WaveformPoint>> waveforms;
+};
+
+// Adds the runs of grid point `point` (0, 1, ... in row-major order) to the
+// output edges they measured, keyed "rise:Q". A point must have the states of
+// the first, each once.
+void collectRuns(std::map<std::string, EdgeRuns>& edges, const std::vector<PointRun>& runs, size_t point);
+
 // The written library: the kit's header as shipped (units, thresholds,
 // operating conditions), our index templates and the measured cell.
 liberty::Group libraryFor(const liberty::Group& kitLibrary, const liberty::Group& templateLibrary, liberty::Group cell);
@@ -64,10 +78,10 @@ class Characterizer {
   std::map<std::string, double> asyncToOutputPoint(const AsyncPin& pin, double slew, double load);
 
   // The internal node of an arc's output at one grid point, from the same
-  // deck and side state (the one the .stage file names) as the tables, or at
-  // any slew and load in a side state given: its
-  // samples in s from the input's threshold crossing and V, over the edge's
-  // window, with the cell's own delay and slew of that run.
+  // deck as the tables in the grid's held side state, or at any slew and
+  // load in a side state given: its samples in s from the input's threshold
+  // crossing and V, over the edge's window, with the cell's own delay and
+  // slew of that run.
   struct RawWaveform {
     std::vector<std::pair<double, double>> samples;
     double windowStart = 0;  // s from the input's threshold crossing
@@ -130,13 +144,16 @@ class Characterizer {
                             const std::vector<bool>& second, const std::string& where);
   PointRun asyncToOutputRun(const AsyncPin& pin, double slew, double load, bool clockSide,
                             const std::vector<bool>& side, const std::string& where);
+  // Each side state's run at one point, in the template's fixed order
+  std::vector<PointRun> clockToOutputRuns(double slew, double load);
+  std::vector<PointRun> asyncToOutputRuns(const AsyncPin& pin, double slew, double load);
   PointRun clockToOutputKept(double slew, double load);
   PointRun asyncToOutputKept(const AsyncPin& pin, double slew, double load);
 
   void characterizeStages();
   void addWaveforms(const std::string& related, const std::string& pin, const std::string& timingType,
                     const std::string& edge, const std::vector<double>& slews, const std::vector<double>& loads,
-                    std::vector<stage::WaveformPoint> points);
+                    const EdgeRuns& runs);
 
   void characterizeClockArcs(liberty::Group& cell);
   void characterizeAsyncArcs(liberty::Group& cell);

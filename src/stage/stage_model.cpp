@@ -112,7 +112,9 @@ const std::vector<double>& waveformLevels() {
 
 namespace {
 
-std::string arcName(const ArcWaveforms& arc) { return arc.relatedPin + "-" + arc.pin + " " + arc.edge; }
+std::string arcName(const ArcWaveforms& arc) {
+  return arc.relatedPin + "-" + arc.pin + " " + arc.edge + " in " + (arc.sideState.empty() ? "no state" : arc.sideState);
+}
 
 void checkGrid(const ArcWaveforms& arc) {
   size_t slews = arc.slews.size(), loads = arc.loads.size();
@@ -150,6 +152,12 @@ GateWaveform ArcWaveforms::at(double slew, double load) const {
   if (edge != "rise" && edge != "fall")
     throw StageError(arcName(*this) + ": the output's edge must be rise or fall");
   checkGrid(*this);
+  if (sideState.empty())
+    throw StageError(arcName(*this) + ": the grid names no side state");
+  for (size_t k = 0; k < points.size(); ++k)
+    if (points[k].sideState != sideState)
+      throw StageError(arcName(*this) + ": point (" + std::to_string(k / loads.size()) + ", " +
+                       std::to_string(k % loads.size()) + ") is of side state " + points[k].sideState);
   Interval row = locateOnGrid(*this, slews, "slew", slew, "s");
   Interval column = locateOnGrid(*this, loads, "load", load, "F");
 
@@ -177,15 +185,6 @@ GateWaveform ArcWaveforms::at(double slew, double load) const {
     throw StageError(arcName(*this) + ": the gate swings from " + show(start) + " V to " + show(end) +
                      " V, the same way as the output");
   return GateWaveform(std::move(times), start, end);
-}
-
-const std::string& ArcWaveforms::sideStateAt(double slew, double load) const {
-  checkGrid(*this);
-  Interval row = locateOnGrid(*this, slews, "slew", slew, "s");
-  Interval column = locateOnGrid(*this, loads, "load", load, "F");
-  size_t slewIndex = row.low + (row.share > 0.5 ? 1 : 0);
-  size_t loadIndex = column.low + (column.share > 0.5 ? 1 : 0);
-  return point(slewIndex, loadIndex).sideState;
 }
 
 // Gate waveform
@@ -322,12 +321,27 @@ const StageModel& StageFile::output(const std::string& pin) const {
   throw StageError(cell + " at " + corner + " has no output stage for pin " + pin);
 }
 
-const ArcWaveforms& StageFile::arc(const std::string& relatedPin, const std::string& pin,
-                                   const std::string& edge) const {
+std::vector<const ArcWaveforms*> StageFile::heldStates(const std::string& relatedPin, const std::string& pin,
+                                                      const std::string& edge) const {
+  std::vector<const ArcWaveforms*> held;
   for (const ArcWaveforms& waveforms : arcs)
     if (waveforms.relatedPin == relatedPin && waveforms.pin == pin && waveforms.edge == edge)
-      return waveforms;
-  throw StageError(cell + " at " + corner + " has no gate waveforms for " + relatedPin + "-" + pin + " " + edge);
+      held.push_back(&waveforms);
+  if (held.empty())
+    throw StageError(cell + " at " + corner + " has no gate waveforms for " + relatedPin + "-" + pin + " " + edge);
+  return held;
+}
+
+const ArcWaveforms& StageFile::arc(const std::string& relatedPin, const std::string& pin, const std::string& edge,
+                                   const std::string& sideState) const {
+  std::string names;
+  for (const ArcWaveforms* waveforms : heldStates(relatedPin, pin, edge)) {
+    if (waveforms->sideState == sideState)
+      return *waveforms;
+    names += (names.empty() ? "" : ", ") + waveforms->sideState;
+  }
+  throw StageError(cell + " at " + corner + ": " + relatedPin + "-" + pin + " " + edge + " does not hold side state " +
+                   sideState + " (it holds " + names + ")");
 }
 
 }  // namespace ubtau::stage

@@ -66,13 +66,13 @@ struct StageModel {
 // ascending from 0.05 to 0.9999. There is no 1.0.
 const std::vector<double>& waveformLevels();
 
-// One grid point of an arc: the side state of the run whose delay the table
-// kept ("CLK=1,D=0" for a clear, "D=0>D=1" for the data before a clock edge
-// and at it, "-" with no side pins), the internal node's
-// voltage at the start of the edge and at the end of its window, and the
-// time, in s from the input's threshold crossing, at which the node crosses
-// each level of waveformLevels() of that swing. A latch node can settle
-// slowly and short of its rail, so the swing is the measured one.
+// One grid point of an arc: the side state of its run ("CLK=1,D=0" for a
+// clear, "D=0>D=1" for the data before a clock edge and at it, "-" with no
+// side pins), the internal node's voltage at the start of the edge and at the
+// end of its window, and the time, in s from the input's threshold crossing,
+// at which the node crosses each level of waveformLevels() of that swing. A
+// latch node can settle slowly and short of its rail, so the swing is the
+// measured one.
 struct WaveformPoint {
   std::string sideState;
   double start = 0;  // V
@@ -80,25 +80,25 @@ struct WaveformPoint {
   std::vector<double> times;
 };
 
-// The internal node's waveform over an arc's grid. The node moves opposite
-// to the output's edge.
+// The internal node's waveform over an arc's grid in one held side state.
+// Every point carries that state. The node moves opposite to the output's
+// edge.
 class GateWaveform;
 struct ArcWaveforms {
   std::string relatedPin;  // CLK, RESET_B
   std::string pin;         // Q
   std::string timingType;  // rising_edge, clear, preset
   std::string edge;        // the output's: rise or fall
+  std::string sideState;   // CLK=0,D=0
   std::vector<double> slews;  // s, the Liberty's index_1
   std::vector<double> loads;  // F, the Liberty's index_2
   std::vector<WaveformPoint> points;  // row-major over slews, then loads
 
   const WaveformPoint& point(size_t slewIndex, size_t loadIndex) const;
   // Each level's time, and the swing's ends, interpolated bilinearly at
-  // (slew, load). A slew or load outside the grid is refused.
+  // (slew, load) within this state. A slew or load outside the grid, or a
+  // point of another state, is refused.
   GateWaveform at(double slew, double load) const;
-  // The side state of the grid point that weighs most in at(slew, load); on
-  // equal weights the lower slew index, then the lower load index
-  const std::string& sideStateAt(double slew, double load) const;
 };
 
 // The node's voltage against time, rebuilt from crossing times. The knots
@@ -127,7 +127,11 @@ class GateWaveform {
   bool rises_;
 };
 
-// Everything characterised for one cell at one corner
+// Everything characterised for one cell at one corner. An arc can have
+// several held side states, each with a grid of its own. They follow one
+// another in the template's fixed order of states (the clock low, then high,
+// and the data codes ascending), and a sink timing runs the net once per
+// held state and keeps the latest time and the slowest slew.
 struct StageFile {
   std::string cell;
   std::string corner;
@@ -138,7 +142,12 @@ struct StageFile {
   std::vector<ArcWaveforms> arcs;
 
   const StageModel& output(const std::string& pin) const;
-  const ArcWaveforms& arc(const std::string& relatedPin, const std::string& pin, const std::string& edge) const;
+  // The arc's held states in file order; an arc with none is refused
+  std::vector<const ArcWaveforms*> heldStates(const std::string& relatedPin, const std::string& pin,
+                                              const std::string& edge) const;
+  // One held state's grid; an unknown arc or a state not held is refused
+  const ArcWaveforms& arc(const std::string& relatedPin, const std::string& pin, const std::string& edge,
+                          const std::string& sideState) const;
 };
 
 // The generated text file. The first line says which command wrote it.
@@ -146,8 +155,10 @@ void writeStageFile(std::ostream& out, const StageFile& file, const std::string&
 void writeStageFile(const std::string& path, const StageFile& file, const std::string& command);
 
 // Refuses a missing file, a garbled, missing or extra line, a unit it does
-// not know, a table of the wrong size, and a cell or corner other than the
-// one asked for; each refusal names the file and line.
+// not know, a table of the wrong size, a cell or corner other than the one
+// asked for, an arc and state given twice and a point of another state than
+// its arc's. A version 1 file, with one blended state per arc, is refused
+// too. Each refusal names the file and line.
 StageFile readStageFile(const std::string& path, const std::string& cell, const std::string& corner);
 
 }  // namespace ubtau::stage

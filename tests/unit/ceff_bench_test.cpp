@@ -450,17 +450,59 @@ TEST(CeffSideState, NamesParsedAndRefused) {
     EXPECT_THROW(parseSideState(clock, garbled, "test"), SimulationError) << garbled;
 }
 
+TEST(CeffSideState, HeldStatesListed) {
+  const auto& clear = arcClass("RESET_B-Q fall");
+  auto held = parseHeldStates(clear, "CLK=0,D=0;CLK=1,D=0", "test");
+  ASSERT_EQ(held.size(), 2u);
+  EXPECT_EQ(held[0].name(), "CLK=0,D=0");
+  EXPECT_EQ(held[1].name(), "CLK=1,D=0");
+  EXPECT_EQ(heldStatesText(held), "CLK=0,D=0;CLK=1,D=0");
+  EXPECT_EQ(parseHeldStates(clear, "CLK=1,D=1", "test").size(), 1u);
+
+  for (const std::string garbled : {"", ";", "CLK=0,D=0;", ";CLK=0,D=0", "CLK=0,D=0;;CLK=1,D=0",
+                                    "CLK=0,D=0;CLK=0,D=0", "CLK=0,D=0;D=0>D=1", "CLK=0,D=0,CLK=1,D=0"})
+    EXPECT_THROW(parseHeldStates(clear, garbled, "test"), SimulationError) << garbled;
+}
+
+TEST(CeffRun, SlowestOverHeldStatesInBothOrders) {
+  RunResult early, late;
+  early.delay = {{"o_q", 200e-12}, {"t_s1_d", 210e-12}};
+  early.slew = {{"o_q", 46e-12}, {"t_s1_d", 47e-12}};
+  late.delay = {{"o_q", 202e-12}, {"t_s1_d", 212e-12}};
+  late.slew = {{"o_q", 36e-12}, {"t_s1_d", 37e-12}};
+  for (bool earlyFirst : {true, false}) {
+    RunResult kept;
+    keepSlowest(kept, earlyFirst ? early : late);
+    keepSlowest(kept, earlyFirst ? late : early);
+    EXPECT_EQ(kept.delay.at("o_q"), 202e-12);
+    EXPECT_EQ(kept.delay.at("t_s1_d"), 212e-12);
+    // the slew of one state and the delay of another, as the tables keep them
+    EXPECT_EQ(kept.slew.at("o_q"), 46e-12);
+    EXPECT_EQ(kept.slew.at("t_s1_d"), 47e-12);
+  }
+
+  RunResult other = late;
+  other.delay.erase("t_s1_d");
+  other.slew.erase("t_s1_d");
+  RunResult kept;
+  keepSlowest(kept, early);
+  EXPECT_THROW(keepSlowest(kept, other), std::logic_error);
+}
+
 TEST(CeffSideState, ClockDeckSetsTheStageFileState) {
   auto file = stage::readStageFile(root + "/lib/tt/sg13g2_dfrbp_1.stage", cellName, "tt");
   auto chain = net("chain_5_a");
   for (const auto& arc : arcClasses()) {
     if (arc.async())
       continue;
-    const auto& waveforms = file.arc(arc.related, arc.output, arc.edgeName());
+    auto held = file.heldStates(arc.related, arc.output, arc.edgeName());
+    ASSERT_EQ(held.size(), 1u) << arc.label();
+    const auto& waveforms = *held.front();
+    EXPECT_EQ(waveforms.sideState, clockDeckState(arc).name()) << arc.label();
     for (const auto& point : waveforms.points)
       ASSERT_EQ(point.sideState, clockDeckState(arc).name()) << arc.label();
 
-    auto state = parseSideState(arc, waveforms.point(4, 7).sideState, arc.label());
+    auto state = parseSideState(arc, waveforms.sideState, arc.label());
     auto text = proofDeck(textSetup(), chain, arc, driver(arc), {0.2e-9, 7.5e-15, 7.5e-15, true, state});
     EXPECT_NO_THROW(checkDeckState(arc, text, state.name(), arc.label()));
 
@@ -478,11 +520,10 @@ TEST(CeffSideState, AsyncDeckSetsTheStageFileState) {
   auto chain = net("chain_5_a");
   for (const auto& label : {"RESET_B-Q fall", "RESET_B-Q_N rise"}) {
     const auto& arc = arcClass(label);
-    const auto& waveforms = file.arc(arc.related, arc.output, arc.edgeName());
-    const stage::WaveformPoint* chosen = nullptr;
-    for (const auto& point : waveforms.points)
-      if (point.sideState != "CLK=1,D=0") {
-        chosen = &point;
+    const stage::ArcWaveforms* chosen = nullptr;
+    for (const auto* waveforms : file.heldStates(arc.related, arc.output, arc.edgeName()))
+      if (waveforms->sideState != "CLK=1,D=0") {
+        chosen = waveforms;
         break;
       }
     ASSERT_NE(chosen, nullptr) << label;

@@ -16,9 +16,11 @@
 #include <gtest/gtest.h>
 
 #include "cases/cases.h"
+#include "ceff/delay_report.h"
 #include "charact/ngspice.h"
 #include "invariants/checks.h"
 #include "pi/pi_model.h"
+#include "sdf/sdf_writer.h"
 #include "spef/reduced_spef.h"
 #include "spef/spef_reader.h"
 
@@ -29,7 +31,7 @@ namespace {
 const std::string root = UBTAU_SOURCE_DIR;
 const std::string runRoot = UBTAU_BINARY_DIR "/opensta";
 const std::string ubtauBinary = UBTAU_BINARY;
-const std::string liberty = root + "/lib/tt/sg13g2_dfrbp_1.lib";
+const std::string libertyPath = root + "/lib/tt/sg13g2_dfrbp_1.lib";
 
 // OpenSTA keeps floats, so reading back costs about 6e-8
 constexpr double readTolerance = 1e-6;
@@ -42,19 +44,20 @@ const std::vector<std::string> openStaChecks{"opensta-read-pi-rise", "opensta-re
 bool ownsOpenStaCheck(const std::string& check) { return check.rfind("opensta-", 0) == 0; }
 
 const std::string caseFolder = root + "/tests/cases/";
+const std::string unseenFolder = caseFolder + "unseen/";
 
-std::vector<std::string> caseNames() {
+std::vector<std::string> caseNames(const std::string& folder = caseFolder) {
   std::vector<std::string> names;
-  for (const auto& row : cases::readManifest(caseFolder + "manifest.csv"))
+  for (const auto& row : cases::readManifest(folder + "manifest.csv"))
     names.push_back(row.name);
   return names;
 }
 
-cases::ManifestRow caseRow(const std::string& name) {
-  for (const auto& row : cases::readManifest(caseFolder + "manifest.csv"))
+cases::ManifestRow caseRow(const std::string& name, const std::string& folder = caseFolder) {
+  for (const auto& row : cases::readManifest(folder + "manifest.csv"))
     if (row.name == name)
       return row;
-  throw std::runtime_error("no case " + name + " in the manifest");
+  throw std::runtime_error("no case " + name + " in " + folder + "manifest.csv");
 }
 
 std::string readText(const std::string& path) {
@@ -155,6 +158,62 @@ StaSession parseSession(const std::string& text, SessionKind kind) {
   return session;
 }
 
+// Arrivals after read_sdf, in ps, keyed by OpenSTA pin and edge. A
+// garbled, repeated or missing value throws, and so does a pin with one
+// edge only.
+struct ArrivalSession {
+  std::string driver;
+  std::map<std::pair<std::string, std::string>, double> arrivals;
+  std::vector<std::string> complaints;
+};
+
+ArrivalSession parseArrivals(const std::string& text) {
+  ArrivalSession session;
+  std::istringstream lines(text);
+  std::string line;
+  bool driverSeen = false;
+  while (std::getline(lines, line)) {
+    if (line.find("Warning") != std::string::npos || line.find("Error") != std::string::npos)
+      session.complaints.push_back(line);
+
+    std::istringstream words(line);
+    std::vector<std::string> word;
+    for (std::string w; words >> w;)
+      word.push_back(w);
+    if (word.empty() || word[0] != "result")
+      continue;
+
+    if (word.size() >= 2 && word[1] == "driver") {
+      if (word.size() != 3)
+        throw StaOutputError("garbled driver line: " + line);
+      if (driverSeen)
+        throw StaOutputError("repeated driver: " + line);
+      driverSeen = true;
+      session.driver = word[2];
+    } else if (word.size() >= 2 && word[1] == "arrival") {
+      if (word.size() != 5 || (word[3] != "rise" && word[3] != "fall"))
+        throw StaOutputError("garbled arrival line: " + line);
+      auto key = std::make_pair(word[2], word[3]);
+      if (session.arrivals.count(key))
+        throw StaOutputError("repeated arrival: " + line);
+      session.arrivals[key] = parseNumber(word[4], line);
+    } else {
+      throw StaOutputError("unknown result line: " + line);
+    }
+  }
+
+  if (!driverSeen)
+    throw StaOutputError("no driver in the OpenSTA output");
+  for (const auto& [key, arrival] : session.arrivals) {
+    std::string other = key.second == "rise" ? "fall" : "rise";
+    if (!session.arrivals.count({key.first, other}))
+      throw StaOutputError("no " + other + " arrival at " + key.first);
+  }
+  if (!session.arrivals.count({session.driver, "rise"}))
+    throw StaOutputError("no arrival at the driver " + session.driver);
+  return session;
+}
+
 // OpenSTA writes instance/pin, SPEF instance:pin
 std::string spefPinName(std::string name) {
   auto slash = name.rfind('/');
@@ -205,17 +264,15 @@ double comparePi(const std::string& caseName, const std::string& node, const std
 // One case's run folder and programs
 class CaseRun {
  public:
-  explicit CaseRun(const cases::ManifestRow& row)
-      : name_(row.name),
-        folder_(runRoot + "/" + row.name),
-        spef_(caseFolder + row.spef),
-        verilog_(caseFolder + row.verilog) {
+  explicit CaseRun(const cases::ManifestRow& row, const std::string& cases = caseFolder,
+                   const std::string& runs = runRoot)
+      : name_(row.name), folder_(runs + "/" + row.name), spef_(cases + row.spef), verilog_(cases + row.verilog) {
     std::filesystem::create_directories(folder_);
   }
 
   spef::ReducedNet reduce(const std::string& pinCapacitance) {
     std::string output = folder_ + "/reduced-" + pinCapacitance + ".spef";
-    std::vector<std::string> arguments{ubtauBinary, "reduce", spef_, "--lib", liberty, "--output", output};
+    std::vector<std::string> arguments{ubtauBinary, "reduce", spef_, "--lib", libertyPath, "--output", output};
     if (pinCapacitance != "capacitance") {
       arguments.push_back("--pin-capacitance");
       arguments.push_back(pinCapacitance);
@@ -233,12 +290,49 @@ class CaseRun {
     std::string log = folder_ + "/" + stem + ".log";
     charact::runProgram({"sta", "-no_init", "-exit", root + "/sta/" + stem + ".tcl"}, log,
                         {{"UBTAU_DESIGN", name_},
-                         {"UBTAU_LIBERTY", liberty},
+                         {"UBTAU_LIBERTY", libertyPath},
                          {"UBTAU_VERILOG", verilog_},
                          {"UBTAU_SPEF", spef}},
                         runSeconds);
     try {
       return parseSession(readText(log), kind);
+    } catch (const StaOutputError& error) {
+      throw StaOutputError(std::string(error.what()) + ", see " + log);
+    }
+  }
+
+  // ubtau's refusal as it printed it, after "ubtau COMMAND: ". A crash or a
+  // time-out, which prints no such line, throws.
+  std::optional<std::string> ubtau(std::vector<std::string> arguments, const std::string& stem) {
+    std::string log = folder_ + "/" + stem + ".log";
+    arguments.insert(arguments.begin(), ubtauBinary);
+    try {
+      charact::runProgram(arguments, log, {}, runSeconds);
+      return std::nullopt;
+    } catch (const charact::SimulationError&) {
+      std::string prefix = "ubtau " + arguments[1] + ": ";
+      std::istringstream lines(readText(log));
+      std::optional<std::string> refusal;
+      for (std::string line; std::getline(lines, line);)
+        if (line.rfind(prefix, 0) == 0)
+          refusal = line.substr(prefix.size());
+      if (!refusal)
+        throw;
+      return refusal;
+    }
+  }
+
+  ArrivalSession sdfSession(const std::string& reducedSpef, const std::string& sdf) {
+    std::string log = folder_ + "/sdf_net.log";
+    charact::runProgram({"sta", "-no_init", "-exit", root + "/sta/sdf_net.tcl"}, log,
+                        {{"UBTAU_DESIGN", name_},
+                         {"UBTAU_LIBERTY", libertyPath},
+                         {"UBTAU_VERILOG", verilog_},
+                         {"UBTAU_SPEF", reducedSpef},
+                         {"UBTAU_SDF", sdf}},
+                        runSeconds);
+    try {
+      return parseArrivals(readText(log));
     } catch (const StaOutputError& error) {
       throw StaOutputError(std::string(error.what()) + ", see " + log);
     }
@@ -426,3 +520,159 @@ TEST(ListedOpenStaMisses, NameCasesAndPins) {
                           << caseName;
   }
 }
+
+// Parsing of the arrivals after read_sdf
+const char* const goodArrivals =
+    "OpenSTA 3.1.0\n"
+    "result driver drv/Q\n"
+    "result arrival drv/Q rise 248.945007\n"
+    "result arrival drv/Q fall 225.994995\n"
+    "result arrival s1/CLK rise 249.415024\n"
+    "result arrival s1/CLK fall 226.464996\n";
+
+TEST(StaArrivals, ReadsEveryValue) {
+  auto session = parseArrivals(goodArrivals);
+  EXPECT_EQ(session.driver, "drv/Q");
+  ASSERT_EQ(session.arrivals.size(), 4u);
+  EXPECT_DOUBLE_EQ(session.arrivals.at({"drv/Q", "rise"}), 248.945007);
+  EXPECT_DOUBLE_EQ(session.arrivals.at({"drv/Q", "fall"}), 225.994995);
+  EXPECT_DOUBLE_EQ(session.arrivals.at({"s1/CLK", "rise"}), 249.415024);
+  EXPECT_DOUBLE_EQ(session.arrivals.at({"s1/CLK", "fall"}), 226.464996);
+  EXPECT_TRUE(session.complaints.empty());
+}
+
+TEST(StaArrivals, GarbledRepeatedAndMissingValuesThrow) {
+  std::string text = goodArrivals;
+  auto replaced = [&](const std::string& from, const std::string& to) {
+    std::string copy = text;
+    copy.replace(copy.find(from), from.size(), to);
+    return copy;
+  };
+  EXPECT_THROW(parseArrivals(replaced("249.415024", "249.4x")), StaOutputError);
+  EXPECT_THROW(parseArrivals(replaced("249.415024", "inf")), StaOutputError);
+  EXPECT_THROW(parseArrivals(replaced(" 249.415024", "")), StaOutputError);
+  EXPECT_THROW(parseArrivals(replaced("s1/CLK fall", "s1/CLK fell")), StaOutputError);
+  EXPECT_THROW(parseArrivals(replaced("result arrival s1/CLK fall 226.464996\n", "")), StaOutputError);
+  EXPECT_THROW(parseArrivals(replaced("result driver drv/Q\n", "")), StaOutputError);
+  EXPECT_THROW(parseArrivals(replaced("result arrival drv/Q rise 248.945007\nresult arrival drv/Q fall 225.994995\n",
+                                      "")),
+               StaOutputError);
+  EXPECT_THROW(parseArrivals(text + "result arrival s1/CLK rise 249.4\n"), StaOutputError);
+  EXPECT_THROW(parseArrivals(text + "result driver drv/Q\n"), StaOutputError);
+  EXPECT_THROW(parseArrivals(text + "result slew s1/CLK rise 20\n"), StaOutputError);
+  EXPECT_THROW(parseArrivals(""), StaOutputError);
+}
+
+TEST(StaArrivals, FindsWarningsAndErrors) {
+  std::string text = goodArrivals;
+  auto session = parseArrivals(text + "Warning 195: net.sdf line 21, pin s9/D not found.\n");
+  ASSERT_EQ(session.complaints.size(), 1u);
+  EXPECT_NE(session.complaints[0].find("s9/D"), std::string::npos);
+  EXPECT_EQ(parseArrivals("Error: net.sdf, 3 syntax error\n" + text).complaints.size(), 1u);
+}
+
+// Every case of both sets read in OpenSTA with ubtau's SDF over its reduced
+// SPEF. An arrival may differ from ubtau's own delay by the rounding of the
+// IOPATH and the INTERCONNECT value and by OpenSTA's float storage, two
+// units of the SDF's last decimal at its 1ns timescale in all.
+const double arrivalTolerance = 2 * std::pow(10.0, -sdf::decimals) * 1e-9;
+constexpr double openStaTimeUnit = 1e-12;  // set_cmd_units -time ps in net_setup.tcl
+const std::string sdfSlew = "0.1";
+
+struct CaseFile {
+  std::string folder;  // of the manifest
+  std::string name;
+};
+
+void PrintTo(const CaseFile& file, std::ostream* out) { *out << file.folder << file.name; }
+
+std::vector<CaseFile> caseFiles(const std::string& folder) {
+  std::vector<CaseFile> files;
+  for (const auto& name : caseNames(folder))
+    files.push_back({folder, name});
+  return files;
+}
+
+class OpenStaSdf : public testing::TestWithParam<CaseFile> {};
+
+TEST_P(OpenStaSdf, ArrivalsAreUbtauDelays) {
+  const auto& [folder, name] = GetParam();
+  auto row = caseRow(name, folder);
+  CaseRun run(row, folder, runRoot + "/sdf");
+  std::string sdf = run.folder() + "/" + name + ".sdf";
+  std::filesystem::remove(sdf);
+
+  auto sdfRefusal = run.ubtau({"sdf", run.spef(), "--lib", libertyPath, "--slew", sdfSlew, "--output", sdf}, "sdf");
+  std::map<std::string, std::string> reportPath;
+  std::map<std::string, std::optional<std::string>> delayRefusal;
+  for (std::string edge : {"rise", "fall"}) {
+    reportPath[edge] = run.folder() + "/delay-" + edge + ".txt";
+    std::filesystem::remove(reportPath[edge]);
+    delayRefusal[edge] = run.ubtau({"delay", run.spef(), "--lib", libertyPath, "--arc", "CLK-Q", "--edge", edge, "--slew",
+                                    sdfSlew, "--output", reportPath[edge]},
+                                   "delay-" + edge);
+  }
+
+  // A net whose Ceff lies past the load index is refused by both commands
+  // alike, and ubtau sdf must then leave no file
+  auto expected = delayRefusal["rise"] ? delayRefusal["rise"] : delayRefusal["fall"];
+  if (sdfRefusal || expected) {
+    EXPECT_EQ(sdfRefusal.value_or("(ran)"), expected.value_or("(ran)")) << name;
+    EXPECT_FALSE(row.inRange) << name << " is within the load limit and was refused";
+    EXPECT_NE(sdfRefusal.value_or("").find(" is outside "), std::string::npos) << name;
+    EXPECT_FALSE(std::filesystem::exists(sdf)) << sdf;
+    std::printf("%s: refused by ubtau sdf and ubtau delay: %s\n", name.c_str(), sdfRefusal.value_or("").c_str());
+    RecordProperty("refused", sdfRefusal.value_or(""));
+    return;
+  }
+
+  auto reduced = run.reduce("capacitance");
+  auto rise = ceff::readDelayReportFile(reportPath["rise"]);
+  auto fall = ceff::readDelayReportFile(reportPath["fall"]);
+  auto session = run.sdfSession(run.folder() + "/reduced-capacitance.spef", sdf);
+
+  std::string lines;
+  for (const auto& line : session.complaints)
+    lines += "\n  " + line;
+  EXPECT_TRUE(session.complaints.empty()) << "OpenSTA complained on " << name << ":" << lines;
+  ASSERT_EQ(reduced.driver, "drv:Q");
+  ASSERT_EQ(spefPinName(session.driver), reduced.driver);
+
+  std::map<std::pair<std::string, std::string>, double> arrival;
+  for (const auto& [key, value] : session.arrivals)
+    arrival[{spefPinName(key.first), key.second}] = value * openStaTimeUnit;
+
+  // the driver pin takes the IOPATH alone, each load adds its INTERCONNECT
+  double largest = 0;
+  auto compare = [&](const std::string& pin, const std::string& edge, double ubtauDelay) {
+    auto found = arrival.find({pin, edge});
+    if (found == arrival.end()) {
+      ADD_FAILURE() << name << ": OpenSTA gave no " << edge << " arrival at " << pin;
+      return;
+    }
+    double difference = std::fabs(found->second - ubtauDelay);
+    largest = std::max(largest, difference);
+    EXPECT_LE(difference, arrivalTolerance)
+        << name << " " << pin << " " << edge << ": OpenSTA " << format(found->second / openStaTimeUnit)
+        << " ps, ubtau " << format(ubtauDelay / openStaTimeUnit) << " ps";
+    arrival.erase(found);
+  };
+  compare(reduced.driver, "rise", rise.driverDelay);
+  compare(reduced.driver, "fall", fall.driverDelay);
+  for (const auto& sink : rise.sinks)
+    compare(sink.pin, "rise", sink.delay);
+  for (const auto& sink : fall.sinks)
+    compare(sink.pin, "fall", sink.delay);
+  for (const auto& [key, value] : arrival)
+    ADD_FAILURE() << name << ": OpenSTA pin " << key.first << " (" << key.second << ") is not a load in ubtau's report";
+  EXPECT_EQ(rise.sinks.size(), reduced.loads.size()) << name;
+
+  std::printf("%s: %zu loads, largest arrival difference %.3g fs\n", name.c_str(), rise.sinks.size(),
+              largest * 1e15);
+  RecordProperty("largest_arrival_difference_fs", format(largest * 1e15));
+}
+
+INSTANTIATE_TEST_SUITE_P(Cases, OpenStaSdf, testing::ValuesIn(caseFiles(caseFolder)),
+                         [](const testing::TestParamInfo<CaseFile>& info) { return info.param.name; });
+INSTANTIATE_TEST_SUITE_P(Unseen, OpenStaSdf, testing::ValuesIn(caseFiles(unseenFolder)),
+                         [](const testing::TestParamInfo<CaseFile>& info) { return info.param.name; });

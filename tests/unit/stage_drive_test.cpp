@@ -172,3 +172,28 @@ TEST(StageDrive, AConstantCurrentIsRefused) {
   auto gate = gateStep(40 * pico, false);
   EXPECT_THROW(ceff::StageDrive(model, gate, vdd), stage::StageError);
 }
+
+TEST(HeldStates, EachPinKeepsTheLatestDelayAndSlowestSlewInBothOrders) {
+  ceff::TreeTiming early{{"drv:Q_N", 207.5e-12, 46.2e-12}, {{"s1:D", 207.9e-12, 46.2e-12}}, 4};
+  ceff::TreeTiming late{{"drv:Q_N", 209.5e-12, 36.4e-12}, {{"s1:D", 209.9e-12, 36.4e-12}}, 7};
+  for (bool earlyFirst : {true, false}) {
+    ceff::TreeTiming kept;
+    ceff::keepSlowest(kept, earlyFirst ? early : late);
+    ceff::keepSlowest(kept, earlyFirst ? late : early);
+    EXPECT_EQ(kept.driver.delay, 209.5e-12);
+    EXPECT_EQ(kept.driver.slew, 46.2e-12);
+    ASSERT_EQ(kept.sinks.size(), 1u);
+    EXPECT_EQ(kept.sinks[0].delay, 209.9e-12);
+    EXPECT_EQ(kept.sinks[0].slew, 46.2e-12);
+    EXPECT_EQ(kept.newtonMost, 7);
+  }
+
+  ceff::TreeTiming kept;
+  ceff::keepSlowest(kept, early);
+  auto otherPin = late;
+  otherPin.sinks[0].pin = "s2:D";
+  EXPECT_THROW(ceff::keepSlowest(kept, otherPin), std::logic_error);
+  auto fewer = late;
+  fewer.sinks.clear();
+  EXPECT_THROW(ceff::keepSlowest(kept, fewer), std::logic_error);
+}

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -118,13 +120,40 @@ TEST(CurrentTable, HoldsTheOvershootAtFf) {
   }
 }
 
+// Every arc holds one side state or more, each a whole grid of its own. A
+// clock arc runs in one state; the clear and preset states follow the
+// template's order (the clock low, then high, and D ascending).
 TEST(StageFile, CommittedCornersCarryEveryArc) {
+  const std::vector<std::string> order{"CLK=0,D=0", "CLK=0,D=1", "CLK=1,D=0", "CLK=1,D=1"};
+  const std::vector<std::array<std::string, 3>> arcs{{"CLK", "Q", "rise"},     {"CLK", "Q", "fall"},
+                                                     {"CLK", "Q_N", "rise"},   {"CLK", "Q_N", "fall"},
+                                                     {"RESET_B", "Q", "fall"}, {"RESET_B", "Q_N", "rise"}};
   for (const auto* corner : {"tt", "ss", "ff"}) {
     auto file = stage::readStageFile(committed(corner), "sg13g2_dfrbp_1", corner);
     EXPECT_EQ(file.outputs.size(), 2u) << corner;
-    EXPECT_EQ(file.arcs.size(), 6u) << corner;
-    for (const auto& arc : file.arcs)
-      EXPECT_EQ(arc.points.size(), 100u) << corner << " " << arc.relatedPin << "-" << arc.pin << " " << arc.edge;
+    size_t grids = 0;
+    for (const auto& [related, pin, edge] : arcs) {
+      auto name = std::string(corner) + " " + related + "-" + pin + " " + edge;
+      auto held = file.heldStates(related, pin, edge);
+      grids += held.size();
+      if (related == "CLK")
+        EXPECT_EQ(held.size(), 1u) << name;
+      size_t last = 0;
+      for (size_t k = 0; k < held.size(); ++k) {
+        const auto& arc = *held[k];
+        EXPECT_EQ(arc.points.size(), 100u) << name << " " << arc.sideState;
+        for (const auto& point : arc.points)
+          EXPECT_EQ(point.sideState, arc.sideState) << name;
+        if (related == "CLK")
+          continue;
+        size_t place = std::find(order.begin(), order.end(), arc.sideState) - order.begin();
+        EXPECT_LT(place, order.size()) << name << " " << arc.sideState;
+        if (k > 0)
+          EXPECT_GT(place, last) << name << " " << arc.sideState;
+        last = place;
+      }
+    }
+    EXPECT_EQ(file.arcs.size(), grids) << corner;
     EXPECT_THROW(stage::readStageFile(committed(corner), "sg13g2_dfrbp_2", corner), stage::StageError);
   }
 }

@@ -297,6 +297,20 @@ TEST(StagePlaybackPending, JustPastTheLimitMustBeListed) {
   EXPECT_TRUE(judgePlayback({slewRow(50.248 * pico)}, {}, "tt").holds());
 }
 
+TEST(StagePlaybackPending, HeldStatesOfOnePinShareTheirKey) {
+  // two held states of one pin, one past the limit, in both orders
+  for (bool pastFirst : {true, false}) {
+    std::vector<PlaybackRow> rows{slewRow(50.248 * pico), slewRow(50.252 * pico)};
+    if (pastFirst)
+      std::swap(rows[0], rows[1]);
+    auto verdict = judgePlayback(rows, {key}, "tt");
+    EXPECT_TRUE(verdict.holds()) << pastFirst;
+    EXPECT_EQ(verdict.listed, std::vector<std::string>{key}) << pastFirst;
+    EXPECT_TRUE(verdict.stale.empty()) << pastFirst;
+    EXPECT_EQ(judgePlayback(rows, {}, "tt").unlisted, std::vector<std::string>{key}) << pastFirst;
+  }
+}
+
 TEST(StagePlaybackPending, ListReadsOnlyItsCornerAndNeedsTheFile) {
   std::string path = testing::TempDir() + "stage_playback_pending";
   std::ofstream(path) << "brief:sdf   not written\n"

@@ -93,6 +93,28 @@ TEST(StageBetween, JustPastTheLimitMustBeListed) {
   EXPECT_FALSE(notRun.holds());
 }
 
+// The held states of one arc share a key: one state past the limit makes the
+// key past, whichever row comes first
+TEST(StageBetween, AKeyOfSeveralHeldStatesIsPastWhenOneIs) {
+  ReplayRow past = betweenRow(0.01501), within = betweenRow(0.01499);
+  past.sideState = "CLK=0,D=0";
+  within.sideState = "CLK=1,D=0";
+  for (bool pastFirst : {true, false}) {
+    std::vector<ReplayRow> rows{pastFirst ? past : within, pastFirst ? within : past};
+    auto listed = judgeBetween(rows, 0.015, {key}, "sg13g2_dfrbp_1", "tt");
+    EXPECT_TRUE(listed.holds()) << pastFirst;
+    EXPECT_EQ(listed.listed, std::vector<std::string>{key}) << pastFirst;
+    EXPECT_TRUE(listed.stale.empty()) << pastFirst;
+
+    auto unlisted = judgeBetween(rows, 0.015, {}, "sg13g2_dfrbp_1", "tt");
+    EXPECT_FALSE(unlisted.holds()) << pastFirst;
+    EXPECT_EQ(unlisted.unlisted, std::vector<std::string>{key}) << pastFirst;
+  }
+
+  auto bothWithin = judgeBetween({within, within}, 0.015, {key}, "sg13g2_dfrbp_1", "tt");
+  EXPECT_EQ(bothWithin.stale, std::vector<std::string>{key});
+}
+
 TEST(StageBetween, ListReadsOnlyItsCellAndCornerAndNeedsTheFile) {
   std::string path = testing::TempDir() + "stage_between_pending";
   std::ofstream(path) << "brief:sdf   not written\n"
