@@ -11,7 +11,9 @@ transient solver, rows 25 to 28 from a fresh reading of it, rows 29 and 30 from 
 of the issues for the effective capacitance, and rows 31 and 32 were found while building it. Rows 33
 to 37 are rows 26 and 28 to 31 of the plan's review, which land with the output stage, and rows 38
 to 40 were found while building it. Rows 41 and 42 are rows 27 and 32 of the plan's review, which
-land with the sink timing through the stage, and rows 43 and 44 were found while building it.
+land with the sink timing through the stage, and rows 43 and 44 were found while building it. Rows 45
+to 48 were found while building the SDF and the proof on the unseen nets; row 45 is the fault that
+the first unseen run showed, and its mend also settles rows 40 and 44.
 
 .. list-table::
    :header-rows: 1
@@ -338,7 +340,8 @@ land with the sink timing through the stage, and rows 43 and 44 were found while
        same two devices); ``CapacitanceTable.MatchesAnAcAnalysis`` (both capacitances against
        ngspice's small-signal analysis at one knot, 1.7098 and 1.2647 fF alike); ``stage_replay_tt``,
        ``stage_replay_ss`` and ``stage_replay_ff``; ``stage_playback_tt``, ``_ss`` and ``_ff``;
-       ``reports/ceff.md`` (both drivers per arc class and corner). The unseen gate is not built yet.
+       ``reports/ceff-development.md`` and ``reports/ceff.md`` (both drivers per arc class and
+       corner); the ``ceff`` bench of ``signoff/ubtau.toml`` on three unseen nets at every corner.
        The ramp's misses stay in ``signoff/pending`` as the baseline's.
    * - 34
      - Internal waveforms kept at 5% steps lose the part of the swing that still drives the output:
@@ -361,17 +364,17 @@ land with the sink timing through the stage, and rows 43 and 44 were found while
      - The clear and preset arcs keep their delay and their slew from different side states, so a
        stored waveform and a proof deck can come from different states.
      - high
-     - Each point's waveform comes from the run whose delay the table kept, and that side state is
-       written beside it in the ``.stage`` file. ``ubtau delay`` names the state of the grid point
-       that weighs most at (slew, Ceff), and every proof deck sets that state and is read back
-       against it.
+     - The ``.stage`` file holds, for each arc, the whole grid of every side state that the slowest
+       delay or the slowest slew at some grid point needs (row 45). ``ubtau delay`` times each held
+       state and keeps each pin's latest delay and slowest slew, and the proof bench runs one deck a
+       held state, each read back against its state, and keeps the same.
      - ``KeepSlowest.WaveformFollowsTheKeptDelay`` (delay and slew from different runs, in both
        orders, and a tie); ``stage_replay`` runs each point again in the state the file names, so a
        waveform filed under the wrong state fails it (at tt the replayed clear points are kept in
        CLK=0,D=1 and CLK=1,D=1, the preset points in CLK=1,D=0 and CLK=1,D=1, ``reports/stage.md``;
        a copy of the tt file with the CLK level of every clear and preset state flipped missed at
        three of the four heavy points, by 2.4% to 11.2% in delay, one-off run, not kept);
-       ``ArcWaveforms.SideStateOfTheHeaviestCorner``; ``CeffSideState.AsyncDeckSetsTheStageFileState``
+       ``HeldStates`` tests of ``chooseHeldStates``; ``CeffSideState.AsyncDeckSetsTheStageFileState``
        and ``CeffSideState.DeckThatSetsAnotherStateIsRefused``.
    * - 36
      - A lightly loaded pin overshoots the rails (1.256 V at tt and 1.392 V at ff on a 5-node net),
@@ -416,11 +419,9 @@ land with the sink timing through the stage, and rows 43 and 44 were found while
        40.75 ps from the raw gate of the slowest state, 18.3% off. Elsewhere the middles of the two
        cells replayed at each corner stay within 1.4%.
      - high
-     - None yet. The file keeps one waveform a point, the one whose delay the table kept. Keeping every
-       state's waveform, or taking the arc's states from one region, would change the file or the
-       rule of row 35, so the case stands in ``signoff/pending`` as a ``misses:`` row with its
-       values. The sink timing through the stage does not settle it yet: the lightest development
-       net has a Ceff of about 9 fF, so no development run lands in that grid cell.
+     - Mended with row 45: each held state has its whole grid and is interpolated only within it.
+       The middle of that cell now replays within 1.3% in each of the three held states
+       (``reports/stage.md``), and its ``misses:`` row is gone.
      - ``stage_replay`` in the middle of two grid cells of every arc at every corner, with a limit of
        1.5% (the table interpolation's share of the budget); its misses must stand in
        ``signoff/pending`` and its listed rows must still miss (``StageBetween`` tests).
@@ -465,9 +466,56 @@ land with the sink timing through the stage, and rows 43 and 44 were found while
        4.70), and the same deck with CLK low 71.0 ps (one-off run, not kept). The stage's sink
        slews of these arcs can therefore lie up to a fifth below the slowest state's.
      - medium
-     - None yet. The stage follows ngspice in the state it names, which is what the proof checks.
-       A sink slew that covers every state would need each state's waveform in the file, the choice
-       left open in row 40. The ramp's misses on chain_5_c stand in ``signoff/pending``.
-     - The RESET_B to Q_N rows of ``reports/ceff.md`` (the ramp's slew ratios of 4.70, 5.32 and 4.53
-       on chain_5_c against the stage's at most 0.06).
-
+     - Mended with row 45: the stage now gives each sink the slowest slew over the held states, as
+       the table does, and the proof deck takes the slowest over the same states, so the ramp's
+       light-net misses of RESET_B to Q_N rise are gone too.
+     - The RESET_B to Q_N rows of ``reports/ceff-development.md`` and ``reports/ceff.md``.
+   * - 45
+     - The first run on the unseen nets missed at ff: RESET_B to Q_N rise on chain_5_u (Ceff 8.05 fF,
+       input slew 177 ps) gave a sink slew of 38.85 ps against 36.39 ps from ngspice in the state
+       that the report named (error ratio 1.23). The grid cell's corners kept three side states, and
+       ngspice gives 46.2 ps with CLK low and 36.4 ps with CLK high at that point, so the blend
+       followed no state. This is row 40's case on a net lighter than every development net.
+     - high
+     - The characteriser keeps every state's waveform at every grid point and holds, for each arc,
+       the whole grid of the states needed so that the slowest delay and the slowest slew at every
+       grid point are each within 0.1 ps or 0.05% of a held state's, chosen greedily in the
+       template's order (``chooseHeldStates``). Each state is interpolated only within itself.
+       ``ubtau delay`` times every held state and keeps each pin's latest delay and slowest slew, and
+       the proof bench runs one deck a held state and keeps the same. The Liberty files came out
+       byte-identical. This is the one change to the driver model after the first unseen run, and
+       ``reports/ceff.md`` names it.
+     - ``HeldStates`` and ``StageFile`` tests; ``HeldStates.EachPinKeepsTheLatestDelayAndSlowestSlewInBothOrders``;
+       ``CeffRun.SlowestOverHeldStatesInBothOrders``; the second unseen run of ``reports/ceff.md``
+       (worst stage ratios 0.116, 0.091 and 0.221 at tt, ss and ff; chain_5_u is in the sign-off's list).
+   * - 46
+     - Every unseen net at every corner, with the other output light as well, takes about 45 CPU
+       minutes, which does not fit the spec stage's share of the CI budget.
+     - medium
+     - The sign-off runs a fixed list of three unseen nets at every corner (chain_5_u, the lightest,
+       and unbalanced_100_u and star_200_u, the most sinks for their run time), every arc class on
+       each, 294 sink, arc and net triples a corner. ``make ceff-unseen`` runs all 18 and writes
+       the histograms into ``reports/ceff.md``. A change that breaks only another unseen net is seen
+       by that run and not by CI.
+     - The ``ceff`` bench of ``signoff/ubtau.toml``; ``reports/ceff.md``.
+   * - 47
+     - The held states are chosen at the grid points only. Between two grid points a state that is
+       not held could be slower than every held one by more than the tolerance, and nothing in the
+       file shows it, because the file carries no per-state delays.
+     - low
+     - None. The proof decks run the held states only, so such a case would not show in the proof
+       either. The unseen run's worst stage ratios (at most 0.22) leave room for it.
+     - ``reports/ceff.md``.
+   * - 48
+     - SDF has one INTERCONNECT per wire and edge, while ubtau's wire delay depends on the arc that
+       drives the net: the clear arc's fall, at its own Ceff and gate waveform, differs from the
+       clock arc's. OpenSTA applies the one value to every arc into the net, and the last file read
+       wins. OpenSTA also ignores an IOPATH of the wrong edge without a warning.
+     - low
+     - ``ubtau sdf`` writes one arc (the clock arc by default, ``--arc`` for another), and the
+       OpenSTA test compares the arrival at every load with ubtau's sink delay, so a swapped edge or
+       a unit slip fails it. Swapping the INTERCONNECT's rise and fall is caught on 50 of the 56
+       development nets (one-off run on an edited copy, not kept); on the others the two edges'
+       wire delays differ by less than the 1 fs of the written precision.
+     - ``sdf_tests``; ``sdf_hand_and_refusals``; ``OpenStaSdf`` in ``opensta_tests`` (every
+       in-range net of ``tests/cases`` and ``tests/cases/unseen``).

@@ -2,6 +2,7 @@
 # scripts/ceff-report on made-up bench runs: the worst pick per driver, the limit, the pending list, bad input
 set -uo pipefail
 root=$1
+build=$2
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 status=0
@@ -17,6 +18,13 @@ make_run() {
   python3 - "$folder" "$stage_first" "$stage_second" "$thevenin_first" "$thevenin_second" "$playback" <<'PY'
 import sys
 folder, played = sys.argv[1], sys.argv[6]
+
+
+def pair(ngspice, ratio):
+    """ubtau and ngspice in ps whose error ratio is the one given"""
+    return f"{ngspice + float(ratio) * max(0.05 * ngspice, 2):.17g},{ngspice},{ratio}"
+
+
 second = {"stage": (sys.argv[2], sys.argv[3]), "thevenin": (sys.argv[4], sys.argv[5])}
 arcs = [("CLK-Q", "rise"), ("CLK-Q", "fall"), ("CLK-Q_N", "rise"), ("CLK-Q_N", "fall"),
         ("RESET_B-Q", "fall"), ("RESET_B-Q_N", "rise")]
@@ -35,15 +43,16 @@ with open(f"{folder}/ceff_rows.csv", "w") as rows, open(f"{folder}/ceff_driver_p
         for other in ("ceff", "light"):
             for driver in ("stage", "thevenin"):
                 rows.write(f"tt,chain_200_a,{arc},{edge},{other},{driver},{side},100,50,1500,no,s1:CLK,"
-                           f"500,510,0.25,300,305,0.3\n")
+                           f"{pair(510, 0.25)},{pair(305, 0.3)}\n")
                 pins.write(f"tt,chain_200_a,{arc},{edge},{other},{driver},{side},100,50,1500,no,drv:{output},"
-                           f"200,201,0.1,100,102,0.4\n")
+                           f"{pair(201, 0.1)},{pair(102, 0.4)}\n")
             playback.write(f"tt,chain_200_a,{arc},{edge},{other},200,201,0.1\n")
     for driver in ("stage", "thevenin"):
         for sink, ratio in zip(("s1:D", "s2:D"), second[driver]):
             rows.write(f"tt,chain_200_b,CLK-Q,rise,ceff,{driver},D=0>D=1,100,50,1500,no,{sink},"
-                       f"500,510,0.25,300,330,{ratio}\n")
-        pins.write(f"tt,chain_200_b,CLK-Q,rise,ceff,{driver},D=0>D=1,100,50,1500,no,drv:Q,200,201,0.1,100,102,0.4\n")
+                       f"{pair(510, 0.25)},{pair(330, ratio)}\n")
+        pins.write(f"tt,chain_200_b,CLK-Q,rise,ceff,{driver},D=0>D=1,100,50,1500,no,drv:Q,"
+                   f"{pair(201, 0.1)},{pair(102, 0.4)}\n")
     playback.write(f"tt,chain_200_b,CLK-Q,fall,ceff,190,200,{played}\n")
 with open(f"{folder}/bench.txt", "w") as text:
     text.write("delay_error_ratio = 0.4\nslew_error_ratio = 0.3\nthevenin_delay_error_ratio = 0.4\n"
@@ -150,15 +159,14 @@ make_run "$work/run/tt" 0.9 0.5 0.9 0.5
 sed -i '/,thevenin,.*,s2:D,/d' "$work/run/tt/ceff_rows.csv"
 report && fail "a sink with no Thevenin row passed"
 make_run "$work/run/tt" 0.9 0.5 0.9 0.5
-sed -i '3s/,0.25,300,/,x0.25,300,/' "$work/run/tt/ceff_rows.csv"
+sed -i '3s/,510,0.25,/,510,x0.25,/' "$work/run/tt/ceff_rows.csv"
 report && fail "a garbled number passed"
 make_run "$work/run/tt" 0.9 0.5 0.9 0.5
-sed -i 's/,stage,D=0>D=1,100,50,1500,no,s1:D,500,510,0.25,300,330,0.9$/,stage,D=0>D=1,100,50,1500,no,s1:D,500,510,nan,300,330,nan/' \
-  "$work/run/tt/ceff_rows.csv"
+sed -i 's/\(,stage,D=0>D=1,100,50,1500,no,s1:D,.*\),0.25,\(.*\),0.9$/\1,nan,\2,nan/' "$work/run/tt/ceff_rows.csv"
 grep -q nan "$work/run/tt/ceff_rows.csv" || fail "the test did not plant its nan"
 report && fail "a nan ratio passed"
 make_run "$work/run/tt" 0.9 0.5 0.9 0.5
-sed -i '2s/,0.1,100,102,/,x,100,102,/' "$work/run/tt/ceff_driver_pin.csv"
+sed -i '2s/,201,0.1,/,201,x,/' "$work/run/tt/ceff_driver_pin.csv"
 report && fail "a garbled driver pin number passed"
 make_run "$work/run/tt" 0.9 0.5 0.9 0.5
 rm "$work/run/tt/ceff_driver_pin.csv"
@@ -177,5 +185,24 @@ sed -i '/chain_200_a,RESET_B-Q,fall,light,thevenin/d' "$work/run/tt/ceff_rows.cs
 report && fail "a light run with one driver passed"
 rm -rf "$work/run/tt"
 report && fail "a missing run passed"
+
+# the unseen set: its nets from a manifest, every net run light as well, and the histograms
+mkdir -p "$work/unseen"
+printf '# made up\nname,in_range\nchain_200_a,yes\nchain_200_b,yes\nchain_5_x,no\n' > "$work/unseen/manifest.csv"
+unseen() {
+  "$root/scripts/ceff-report" --set unseen --from-runs --corners tt --cases "$work/unseen" --build "$build" \
+    --run-folder "$work/run" --output "$work/ceff.md" --pending "$work/pending" 2> "$work/error.txt"
+}
+make_run "$work/run/tt" 0.9 0.5 0.9 0.5
+: > "$work/pending"
+unseen && fail "an unseen run with one net light passed"
+grep -q "light rows on chain_200_a, not on chain_200_a, chain_200_b" "$work/error.txt" ||
+  fail "light nets of the unseen set: $(cat "$work/error.txt")"
+printf '# made up\nname,in_range\nchain_200_a,yes\nchain_200_b,no\n' > "$work/unseen/manifest.csv"
+unseen || fail "an unseen run with every net light was refused: $(cat "$work/error.txt")"
+grep -q "^### tt slew, stage driver, ceff other load" "$work/ceff.md" || fail "no slew histogram of the unseen run"
+grep -q "^| \[0.9, 1.0\] | 1 | 0 | 0 | 0 | 0 | 0 |" "$work/ceff.md" || fail "the slew of 0.9 on CLK-Q rise is not binned"
+sed -i '2s/,510,0.25,/,510,0.35,/' "$work/run/tt/ceff_rows.csv"
+unseen && fail "a ratio out of step with its values passed the histograms"
 
 exit $status

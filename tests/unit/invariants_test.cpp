@@ -26,6 +26,15 @@ std::vector<std::string> caseNames() {
   return names;
 }
 
+// The SPEF of a development or an unseen case, or "" for no case of that name
+std::string caseSpef(const std::string& name) {
+  for (const char* folder : {"/tests/cases/", "/tests/cases/unseen/"})
+    for (const auto& row : cases::readManifest(root + folder + "manifest.csv"))
+      if (row.name == name)
+        return root + folder + row.spef;
+  return "";
+}
+
 }  // namespace
 
 // Every node of every case, for the step and the four ramps
@@ -50,7 +59,6 @@ INSTANTIATE_TEST_SUITE_P(Cases, Invariants, testing::ValuesIn(caseNames()),
 // Every listed row names a case, a node of it and a check that exists
 TEST(ListedMisses, NameCasesNodesAndChecks) {
   auto listed = invariants::listedMisses(root + "/signoff/pending");
-  auto names = caseNames();
   std::vector<std::string> checks{"mu2", "mu3", "additive"};
   for (const auto& input : invariants::standardInputs())
     for (const char* kind : {"lower-", "upper-", "area-", "gap-rise-", "gap-path-"})
@@ -60,8 +68,12 @@ TEST(ListedMisses, NameCasesNodesAndChecks) {
     auto [caseName, node, check, values] = invariants::missFromKey(key);
     if (check.rfind("pi-", 0) == 0 || check.rfind("opensta-", 0) == 0 || check.rfind("stage-", 0) == 0)
       continue;  // the pi, OpenSTA and stage replay tests name their own rows
-    ASSERT_NE(std::find(names.begin(), names.end(), caseName), names.end()) << key << ": no such case";
-    auto tree = spef::readNet(root + "/tests/cases/" + caseName + ".spef");
+    // the effective-capacitance bench runs the unseen cases too
+    auto spef = caseSpef(caseName);
+    ASSERT_FALSE(spef.empty()) << key << ": no such case";
+    bool unseen = spef.find("/unseen/") != std::string::npos;
+    ASSERT_TRUE(!unseen || check.rfind("ceff-", 0) == 0) << key << ": an unseen case in a check of its own";
+    auto tree = spef::readNet(spef);
 
     // scripts/ceff-report keeps its own rows exact; here they must name a figure, corner and arc,
     // and a playback row the driving instance's output of that arc

@@ -1,8 +1,8 @@
 # ubtau
 
-ubtau is a net-analysis kit for the IHP sg13g2 sequential cells. It characterises the flip-flops, latches and clock gates with ngspice into Liberty, and (in later landings) reads RC trees from SPEF, computes their moments, Elmore bounds, pi models and effective capacitance, and writes reduced SPEF and SDF. Every figure is checked against ngspice and OpenSTA.
+ubtau is a net-analysis kit for the IHP sg13g2 sequential cells. It characterises the flip-flops, latches and clock gates with ngspice into Liberty, reads RC trees from SPEF, computes their moments, Elmore bounds, pi models and effective capacitance, times every sink through the cell's own characterised output stage, and writes reduced SPEF and SDF. Every figure is checked against ngspice and OpenSTA.
 
-So far it carries the characteriser with its first cell, sg13g2_dfrbp_1, at the three corners tt, ss and ff, and the first part of the net analysis: the generated test nets, the SPEF reader and the moment engine with its invariants against ngspice, the pi models and the reduced SPEF, the transient solver, and the effective capacitance with the sink timing through it. The parts still to come are listed in `signoff/pending`.
+So far it carries the characteriser with its first cell, sg13g2_dfrbp_1, at the three corners tt, ss and ff, and the net analysis for it: the generated test nets, the SPEF reader and the moment engine with its invariants against ngspice, the pi models and the reduced SPEF, the transient solver, the effective capacitance with the sink timing through the output stage, the SDF, and the proof on the unseen nets under the sign-off. The parts still to come (the other five cells, the path proof, the next release) are listed in `signoff/pending`.
 
 ## Two commands
 
@@ -132,9 +132,9 @@ Every output of these cells is driven by a plain inverter: two devices whose dra
 | pin to ground, gate to pin capacitance | `decks/stage_capacitance.sp`: one node held, the other driven up and down at the same slope. At each level the DC current is the same on both legs, so half the difference of the pin current over the slope is the capacitance. Each is kept as a table over both voltages, or as one value when it varies by no more than 5% between the rails. |
 | internal waveforms | the same clock-to-output and clear or preset transients that fill the delay tables. At every grid point the internal node's voltage at the edge's start and at the end of its window is measured, and then, on the same run, the time from the input's threshold at which it crosses 5%, 10%, ... 95%, 97, 98, 99, 99.5, 99.8, 99.9, 99.95 and 99.99% of that swing. A latch node can sit just short of its rail for hundreds of picoseconds while the output still moves, so the swing is the measured one and there is no 100% point. |
 
-ubtau rebuilds a point's waveform as a cubic through the kept levels with the slopes of a natural spline, limited so that it never turns back or passes a level (Fritsch and Carlson), and interpolates the crossing times bilinearly in input slew and load. Each point's waveform comes from the side state whose delay the table kept, and that state is written beside it (`CLK=1,D=0` for a clear, `D=0>D=1` for the data before a clock edge and at it): the clear and preset arcs can keep their delay and their slew from different states. A missing crossing fails the point and the cell. The file states its units (ps, V, uA, fF) and number format (`%.7g`), names the kit's device lines, and is refused by its reader, with file and line, when a line is garbled or missing, a unit is unknown, or it belongs to another cell or corner.
+ubtau rebuilds a point's waveform as a cubic through the kept levels with the slopes of a natural spline, limited so that it never turns back or passes a level (Fritsch and Carlson), and interpolates the crossing times bilinearly in input slew and load. A clock arc has one side state (`D=0>D=1` for the data before a clock edge and at it). A clear or preset runs every state of CLK and D at every grid point, and the tables keep the slowest delay and the slowest slew, which can come from different states: at ff and 177 ps, RESET_B to Q_N rise gives a slew of 46.2 ps with CLK low and 36.4 ps with CLK high, and the delay is the other way round. So the file holds, for each arc, the whole grid of every side state that is needed so that at every grid point the slowest delay and the slowest slew over all states are each within 0.1 ps or 0.05% of a held state's (`chooseHeldStates`, greedy over the grid in the template's fixed order of states). Each held state is interpolated only within its own grid, because crossing times blended between two states describe neither. The clear and preset arcs of sg13g2_dfrbp_1 hold two or three states at each corner, and a file is 255 to 284 kB. A missing crossing fails the point and the cell. The file states its units (ps, V, uA, fF) and number format (`%.7g`), names the kit's device lines, and is refused by its reader, with file and line, when a line is garbled or missing, a unit is unknown, or it belongs to another cell or corner.
 
-`stage_replay` (in `benches/stage`) checks a stored point against the run it came from. It runs the point's transient again in the stored side state, records the internal node, and drives the kit's two devices into the point's load once from that raw waveform and once from the waveform rebuilt from the file as ubtau uses it. Delay and slew at the pin must agree within 0.5% at three grid points of every arc (the first, (3, 8) and the last). A wrong side state shows here, where a playback of ubtau's own waveform would not. A lost tail shows less well, because into a lumped load the last percent of the gate moves the pin little: with every time past 98% pulled in to 0.1 ps after the one before, only CLK to Q_N fall at (3, 8) and (9, 9) went past 0.5% at tt (one-off run on an edited copy of the tt file, not kept). Through the stage on the three 200-node chains the same copy moves the far sinks by up to 0.9% in delay (CLK to Q_N fall at tt, one-off `ubtau delay` runs against the development run's ngspice figures, not kept), which the sink timing sees but which is well inside its 5% limit. The middle of two grid cells, where the crossing times are interpolated, is replayed the same way against the slowest of the cell corners' side states, with a limit of 1.5% (the table interpolation's share of the error budget); a miss there must stand in `signoff/pending` as a `misses:` row. The ctest entries `stage_replay_tt`, `_ss` and `_ff` run it on the committed files, and `make stage-report` writes `reports/stage.md`.
+`stage_replay` (in `benches/stage`) checks a stored point against the run it came from. It runs the point's transient again in the stored side state, records the internal node, and drives the kit's two devices into the point's load once from that raw waveform and once from the waveform rebuilt from the file as ubtau uses it. Delay and slew at the pin must agree within 0.5% at three grid points of every arc (the first, (3, 8) and the last). A wrong side state shows here, where a playback of ubtau's own waveform would not. A lost tail shows less well, because into a lumped load the last percent of the gate moves the pin little: with every time past 98% pulled in to 0.1 ps after the one before, only CLK to Q_N fall at (3, 8) and (9, 9) went past 0.5% at tt (one-off run on an edited copy of the tt file, not kept). Through the stage on the three 200-node chains the same copy moves the far sinks by up to 0.9% in delay (CLK to Q_N fall at tt, one-off `ubtau delay` runs against the development run's ngspice figures, not kept), which the sink timing sees but which is well inside its 5% limit. The middle of two grid cells of every held state, where the crossing times are interpolated, is replayed the same way against the raw run in that state, with a limit of 1.5% (the table interpolation's share of the error budget); a miss there must stand in `signoff/pending` as a `misses:` row. The ctest entries `stage_replay_tt`, `_ss` and `_ff` run it on the committed files, and `make stage-report` writes `reports/stage.md`.
 
 ## Effective capacitance and sink timing
 
@@ -163,19 +163,29 @@ With `--driver stage` the internal node's waveform is taken from `CELL.stage` be
 
     I(Vgate(t), V) - (Cd + Cgd) dV/dt + Cgd dVgate/dt
 
-where I is the DC current table and Cd and Cgd are the pin-to-ground and gate-to-pin capacitances at (Vgate, V). The tree below the pin is linear, so each step of the transient solver eliminates it to the root, which leaves one equation in the pin's voltage. That equation is solved by Newton's method inside a bracket, with bisection when a Newton step leaves it, to 1e-10 of the supply. A root that needs more than 60 iterations, or a pin that leaves the current table, fails the run with its time and values. The step control and the crossing search are the solver's own, with the pin counted as a node. The levels are shares of the supply. The report names the side state of the grid point that weighs most at (slew, Ceff), because that is the state a proof deck must set (design review row 35).
+where I is the DC current table and Cd and Cgd are the pin-to-ground and gate-to-pin capacitances at (Vgate, V). The tree below the pin is linear, so each step of the transient solver eliminates it to the root, which leaves one equation in the pin's voltage. That equation is solved by Newton's method inside a bracket, with bisection when a Newton step leaves it, to 1e-10 of the supply. A root that needs more than 60 iterations, or a pin that leaves the current table, fails the run with its time and values. The step control and the crossing search are the solver's own, with the pin counted as a node. The levels are shares of the supply. The net is timed once for each held state of the arc, and every pin keeps its latest 50% time and its slowest slew over them, as the tables do. The report lists the held states (`side_state = CLK=0,D=0;CLK=1,D=0`), and `--side-state S` times one of them alone.
 
 The hand check is a stage that is a resistor from a source at vdd - Vgate, against the linear solver with that resistor and a step (`StageDrive.ResistorToTheRailTimesLikeAStepBehindIt`, within 1e-4). The gate holds at its 99.99% level after its last knot, so with a rail-to-rail gate the sink came out 1.2e-4 late in delay and 2.7e-4 in slew; the test sets the gate's swing so that its last level is the rail.
 
 ### The Thevenin baseline
 
-The ramp behind Rd gives slews that are too short on the heavy nets. A ramp behind a fixed resistance does not have the waveform of a real output stage, so the slew is already short at the driver pin, and near sinks miss as well as far ones (every sink of unbalanced_200_b on CLK to Q rise at ff). It also takes its slew from the Liberty, which keeps the slowest slew of any side state, while the proof deck runs the state whose delay was kept. On chain_5_c, RESET_B to Q_N rise, that state (CLK=1,D=1 at tt) gives a 57.1 ps sink slew against 70.5 ps from the ramp, an error ratio of 4.7. The output stage carries the delay's own state, so it follows the deck there.
+The ramp behind Rd gives slews that are too short on the heavy nets. A ramp behind a fixed resistance does not have the waveform of a real output stage, so the slew is already short at the driver pin, and near sinks miss as well as far ones (every sink of unbalanced_200_b on CLK to Q rise at ff). Its misses stand in `signoff/pending` as the baseline's.
 
 ### Against the transistor-level cell
 
-`benches/ceff` (the `ceff_bench` program) runs, for every net it is given and every arc class of sg13g2_dfrbp_1 that ends in an output (CLK to Q and to Q_N, rise and fall, RESET_B to Q clear and to Q_N preset), one input slew drawn off the grid from a fixed seed. ubtau times the sinks twice, with `ubtau delay --driver stage` and `--driver thevenin`, and both reports must carry the same Ceff. ngspice runs the kit's netlist of the cell driving the full tree, each sink loaded by its pin capacitance from our Liberty and the other output by a capacitor equal to the arc's Ceff (the tables load both outputs alike). The deck sets the side state that the stage report names (CLK and D while RESET_B falls, or D before and at the clock edge), and the deck is read back and refused when its levels differ from that state. Every node must start within 0.1% of the supply of its rail at the measured edge. Every sink's delay and 20-80 slew are compared for both drivers, and so are the driver pin and the playback: the cell driving the lumped Ceff against the cell driving the full tree, by the 50% delay at the driver pin. The error ratio is |ubtau - ngspice| over 5% of the ngspice value or 2 ps, whichever is larger. The bench prints `delay_error_ratio` and `slew_error_ratio` of the stage driver, `thevenin_delay_error_ratio` and `thevenin_slew_error_ratio`, `playback_error_ratio` and `sinks_compared`.
+`benches/ceff` (the `ceff_bench` program) runs, for every net it is given and every arc class of sg13g2_dfrbp_1 that ends in an output (CLK to Q and to Q_N, rise and fall, RESET_B to Q clear and to Q_N preset), one input slew drawn off the grid from a fixed seed. ubtau times the sinks twice, with `ubtau delay --driver stage` and `--driver thevenin`, and both reports must carry the same Ceff. ngspice runs the kit's netlist of the cell driving the full tree, each sink loaded by its pin capacitance from our Liberty and the other output by a capacitor equal to the arc's Ceff (the tables load both outputs alike). The bench runs one deck for each held state that the stage report lists (CLK and D while RESET_B falls, or D before and at the clock edge), reads every deck back and refuses one whose levels differ from its state, and keeps each node's latest delay and slowest slew over the decks, as ubtau does. Every node must start within 0.1% of the supply of its rail at the measured edge. Every sink's delay and 20-80 slew are compared for both drivers, and so are the driver pin and the playback: the cell driving the lumped Ceff against the cell driving the full tree, by the 50% delay at the driver pin. The error ratio is |ubtau - ngspice| over 5% of the ngspice value or 2 ps, whichever is larger. The bench prints `delay_error_ratio` and `slew_error_ratio` of the stage driver, `thevenin_delay_error_ratio` and `thevenin_slew_error_ratio`, `playback_error_ratio` and `sinks_compared`.
 
-`scripts/ceff-report` runs it at tt, ss and ff on the nine 200-node development nets and on chain_5_c, star_5_c and unbalanced_5_c, and writes `reports/ceff.md`. `make ceff-report` does the same. The unseen nets of `tests/cases/unseen/` are not read by it. With the stage driver every sink is within 0.2 of the limit (1% error) at every corner; the Thevenin baseline misses in slew on 12 of the 18 arc classes and corners, which stand in `signoff/pending`.
+`make ceff-report` (`scripts/ceff-report`) runs it at tt, ss and ff on the nine 200-node development nets and on chain_5_c, star_5_c and unbalanced_5_c, and writes `reports/ceff-development.md`. The driver model was developed on these nets alone.
+
+### The unseen-net proof
+
+The nets of `tests/cases/unseen/` come from a seed range of their own (18 nets, 5 to 200 nodes, 150 sinks) and were first read by this proof. The sign-off holds it: the `ceff` bench of `signoff/ubtau.toml` runs `ceff_bench` at tt, ss and ff on chain_5_u, unbalanced_100_u and star_200_u (294 sink, arc and net triples a corner, with the other output light on chain_5_u as well), and the locked limits hold the stage driver's worst delay and slew ratios and the playback to 1 and the triples to at least 200. The Thevenin figures and the light runs are printed beside them and not gated. The list is fixed so that the spec stage keeps its share of the CI budget (design review row 46), and CI prints the error histograms of the rows that the bench wrote under `build/signoff/ubtau/spec/ceff/`.
+
+`make ceff-unseen` runs every unseen net, arc class and corner, with the other output at Ceff and again light, and writes `reports/ceff.md` with the histograms (`ceff_histogram`: signed error ratios in bins of 0.1 from -1 to 1 and one bin beyond each end, per arc class and corner). It takes about 8 minutes a corner on two workers. A run on the unseen nets must start from a commit, which the report names. The first run missed at ff on RESET_B to Q_N rise (error ratio 1.23 in slew on chain_5_u), because a grid cell's corners kept different side states and their waveforms were blended; that fault was mended by holding whole grids of side states (design review row 45), which is the only change to the driver model since, and the report says so. The second run has every sink within 0.22 of the limit with the stage driver.
+
+### The SDF
+
+`ubtau sdf NET.spef --lib LIB --slew S [--arc RELATED-OUTPUT] [--design NAME]` writes an SDF 3.0 file for one SPEF net, so that a static timing tool can use ubtau's delays in place of its own. It times the net as `ubtau delay` does with the characterised output stage, once for each output edge that the Liberty arc has (rise and fall for CLK to Q, the default, and the fall alone for the clear arc RESET_B to Q). The driving instance gets an IOPATH with the driver pin's delay, and each load an INTERCONNECT with its own delay less the driver pin's, in the Liberty's time unit with six decimals (1 fs at 1ns). An edge that the arc does not have is written as the empty value `()`, and a negative or non-finite figure is refused before anything is written. OpenSTA reads the SDF of every in-range net of `tests/cases` and `tests/cases/unseen` over its reduced SPEF with no warning, and `opensta_tests` checks that its arrival at every load, rising and falling, is ubtau's sink delay within 2 fs. SDF has one INTERCONNECT per wire and edge, so the file carries the wire delays of the one arc it was written for (design review row 48).
 
 ### Playback of the stage
 
@@ -192,7 +202,8 @@ Neither OpenSTA nor Yosys reads the `.stage` file, so `benches/stage` (the `stag
 | `src/moments` | moments, central moments and bounds, and a dense second method for the tests |
 | `src/pi` | the pi model from y1..y3 and the load pin capacitances from Liberty |
 | `src/sim` | the SPICE subset reader, the RC tree and its elimination, the transient run and its crossings |
-| `src/ceff` | the driver arc's tables, the ramp behind Rd in closed form, its fit, the Ceff iteration, sink timing behind the ramp or through the output stage, and the `ubtau delay` report |
+| `src/ceff` | the driver arc's tables, the ramp behind Rd in closed form, its fit, the Ceff iteration, sink timing behind the ramp or through the output stage, the timing of one net, and the `ubtau delay` report |
+| `src/sdf` | the SDF writer and the net's IOPATH and INTERCONNECT delays |
 | `src/cases`, `src/invariants` | the net generator, truth decks and netlists, the truth runs and invariant checks |
 | `app/` | the `ubtau` command |
 | `cells/`, `decks/` | Liberty templates and SPICE deck templates |

@@ -5,15 +5,17 @@ ngspice runs the kit's netlist of sg13g2_dfrbp_1 driving the full RC tree of eac
 
 The error ratio is |ubtau - ngspice| over 5% of the ngspice value or 2 ps, whichever is larger, and the limit is 1. The stage driver's figures carry the names that the sign-off's limits read (`delay_error_ratio`, `slew_error_ratio`); the Thevenin figures and the driver pin are reported only.
 
-The nets are the development nets of `tests/cases`: the nine of 200 nodes (three chains, three stars and three unbalanced trees) and the lightest of each topology (chain_5_c, star_5_c, unbalanced_5_c). No net of `tests/cases/unseen/` was read.
+The nets are every in-range net of `tests/cases/unseen` (18, chains, stars and unbalanced trees of 5 to 200 nodes from a seed range of their own), each at every arc class and corner, with the other output at Ceff (gated) and again at the table's smallest load index (reported only). No fit, table or driver model was made on them.
+
+The first run on these nets was made on 2026-12-21 from commit 45193060c145. The driver model (the output-stage files `lib/CORNER/sg13g2_dfrbp_1.stage`, the Ceff iteration and the sink timing of `ubtau delay`) was fixed before it, and nothing in it may change after it except to mend a fault. Mends since then: the first run missed in sink slew at ff on RESET_B to Q_N rise (chain_5_u s1:D, 38.85 ps from ubtau against 36.39 ps from ngspice in the one side state that the stage report then named, error ratio 1.232), because the stage file kept one side state a grid point and its waveforms were blended across a grid cell whose corners held three states; the file now holds the whole grid of each side state that the slowest delay or slew needs, and ubtau and the bench time every held state and keep the slowest (commit 49b601f, design review row 45).
 
 ## Figures per corner
 
 | corner | stage delay | stage slew | Thevenin delay | Thevenin slew | playback | sinks compared | bench wall time |
 |---|---|---|---|---|---|---|---|
-| tt | 0.09651 | 0.09002 | 0.6611 | 4.701 | 0.6478 | 948 | 155 s |
-| ss | 0.0944 | 0.08439 | 0.3476 | 5.315 | 0.6202 | 948 | 152 s |
-| ff | 0.1908 | 0.08425 | 0.9909 | 4.526 | 0.5903 | 948 | 148 s |
+| tt | 0.1156 | 0.08448 | 0.5662 | 1.552 | 0.4816 | 900 | 489 s |
+| ss | 0.09146 | 0.08008 | 0.3007 | 1.176 | 0.4535 | 900 | 459 s |
+| ff | 0.2212 | 0.09253 | 0.8685 | 1.802 | 0.6735 | 900 | 431 s |
 
 Of the 18 arc classes and corners, 0 miss the limit in sink delay and 0 in sink slew with the stage driver, 0 and 12 with the Thevenin driver, and 0 in the playback.
 
@@ -21,28 +23,28 @@ The goal for the stage driver is a worst error of 1.5% (ratio 0.3); every arc cl
 
 ## Per arc class and corner
 
-The worst ratio over every sink of the twelve nets for each driver, stage first, the worst playback (the cell driving the lumped Ceff against the cell driving the tree, 50% delay at the driver pin), the nets whose Rd was held at the step bound, and the side states that the testbenches set.
+The worst ratio over every sink of the 18 nets for each driver, stage first, the worst playback (the cell driving the lumped Ceff against the cell driving the tree, 50% delay at the driver pin), the nets whose Rd was held at the step bound, and the side states that the testbenches set.
 
 | corner | arc class | sinks | stage delay | stage slew | Thevenin delay | Thevenin slew | playback | Rd limited | side states |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | CLK-Q rise | 158 | 0.032 | 0.055 | 0.595 | 1.583 | 0.437 | 0 of 12 | D=0>D=1 (12) |
-| tt | CLK-Q fall | 158 | 0.058 | 0.082 | 0.482 | 0.636 | 0.576 | 0 of 12 | D=1>D=0 (12) |
-| tt | CLK-Q_N rise | 158 | 0.097 | 0.037 | 0.661 | 1.579 | 0.558 | 0 of 12 | D=1>D=0 (12) |
-| tt | CLK-Q_N fall | 158 | 0.059 | 0.090 | 0.495 | 0.573 | 0.648 | 0 of 12 | D=0>D=1 (12) |
-| tt | RESET_B-Q fall | 158 | 0.084 | 0.065 | 0.496 | 0.648 | 0.587 | 0 of 12 | CLK=0,D=1 (5), CLK=1,D=1 (7) |
-| tt | RESET_B-Q_N rise | 158 | 0.094 | 0.056 | 0.589 | 4.701 | 0.460 | 0 of 12 | CLK=0,D=1 (5), CLK=1,D=0 (2), CLK=1,D=1 (5) |
-| ss | CLK-Q rise | 158 | 0.045 | 0.042 | 0.233 | 1.223 | 0.378 | 0 of 12 | D=0>D=1 (12) |
-| ss | CLK-Q fall | 158 | 0.052 | 0.049 | 0.348 | 0.375 | 0.563 | 0 of 12 | D=1>D=0 (12) |
-| ss | CLK-Q_N rise | 158 | 0.072 | 0.044 | 0.238 | 1.219 | 0.453 | 0 of 12 | D=1>D=0 (12) |
-| ss | CLK-Q_N fall | 158 | 0.052 | 0.084 | 0.344 | 0.362 | 0.620 | 0 of 12 | D=0>D=1 (12) |
-| ss | RESET_B-Q fall | 158 | 0.085 | 0.047 | 0.343 | 0.788 | 0.558 | 0 of 12 | CLK=0,D=1 (5), CLK=1,D=0 (2), CLK=1,D=1 (5) |
-| ss | RESET_B-Q_N rise | 158 | 0.094 | 0.053 | 0.214 | 5.315 | 0.382 | 0 of 12 | CLK=0,D=1 (6), CLK=1,D=0 (1), CLK=1,D=1 (5) |
-| ff | CLK-Q rise | 158 | 0.049 | 0.036 | 0.884 | 1.955 | 0.445 | 0 of 12 | D=0>D=1 (12) |
-| ff | CLK-Q fall | 158 | 0.135 | 0.046 | 0.563 | 1.218 | 0.552 | 0 of 12 | D=1>D=0 (12) |
-| ff | CLK-Q_N rise | 158 | 0.095 | 0.072 | 0.991 | 1.928 | 0.422 | 0 of 12 | D=1>D=0 (12) |
-| ff | CLK-Q_N fall | 158 | 0.191 | 0.084 | 0.538 | 1.100 | 0.590 | 0 of 12 | D=0>D=1 (12) |
-| ff | RESET_B-Q fall | 158 | 0.073 | 0.036 | 0.550 | 1.212 | 0.506 | 0 of 12 | CLK=0,D=0 (5), CLK=1,D=1 (7) |
-| ff | RESET_B-Q_N rise | 158 | 0.088 | 0.058 | 0.878 | 4.526 | 0.382 | 0 of 12 | CLK=0,D=0 (5), CLK=1,D=0 (1), CLK=1,D=1 (6) |
+| tt | CLK-Q rise | 150 | 0.066 | 0.048 | 0.479 | 1.552 | 0.355 | 0 of 18 | D=0>D=1 (18) |
+| tt | CLK-Q fall | 150 | 0.060 | 0.079 | 0.436 | 0.585 | 0.479 | 0 of 18 | D=1>D=0 (18) |
+| tt | CLK-Q_N rise | 150 | 0.069 | 0.054 | 0.566 | 1.548 | 0.482 | 0 of 18 | D=1>D=0 (18) |
+| tt | CLK-Q_N fall | 150 | 0.116 | 0.084 | 0.413 | 0.544 | 0.464 | 0 of 18 | D=0>D=1 (18) |
+| tt | RESET_B-Q fall | 150 | 0.070 | 0.068 | 0.417 | 0.582 | 0.463 | 0 of 18 | CLK=0,D=0;CLK=1,D=0 (18) |
+| tt | RESET_B-Q_N rise | 150 | 0.072 | 0.083 | 0.451 | 1.539 | 0.323 | 0 of 18 | CLK=0,D=0;CLK=0,D=1;CLK=1,D=0 (18) |
+| ss | CLK-Q rise | 150 | 0.065 | 0.045 | 0.180 | 1.176 | 0.300 | 0 of 18 | D=0>D=1 (18) |
+| ss | CLK-Q fall | 150 | 0.062 | 0.069 | 0.301 | 0.342 | 0.454 | 0 of 18 | D=1>D=0 (18) |
+| ss | CLK-Q_N rise | 150 | 0.070 | 0.048 | 0.186 | 1.170 | 0.391 | 0 of 18 | D=1>D=0 (18) |
+| ss | CLK-Q_N fall | 150 | 0.091 | 0.080 | 0.283 | 0.329 | 0.453 | 0 of 18 | D=0>D=1 (18) |
+| ss | RESET_B-Q fall | 150 | 0.075 | 0.073 | 0.288 | 0.335 | 0.452 | 0 of 18 | CLK=0,D=1;CLK=1,D=0 (18) |
+| ss | RESET_B-Q_N rise | 150 | 0.069 | 0.075 | 0.152 | 1.163 | 0.284 | 0 of 18 | CLK=0,D=0;CLK=0,D=1;CLK=1,D=0 (18) |
+| ff | CLK-Q rise | 150 | 0.140 | 0.053 | 0.732 | 1.802 | 0.476 | 0 of 18 | D=0>D=1 (18) |
+| ff | CLK-Q fall | 150 | 0.201 | 0.077 | 0.478 | 1.178 | 0.674 | 0 of 18 | D=1>D=0 (18) |
+| ff | CLK-Q_N rise | 150 | 0.221 | 0.074 | 0.868 | 1.785 | 0.423 | 0 of 18 | D=1>D=0 (18) |
+| ff | CLK-Q_N fall | 150 | 0.131 | 0.093 | 0.447 | 1.087 | 0.631 | 0 of 18 | D=0>D=1 (18) |
+| ff | RESET_B-Q fall | 150 | 0.130 | 0.063 | 0.459 | 1.171 | 0.455 | 0 of 18 | CLK=0,D=0;CLK=1,D=0 (18) |
+| ff | RESET_B-Q_N rise | 150 | 0.113 | 0.089 | 0.696 | 1.752 | 0.421 | 0 of 18 | CLK=0,D=0;CLK=1,D=0 (18) |
 
 ## Worst sinks
 
@@ -50,78 +52,78 @@ The worst sink of each driver, arc class and corner, with the values in ps.
 
 | corner | arc class | figure | driver | net | sink | input slew | ubtau | ngspice | ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | CLK-Q rise | delay | stage | unbalanced_200_a | s22:CLK | 759.4 | 874.45 | 875.85 | 0.032 |
-| tt | CLK-Q rise | delay | Thevenin | chain_200_c | s1:RESET_B | 262.0 | 991.61 | 1022.03 | 0.595 |
-| tt | CLK-Q rise | slew | stage | chain_5_c | s1:CLK | 98.5 | 46.55 | 46.42 | 0.055 |
-| tt | CLK-Q rise | slew | Thevenin | chain_200_b | s1:RESET_B | 849.3 | 994.87 | 1080.40 | 1.583 |
-| tt | CLK-Q fall | delay | stage | star_5_c | s3:CLK | 710.3 | 344.74 | 345.74 | 0.058 |
-| tt | CLK-Q fall | delay | Thevenin | chain_200_b | s1:RESET_B | 686.3 | 932.14 | 955.17 | 0.482 |
-| tt | CLK-Q fall | slew | stage | chain_5_c | s1:CLK | 2015.3 | 36.93 | 36.77 | 0.082 |
-| tt | CLK-Q fall | slew | Thevenin | unbalanced_200_b | s18:CLK | 1794.0 | 671.10 | 693.13 | 0.636 |
-| tt | CLK-Q_N rise | delay | stage | unbalanced_5_c | s1:CLK | 132.0 | 218.01 | 219.07 | 0.097 |
-| tt | CLK-Q_N rise | delay | Thevenin | chain_200_b | s1:RESET_B | 54.0 | 903.75 | 934.64 | 0.661 |
-| tt | CLK-Q_N rise | slew | stage | chain_5_c | s1:CLK | 745.7 | 58.52 | 58.41 | 0.037 |
-| tt | CLK-Q_N rise | slew | Thevenin | chain_200_b | s1:RESET_B | 54.0 | 996.07 | 1081.47 | 1.579 |
-| tt | CLK-Q_N fall | delay | stage | star_5_c | s1:D | 65.7 | 211.58 | 212.20 | 0.059 |
-| tt | CLK-Q_N fall | delay | Thevenin | chain_200_b | s1:RESET_B | 57.9 | 819.55 | 840.35 | 0.495 |
-| tt | CLK-Q_N fall | slew | stage | chain_5_c | s1:CLK | 63.2 | 63.79 | 63.50 | 0.090 |
-| tt | CLK-Q_N fall | slew | Thevenin | unbalanced_200_b | s15:RESET_B | 271.6 | 675.10 | 695.00 | 0.573 |
-| tt | RESET_B-Q fall | delay | stage | chain_5_c | s1:CLK | 1577.8 | 639.73 | 642.43 | 0.084 |
-| tt | RESET_B-Q fall | delay | Thevenin | chain_200_c | s1:RESET_B | 30.2 | 847.16 | 868.71 | 0.496 |
-| tt | RESET_B-Q fall | slew | stage | chain_5_c | s1:CLK | 1577.8 | 36.93 | 36.80 | 0.065 |
-| tt | RESET_B-Q fall | slew | Thevenin | chain_5_c | s1:CLK | 1577.8 | 38.10 | 36.80 | 0.648 |
-| tt | RESET_B-Q_N rise | delay | stage | star_5_c | s1:D | 1607.4 | 634.89 | 637.88 | 0.094 |
-| tt | RESET_B-Q_N rise | delay | Thevenin | chain_200_b | s1:RESET_B | 60.5 | 994.91 | 1025.09 | 0.589 |
-| tt | RESET_B-Q_N rise | slew | stage | chain_5_c | s1:CLK | 519.8 | 57.27 | 57.11 | 0.056 |
-| tt | RESET_B-Q_N rise | slew | Thevenin | chain_5_c | s1:CLK | 519.8 | 70.53 | 57.11 | 4.701 |
-| ss | CLK-Q rise | delay | stage | unbalanced_200_a | s22:CLK | 759.4 | 1310.02 | 1312.97 | 0.045 |
-| ss | CLK-Q rise | delay | Thevenin | chain_200_b | s1:RESET_B | 849.3 | 1602.62 | 1621.47 | 0.233 |
-| ss | CLK-Q rise | slew | stage | chain_5_c | s1:CLK | 98.5 | 70.97 | 70.82 | 0.042 |
-| ss | CLK-Q rise | slew | Thevenin | chain_200_b | s1:RESET_B | 849.3 | 1436.35 | 1529.90 | 1.223 |
-| ss | CLK-Q fall | delay | stage | star_5_c | s1:D | 710.3 | 503.84 | 505.16 | 0.052 |
-| ss | CLK-Q fall | delay | Thevenin | chain_200_b | s1:RESET_B | 686.3 | 1384.66 | 1409.16 | 0.348 |
-| ss | CLK-Q fall | slew | stage | chain_5_c | s1:CLK | 2015.3 | 59.38 | 59.24 | 0.049 |
-| ss | CLK-Q fall | slew | Thevenin | unbalanced_200_b | s19:CLK | 1794.0 | 1067.25 | 1087.67 | 0.375 |
-| ss | CLK-Q_N rise | delay | stage | chain_5_c | s1:CLK | 745.7 | 468.20 | 469.88 | 0.072 |
-| ss | CLK-Q_N rise | delay | Thevenin | chain_200_b | s1:RESET_B | 54.0 | 1330.75 | 1346.74 | 0.238 |
-| ss | CLK-Q_N rise | slew | stage | chain_5_c | s1:CLK | 745.7 | 90.39 | 90.19 | 0.044 |
-| ss | CLK-Q_N rise | slew | Thevenin | chain_200_b | s1:RESET_B | 54.0 | 1438.56 | 1531.90 | 1.219 |
-| ss | CLK-Q_N fall | delay | stage | unbalanced_200_b | s19:CLK | 271.6 | 1124.86 | 1127.77 | 0.052 |
-| ss | CLK-Q_N fall | delay | Thevenin | chain_200_b | s1:RESET_B | 57.9 | 1227.82 | 1249.28 | 0.344 |
-| ss | CLK-Q_N fall | slew | stage | chain_5_c | s1:CLK | 63.2 | 99.86 | 99.44 | 0.084 |
-| ss | CLK-Q_N fall | slew | Thevenin | unbalanced_200_b | s18:CLK | 271.6 | 1072.64 | 1092.39 | 0.362 |
-| ss | RESET_B-Q fall | delay | stage | chain_5_c | s1:CLK | 1577.8 | 907.59 | 911.45 | 0.085 |
-| ss | RESET_B-Q fall | delay | Thevenin | chain_200_c | s1:RESET_B | 30.2 | 1297.19 | 1319.86 | 0.343 |
-| ss | RESET_B-Q fall | slew | stage | chain_5_c | s1:CLK | 1577.8 | 59.24 | 59.10 | 0.047 |
-| ss | RESET_B-Q fall | slew | Thevenin | chain_5_c | s1:CLK | 1577.8 | 61.43 | 59.10 | 0.788 |
-| ss | RESET_B-Q_N rise | delay | stage | star_5_c | s1:D | 1607.4 | 896.47 | 900.72 | 0.094 |
-| ss | RESET_B-Q_N rise | delay | Thevenin | chain_200_b | s1:RESET_B | 60.5 | 1481.94 | 1497.97 | 0.214 |
-| ss | RESET_B-Q_N rise | slew | stage | chain_5_c | s1:CLK | 519.8 | 87.76 | 87.53 | 0.053 |
-| ss | RESET_B-Q_N rise | slew | Thevenin | chain_5_c | s1:CLK | 519.8 | 110.79 | 87.53 | 5.315 |
-| ff | CLK-Q rise | delay | stage | star_200_b | s9:D | 75.9 | 476.17 | 477.35 | 0.049 |
-| ff | CLK-Q rise | delay | Thevenin | chain_200_c | s1:RESET_B | 262.0 | 708.08 | 740.81 | 0.884 |
-| ff | CLK-Q rise | slew | stage | chain_5_c | s1:CLK | 98.5 | 30.82 | 30.75 | 0.036 |
-| ff | CLK-Q rise | slew | Thevenin | unbalanced_200_b | s15:RESET_B | 590.2 | 581.19 | 644.16 | 1.955 |
-| ff | CLK-Q fall | delay | stage | unbalanced_5_c | s2:CLK | 79.8 | 150.30 | 151.32 | 0.135 |
-| ff | CLK-Q fall | delay | Thevenin | chain_200_a | s1:CLK | 102.2 | 587.23 | 604.26 | 0.563 |
-| ff | CLK-Q fall | slew | stage | chain_5_c | s1:CLK | 2015.3 | 25.69 | 25.59 | 0.046 |
-| ff | CLK-Q fall | slew | Thevenin | unbalanced_200_c | s19:RESET_B | 163.9 | 431.19 | 459.15 | 1.218 |
-| ff | CLK-Q_N rise | delay | stage | unbalanced_5_c | s1:CLK | 132.0 | 155.67 | 156.41 | 0.095 |
-| ff | CLK-Q_N rise | delay | Thevenin | chain_200_b | s1:RESET_B | 54.0 | 650.23 | 684.13 | 0.991 |
-| ff | CLK-Q_N rise | slew | stage | chain_5_c | s1:CLK | 745.7 | 40.09 | 39.95 | 0.072 |
-| ff | CLK-Q_N rise | slew | Thevenin | unbalanced_200_b | s19:CLK | 909.0 | 582.24 | 644.36 | 1.928 |
-| ff | CLK-Q_N fall | delay | stage | star_5_c | s1:D | 65.7 | 145.58 | 146.98 | 0.191 |
-| ff | CLK-Q_N fall | delay | Thevenin | chain_200_b | s1:RESET_B | 57.9 | 618.13 | 635.21 | 0.538 |
-| ff | CLK-Q_N fall | slew | stage | chain_5_c | s1:CLK | 63.2 | 42.96 | 42.78 | 0.084 |
-| ff | CLK-Q_N fall | slew | Thevenin | unbalanced_200_b | s19:CLK | 271.6 | 484.40 | 512.59 | 1.100 |
-| ff | RESET_B-Q fall | delay | stage | chain_5_c | s1:CLK | 1577.8 | 445.85 | 447.49 | 0.073 |
-| ff | RESET_B-Q fall | delay | Thevenin | chain_200_a | s1:CLK | 37.3 | 614.12 | 631.47 | 0.550 |
-| ff | RESET_B-Q fall | slew | stage | unbalanced_200_b | s19:CLK | 594.4 | 513.54 | 512.62 | 0.036 |
-| ff | RESET_B-Q fall | slew | Thevenin | unbalanced_200_c | s21:D | 466.2 | 431.36 | 459.18 | 1.212 |
-| ff | RESET_B-Q_N rise | delay | stage | star_200_a | s1:D | 235.9 | 556.58 | 554.15 | 0.088 |
-| ff | RESET_B-Q_N rise | delay | Thevenin | chain_200_b | s1:RESET_B | 60.5 | 712.66 | 745.37 | 0.878 |
-| ff | RESET_B-Q_N rise | slew | stage | chain_5_c | s1:CLK | 519.8 | 39.57 | 39.45 | 0.058 |
-| ff | RESET_B-Q_N rise | slew | Thevenin | chain_5_c | s1:CLK | 519.8 | 48.50 | 39.45 | 4.526 |
+| tt | CLK-Q rise | delay | stage | chain_5_u | s1:D | 1509.7 | 457.41 | 458.94 | 0.066 |
+| tt | CLK-Q rise | delay | Thevenin | chain_200_u | s1:RESET_B | 1699.2 | 1190.19 | 1219.41 | 0.479 |
+| tt | CLK-Q rise | slew | stage | chain_50_u | s1:RESET_B | 57.4 | 264.38 | 263.75 | 0.048 |
+| tt | CLK-Q rise | slew | Thevenin | chain_200_u | s1:RESET_B | 1699.2 | 970.86 | 1052.52 | 1.552 |
+| tt | CLK-Q fall | delay | stage | chain_20_u | s1:RESET_B | 849.7 | 390.93 | 392.11 | 0.060 |
+| tt | CLK-Q fall | delay | Thevenin | chain_200_u | s1:RESET_B | 1634.9 | 1018.66 | 1041.38 | 0.436 |
+| tt | CLK-Q fall | slew | stage | chain_50_u | s1:RESET_B | 448.2 | 197.87 | 197.09 | 0.079 |
+| tt | CLK-Q fall | slew | Thevenin | unbalanced_200_u | s15:RESET_B | 122.8 | 636.71 | 655.91 | 0.585 |
+| tt | CLK-Q_N rise | delay | stage | star_5_u | s1:CLK | 1639.2 | 434.59 | 436.09 | 0.069 |
+| tt | CLK-Q_N rise | delay | Thevenin | chain_200_u | s1:RESET_B | 164.9 | 938.13 | 965.46 | 0.566 |
+| tt | CLK-Q_N rise | slew | stage | chain_100_u | s1:D | 150.1 | 471.17 | 469.90 | 0.054 |
+| tt | CLK-Q_N rise | slew | Thevenin | chain_200_u | s1:RESET_B | 164.9 | 972.09 | 1053.64 | 1.548 |
+| tt | CLK-Q_N fall | delay | stage | unbalanced_10_u | s3:RESET_B | 239.8 | 305.00 | 306.78 | 0.116 |
+| tt | CLK-Q_N fall | delay | Thevenin | chain_200_u | s1:RESET_B | 826.5 | 979.17 | 999.81 | 0.413 |
+| tt | CLK-Q_N fall | slew | stage | chain_100_u | s1:D | 190.1 | 357.57 | 356.07 | 0.084 |
+| tt | CLK-Q_N fall | slew | Thevenin | unbalanced_200_u | s15:RESET_B | 36.6 | 640.72 | 658.65 | 0.544 |
+| tt | RESET_B-Q fall | delay | stage | chain_5_u | s1:D | 1691.7 | 654.28 | 656.58 | 0.070 |
+| tt | RESET_B-Q fall | delay | Thevenin | chain_200_u | s1:RESET_B | 589.6 | 1043.37 | 1065.59 | 0.417 |
+| tt | RESET_B-Q fall | slew | stage | chain_50_u | s1:RESET_B | 32.6 | 198.02 | 197.35 | 0.068 |
+| tt | RESET_B-Q fall | slew | Thevenin | unbalanced_200_u | s15:RESET_B | 661.6 | 636.80 | 655.90 | 0.582 |
+| tt | RESET_B-Q_N rise | delay | stage | star_10_u | s4:D | 731.4 | 525.49 | 527.39 | 0.072 |
+| tt | RESET_B-Q_N rise | delay | Thevenin | chain_200_u | s1:RESET_B | 662.5 | 1174.19 | 1201.29 | 0.451 |
+| tt | RESET_B-Q_N rise | slew | stage | chain_5_u | s1:D | 177.2 | 67.60 | 67.32 | 0.083 |
+| tt | RESET_B-Q_N rise | slew | Thevenin | chain_200_u | s1:RESET_B | 662.5 | 974.38 | 1055.63 | 1.539 |
+| ss | CLK-Q rise | delay | stage | chain_5_u | s1:D | 1509.7 | 656.45 | 658.61 | 0.065 |
+| ss | CLK-Q rise | delay | Thevenin | chain_200_u | s1:RESET_B | 1699.2 | 1724.87 | 1740.56 | 0.180 |
+| ss | CLK-Q rise | slew | stage | chain_20_u | s1:RESET_B | 1079.0 | 166.26 | 165.89 | 0.045 |
+| ss | CLK-Q rise | slew | Thevenin | chain_200_u | s1:RESET_B | 1699.2 | 1410.47 | 1498.61 | 1.176 |
+| ss | CLK-Q fall | delay | stage | chain_20_u | s1:RESET_B | 849.7 | 577.23 | 579.03 | 0.062 |
+| ss | CLK-Q fall | delay | Thevenin | chain_200_u | s1:RESET_B | 1634.9 | 1515.59 | 1538.73 | 0.301 |
+| ss | CLK-Q fall | slew | stage | chain_100_u | s1:D | 1540.2 | 555.27 | 553.35 | 0.069 |
+| ss | CLK-Q fall | slew | Thevenin | unbalanced_200_u | s15:RESET_B | 122.8 | 1019.96 | 1037.71 | 0.342 |
+| ss | CLK-Q_N rise | delay | stage | star_5_u | s3:CLK | 1639.2 | 634.65 | 636.88 | 0.070 |
+| ss | CLK-Q_N rise | delay | Thevenin | chain_200_u | s1:RESET_B | 164.9 | 1369.15 | 1381.97 | 0.186 |
+| ss | CLK-Q_N rise | slew | stage | chain_10_u | s1:RESET_B | 95.2 | 131.45 | 131.14 | 0.048 |
+| ss | CLK-Q_N rise | slew | Thevenin | chain_200_u | s1:RESET_B | 164.9 | 1412.90 | 1500.65 | 1.170 |
+| ss | CLK-Q_N fall | delay | stage | unbalanced_10_u | s3:RESET_B | 239.8 | 445.46 | 447.51 | 0.091 |
+| ss | CLK-Q_N fall | delay | Thevenin | chain_200_u | s1:RESET_B | 826.5 | 1442.00 | 1462.72 | 0.283 |
+| ss | CLK-Q_N fall | slew | stage | chain_5_u | s1:D | 608.7 | 95.82 | 95.43 | 0.080 |
+| ss | CLK-Q_N fall | slew | Thevenin | unbalanced_200_u | s15:RESET_B | 36.6 | 1025.68 | 1042.83 | 0.329 |
+| ss | RESET_B-Q fall | delay | stage | unbalanced_20_u | s8:RESET_B | 233.7 | 629.30 | 631.69 | 0.075 |
+| ss | RESET_B-Q fall | delay | Thevenin | chain_200_u | s1:RESET_B | 589.6 | 1523.76 | 1546.06 | 0.288 |
+| ss | RESET_B-Q fall | slew | stage | chain_5_u | s1:D | 1691.7 | 57.62 | 57.42 | 0.073 |
+| ss | RESET_B-Q fall | slew | Thevenin | unbalanced_200_u | s13:D | 661.6 | 1020.35 | 1037.72 | 0.335 |
+| ss | RESET_B-Q_N rise | delay | stage | star_10_u | s6:RESET_B | 731.4 | 738.86 | 741.42 | 0.069 |
+| ss | RESET_B-Q_N rise | delay | Thevenin | chain_200_u | s1:RESET_B | 662.5 | 1684.09 | 1696.95 | 0.152 |
+| ss | RESET_B-Q_N rise | slew | stage | chain_5_u | s1:D | 177.2 | 106.86 | 106.46 | 0.075 |
+| ss | RESET_B-Q_N rise | slew | Thevenin | chain_200_u | s1:RESET_B | 662.5 | 1417.02 | 1504.53 | 1.163 |
+| ff | CLK-Q rise | delay | stage | chain_10_u | s1:RESET_B | 50.4 | 156.82 | 157.93 | 0.140 |
+| ff | CLK-Q rise | delay | Thevenin | chain_200_u | s1:RESET_B | 1699.2 | 849.22 | 881.49 | 0.732 |
+| ff | CLK-Q rise | slew | stage | chain_10_u | s1:RESET_B | 50.4 | 49.44 | 49.31 | 0.053 |
+| ff | CLK-Q rise | slew | Thevenin | unbalanced_200_u | s14:D | 108.4 | 549.00 | 603.37 | 1.802 |
+| ff | CLK-Q fall | delay | stage | chain_5_u | s1:D | 60.9 | 135.60 | 136.97 | 0.201 |
+| ff | CLK-Q fall | delay | Thevenin | chain_200_u | s1:RESET_B | 1634.9 | 758.62 | 777.21 | 0.478 |
+| ff | CLK-Q fall | slew | stage | chain_50_u | s1:RESET_B | 448.2 | 140.67 | 140.13 | 0.077 |
+| ff | CLK-Q fall | slew | Thevenin | unbalanced_200_u | s15:RESET_B | 122.8 | 453.30 | 481.66 | 1.178 |
+| ff | CLK-Q_N rise | delay | stage | chain_5_u | s1:D | 48.4 | 117.21 | 118.52 | 0.221 |
+| ff | CLK-Q_N rise | delay | Thevenin | chain_200_u | s1:RESET_B | 164.9 | 674.99 | 705.63 | 0.868 |
+| ff | CLK-Q_N rise | slew | stage | chain_5_u | s1:D | 48.4 | 37.44 | 37.30 | 0.074 |
+| ff | CLK-Q_N rise | slew | Thevenin | unbalanced_200_u | s15:RESET_B | 385.5 | 550.06 | 603.96 | 1.785 |
+| ff | CLK-Q_N fall | delay | stage | unbalanced_20_u | s7:RESET_B | 57.3 | 203.83 | 205.17 | 0.131 |
+| ff | CLK-Q_N fall | delay | Thevenin | chain_200_u | s1:RESET_B | 826.5 | 732.21 | 748.96 | 0.447 |
+| ff | CLK-Q_N fall | slew | stage | chain_5_u | s1:D | 608.7 | 41.34 | 41.15 | 0.093 |
+| ff | CLK-Q_N fall | slew | Thevenin | unbalanced_200_u | s15:RESET_B | 36.6 | 456.08 | 482.28 | 1.087 |
+| ff | RESET_B-Q fall | delay | stage | unbalanced_20_u | s3:D | 233.7 | 297.85 | 299.80 | 0.130 |
+| ff | RESET_B-Q fall | delay | Thevenin | chain_200_u | s1:RESET_B | 589.6 | 779.94 | 798.25 | 0.459 |
+| ff | RESET_B-Q fall | slew | stage | chain_100_u | s1:D | 323.8 | 259.62 | 258.81 | 0.063 |
+| ff | RESET_B-Q fall | slew | Thevenin | unbalanced_200_u | s15:RESET_B | 661.6 | 453.46 | 481.67 | 1.171 |
+| ff | RESET_B-Q_N rise | delay | stage | chain_20_u | s1:RESET_B | 67.6 | 217.52 | 218.75 | 0.113 |
+| ff | RESET_B-Q_N rise | delay | Thevenin | chain_200_u | s1:RESET_B | 662.5 | 841.46 | 871.79 | 0.696 |
+| ff | RESET_B-Q_N rise | slew | stage | chain_5_u | s1:D | 177.2 | 46.37 | 46.17 | 0.089 |
+| ff | RESET_B-Q_N rise | slew | Thevenin | unbalanced_200_u | s14:D | 34.9 | 552.00 | 605.02 | 1.752 |
 
 ## The driver pin
 
@@ -129,49 +131,227 @@ Each report's `driver_delay` and `driver_slew` (50% delay and 20-80 slew at the 
 
 | corner | arc class | stage delay | stage slew | Thevenin delay | Thevenin slew | worst stage slew, ps |
 |---|---|---|---|---|---|---|
-| tt | CLK-Q rise | 0.048 | 0.056 | 0.326 | 2.390 | chain_5_c, 46.54 against 46.41 |
-| tt | CLK-Q fall | 0.058 | 0.073 | 0.087 | 0.988 | chain_5_c, 36.93 against 36.78 |
-| tt | CLK-Q_N rise | 0.097 | 0.041 | 0.375 | 2.287 | chain_200_b, 959.25 against 957.31 |
-| tt | CLK-Q_N fall | 0.059 | 0.091 | 0.131 | 0.791 | chain_5_c, 63.78 against 63.49 |
-| tt | RESET_B-Q fall | 0.084 | 0.069 | 0.090 | 0.985 | chain_5_c, 36.93 against 36.79 |
-| tt | RESET_B-Q_N rise | 0.094 | 0.071 | 0.297 | 4.705 | chain_200_b, 959.87 against 956.48 |
-| ss | CLK-Q rise | 0.052 | 0.041 | 0.232 | 1.793 | chain_5_c, 70.97 against 70.82 |
-| ss | CLK-Q fall | 0.052 | 0.043 | 0.076 | 0.827 | chain_5_c, 59.38 against 59.25 |
-| ss | CLK-Q_N rise | 0.072 | 0.043 | 0.254 | 1.725 | chain_200_b, 1475.80 against 1472.61 |
-| ss | CLK-Q_N fall | 0.054 | 0.082 | 0.108 | 0.603 | chain_5_c, 99.86 against 99.45 |
-| ss | RESET_B-Q fall | 0.085 | 0.051 | 0.091 | 0.824 | chain_5_c, 59.24 against 59.09 |
-| ss | RESET_B-Q_N rise | 0.094 | 0.050 | 0.203 | 5.313 | chain_5_c, 87.75 against 87.53 |
-| ff | CLK-Q rise | 0.050 | 0.047 | 0.546 | 3.060 | chain_5_c, 30.81 against 30.71 |
-| ff | CLK-Q fall | 0.136 | 0.074 | 0.357 | 1.697 | chain_200_b, 427.03 against 425.47 |
-| ff | CLK-Q_N rise | 0.095 | 0.070 | 0.662 | 2.936 | chain_5_c, 40.08 against 39.94 |
-| ff | CLK-Q_N fall | 0.191 | 0.092 | 0.385 | 1.384 | chain_200_c, 424.35 against 422.40 |
-| ff | RESET_B-Q fall | 0.073 | 0.074 | 0.406 | 1.693 | chain_200_b, 427.00 against 425.42 |
-| ff | RESET_B-Q_N rise | 0.088 | 0.062 | 0.519 | 4.532 | chain_5_c, 39.56 against 39.43 |
+| tt | CLK-Q rise | 0.067 | 0.047 | 0.168 | 2.319 | chain_50_u, 263.33 against 262.72 |
+| tt | CLK-Q fall | 0.061 | 0.088 | 0.054 | 0.996 | chain_50_u, 196.41 against 195.55 |
+| tt | CLK-Q_N rise | 0.069 | 0.060 | 0.300 | 2.225 | chain_100_u, 460.56 against 459.19 |
+| tt | CLK-Q_N fall | 0.116 | 0.095 | 0.178 | 0.754 | chain_100_u, 340.36 against 338.74 |
+| tt | RESET_B-Q fall | 0.070 | 0.087 | 0.073 | 0.982 | chain_100_u, 339.37 against 337.91 |
+| tt | RESET_B-Q_N rise | 0.072 | 0.086 | 0.229 | 2.181 | chain_5_u, 67.60 against 67.31 |
+| ss | CLK-Q rise | 0.065 | 0.045 | 0.142 | 1.707 | chain_5_u, 65.92 against 65.77 |
+| ss | CLK-Q fall | 0.062 | 0.072 | 0.072 | 0.818 | chain_100_u, 550.29 against 548.32 |
+| ss | CLK-Q_N rise | 0.070 | 0.045 | 0.224 | 1.646 | star_5_u, 130.08 against 129.78 |
+| ss | CLK-Q_N fall | 0.092 | 0.082 | 0.152 | 0.606 | chain_5_u, 95.81 against 95.43 |
+| ss | RESET_B-Q fall | 0.076 | 0.078 | 0.074 | 0.814 | chain_100_u, 550.50 against 548.35 |
+| ss | RESET_B-Q_N rise | 0.069 | 0.074 | 0.170 | 1.597 | chain_5_u, 106.85 against 106.46 |
+| ff | CLK-Q rise | 0.140 | 0.054 | 0.314 | 2.990 | chain_100_u, 303.90 against 303.08 |
+| ff | CLK-Q fall | 0.202 | 0.081 | 0.209 | 1.700 | chain_100_u, 234.66 against 233.72 |
+| ff | CLK-Q_N rise | 0.222 | 0.068 | 0.549 | 2.868 | chain_5_u, 37.44 against 37.30 |
+| ff | CLK-Q_N fall | 0.132 | 0.108 | 0.224 | 1.357 | chain_100_u, 236.11 against 234.84 |
+| ff | RESET_B-Q fall | 0.130 | 0.082 | 0.186 | 1.694 | chain_100_u, 234.65 against 233.69 |
+| ff | RESET_B-Q_N rise | 0.115 | 0.086 | 0.417 | 2.800 | chain_5_u, 46.37 against 46.17 |
 
 ## The other output light
 
-On chain_200_a the full-tree run was repeated with the other output at the table's smallest load index, as in a design that leaves it open. ubtau's figures are the same in both runs, and these rows are not gated. Each ratio pair is with the other output at Ceff and light.
+On all 18 nets the full-tree run was repeated with the other output at the table's smallest load index, as in a design that leaves it open. ubtau's figures are the same in both runs, and these rows are not gated. The table gives the worst ratio of the light runs for each driver, and the largest change of ngspice's sink delay from the run at Ceff to the light one.
 
-| corner | arc class | sink | ngspice delay, Ceff and light | stage delay | stage slew | Thevenin delay | Thevenin slew |
+| corner | arc class | sinks | stage delay | stage slew | Thevenin delay | Thevenin slew | ngspice delay change |
 |---|---|---|---|---|---|---|---|
-| tt | CLK-Q rise | s1:CLK | 918.32 / 926.98 | 0.002 / 0.189 | 0.022 / 0.022 | 0.471 / 0.654 | 1.469 / 1.469 |
-| tt | CLK-Q fall | s1:CLK | 800.51 / 805.24 | 0.000 / 0.118 | 0.035 / 0.035 | 0.472 / 0.587 | 0.034 / 0.033 |
-| tt | CLK-Q_N rise | s1:CLK | 879.51 / 879.52 | 0.006 / 0.006 | 0.030 / 0.030 | 0.474 / 0.474 | 1.466 / 1.466 |
-| tt | CLK-Q_N fall | s1:CLK | 853.55 / 853.54 | 0.002 / 0.002 | 0.055 / 0.054 | 0.412 / 0.411 | 0.031 / 0.030 |
-| tt | RESET_B-Q fall | s1:CLK | 848.31 / 857.15 | 0.003 / 0.209 | 0.035 / 0.036 | 0.446 / 0.647 | 0.037 / 0.038 |
-| tt | RESET_B-Q_N rise | s1:CLK | 1354.53 / 1354.31 | 0.043 / 0.040 | 0.030 / 0.030 | 0.342 / 0.339 | 1.418 / 1.417 |
-| ss | CLK-Q rise | s1:CLK | 1333.84 / 1346.95 | 0.011 / 0.206 | 0.021 / 0.021 | 0.116 / 0.309 | 1.082 / 1.081 |
-| ss | CLK-Q fall | s1:CLK | 1195.69 / 1203.40 | 0.002 / 0.130 | 0.036 / 0.037 | 0.270 / 0.397 | 0.155 / 0.155 |
-| ss | CLK-Q_N rise | s1:CLK | 1281.07 / 1281.16 | 0.002 / 0.001 | 0.040 / 0.040 | 0.111 / 0.113 | 1.077 / 1.077 |
-| ss | CLK-Q_N fall | s1:CLK | 1261.86 / 1261.92 | 0.001 / 0.000 | 0.059 / 0.059 | 0.239 / 0.240 | 0.143 / 0.143 |
-| ss | RESET_B-Q fall | s1:CLK | 1293.32 / 1307.75 | 0.013 / 0.233 | 0.038 / 0.038 | 0.264 / 0.482 | 0.150 / 0.150 |
-| ss | RESET_B-Q_N rise | s1:CLK | 1927.01 / 1926.65 | 0.055 / 0.051 | 0.033 / 0.033 | 0.111 / 0.108 | 1.016 / 1.015 |
-| ff | CLK-Q rise | s1:CLK | 658.37 / 663.84 | 0.023 / 0.188 | 0.024 / 0.025 | 0.846 / 1.003 | 1.596 / 1.596 |
-| ff | CLK-Q fall | s1:CLK | 604.26 / 607.60 | 0.008 / 0.102 | 0.040 / 0.041 | 0.563 / 0.670 | 0.122 / 0.121 |
-| ff | CLK-Q_N rise | s1:CLK | 634.89 / 634.89 | 0.003 / 0.002 | 0.027 / 0.027 | 0.828 / 0.828 | 1.590 / 1.591 |
-| ff | CLK-Q_N fall | s1:CLK | 638.26 / 638.22 | 0.004 / 0.005 | 0.048 / 0.048 | 0.491 / 0.490 | 0.132 / 0.132 |
-| ff | RESET_B-Q fall | s1:CLK | 631.47 / 637.72 | 0.014 / 0.210 | 0.033 / 0.033 | 0.550 / 0.740 | 0.123 / 0.123 |
-| ff | RESET_B-Q_N rise | s1:CLK | 967.37 / 967.24 | 0.040 / 0.038 | 0.028 / 0.028 | 0.567 / 0.564 | 1.548 / 1.548 |
+| tt | CLK-Q rise | 150 | 0.623 | 0.110 | 0.629 | 1.551 | +3.18% (chain_10_u s1:RESET_B) |
+| tt | CLK-Q fall | 150 | 0.373 | 0.084 | 0.524 | 0.585 | +1.80% (star_5_u s3:CLK) |
+| tt | CLK-Q_N rise | 150 | 0.057 | 0.132 | 0.566 | 1.548 | -0.11% (chain_10_u s1:RESET_B) |
+| tt | CLK-Q_N fall | 150 | 0.106 | 0.195 | 0.412 | 0.544 | -0.13% (unbalanced_5_u s1:RESET_B) |
+| tt | RESET_B-Q fall | 150 | 0.527 | 0.219 | 0.521 | 0.582 | +2.66% (unbalanced_5_u s1:RESET_B) |
+| tt | RESET_B-Q_N rise | 150 | 0.069 | 0.202 | 0.448 | 1.539 | -0.23% (unbalanced_5_u s1:RESET_B) |
+| ss | CLK-Q rise | 150 | 0.583 | 0.096 | 0.581 | 1.176 | +3.13% (chain_10_u s1:RESET_B) |
+| ss | CLK-Q fall | 150 | 0.364 | 0.087 | 0.398 | 0.342 | +1.92% (star_5_u s3:CLK) |
+| ss | CLK-Q_N rise | 150 | 0.058 | 0.125 | 0.187 | 1.169 | -0.11% (chain_10_u s1:RESET_B) |
+| ss | CLK-Q_N fall | 150 | 0.083 | 0.184 | 0.283 | 0.329 | -0.12% (unbalanced_5_u s1:RESET_B) |
+| ss | RESET_B-Q fall | 150 | 0.544 | 0.222 | 0.547 | 0.334 | +2.70% (unbalanced_10_u s3:RESET_B) |
+| ss | RESET_B-Q_N rise | 150 | 0.065 | 0.189 | 0.148 | 1.163 | -0.24% (unbalanced_5_u s2:D) |
+| ff | CLK-Q rise | 150 | 0.712 | 0.119 | 0.881 | 1.802 | +2.99% (star_10_u s6:RESET_B) |
+| ff | CLK-Q fall | 150 | 0.534 | 0.080 | 0.598 | 1.177 | +1.82% (star_5_u s3:CLK) |
+| ff | CLK-Q_N rise | 150 | 0.212 | 0.161 | 0.868 | 1.783 | -0.12% (chain_10_u s1:RESET_B) |
+| ff | CLK-Q_N fall | 150 | 0.129 | 0.220 | 0.446 | 1.084 | -0.13% (unbalanced_5_u s2:D) |
+| ff | RESET_B-Q fall | 150 | 0.608 | 0.193 | 0.593 | 1.170 | +2.77% (unbalanced_5_u s1:RESET_B) |
+| ff | RESET_B-Q_N rise | 150 | 0.099 | 0.227 | 0.694 | 1.751 | -0.23% (unbalanced_5_u s1:RESET_B) |
+
+## Error histograms
+
+Signed error ratios, (ubtau - ngspice) over 5% of the ngspice value or 2 ps, of every sink with the stage driver and the other output at Ceff, per arc class and corner, from the rows of the runs above (`ceff_rows.csv` of each corner, printed by `build/benches/ceff/ceff_histogram`). The limit is 1 either way.
+
+### tt delay, stage driver, ceff other load
+
+| signed ratio | CLK-Q rise | CLK-Q fall | CLK-Q_N rise | CLK-Q_N fall | RESET_B-Q fall | RESET_B-Q_N rise |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: |
+| < -1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-1.0, -0.9) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.9, -0.8) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.8, -0.7) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.7, -0.6) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.6, -0.5) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.5, -0.4) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.4, -0.3) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.3, -0.2) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.2, -0.1) | 0 | 0 | 0 | 4 | 0 | 0 |
+| [-0.1, 0.0) | 130 | 116 | 135 | 128 | 150 | 130 |
+| [0.0, 0.1) | 20 | 34 | 15 | 18 | 0 | 20 |
+| [0.1, 0.2) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.2, 0.3) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.3, 0.4) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.4, 0.5) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.5, 0.6) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.6, 0.7) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.7, 0.8) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.8, 0.9) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.9, 1.0] | 0 | 0 | 0 | 0 | 0 | 0 |
+| > 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| rows | 150 | 150 | 150 | 150 | 150 | 150 |
+| worst abs ratio | 0.066 | 0.060 | 0.069 | 0.116 | 0.070 | 0.072 |
+
+### tt slew, stage driver, ceff other load
+
+| signed ratio | CLK-Q rise | CLK-Q fall | CLK-Q_N rise | CLK-Q_N fall | RESET_B-Q fall | RESET_B-Q_N rise |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: |
+| < -1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-1.0, -0.9) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.9, -0.8) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.8, -0.7) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.7, -0.6) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.6, -0.5) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.5, -0.4) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.4, -0.3) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.3, -0.2) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.2, -0.1) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.1, 0.0) | 0 | 10 | 0 | 0 | 0 | 28 |
+| [0.0, 0.1) | 150 | 140 | 150 | 150 | 150 | 122 |
+| [0.1, 0.2) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.2, 0.3) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.3, 0.4) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.4, 0.5) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.5, 0.6) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.6, 0.7) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.7, 0.8) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.8, 0.9) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.9, 1.0] | 0 | 0 | 0 | 0 | 0 | 0 |
+| > 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| rows | 150 | 150 | 150 | 150 | 150 | 150 |
+| worst abs ratio | 0.048 | 0.079 | 0.054 | 0.084 | 0.068 | 0.083 |
+
+### ss delay, stage driver, ceff other load
+
+| signed ratio | CLK-Q rise | CLK-Q fall | CLK-Q_N rise | CLK-Q_N fall | RESET_B-Q fall | RESET_B-Q_N rise |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: |
+| < -1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-1.0, -0.9) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.9, -0.8) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.8, -0.7) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.7, -0.6) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.6, -0.5) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.5, -0.4) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.4, -0.3) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.3, -0.2) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.2, -0.1) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.1, 0.0) | 128 | 84 | 96 | 113 | 150 | 150 |
+| [0.0, 0.1) | 22 | 66 | 54 | 37 | 0 | 0 |
+| [0.1, 0.2) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.2, 0.3) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.3, 0.4) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.4, 0.5) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.5, 0.6) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.6, 0.7) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.7, 0.8) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.8, 0.9) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.9, 1.0] | 0 | 0 | 0 | 0 | 0 | 0 |
+| > 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| rows | 150 | 150 | 150 | 150 | 150 | 150 |
+| worst abs ratio | 0.065 | 0.062 | 0.070 | 0.091 | 0.075 | 0.069 |
+
+### ss slew, stage driver, ceff other load
+
+| signed ratio | CLK-Q rise | CLK-Q fall | CLK-Q_N rise | CLK-Q_N fall | RESET_B-Q fall | RESET_B-Q_N rise |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: |
+| < -1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-1.0, -0.9) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.9, -0.8) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.8, -0.7) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.7, -0.6) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.6, -0.5) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.5, -0.4) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.4, -0.3) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.3, -0.2) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.2, -0.1) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.1, 0.0) | 0 | 13 | 11 | 45 | 11 | 0 |
+| [0.0, 0.1) | 150 | 137 | 139 | 105 | 139 | 150 |
+| [0.1, 0.2) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.2, 0.3) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.3, 0.4) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.4, 0.5) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.5, 0.6) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.6, 0.7) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.7, 0.8) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.8, 0.9) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.9, 1.0] | 0 | 0 | 0 | 0 | 0 | 0 |
+| > 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| rows | 150 | 150 | 150 | 150 | 150 | 150 |
+| worst abs ratio | 0.045 | 0.069 | 0.048 | 0.080 | 0.073 | 0.075 |
+
+### ff delay, stage driver, ceff other load
+
+| signed ratio | CLK-Q rise | CLK-Q fall | CLK-Q_N rise | CLK-Q_N fall | RESET_B-Q fall | RESET_B-Q_N rise |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: |
+| < -1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-1.0, -0.9) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.9, -0.8) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.8, -0.7) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.7, -0.6) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.6, -0.5) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.5, -0.4) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.4, -0.3) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.3, -0.2) | 0 | 1 | 1 | 0 | 0 | 0 |
+| [-0.2, -0.1) | 2 | 8 | 19 | 20 | 8 | 3 |
+| [-0.1, 0.0) | 148 | 141 | 130 | 130 | 142 | 146 |
+| [0.0, 0.1) | 0 | 0 | 0 | 0 | 0 | 1 |
+| [0.1, 0.2) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.2, 0.3) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.3, 0.4) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.4, 0.5) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.5, 0.6) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.6, 0.7) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.7, 0.8) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.8, 0.9) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.9, 1.0] | 0 | 0 | 0 | 0 | 0 | 0 |
+| > 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| rows | 150 | 150 | 150 | 150 | 150 | 150 |
+| worst abs ratio | 0.140 | 0.201 | 0.221 | 0.131 | 0.130 | 0.113 |
+
+### ff slew, stage driver, ceff other load
+
+| signed ratio | CLK-Q rise | CLK-Q fall | CLK-Q_N rise | CLK-Q_N fall | RESET_B-Q fall | RESET_B-Q_N rise |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: |
+| < -1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-1.0, -0.9) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.9, -0.8) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.8, -0.7) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.7, -0.6) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.6, -0.5) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.5, -0.4) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.4, -0.3) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.3, -0.2) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.2, -0.1) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [-0.1, 0.0) | 4 | 7 | 0 | 0 | 0 | 0 |
+| [0.0, 0.1) | 146 | 143 | 150 | 150 | 150 | 150 |
+| [0.1, 0.2) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.2, 0.3) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.3, 0.4) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.4, 0.5) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.5, 0.6) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.6, 0.7) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.7, 0.8) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.8, 0.9) | 0 | 0 | 0 | 0 | 0 | 0 |
+| [0.9, 1.0] | 0 | 0 | 0 | 0 | 0 | 0 |
+| > 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| rows | 150 | 150 | 150 | 150 | 150 | 150 |
+| worst abs ratio | 0.053 | 0.077 | 0.074 | 0.093 | 0.063 | 0.089 |
 
 ## Misses
 
@@ -179,23 +359,25 @@ Each arc class, corner and figure with a sink past the limit stands in `signoff/
 
 | row | sinks past the limit and the worst one's values |
 |---|---|
-| `misses:chain_200_b/s1:RESET_B/ceff-thevenin-slew-tt-CLK-Q-rise` | the worst of 46 of 158 sinks past the limit on the development nets for CLK-Q rise at tt with the ramp behind Rd, at 849.3 ps input slew in side state D=0>D=1: 994.87 ps from ubtau against 1080.40 ps from ngspice, error ratio 1.583 (scripts/ceff-report, reports/ceff.md) |
-| `misses:chain_200_b/s1:RESET_B/ceff-thevenin-slew-tt-CLK-Q_N-rise` | the worst of 46 of 158 sinks past the limit on the development nets for CLK-Q_N rise at tt with the ramp behind Rd, at 54.0 ps input slew in side state D=1>D=0: 996.07 ps from ubtau against 1081.47 ps from ngspice, error ratio 1.579 (scripts/ceff-report, reports/ceff.md) |
-| `misses:chain_5_c/s1:CLK/ceff-thevenin-slew-tt-RESET_B-Q_N-rise` | the worst of 50 of 158 sinks past the limit on the development nets for RESET_B-Q_N rise at tt with the ramp behind Rd, at 519.8 ps input slew in side state CLK=1,D=1: 70.53 ps from ubtau against 57.11 ps from ngspice, error ratio 4.701 (scripts/ceff-report, reports/ceff.md) |
-| `misses:chain_200_b/s1:RESET_B/ceff-thevenin-slew-ss-CLK-Q-rise` | the worst of 3 of 158 sinks past the limit on the development nets for CLK-Q rise at ss with the ramp behind Rd, at 849.3 ps input slew in side state D=0>D=1: 1436.35 ps from ubtau against 1529.90 ps from ngspice, error ratio 1.223 (scripts/ceff-report, reports/ceff.md) |
-| `misses:chain_200_b/s1:RESET_B/ceff-thevenin-slew-ss-CLK-Q_N-rise` | the worst of 3 of 158 sinks past the limit on the development nets for CLK-Q_N rise at ss with the ramp behind Rd, at 54.0 ps input slew in side state D=1>D=0: 1438.56 ps from ubtau against 1531.90 ps from ngspice, error ratio 1.219 (scripts/ceff-report, reports/ceff.md) |
-| `misses:chain_5_c/s1:CLK/ceff-thevenin-slew-ss-RESET_B-Q_N-rise` | the worst of 7 of 158 sinks past the limit on the development nets for RESET_B-Q_N rise at ss with the ramp behind Rd, at 519.8 ps input slew in side state CLK=1,D=0: 110.79 ps from ubtau against 87.53 ps from ngspice, error ratio 5.315 (scripts/ceff-report, reports/ceff.md) |
-| `misses:unbalanced_200_b/s15:RESET_B/ceff-thevenin-slew-ff-CLK-Q-rise` | the worst of 68 of 158 sinks past the limit on the development nets for CLK-Q rise at ff with the ramp behind Rd, at 590.2 ps input slew in side state D=0>D=1: 581.19 ps from ubtau against 644.16 ps from ngspice, error ratio 1.955 (scripts/ceff-report, reports/ceff.md) |
-| `misses:unbalanced_200_c/s19:RESET_B/ceff-thevenin-slew-ff-CLK-Q-fall` | the worst of 15 of 158 sinks past the limit on the development nets for CLK-Q fall at ff with the ramp behind Rd, at 163.9 ps input slew in side state D=1>D=0: 431.19 ps from ubtau against 459.15 ps from ngspice, error ratio 1.218 (scripts/ceff-report, reports/ceff.md) |
-| `misses:unbalanced_200_b/s19:CLK/ceff-thevenin-slew-ff-CLK-Q_N-rise` | the worst of 68 of 158 sinks past the limit on the development nets for CLK-Q_N rise at ff with the ramp behind Rd, at 909.0 ps input slew in side state D=1>D=0: 582.24 ps from ubtau against 644.36 ps from ngspice, error ratio 1.928 (scripts/ceff-report, reports/ceff.md) |
-| `misses:unbalanced_200_b/s19:CLK/ceff-thevenin-slew-ff-CLK-Q_N-fall` | the worst of 11 of 158 sinks past the limit on the development nets for CLK-Q_N fall at ff with the ramp behind Rd, at 271.6 ps input slew in side state D=0>D=1: 484.40 ps from ubtau against 512.59 ps from ngspice, error ratio 1.100 (scripts/ceff-report, reports/ceff.md) |
-| `misses:unbalanced_200_c/s21:D/ceff-thevenin-slew-ff-RESET_B-Q-fall` | the worst of 15 of 158 sinks past the limit on the development nets for RESET_B-Q fall at ff with the ramp behind Rd, at 466.2 ps input slew in side state CLK=1,D=1: 431.36 ps from ubtau against 459.18 ps from ngspice, error ratio 1.212 (scripts/ceff-report, reports/ceff.md) |
-| `misses:chain_5_c/s1:CLK/ceff-thevenin-slew-ff-RESET_B-Q_N-rise` | the worst of 72 of 158 sinks past the limit on the development nets for RESET_B-Q_N rise at ff with the ramp behind Rd, at 519.8 ps input slew in side state CLK=1,D=1: 48.50 ps from ubtau against 39.45 ps from ngspice, error ratio 4.526 (scripts/ceff-report, reports/ceff.md) |
+| `misses:chain_200_u/s1:RESET_B/ceff-thevenin-slew-tt-CLK-Q-rise` | the worst of 19 of 150 sinks past the limit on the unseen nets for CLK-Q rise at tt with the ramp behind Rd, at 1699.2 ps input slew in side state D=0>D=1: 970.86 ps from ubtau against 1052.52 ps from ngspice, error ratio 1.552 (scripts/ceff-report, reports/ceff.md) |
+| `misses:chain_200_u/s1:RESET_B/ceff-thevenin-slew-tt-CLK-Q_N-rise` | the worst of 19 of 150 sinks past the limit on the unseen nets for CLK-Q_N rise at tt with the ramp behind Rd, at 164.9 ps input slew in side state D=1>D=0: 972.09 ps from ubtau against 1053.64 ps from ngspice, error ratio 1.548 (scripts/ceff-report, reports/ceff.md) |
+| `misses:chain_200_u/s1:RESET_B/ceff-thevenin-slew-tt-RESET_B-Q_N-rise` | the worst of 19 of 150 sinks past the limit on the unseen nets for RESET_B-Q_N rise at tt with the ramp behind Rd, at 662.5 ps input slew in held side states CLK=0,D=0;CLK=0,D=1;CLK=1,D=0: 974.38 ps from ubtau against 1055.63 ps from ngspice, error ratio 1.539 (scripts/ceff-report, reports/ceff.md) |
+| `misses:chain_200_u/s1:RESET_B/ceff-thevenin-slew-ss-CLK-Q-rise` | the worst of 1 of 150 sinks past the limit on the unseen nets for CLK-Q rise at ss with the ramp behind Rd, at 1699.2 ps input slew in side state D=0>D=1: 1410.47 ps from ubtau against 1498.61 ps from ngspice, error ratio 1.176 (scripts/ceff-report, reports/ceff.md) |
+| `misses:chain_200_u/s1:RESET_B/ceff-thevenin-slew-ss-CLK-Q_N-rise` | the worst of 1 of 150 sinks past the limit on the unseen nets for CLK-Q_N rise at ss with the ramp behind Rd, at 164.9 ps input slew in side state D=1>D=0: 1412.90 ps from ubtau against 1500.65 ps from ngspice, error ratio 1.170 (scripts/ceff-report, reports/ceff.md) |
+| `misses:chain_200_u/s1:RESET_B/ceff-thevenin-slew-ss-RESET_B-Q_N-rise` | the worst of 1 of 150 sinks past the limit on the unseen nets for RESET_B-Q_N rise at ss with the ramp behind Rd, at 662.5 ps input slew in held side states CLK=0,D=0;CLK=0,D=1;CLK=1,D=0: 1417.02 ps from ubtau against 1504.53 ps from ngspice, error ratio 1.163 (scripts/ceff-report, reports/ceff.md) |
+| `misses:unbalanced_200_u/s14:D/ceff-thevenin-slew-ff-CLK-Q-rise` | the worst of 20 of 150 sinks past the limit on the unseen nets for CLK-Q rise at ff with the ramp behind Rd, at 108.4 ps input slew in side state D=0>D=1: 549.00 ps from ubtau against 603.37 ps from ngspice, error ratio 1.802 (scripts/ceff-report, reports/ceff.md) |
+| `misses:unbalanced_200_u/s15:RESET_B/ceff-thevenin-slew-ff-CLK-Q-fall` | the worst of 12 of 150 sinks past the limit on the unseen nets for CLK-Q fall at ff with the ramp behind Rd, at 122.8 ps input slew in side state D=1>D=0: 453.30 ps from ubtau against 481.66 ps from ngspice, error ratio 1.178 (scripts/ceff-report, reports/ceff.md) |
+| `misses:unbalanced_200_u/s15:RESET_B/ceff-thevenin-slew-ff-CLK-Q_N-rise` | the worst of 20 of 150 sinks past the limit on the unseen nets for CLK-Q_N rise at ff with the ramp behind Rd, at 385.5 ps input slew in side state D=1>D=0: 550.06 ps from ubtau against 603.96 ps from ngspice, error ratio 1.785 (scripts/ceff-report, reports/ceff.md) |
+| `misses:unbalanced_200_u/s15:RESET_B/ceff-thevenin-slew-ff-CLK-Q_N-fall` | the worst of 5 of 150 sinks past the limit on the unseen nets for CLK-Q_N fall at ff with the ramp behind Rd, at 36.6 ps input slew in side state D=0>D=1: 456.08 ps from ubtau against 482.28 ps from ngspice, error ratio 1.087 (scripts/ceff-report, reports/ceff.md) |
+| `misses:unbalanced_200_u/s15:RESET_B/ceff-thevenin-slew-ff-RESET_B-Q-fall` | the worst of 7 of 150 sinks past the limit on the unseen nets for RESET_B-Q fall at ff with the ramp behind Rd, at 661.6 ps input slew in held side states CLK=0,D=0;CLK=1,D=0: 453.46 ps from ubtau against 481.67 ps from ngspice, error ratio 1.171 (scripts/ceff-report, reports/ceff.md) |
+| `misses:unbalanced_200_u/s14:D/ceff-thevenin-slew-ff-RESET_B-Q_N-rise` | the worst of 19 of 150 sinks past the limit on the unseen nets for RESET_B-Q_N rise at ff with the ramp behind Rd, at 34.9 ps input slew in held side states CLK=0,D=0;CLK=1,D=0: 552.00 ps from ubtau against 605.02 ps from ngspice, error ratio 1.752 (scripts/ceff-report, reports/ceff.md) |
 
 ## How the runs were made
 
-The runs were made on 2026-12-21 by `scripts/ceff-report --workers 2 --corners tt,ss,ff` on a machine of 8 cores (AMD EPYC), which ran the bench once a corner, the corners at once:
+The runs were made on 2026-12-21 from commit 8f8b090ca8b7 by `scripts/ceff-report --set unseen --workers 2 --corners tt,ss,ff` on a machine of 8 cores (AMD EPYC), which ran the bench once a corner, the corners at once:
 
-- `build/benches/ceff/ceff_bench --ubtau build/app/ubtau --corner tt --lib lib/tt/sg13g2_dfrbp_1.lib --stage lib/tt/sg13g2_dfrbp_1.stage --nets chain_5_c,star_5_c,unbalanced_5_c,chain_200_a,chain_200_b,chain_200_c,star_200_a,star_200_b,star_200_c,unbalanced_200_a,unbalanced_200_b,unbalanced_200_c --light-other chain_200_a --workers 2 --run-folder build/ceff-report/tt`
-- `build/benches/ceff/ceff_bench --ubtau build/app/ubtau --corner ss --lib lib/ss/sg13g2_dfrbp_1.lib --stage lib/ss/sg13g2_dfrbp_1.stage --nets chain_5_c,star_5_c,unbalanced_5_c,chain_200_a,chain_200_b,chain_200_c,star_200_a,star_200_b,star_200_c,unbalanced_200_a,unbalanced_200_b,unbalanced_200_c --light-other chain_200_a --workers 2 --run-folder build/ceff-report/ss`
-- `build/benches/ceff/ceff_bench --ubtau build/app/ubtau --corner ff --lib lib/ff/sg13g2_dfrbp_1.lib --stage lib/ff/sg13g2_dfrbp_1.stage --nets chain_5_c,star_5_c,unbalanced_5_c,chain_200_a,chain_200_b,chain_200_c,star_200_a,star_200_b,star_200_c,unbalanced_200_a,unbalanced_200_b,unbalanced_200_c --light-other chain_200_a --workers 2 --run-folder build/ceff-report/ff`
+- `build/benches/ceff/ceff_bench --ubtau build/app/ubtau --corner tt --cases tests/cases/unseen --lib lib/tt/sg13g2_dfrbp_1.lib --stage lib/tt/sg13g2_dfrbp_1.stage --nets chain_5_u,chain_10_u,chain_20_u,chain_50_u,chain_100_u,chain_200_u,star_5_u,star_10_u,star_20_u,star_50_u,star_100_u,star_200_u,unbalanced_5_u,unbalanced_10_u,unbalanced_20_u,unbalanced_50_u,unbalanced_100_u,unbalanced_200_u --light-other chain_5_u,chain_10_u,chain_20_u,chain_50_u,chain_100_u,chain_200_u,star_5_u,star_10_u,star_20_u,star_50_u,star_100_u,star_200_u,unbalanced_5_u,unbalanced_10_u,unbalanced_20_u,unbalanced_50_u,unbalanced_100_u,unbalanced_200_u --workers 2 --run-folder build/ceff-unseen/tt`
+- `build/benches/ceff/ceff_bench --ubtau build/app/ubtau --corner ss --cases tests/cases/unseen --lib lib/ss/sg13g2_dfrbp_1.lib --stage lib/ss/sg13g2_dfrbp_1.stage --nets chain_5_u,chain_10_u,chain_20_u,chain_50_u,chain_100_u,chain_200_u,star_5_u,star_10_u,star_20_u,star_50_u,star_100_u,star_200_u,unbalanced_5_u,unbalanced_10_u,unbalanced_20_u,unbalanced_50_u,unbalanced_100_u,unbalanced_200_u --light-other chain_5_u,chain_10_u,chain_20_u,chain_50_u,chain_100_u,chain_200_u,star_5_u,star_10_u,star_20_u,star_50_u,star_100_u,star_200_u,unbalanced_5_u,unbalanced_10_u,unbalanced_20_u,unbalanced_50_u,unbalanced_100_u,unbalanced_200_u --workers 2 --run-folder build/ceff-unseen/ss`
+- `build/benches/ceff/ceff_bench --ubtau build/app/ubtau --corner ff --cases tests/cases/unseen --lib lib/ff/sg13g2_dfrbp_1.lib --stage lib/ff/sg13g2_dfrbp_1.stage --nets chain_5_u,chain_10_u,chain_20_u,chain_50_u,chain_100_u,chain_200_u,star_5_u,star_10_u,star_20_u,star_50_u,star_100_u,star_200_u,unbalanced_5_u,unbalanced_10_u,unbalanced_20_u,unbalanced_50_u,unbalanced_100_u,unbalanced_200_u --light-other chain_5_u,chain_10_u,chain_20_u,chain_50_u,chain_100_u,chain_200_u,star_5_u,star_10_u,star_20_u,star_50_u,star_100_u,star_200_u,unbalanced_5_u,unbalanced_10_u,unbalanced_20_u,unbalanced_50_u,unbalanced_100_u,unbalanced_200_u --workers 2 --run-folder build/ceff-unseen/ff`
+
+This file was written again from those runs by `scripts/ceff-report --from-runs`.
