@@ -142,17 +142,6 @@ RunResult simulate(const Settings& settings, const Job& job, const DeckPoint& po
   return run;
 }
 
-// CLK=1,D=0 as CLK1_D0, a folder name
-std::string stateFolder(const SideState& state) {
-  std::string name;
-  for (char c : state.name())
-    if (c == ',' || c == '>')
-      name += '_';
-    else if (c != '=')
-      name += c;
-  return name;
-}
-
 Outcome runJob(const Settings& settings, const Job& job) {
   const auto& net = *job.net;
   const auto& arc = *job.arc;
@@ -185,7 +174,7 @@ Outcome runJob(const Settings& settings, const Job& job) {
     // and the slowest slew over them, as ubtau and the tables do
     RunResult tree, lumped;
     for (const auto& state : held) {
-      std::string folder = held.size() == 1 ? base : base + "/" + stateFolder(state);
+      std::string folder = held.size() == 1 ? base : base + "/" + stateFolder(state.name());
       std::string run = where + " " + state.name() + ", other " + otherLoadName(load);
       DeckPoint point{job.slew, ceff, otherLoad, true, state};
       keepSlowest(tree, simulate(settings, job, point, state.name(), folder, "tree", run + ", full tree"));

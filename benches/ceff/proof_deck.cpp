@@ -133,6 +133,16 @@ std::string heldStatesText(const std::vector<SideState>& states) {
   return text;
 }
 
+std::string stateFolder(const std::string& state) {
+  std::string name;
+  for (char c : state)
+    if (c == ',' || c == '>')
+      name += '_';
+    else if (c != '=')
+      name += c;
+  return name;
+}
+
 SideState clockDeckState(const ArcClass& arc) {
   SideState state;
   if (arc.async())

@@ -55,6 +55,9 @@ SideState parseSideState(const ArcClass& arc, const std::string& name, const std
 std::vector<SideState> parseHeldStates(const ArcClass& arc, const std::string& text, const std::string& where);
 std::string heldStatesText(const std::vector<SideState>& states);
 
+// A state's name as a folder name, CLK=1,D=0 as CLK1_D0
+std::string stateFolder(const std::string& state);
+
 // The one state the clock deck can set for a clock arc: D moves to the level
 // that gives the output the arc's edge
 SideState clockDeckState(const ArcClass& arc);

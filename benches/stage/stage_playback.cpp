@@ -85,17 +85,6 @@ struct Outcome {
   double deviation = 0;  // PWL against the curve, share of the swing
 };
 
-// CLK=1,D=0 as CLK1_D0, a folder name
-std::string stateFolder(const std::string& state) {
-  std::string name;
-  for (char c : state)
-    if (c == ',' || c == '>')
-      name += '_';
-    else if (c != '=')
-      name += c;
-  return name;
-}
-
 // ubtau
 
 ceff::DelayReport runUbtau(const Settings& settings, const Job& job) {
@@ -386,7 +375,7 @@ int runBench(int argc, char** argv) {
         job.slew = n == 0 ? index[index.size() / 2] : index.front();
         job.folder = runFolder + "/" + job.net->name + "/" + job.arc->folder();
         if (held.size() > 1)
-          job.folder += "/" + stateFolder(job.sideState);
+          job.folder += "/" + ceffbench::stateFolder(job.sideState);
         jobs.push_back(job);
       }
     }

@@ -55,8 +55,8 @@ sdf::NetDelays clearArc() {
 
 }  // namespace
 
-// Written by hand from the values above: 0.2320000 - 0.2314564 = 0.0005436 ns, and so on
-TEST(SdfWriter, TwoLoadNetAsWrittenByHand) {
+// The expected text, each INTERCONNECT worked out from the values above: 0.2320000 - 0.2314564 = 0.0005436 ns, and so on
+TEST(SdfWriter, TwoLoadNetAgainstItsExpectedText) {
   auto file = sdf::netDelayFile(twoLoads());
   file.comments = {"from the test"};
   const char* const expected =
