@@ -385,10 +385,11 @@ the first unseen run showed, and its mend also settles rows 40 and 44.
    * - 37
      - A cap of 100 kB cannot hold the waveforms of a 10 x 10 grid.
      - medium
-     - The file states its number format (``%.7g``) and units; about 250 kB per cell and corner is
-       allowed, and the README says why the file is a model's tables and not a stored waveform.
-     - The committed files of sg13g2_dfrbp_1 are 198,846, 199,410 and 199,125 bytes at tt, ss and
-       ff (``reports/stage.md``).
+     - The file states its number format (``%.7g``) and units; about 200 kB per cell and corner with
+       one side state an arc, and at most 600 kB for the largest cell of the release, is allowed, and
+       the README says why the file is a model's tables and not a stored waveform.
+     - The committed files of sg13g2_dfrbp_1, with the held side states of row 45, are 283,422,
+       284,274 and 255,484 bytes at tt, ss and ff (``reports/stage.md``).
    * - 38
      - A latch node can stop short of its rail within the edge's window. net5, the gate of Q_N,
        reached 1.19960 V (99.97% of the rail) by the end of the window at tt, 18.6 ps and 1 fF,
