@@ -95,6 +95,20 @@ double parseNumber(const std::string& word, const std::string& line) {
   return value;
 }
 
+// The words of a line that begins with "result", or none; a line with Warning
+// or Error in it is kept as a complaint
+std::vector<std::string> resultWords(const std::string& line, std::vector<std::string>& complaints) {
+  if (line.find("Warning") != std::string::npos || line.find("Error") != std::string::npos)
+    complaints.push_back(line);
+  std::istringstream words(line);
+  std::vector<std::string> word;
+  for (std::string w; words >> w;)
+    word.push_back(w);
+  if (word.empty() || word[0] != "result")
+    return {};
+  return word;
+}
+
 // Only the lines that begin with "result" carry values. A garbled, repeated
 // or missing value throws. A reduced file gives OpenSTA no fall pi (it keeps
 // the one pi under rise), so an empty "pi fall" is allowed there alone.
@@ -104,14 +118,8 @@ StaSession parseSession(const std::string& text, SessionKind kind) {
   std::istringstream lines(text);
   std::string line;
   while (std::getline(lines, line)) {
-    if (line.find("Warning") != std::string::npos || line.find("Error") != std::string::npos)
-      session.complaints.push_back(line);
-
-    std::istringstream words(line);
-    std::vector<std::string> word;
-    for (std::string w; words >> w;)
-      word.push_back(w);
-    if (word.empty() || word[0] != "result")
+    auto word = resultWords(line, session.complaints);
+    if (word.empty())
       continue;
     if (word.size() < 2)
       throw StaOutputError("result line with no value: " + line);
@@ -173,14 +181,8 @@ ArrivalSession parseArrivals(const std::string& text) {
   std::string line;
   bool driverSeen = false;
   while (std::getline(lines, line)) {
-    if (line.find("Warning") != std::string::npos || line.find("Error") != std::string::npos)
-      session.complaints.push_back(line);
-
-    std::istringstream words(line);
-    std::vector<std::string> word;
-    for (std::string w; words >> w;)
-      word.push_back(w);
-    if (word.empty() || word[0] != "result")
+    auto word = resultWords(line, session.complaints);
+    if (word.empty())
       continue;
 
     if (word.size() >= 2 && word[1] == "driver") {
