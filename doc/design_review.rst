@@ -475,7 +475,8 @@ the first unseen run showed, and its mend also settles rows 40 and 44.
      - The first run on the unseen nets missed at ff: RESET_B to Q_N rise on chain_5_u (Ceff 8.05 fF,
        input slew 177 ps) gave a sink slew of 38.85 ps against 36.39 ps from ngspice in the state
        that the report named (error ratio 1.23). The grid cell's corners kept three side states, and
-       ngspice gives 46.2 ps with CLK low and 36.4 ps with CLK high at that point, so the blend
+       ngspice gives 46.2 ps with CLK low and 36.4 ps with CLK high at that point (one-off runs of
+       the bench's deck in each state, not kept), so the blend
        followed no state. This is row 40's case on a net lighter than every development net.
      - high
      - The characteriser keeps every state's waveform at every grid point and holds, for each arc,
@@ -491,7 +492,7 @@ the first unseen run showed, and its mend also settles rows 40 and 44.
        (worst stage ratios 0.116, 0.091 and 0.221 at tt, ss and ff; chain_5_u is in the sign-off's list).
    * - 46
      - Every unseen net at every corner, with the other output light as well, takes about 45 CPU
-       minutes, which does not fit the spec stage's share of the CI budget.
+       minutes (the wall times of ``reports/ceff.md`` on two workers a corner), which does not fit the spec stage's share of the CI budget.
      - medium
      - The sign-off runs a fixed list of three unseen nets at every corner (chain_5_u, the lightest,
        and unbalanced_100_u and star_200_u, the most sinks for their run time), every arc class on

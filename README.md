@@ -132,7 +132,7 @@ Every output of these cells is driven by a plain inverter: two devices whose dra
 | pin to ground, gate to pin capacitance | `decks/stage_capacitance.sp`: one node held, the other driven up and down at the same slope. At each level the DC current is the same on both legs, so half the difference of the pin current over the slope is the capacitance. Each is kept as a table over both voltages, or as one value when it varies by no more than 5% between the rails. |
 | internal waveforms | the same clock-to-output and clear or preset transients that fill the delay tables. At every grid point the internal node's voltage at the edge's start and at the end of its window is measured, and then, on the same run, the time from the input's threshold at which it crosses 5%, 10%, ... 95%, 97, 98, 99, 99.5, 99.8, 99.9, 99.95 and 99.99% of that swing. A latch node can sit just short of its rail for hundreds of picoseconds while the output still moves, so the swing is the measured one and there is no 100% point. |
 
-ubtau rebuilds a point's waveform as a cubic through the kept levels with the slopes of a natural spline, limited so that it never turns back or passes a level (Fritsch and Carlson), and interpolates the crossing times bilinearly in input slew and load. A clock arc has one side state (`D=0>D=1` for the data before a clock edge and at it). A clear or preset runs every state of CLK and D at every grid point, and the tables keep the slowest delay and the slowest slew, which can come from different states: at ff and 177 ps, RESET_B to Q_N rise gives a slew of 46.2 ps with CLK low and 36.4 ps with CLK high, and the delay is the other way round. So the file holds, for each arc, the whole grid of every side state that is needed so that at every grid point the slowest delay and the slowest slew over all states are each within 0.1 ps or 0.05% of a held state's (`chooseHeldStates`, greedy over the grid in the template's fixed order of states). Each held state is interpolated only within its own grid, because crossing times blended between two states describe neither. The clear and preset arcs of sg13g2_dfrbp_1 hold two or three states at each corner, and a file is 255 to 284 kB. A missing crossing fails the point and the cell. The file states its units (ps, V, uA, fF) and number format (`%.7g`), names the kit's device lines, and is refused by its reader, with file and line, when a line is garbled or missing, a unit is unknown, or it belongs to another cell or corner.
+ubtau rebuilds a point's waveform as a cubic through the kept levels with the slopes of a natural spline, limited so that it never turns back or passes a level (Fritsch and Carlson), and interpolates the crossing times bilinearly in input slew and load. A clock arc has one side state (`D=0>D=1` for the data before a clock edge and at it). A clear or preset runs every state of CLK and D at every grid point, and the tables keep the slowest delay and the slowest slew, which can come from different states: at ff and 177 ps, RESET_B to Q_N rise on chain_5_u gives a slew of 46.2 ps with CLK low and 36.4 ps with CLK high, and the delay is the other way round (one-off ngspice runs of the proof bench's deck in each of the four states, not kept). So the file holds, for each arc, the whole grid of every side state that is needed so that at every grid point the slowest delay and the slowest slew over all states are each within 0.1 ps or 0.05% of a held state's (`chooseHeldStates`, greedy over the grid in the template's fixed order of states). Each held state is interpolated only within its own grid, because crossing times blended between two states describe neither. The clear and preset arcs of sg13g2_dfrbp_1 hold two or three states at each corner, and a file is 255 to 284 kB. A missing crossing fails the point and the cell. The file states its units (ps, V, uA, fF) and number format (`%.7g`), names the kit's device lines, and is refused by its reader, with file and line, when a line is garbled or missing, a unit is unknown, or it belongs to another cell or corner.
 
 `stage_replay` (in `benches/stage`) checks a stored point against the run it came from. It runs the point's transient again in the stored side state, records the internal node, and drives the kit's two devices into the point's load once from that raw waveform and once from the waveform rebuilt from the file as ubtau uses it. Delay and slew at the pin must agree within 0.5% at three grid points of every arc (the first, (3, 8) and the last). A wrong side state shows here, where a playback of ubtau's own waveform would not. A lost tail shows less well, because into a lumped load the last percent of the gate moves the pin little: with every time past 98% pulled in to 0.1 ps after the one before, only CLK to Q_N fall at (3, 8) and (9, 9) went past 0.5% at tt (one-off run on an edited copy of the tt file, not kept). Through the stage on the three 200-node chains the same copy moves the far sinks by up to 0.9% in delay (CLK to Q_N fall at tt, one-off `ubtau delay` runs against the development run's ngspice figures, not kept), which the sink timing sees but which is well inside its 5% limit. The middle of two grid cells of every held state, where the crossing times are interpolated, is replayed the same way against the raw run in that state, with a limit of 1.5% (the table interpolation's share of the error budget); a miss there must stand in `signoff/pending` as a `misses:` row. The ctest entries `stage_replay_tt`, `_ss` and `_ff` run it on the committed files, and `make stage-report` writes `reports/stage.md`.
 
