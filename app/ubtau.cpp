@@ -16,7 +16,7 @@
 #include "ceff/net_timing.h"
 #include "charact/characterizer.h"
 #include "charact/grid_study.h"
-#include "charact/ngspice.h"
+#include "spice/ngspice.h"
 #include "invariants/truth_bench.h"
 #include "liberty/header.h"
 #include "liberty/liberty.h"
@@ -47,7 +47,7 @@ std::string joined(int argc, char** argv) {
 void makeParents(const std::string& path) {
   auto slash = path.rfind('/');
   if (slash != std::string::npos && slash > 0)
-    ubtau::charact::makeFolders(path.substr(0, slash));
+    ubtau::spice::makeFolders(path.substr(0, slash));
 }
 
 // Standard output when no file is named
@@ -131,12 +131,13 @@ int gridStudy(const std::vector<std::string>& arguments, const std::string& comm
       ("rounds", options::value(&rounds)->default_value(4), "rounds of added index points at most")
       ("workers", options::value(&workers)->default_value(1), "ngspice sessions sharing the points")
       ("root", options::value(&settings.projectRoot)->default_value("."), "project folder with cells/ and decks/")
-      ("run-folder", options::value(&settings.runFolder), "ngspice run folder");
+      ("run-folder", options::value(&settings.runFolder),
+       "ngspice run folder and its point cache (build/run/grid-study/CELL/CORNER)");
   options::variables_map values;
   if (!parse(arguments, description, values))
     return 0;
   if (settings.runFolder.empty())
-    settings.runFolder = settings.projectRoot + "/build/run/grid-study/" + settings.cell;
+    settings.runFolder = settings.projectRoot + "/build/run/grid-study/" + settings.cell + "/" + settings.corner;
   ubtau::charact::GridStudy study(settings, workers, limit, rounds, std::cerr);
   study.run();
   study.report(std::cout, command);

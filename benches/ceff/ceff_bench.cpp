@@ -14,8 +14,8 @@
 #include <sstream>
 #include <unistd.h>
 
-#include "charact/kit.h"
-#include "charact/ngspice.h"
+#include "spice/kit.h"
+#include "spice/ngspice.h"
 #include "comparison.h"
 #include "liberty/liberty.h"
 #include "proof_deck.h"
@@ -25,7 +25,7 @@
 namespace options = boost::program_options;
 using namespace ubtau;
 using namespace ubtau::ceffbench;
-using charact::SimulationError;
+using spice::SimulationError;
 
 namespace {
 
@@ -102,7 +102,7 @@ ceff::DelayReport runUbtau(const Settings& settings, const Job& job, Driver driv
   }
 
   try {
-    charact::runProgram({settings.ubtau, "delay", spef, "--lib", settings.lib, "--arc", arc.arc(), "--edge",
+    spice::runProgram({settings.ubtau, "delay", spef, "--lib", settings.lib, "--arc", arc.arc(), "--edge",
                          arc.edgeName(), "--slew", number(slewInUnits), "--driver", driverName(driver), "--stage",
                          settings.stage, "--corner", settings.setup.corner, "--output", reportPath},
                         logPath);
@@ -131,7 +131,7 @@ ceff::DelayReport runUbtau(const Settings& settings, const Job& job, Driver driv
 RunResult simulate(const Settings& settings, const Job& job, const DeckPoint& point, const std::string& reportState,
                    const std::string& folder, const std::string& name, const std::string& where) {
   auto plan = probes(*job.arc, *job.net, point.fullTree);
-  charact::makeFolders(folder);
+  spice::makeFolders(folder);
   std::string deckPath = folder + "/" + name + ".sp", logPath = folder + "/" + name + ".log";
   std::remove(logPath.c_str());
   bench::writeFile(deckPath, proofDeck(settings.setup, *job.net, *job.arc, *job.driver, point));
@@ -145,7 +145,7 @@ RunResult simulate(const Settings& settings, const Job& job, const DeckPoint& po
 Outcome runJob(const Settings& settings, const Job& job) {
   const auto& net = *job.net;
   const auto& arc = *job.arc;
-  charact::makeFolders(job.folder);
+  spice::makeFolders(job.folder);
   std::string where = net.name + " " + arc.label();
 
   // both drivers, and the side state that the stage report names
@@ -310,14 +310,14 @@ void printFigures(const std::string& prefix, const std::vector<SinkRow>& rows,
 
 // Setup
 
-std::string deckHeader(const charact::Corner& corner, std::string& netlist, std::string& spiceInit) {
+std::string deckHeader(const spice::Corner& corner, std::string& netlist, std::string& spiceInit) {
   std::string header = environment("SIGNOFF_HEADER"), cells = environment("SIGNOFF_NETLIST");
   if (!header.empty() && !cells.empty()) {
     netlist = cells;
     spiceInit.clear();
     return ".include \"" + header + "\"\n.include \"" + cells + "\"";
   }
-  auto kit = charact::locateKitFromEnvironment();
+  auto kit = spice::locateKitFromEnvironment();
   netlist = kit.netlist;
   spiceInit = kit.spiceInit;
   return ".lib " + kit.modelLibrary + " " + corner.modelSection + "\n.temp " + number(corner.temperature) +
@@ -356,7 +356,7 @@ int runBench(int argc, char** argv) {
 
   if (cornerName.empty())
     cornerName = environment("SIGNOFF_CORNER").empty() ? "tt" : environment("SIGNOFF_CORNER");
-  const auto& corner = charact::findCorner(cornerName);
+  const auto& corner = spice::findCorner(cornerName);
   if (lib.empty())
     lib = "lib/" + corner.name + "/sg13g2_dfrbp_1.lib";
   if (stage.empty())
@@ -385,7 +385,7 @@ int runBench(int argc, char** argv) {
   // 0.2% of a run at reltol=1e-6 and a 1 ps ceiling.
   setup.stepCeiling = tight ? 1e-12 : 10e-12;
   setup.templateFolder = std::string(UBTAU_SOURCE_DIR) + "/decks";
-  setup.cellPorts = charact::subcircuitPorts(netlist, cellName);
+  setup.cellPorts = spice::subcircuitPorts(netlist, cellName);
   for (const char* port : {"Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"})
     if (std::find(setup.cellPorts.begin(), setup.cellPorts.end(), port) == setup.cellPorts.end())
       throw std::runtime_error(netlist + ": " + cellName + " has no port " + port);

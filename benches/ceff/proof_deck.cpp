@@ -11,9 +11,9 @@
 #include <set>
 #include <sstream>
 
-#include "charact/deck.h"
-#include "charact/kit.h"
-#include "charact/ngspice.h"
+#include "spice/deck.h"
+#include "spice/kit.h"
+#include "spice/ngspice.h"
 #include "solver/bench_deck.h"
 #include "spef/spef_reader.h"
 
@@ -21,7 +21,7 @@ namespace ubtau::ceffbench {
 
 namespace {
 
-using charact::SimulationError;
+using spice::SimulationError;
 
 std::string number(double value) {
   char text[32];
@@ -244,7 +244,7 @@ ProofNet loadNet(const std::string& casesFolder, const cases::ManifestRow& row, 
   net.deck = fs::absolute(fs::path(casesFolder) / row.deck).lexically_normal().string();
 
   auto tree = spef::readNet(net.spef);
-  auto ports = charact::subcircuitPorts(net.deck, row.name);
+  auto ports = spice::subcircuitPorts(net.deck, row.name);
   if (lowerCase(ports.front()) != lowerCase(cases::spiceNode(tree.name[0])))
     throw SimulationError(net.deck + " starts with port " + ports.front() + ", not the driver " + tree.name[0]);
   net.wireCapacitance = tree.totalCapacitance();
@@ -450,7 +450,7 @@ std::string proofDeck(const DeckSetup& setup, const ProofNet& net, const ArcClas
   }
   instances << "cother " << plan.other << " 0 " << number(point.otherLoad);
 
-  charact::DeckTemplate::Values values{
+  spice::DeckTemplate::Values values{
       {"net", net.name},
       {"arc", arc.arc()},
       {"edge", arc.edgeName()},
@@ -491,7 +491,7 @@ std::string proofDeck(const DeckSetup& setup, const ProofNet& net, const ArcClas
 
   std::vector<std::string> probeNodes{plan.driver};
   probeNodes.insert(probeNodes.end(), plan.sinks.begin(), plan.sinks.end());
-  charact::DeckTemplate deckTemplate(setup.templateFolder + "/" + templateName);
+  spice::DeckTemplate deckTemplate(setup.templateFolder + "/" + templateName);
   return deckTemplate.expand(values, {{"probe", probeNodes}});
 }
 
@@ -506,10 +506,10 @@ void runNgspice(const std::string& folder, const std::string& deck, const std::s
     if (!copy)
       throw SimulationError("cannot write " + folder + "/.spiceinit");
   }
-  charact::Environment environment{{"OMP_NUM_THREADS", "1"}};
+  spice::Environment environment{{"OMP_NUM_THREADS", "1"}};
   if (!spiceInit.empty())
     environment.emplace_back("PDK", "ihp-sg13g2");
-  charact::runProgram({"env", "-C", folder, "ngspice", "-b", deck}, folder + "/" + log, environment);
+  spice::runProgram({"env", "-C", folder, "ngspice", "-b", deck}, folder + "/" + log, environment);
 }
 
 RunResult readRun(const std::string& logPath, const Probes& probes, const std::string& where) {
@@ -518,7 +518,7 @@ RunResult readRun(const std::string& logPath, const Probes& probes, const std::s
     throw SimulationError(where + ": no ngspice log " + logPath);
   std::stringstream text;
   text << file.rdbuf();
-  charact::checkSimulatorOutput(text.str(), where);
+  spice::checkSimulatorOutput(text.str(), where);
 
   std::vector<std::string> nodes{probes.driver};
   nodes.insert(nodes.end(), probes.sinks.begin(), probes.sinks.end());
@@ -528,7 +528,7 @@ RunResult readRun(const std::string& logPath, const Probes& probes, const std::s
     required.push_back("delay_" + node);
     required.push_back("slew_" + node);
   }
-  auto values = charact::Measurements::parse(text.str(), required, where);
+  auto values = spice::Measurements::parse(text.str(), required, where);
   for (const auto& name : required)
     if (!std::isfinite(values[name]))
       throw SimulationError(where + ": measure " + name + " is not a finite number");

@@ -12,15 +12,15 @@
 #include <sstream>
 #include <thread>
 
-#include "charact/kit.h"
-#include "charact/ngspice.h"
+#include "spice/kit.h"
+#include "spice/ngspice.h"
 #include "spef/spef_reader.h"
 
 namespace ubtau::bench {
 
 namespace {
 
-using charact::SimulationError;
+using spice::SimulationError;
 
 std::string number(double value) {
   char text[32];
@@ -61,7 +61,7 @@ BenchCase loadCase(const std::string& casesFolder, const cases::ManifestRow& row
   benchCase.name = row.name;
   std::string deckPath = casesFolder + "/" + row.deck;
   benchCase.subcircuit = readText(deckPath);
-  auto ports = charact::subcircuitPorts(deckPath, row.name);
+  auto ports = spice::subcircuitPorts(deckPath, row.name);
   benchCase.ports = ports;
 
   auto tree = spef::readNet(casesFolder + "/" + row.spef);
@@ -183,7 +183,7 @@ void runNgspice(const std::string& folder, const std::string& deck, const std::s
   // ngspice looks for a relative .include in its working folder before the
   // including deck's folder, so it runs inside the job folder to avoid
   // picking up a stray deck.sp from wherever the bench was started
-  charact::runProgram({"env", "-C", folder, "ngspice", "-b", deck}, folder + "/" + log, {{"OMP_NUM_THREADS", "1"}});
+  spice::runProgram({"env", "-C", folder, "ngspice", "-b", deck}, folder + "/" + log, {{"OMP_NUM_THREADS", "1"}});
 }
 
 std::vector<NodeTiming> readReference(const std::string& logPath, const std::vector<std::string>& nodes,
@@ -193,7 +193,7 @@ std::vector<NodeTiming> readReference(const std::string& logPath, const std::vec
     auto names = measureNames(kind, nodes.size());
     required.insert(required.end(), names.begin(), names.end());
   }
-  auto values = charact::Measurements::parseFile(logPath, required, where);
+  auto values = spice::Measurements::parseFile(logPath, required, where);
 
   std::vector<NodeTiming> timings(nodes.size());
   for (size_t k = 0; k < nodes.size(); ++k) {

@@ -9,7 +9,7 @@
 #include <map>
 #include <unistd.h>
 
-#include "charact/ngspice.h"
+#include "spice/ngspice.h"
 #include "solver/bench_deck.h"
 #include "solver/comparison.h"
 
@@ -41,7 +41,7 @@ std::string lastLine(const std::string& path) {
 
 std::vector<bench::PointResult> runJob(const Job& job, const std::string& ubtau) {
   const auto& benchCase = *job.benchCase;
-  charact::makeFolders(job.folder);
+  spice::makeFolders(job.folder);
   bench::writeFile(job.folder + "/deck.sp", bench::solverDeck(benchCase, job.input));
   bench::writeFile(job.folder + "/reference.sp",
             bench::referenceDeck(benchCase, "tight reference of " + benchCase.name + " under " + job.input.name,
@@ -56,9 +56,9 @@ std::vector<bench::PointResult> runJob(const Job& job, const std::string& ubtau)
 
   std::string logPath = job.folder + "/ubtau.log";
   try {
-    charact::runProgram({ubtau, "simulate", job.folder + "/deck.sp", "--output", csvPath}, logPath);
-  } catch (const charact::SimulationError& error) {
-    throw charact::SimulationError(std::string(error.what()) + lastLine(logPath));
+    spice::runProgram({ubtau, "simulate", job.folder + "/deck.sp", "--output", csvPath}, logPath);
+  } catch (const spice::SimulationError& error) {
+    throw spice::SimulationError(std::string(error.what()) + lastLine(logPath));
   }
   auto solver = bench::readSolverResults(csvPath, benchCase.nodes, "ubtau simulate");
 
@@ -113,7 +113,7 @@ void writeRows(const std::string& path, const std::vector<Outcome>& outcomes) {
     }
   file.close();
   if (!file)
-    throw charact::SimulationError("cannot write " + path);
+    throw spice::SimulationError("cannot write " + path);
 }
 
 int runBench(int argc, char** argv) {

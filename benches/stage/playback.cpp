@@ -8,8 +8,8 @@
 #include <sstream>
 #include <stdexcept>
 
-#include "charact/deck.h"
-#include "charact/ngspice.h"
+#include "spice/deck.h"
+#include "spice/ngspice.h"
 #include "proof_deck.h"
 #include "solver/comparison.h"
 
@@ -17,7 +17,7 @@ namespace ubtau::stagebench {
 
 namespace {
 
-using charact::SimulationError;
+using spice::SimulationError;
 
 constexpr double pointTolerance = 1e-5;
 
@@ -146,13 +146,13 @@ std::vector<std::string> PlaybackProbes::nodes() const {
 }
 
 PlaybackRun readPlaybackLog(const std::string& text, const PlaybackProbes& probes, const std::string& where) {
-  charact::checkSimulatorOutput(text, where);
+  spice::checkSimulatorOutput(text, where);
   auto nodes = probes.nodes();
   std::vector<std::string> required{"gate_slew", "gate_ceff", "supply"};
   for (const auto& node : nodes)
     for (const char* measure : {"start_", "delay_", "slew_"})
       required.push_back(measure + node);
-  auto values = charact::Measurements::parse(text, required, where);
+  auto values = spice::Measurements::parse(text, required, where);
   for (const auto& name : required)
     if (!std::isfinite(values[name]))
       throw SimulationError(where + ": measure " + name + " is not a finite number");

@@ -13,9 +13,9 @@
 #include <unistd.h>
 
 #include "ceff/driver_arc.h"
-#include "charact/deck.h"
-#include "charact/kit.h"
-#include "charact/ngspice.h"
+#include "spice/deck.h"
+#include "spice/kit.h"
+#include "spice/ngspice.h"
 #include "charact/stage_characterizer.h"
 #include "liberty/liberty.h"
 #include "playback.h"
@@ -27,7 +27,7 @@
 
 namespace options = boost::program_options;
 using namespace ubtau;
-using charact::SimulationError;
+using spice::SimulationError;
 using stagebench::PlaybackRow;
 
 namespace {
@@ -62,7 +62,7 @@ std::string lastLine(const std::string& path) {
 
 struct Settings {
   std::string ubtau, lib, stagePath, templatePath, spiceInit, modelLibrary;
-  charact::Corner corner;
+  spice::Corner corner;
   stage::StageFile stageFile;
   double stepCeiling = 0;  // s
 };
@@ -103,7 +103,7 @@ ceff::DelayReport runUbtau(const Settings& settings, const Job& job) {
 
   double slewInUnits = job.slew / job.driver->header.units.time;
   try {
-    charact::runProgram({settings.ubtau, "delay", spef, "--lib", settings.lib, "--stage", settings.stagePath, "--arc",
+    spice::runProgram({settings.ubtau, "delay", spef, "--lib", settings.lib, "--stage", settings.stagePath, "--arc",
                          arc.arc(), "--edge", arc.edgeName(), "--slew", number(slewInUnits, "%.9g"), "--driver",
                          "stage", "--side-state", job.sideState, "--output", reportPath},
                         logPath);
@@ -156,7 +156,7 @@ Deck playbackDeck(const Settings& settings, const Job& job, const ceff::DelayRep
           << number(sink.capacitance(rises));
   }
 
-  charact::DeckTemplate deckTemplate(settings.templatePath);
+  spice::DeckTemplate deckTemplate(settings.templatePath);
   deck.text = deckTemplate.expand(
       {{"net", net.name},
        {"arc", arc.arc()},
@@ -186,7 +186,7 @@ Deck playbackDeck(const Settings& settings, const Job& job, const ceff::DelayRep
 }
 
 Outcome runJob(const Settings& settings, const Job& job) {
-  charact::makeFolders(job.folder);
+  spice::makeFolders(job.folder);
   auto report = runUbtau(settings, job);
   auto reported = ceffbench::matchSinks(report, *job.net);
 
@@ -312,7 +312,7 @@ int runBench(int argc, char** argv) {
 
   // corner, kit and stage file
   Settings settings;
-  settings.corner = charact::findCorner(cornerName);
+  settings.corner = spice::findCorner(cornerName);
   if (lib.empty())
     lib = root + "/lib/" + cornerName + "/" + ceffbench::cellName + ".lib";
   if (stagePath.empty())
@@ -325,7 +325,7 @@ int runBench(int argc, char** argv) {
   settings.stagePath = absolute(stagePath);
   settings.templatePath = root + "/decks/stage_playback.sp";
   settings.stepCeiling = stepCeiling * pico;
-  auto kit = charact::locateKitFromEnvironment();
+  auto kit = spice::locateKitFromEnvironment();
   settings.spiceInit = kit.spiceInit;
   settings.modelLibrary = kit.modelLibrary;
   settings.stageFile = stage::readStageFile(settings.stagePath, ceffbench::cellName, cornerName);

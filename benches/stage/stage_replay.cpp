@@ -9,9 +9,9 @@
 #include <sstream>
 
 #include "charact/characterizer.h"
-#include "charact/deck.h"
-#include "charact/kit.h"
-#include "charact/ngspice.h"
+#include "spice/deck.h"
+#include "spice/kit.h"
+#include "spice/ngspice.h"
 #include "charact/stage_characterizer.h"
 #include "replay.h"
 #include "stage/stage_model.h"
@@ -37,14 +37,14 @@ struct PinTiming {
 // The stage's two devices into the point's load, the gate driven by `gate`
 class ReplayDeck {
  public:
-  ReplayDeck(charact::NgspiceSession& session, const std::string& root, const charact::Kit& kit,
-             const charact::Corner& corner, const liberty::Header& header)
+  ReplayDeck(spice::NgspiceSession& session, const std::string& root, const spice::Kit& kit,
+             const spice::Corner& corner, const liberty::Header& header)
       : session_(session), root_(root), kit_(kit), corner_(corner), header_(header) {}
 
   PinTiming run(const std::string& name, const stage::OutputStage& stage, const std::string& source,
                 const std::vector<std::pair<double, double>>& gate, double shift, double stop, double load) {
     const auto& thresholds = header_.thresholds;
-    charact::DeckTemplate deck(root_ + "/decks/stage_replay.sp");
+    spice::DeckTemplate deck(root_ + "/decks/stage_replay.sp");
     double step = std::min(1 * pico, stop / 2000);
     auto file = name + "_" + source + ".sp";
     deck.write(session_.runFolder() + "/" + file,
@@ -66,19 +66,19 @@ class ReplayDeck {
                 {"step", number(step)},
                 {"stop", number(stop)}});
     auto where = session_.runFolder() + "/" + file;
-    charact::checkSimulatorOutput(session_.run({"source " + file}), where);
+    spice::checkSimulatorOutput(session_.run({"source " + file}), where);
     auto output = session_.run({"run"});
-    charact::checkSimulatorOutput(output, where);
-    auto values = charact::Measurements::parse(output, {"delay", "slew"}, where);
+    spice::checkSimulatorOutput(output, where);
+    auto values = spice::Measurements::parse(output, {"delay", "slew"}, where);
     session_.run({"destroy all", "remcirc"});
     return {values["delay"], std::fabs(values["slew"]) / thresholds.slewDerate};
   }
 
  private:
-  charact::NgspiceSession& session_;
+  spice::NgspiceSession& session_;
   std::string root_;
-  charact::Kit kit_;
-  charact::Corner corner_;
+  spice::Kit kit_;
+  spice::Corner corner_;
   liberty::Header header_;
 };
 
@@ -150,9 +150,9 @@ int main(int argc, char** argv) {
     settings.projectRoot = root;
     settings.runFolder = runFolder + "/cell";
     charact::Characterizer characterizer(settings, std::cerr);
-    auto kit = charact::locateKitFromEnvironment();
-    charact::NgspiceSession session(runFolder + "/replay", kit.spiceInit, kit.name);
-    ReplayDeck deck(session, root, kit, charact::findCorner(corner), characterizer.header());
+    auto kit = spice::locateKitFromEnvironment();
+    spice::NgspiceSession session(runFolder + "/replay", kit.spiceInit, kit.name);
+    ReplayDeck deck(session, root, kit, spice::findCorner(corner), characterizer.header());
 
     // one point: the raw gate and the rebuilt one through the same devices
     auto replay = [&](const stage::ArcWaveforms& arc, size_t i, size_t j, double slew, double load,

@@ -10,7 +10,7 @@
 #include <iostream>
 #include <sstream>
 
-#include "charact/ngspice.h"
+#include "spice/ngspice.h"
 #include "solver/bench_deck.h"
 
 namespace options = boost::program_options;
@@ -28,7 +28,7 @@ Usage timedRun(const std::vector<std::string>& arguments, const std::string& fol
   std::vector<std::string> inFolder{"env", "-C", folder};
   inFolder.insert(inFolder.end(), arguments.begin(), arguments.end());
   auto start = std::chrono::steady_clock::now();
-  auto usage = charact::runProgram(inFolder, folder + "/" + log, {{"OMP_NUM_THREADS", "1"}});
+  auto usage = spice::runProgram(inFolder, folder + "/" + log, {{"OMP_NUM_THREADS", "1"}});
   Usage result;
   result.wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   result.cpu = usage.cpuSeconds;
@@ -89,7 +89,7 @@ int main(int argc, char** argv) {
 
     // every program runs inside its own folder
     ubtauPath = std::filesystem::absolute(ubtauPath).string();
-    charact::makeFolders(runFolder);
+    spice::makeFolders(runFolder);
 
     // the 200-node deck
     const bench::BenchCase* timed = nullptr;
@@ -107,7 +107,7 @@ int main(int argc, char** argv) {
       throw std::runtime_error("no input " + inputName);
     double stop = bench::stopTime(*timed, input);
     std::string folder = runFolder + "/deck";
-    charact::makeFolders(folder);
+    spice::makeFolders(folder);
     bench::writeFile(folder + "/deck.sp", bench::solverDeck(*timed, input));
 
     std::string title = caseName + " under " + inputName;
@@ -190,7 +190,7 @@ int main(int argc, char** argv) {
               << "|---|---|---|---|---|---|---|\n";
     for (int nodes : {1000, 10000, 100000}) {
       std::string chainFolder = runFolder + "/chain_" + std::to_string(nodes);
-      charact::makeFolders(chainFolder);
+      spice::makeFolders(chainFolder);
       std::ostringstream deck;
       double segmentR = 2000.0 / nodes, segmentC = 500e-15 / nodes;
       deck << "* chain of " << nodes << " sections, 2 kohm and 500 fF in all\n";

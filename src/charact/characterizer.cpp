@@ -19,6 +19,7 @@ namespace ubtau::charact {
 
 namespace {
 
+constexpr double femto = 1e-15;
 constexpr double pico = 1e-12;
 constexpr double nano = 1e-9;
 
@@ -119,14 +120,14 @@ void collectRuns(std::map<std::string, EdgeRuns>& edges, const std::vector<Point
 }
 
 Characterizer::Characterizer(const CharacterizeOptions& options, std::ostream& progress)
-    : options_(options), progress_(progress), corner_(findCorner(options.corner)) {
+    : options_(options), progress_(progress), corner_(spice::findCorner(options.corner)) {
   prepare();
 }
 
 Characterizer::~Characterizer() = default;
 
 void Characterizer::prepare() {
-  kit_ = locateKitFromEnvironment(options_.kitName);
+  kit_ = spice::locateKitFromEnvironment(options_.kitName);
 
   auto templatePath = options_.projectRoot + "/cells/" + options_.cell + ".lib";
   templateLibrary_ = liberty::readLibertyFile(templatePath);
@@ -142,13 +143,13 @@ void Characterizer::prepare() {
       thresholds.slewLowerRise != thresholds.slewLowerFall || thresholds.slewUpperRise != thresholds.slewUpperFall)
     throw std::runtime_error(kit_.liberty(corner_) + ": rise and fall thresholds differ; the decks take one of each");
 
-  ports_ = subcircuitPorts(kit_.netlist, options_.cell);
+  ports_ = spice::subcircuitPorts(kit_.netlist, options_.cell);
   auto devices = subcircuitDevices(kit_.netlist, options_.cell);
   for (const auto& output : model_->outputs())
     stages_.push_back(findOutputStage(devices, options_.cell, output.name));
   if (options_.runFolder.empty())
     options_.runFolder = options_.projectRoot + "/build/run/" + options_.cell + "/" + options_.corner;
-  session_ = std::make_unique<NgspiceSession>(options_.runFolder, kit_.spiceInit, kit_.name);
+  session_ = std::make_unique<spice::NgspiceSession>(options_.runFolder, kit_.spiceInit, kit_.name);
   progress_ << options_.cell << " " << options_.corner << ": ngspice session in " << options_.runFolder << "\n";
 }
 
@@ -168,6 +169,21 @@ double Characterizer::settle(double rampTime, double load) const {
 // at the default trtol that edge came out 1.7 ps slow.
 double Characterizer::maxStep(double) const {
   return 100 * pico;
+}
+
+std::string Characterizer::pointRules() const {
+  std::ostringstream text;
+  for (const auto* deck : {"ff_clock_to_output", "ff_async_to_output"}) {
+    std::ifstream file(options_.projectRoot + "/decks/" + deck + ".sp");
+    if (!file)
+      throw std::runtime_error(options_.projectRoot + "/decks/" + deck + ".sp: cannot read");
+    text << deck << "\n" << file.rdbuf() << "\n";
+  }
+  text << "options " << deckValues().at("options") << "\n";
+  for (double slew : {0.01 * nano, 0.1 * nano, 1.0 * nano, 3.0 * nano})
+    for (double load : {1 * femto, 10 * femto, 100 * femto, 1 * pico})
+      text << "settle " << number(settle(ramp(slew), load)) << " step " << number(maxStep(ramp(slew))) << "\n";
+  return text.str();
 }
 
 std::string Characterizer::number(double value) const {
@@ -201,7 +217,7 @@ std::vector<std::string> Characterizer::outputNames() const {
   return names;
 }
 
-DeckTemplate::Values Characterizer::deckValues() const {
+spice::DeckTemplate::Values Characterizer::deckValues() const {
   const auto& thresholds = header_.thresholds;
   return {
       {"cell", options_.cell},
@@ -252,19 +268,19 @@ std::string Characterizer::held(const std::vector<std::string>& driven) const {
   return text.str();
 }
 
-void Characterizer::load(const std::string& deck, const DeckTemplate::Values& values,
-                         const DeckTemplate::Repeats& repeats) {
+void Characterizer::load(const std::string& deck, const spice::DeckTemplate::Values& values,
+                         const spice::DeckTemplate::Repeats& repeats) {
   if (!currentDeck_.empty())
     session_->run({"remcirc"});
-  DeckTemplate deckTemplate(options_.projectRoot + "/decks/" + deck + ".sp");
+  spice::DeckTemplate deckTemplate(options_.projectRoot + "/decks/" + deck + ".sp");
   auto path = options_.runFolder + "/" + deck + ".sp";
   deckTemplate.write(path, values, repeats);
   auto output = session_->run({"source " + deck + ".sp"});
-  checkSimulatorOutput(output, path);
+  spice::checkSimulatorOutput(output, path);
   currentDeck_ = path;
 }
 
-Measurements Characterizer::simulate(const std::map<std::string, double>& parameters,
+spice::Measurements Characterizer::simulate(const std::map<std::string, double>& parameters,
                                      const std::vector<std::string>& required,
                                      const std::vector<std::string>& optional, const std::string& where,
                                      const FollowUp& followUp) {
@@ -279,16 +295,16 @@ Measurements Characterizer::simulate(const std::map<std::string, double>& parame
   commands.push_back("run");
   auto place = currentDeck_ + " at " + where;
   auto output = session_->run(commands);
-  checkSimulatorOutput(output, place);
-  auto result = Measurements::parse(output, required, place, optional);
+  spice::checkSimulatorOutput(output, place);
+  auto result = spice::Measurements::parse(output, required, place, optional);
   if (followUp) {
     auto [commands, names] = followUp(result);
     auto more = session_->run(commands);
-    checkSimulatorOutput(more, place);
-    result.merge(Measurements::parse(more, names, place));
+    spice::checkSimulatorOutput(more, place);
+    result.merge(spice::Measurements::parse(more, names, place));
   }
   if (!dump_.empty())
-    checkSimulatorOutput(session_->run({"set wr_singlescale", "set numdgt=12", "wrdata raw_waveform.txt " + dump_,
+    spice::checkSimulatorOutput(session_->run({"set wr_singlescale", "set numdgt=12", "wrdata raw_waveform.txt " + dump_,
                                         "unset wr_singlescale"}),
                          place);
   session_->run({"destroy all"});
@@ -317,7 +333,7 @@ std::string Characterizer::stageProbes(const std::vector<std::pair<std::string, 
   return text.str();
 }
 
-std::vector<std::string> Characterizer::probeCommands(const Measurements& values, const EdgeProbe& probe,
+std::vector<std::string> Characterizer::probeCommands(const spice::Measurements& values, const EdgeProbe& probe,
                                                       const std::string& where) const {
   std::vector<std::string> commands;
   const auto& levels = stage::waveformLevels();
@@ -329,7 +345,7 @@ std::vector<std::string> Characterizer::probeCommands(const Measurements& values
     bool high = probe.state != output.inverted;
     // the gate swings against its output, from rail to rail within 10%
     if (!atRail(start, high, vdd) || !atRail(end, !high, vdd))
-      throw SimulationError(currentDeck_ + " at " + where + ": " + stages_[o].gate + " of " + output.name +
+      throw spice::SimulationError(currentDeck_ + " at " + where + ": " + stages_[o].gate + " of " + output.name +
                             " moves from " + number(start) + " V to " + number(end) + " V at edge " + probe.edge);
     for (size_t k = 0; k < levels.size(); ++k)
       commands.push_back("meas tran stage_" + name + "_" + std::to_string(k) + " trig v(" + probe.input + ") val=" +
@@ -340,7 +356,7 @@ std::vector<std::string> Characterizer::probeCommands(const Measurements& values
   return commands;
 }
 
-std::map<std::string, stage::WaveformPoint> Characterizer::probedWaveforms(const Measurements& values,
+std::map<std::string, stage::WaveformPoint> Characterizer::probedWaveforms(const spice::Measurements& values,
                                                                            const EdgeProbe& probe,
                                                                            const std::string& where) const {
   std::map<std::string, stage::WaveformPoint> waveforms;
@@ -355,14 +371,14 @@ std::map<std::string, stage::WaveformPoint> Characterizer::probedWaveforms(const
     for (size_t k = 0; k < levels.size(); ++k) {
       double time = values["stage_" + name + "_" + std::to_string(k)];
       if (!(time < probe.window - probe.crossing))
-        throw SimulationError(currentDeck_ + " at " + where + ": " + stages_[o].gate + " of " + output.name +
+        throw spice::SimulationError(currentDeck_ + " at " + where + ": " + stages_[o].gate + " of " + output.name +
                               " crosses " + number(100 * levels[k]) + "% of its swing after the edge's window");
       point.times.push_back(time);
     }
     try {
       stage::GateWaveform check(point.times, point.start, point.end);
     } catch (const stage::StageError& error) {
-      throw SimulationError(currentDeck_ + " at " + where + ": " + stages_[o].gate + " of " + output.name + ": " +
+      throw spice::SimulationError(currentDeck_ + " at " + where + ": " + stages_[o].gate + " of " + output.name + ": " +
                             error.what());
     }
     bool high = probe.state != output.inverted;
@@ -404,7 +420,7 @@ PointRun Characterizer::clockToOutputRun(double slew, double load, const std::ve
     for (const auto* edge : {"a", "b"})
       for (const auto* measure : {"delay", "slew", "end", "gate_start", "gate_end"})
         required.push_back(std::string(measure) + "_" + output.name + "_" + edge);
-  auto values = simulate(parameters, required, {}, where, [&](const Measurements& measured) {
+  auto values = simulate(parameters, required, {}, where, [&](const spice::Measurements& measured) {
     std::pair<std::vector<std::string>, std::vector<std::string>> probing;
     for (const auto& probe : probes) {
       for (auto& command : probeCommands(measured, probe, where))
@@ -433,7 +449,7 @@ PointRun Characterizer::clockToOutputRun(double slew, double load, const std::ve
       bool level = state != output.inverted;
       auto key = [&](const std::string& measure) { return measure + "_" + output.name + "_" + edge; };
       if (!atRail(values[key("end")], level, vdd))
-        throw SimulationError(currentDeck_ + " at " + where + ": " + output.name + " ends at " +
+        throw spice::SimulationError(currentDeck_ + " at " + where + ": " + output.name + " ends at " +
                               number(values[key("end")]) + " V after edge " + edge);
       std::string sense = level ? "rise" : "fall";
       result["cell_" + sense + ":" + output.name] = values[key("delay")];
@@ -592,7 +608,7 @@ PointRun Characterizer::asyncToOutputRun(const AsyncPin& pin, double slew, doubl
   for (const auto& output : model_->outputs())
     for (const auto* measure : {"delay", "slew", "end", "gate_start", "gate_end"})
       required.push_back(std::string(measure) + "_" + output.name + "_a");
-  auto values = simulate(parameters, required, {}, where, [&](const Measurements& measured) {
+  auto values = simulate(parameters, required, {}, where, [&](const spice::Measurements& measured) {
     return std::make_pair(probeCommands(measured, probe, where), probeNames(*model_, "a"));
   });
 
@@ -607,7 +623,7 @@ PointRun Characterizer::asyncToOutputRun(const AsyncPin& pin, double slew, doubl
     bool level = pin.forcedState != output.inverted;
     auto key = [&](const std::string& measure) { return measure + "_" + output.name + "_a"; };
     if (!atRail(values[key("end")], level, vdd))
-      throw SimulationError(currentDeck_ + " at " + where + ": " + output.name + " ends at " +
+      throw spice::SimulationError(currentDeck_ + " at " + where + ": " + output.name + " ends at " +
                             number(values[key("end")]) + " V");
     std::string sense = level ? "rise" : "fall";
     result["cell_" + sense + ":" + output.name] = values[key("delay")];
@@ -1076,7 +1092,7 @@ void Characterizer::characterizeInputPins(liberty::Group& cell) {
         double start = measured["start_" + output.name];
         for (const auto* edge : {"_a", "_b"})
           if (std::fabs(measured["end_" + output.name + edge] - start) > 0.1 * vdd)
-            throw SimulationError(currentDeck_ + " at " + where + ": " + output.name + " switched");
+            throw spice::SimulationError(currentDeck_ + " at " + where + ": " + output.name + " switched");
       }
       double window = rampTime + settleTime;
       double capA = std::fabs(measured["qpin_a"]) / vdd, capB = std::fabs(measured["qpin_b"]) / vdd;
@@ -1226,10 +1242,10 @@ void Characterizer::characterizeLeakage(liberty::Group& cell) {
   for (size_t k = 0; k < states.size(); ++k) {
     for (const auto& output : model_->outputs())
       if (!atRail(measured["q_" + names[k] + "_" + output.name], states[k].stored != output.inverted, vdd))
-        throw SimulationError(currentDeck_ + ": state " + names[k] + " did not hold " + output.name);
+        throw spice::SimulationError(currentDeck_ + ": state " + names[k] + " did not hold " + output.name);
     double power = -vdd * measured["leak_" + names[k]];
     if (!(power > 0))
-      throw SimulationError(currentDeck_ + ": state " + names[k] + " leaks " + number(power) + " W");
+      throw spice::SimulationError(currentDeck_ + ": state " + names[k] + " leaks " + number(power) + " W");
     powers.push_back(power);
     states[k].group->setSimple("value", liberty::formatNumber(power / header_.units.leakagePower));
   }
@@ -1317,14 +1333,14 @@ Characterizer::RawWaveform Characterizer::rawWaveform(const stage::ArcWaveforms&
   auto path = session_->runFolder() + "/raw_waveform.txt";
   std::ifstream in(path);
   if (!in)
-    throw SimulationError(where + ": no " + path);
+    throw spice::SimulationError(where + ": no " + path);
   std::string line;
   while (std::getline(in, line)) {
     std::istringstream words(line);
     double time = 0, voltage = 0;
     std::string extra;
     if (!(words >> time >> voltage) || (words >> extra))
-      throw SimulationError(path + ": garbled line '" + line + "'");
+      throw spice::SimulationError(path + ": garbled line '" + line + "'");
     // ngspice leaves points femtoseconds apart after its breakpoints; as PWL
     // corners they stall the replay's own time step
     bool apart = raw.samples.empty() || time - edgeStart - crossing - raw.samples.back().first >= 1e-14;
@@ -1332,7 +1348,7 @@ Characterizer::RawWaveform Characterizer::rawWaveform(const stage::ArcWaveforms&
       raw.samples.push_back({time - edgeStart - crossing, voltage});
   }
   if (raw.samples.size() < 2)
-    throw SimulationError(path + ": no samples in the edge's window");
+    throw spice::SimulationError(path + ": no samples in the edge's window");
   return raw;
 }
 
@@ -1408,7 +1424,7 @@ liberty::Group libraryFor(const liberty::Group& kitLibrary, const liberty::Group
 
 liberty::Group Characterizer::run() {
   liberty::Group cell = *cellTemplate_;
-  cell.setSimple("area", liberty::formatNumber(lefArea(kit_.lef, options_.cell)));
+  cell.setSimple("area", liberty::formatNumber(spice::lefArea(kit_.lef, options_.cell)));
   for (auto& pin : cell.groups)
     if (pin.type == "pin" && unquote(pin.simple("direction").value_or("")) == "output")
       pin.setSimple("max_capacitance", liberty::formatNumber(axis("delay_template", "index_2").back()));

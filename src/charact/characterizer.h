@@ -9,10 +9,10 @@
 #include <vector>
 
 #include "charact/cell_model.h"
-#include "charact/deck.h"
+#include "spice/deck.h"
 #include "charact/held_states.h"
-#include "charact/kit.h"
-#include "charact/ngspice.h"
+#include "spice/kit.h"
+#include "spice/ngspice.h"
 #include "liberty/header.h"
 #include "liberty/liberty.h"
 #include "liberty/table.h"
@@ -77,6 +77,11 @@ class Characterizer {
   std::map<std::string, double> clockToOutputPoint(double slew, double load);
   std::map<std::string, double> asyncToOutputPoint(const AsyncPin& pin, double slew, double load);
 
+  // What a clock or asynchronous point's values depend on beside its slew and
+  // load: the deck templates, the ngspice options and the window and step
+  // rules, sampled. The grid study keys its point cache on it.
+  std::string pointRules() const;
+
   // The internal node of an arc's output at one grid point, from the same
   // deck as the tables in the grid's held side state, or at any slew and
   // load in a side state given: its samples in s from the input's threshold
@@ -108,15 +113,15 @@ class Characterizer {
   double maxStep(double ramp) const;
   std::string number(double value) const;
 
-  void load(const std::string& deck, const DeckTemplate::Values& values, const DeckTemplate::Repeats& repeats);
+  void load(const std::string& deck, const spice::DeckTemplate::Values& values, const spice::DeckTemplate::Repeats& repeats);
   // A follow-up gives commands run on the same transient before it is
   // destroyed, and the measures they must print.
   using FollowUp =
-      std::function<std::pair<std::vector<std::string>, std::vector<std::string>>(const Measurements& measured)>;
-  Measurements simulate(const std::map<std::string, double>& parameters, const std::vector<std::string>& required,
+      std::function<std::pair<std::vector<std::string>, std::vector<std::string>>(const spice::Measurements& measured)>;
+  spice::Measurements simulate(const std::map<std::string, double>& parameters, const std::vector<std::string>& required,
                         const std::vector<std::string>& optional, const std::string& where,
                         const FollowUp& followUp = nullptr);
-  DeckTemplate::Values deckValues() const;
+  spice::DeckTemplate::Values deckValues() const;
   std::string instances() const;
   std::string held(const std::vector<std::string>& driven) const;
   std::vector<std::string> outputNames() const;
@@ -135,9 +140,9 @@ class Characterizer {
   };
   std::string clockSideState(const std::vector<bool>& before, const std::vector<bool>& at) const;
   std::string stageProbes(const std::vector<std::pair<std::string, std::string>>& edges) const;
-  std::vector<std::string> probeCommands(const Measurements& values, const EdgeProbe& probe,
+  std::vector<std::string> probeCommands(const spice::Measurements& values, const EdgeProbe& probe,
                                          const std::string& where) const;
-  std::map<std::string, stage::WaveformPoint> probedWaveforms(const Measurements& values, const EdgeProbe& probe,
+  std::map<std::string, stage::WaveformPoint> probedWaveforms(const spice::Measurements& values, const EdgeProbe& probe,
                                                               const std::string& where) const;
 
   PointRun clockToOutputRun(double slew, double load, const std::vector<bool>& prep, const std::vector<bool>& first,
@@ -177,15 +182,15 @@ class Characterizer {
 
   CharacterizeOptions options_;
   std::ostream& progress_;
-  Corner corner_;
-  Kit kit_;
+  spice::Corner corner_;
+  spice::Kit kit_;
   liberty::Group templateLibrary_;
   const liberty::Group* cellTemplate_ = nullptr;
   std::unique_ptr<FlipFlopModel> model_;
   liberty::Group kitLibrary_;
   liberty::Header header_;
   std::vector<std::string> ports_;
-  std::unique_ptr<NgspiceSession> session_;
+  std::unique_ptr<spice::NgspiceSession> session_;
   std::string currentDeck_;
   std::vector<stage::OutputStage> stages_;  // in the order of model_->outputs()
   std::string dump_;                        // vectors written after each run, when set

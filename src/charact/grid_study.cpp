@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdint>
 #include <cstdio>
 #include <ostream>
 #include <fstream>
@@ -12,6 +13,89 @@
 #include <thread>
 
 namespace ubtau::charact {
+
+namespace {
+
+// FNV-1a, 64 bits: a fixed hash, the same on every machine and build
+std::string hashText(const std::string& text) {
+  std::uint64_t hash = 14695981039346656037ull;
+  for (unsigned char c : text) {
+    hash ^= c;
+    hash *= 1099511628211ull;
+  }
+  char hex[17];
+  std::snprintf(hex, sizeof hex, "%016llx", static_cast<unsigned long long>(hash));
+  return hex;
+}
+
+std::string listed(const std::vector<double>& values) {
+  std::string text;
+  for (double value : values) {
+    char item[32];
+    std::snprintf(item, sizeof item, "%.6g", value);
+    text += (text.empty() ? "" : ", ") + std::string(item);
+  }
+  return text;
+}
+
+}  // namespace
+
+std::string PointCache::header(const std::string& cell, const std::string& corner, const std::vector<double>& slews,
+                               const std::vector<double>& loads, const std::string& rules) {
+  return "# grid study points of " + cell + " at " + corner + "\n# index_1 " + listed(slews) + "\n# index_2 " +
+         listed(loads) + "\n# decks, options, windows and steps " + hashText(rules) + "\n";
+}
+
+PointCache::PointCache(std::string path, std::string header) : path_(std::move(path)), header_(std::move(header)) {
+  std::ifstream file(path_);
+  if (!file) {
+    std::ofstream created(path_);
+    created << header_;
+    if (!created)
+      throw std::runtime_error(path_ + ": cannot write the point cache");
+    return;
+  }
+  std::string line, found;
+  while (std::getline(file, line)) {
+    if (line.rfind("#", 0) == 0) {
+      found += line + "\n";
+      continue;
+    }
+    if (found != header_)
+      break;
+    std::istringstream fields(line);
+    std::string slew, load, table, value;
+    if (!std::getline(fields, slew, ',') || !std::getline(fields, load, ',') || !std::getline(fields, table, ',') ||
+        !std::getline(fields, value))
+      throw std::runtime_error(path_ + ": garbled line '" + line + "'");
+    try {
+      size_t used = 0;
+      double number = std::stod(value, &used);
+      if (used != value.size())
+        throw std::invalid_argument(value);
+      points_[{std::stod(slew), std::stod(load)}][table] = number;
+    } catch (const std::logic_error&) {
+      throw std::runtime_error(path_ + ": garbled line '" + line + "'");
+    }
+  }
+  if (found != header_)
+    throw std::runtime_error(path_ + ": the points were measured for another study; remove the file or choose "
+                             "another run folder.\nits header:\n" + (found.empty() ? std::string("(none)\n") : found) +
+                             "this study's header:\n" + header_);
+  readPoints_ = points_.size();
+}
+
+void PointCache::add(const MeasuredPoints& points) {
+  std::ofstream file(path_, std::ios::app);
+  file.precision(12);
+  for (const auto& [point, values] : points) {
+    points_[point].insert(values.begin(), values.end());
+    for (const auto& [table, value] : values)
+      file << point.first << "," << point.second << "," << table << "," << value << "\n";
+  }
+  if (!file)
+    throw std::runtime_error(path_ + ": cannot append to the point cache");
+}
 
 double MidpointError::error() const {
   return std::fabs(measured - interpolated) / std::fabs(measured);
@@ -54,20 +138,13 @@ GridStudy::GridStudy(const CharacterizeOptions& settings, int workers, double li
   loads_ = read("index_2");
 
   // points of an earlier run of the same study in the same folder
-  cacheFile_ = settings.runFolder + "/points.csv";
-  std::ifstream cache(cacheFile_);
-  std::string line;
-  while (std::getline(cache, line)) {
-    std::istringstream fields(line);
-    std::string slew, load, table, value;
-    if (!std::getline(fields, slew, ',') || !std::getline(fields, load, ',') || !std::getline(fields, table, ',') ||
-        !std::getline(fields, value))
-      throw std::runtime_error(cacheFile_ + ": garbled line '" + line + "'");
-    cache_[{std::stod(slew), std::stod(load)}][table] = std::stod(value);
-  }
-  cachedPoints_ = cache_.size();
-  if (cachedPoints_ > 0)
-    progress_ << "grid study: " << cachedPoints_ << " points read from " << cacheFile_ << "\n";
+  const auto& first = *workers_.front();
+  cache_ = std::make_unique<PointCache>(
+      settings.runFolder + "/points.csv",
+      PointCache::header(first.model().cellName(), settings.corner, slews_, loads_, first.pointRules()));
+  if (cache_->readPoints() > 0)
+    progress_ << "grid study: " << cache_->readPoints() << " points read from " << settings.runFolder
+              << "/points.csv\n";
 }
 
 std::vector<double> GridStudy::midpoints(const std::vector<double>& axis) {
@@ -133,7 +210,7 @@ GridStudy::~GridStudy() = default;
 void GridStudy::measure(const std::vector<std::pair<double, double>>& points) {
   std::vector<std::pair<double, double>> missing;
   for (const auto& point : points)
-    if (!cache_.count(point))
+    if (!cache_->points().count(point))
       missing.push_back(point);
   if (missing.empty())
     return;
@@ -174,14 +251,8 @@ void GridStudy::measure(const std::vector<std::pair<double, double>>& points) {
   for (const auto& failure : failures)
     if (failure)
       std::rethrow_exception(failure);
-  std::ofstream file(cacheFile_, std::ios::app);
-  file.precision(12);
   for (const auto& result : results)
-    for (const auto& [point, values] : result) {
-      cache_[point].insert(values.begin(), values.end());
-      for (const auto& [table, value] : values)
-        file << point.first << "," << point.second << "," << table << "," << value << "\n";
-    }
+    cache_->add(result);
 }
 
 // A midpoint along one axis asks for a point on that axis. A failing centre
@@ -245,7 +316,7 @@ void GridStudy::run() {
 
     // power is measured alongside but only delay and slew are studied
     Measured timing;
-    for (const auto& [point, values] : cache_)
+    for (const auto& [point, values] : cache_->points())
       for (const auto& [table, value] : values)
         if (table.find("_power") == std::string::npos)
           timing[point][table] = value;
@@ -295,8 +366,8 @@ void GridStudy::report(std::ostream& out, const std::string& command) const {
   out << "Every delay and slew table of the cell was measured at the midpoint of every interval, along each axis and "
          "at the centre of each cell of the grid, and compared with linear interpolation of the measured grid "
          "points. The limit is " << limit_ * 100 << "% of the measured value.\n\n";
-  if (cachedPoints_ > 0)
-    out << "Of the points, " << cachedPoints_ << " were read from `points.csv` in the run folder, where an earlier run "
+  if (cache_->readPoints() > 0)
+    out << "Of the points, " << cache_->readPoints() << " were read from `points.csv` in the run folder, where an earlier run "
         << "of the study had measured them with the same template, decks and ngspice options.\n\n";
   out << "| round | slews | loads | midpoints | worst error | worst table, slew, load | over the limit |\n";
   out << "|---|---|---|---|---|---|---|\n";

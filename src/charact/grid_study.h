@@ -28,6 +28,34 @@ struct MidpointError {
   bool exceeds(double limit) const;
 };
 
+using MeasuredPoints = std::map<std::pair<double, double>, std::map<std::string, double>>;
+
+// The points a study measured, kept in points.csv of its run folder so that
+// a study cut short goes on where it stopped. The file starts with a header
+// of what every point depends on: the cell, the corner, the template's
+// starting indices and a hash of the decks, the ngspice options and the
+// window and step rules. A file whose header differs, or that has none, is
+// refused with both headers printed, so no study takes another's points.
+class PointCache {
+ public:
+  PointCache(std::string path, std::string header);
+
+  // The header's text for the given study, each line starting with '#'
+  static std::string header(const std::string& cell, const std::string& corner, const std::vector<double>& slews,
+                            const std::vector<double>& loads, const std::string& rules);
+
+  const MeasuredPoints& points() const { return points_; }
+  size_t readPoints() const { return readPoints_; }
+  // Adds the points to the file and to those held
+  void add(const MeasuredPoints& points);
+
+ private:
+  std::string path_;
+  std::string header_;
+  MeasuredPoints points_;
+  size_t readPoints_ = 0;
+};
+
 // Measures the midpoints of every interval of every delay and slew table,
 // in both axes and at the centres, and adds index points where a midpoint
 // is off linear interpolation by more than the limit, round after round.
@@ -43,7 +71,7 @@ class GridStudy {
   const std::vector<double>& slews() const { return slews_; }
   const std::vector<double>& loads() const { return loads_; }
 
-  using Measured = std::map<std::pair<double, double>, std::map<std::string, double>>;
+  using Measured = MeasuredPoints;
 
   // Every midpoint error of a grid, largest first. `measured` holds every
   // grid point and every midpoint.
@@ -73,9 +101,7 @@ class GridStudy {
   int rounds_;
   std::ostream& progress_;
   std::vector<double> slews_, loads_;
-  Measured cache_;
-  std::string cacheFile_;
-  size_t cachedPoints_ = 0;
+  std::unique_ptr<PointCache> cache_;
   std::vector<Round> history_;
   bool converged_ = false;
 };

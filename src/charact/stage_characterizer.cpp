@@ -7,7 +7,7 @@
 #include <ostream>
 #include <sstream>
 
-#include "charact/deck.h"
+#include "spice/deck.h"
 
 namespace ubtau::charact {
 
@@ -82,7 +82,7 @@ CapacitanceFit keepCapacitance(stage::VoltageTable table, double vdd, double spr
   return fit;
 }
 
-StageCharacterizer::StageCharacterizer(NgspiceSession& session, const Kit& kit, const Corner& corner,
+StageCharacterizer::StageCharacterizer(spice::NgspiceSession& session, const spice::Kit& kit, const spice::Corner& corner,
                                        std::string projectRoot, std::ostream& progress, StageGrid grid)
     : session_(session), kit_(kit), corner_(corner), projectRoot_(std::move(projectRoot)), progress_(progress),
       grid_(grid) {}
@@ -104,10 +104,10 @@ void StageCharacterizer::load(const std::string& deck, const stage::OutputStage&
   values["vdd"] = number(corner_.vdd);
   values["devices"] = stageDevices(stage);
 
-  DeckTemplate deckTemplate(projectRoot_ + "/decks/" + deck + ".sp");
+  spice::DeckTemplate deckTemplate(projectRoot_ + "/decks/" + deck + ".sp");
   deckPath_ = session_.runFolder() + "/" + deck + ".sp";
   deckTemplate.write(deckPath_, values);
-  checkSimulatorOutput(session_.run({"source " + deck + ".sp"}), deckPath_);
+  spice::checkSimulatorOutput(session_.run({"source " + deck + ".sp"}), deckPath_);
 }
 
 void StageCharacterizer::unload() {
@@ -127,11 +127,11 @@ std::vector<double> StageCharacterizer::sweep(const std::vector<double>& gates, 
   auto output = session_.run({"set numdgt=12", "dc vpin " + range(pins) + " vgate " + range(gates),
                               "wrdata " + data + " v(gate) i(vpin)", "destroy all"});
   auto place = deckPath_ + " at " + where;
-  checkSimulatorOutput(output, place);
+  spice::checkSimulatorOutput(output, place);
 
   std::ifstream in(session_.runFolder() + "/" + data);
   if (!in)
-    throw SimulationError(place + ": no sweep data in " + data);
+    throw spice::SimulationError(place + ": no sweep data in " + data);
   std::vector<double> currents;
   std::string line;
   const double tolerance = 1e-9;
@@ -140,15 +140,15 @@ std::vector<double> StageCharacterizer::sweep(const std::vector<double>& gates, 
     double pin = 0, gate = 0, again = 0, current = 0;
     std::string extra;
     if (!(words >> pin >> gate >> again >> current) || (words >> extra))
-      throw SimulationError(place + ": garbled sweep line '" + line + "'");
+      throw spice::SimulationError(place + ": garbled sweep line '" + line + "'");
     size_t k = currents.size(), i = k / pins.size(), j = k % pins.size();
     if (i >= gates.size() || std::fabs(gate - gates[i]) > tolerance || std::fabs(pin - pins[j]) > tolerance ||
         !std::isfinite(current))
-      throw SimulationError(place + ": sweep line " + std::to_string(k + 1) + " is not the grid point it should be");
+      throw spice::SimulationError(place + ": sweep line " + std::to_string(k + 1) + " is not the grid point it should be");
     currents.push_back(current);
   }
   if (currents.size() != gates.size() * pins.size())
-    throw SimulationError(place + ": " + std::to_string(currents.size()) + " sweep points instead of " +
+    throw spice::SimulationError(place + ": " + std::to_string(currents.size()) + " sweep points instead of " +
                           std::to_string(gates.size() * pins.size()));
   return currents;
 }
@@ -186,8 +186,8 @@ stage::VoltageTable StageCharacterizer::capacitance(const stage::OutputStage& st
   for (size_t b = 0; b < axis.size(); ++b) {
     auto where = std::string(drivePin ? "gate" : "pin") + " held at " + number(axis[b]) + " V";
     auto output = session_.run({"alterparam bias=" + number(axis[b]), "reset", "run"});
-    checkSimulatorOutput(output, deckPath_ + " at " + where);
-    auto values = Measurements::parse(output, required, deckPath_ + " at " + where);
+    spice::checkSimulatorOutput(output, deckPath_ + " at " + where);
+    auto values = spice::Measurements::parse(output, required, deckPath_ + " at " + where);
     session_.run({"destroy all"});
     for (size_t k = 0; k < axis.size(); ++k) {
       double up = values["up_" + std::to_string(k)], down = values["down_" + std::to_string(k)];
@@ -223,7 +223,7 @@ stage::StageModel StageCharacterizer::characterize(const stage::OutputStage& sta
     if (model.gridError <= grid_.gridLimit)
       break;
     if (round == grid_.refinements)
-      throw SimulationError(name + ": the current grid misses its centres by " + number(100 * model.gridError) +
+      throw spice::SimulationError(name + ": the current grid misses its centres by " + number(100 * model.gridError) +
                             "% of the largest current after " + std::to_string(round) + " refinements");
     points = 2 * points - 1;
   }
@@ -237,7 +237,7 @@ stage::StageModel StageCharacterizer::characterize(const stage::OutputStage& sta
   for (size_t k = 0; k < drain.values.size(); ++k) {
     drain.values[k] = total.values[k] - gateDrain.values[k];
     if (!(gateDrain.values[k] > 0) || !(drain.values[k] > 0))
-      throw SimulationError(name + ": a capacitance that is not positive at point " + std::to_string(k) +
+      throw spice::SimulationError(name + ": a capacitance that is not positive at point " + std::to_string(k) +
                             " (pin to ground " + number(drain.values[k]) + " F, gate to pin " +
                             number(gateDrain.values[k]) + " F)");
   }

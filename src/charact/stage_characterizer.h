@@ -5,8 +5,8 @@
 #include <string>
 #include <vector>
 
-#include "charact/kit.h"
-#include "charact/ngspice.h"
+#include "spice/kit.h"
+#include "spice/ngspice.h"
 #include "stage/stage_model.h"
 
 namespace ubtau::charact {
@@ -40,7 +40,7 @@ CapacitanceFit keepCapacitance(stage::VoltageTable table, double vdd, double spr
 
 class StageCharacterizer {
  public:
-  StageCharacterizer(NgspiceSession& session, const Kit& kit, const Corner& corner, std::string projectRoot,
+  StageCharacterizer(spice::NgspiceSession& session, const spice::Kit& kit, const spice::Corner& corner, std::string projectRoot,
                      std::ostream& progress, StageGrid grid = {});
 
   stage::StageModel characterize(const stage::OutputStage& stage);
@@ -52,9 +52,9 @@ class StageCharacterizer {
   stage::VoltageTable capacitance(const stage::OutputStage& stage, bool drivePin, const std::vector<double>& axis);
   std::string number(double value) const;
 
-  NgspiceSession& session_;
-  Kit kit_;
-  Corner corner_;
+  spice::NgspiceSession& session_;
+  spice::Kit kit_;
+  spice::Corner corner_;
   std::string projectRoot_;
   std::ostream& progress_;
   StageGrid grid_;

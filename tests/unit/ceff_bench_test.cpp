@@ -9,8 +9,8 @@
 
 #include <gtest/gtest.h>
 
-#include "charact/kit.h"
-#include "charact/ngspice.h"
+#include "spice/kit.h"
+#include "spice/ngspice.h"
 #include "comparison.h"
 #include "liberty/liberty.h"
 #include "proof_deck.h"
@@ -20,7 +20,7 @@
 
 using namespace ubtau;
 using namespace ubtau::ceffbench;
-using charact::SimulationError;
+using spice::SimulationError;
 
 namespace {
 
@@ -61,7 +61,7 @@ SinkRow row(const std::string& arcClassLabel, const std::string& sink, double de
 }
 
 std::string writeLog(const std::string& name, const std::string& text) {
-  charact::makeFolders(scratch);
+  spice::makeFolders(scratch);
   std::string path = scratch + "/" + name;
   bench::writeFile(path, text);
   return path;
@@ -588,8 +588,8 @@ TEST(CeffSideState, DeckThatSetsAnotherStateIsRefused) {
 
 // one short ngspice run of the full tree
 TEST(CeffNgspice, Chain5aClockToQRise) {
-  auto kit = charact::locateKitFromEnvironment();
-  const auto& corner = charact::findCorner("tt");
+  auto kit = spice::locateKitFromEnvironment();
+  const auto& corner = spice::findCorner("tt");
   auto chain = net("chain_5_a");
   const auto& arc = arcClass("CLK-Q rise");
   DeckSetup setup;
@@ -598,12 +598,12 @@ TEST(CeffNgspice, Chain5aClockToQRise) {
                  kit.netlist;
   setup.options = "reltol=1e-5 trtol=0.3";
   setup.stepCeiling = 10e-12;
-  setup.cellPorts = charact::subcircuitPorts(kit.netlist, cellName);
+  setup.cellPorts = spice::subcircuitPorts(kit.netlist, cellName);
   setup.templateFolder = root + "/decks";
   DeckPoint point{0.15e-9, 6e-15, 6e-15, true, clockDeckState(arc)};
 
   std::string folder = scratch + "/chain_5_a";
-  charact::makeFolders(folder);
+  spice::makeFolders(folder);
   std::remove((folder + "/tree.log").c_str());
   bench::writeFile(folder + "/tree.sp", proofDeck(setup, chain, arc, driver(arc), point));
   runNgspice(folder, "tree.sp", "tree.log", kit.spiceInit);

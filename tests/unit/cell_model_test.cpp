@@ -3,12 +3,13 @@
 #include <cstdlib>
 
 #include "charact/cell_model.h"
-#include "charact/deck.h"
-#include "charact/kit.h"
+#include "spice/deck.h"
+#include "spice/kit.h"
 #include "charact/logic.h"
 #include "liberty/liberty.h"
 
 using namespace ubtau::charact;
+using namespace ubtau::spice;
 
 TEST(LogicFunction, LibertyOperators) {
   LogicFunction function("(SCE*SCD)+(!SCE*D)");

@@ -5,7 +5,7 @@
 
 #include <gtest/gtest.h>
 
-#include "charact/ngspice.h"
+#include "spice/ngspice.h"
 #include "invariants/checks.h"
 #include "invariants/truth_bench.h"
 #include "moments/moments.h"
@@ -249,18 +249,18 @@ TEST(TruthBenchFailures, MissingProgram) {
   auto deck = temporaryFile(".subckt hand drv_Q s1_D\nr1 drv_Q hand_1 100\nr2 hand_1 s1_D 200\n"
                             "c1 hand_1 0 1f\nc2 s1_D 0 2f\n.ends hand\n");
   invariants::TruthBench bench("/tmp/ubtau-truth-missing-program", options);
-  EXPECT_THROW(bench.run(chain(), deck, one), charact::SimulationError);
+  EXPECT_THROW(bench.run(chain(), deck, one), spice::SimulationError);
 }
 
 TEST(TruthBenchFailures, MissingDeck) {
   invariants::TruthBench bench("/tmp/ubtau-truth-missing-deck");
-  EXPECT_THROW(bench.run(chain(), "/tmp/nokit/hand.sp", one), charact::SimulationError);
+  EXPECT_THROW(bench.run(chain(), "/tmp/nokit/hand.sp", one), spice::SimulationError);
 }
 
 TEST(TruthBenchFailures, NodeMissingFromTheDeck) {
   auto deck = temporaryFile(".subckt hand drv_Q s1_D\nr1 drv_Q s1_D 300\nc2 s1_D 0 3f\n.ends hand\n");
   invariants::TruthBench bench("/tmp/ubtau-truth-missing-node");
-  EXPECT_THROW(bench.run(chain(), deck, one), charact::SimulationError);
+  EXPECT_THROW(bench.run(chain(), deck, one), spice::SimulationError);
 }
 
 // One run against the hand chain: the area equals T_D and the delay lies

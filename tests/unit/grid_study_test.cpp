@@ -1,9 +1,14 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdio>
+#include <fstream>
 #include <functional>
+#include <iterator>
+#include <sstream>
 
 #include "charact/grid_study.h"
+#include "spice/program.h"
 
 using ubtau::charact::GridStudy;
 
@@ -130,4 +135,122 @@ TEST(GridStudy, LimitJustPastEachSide) {
   EXPECT_TRUE(error.exceeds(0.015));
   error.interpolated = 30e-12 + 0.45e-12 * (1 + 1e-6);
   EXPECT_TRUE(error.exceeds(0.015));
+}
+
+// The point cache of the study's run folder
+
+namespace {
+
+using ubtau::charact::PointCache;
+
+std::string cacheFolder(const std::string& name) {
+  auto folder = ::testing::TempDir() + "ubtau_point_cache_" + name;
+  std::remove((folder + "/points.csv").c_str());
+  ubtau::spice::makeFolders(folder);
+  return folder + "/points.csv";
+}
+
+const std::vector<double> slews{0.0186, 0.0966}, loads{0.001, 0.0234};
+
+std::string headerOf(const std::string& cell, const std::string& corner, const std::string& rules) {
+  return PointCache::header(cell, corner, slews, loads, rules);
+}
+
+// A cache as a study of sg13g2_dfrbp_1 at tt leaves it, with two points
+std::string writtenCache(const std::string& name) {
+  auto path = cacheFolder(name);
+  PointCache cache(path, headerOf("sg13g2_dfrbp_1", "tt", "decks A"));
+  ubtau::charact::MeasuredPoints points;
+  points[{0.0186, 0.001}]["CLK/cell_rise:Q"] = 190e-12;
+  points[{0.0966, 0.001}]["CLK/cell_rise:Q"] = 195e-12;
+  cache.add(points);
+  return path;
+}
+
+void expectRefused(const std::string& path, const std::string& header, const std::string& expected) {
+  try {
+    PointCache cache(path, header);
+    FAIL() << "a cache of another study was taken";
+  } catch (const std::runtime_error& error) {
+    std::string message = error.what();
+    EXPECT_NE(message.find(expected), std::string::npos) << message;
+    // both headers are printed
+    EXPECT_NE(message.find("its header:"), std::string::npos) << message;
+    EXPECT_NE(message.find("this study's header:\n" + header), std::string::npos) << message;
+  }
+}
+
+}  // namespace
+
+TEST(PointCache, MatchingCacheIsReused) {
+  auto path = writtenCache("match");
+  PointCache cache(path, headerOf("sg13g2_dfrbp_1", "tt", "decks A"));
+  EXPECT_EQ(cache.readPoints(), 2u);
+  EXPECT_DOUBLE_EQ(cache.points().at({0.0966, 0.001}).at("CLK/cell_rise:Q"), 195e-12);
+}
+
+TEST(PointCache, OtherCellIsRefused) {
+  expectRefused(writtenCache("cell"), headerOf("sg13g2_dfrbp_2", "tt", "decks A"), "of sg13g2_dfrbp_1 at tt");
+}
+
+TEST(PointCache, OtherCornerIsRefused) {
+  expectRefused(writtenCache("corner"), headerOf("sg13g2_dfrbp_1", "ss", "decks A"), "of sg13g2_dfrbp_1 at tt");
+}
+
+TEST(PointCache, OtherDecksAreRefused) {
+  auto other = headerOf("sg13g2_dfrbp_1", "tt", "decks B");
+  EXPECT_NE(other, headerOf("sg13g2_dfrbp_1", "tt", "decks A"));
+  expectRefused(writtenCache("decks"), other, "decks, options, windows and steps");
+}
+
+TEST(PointCache, OtherIndicesAreRefused) {
+  auto path = writtenCache("indices");
+  expectRefused(path, PointCache::header("sg13g2_dfrbp_1", "tt", slews, {0.001, 0.0468}, "decks A"), "index_2");
+}
+
+TEST(PointCache, CacheWithoutHeaderIsRefused) {
+  auto path = cacheFolder("bare");
+  std::ofstream(path) << "0.0186,0.001,CLK/cell_rise:Q,1.9e-10\n";
+  expectRefused(path, headerOf("sg13g2_dfrbp_1", "tt", "decks A"), "(none)");
+}
+
+TEST(PointCache, GarbledValueIsRefused) {
+  auto path = writtenCache("garbled");
+  std::ofstream(path, std::ios::app) << "0.174,0.001,CLK/cell_rise:Q,1.9e-10x\n";
+  EXPECT_THROW(PointCache(path, headerOf("sg13g2_dfrbp_1", "tt", "decks A")), std::runtime_error);
+}
+
+TEST(PointCache, NewCacheStartsWithItsHeader) {
+  auto path = cacheFolder("new");
+  auto header = headerOf("sg13g2_dfrbp_2", "ff", "decks C");
+  { PointCache cache(path, header); EXPECT_EQ(cache.readPoints(), 0u); }
+  std::ifstream file(path);
+  std::string text((std::istreambuf_iterator<char>(file)), std::istreambuf_iterator<char>());
+  EXPECT_EQ(text, header);
+}
+
+// The rules that key the cache follow the deck templates: a study on a copy
+// of the project whose clock deck differs by one comment line keys another
+TEST(PointCache, RulesFollowTheDecks) {
+  auto root = ::testing::TempDir() + "ubtau_point_cache_root";
+  ubtau::spice::makeFolders(root + "/decks");
+  ubtau::spice::makeFolders(root + "/cells");
+  std::string source = UBTAU_SOURCE_DIR;
+  for (const auto* file : {"/decks/ff_clock_to_output.sp", "/decks/ff_async_to_output.sp", "/cells/sg13g2_dfrbp_1.lib"}) {
+    std::ifstream in(source + file);
+    std::ofstream(root + file) << in.rdbuf();
+  }
+  ubtau::charact::CharacterizeOptions options;
+  options.cell = "sg13g2_dfrbp_1";
+  options.corner = "tt";
+  options.projectRoot = UBTAU_SOURCE_DIR;
+  options.runFolder = root + "/run-a";
+  std::ostringstream progress;
+  std::string rulesA = ubtau::charact::Characterizer(options, progress).pointRules();
+  options.projectRoot = root;
+  options.runFolder = root + "/run-b";
+  EXPECT_EQ(ubtau::charact::Characterizer(options, progress).pointRules(), rulesA);
+  std::ofstream(root + "/decks/ff_clock_to_output.sp", std::ios::app) << "* one more line\n";
+  options.runFolder = root + "/run-c";
+  EXPECT_NE(ubtau::charact::Characterizer(options, progress).pointRules(), rulesA);
 }

@@ -8,6 +8,7 @@
 
 using namespace ubtau;
 using namespace ubtau::charact;
+using namespace ubtau::spice;
 
 namespace {
 

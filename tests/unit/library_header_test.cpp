@@ -3,7 +3,7 @@
 #include <sstream>
 
 #include "charact/characterizer.h"
-#include "charact/kit.h"
+#include "spice/kit.h"
 #include "liberty/header.h"
 
 using namespace ubtau;
@@ -32,9 +32,9 @@ void expectSameHeader(const liberty::Header& kit, const liberty::Header& ours) {
 
 // The header written around a cell, read back, equals the kit's at every corner
 TEST(LibraryHeader, WrittenAsTheKitShipsIt) {
-  auto kit = charact::locateKitFromEnvironment();
+  auto kit = spice::locateKitFromEnvironment();
   auto templates = liberty::readLibertyFile(std::string(UBTAU_SOURCE_DIR) + "/cells/sg13g2_dfrbp_1.lib");
-  for (const auto& corner : charact::corners()) {
+  for (const auto& corner : spice::corners()) {
     auto kitLibrary = liberty::readLibertyFile(kit.liberty(corner));
     auto written = charact::libraryFor(kitLibrary, templates, *templates.child("cell", "sg13g2_dfrbp_1"));
     auto reread = liberty::readLibertyText(liberty::toLibertyText(written), "written");
@@ -47,8 +47,8 @@ TEST(LibraryHeader, WrittenAsTheKitShipsIt) {
 
 // The committed libraries carry the header of their corner
 TEST(LibraryHeader, CommittedLibrariesMatchTheKit) {
-  auto kit = charact::locateKitFromEnvironment();
-  for (const auto& corner : charact::corners()) {
+  auto kit = spice::locateKitFromEnvironment();
+  for (const auto& corner : spice::corners()) {
     auto path = std::string(UBTAU_SOURCE_DIR) + "/lib/" + corner.name + "/sg13g2_dfrbp_1.lib";
     auto ours = liberty::readLibertyFile(path);
     expectSameHeader(liberty::readHeader(liberty::readLibertyFile(kit.liberty(corner))), liberty::readHeader(ours));

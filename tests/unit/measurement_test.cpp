@@ -3,13 +3,13 @@
 #include <cmath>
 #include <fstream>
 
-#include "charact/deck.h"
-#include "charact/kit.h"
-#include "charact/ngspice.h"
+#include "spice/deck.h"
+#include "spice/kit.h"
+#include "spice/ngspice.h"
 
-using ubtau::charact::checkSimulatorOutput;
-using ubtau::charact::Measurements;
-using ubtau::charact::SimulationError;
+using ubtau::spice::checkSimulatorOutput;
+using ubtau::spice::Measurements;
+using ubtau::spice::SimulationError;
 
 namespace {
 
@@ -71,23 +71,23 @@ TEST(SimulatorOutput, ErrorsFail) {
 }
 
 TEST(NgspiceSession, UndefinedParameterFailsInsteadOfWaiting) {
-  auto kit = ubtau::charact::locateKitFromEnvironment();
+  auto kit = ubtau::spice::locateKitFromEnvironment();
   std::string folder = ::testing::TempDir() + "ubtau_session_test";
-  ubtau::charact::NgspiceSession session(folder, kit.spiceInit, kit.name);
+  ubtau::spice::NgspiceSession session(folder, kit.spiceInit, kit.name);
   std::ofstream(folder + "/bad.sp") << "* bad deck\nr1 a 0 {missing}\nv1 a 0 1\n.end\n";
   EXPECT_THROW(session.run({"source bad.sp"}), SimulationError);
 }
 
 TEST(NgspiceSession, MissingProgramFails) {
-  auto kit = ubtau::charact::locateKitFromEnvironment();
+  auto kit = ubtau::spice::locateKitFromEnvironment();
   std::string folder = ::testing::TempDir() + "ubtau_session_missing";
-  EXPECT_THROW(ubtau::charact::NgspiceSession(folder, kit.spiceInit, kit.name, "nokit-ngspice"), SimulationError);
+  EXPECT_THROW(ubtau::spice::NgspiceSession(folder, kit.spiceInit, kit.name, "nokit-ngspice"), SimulationError);
 }
 
 TEST(NgspiceSession, MeasuresAnRcStep) {
-  auto kit = ubtau::charact::locateKitFromEnvironment();
+  auto kit = ubtau::spice::locateKitFromEnvironment();
   std::string folder = ::testing::TempDir() + "ubtau_session_rc";
-  ubtau::charact::NgspiceSession session(folder, kit.spiceInit, kit.name);
+  ubtau::spice::NgspiceSession session(folder, kit.spiceInit, kit.name);
   std::ofstream(folder + "/rc.sp") << "* rc step\nv1 a 0 pwl(0 0 1p 1)\nr1 a b 1k\nc1 b 0 1p\n"
                                       ".tran 1p 5n 0 5p\n.meas tran t50 when v(b)=0.5 rise=1\n.end\n";
   auto output = session.run({"source rc.sp", "run"});
@@ -101,16 +101,16 @@ TEST(NgspiceSession, MeasuresAnRcStep) {
 // The program runner fails on every way a run can go wrong
 TEST(RunProgram, FailsOnExitStartAndTimeOut) {
   std::string log = "/tmp/ubtau-run-program.log";
-  EXPECT_NO_THROW(ubtau::charact::runProgram({"sh", "-c", "echo $UBTAU_VALUE", "sh"}, log, {{"UBTAU_VALUE", "seen"}}));
+  EXPECT_NO_THROW(ubtau::spice::runProgram({"sh", "-c", "echo $UBTAU_VALUE", "sh"}, log, {{"UBTAU_VALUE", "seen"}}));
   std::ifstream written(log);
   std::string line;
   std::getline(written, line);
   EXPECT_EQ(line, "seen");
 
-  EXPECT_THROW(ubtau::charact::runProgram({"false"}, log), SimulationError);
-  EXPECT_THROW(ubtau::charact::runProgram({"/tmp/nokit/missing-program"}, log), SimulationError);
+  EXPECT_THROW(ubtau::spice::runProgram({"false"}, log), SimulationError);
+  EXPECT_THROW(ubtau::spice::runProgram({"/tmp/nokit/missing-program"}, log), SimulationError);
   try {
-    ubtau::charact::runProgram({"sleep", "5"}, log, {}, 1);
+    ubtau::spice::runProgram({"sleep", "5"}, log, {}, 1);
     FAIL() << "a run past its time-out passed";
   } catch (const SimulationError& error) {
     EXPECT_NE(std::string(error.what()).find("timed out"), std::string::npos) << error.what();
@@ -120,9 +120,9 @@ TEST(RunProgram, FailsOnExitStartAndTimeOut) {
 // A busy child's own CPU time and memory, not the waiting parent's
 TEST(RunProgram, ReturnsTheChildsUsage) {
   std::string log = "/tmp/ubtau-run-program-usage.log";
-  auto idle = ubtau::charact::runProgram({"sleep", "0.3"}, log);
+  auto idle = ubtau::spice::runProgram({"sleep", "0.3"}, log);
   EXPECT_LT(idle.cpuSeconds, 0.1);
-  auto busy = ubtau::charact::runProgram({"sh", "-c", "i=0; while [ $i -lt 100000 ]; do i=$((i+1)); done"}, log);
+  auto busy = ubtau::spice::runProgram({"sh", "-c", "i=0; while [ $i -lt 100000 ]; do i=$((i+1)); done"}, log);
   EXPECT_GT(busy.cpuSeconds, 0.1);
   EXPECT_GT(busy.peakKilobytes, 0);
 }

@@ -17,7 +17,7 @@
 
 #include "cases/cases.h"
 #include "ceff/delay_report.h"
-#include "charact/ngspice.h"
+#include "spice/ngspice.h"
 #include "invariants/checks.h"
 #include "pi/pi_model.h"
 #include "sdf/sdf_writer.h"
@@ -279,7 +279,7 @@ class CaseRun {
       arguments.push_back("--pin-capacitance");
       arguments.push_back(pinCapacitance);
     }
-    charact::runProgram(arguments, folder_ + "/reduce-" + pinCapacitance + ".log", {}, runSeconds);
+    spice::runProgram(arguments, folder_ + "/reduce-" + pinCapacitance + ".log", {}, runSeconds);
 
     auto nets = spef::readReducedSpef(output);
     if (nets.size() != 1 || nets[0].net != name_)
@@ -290,7 +290,7 @@ class CaseRun {
   StaSession session(SessionKind kind, const std::string& spef) {
     std::string stem = kind == SessionKind::reduced ? "reduced_net" : "detailed_net";
     std::string log = folder_ + "/" + stem + ".log";
-    charact::runProgram({"sta", "-no_init", "-exit", root + "/sta/" + stem + ".tcl"}, log,
+    spice::runProgram({"sta", "-no_init", "-exit", root + "/sta/" + stem + ".tcl"}, log,
                         {{"UBTAU_DESIGN", name_},
                          {"UBTAU_LIBERTY", libertyPath},
                          {"UBTAU_VERILOG", verilog_},
@@ -309,9 +309,9 @@ class CaseRun {
     std::string log = folder_ + "/" + stem + ".log";
     arguments.insert(arguments.begin(), ubtauBinary);
     try {
-      charact::runProgram(arguments, log, {}, runSeconds);
+      spice::runProgram(arguments, log, {}, runSeconds);
       return std::nullopt;
-    } catch (const charact::SimulationError&) {
+    } catch (const spice::SimulationError&) {
       std::string prefix = "ubtau " + arguments[1] + ": ";
       std::istringstream lines(readText(log));
       std::optional<std::string> refusal;
@@ -326,7 +326,7 @@ class CaseRun {
 
   ArrivalSession sdfSession(const std::string& reducedSpef, const std::string& sdf) {
     std::string log = folder_ + "/sdf_net.log";
-    charact::runProgram({"sta", "-no_init", "-exit", root + "/sta/sdf_net.tcl"}, log,
+    spice::runProgram({"sta", "-no_init", "-exit", root + "/sta/sdf_net.tcl"}, log,
                         {{"UBTAU_DESIGN", name_},
                          {"UBTAU_LIBERTY", libertyPath},
                          {"UBTAU_VERILOG", verilog_},

@@ -5,12 +5,13 @@
 #include <fstream>
 
 #include "charact/characterizer.h"
-#include "charact/kit.h"
+#include "spice/kit.h"
 #include "charact/output_stage.h"
 #include "charact/stage_characterizer.h"
 
 using namespace ubtau;
 using namespace ubtau::charact;
+using namespace ubtau::spice;
 
 namespace {
 

@@ -8,12 +8,12 @@
 
 #include <gtest/gtest.h>
 
-#include "charact/ngspice.h"
+#include "spice/ngspice.h"
 #include "solver/bench_deck.h"
 #include "solver/comparison.h"
 
 using namespace ubtau;
-using charact::SimulationError;
+using spice::SimulationError;
 
 namespace {
 
@@ -176,7 +176,7 @@ TEST(SolverResults, MissingFileFails) {
 // ngspice's measures
 TEST(SolverResults, FailedMeasureFails) {
   std::string folder = UBTAU_BINARY_DIR "/solver-results";
-  charact::makeFolders(folder);
+  spice::makeFolders(folder);
   std::string good =
       "No. of Data Rows : 3011\n"
       "delay_1             =  1.200000e-11 targ=  1.700000e-11 trig=  5.000000e-12\n"
@@ -274,7 +274,7 @@ TEST(NgspiceReference, IsTight) {
   auto step = input("step");
   double stop = bench::stopTime(chain, step);
   std::string folder = UBTAU_BINARY_DIR "/solver-tight/chain_200_a/step";
-  charact::makeFolders(folder);
+  spice::makeFolders(folder);
 
   // With the deck's 0.1 ps step the default tolerances stay well inside the
   // limit (a worst ratio of 0.06 in our runs of the 200-node chains and

@@ -9,9 +9,9 @@
 #include <fstream>
 #include <unistd.h>
 
-#include "charact/deck.h"
-#include "charact/kit.h"
-#include "charact/ngspice.h"
+#include "spice/deck.h"
+#include "spice/kit.h"
+#include "spice/ngspice.h"
 #include "charact/stage_characterizer.h"
 #include "stage/stage_model.h"
 
@@ -24,41 +24,41 @@ std::string committed(const std::string& corner) {
 }
 
 // i(vpin) of the stage's two devices at one operating point, in A
-double operatingPoint(const stage::OutputStage& stage, const charact::Corner& corner, double gate, double pin) {
-  auto kit = charact::locateKitFromEnvironment();
+double operatingPoint(const stage::OutputStage& stage, const spice::Corner& corner, double gate, double pin) {
+  auto kit = spice::locateKitFromEnvironment();
   auto folder = std::filesystem::temp_directory_path() / ("ubtau_stage_op_" + std::to_string(getpid()));
-  charact::NgspiceSession session(folder.string(), kit.spiceInit, kit.name);
+  spice::NgspiceSession session(folder.string(), kit.spiceInit, kit.name);
   std::ofstream deck(folder / "op.sp");
   deck << "* ubtau stage operating point\n.lib " << kit.modelLibrary << " " << corner.modelSection << "\n.temp "
        << corner.temperature << "\nvdd_stage vdd_stage 0 " << corner.vdd << "\nvgate gate 0 " << gate
        << "\nvpin pin 0 " << pin << "\n"
        << charact::stageDevices(stage) << "\n.end\n";
   deck.close();
-  charact::checkSimulatorOutput(session.run({"source op.sp"}), "op.sp");
+  spice::checkSimulatorOutput(session.run({"source op.sp"}), "op.sp");
   auto output = session.run({"op", "print i(vpin)"});
-  charact::checkSimulatorOutput(output, "op.sp");
-  auto values = charact::Measurements::parse(output, {"i(vpin)"}, "op.sp");
+  spice::checkSimulatorOutput(output, "op.sp");
+  auto values = spice::Measurements::parse(output, {"i(vpin)"}, "op.sp");
   std::filesystem::remove_all(folder);
   return values["i(vpin)"];
 }
 
 // The imaginary part of i(vpin) over omega with an AC source on the pin or
 // on the gate, the other node held: -dQ/dVpin or dQ/dVgate of the pin's charge
-double acCapacitance(const stage::OutputStage& stage, const charact::Corner& corner, double gate, double pin,
+double acCapacitance(const stage::OutputStage& stage, const spice::Corner& corner, double gate, double pin,
                      bool drivePin) {
-  auto kit = charact::locateKitFromEnvironment();
+  auto kit = spice::locateKitFromEnvironment();
   auto folder = std::filesystem::temp_directory_path() / ("ubtau_stage_ac_" + std::to_string(getpid()));
-  charact::NgspiceSession session(folder.string(), kit.spiceInit, kit.name);
+  spice::NgspiceSession session(folder.string(), kit.spiceInit, kit.name);
   std::ofstream deck(folder / "ac.sp");
   deck << "* ubtau stage capacitance by ac\n.lib " << kit.modelLibrary << " " << corner.modelSection << "\n.temp "
        << corner.temperature << "\nvdd_stage vdd_stage 0 " << corner.vdd << "\nvgate gate 0 dc " << gate << " ac "
        << (drivePin ? 0 : 1) << "\nvpin pin 0 dc " << pin << " ac " << (drivePin ? 1 : 0) << "\n"
        << charact::stageDevices(stage) << "\n.end\n";
   deck.close();
-  charact::checkSimulatorOutput(session.run({"source ac.sp"}), "ac.sp");
+  spice::checkSimulatorOutput(session.run({"source ac.sp"}), "ac.sp");
   auto output = session.run({"ac lin 1 1e9 1e9", "let current = imag(i(vpin))", "print current"});
-  charact::checkSimulatorOutput(output, "ac.sp");
-  auto values = charact::Measurements::parse(output, {"current"}, "ac.sp");
+  spice::checkSimulatorOutput(output, "ac.sp");
+  auto values = spice::Measurements::parse(output, {"current"}, "ac.sp");
   std::filesystem::remove_all(folder);
   double omega = 2 * M_PI * 1e9;
   return drivePin ? -values["current"] / omega : values["current"] / omega;
@@ -76,7 +76,7 @@ TEST(CapacitanceTable, MatchesAnAcAnalysis) {
   const auto& table = model.gateDrainCapacitance;
   ASSERT_FALSE(table.constant());
   double gate = table.gateVoltages.at(5), pin = table.pinVoltages.at(11);
-  auto corner = charact::findCorner("tt");
+  auto corner = spice::findCorner("tt");
   double whole = acCapacitance(model.stage, corner, gate, pin, true);
   double gateDrain = acCapacitance(model.stage, corner, gate, pin, false);
   EXPECT_NEAR(model.drainCapacitance.at(gate, pin) + table.at(gate, pin), whole, 0.01 * whole);
@@ -94,7 +94,7 @@ TEST(CurrentTable, MatchesAnOperatingPoint) {
   const auto& model = file.output("Q");
   const auto& table = model.current;
   double gate = table.gateVoltages.at(8), pin = table.pinVoltages.at(22);
-  double direct = operatingPoint(model.stage, charact::findCorner("tt"), gate, pin);
+  double direct = operatingPoint(model.stage, spice::findCorner("tt"), gate, pin);
   EXPECT_NEAR(table.at(gate, pin), direct, 1e-3 * std::fabs(direct));
   EXPECT_GT(std::fabs(table.at(pin, gate) - direct), 0.1 * std::fabs(direct));
 
@@ -103,7 +103,7 @@ TEST(CurrentTable, MatchesAnOperatingPoint) {
     largest = std::max(largest, std::fabs(value));
   double centreGate = (table.gateVoltages[12] + table.gateVoltages[13]) / 2;
   double centrePin = (table.pinVoltages[3] + table.pinVoltages[4]) / 2;
-  double centre = operatingPoint(model.stage, charact::findCorner("tt"), centreGate, centrePin);
+  double centre = operatingPoint(model.stage, spice::findCorner("tt"), centreGate, centrePin);
   EXPECT_LE(std::fabs(table.at(centreGate, centrePin) - centre), model.gridError * largest * (1 + 1e-6));
 }
 

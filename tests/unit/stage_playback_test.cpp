@@ -5,12 +5,12 @@
 #include <fstream>
 
 #include "cases/cases.h"
-#include "charact/ngspice.h"
+#include "spice/ngspice.h"
 #include "playback.h"
 
 using namespace ubtau;
 using namespace ubtau::stagebench;
-using charact::SimulationError;
+using spice::SimulationError;
 
 namespace {
 

@@ -5,7 +5,7 @@
 #include <string>
 #include <vector>
 
-namespace ubtau::charact {
+namespace ubtau::spice {
 
 // A deck template from decks/. A {{key}} is replaced by its value. A line
 // holding a repeated key ({{out}}, {{data}}, {{state}}) is written once for
@@ -33,4 +33,4 @@ class DeckTemplate {
 // measures are left to Measurements, which names them.
 void checkSimulatorOutput(const std::string& output, const std::string& where);
 
-}  // namespace ubtau::charact
+}  // namespace ubtau::spice

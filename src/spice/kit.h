@@ -4,7 +4,7 @@
 #include <string>
 #include <vector>
 
-namespace ubtau::charact {
+namespace ubtau::spice {
 
 struct Corner {
   std::string name;          // tt, ss, ff
@@ -40,4 +40,4 @@ std::vector<std::string> subcircuitPorts(const std::string& netlist, const std::
 // Cell area in square microns from the kit's LEF SIZE statement
 double lefArea(const std::string& lef, const std::string& cell);
 
-}  // namespace ubtau::charact
+}  // namespace ubtau::spice

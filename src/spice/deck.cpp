@@ -1,12 +1,12 @@
-#include "charact/deck.h"
+#include "spice/deck.h"
 
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
 
-#include "charact/ngspice.h"
+#include "spice/ngspice.h"
 
-namespace ubtau::charact {
+namespace ubtau::spice {
 
 namespace {
 
@@ -85,4 +85,4 @@ void checkSimulatorOutput(const std::string& output, const std::string& where) {
   }
 }
 
-}  // namespace ubtau::charact
+}  // namespace ubtau::spice

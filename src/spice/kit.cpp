@@ -1,4 +1,4 @@
-#include "charact/kit.h"
+#include "spice/kit.h"
 
 #include <algorithm>
 #include <cctype>
@@ -8,7 +8,7 @@
 #include <stdexcept>
 #include <sys/stat.h>
 
-namespace ubtau::charact {
+namespace ubtau::spice {
 
 namespace {
 
@@ -122,4 +122,4 @@ double lefArea(const std::string& lef, const std::string& cell) {
   throw std::runtime_error(lef + ": no SIZE for macro " + cell);
 }
 
-}  // namespace ubtau::charact
+}  // namespace ubtau::spice
