@@ -10,8 +10,8 @@
 #include <sstream>
 
 #include "cases/cases.h"
-#include "charact/kit.h"
-#include "charact/ngspice.h"
+#include "spice/kit.h"
+#include "spice/ngspice.h"
 
 namespace ubtau::invariants {
 
@@ -51,12 +51,12 @@ std::string TruthBench::deck(const rctree::RcTree& tree, const std::string& trut
                              double timeStep, double stopTime) const {
   std::vector<std::string> ports;
   try {
-    ports = charact::subcircuitPorts(truthDeck, tree.net);
+    ports = spice::subcircuitPorts(truthDeck, tree.net);
   } catch (const std::runtime_error& error) {
-    throw charact::SimulationError(std::string("truth deck ") + error.what());
+    throw spice::SimulationError(std::string("truth deck ") + error.what());
   }
   if (lower(ports[0]) != lower(cases::spiceNode(tree.name[0])))
-    throw charact::SimulationError("truth deck " + truthDeck + " starts with port " + ports[0] + ", not the driver " +
+    throw spice::SimulationError("truth deck " + truthDeck + " starts with port " + ports[0] + ", not the driver " +
                                    tree.name[0]);
   std::map<std::string, std::string> portNode;
   for (size_t p = 1; p < ports.size(); ++p)
@@ -92,8 +92,8 @@ std::string TruthBench::deck(const rctree::RcTree& tree, const std::string& trut
 TruthResult TruthBench::run(const rctree::RcTree& tree, const std::string& truthDeck,
                             const std::vector<Input>& inputs) const {
   if (tree.size() < 2)
-    throw charact::SimulationError("net " + tree.net + " has no node below the driver");
-  charact::makeFolders(runFolder_);
+    throw spice::SimulationError("net " + tree.net + " has no node below the driver");
+  spice::makeFolders(runFolder_);
 
   TruthResult result;
   result.inputs = inputs;
@@ -113,15 +113,15 @@ TruthResult TruthBench::run(const rctree::RcTree& tree, const std::string& truth
       std::ofstream file(deckPath);
       file << deck(tree, truthDeck, input, step, stop);
       if (!file)
-        throw charact::SimulationError("cannot write " + deckPath);
+        throw spice::SimulationError("cannot write " + deckPath);
     }
-    charact::runProgram({options_.program, "-b", deckPath}, outputPath, {{"OMP_NUM_THREADS", "1"}});
+    spice::runProgram({options_.program, "-b", deckPath}, outputPath, {{"OMP_NUM_THREADS", "1"}});
 
     std::vector<std::string> required;
     for (int i = 1; i < tree.size(); ++i)
       for (const char* kind : {"t50_", "slew_", "area_"})
         required.push_back(kind + std::to_string(i));
-    auto values = charact::Measurements::parseFile(outputPath, required, tree.net + " " + input.name + " truth run");
+    auto values = spice::Measurements::parseFile(outputPath, required, tree.net + " " + input.name + " truth run");
 
     result.t50.emplace_back(tree.size(), none);
     result.slew.emplace_back(tree.size(), none);
