@@ -6,7 +6,7 @@ CORNER ?= tt
 .PHONY: run test setup build library ceff-report ceff-unseen stage-report
 
 run: build
-	./build/app/ubtau characterize --cell $(CELL) --corner $(CORNER)
+	./build/app/ubtau characterize --cell $(CELL) --corner $(CORNER) --workers 2
 
 test: build
 	ctest --test-dir build -j $(JOBS) --output-on-failure
@@ -20,14 +20,14 @@ build: setup
 
 # the committed library of one cell and corner, with its .stage beside it (CI rebuilds tt into build/lib)
 library: build
-	./build/app/ubtau characterize --cell $(CELL) --corner $(CORNER) --output lib/$(CORNER)/$(CELL).lib
+	./build/app/ubtau characterize --cell $(CELL) --corner $(CORNER) --workers 2 --output lib/$(CORNER)/$(CELL).lib
 
-# the effective-capacitance bench, stage and Thevenin drivers, on the development nets at every corner,
-# into reports/ceff-development.md
+# the effective-capacitance bench, stage and Thevenin drivers of both flip-flops, on the development
+# nets at every corner, into reports/ceff-development.md
 ceff-report: build
 	./scripts/ceff-report --workers $(JOBS)
 
-# the same on every unseen net, arc class and corner, with the error histograms, into reports/ceff.md
+# the same on every unseen net, cell, arc class and corner, with the error histograms, into reports/ceff.md
 ceff-unseen: build
 	./scripts/ceff-report --set unseen --workers $(JOBS)
 

@@ -20,6 +20,7 @@
 #include "invariants/truth_bench.h"
 #include "liberty/header.h"
 #include "liberty/liberty.h"
+#include "liberty/library_diff.h"
 #include "moments/moments.h"
 #include "pi/load_pins.h"
 #include "pi/pi_model.h"
@@ -90,10 +91,15 @@ int characterize(const std::vector<std::string>& arguments, const std::string& c
       ("corner", options::value(&settings.corner)->required(), "tt, ss or ff")
       ("output", options::value(&output), "Liberty to write (default build/lib/CORNER/CELL.lib); the .stage goes beside it")
       ("root", options::value(&settings.projectRoot)->default_value("."), "project folder with cells/ and decks/")
-      ("run-folder", options::value(&settings.runFolder), "ngspice run folder (default build/run/CELL/CORNER)");
+      ("run-folder", options::value(&settings.runFolder),
+       "folder of the workers' ngspice run folders w0, w1, ... (default build/run/CELL/CORNER)")
+      ("workers", options::value(&settings.workers)->default_value(1), "ngspice sessions sharing the points")
+      ("ngspice", options::value(&settings.ngspice)->default_value("ngspice"), "program each session starts");
   options::variables_map values;
   if (!parse(arguments, description, values))
     return 0;
+  if (settings.workers < 1)
+    throw std::invalid_argument("--workers must be 1 or more");
   if (output.empty())
     output = settings.projectRoot + "/build/lib/" + settings.corner + "/" + settings.cell + ".lib";
 
@@ -113,6 +119,17 @@ int characterize(const std::vector<std::string>& arguments, const std::string& c
                                                                                              : output.substr(0, dot)) +
                    ".stage";
   ubtau::stage::writeStageFile(stagePath, characterizer.stageFile(), command);
+
+  // cost of each check kind over the workers, then every session's whole CPU time
+  auto cost = [&](const std::string& kind, int transients, double seconds) {
+    char text[64];
+    std::snprintf(text, sizeof text, "%.1f", seconds);
+    std::cerr << settings.cell << " " << settings.corner << ": " << kind << ": " << transients << " transients, "
+              << text << " CPU s\n";
+  };
+  for (const auto& kind : characterizer.costs())
+    cost(kind.kind, kind.transients, kind.cpuSeconds);
+  cost("total", characterizer.transients(), characterizer.cpuSeconds());
   std::cerr << "wrote " << output << " and " << stagePath << " (" << characterizer.transients()
             << " ngspice transients)\n";
   return 0;
@@ -509,6 +526,32 @@ int sdf(const std::vector<std::string>& arguments, const std::string& command) {
   return 0;
 }
 
+int libDiff(const std::vector<std::string>& arguments) {
+  std::vector<std::string> files;
+  double limit = 0.001;
+  options::options_description description("ubtau lib-diff");
+  description.add_options()
+      ("help", "this text")
+      ("limit", options::value(&limit)->default_value(0.001), "largest relative change that passes")
+      ("libraries", options::value(&files), "A.lib B.lib");
+  options::positional_options_description positional;
+  positional.add("libraries", 2);
+  options::variables_map values;
+  if (!parse(arguments, description, values, &positional, "usage: ubtau lib-diff A.lib B.lib [--limit 0.001]\n"))
+    return 0;
+  if (files.size() != 2)
+    throw std::runtime_error("two Liberty files are needed, A and B");
+  if (!(limit >= 0) || !std::isfinite(limit))
+    throw std::runtime_error("--limit must be a number of at least 0");
+
+  auto libraryA = ubtau::liberty::readLibertyFile(files[0]);
+  auto libraryB = ubtau::liberty::readLibertyFile(files[1]);
+  ubtau::liberty::LibraryDiff diff(libraryA, libraryB);
+  std::cout << "A " << files[0] << "\nB " << files[1] << "\n";
+  diff.print(std::cout, limit);
+  return diff.within(limit) ? 0 : 1;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -522,6 +565,7 @@ int main(int argc, char** argv) {
       "  simulate       delays and slews of an RC deck from ubtau's own transient run\n"
       "  delay          Ceff of a driver arc, and every sink of a SPEF net through its output stage\n"
       "  sdf            IOPATH and INTERCONNECT delays of a SPEF net on every edge of its arc, as SDF\n"
+      "  lib-diff       largest relative change of every table kind between two Liberty files\n"
       "'ubtau COMMAND --help' lists the options\n";
   if (argc < 2) {
     std::cerr << usage;
@@ -546,6 +590,8 @@ int main(int argc, char** argv) {
       return delay(arguments, joined(argc, argv));
     if (subcommand == "sdf")
       return sdf(arguments, joined(argc, argv));
+    if (subcommand == "lib-diff")
+      return libDiff(arguments);
     std::cerr << usage;
     return 2;
   } catch (const std::exception& error) {

@@ -3,8 +3,8 @@ library (ubtau_template_sg13g2_dfrbp_2) {
   lu_table_template (delay_template) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.885, 2.5074");
+    index_2 ("0.001, 0.003863, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
   }
   lu_table_template (constraint_template) {
     variable_1 : constrained_pin_transition;
@@ -19,8 +19,8 @@ library (ubtau_template_sg13g2_dfrbp_2) {
   power_lut_template (power_template) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.885, 2.5074");
+    index_2 ("0.001, 0.003863, 0.006725, 0.01245, 0.0239, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
   }
   power_lut_template (input_power_template) {
     variable_1 : input_transition_time;

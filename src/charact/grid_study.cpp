@@ -10,7 +10,9 @@
 #include <sstream>
 #include <tuple>
 #include <stdexcept>
-#include <thread>
+
+#include "charact/async_to_output.h"
+#include "charact/clock_to_output.h"
 
 namespace ubtau::charact {
 
@@ -110,12 +112,11 @@ GridStudy::GridStudy(const CharacterizeOptions& settings, int workers, double li
     : limit_(limit), rounds_(rounds), progress_(progress) {
   if (workers < 1)
     throw std::invalid_argument("grid study needs one worker at least");
-  for (int k = 0; k < workers; ++k) {
-    auto options = settings;
-    options.runFolder = settings.runFolder + "/worker-" + std::to_string(k);
-    workers_.push_back(std::make_unique<Characterizer>(options, progress));
-  }
-  const auto* group = workers_.front()->templateLibrary().child("lu_table_template", "delay_template");
+  auto options = settings;
+  options.workers = workers;
+  cell_ = std::make_unique<CellContext>(options);
+  workers_ = std::make_unique<WorkerPool>(*cell_, workers);
+  const auto* group = cell_->templateLibrary().child("lu_table_template", "delay_template");
   if (!group)
     throw std::runtime_error("the template has no delay_template");
   auto read = [&](const std::string& index) {
@@ -138,10 +139,9 @@ GridStudy::GridStudy(const CharacterizeOptions& settings, int workers, double li
   loads_ = read("index_2");
 
   // points of an earlier run of the same study in the same folder
-  const auto& first = *workers_.front();
   cache_ = std::make_unique<PointCache>(
       settings.runFolder + "/points.csv",
-      PointCache::header(first.model().cellName(), settings.corner, slews_, loads_, first.pointRules()));
+      PointCache::header(cell_->model().cellName(), settings.corner, slews_, loads_, cell_->pointRules()));
   if (cache_->readPoints() > 0)
     progress_ << "grid study: " << cache_->readPoints() << " points read from " << settings.runFolder
               << "/points.csv\n";
@@ -214,45 +214,44 @@ void GridStudy::measure(const std::vector<std::pair<double, double>>& points) {
       missing.push_back(point);
   if (missing.empty())
     return;
-  progress_ << "grid study: " << missing.size() << " points on " << workers_.size() << " workers\n";
+  progress_ << "grid study: " << missing.size() << " points on " << workers_->size() << " workers\n";
 
-  // worker k takes every k-th point; a failure anywhere fails the study
-  std::vector<Measured> results(workers_.size());
-  std::vector<std::exception_ptr> failures(workers_.size());
-  std::vector<std::thread> threads;
-  for (size_t k = 0; k < workers_.size(); ++k) {
-    threads.emplace_back([&, k] {
-      try {
-        auto& worker = *workers_[k];
-        const auto& units = worker.header().units;
-        worker.loadClockToOutput();
-        for (size_t i = k; i < missing.size(); i += workers_.size()) {
-          auto [slew, load] = missing[i];
-          for (const auto& [table, value] : worker.clockToOutputPoint(slew * units.time, load * units.capacitance))
-            results[k][{slew, load}][worker.model().clock() + "/" + table] = value;
-        }
-        for (const auto& pin : worker.model().asyncPins()) {
-          worker.loadAsyncToOutput(pin);
-          for (size_t i = k; i < missing.size(); i += workers_.size()) {
-            auto [slew, load] = missing[i];
-            for (const auto& [table, value] :
-                 worker.asyncToOutputPoint(pin, slew * units.time, load * units.capacitance))
-              if (table.rfind("cell_", 0) == 0 || table.find("_transition") != std::string::npos)
-                results[k][{slew, load}][pin.name + "/" + table] = value;
-          }
-        }
-      } catch (...) {
-        failures[k] = std::current_exception();
-      }
-    });
-  }
-  for (auto& thread : threads)
-    thread.join();
-  for (const auto& failure : failures)
-    if (failure)
-      std::rethrow_exception(failure);
-  for (const auto& result : results)
-    cache_->add(result);
+  // one job a point and arc; a failure anywhere fails the study
+  ClockToOutput clock(*cell_);
+  AsyncToOutput async(*cell_);
+  const auto& model = cell_->model();
+  const auto& units = cell_->header().units;
+  const auto& pins = model.asyncPins();
+  std::vector<std::map<std::string, double>> clockValues(missing.size());
+  std::vector<std::vector<std::map<std::string, double>>> asyncValues(
+      pins.size(), std::vector<std::map<std::string, double>>(missing.size()));
+  std::vector<Job> jobs;
+  for (size_t i = 0; i < missing.size(); ++i)
+    jobs.push_back({"clock to output", [&, i](Worker& worker) {
+                      auto [slew, load] = missing[i];
+                      clock.load(worker);
+                      clockValues[i] = clock.kept(worker, slew * units.time, load * units.capacitance).values;
+                    }, nullptr});
+  for (size_t p = 0; p < pins.size(); ++p)
+    for (size_t i = 0; i < missing.size(); ++i)
+      jobs.push_back({"asynchronous to output", [&, p, i](Worker& worker) {
+                        auto [slew, load] = missing[i];
+                        async.load(worker, pins[p]);
+                        asyncValues[p][i] =
+                            async.kept(worker, pins[p], slew * units.time, load * units.capacitance).values;
+                      }, nullptr});
+  workers_->run(jobs);
+
+  Measured results;
+  for (size_t i = 0; i < missing.size(); ++i)
+    for (const auto& [table, value] : clockValues[i])
+      results[missing[i]][model.clock() + "/" + table] = value;
+  for (size_t p = 0; p < pins.size(); ++p)
+    for (size_t i = 0; i < missing.size(); ++i)
+      for (const auto& [table, value] : asyncValues[p][i])
+        if (table.rfind("cell_", 0) == 0 || table.find("_transition") != std::string::npos)
+          results[missing[i]][pins[p].name + "/" + table] = value;
+  cache_->add(results);
 }
 
 // A midpoint along one axis asks for a point on that axis. A failing centre
@@ -361,7 +360,7 @@ void GridStudy::report(std::ostream& out, const std::string& command) const {
     }
     return text;
   };
-  out << "# Grid study of " << workers_.front()->model().cellName() << "\n\n";
+  out << "# Grid study of " << cell_->model().cellName() << "\n\n";
   out << "Generated by `" << command << "`; do not edit.\n\n";
   out << "Every delay and slew table of the cell was measured at the midpoint of every interval, along each axis and "
          "at the centre of each cell of the grid, and compared with linear interpolation of the measured grid "

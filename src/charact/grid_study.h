@@ -9,7 +9,9 @@
 #include <utility>
 #include <vector>
 
+#include "charact/cell_context.h"
 #include "charact/characterizer.h"
+#include "charact/worker.h"
 
 namespace ubtau::charact {
 
@@ -59,7 +61,8 @@ class PointCache {
 // Measures the midpoints of every interval of every delay and slew table,
 // in both axes and at the centres, and adds index points where a midpoint
 // is off linear interpolation by more than the limit, round after round.
-// The points are shared among workers, each an ngspice session of its own.
+// The points are shared among the workers of a WorkerPool, each an ngspice
+// session of its own.
 class GridStudy {
  public:
   GridStudy(const CharacterizeOptions& settings, int workers, double limit, int rounds, std::ostream& progress);
@@ -96,7 +99,8 @@ class GridStudy {
 
   void measure(const std::vector<std::pair<double, double>>& points);
 
-  std::vector<std::unique_ptr<Characterizer>> workers_;
+  std::unique_ptr<CellContext> cell_;
+  std::unique_ptr<WorkerPool> workers_;
   double limit_;
   int rounds_;
   std::ostream& progress_;

@@ -1,6 +1,7 @@
 #include "charact/search.h"
 
 #include <algorithm>
+#include <cstdio>
 #include <stdexcept>
 
 namespace ubtau::charact {
@@ -15,32 +16,62 @@ bool atRail(double voltage, bool level, double vdd, double fraction) {
   return level ? voltage >= vdd * (1.0 - fraction) : voltage <= vdd * fraction;
 }
 
+bool PushOutTest::operator()(const std::vector<Capture>& captures) {
+  if (captures.empty())
+    throw std::invalid_argument("a push-out test needs one output at least");
+  if (references_.empty()) {
+    for (const auto& capture : captures)
+      if (!capture.settled || std::isnan(capture.delay))
+        return false;
+    for (const auto& capture : captures)
+      references_.push_back(capture.delay);
+    return true;
+  }
+  if (captures.size() != references_.size())
+    throw std::logic_error("a push-out test got " + std::to_string(captures.size()) + " outputs after " +
+                           std::to_string(references_.size()));
+  for (size_t k = 0; k < captures.size(); ++k)
+    if (!passesPushOut(captures[k], references_[k], limit_))
+      return false;
+  return true;
+}
+
 Bisection::Bisection(double passing, double failing, int steps)
-    : passing_(passing), failing_(failing), steps_(steps) {
+    : generous_(passing), tight_(failing), steps_(steps), passing_(passing), failing_(failing) {
   if (steps <= 0)
     throw std::invalid_argument("bisection needs a positive step count");
   if (passing == failing)
     throw std::invalid_argument("bisection bracket has zero width");
 }
 
-double Bisection::run(const std::function<bool(double)>& passes, const std::string& where) {
-  ++simulations_;
-  if (!passes(passing_))
-    throw std::runtime_error(where + ": the generous end " + std::to_string(passing_) + " s does not pass");
-  ++simulations_;
-  if (passes(failing_))
-    throw std::runtime_error(where + ": the tight end " + std::to_string(failing_) + " s passes; widen the search");
+double Bisection::resolution() const {
+  return std::ldexp(std::fabs(generous_ - tight_), -steps_);
+}
 
-  double passing = passing_, failing = failing_;
+double Bisection::run(const std::function<bool(double)>& passes, const std::string& where) {
+  auto seconds = [](double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g s", value);
+    return std::string(text);
+  };
+  passing_ = generous_;
+  failing_ = tight_;
+  ++simulations_;
+  if (!passes(generous_))
+    throw std::runtime_error(where + ": the generous end " + seconds(generous_) + " does not pass");
+  ++simulations_;
+  if (passes(tight_))
+    throw std::runtime_error(where + ": the tight end " + seconds(tight_) + " passes; widen the search");
+
   for (int step = 0; step < steps_; ++step) {
-    double middle = 0.5 * (passing + failing);
+    double middle = 0.5 * (passing_ + failing_);
     ++simulations_;
     if (passes(middle))
-      passing = middle;
+      passing_ = middle;
     else
-      failing = middle;
+      failing_ = middle;
   }
-  return passing;
+  return passing_;
 }
 
 PulseShape pulseShape(double width, double ramp) {

@@ -23,9 +23,27 @@ bool passesPushOut(const Capture& capture, double referenceDelay, double pushOut
 // rail of `level`.
 bool atRail(double voltage, bool level, double vdd, double fraction = 0.10);
 
+// The pass test of a flip-flop constraint point. The first point tried, the
+// generous end of the search, must see every checked output settle and
+// switch, and it sets each output's reference delay. Every later point
+// passes when each output settles with a push-out of at most `limit` of its
+// reference. Captures come in the same output order each time.
+class PushOutTest {
+ public:
+  explicit PushOutTest(double limit = 0.10) : limit_(limit) {}
+  bool operator()(const std::vector<Capture>& captures);
+  const std::vector<double>& references() const { return references_; }
+
+ private:
+  double limit_;
+  std::vector<double> references_;
+};
+
 // Bisection with a fixed count of steps between a value that passes and one
 // that fails. Both ends are simulated first, and a bracket that does not hold
-// is an error: no constraint is ever taken from an unchecked end.
+// is an error naming `where`: no constraint is ever taken from an unchecked
+// end. Every constraint and pulse-width search of the characteriser runs
+// through it.
 class Bisection {
  public:
   Bisection(double passing, double failing, int steps);
@@ -33,12 +51,20 @@ class Bisection {
   // Returns the passing end after `steps` halvings; that value passes.
   double run(const std::function<bool(double)>& passes, const std::string& where);
 
+  // The final bracket's width, the starting one over 2^steps: the most the
+  // returned value lies from where the pass test flips
+  double resolution() const;
+  // The final bracket, once run
+  double passing() const { return passing_; }
+  double failing() const { return failing_; }
   int simulations() const { return simulations_; }
 
  private:
+  double generous_;
+  double tight_;
+  int steps_;
   double passing_;
   double failing_;
-  int steps_;
   int simulations_ = 0;
 };
 

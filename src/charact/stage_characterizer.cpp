@@ -72,8 +72,8 @@ CapacitanceFit keepCapacitance(stage::VoltageTable table, double vdd, double spr
 
   CapacitanceFit fit;
   double mean = sum / count;
-  fit.spread = (high - low) / mean;
-  if (fit.spread <= spread) {
+  fit.spread = (high - low) / std::fabs(mean);
+  if (mean > 0 && fit.spread <= spread) {
     table.gateVoltages.clear();
     table.pinVoltages.clear();
     table.values.assign(1, mean);
@@ -107,11 +107,19 @@ void StageCharacterizer::load(const std::string& deck, const stage::OutputStage&
   spice::DeckTemplate deckTemplate(projectRoot_ + "/decks/" + deck + ".sp");
   deckPath_ = session_.runFolder() + "/" + deck + ".sp";
   deckTemplate.write(deckPath_, values);
-  spice::checkSimulatorOutput(session_.run({"source " + deck + ".sp"}), deckPath_);
+  spice::checkSimulatorOutput(send({"source " + deck + ".sp"}, deckPath_), deckPath_);
+}
+
+std::string StageCharacterizer::send(const std::vector<std::string>& commands, const std::string& place) {
+  try {
+    return session_.run(commands);
+  } catch (const spice::SimulationError& error) {
+    throw spice::SimulationError(place + ": " + error.what());
+  }
 }
 
 void StageCharacterizer::unload() {
-  session_.run({"destroy all", "remcirc"});
+  send({"destroy all", "remcirc"}, deckPath_);
   deckPath_.clear();
 }
 
@@ -124,9 +132,10 @@ std::vector<double> StageCharacterizer::sweep(const std::vector<double>& gates, 
   };
   std::string data = "stage_sweep.txt";
   std::remove((session_.runFolder() + "/" + data).c_str());
-  auto output = session_.run({"set numdgt=12", "dc vpin " + range(pins) + " vgate " + range(gates),
-                              "wrdata " + data + " v(gate) i(vpin)", "destroy all"});
   auto place = deckPath_ + " at " + where;
+  auto output = send({"set numdgt=12", "dc vpin " + range(pins) + " vgate " + range(gates),
+                      "wrdata " + data + " v(gate) i(vpin)", "destroy all"},
+                     place);
   spice::checkSimulatorOutput(output, place);
 
   std::ifstream in(session_.runFolder() + "/" + data);
@@ -185,10 +194,11 @@ stage::VoltageTable StageCharacterizer::capacitance(const stage::OutputStage& st
   double rate = (high - low) / legTime;
   for (size_t b = 0; b < axis.size(); ++b) {
     auto where = std::string(drivePin ? "gate" : "pin") + " held at " + number(axis[b]) + " V";
-    auto output = session_.run({"alterparam bias=" + number(axis[b]), "reset", "run"});
-    spice::checkSimulatorOutput(output, deckPath_ + " at " + where);
-    auto values = spice::Measurements::parse(output, required, deckPath_ + " at " + where);
-    session_.run({"destroy all"});
+    auto place = deckPath_ + " at " + where;
+    auto output = send({"alterparam bias=" + number(axis[b]), "reset", "run"}, place);
+    spice::checkSimulatorOutput(output, place);
+    auto values = spice::Measurements::parse(output, required, place);
+    send({"destroy all"}, place);
     for (size_t k = 0; k < axis.size(); ++k) {
       double up = values["up_" + std::to_string(k)], down = values["down_" + std::to_string(k)];
       size_t gate = drivePin ? b : k, pin = drivePin ? k : b;
@@ -235,10 +245,12 @@ stage::StageModel StageCharacterizer::characterize(const stage::OutputStage& sta
   auto gateDrain = capacitance(stage, false, axis);
   auto drain = gateDrain;
   for (size_t k = 0; k < drain.values.size(); ++k) {
+    // the pin to ground part may go below zero where the coupling exceeds the
+    // total (transistor capacitances are not reciprocal); the total may not
     drain.values[k] = total.values[k] - gateDrain.values[k];
-    if (!(gateDrain.values[k] > 0) || !(drain.values[k] > 0))
+    if (!(gateDrain.values[k] > 0) || !(total.values[k] > 0))
       throw spice::SimulationError(name + ": a capacitance that is not positive at point " + std::to_string(k) +
-                            " (pin to ground " + number(drain.values[k]) + " F, gate to pin " +
+                            " (pin total " + number(total.values[k]) + " F, gate to pin " +
                             number(gateDrain.values[k]) + " F)");
   }
   drain.what = stage.pin + " pin capacitance";

@@ -48,6 +48,7 @@ class StageCharacterizer {
  private:
   void load(const std::string& deck, const stage::OutputStage& stage, std::map<std::string, std::string> values);
   void unload();
+  std::string send(const std::vector<std::string>& commands, const std::string& place);
   std::vector<double> sweep(const std::vector<double>& gates, const std::vector<double>& pins, const std::string& where);
   stage::VoltageTable capacitance(const stage::OutputStage& stage, bool drivePin, const std::vector<double>& axis);
   std::string number(double value) const;

@@ -176,6 +176,30 @@ NgspiceSession::~NgspiceSession() {
     std::fclose(log_);
 }
 
+double NgspiceSession::cpuSeconds() const {
+  auto path = "/proc/" + std::to_string(child_) + "/stat";
+  std::ifstream file(path);
+  std::string text;
+  std::getline(file, text);
+  // the program name in parentheses may hold spaces, so fields count from its end
+  auto close = text.rfind(')');
+  if (!file || close == std::string::npos)
+    throw SimulationError("cannot read the CPU time of ngspice in " + runFolder_ + " from " + path);
+  std::istringstream fields(text.substr(close + 1));
+  std::string field;
+  long long user = -1, system = -1;
+  for (int k = 3; k <= 15 && fields >> field; ++k) {
+    if (k == 14)
+      user = std::stoll(field);
+    if (k == 15)
+      system = std::stoll(field);
+  }
+  long ticks = sysconf(_SC_CLK_TCK);
+  if (user < 0 || system < 0 || ticks <= 0)
+    throw SimulationError("garbled " + path + ": " + text);
+  return static_cast<double>(user + system) / static_cast<double>(ticks);
+}
+
 std::string NgspiceSession::run(const std::vector<std::string>& commands) {
   std::string marker = "ubtau_done_" + std::to_string(++marker_);
   for (const auto& command : commands) {

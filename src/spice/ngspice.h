@@ -50,6 +50,8 @@ class NgspiceSession {
 
   const std::string& runFolder() const { return runFolder_; }
   int transients() const { return transients_; }
+  // The child's CPU time so far, user and system, from /proc/PID/stat
+  double cpuSeconds() const;
 
  private:
   std::string runFolder_;

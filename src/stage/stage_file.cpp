@@ -1,6 +1,7 @@
 // Writer and reader of the stage file
 #include "stage/stage_model.h"
 
+#include <algorithm>
 #include <cctype>
 #include <cmath>
 #include <cstdio>
@@ -495,9 +496,11 @@ class StageReader {
       fail(gridError.number, "the grid error is a share and cannot be negative");
 
     model.current = readTable("current", units_.current, stage.pin + " current");
+    int drainLine = position_ < lines_.size() ? lines_[position_].number : lastLine_;
     model.drainCapacitance = readTable("drain_capacitance", units_.capacitance, stage.pin + " pin capacitance");
     model.gateDrainCapacitance =
         readTable("gate_drain_capacitance", units_.capacitance, stage.pin + " gate to pin capacitance");
+    checkPinTotal(model, drainLine);
 
     fieldCount(take("end_output"), 0);
     return model;
@@ -525,7 +528,34 @@ class StageReader {
     return device;
   }
 
-  // A capacitance may be one value and must be positive; the current is always a whole table
+  // The pin to ground part is the pin's total less the gate coupling. The
+  // transistor model's capacitances are not reciprocal, so where both devices
+  // conduct the coupling can exceed the total and that part goes below zero
+  // (sg13g2_dfrbp_2 at ff). Only the total and the coupling must be positive,
+  // which is checked at every knot of either table: both are bilinear, so the
+  // sum is too on the joined knots.
+  void checkPinTotal(const StageModel& model, int line) {
+    const auto& drain = model.drainCapacitance;
+    const auto& coupling = model.gateDrainCapacitance;
+    auto knots = [&](auto member) {
+      std::vector<double> joined;
+      for (const auto* table : {&drain, &coupling})
+        joined.insert(joined.end(), (table->*member).begin(), (table->*member).end());
+      std::sort(joined.begin(), joined.end());
+      joined.erase(std::unique(joined.begin(), joined.end()), joined.end());
+      if (joined.empty())
+        joined.push_back(0);
+      return joined;
+    };
+    for (double gate : knots(&VoltageTable::gateVoltages))
+      for (double pin : knots(&VoltageTable::pinVoltages))
+        if (!(drain.at(gate, pin) + coupling.at(gate, pin) > 0))
+          fail(line, "the " + model.stage.pin + " pin's total capacitance is not positive at gate " +
+                                std::to_string(gate) + " V, pin " + std::to_string(pin) + " V");
+  }
+
+  // A capacitance may be one value; the coupling must be positive, and the
+  // pin to ground part finite. The current is always a whole table
   VoltageTable readTable(const std::string& name, double unit, const std::string& what) {
     VoltageTable table;
     table.what = what;
@@ -534,11 +564,12 @@ class StageReader {
     if (head.fields.size() < 2 || head.fields[1] != name)
       fail(head.number, "'table " + (head.fields.size() < 2 ? std::string() : head.fields[1]) + "' where 'table " +
                             name + "' is expected");
+    bool coupling = name == "gate_drain_capacitance";
     auto checkPositive = [&](const Line& line) {
       if (capacitance)
         for (double value : table.values)
-          if (!(value > 0))
-            fail(line.number, "the " + what + " is not positive");
+          if (coupling ? !(value > 0) : !std::isfinite(value))
+            fail(line.number, "the " + what + (coupling ? " is not positive" : " is not a number"));
     };
     if (head.fields.size() == 4 && head.fields[2] == "constant") {
       if (!capacitance)

@@ -8,6 +8,7 @@ using ubtau::charact::atRail;
 using ubtau::charact::Bisection;
 using ubtau::charact::Capture;
 using ubtau::charact::passesPushOut;
+using ubtau::charact::PushOutTest;
 
 TEST(PushOut, TenPercentIsTheLimit) {
   Capture capture{true, 110e-12};
@@ -74,6 +75,93 @@ TEST(Bisection, BracketThatDoesNotHoldFails) {
 TEST(Bisection, RefusesNoStepsOrNoWidth) {
   EXPECT_THROW(Bisection(1.0, 0.0, 0), std::invalid_argument);
   EXPECT_THROW(Bisection(1.0, 1.0, 4), std::invalid_argument);
+}
+
+// A pass test that flips at a known value, searched from the passing side
+// below it and from above it: the result passes, lies within one final
+// bracket of the flip, and the final bracket straddles the flip.
+TEST(Bisection, FindsTheFlipWithinOneStepFromEitherSide) {
+  const double flip = 0.3141;
+  Bisection fromAbove(1.0, -1.0, 10);
+  double above = fromAbove.run([&](double x) { return x >= flip; }, "test");
+  EXPECT_DOUBLE_EQ(fromAbove.resolution(), 2.0 / 1024);
+  EXPECT_GE(above, flip);
+  EXPECT_LE(above - flip, fromAbove.resolution());
+  EXPECT_EQ(above, fromAbove.passing());
+  EXPECT_LT(fromAbove.failing(), flip);
+  EXPECT_DOUBLE_EQ(fromAbove.passing() - fromAbove.failing(), fromAbove.resolution());
+
+  Bisection fromBelow(-1.0, 1.0, 10);
+  double below = fromBelow.run([&](double x) { return x <= flip; }, "test");
+  EXPECT_LE(below, flip);
+  EXPECT_LE(flip - below, fromBelow.resolution());
+  EXPECT_GT(fromBelow.failing(), flip);
+  EXPECT_DOUBLE_EQ(fromBelow.failing() - fromBelow.passing(), fromBelow.resolution());
+}
+
+// A search one step short of a wanted resolution reports a coarser one and
+// ends on a bracket wider than wanted; one step more reaches it.
+TEST(Bisection, OneStepShortDoesNotClaimTheResolution) {
+  const double wanted = 2.0 / 1024;
+  auto flipsAt = [](double x) { return x >= 0.3141; };
+  Bisection enough(1.0, -1.0, 10);
+  enough.run(flipsAt, "test");
+  EXPECT_DOUBLE_EQ(enough.resolution(), wanted);
+  EXPECT_LE(enough.passing() - enough.failing(), wanted);
+
+  Bisection oneShort(1.0, -1.0, 9);
+  oneShort.run(flipsAt, "test");
+  EXPECT_GT(oneShort.resolution(), wanted);
+  EXPECT_DOUBLE_EQ(oneShort.resolution(), 2 * wanted);
+  EXPECT_GT(oneShort.passing() - oneShort.failing(), wanted);
+  EXPECT_EQ(oneShort.simulations(), 11);
+}
+
+// A bracket that does not hold is refused with the pin and point of the
+// search in the message, and the end in seconds
+TEST(Bisection, RefusalNamesPinAndPoint) {
+  const std::string where = "ff_data_constraint.sp: setup of D rising, data slew 1.86e-11 s, clock slew 2.5e-09 s";
+  auto message = [&](bool passes) {
+    Bisection search(6.5e-10, -6.5e-10, 10);
+    try {
+      search.run([&](double) { return passes; }, where);
+    } catch (const std::runtime_error& error) {
+      return std::string(error.what());
+    }
+    return std::string("no refusal");
+  };
+  auto bothPass = message(true), bothFail = message(false);
+  EXPECT_EQ(bothPass, where + ": the tight end -6.5e-10 s passes; widen the search");
+  EXPECT_EQ(bothFail, where + ": the generous end 6.5e-10 s does not pass");
+}
+
+// The first point sets each output's reference; later ones are held to 10%
+// of their own output's reference, in either output
+TEST(PushOutTest, FirstPointSetsEachOutputsReference) {
+  PushOutTest test;
+  EXPECT_TRUE(test({{true, 100e-12}, {true, 80e-12}}));
+  EXPECT_EQ(test.references(), (std::vector<double>{100e-12, 80e-12}));
+  EXPECT_TRUE(test({{true, 110e-12}, {true, 88e-12}}));
+  EXPECT_FALSE(test({{true, 105e-12}, {true, 88e-12 * (1 + 1e-9)}}));
+  EXPECT_FALSE(test({{true, 110e-12 * (1 + 1e-9)}, {true, 80e-12}}));
+  EXPECT_FALSE(test({{false, 100e-12}, {true, 80e-12}}));
+  EXPECT_FALSE(test({{true, 100e-12}, {true, NAN}}));
+  EXPECT_EQ(test.references(), (std::vector<double>{100e-12, 80e-12}));
+}
+
+TEST(PushOutTest, UnsettledFirstPointFailsAndSetsNothing) {
+  PushOutTest test;
+  EXPECT_FALSE(test({{true, 100e-12}, {false, 80e-12}}));
+  EXPECT_TRUE(test.references().empty());
+  EXPECT_FALSE(test({{true, NAN}, {true, 80e-12}}));
+  EXPECT_TRUE(test.references().empty());
+}
+
+TEST(PushOutTest, RefusesNoOutputsOrAnotherCount) {
+  PushOutTest test;
+  EXPECT_THROW(test({}), std::invalid_argument);
+  EXPECT_TRUE(test({{true, 100e-12}}));
+  EXPECT_THROW(test({{true, 100e-12}, {true, 100e-12}}), std::logic_error);
 }
 
 namespace {

@@ -150,6 +150,14 @@ TEST(StageGrid, CapacitanceKeptAsOneValueUpToItsSpread) {
 
   fill(1.0514, 1.0);
   EXPECT_FALSE(keepCapacitance(table, 1.2, 0.05).table.constant());
+
+  // a pin to ground part around zero, or below it, is never one value
+  fill(-0.01, 0.01);
+  EXPECT_FALSE(keepCapacitance(table, 1.2, 0.05).table.constant());
+  fill(-1.0, -1.01);
+  fit = keepCapacitance(table, 1.2, 0.05);
+  EXPECT_FALSE(fit.table.constant());
+  EXPECT_NEAR(fit.spread, 0.01 / 1.005, 1e-9);
 }
 
 // The clear arc keeps its delay and its slew from different side states;

@@ -537,6 +537,21 @@ TEST(StageFile, ReadsTheSampleInSI) {
   EXPECT_EQ(arc.point(1, 0).sideState, "D=0>D=1");
 }
 
+// The coupling can exceed the pin's total where both devices conduct, so
+// the pin to ground part may be below zero while the total is not
+TEST(StageFile, ReadsAPinPartBelowZero) {
+  std::string text = sampleText();
+  std::string from = "table drain_capacitance constant 0.4521";
+  text.replace(text.find(from), from.size(), "table drain_capacitance constant -0.1699");
+  std::string path = writeText(text);
+  StageFile file = readStageFile(path, cell, "tt");
+  std::remove(path.c_str());
+  const StageModel& model = file.output("Q");
+  EXPECT_NEAR(model.drainCapacitance.at(0.3, 0.3), -0.1699e-15, 1e-24);
+  EXPECT_NEAR(model.drainCapacitance.at(1.35, -0.15) + model.gateDrainCapacitance.at(1.35, -0.15), 0.0001e-15,
+              1e-24);
+}
+
 TEST(StageFile, RefusesAMissingFile) {
   std::string path = ::testing::TempDir() + "stage_no_such_file.stage";
   expectRefusal([&] { readStageFile(path, cell, "tt"); }, {path + ":0: "});
@@ -580,8 +595,12 @@ TEST(StageFile, RefusesWrongCountsAndOrder) {
   expectRefused(edited(sampleText(), "number_format %.7g", "number_format %.3g"), "number format %.3g");
   expectRefused(edited(sampleText(), "table current 3 3", "table current constant 12"),
                 "the current is a table over both voltages");
-  expectRefused(edited(sampleText(), "table drain_capacitance constant 0.4521", "table drain_capacitance constant 0"),
-                "Q pin capacitance is not positive");
+  expectRefused(edited(sampleText(), "table drain_capacitance constant 0.4521", "table drain_capacitance constant 0x"),
+                "'0x' in 'table' is not a finite number");
+  // the pin's total, its own part and the coupling, at the coupling's least knot
+  expectRefused(edited(sampleText(), "table drain_capacitance constant 0.4521", "table drain_capacitance constant -0.17"),
+                "the Q pin's total capacitance is not positive at gate 1.350000 V, pin -0.150000 V");
+  expectRefused(edited(sampleText(), "row 0.21 0.18", "row 0.21 -0.18"), "Q gate to pin capacitance is not positive");
   expectRefused(edited(sampleText(), "row 0.17 0.26", "row 0.17 -0.26"), "Q gate to pin capacitance is not positive");
   expectRefused(edited(sampleText(), "point 1 1 D=0>D=1 1.2 0", "point 1 1 D=0>D=1 0 1.2"),
                 "the gate swings the same way as the output's rise");

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Map the shift register onto each written library
+# Map the shift register onto each written flip-flop library
 set -euo pipefail
 
 if [[ $# -ne 1 ]]; then
@@ -13,7 +13,6 @@ if ! root=$(cd "$1" 2>/dev/null && pwd); then
 fi
 design="$root/designs/shift_register.v"
 top=shift_register
-flop=sg13g2_dfrbp_1
 expected=4
 
 # Tools
@@ -25,10 +24,10 @@ for tool in yosys jq; do
 done
 
 shopt -s nullglob
-libraries=("$root"/lib/*/*.lib)
+libraries=("$root"/lib/*/sg13g2_dfrbp_*.lib)
 shopt -u nullglob
 if [[ ${#libraries[@]} -eq 0 ]]; then
-    echo "FAIL lib/*/*.lib: no library written under $root"
+    echo "FAIL lib/*/sg13g2_dfrbp_*.lib: no flip-flop library written under $root"
     exit 1
 fi
 
@@ -43,6 +42,8 @@ failures=0
 index=0
 for library in "${libraries[@]}"; do
     name=${library#"$root"/}
+    # each file holds the one cell it is named after
+    flop=$(basename "$library" .lib)
     index=$((index + 1))
     run="$work/$index"
     mkdir -p "$run/tmp"

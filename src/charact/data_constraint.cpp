@@ -1,0 +1,154 @@
+#include "charact/data_constraint.h"
+
+#include <algorithm>
+#include <cmath>
+#include <ostream>
+#include <stdexcept>
+
+#include "charact/search.h"
+
+namespace ubtau::charact {
+
+namespace {
+
+constexpr double pico = 1e-12;
+constexpr double nano = 1e-9;
+
+}  // namespace
+
+void DataConstraint::load(Worker& worker) const {
+  auto values = cell_.deckValues();
+  values["held"] = cell_.held({});
+  values["instances"] = cell_.instances();
+  worker.load("ff_data_constraint", values, {{"out", cell_.outputNames()}, {"data", cell_.model().dataPins()}});
+}
+
+double DataConstraint::search(Worker& worker, const std::string& pin, bool hold, bool risingData, double dataSlew,
+                              double clockSlew) const {
+  const auto& model = cell_.model();
+  double vdd = cell_.corner().vdd, threshold = cell_.header().thresholds.inputRise;
+  double rampClock = cell_.ramp(clockSlew), rampData = cell_.ramp(dataSlew);
+  double load = cell_.smallestLoad();
+  double settleTime = cell_.settle(rampClock, load);
+  const auto& data = model.dataPins();
+  size_t index = std::find(data.begin(), data.end(), pin) - data.begin();
+
+  double t0 = 50 * pico, window = rampClock + settleTime;
+  double earliestData = t0 + window + rampClock + 0.2 * nano;
+  double generous = 0.6 * nano + rampData + rampClock;
+  double tight = -generous;
+  double clockEdge = hold ? earliestData + 3 * rampData + rampClock + 0.8 * nano : earliestData + rampData + generous;
+  double stop = clockEdge + 2 * rampClock + generous + 2 * rampData + settleTime + 0.5 * nano;
+
+  auto name = std::string(hold ? "hold of " : "setup of ") + pin + (risingData ? " rising" : " falling");
+  auto point = "data slew " + cell_.number(dataSlew) + " s, clock slew " + cell_.number(clockSlew) + " s";
+  auto sides = model.sensitisingFor(pin);
+  std::vector<double> constraints;
+  for (const auto& side : sides) {
+    auto withPin = [&](bool value) {
+      auto assignment = side;
+      assignment[index] = value;
+      return assignment;
+    };
+    bool oldValue = !risingData;
+    std::vector<bool> prep, mid, last;
+    if (!hold) {
+      prep = withPin(oldValue);
+      mid = last = withPin(!oldValue);
+    } else {
+      prep = last = withPin(!oldValue);
+      mid = withPin(oldValue);
+    }
+    bool target = model.nextState(mid);
+
+    PushOutTest test;
+    auto passes = [&](double offset) {
+      std::map<std::string, double> parameters{
+          {"ramp_clock", rampClock}, {"ramp_data", rampData}, {"load", load},
+          {"tmax", cell_.maxStep(std::min(rampClock, rampData))},
+          {"t0", t0}, {"h", window}, {"tc", clockEdge}, {"tstop", stop}};
+      double clockMid = clockEdge + threshold * rampClock;
+      if (!hold) {
+        parameters["tdata1"] = clockMid - offset - threshold * rampData;
+        parameters["tdata2"] = stop + nano;
+      } else {
+        parameters["tdata1"] = earliestData;
+        parameters["tdata2"] = clockMid + offset - threshold * rampData;
+      }
+      for (size_t i = 0; i < data.size(); ++i) {
+        parameters["p_" + data[i] + "_prep"] = prep[i] ? vdd : 0;
+        parameters["p_" + data[i] + "_mid"] = mid[i] ? vdd : 0;
+        parameters["p_" + data[i] + "_last"] = last[i] ? vdd : 0;
+      }
+      std::vector<std::string> required{"tin"}, optional;
+      for (const auto& output : model.outputs()) {
+        required.push_back("end_" + output.name);
+        optional.push_back("t50_" + output.name);
+      }
+      auto values = worker.simulate(parameters, required, optional,
+                                    name + ", " + point + ", offset " + cell_.number(offset) + " s");
+
+      std::vector<Capture> captures;
+      for (const auto& output : model.outputs())
+        captures.push_back({atRail(values["end_" + output.name], target != output.inverted, vdd),
+                            values["t50_" + output.name] - values["tin"]});
+      return test(captures);
+    };
+
+    auto where = worker.deckPath() + ": " + name + ", " + point;
+    if (sides.size() > 1)
+      where += ", side state " + pinLevels(data, side);
+    Bisection bisection(generous, tight, cell_.options().searchSteps);
+    constraints.push_back(bisection.run(passes, where));
+  }
+  return constraints[slowestIndex(constraints)];
+}
+
+void DataConstraint::addJobs(std::vector<Job>& jobs, std::ostream& progress) {
+  const auto& model = cell_.model();
+  dataSlews_ = cell_.axis("constraint_template", "index_1");
+  clockSlews_ = cell_.axis("constraint_template", "index_2");
+  for (const auto& arc : model.arcs()) {
+    bool hold = arc.timingType == "hold_rising";
+    if (arc.timingType != "setup_rising" && !hold)
+      continue;
+    if (arc.relatedPin != model.clock())
+      throw std::runtime_error(cell_.cellName() + ": " + arc.timingType + " of " + arc.pin +
+                               " must relate to the clock");
+    for (bool rising : {true, false})
+      tables_.push_back({arc.pin, arc.timingType, hold, rising,
+                         std::vector<double>(dataSlews_.size() * clockSlews_.size())});
+  }
+
+  const auto& units = cell_.header().units;
+  for (size_t t = 0; t < tables_.size(); ++t)
+    for (size_t i = 0; i < dataSlews_.size(); ++i)
+      for (size_t j = 0; j < clockSlews_.size(); ++j) {
+        Job job;
+        job.kind = "data constraint";
+        job.run = [this, t, i, j, &units](Worker& worker) {
+          auto& table = tables_[t];
+          load(worker);
+          table.values[i * clockSlews_.size() + j] =
+              search(worker, table.pin, table.hold, table.rising, dataSlews_[i] * units.time,
+                     clockSlews_[j] * units.time);
+        };
+        if (i + 1 == dataSlews_.size() && j + 1 == clockSlews_.size())
+          job.done = [this, t, &progress] {
+            const auto& table = tables_[t];
+            progress << cell_.cellName() << " " << cell_.options().corner << ": " << table.timingType << " "
+                     << table.pin << (table.rising ? " rise" : " fall") << " done\n";
+          };
+        jobs.push_back(std::move(job));
+      }
+}
+
+void DataConstraint::write(liberty::Group& cell) const {
+  for (const auto& table : tables_) {
+    auto& timing = cell_.timingGroup(cell, table.pin, cell_.model().clock(), table.timingType);
+    cell_.addTable(timing, table.rising ? "rise_constraint" : "fall_constraint", "constraint_template", dataSlews_,
+                   clockSlews_, table.values, cell_.header().units.time);
+  }
+}
+
+}  // namespace ubtau::charact

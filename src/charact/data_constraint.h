@@ -1,0 +1,44 @@
+// Setup and hold of a data pin against the clock
+#pragma once
+
+#include <iosfwd>
+#include <string>
+#include <vector>
+
+#include "charact/cell_context.h"
+#include "charact/worker.h"
+#include "liberty/liberty.h"
+
+namespace ubtau::charact {
+
+// The search variable is the time between the 50% points of data and clock:
+// data before clock for setup, clock before the second data edge for hold.
+// A point passes the push-out test of search.h on every output.
+class DataConstraint {
+ public:
+  explicit DataConstraint(const CellContext& cell) : cell_(cell) {}
+
+  void load(Worker& worker) const;
+  // One point of a table: the slowest over the pin's sensitising side states
+  double search(Worker& worker, const std::string& pin, bool hold, bool risingData, double dataSlew,
+                double clockSlew) const;
+
+  // One job a point of every setup and hold table
+  void addJobs(std::vector<Job>& jobs, std::ostream& progress);
+  void write(liberty::Group& cell) const;
+
+ private:
+  struct Table {
+    std::string pin;
+    std::string timingType;
+    bool hold = false;
+    bool rising = false;
+    std::vector<double> values;  // s, row-major over data slews, then clock slews
+  };
+
+  const CellContext& cell_;
+  std::vector<double> dataSlews_, clockSlews_;  // library units
+  std::vector<Table> tables_;
+};
+
+}  // namespace ubtau::charact

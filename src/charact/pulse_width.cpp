@@ -1,0 +1,174 @@
+#include "charact/pulse_width.h"
+
+#include <cmath>
+#include <ostream>
+#include <stdexcept>
+
+#include "charact/search.h"
+
+namespace ubtau::charact {
+
+namespace {
+
+constexpr double pico = 1e-12;
+constexpr double nano = 1e-9;
+
+}  // namespace
+
+void PulseWidth::loadClock(Worker& worker) const {
+  if (cell_.model().asyncPins().empty())
+    throw std::runtime_error(cell_.cellName() + ": the clock pulse deck sets the state with a clear or preset pin");
+  const auto& pin = cell_.model().asyncPins().front();
+  auto values = cell_.deckValues();
+  values["instances"] = cell_.instances();
+  values["held"] = cell_.held({pin.name});
+  values["async"] = pin.name;
+  worker.load("ff_clock_pulse", values, {{"out", cell_.outputNames()}, {"data", cell_.model().dataPins()}});
+}
+
+void PulseWidth::loadAsync(Worker& worker, const AsyncPin& pin) const {
+  auto values = cell_.deckValues();
+  values["instances"] = cell_.instances();
+  values["held"] = cell_.held({pin.name});
+  values["async"] = pin.name;
+  worker.load("ff_async_pulse", values, {{"out", cell_.outputNames()}, {"data", cell_.model().dataPins()}});
+}
+
+double PulseWidth::clockPulse(Worker& worker, bool high, double slew) const {
+  const auto& model = cell_.model();
+  if (model.asyncPins().empty())
+    throw std::runtime_error(cell_.cellName() + ": the clock pulse deck sets the state with a clear or preset pin");
+  const auto& pin = model.asyncPins().front();
+  double vdd = cell_.corner().vdd, rampTime = cell_.ramp(slew);
+  double load = cell_.smallestLoad();
+  double settleTime = cell_.settle(rampTime, load);
+  auto capture = model.assignmentsFor(!pin.forcedState);
+  const auto& data = model.dataPins();
+
+  double release = 50 * pico, start = release + rampTime + 0.5 * nano;
+  double generous = 0.5 * nano + rampTime + settleTime, tight = 1 * pico;
+
+  auto name = std::string("clock ") + (high ? "high" : "low") + " pulse, slew " + cell_.number(slew) + " s";
+  PushOutTest test;
+  auto passes = [&](double width) {
+    auto shape = pulseShape(width, rampTime);
+    std::map<std::string, double> parameters{
+        {"ramp", rampTime}, {"load", load}, {"tmax", cell_.maxStep(rampTime)},
+        {"c0", high ? 0 : vdd}, {"c1", high ? vdd : 0},
+        {"async_on", pin.activeLevel ? vdd : 0}, {"async_off", pin.activeLevel ? 0 : vdd},
+        {"trelease", release}, {"tp", start}, {"tup", shape.rise}, {"tflat", shape.flat}, {"peak", shape.peak},
+        {"tstop", start + 2 * shape.rise + shape.flat + rampTime + settleTime}};
+    for (size_t i = 0; i < data.size(); ++i)
+      parameters["p_" + data[i]] = capture.front()[i] ? vdd : 0;
+    std::vector<std::string> required{"tin"}, optional;
+    for (const auto& output : model.outputs()) {
+      required.push_back("end_" + output.name);
+      optional.push_back("t50_" + output.name);
+    }
+    auto values = worker.simulate(parameters, required, optional, name + ", width " + cell_.number(width) + " s");
+
+    std::vector<Capture> captures;
+    for (const auto& output : model.outputs())
+      captures.push_back({atRail(values["end_" + output.name], !pin.forcedState != output.inverted, vdd),
+                          values["t50_" + output.name] - values["tin"]});
+    return test(captures);
+  };
+  Bisection bisection(generous, tight, cell_.options().searchSteps);
+  return bisection.run(passes, worker.deckPath() + ": " + name);
+}
+
+double PulseWidth::asyncPulse(Worker& worker, const AsyncPin& pin, double slew) const {
+  const auto& model = cell_.model();
+  double vdd = cell_.corner().vdd, rampTime = cell_.ramp(slew);
+  double load = cell_.smallestLoad();
+  double settleTime = cell_.settle(rampTime, load);
+  auto capture = model.assignmentsFor(!pin.forcedState);
+  const auto& data = model.dataPins();
+
+  double t0 = 50 * pico, start = t0 + 3 * rampTime + 200 * pico + settleTime;
+  double generous = 0.5 * nano + rampTime + settleTime, tight = 1 * pico;
+
+  auto name = pin.name + " pulse, slew " + cell_.number(slew) + " s";
+  PushOutTest test;
+  auto passes = [&](double width) {
+    auto shape = pulseShape(width, rampTime);
+    std::map<std::string, double> parameters{
+        {"ramp", rampTime}, {"load", load}, {"tmax", cell_.maxStep(rampTime)},
+        {"async_on", pin.activeLevel ? vdd : 0}, {"async_off", pin.activeLevel ? 0 : vdd},
+        {"t0", t0}, {"tp", start}, {"tup", shape.rise}, {"tflat", shape.flat}, {"peak", shape.peak},
+        {"tstop", start + 2 * shape.rise + shape.flat + rampTime + settleTime}};
+    for (size_t i = 0; i < data.size(); ++i)
+      parameters["p_" + data[i]] = capture.front()[i] ? vdd : 0;
+    std::vector<std::string> required{"tin"}, optional;
+    for (const auto& output : model.outputs()) {
+      required.push_back("end_" + output.name);
+      optional.push_back("t50_" + output.name);
+    }
+    auto values = worker.simulate(parameters, required, optional, name + ", width " + cell_.number(width) + " s");
+
+    std::vector<Capture> captures;
+    for (const auto& output : model.outputs())
+      captures.push_back({atRail(values["end_" + output.name], pin.forcedState != output.inverted, vdd),
+                          values["t50_" + output.name] - values["tin"]});
+    return test(captures);
+  };
+  Bisection bisection(generous, tight, cell_.options().searchSteps);
+  return bisection.run(passes, worker.deckPath() + ": " + name);
+}
+
+void PulseWidth::addJobs(std::vector<Job>& jobs, std::ostream& progress) {
+  const auto& model = cell_.model();
+  slews_ = cell_.axis("pulse_template", "index_1");
+  for (const auto& arc : model.arcs()) {
+    if (arc.timingType != "min_pulse_width")
+      continue;
+    if (arc.pin == model.clock()) {
+      if (model.asyncPins().empty())
+        throw std::runtime_error(cell_.cellName() +
+                                 ": the clock pulse deck sets the state with a clear or preset pin");
+      for (bool high : {true, false})
+        tables_.push_back({arc.pin, arc.relatedPin, true, high, high ? "rise_constraint" : "fall_constraint",
+                           std::vector<double>(slews_.size())});
+    } else {
+      // an active-low pin's pulse is a low pulse
+      const auto& pin = model.async(arc.pin);
+      tables_.push_back({arc.pin, arc.relatedPin, false, false,
+                         pin.activeLevel ? "rise_constraint" : "fall_constraint", std::vector<double>(slews_.size())});
+    }
+  }
+
+  const auto& units = cell_.header().units;
+  for (size_t t = 0; t < tables_.size(); ++t)
+    for (size_t i = 0; i < slews_.size(); ++i) {
+      Job job;
+      job.kind = "pulse width";
+      job.run = [this, t, i, &units](Worker& worker) {
+        auto& table = tables_[t];
+        if (table.clock) {
+          loadClock(worker);
+          table.values[i] = clockPulse(worker, table.high, slews_[i] * units.time);
+        } else {
+          const auto& pin = cell_.model().async(table.pin);
+          loadAsync(worker, pin);
+          table.values[i] = asyncPulse(worker, pin, slews_[i] * units.time);
+        }
+      };
+      // the clock's two tables are one arc
+      bool arcEnds = i + 1 == slews_.size() && !(tables_[t].clock && tables_[t].high);
+      if (arcEnds)
+        job.done = [this, t, &progress] {
+          progress << cell_.cellName() << " " << cell_.options().corner << ": min_pulse_width " << tables_[t].pin
+                   << " done\n";
+        };
+      jobs.push_back(std::move(job));
+    }
+}
+
+void PulseWidth::write(liberty::Group& cell) const {
+  for (const auto& table : tables_) {
+    auto& timing = cell_.timingGroup(cell, table.pin, table.related, "min_pulse_width");
+    cell_.addTable(timing, table.type, "pulse_template", slews_, {}, table.values, cell_.header().units.time);
+  }
+}
+
+}  // namespace ubtau::charact
