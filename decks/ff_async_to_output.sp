@@ -10,8 +10,9 @@
 .param p_{{data}}_prep=0 p_{{data}}_side=0 p_clock_side=0
 .param async_off={vdd} async_on=0
 
-* capture the prepared state at t0, move the side pins, assert at ta, release at tb
-.param h={ramp+settle} t0=50p ta={t0+2*h} tb={ta+h} tstop={tb+h+10p}
+* capture the prepared state at t0, move the side pins, assert at ta, release
+* at tb; nothing is measured past tb, so the run stops 10 ps after it
+.param h={ramp+settle} t0=50p ta={t0+2*h} tb={ta+h} tstop={tb+10p}
 .param tdata={ramp+settle/2}
 
 {{held}}

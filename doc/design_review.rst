@@ -521,3 +521,46 @@ the first unseen run showed, and its mend also settles rows 40 and 44.
        wire delays differ by less than the 1 fs of the written precision.
      - ``sdf_tests``; ``sdf_hand_and_refusals``; ``OpenStaSdf`` in ``opensta_tests`` (every
        in-range net of ``tests/cases`` and ``tests/cases/unseen``).
+   * - 50
+     - The grid study's point cache was keyed on slew and load alone. A study of sg13g2_dfrbp_2 in
+       the same folder would have taken 13 points of its first load column from sg13g2_dfrbp_1
+       (the kit gives 243.6 against 189.9 ps CLK to Q rise at 18.6 ps and 1 fF), and a change of
+       windows or step ceiling reused stale points with no warning.
+     - medium
+     - ``points.csv`` starts with a header of the cell, the corner, the template's starting indices
+       and an FNV-1a hash of the clock and clear decks, the ngspice options and the settle and step
+       rules sampled at 16 slews and loads. A file with another header, or none, is refused with
+       both headers printed. The default folder is ``build/run/grid-study/CELL/CORNER``.
+     - ``PointCache`` in ``charact_tests``: another cell, corner, deck text and indices each refused,
+       a file with no header refused, a matching one reused, and ``RulesFollowTheDecks`` (one added
+       comment line in the clock deck changes the key).
+   * - 51
+     - The output stage of sg13g2_dfrbp_2 at ff was refused: the pin to ground part, the pin's total
+       less the gate coupling, came out at -0.0296 fF with the gate at 0.606 V and the pin at
+       0.174 V (total 2.3953 fF, coupling 2.4249 fF). The transistor model's capacitances are not
+       reciprocal, and where both devices conduct the coupling seen at the pin exceeds the pin's
+       own total. The same two triangle runs with a 10 ns leg in place of 1 ns give 2.3953 and
+       2.4250 fF (one-off ngspice runs, not kept), so it is the model's, not the measurement's.
+     - medium
+     - The stage drive only uses the total and the coupling, so the characteriser and the stage
+       file's reader now require those two to be positive, at every knot of either table, and let
+       the pin to ground part go below zero. A capacitance whose mean is not above zero is kept as
+       a table, never as one value.
+     - ``StageFile.ReadsAPinPartBelowZero`` and the total just past zero in
+       ``StageFile.RefusesWrongCountsAndOrder``; ``StageGrid.CapacitanceKeptAsOneValueUpToItsSpread``;
+       the sg13g2_dfrbp_2 rows of the effective-capacitance proof at ff.
+   * - 52
+     - The clear of sg13g2_dfrbp_2 at ss outlasts the window of the settle rule: at 18.6 ps and
+       1 fF, RESET_B to Q takes 454 ps of its 488 ps, and Q is still at 0.148 V when the window
+       ends, so the cell was refused.
+     - medium
+     - A clear or preset run whose outputs or stage gates are not at their rails at the end of the
+       window is made again with the settle doubled, twice at most, and the characteriser prints
+       how many runs needed it (4 of 440 for sg13g2_dfrbp_2 at ss, none for sg13g2_dfrbp_1, whose
+       libraries came out byte-identical). The retried point with the settle doubled and with it
+       eight times (same step ceiling) gives 454.9 and 455.9 ps for Q and 324.1 and 325.1 ps for
+       Q_N (one-off ngspice runs, not kept): the longer preparation leaves the Q_N stage gate
+       0.6 mV nearer its rail at the edge. So the preparation of the rule's window still moves
+       these delays by up to 0.3% at ss. The sign-off's arcs check, from its own ngspice runs, finds
+       every delay and slew item of both cells within 0.84%.
+     - The count line of ``ubtau characterize``; the arcs check of ``signoff run``.

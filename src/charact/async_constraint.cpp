@@ -24,7 +24,7 @@ void AsyncConstraint::load(Worker& worker, const AsyncPin& pin) const {
 }
 
 double AsyncConstraint::search(Worker& worker, const AsyncPin& pin, bool removal, double asyncSlew,
-                               double clockSlew) const {
+                               double clockSlew, std::optional<double> guess) const {
   const auto& model = cell_.model();
   double vdd = cell_.corner().vdd, threshold = cell_.header().thresholds.inputRise;
   double rampClock = cell_.ramp(clockSlew), rampAsync = cell_.ramp(asyncSlew);
@@ -37,7 +37,6 @@ double AsyncConstraint::search(Worker& worker, const AsyncPin& pin, bool removal
 
   double generous = 0.6 * nano + rampAsync + rampClock, tight = -generous;
   double clockEdge = 0.2 * nano + 2 * rampAsync + rampClock + 0.8 * nano;
-  double stop = clockEdge + 2 * rampClock + generous + 2 * rampAsync + settleTime;
   double clockMid = clockEdge + threshold * rampClock;
 
   auto name = std::string(removal ? "removal of " : "recovery of ") + pin.name;
@@ -49,7 +48,8 @@ double AsyncConstraint::search(Worker& worker, const AsyncPin& pin, bool removal
         {"ramp_clock", rampClock}, {"ramp_async", rampAsync}, {"load", load},
         {"tmax", cell_.maxStep(std::min(rampClock, rampAsync))},
         {"async_on", pin.activeLevel ? vdd : 0}, {"async_off", pin.activeLevel ? 0 : vdd},
-        {"tc", clockEdge}, {"trelease", releaseMid - threshold * rampAsync}, {"tstop", stop}};
+        {"tc", clockEdge}, {"trelease", releaseMid - threshold * rampAsync}};
+    parameters["tstop"] = std::max(clockEdge + 2 * rampClock, parameters["trelease"] + 2 * rampAsync) + settleTime;
     for (size_t i = 0; i < data.size(); ++i)
       parameters["p_" + data[i]] = capture.front()[i] ? vdd : 0;
     std::vector<std::string> required{"tin"}, optional;
@@ -79,7 +79,8 @@ double AsyncConstraint::search(Worker& worker, const AsyncPin& pin, bool removal
   };
 
   Bisection bisection(generous, tight, cell_.options().searchSteps);
-  return bisection.run(passes, worker.deckPath() + ": " + name + ", " + point);
+  auto where = worker.deckPath() + ": " + name + ", " + point;
+  return guess ? bisection.run(passes, where, *guess, guessLevel) : bisection.run(passes, where);
 }
 
 void AsyncConstraint::addJobs(std::vector<Job>& jobs, std::ostream& progress) {
@@ -95,18 +96,25 @@ void AsyncConstraint::addJobs(std::vector<Job>& jobs, std::ostream& progress) {
                        std::vector<double>(asyncSlews_.size() * clockSlews_.size())});
   }
 
+  // a point's search starts from the points of its table found before, so
+  // its job waits for them
   const auto& units = cell_.header().units;
-  for (size_t t = 0; t < tables_.size(); ++t)
+  auto guess = TableGuess::plane(asyncSlews_.size(), clockSlews_.size());
+  for (size_t t = 0; t < tables_.size(); ++t) {
+    size_t first = jobs.size();
     for (size_t i = 0; i < asyncSlews_.size(); ++i)
       for (size_t j = 0; j < clockSlews_.size(); ++j) {
+        size_t point = i * clockSlews_.size() + j;
         Job job;
         job.kind = "asynchronous constraint";
-        job.run = [this, t, i, j, &units](Worker& worker) {
+        for (size_t source : guess.sources(point))
+          job.after.push_back(first + source);
+        job.run = [this, t, i, j, point, guess, &units](Worker& worker) {
           auto& table = tables_[t];
           const auto& pin = cell_.model().async(table.pin);
           load(worker, pin);
-          table.values[i * clockSlews_.size() + j] =
-              search(worker, pin, table.removal, asyncSlews_[i] * units.time, clockSlews_[j] * units.time);
+          table.values[point] = search(worker, pin, table.removal, asyncSlews_[i] * units.time,
+                                       clockSlews_[j] * units.time, guess.at(table.values, point));
         };
         if (i + 1 == asyncSlews_.size() && j + 1 == clockSlews_.size())
           job.done = [this, t, &progress] {
@@ -115,6 +123,7 @@ void AsyncConstraint::addJobs(std::vector<Job>& jobs, std::ostream& progress) {
           };
         jobs.push_back(std::move(job));
       }
+  }
 }
 
 void AsyncConstraint::write(liberty::Group& cell) const {

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <iosfwd>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -19,7 +20,9 @@ class AsyncConstraint {
   explicit AsyncConstraint(const CellContext& cell) : cell_(cell) {}
 
   void load(Worker& worker, const AsyncPin& pin) const;
-  double search(Worker& worker, const AsyncPin& pin, bool removal, double asyncSlew, double clockSlew) const;
+  // One point of a table, its search started from `guess` when one is given
+  double search(Worker& worker, const AsyncPin& pin, bool removal, double asyncSlew, double clockSlew,
+                std::optional<double> guess = std::nullopt) const;
 
   // One job a point of every recovery and removal table
   void addJobs(std::vector<Job>& jobs, std::ostream& progress);

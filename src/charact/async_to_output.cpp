@@ -33,8 +33,26 @@ std::string AsyncToOutput::sideState(bool clockSide, const std::vector<bool>& si
 
 PointRun AsyncToOutput::run(Worker& worker, const AsyncPin& pin, double slew, double load, bool clockSide,
                             const std::vector<bool>& side, const std::string& where) const {
+  // A slow clear path can outlast the window of the settle rule (RESET_B to Q
+  // of sg13g2_dfrbp_2 at ss and 1 fF takes 454 ps of its 488 ps). Such a run
+  // is made again with the settle doubled, twice at most; the rule's own
+  // window stays for every run that settles in it.
+  for (int stretch = 0;; ++stretch) {
+    auto run = attempt(worker, pin, slew, load, clockSide, side, where, stretch, stretch == longestStretch);
+    if (run) {
+      if (stretch > 0)
+        ++stretched_;
+      return *run;
+    }
+  }
+}
+
+std::optional<PointRun> AsyncToOutput::attempt(Worker& worker, const AsyncPin& pin, double slew, double load,
+                                               bool clockSide, const std::vector<bool>& side,
+                                               const std::string& where, int stretch, bool last) const {
   const auto& model = cell_.model();
-  double rampTime = cell_.ramp(slew), settleTime = cell_.settle(rampTime, load), vdd = cell_.corner().vdd;
+  double rampTime = cell_.ramp(slew), vdd = cell_.corner().vdd;
+  double settleTime = cell_.settle(rampTime, load) * double(1 << stretch);
   auto prepAssignments = model.assignmentsFor(!pin.forcedState);
   if (prepAssignments.empty())
     throw std::runtime_error(cell_.cellName() + ": no data value sets the state " + pin.name + " clears");
@@ -69,10 +87,30 @@ PointRun AsyncToOutput::run(Worker& worker, const AsyncPin& pin, double slew, do
   for (const auto& output : model.outputs())
     for (const auto* measure : {"delay", "slew", "end", "gate_start", "gate_end"})
       required.push_back(std::string(measure) + "_" + output.name + "_a");
-  auto place = worker.deckPath() + " at " + where;
+  auto place = worker.deckPath() + " at " + where + (stretch > 0 ? ", settle x" + std::to_string(1 << stretch) : "");
+
+  // every output and stage gate at its rails before and after the edge, or
+  // the run is made again with a longer window
+  auto settled = [&](const spice::Measurements& measured) {
+    for (const auto& output : model.outputs()) {
+      bool level = pin.forcedState != output.inverted;
+      auto key = [&](const std::string& measure) { return measure + "_" + output.name + "_a"; };
+      if (!atRail(measured[key("end")], level, vdd) || !atRail(measured[key("gate_start")], level, vdd) ||
+          !atRail(measured[key("gate_end")], !level, vdd))
+        return false;
+    }
+    return true;
+  };
+  bool retry = false;
   auto values = worker.simulate(parameters, required, {}, where, [&](const spice::Measurements& measured) {
+    if (!last && !settled(measured)) {
+      retry = true;
+      return std::make_pair(std::vector<std::string>{}, std::vector<std::string>{});
+    }
     return std::make_pair(probeCommands(cell_, measured, probe, place), probeNames(cell_, "a"));
   });
+  if (retry)
+    return std::nullopt;
 
   double energy = -vdd * (values["q_a"] - values["leak_a"] * window);
   for (const auto& output : model.outputs())
@@ -150,6 +188,12 @@ void AsyncToOutput::addJobs(std::vector<Job>& jobs, std::ostream& progress) {
 void AsyncToOutput::write(liberty::Group& cell, stage::StageFile& stageFile, std::ostream& progress) const {
   const auto& model = cell_.model();
   const auto& units = cell_.header().units;
+  size_t runCount = 0;
+  for (const auto& pinPoints : points_)
+    for (const auto& point : pinPoints)
+      runCount += point.size();
+  progress << cell_.cellName() << " " << cell_.options().corner << ": asynchronous to outputs: " << stretched_
+           << " of " << runCount << " runs needed a longer window\n";
   for (size_t p = 0; p < model.asyncPins().size(); ++p) {
     const auto& pin = model.asyncPins()[p];
     std::map<std::string, std::vector<double>> tables;

@@ -1,7 +1,9 @@
 // Clear and preset to output: delay, slew and energy of every output as the pin asserts
 #pragma once
 
+#include <atomic>
 #include <iosfwd>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -36,7 +38,16 @@ class AsyncToOutput {
   void write(liberty::Group& cell, stage::StageFile& stageFile, std::ostream& progress) const;
 
  private:
+  static constexpr int longestStretch = 2;  // the settle at most four times the rule's
+
+  // One run at the settle rule's window stretched 2^stretch times; nothing
+  // when an output or stage gate has not settled and a longer window is left
+  std::optional<PointRun> attempt(Worker& worker, const AsyncPin& pin, double slew, double load, bool clockSide,
+                                  const std::vector<bool>& side, const std::string& where, int stretch,
+                                  bool last) const;
+
   const CellContext& cell_;
+  mutable std::atomic<int> stretched_{0};  // runs that needed a longer window
   std::vector<double> slews_, loads_;             // library units
   std::vector<std::vector<std::vector<PointRun>>> points_;  // by pin, then grid point
 };

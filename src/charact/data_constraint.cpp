@@ -23,8 +23,9 @@ void DataConstraint::load(Worker& worker) const {
   worker.load("ff_data_constraint", values, {{"out", cell_.outputNames()}, {"data", cell_.model().dataPins()}});
 }
 
-double DataConstraint::search(Worker& worker, const std::string& pin, bool hold, bool risingData, double dataSlew,
-                              double clockSlew) const {
+std::vector<double> DataConstraint::search(Worker& worker, const std::string& pin, bool hold, bool risingData,
+                                           double dataSlew, double clockSlew,
+                                           const std::vector<std::optional<double>>& guesses) const {
   const auto& model = cell_.model();
   double vdd = cell_.corner().vdd, threshold = cell_.header().thresholds.inputRise;
   double rampClock = cell_.ramp(clockSlew), rampData = cell_.ramp(dataSlew);
@@ -38,13 +39,18 @@ double DataConstraint::search(Worker& worker, const std::string& pin, bool hold,
   double generous = 0.6 * nano + rampData + rampClock;
   double tight = -generous;
   double clockEdge = hold ? earliestData + 3 * rampData + rampClock + 0.8 * nano : earliestData + rampData + generous;
+  // the second data edge of a setup run lies past every run's end
   double stop = clockEdge + 2 * rampClock + generous + 2 * rampData + settleTime + 0.5 * nano;
 
   auto name = std::string(hold ? "hold of " : "setup of ") + pin + (risingData ? " rising" : " falling");
   auto point = "data slew " + cell_.number(dataSlew) + " s, clock slew " + cell_.number(clockSlew) + " s";
   auto sides = model.sensitisingFor(pin);
+  if (!guesses.empty() && guesses.size() != sides.size())
+    throw std::logic_error(name + ": " + std::to_string(guesses.size()) + " guesses for " +
+                           std::to_string(sides.size()) + " side states");
   std::vector<double> constraints;
-  for (const auto& side : sides) {
+  for (size_t s = 0; s < sides.size(); ++s) {
+    const auto& side = sides[s];
     auto withPin = [&](bool value) {
       auto assignment = side;
       assignment[index] = value;
@@ -66,7 +72,7 @@ double DataConstraint::search(Worker& worker, const std::string& pin, bool hold,
       std::map<std::string, double> parameters{
           {"ramp_clock", rampClock}, {"ramp_data", rampData}, {"load", load},
           {"tmax", cell_.maxStep(std::min(rampClock, rampData))},
-          {"t0", t0}, {"h", window}, {"tc", clockEdge}, {"tstop", stop}};
+          {"t0", t0}, {"h", window}, {"tc", clockEdge}};
       double clockMid = clockEdge + threshold * rampClock;
       if (!hold) {
         parameters["tdata1"] = clockMid - offset - threshold * rampData;
@@ -75,6 +81,8 @@ double DataConstraint::search(Worker& worker, const std::string& pin, bool hold,
         parameters["tdata1"] = earliestData;
         parameters["tdata2"] = clockMid + offset - threshold * rampData;
       }
+      double lastData = hold ? parameters["tdata2"] : parameters["tdata1"];
+      parameters["tstop"] = std::max(clockEdge + 2 * rampClock, lastData + 2 * rampData) + settleTime + 0.5 * nano;
       for (size_t i = 0; i < data.size(); ++i) {
         parameters["p_" + data[i] + "_prep"] = prep[i] ? vdd : 0;
         parameters["p_" + data[i] + "_mid"] = mid[i] ? vdd : 0;
@@ -99,9 +107,12 @@ double DataConstraint::search(Worker& worker, const std::string& pin, bool hold,
     if (sides.size() > 1)
       where += ", side state " + pinLevels(data, side);
     Bisection bisection(generous, tight, cell_.options().searchSteps);
-    constraints.push_back(bisection.run(passes, where));
+    if (!guesses.empty() && guesses[s])
+      constraints.push_back(bisection.run(passes, where, *guesses[s], guessLevel));
+    else
+      constraints.push_back(bisection.run(passes, where));
   }
-  return constraints[slowestIndex(constraints)];
+  return constraints;
 }
 
 void DataConstraint::addJobs(std::vector<Job>& jobs, std::ostream& progress) {
@@ -120,18 +131,31 @@ void DataConstraint::addJobs(std::vector<Job>& jobs, std::ostream& progress) {
                          std::vector<double>(dataSlews_.size() * clockSlews_.size())});
   }
 
+  // each side state's search starts from the points of its own table found
+  // before, so a point's job waits for them
   const auto& units = cell_.header().units;
-  for (size_t t = 0; t < tables_.size(); ++t)
+  auto guess = TableGuess::plane(dataSlews_.size(), clockSlews_.size());
+  for (size_t t = 0; t < tables_.size(); ++t) {
+    tables_[t].sides.assign(model.sensitisingFor(tables_[t].pin).size(), std::vector<double>(guess.size()));
+    size_t first = jobs.size();
     for (size_t i = 0; i < dataSlews_.size(); ++i)
       for (size_t j = 0; j < clockSlews_.size(); ++j) {
+        size_t point = i * clockSlews_.size() + j;
         Job job;
         job.kind = "data constraint";
-        job.run = [this, t, i, j, &units](Worker& worker) {
+        for (size_t source : guess.sources(point))
+          job.after.push_back(first + source);
+        job.run = [this, t, i, j, point, guess, &units](Worker& worker) {
           auto& table = tables_[t];
+          std::vector<std::optional<double>> guesses;
+          for (const auto& side : table.sides)
+            guesses.push_back(guess.at(side, point));
           load(worker);
-          table.values[i * clockSlews_.size() + j] =
-              search(worker, table.pin, table.hold, table.rising, dataSlews_[i] * units.time,
-                     clockSlews_[j] * units.time);
+          auto found = search(worker, table.pin, table.hold, table.rising, dataSlews_[i] * units.time,
+                              clockSlews_[j] * units.time, guesses);
+          for (size_t s = 0; s < found.size(); ++s)
+            table.sides[s][point] = found[s];
+          table.values[point] = found[slowestIndex(found)];
         };
         if (i + 1 == dataSlews_.size() && j + 1 == clockSlews_.size())
           job.done = [this, t, &progress] {
@@ -141,6 +165,7 @@ void DataConstraint::addJobs(std::vector<Job>& jobs, std::ostream& progress) {
           };
         jobs.push_back(std::move(job));
       }
+  }
 }
 
 void DataConstraint::write(liberty::Group& cell) const {

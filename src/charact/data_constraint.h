@@ -2,6 +2,7 @@
 #pragma once
 
 #include <iosfwd>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -19,9 +20,10 @@ class DataConstraint {
   explicit DataConstraint(const CellContext& cell) : cell_(cell) {}
 
   void load(Worker& worker) const;
-  // One point of a table: the slowest over the pin's sensitising side states
-  double search(Worker& worker, const std::string& pin, bool hold, bool risingData, double dataSlew,
-                double clockSlew) const;
+  // One point of a table in each of the pin's sensitising side states, each
+  // search started from that state's own guess when one is given
+  std::vector<double> search(Worker& worker, const std::string& pin, bool hold, bool risingData, double dataSlew,
+                             double clockSlew, const std::vector<std::optional<double>>& guesses = {}) const;
 
   // One job a point of every setup and hold table
   void addJobs(std::vector<Job>& jobs, std::ostream& progress);
@@ -34,6 +36,7 @@ class DataConstraint {
     bool hold = false;
     bool rising = false;
     std::vector<double> values;  // s, row-major over data slews, then clock slews
+    std::vector<std::vector<double>> sides = {};  // the same by side state, which the guesses read
   };
 
   const CellContext& cell_;

@@ -34,7 +34,7 @@ void PulseWidth::loadAsync(Worker& worker, const AsyncPin& pin) const {
   worker.load("ff_async_pulse", values, {{"out", cell_.outputNames()}, {"data", cell_.model().dataPins()}});
 }
 
-double PulseWidth::clockPulse(Worker& worker, bool high, double slew) const {
+double PulseWidth::clockPulse(Worker& worker, bool high, double slew, std::optional<double> guess) const {
   const auto& model = cell_.model();
   if (model.asyncPins().empty())
     throw std::runtime_error(cell_.cellName() + ": the clock pulse deck sets the state with a clear or preset pin");
@@ -74,10 +74,11 @@ double PulseWidth::clockPulse(Worker& worker, bool high, double slew) const {
     return test(captures);
   };
   Bisection bisection(generous, tight, cell_.options().searchSteps);
-  return bisection.run(passes, worker.deckPath() + ": " + name);
+  auto where = worker.deckPath() + ": " + name;
+  return guess ? bisection.run(passes, where, *guess, guessLevel) : bisection.run(passes, where);
 }
 
-double PulseWidth::asyncPulse(Worker& worker, const AsyncPin& pin, double slew) const {
+double PulseWidth::asyncPulse(Worker& worker, const AsyncPin& pin, double slew, std::optional<double> guess) const {
   const auto& model = cell_.model();
   double vdd = cell_.corner().vdd, rampTime = cell_.ramp(slew);
   double load = cell_.smallestLoad();
@@ -113,7 +114,8 @@ double PulseWidth::asyncPulse(Worker& worker, const AsyncPin& pin, double slew) 
     return test(captures);
   };
   Bisection bisection(generous, tight, cell_.options().searchSteps);
-  return bisection.run(passes, worker.deckPath() + ": " + name);
+  auto where = worker.deckPath() + ": " + name;
+  return guess ? bisection.run(passes, where, *guess, guessLevel) : bisection.run(passes, where);
 }
 
 void PulseWidth::addJobs(std::vector<Job>& jobs, std::ostream& progress) {
@@ -137,20 +139,27 @@ void PulseWidth::addJobs(std::vector<Job>& jobs, std::ostream& progress) {
     }
   }
 
+  // a slew's search starts from the slews of its table found before, so its
+  // job waits for them
   const auto& units = cell_.header().units;
-  for (size_t t = 0; t < tables_.size(); ++t)
+  auto guess = TableGuess::line(slews_.size());
+  for (size_t t = 0; t < tables_.size(); ++t) {
+    size_t first = jobs.size();
     for (size_t i = 0; i < slews_.size(); ++i) {
       Job job;
       job.kind = "pulse width";
-      job.run = [this, t, i, &units](Worker& worker) {
+      for (size_t source : guess.sources(i))
+        job.after.push_back(first + source);
+      job.run = [this, t, i, guess, &units](Worker& worker) {
         auto& table = tables_[t];
+        auto start = guess.at(table.values, i);
         if (table.clock) {
           loadClock(worker);
-          table.values[i] = clockPulse(worker, table.high, slews_[i] * units.time);
+          table.values[i] = clockPulse(worker, table.high, slews_[i] * units.time, start);
         } else {
           const auto& pin = cell_.model().async(table.pin);
           loadAsync(worker, pin);
-          table.values[i] = asyncPulse(worker, pin, slews_[i] * units.time);
+          table.values[i] = asyncPulse(worker, pin, slews_[i] * units.time, start);
         }
       };
       // the clock's two tables are one arc
@@ -162,6 +171,7 @@ void PulseWidth::addJobs(std::vector<Job>& jobs, std::ostream& progress) {
         };
       jobs.push_back(std::move(job));
     }
+  }
 }
 
 void PulseWidth::write(liberty::Group& cell) const {

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <iosfwd>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -22,8 +23,10 @@ class PulseWidth {
   // The clock pulse deck sets the state with the first clear or preset pin
   void loadClock(Worker& worker) const;
   void loadAsync(Worker& worker, const AsyncPin& pin) const;
-  double clockPulse(Worker& worker, bool high, double slew) const;
-  double asyncPulse(Worker& worker, const AsyncPin& pin, double slew) const;
+  // Each search starts from `guess` when one is given
+  double clockPulse(Worker& worker, bool high, double slew, std::optional<double> guess = std::nullopt) const;
+  double asyncPulse(Worker& worker, const AsyncPin& pin, double slew,
+                    std::optional<double> guess = std::nullopt) const;
 
   // One job a slew of every min_pulse_width table
   void addJobs(std::vector<Job>& jobs, std::ostream& progress);

@@ -2,9 +2,20 @@
 
 #include <algorithm>
 #include <cstdio>
+#include <optional>
 #include <stdexcept>
 
 namespace ubtau::charact {
+
+namespace {
+
+std::string seconds(double value) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.6g s", value);
+  return text;
+}
+
+}  // namespace
 
 bool passesPushOut(const Capture& capture, double referenceDelay, double pushOutLimit) {
   if (!capture.settled || std::isnan(capture.delay))
@@ -49,11 +60,6 @@ double Bisection::resolution() const {
 }
 
 double Bisection::run(const std::function<bool(double)>& passes, const std::string& where) {
-  auto seconds = [](double value) {
-    char text[32];
-    std::snprintf(text, sizeof text, "%.6g s", value);
-    return std::string(text);
-  };
   passing_ = generous_;
   failing_ = tight_;
   ++simulations_;
@@ -72,6 +78,116 @@ double Bisection::run(const std::function<bool(double)>& passes, const std::stri
       failing_ = middle;
   }
   return passing_;
+}
+
+double Bisection::run(const std::function<bool(double)>& passes, const std::string& where, double guess,
+                      int level) {
+  if (!std::isfinite(guess))
+    throw std::invalid_argument(where + ": a search cannot start from the guess " + seconds(guess));
+  if (level <= 0 || level > 16)
+    throw std::invalid_argument(where + ": a guessed search takes a level of 1 to 16, not " + std::to_string(level));
+  level = std::min(level, steps_);
+
+  // the grid of the level, each point formed as run() forms it, from the
+  // tight end (0) to the generous one (count)
+  size_t count = size_t(1) << level;
+  std::vector<double> grid(count + 1);
+  grid[0] = tight_;
+  grid[count] = generous_;
+  for (size_t span = count / 2; span > 0; span /= 2)
+    for (size_t k = span; k < count; k += 2 * span)
+      grid[k] = 0.5 * (grid[k + span] + grid[k - span]);
+
+  ++simulations_;
+  if (!passes(generous_))
+    throw std::runtime_error(where + ": the generous end " + seconds(generous_) + " does not pass");
+  auto simulate = [&](size_t k) {
+    if (k == count)
+      return true;
+    ++simulations_;
+    bool pass = passes(grid[k]);
+    if (pass && k == 0)
+      throw std::runtime_error(where + ": the tight end " + seconds(tight_) + " passes; widen the search");
+    return pass;
+  };
+
+  // the interval that holds the guess, clamped to the bracket
+  double low = std::min(tight_, generous_), high = std::max(tight_, generous_);
+  double share = (std::clamp(guess, low, high) - tight_) / (generous_ - tight_);
+  size_t failing = std::min(size_t(share * double(count)), count - 1), passing = failing + 1;
+
+  // moved towards the generous end while its passing end fails, else
+  // towards the tight end while its failing end passes
+  if (!simulate(passing)) {
+    do {
+      failing = passing++;
+    } while (!simulate(passing));
+  } else {
+    while (simulate(failing))
+      passing = failing--;
+  }
+
+  passing_ = grid[passing];
+  failing_ = grid[failing];
+  for (int step = level; step < steps_; ++step) {
+    double middle = 0.5 * (passing_ + failing_);
+    ++simulations_;
+    if (passes(middle))
+      passing_ = middle;
+    else
+      failing_ = middle;
+  }
+  return passing_;
+}
+
+TableGuess::TableGuess(size_t rows, size_t columns, bool plane) : rows_(rows), columns_(columns), plane_(plane) {
+  if (rows == 0 || columns == 0)
+    throw std::invalid_argument("a table guess needs one point at least");
+}
+
+TableGuess TableGuess::line(size_t points) {
+  return TableGuess(1, points, false);
+}
+
+TableGuess TableGuess::plane(size_t rows, size_t columns) {
+  return TableGuess(rows, columns, true);
+}
+
+std::vector<size_t> TableGuess::sources(size_t index) const {
+  if (index >= size())
+    throw std::out_of_range("point " + std::to_string(index) + " of a table of " + std::to_string(size()));
+  if (!plane_) {
+    if (index >= 2)
+      return {index - 2, index - 1};
+    if (index == 1)
+      return {0};
+    return {};
+  }
+  size_t row = index / columns_, column = index % columns_;
+  if (row > 0 && column > 0)
+    return {index - columns_ - 1, index - columns_, index - 1};
+  if (row > 0)
+    return {index - columns_};
+  if (column > 0)
+    return {index - 1};
+  return {};
+}
+
+std::optional<double> TableGuess::at(const std::vector<double>& values, size_t index) const {
+  if (values.size() != size())
+    throw std::logic_error("a table guess of " + std::to_string(size()) + " points got " +
+                           std::to_string(values.size()));
+  auto from = sources(index);
+  switch (from.size()) {
+    case 0:
+      return std::nullopt;
+    case 1:
+      return values[from[0]];
+    case 2:
+      return 2 * values[from[1]] - values[from[0]];
+    default:
+      return values[from[1]] + values[from[2]] - values[from[0]];
+  }
 }
 
 PulseShape pulseShape(double width, double ramp) {

@@ -3,6 +3,7 @@
 
 #include <cmath>
 #include <functional>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -40,16 +41,26 @@ class PushOutTest {
 };
 
 // Bisection with a fixed count of steps between a value that passes and one
-// that fails. Both ends are simulated first, and a bracket that does not hold
-// is an error naming `where`: no constraint is ever taken from an unchecked
-// end. Every constraint and pulse-width search of the characteriser runs
-// through it.
+// that fails. The generous end is simulated first and must pass. The plain
+// run simulates the tight end next, the run with a guess only once its walk
+// reaches it, and a tight end that passes is an error naming `where`. Every
+// constraint and pulse-width search of the characteriser runs through it.
 class Bisection {
  public:
   Bisection(double passing, double failing, int steps);
 
   // Returns the passing end after `steps` halvings; that value passes.
   double run(const std::function<bool(double)>& passes, const std::string& where);
+
+  // The same search started near `guess`. After the generous end, both ends
+  // of the interval of 1/2^level of the bracket that holds the guess are
+  // simulated, and the interval is moved one width at a time until its
+  // passing end passes and its failing end fails. The rest are halvings, so
+  // under a pass test that is monotone in the value the result is run()'s,
+  // to the bit. A guess outside the bracket takes its nearest interval, a
+  // level past the step count is taken as the step count, and a guess that
+  // is NaN or infinite is refused.
+  double run(const std::function<bool(double)>& passes, const std::string& where, double guess, int level);
 
   // The final bracket's width, the starting one over 2^steps: the most the
   // returned value lies from where the pass test flips
@@ -66,6 +77,34 @@ class Bisection {
   double passing_;
   double failing_;
   int simulations_ = 0;
+};
+
+// The interval that a search with a guess starts in, 1/64 of the bracket
+constexpr int guessLevel = 6;
+
+// Where the search of a table's next point starts, from the points of the
+// same table found before it in row-major order. A 2-D table takes the plane
+// through three neighbours, v[i-1][j] + v[i][j-1] - v[i-1][j-1], with the left
+// neighbour alone in the first row and the upper one in the first column. A
+// 1-D table takes the line through the last two points, and its second point
+// takes the first. The first point of a table has no guess.
+class TableGuess {
+ public:
+  static TableGuess line(size_t points);
+  static TableGuess plane(size_t rows, size_t columns);
+
+  size_t size() const { return rows_ * columns_; }
+  // The points that the guess of `index` reads, so must be found before its
+  // search starts; none for the first point
+  std::vector<size_t> sources(size_t index) const;
+  // Nothing for the first point
+  std::optional<double> at(const std::vector<double>& values, size_t index) const;
+
+ private:
+  TableGuess(size_t rows, size_t columns, bool plane);
+
+  size_t rows_, columns_;
+  bool plane_;
 };
 
 // The trapezoid of a pulse whose width between its 50% points is `width`,

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <condition_variable>
 #include <exception>
 #include <fstream>
 #include <mutex>
@@ -104,6 +105,12 @@ double WorkerPool::cpuSeconds() const {
 }
 
 void WorkerPool::run(const std::vector<Job>& jobs) {
+  for (size_t index = 0; index < jobs.size(); ++index)
+    for (size_t before : jobs[index].after)
+      if (before >= index)
+        throw std::logic_error("job " + std::to_string(index) + " of " + jobs[index].kind + " waits for job " +
+                               std::to_string(before) + ", which is not before it");
+
   std::vector<size_t> costIndex;
   for (const auto& job : jobs) {
     auto found = std::find_if(costs_.begin(), costs_.end(), [&](const CheckCost& cost) { return cost.kind == job.kind; });
@@ -115,19 +122,40 @@ void WorkerPool::run(const std::vector<Job>& jobs) {
   }
 
   std::mutex lock;
-  size_t next = 0, reported = 0;
+  std::condition_variable changed;
+  size_t open = 0, reported = 0;
   bool failed = false;
-  std::vector<bool> finished(jobs.size(), false);
+  std::vector<bool> taken(jobs.size(), false), finished(jobs.size(), false);
   std::vector<std::exception_ptr> failures(jobs.size());
+
+  // the first job not taken whose earlier jobs have finished, or jobs.size()
+  auto ready = [&] {
+    for (size_t index = open; index < jobs.size(); ++index) {
+      if (taken[index])
+        continue;
+      const auto& after = jobs[index].after;
+      if (std::all_of(after.begin(), after.end(), [&](size_t before) { return finished[before]; }))
+        return index;
+    }
+    return jobs.size();
+  };
 
   auto work = [&](Worker& worker) {
     while (true) {
       size_t index;
       {
-        std::lock_guard<std::mutex> guard(lock);
-        if (failed || next == jobs.size())
-          return;
-        index = next++;
+        std::unique_lock<std::mutex> guard(lock);
+        while (true) {
+          while (open < jobs.size() && taken[open])
+            ++open;
+          if (failed || open == jobs.size())
+            return;
+          index = ready();
+          if (index < jobs.size())
+            break;
+          changed.wait(guard);
+        }
+        taken[index] = true;
       }
       try {
         int transients = worker.transients();
@@ -140,6 +168,7 @@ void WorkerPool::run(const std::vector<Job>& jobs) {
         costs_[costIndex[index]].transients += transients;
         costs_[costIndex[index]].cpuSeconds += seconds;
         finished[index] = true;
+        changed.notify_all();
         for (; reported < jobs.size() && finished[reported]; ++reported)
           if (jobs[reported].done)
             jobs[reported].done();
@@ -147,6 +176,7 @@ void WorkerPool::run(const std::vector<Job>& jobs) {
         std::lock_guard<std::mutex> guard(lock);
         failures[index] = std::current_exception();
         failed = true;
+        changed.notify_all();
       }
     }
   };

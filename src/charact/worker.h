@@ -65,6 +65,8 @@ struct Job {
   std::function<void(Worker&)> run;
   // Called in job order, once this job and every one before it have run
   std::function<void()> done;
+  // Earlier jobs whose results this one reads, so must have finished before it starts
+  std::vector<size_t> after = {};
 };
 
 // Transients and ngspice CPU time of one check kind over every worker
@@ -75,9 +77,10 @@ struct CheckCost {
 };
 
 // Workers in run folders w0, w1, ... below the cell's run folder, each with
-// a thread of its own while jobs run. Jobs are taken in list order. After a
-// failure no further job starts, and once every thread has stopped the
-// failure of the first job (by index) is thrown.
+// a thread of its own while jobs run. A free worker takes the first job in
+// list order whose `after` jobs have all finished, and waits while none has.
+// After a failure no further job starts, and once every thread has stopped
+// the failure of the first job (by index) is thrown.
 class WorkerPool {
  public:
   WorkerPool(const CellContext& cell, int workers);

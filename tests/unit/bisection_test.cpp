@@ -1,6 +1,9 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <functional>
+#include <string>
+#include <vector>
 
 #include "charact/search.h"
 
@@ -189,4 +192,196 @@ TEST(PulseShape, FullSwingAndRuntKeepTheWidth) {
   EXPECT_DOUBLE_EQ(pulseShape(250e-12, ramp).peak, 1.0);
   EXPECT_NEAR(pulseShape(40e-12, ramp).peak, 0.7, 1e-12);
   EXPECT_THROW(pulseShape(0, ramp), std::invalid_argument);
+}
+
+namespace {
+
+using ubtau::charact::TableGuess;
+
+struct Search {
+  double found;
+  double passing, failing;
+  int simulations;
+};
+
+// A pass test that flips at `flip`, on the side of `passingEnd`
+std::function<bool(double)> flipsAt(double flip, double passingEnd) {
+  if (passingEnd > flip)
+    return [flip](double x) { return x >= flip; };
+  return [flip](double x) { return x <= flip; };
+}
+
+Search plain(double passing, double failing, double flip) {
+  Bisection search(passing, failing, 10);
+  double found = search.run(flipsAt(flip, passing), "test");
+  return {found, search.passing(), search.failing(), search.simulations()};
+}
+
+Search guessed(double passing, double failing, double flip, double guess, int level = 6) {
+  Bisection search(passing, failing, 10);
+  double found = search.run(flipsAt(flip, passing), "test", guess, level);
+  return {found, search.passing(), search.failing(), search.simulations()};
+}
+
+// The brackets of the characteriser's searches: a constraint's, the same
+// turned round, and a pulse width's from 1 ps
+const std::vector<std::pair<double, double>> brackets{
+    {6.5e-10, -6.5e-10}, {-6.5e-10, 6.5e-10}, {1.2e-9, 1e-12}};
+
+}  // namespace
+
+// Every interval of the guess, and guesses past either end, give the plain
+// run's result and final bracket to the bit, with flips near both ends, in
+// the middle and on a grid point of the guess level
+TEST(BisectionWithGuess, AgreesWithThePlainRunFromEveryInterval) {
+  for (auto [passing, failing] : brackets) {
+    double width = passing - failing;
+    for (double share : {0.004, 0.3141, 0.5, 0.75, 40.0 / 64, 0.9993}) {
+      double flip = failing + share * width;
+      auto expected = plain(passing, failing, flip);
+      std::vector<double> guesses{failing - 3 * width, passing + 3 * width, failing, passing, -1e300, 1e300};
+      for (int k = 0; k < 64; ++k)
+        guesses.push_back(failing + (k + 0.5) / 64 * width);
+      for (double guess : guesses) {
+        auto got = guessed(passing, failing, flip, guess);
+        EXPECT_EQ(got.found, expected.found) << passing << " " << share << " " << guess;
+        EXPECT_EQ(got.passing, expected.passing) << passing << " " << share << " " << guess;
+        EXPECT_EQ(got.failing, expected.failing) << passing << " " << share << " " << guess;
+      }
+    }
+  }
+}
+
+// A guess in the flip's own interval costs the generous end, the interval's
+// two ends and the halvings left: 13 - level runs where plain takes 12
+TEST(BisectionWithGuess, ExactGuessTakesThirteenLessLevelRuns) {
+  for (auto [passing, failing] : brackets)
+    for (int level : {3, 6, 8}) {
+      double flip = failing + 0.3141 * (passing - failing);
+      auto expected = plain(passing, failing, flip);
+      auto got = guessed(passing, failing, flip, flip, level);
+      EXPECT_EQ(got.found, expected.found) << passing << " " << level;
+      EXPECT_EQ(got.simulations, 13 - level) << passing << " " << level;
+      EXPECT_EQ(expected.simulations, 12);
+    }
+}
+
+// Each interval walked costs one run, but the first step up is free: the
+// failing end it needs is the passing end that just failed
+TEST(BisectionWithGuess, EachIntervalWalkedCostsOneRun) {
+  const double passing = 6.5e-10, failing = -6.5e-10, width = passing - failing;
+  double flip = failing + (20.5 / 64) * width;
+  EXPECT_EQ(guessed(passing, failing, flip, flip).simulations, 7);
+  EXPECT_EQ(guessed(passing, failing, flip, flip + width / 64).simulations, 8);
+  EXPECT_EQ(guessed(passing, failing, flip, flip + 5 * width / 64).simulations, 12);
+  EXPECT_EQ(guessed(passing, failing, flip, flip - width / 64).simulations, 7);
+  EXPECT_EQ(guessed(passing, failing, flip, flip - 5 * width / 64).simulations, 11);
+}
+
+// A level past the step count walks the final bracket itself
+TEST(BisectionWithGuess, LevelPastTheStepsIsTheStepCount) {
+  Bisection plainRun(1.0, -1.0, 4), guessedRun(1.0, -1.0, 4);
+  double expected = plainRun.run(flipsAt(0.3141, 1.0), "test");
+  EXPECT_EQ(guessedRun.run(flipsAt(0.3141, 1.0), "test", 0.3, 6), expected);
+  EXPECT_EQ(guessedRun.failing(), plainRun.failing());
+}
+
+// The tight end is refused when the walk reaches it and it passes, from a
+// guess anywhere; the generous end is refused first when it fails
+TEST(BisectionWithGuess, BracketThatDoesNotHoldIsRefusedWithThePlace) {
+  const std::string where = "ff_async_constraint.sp: recovery of RESET_B, slew 1.86e-11 s, clock slew 2.5e-09 s";
+  auto message = [&](bool passes, double guess) {
+    Bisection search(6.5e-10, -6.5e-10, 10);
+    try {
+      search.run([&](double) { return passes; }, where, guess, 6);
+    } catch (const std::runtime_error& error) {
+      return std::string(error.what());
+    }
+    return std::string("no refusal");
+  };
+  for (double guess : {-6.5e-10, 0.0, 6.4e-10, 1.0}) {
+    EXPECT_EQ(message(true, guess), where + ": the tight end -6.5e-10 s passes; widen the search") << guess;
+    EXPECT_EQ(message(false, guess), where + ": the generous end 6.5e-10 s does not pass") << guess;
+  }
+
+  // the pulse bracket, its generous end above
+  Bisection pulse(1.2e-9, 1e-12, 10);
+  try {
+    pulse.run([](double) { return true; }, "ff_clock_pulse.sp: clock high pulse", 5e-10, 6);
+    ADD_FAILURE() << "a tight end that passes was taken";
+  } catch (const std::runtime_error& error) {
+    EXPECT_STREQ(error.what(), "ff_clock_pulse.sp: clock high pulse: the tight end 1e-12 s passes; widen the search");
+  }
+}
+
+// A guess that is no number is refused before any run, naming the place
+TEST(BisectionWithGuess, RefusesAGuessThatIsNoNumberOrABadLevel) {
+  for (double guess : {double(NAN), double(INFINITY), -double(INFINITY)}) {
+    Bisection search(1.0, -1.0, 10);
+    int calls = 0;
+    try {
+      search.run(
+          [&](double) {
+            ++calls;
+            return true;
+          },
+          "setup of D rising", guess, 6);
+      ADD_FAILURE() << "guess " << guess << " was taken";
+    } catch (const std::invalid_argument& error) {
+      EXPECT_EQ(std::string(error.what()).rfind("setup of D rising: a search cannot start from the guess ", 0), 0u)
+          << error.what();
+    }
+    EXPECT_EQ(calls, 0) << guess;
+  }
+  for (int level : {0, -1, 17}) {
+    Bisection search(1.0, -1.0, 10);
+    EXPECT_THROW(search.run(flipsAt(0.2, 1.0), "test", 0.2, level), std::invalid_argument) << level;
+  }
+}
+
+// The plane through three neighbours in the body of a 2-D table, one
+// neighbour on its first row and column, nothing at its first point
+TEST(TableGuess, PlaneReadsOnlyItsNeighbours) {
+  auto guess = TableGuess::plane(3, 4);
+  EXPECT_EQ(guess.size(), 12u);
+  std::vector<double> values(12, NAN);
+  EXPECT_FALSE(guess.at(values, 0).has_value());
+  EXPECT_TRUE(guess.sources(0).empty());
+
+  values[0] = 1.0;
+  EXPECT_EQ(guess.sources(1), (std::vector<size_t>{0}));
+  EXPECT_EQ(guess.at(values, 1), 1.0);
+  EXPECT_EQ(guess.sources(4), (std::vector<size_t>{0}));
+  EXPECT_EQ(guess.at(values, 4), 1.0);
+
+  values[1] = 3.0;
+  values[4] = 2.0;
+  EXPECT_EQ(guess.sources(5), (std::vector<size_t>{0, 1, 4}));
+  EXPECT_EQ(guess.at(values, 5), 4.0);
+  values[1] = 2.0;
+  values[4] = 3.0;
+  EXPECT_EQ(guess.at(values, 5), 4.0);
+  EXPECT_EQ(guess.sources(11), (std::vector<size_t>{6, 7, 10}));
+  EXPECT_EQ(guess.sources(8), (std::vector<size_t>{4}));
+  EXPECT_EQ(guess.sources(3), (std::vector<size_t>{2}));
+}
+
+// The line through the last two points, its second point from the first
+TEST(TableGuess, LineThroughTheLastTwo) {
+  auto guess = TableGuess::line(5);
+  std::vector<double> values{1.0, 3.0, NAN, NAN, NAN};
+  EXPECT_FALSE(guess.at(values, 0).has_value());
+  EXPECT_EQ(guess.at(values, 1), 1.0);
+  EXPECT_EQ(guess.sources(2), (std::vector<size_t>{0, 1}));
+  EXPECT_EQ(guess.at(values, 2), 5.0);
+  values = {0, 0, 3.0, 1.0, NAN};
+  EXPECT_EQ(guess.at(values, 4), -1.0);
+}
+
+TEST(TableGuess, RefusesAnotherSizeOrAPointPastTheEnd) {
+  auto guess = TableGuess::plane(3, 3);
+  EXPECT_THROW(guess.at(std::vector<double>(8), 4), std::logic_error);
+  EXPECT_THROW(guess.sources(9), std::out_of_range);
+  EXPECT_THROW(TableGuess::line(0), std::invalid_argument);
+  EXPECT_THROW(TableGuess::plane(3, 0), std::invalid_argument);
 }

@@ -229,3 +229,34 @@ TEST(WorkerPool, CostsGoToTheirKind) {
   EXPECT_EQ(pool.transients(), 6);
   EXPECT_THROW(charact::WorkerPool(cell, 0), std::invalid_argument);
 }
+
+// Job 1 reads job 0's result, job 2 reads nothing. Job 0 holds until job 2
+// has run, so the second worker must pass over job 1 and take job 2, and job
+// 1 starts only once job 0 has finished.
+TEST(WorkerPool, JobWaitsForTheJobsItReads) {
+  RemoveProject removeProject;
+  auto options = echoOptions(2, "after");
+  charact::CellContext cell(options);
+  charact::WorkerPool pool(cell, 2);
+  std::promise<void> freeJobRan;
+  auto freeJob = freeJobRan.get_future();
+  std::atomic<bool> firstFinished{false};
+  int read = -1;
+  std::vector<charact::Job> jobs(3);
+  jobs[0] = {"kind", [&](charact::Worker&) {
+               if (freeJob.wait_for(std::chrono::seconds(60)) != std::future_status::ready)
+                 throw std::runtime_error("job 2 did not run beside job 0");
+               firstFinished = true;
+             },
+             nullptr};
+  jobs[1] = {"kind", [&](charact::Worker&) { read = firstFinished ? 1 : 0; }, nullptr, {0}};
+  jobs[2] = {"kind", [&](charact::Worker&) { freeJobRan.set_value(); }, nullptr};
+  pool.run(jobs);
+  EXPECT_EQ(read, 1);
+
+  // a job may only wait for one before it in the list
+  jobs[1].after = {2};
+  EXPECT_THROW(pool.run(jobs), std::logic_error);
+  jobs[1].after = {1};
+  EXPECT_THROW(pool.run(jobs), std::logic_error);
+}

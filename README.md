@@ -2,7 +2,7 @@
 
 ubtau is a net-analysis kit for the IHP sg13g2 sequential cells. It characterises the flip-flops, latches and clock gates with ngspice into Liberty, reads RC trees from SPEF, computes their moments, Elmore bounds, pi models and effective capacitance, times every sink through the cell's own characterised output stage, and writes reduced SPEF and SDF. Every figure is checked against ngspice and OpenSTA.
 
-So far it carries the characteriser with its first cell, sg13g2_dfrbp_1, at the three corners tt, ss and ff, and the net analysis for it: the generated test nets, the SPEF reader and the moment engine with its invariants against ngspice, the pi models and the reduced SPEF, the transient solver, the effective capacitance with the sink timing through the output stage, the SDF, and the proof on the unseen nets under the sign-off. The parts still to come (the other five cells, the path proof, the next release) are listed in `signoff/pending`.
+So far it carries the characteriser with the two plain flip-flops, sg13g2_dfrbp_1 and sg13g2_dfrbp_2, at the three corners tt, ss and ff, and the net analysis for them: the generated test nets, the SPEF reader and the moment engine with its invariants against ngspice, the pi models and the reduced SPEF, the transient solver, the effective capacitance with the sink timing through the output stage, the SDF, and the proof on the unseen nets under the sign-off. The parts still to come (the other four cells, the path proof, the next release) are listed in `signoff/pending`.
 
 ## Two commands
 
@@ -18,7 +18,7 @@ Both install the Debian packages they need (`scripts/install-packages`, as root)
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off, `signoff run signoff/ubtau.toml`; only a last line of SIGNOFF PASS is signed off |
-| ngspice 45 | every simulation, one session per cell and corner |
+| ngspice 45 | every simulation, one process of one thread per worker |
 | the ihp-sg13g2 kit in `$PDK_ROOT` | netlists, `cornerMOSlv.lib`, its `.spiceinit` and the shipped Liberty headers |
 | OpenSTA (`sta`) and Yosys | read and map the written libraries |
 
@@ -26,7 +26,7 @@ The Debian packages are CMake, g++, ccache, Eigen, Boost (program_options), Goog
 
 ## How a cell is characterised
 
-`ubtau characterize --cell CELL --corner CORNER` reads our Liberty template `cells/CELL.lib` (pins, `ff` group, timing groups with no tables, the index templates) and runs the SPICE decks of `decks/` in one ngspice session, in its own run folder under `build/run/`. The header, its units and thresholds come unchanged from the kit's shipped Liberty of the same corner; no table or value is taken from it.
+`ubtau characterize --cell CELL --corner CORNER --workers N` reads our Liberty template `cells/CELL.lib` (pins, `ff` group, timing groups with no tables, the index templates) and runs the SPICE decks of `decks/` on N ngspice sessions of one thread each, in the run folders `build/run/CELL/CORNER/w0`, `w1` and so on. Each check kind (clock to output, clear and preset to output, data constraint, recovery and removal, pulse width, input pin, leakage, output stage) is a class in `src/charact` that cuts its work into jobs: a grid point over all its side states, one constraint search, one pin. A pool hands the jobs to the sessions and puts every result in its slot, so the written library is the same for any N and any order of finishing (`Workers.OneAndThreeWriteTheSameBytes`). `make run` and `make library` use two workers. At the end the command prints the transients and the CPU seconds of each check kind, read from each ngspice process. The header, its units and thresholds come unchanged from the kit's shipped Liberty of the same corner; no table or value is taken from it.
 
 | corner | models | vdd | temperature | header from |
 |---|---|---|---|---|
@@ -34,9 +34,9 @@ The Debian packages are CMake, g++, ccache, Eigen, Boost (program_options), Goog
 | ss | `mos_ss` | 1.08 V | 125 C | `sg13g2_stdcell_slow_1p08V_125C.lib` |
 | ff | `mos_ff` | 1.32 V | -40 C | `sg13g2_stdcell_fast_1p32V_m40C.lib` |
 
-Delay and slew tables are measured at every grid point in every sensitising side state, and the slowest is kept; every output carries the table's load, as in the sign-off's own runs. Constraints come from a bisection of fixed count: a point passes when the outputs reach their value with a clock-to-output push-out of at most 10% of the same arc at a generous margin (removal: the outputs stay cleared). Pin capacitance is charge over swing, leakage is measured per state of the template, and internal energy is the supply's less leakage and, on a rising output, the load's CV². Any failed run or measure fails the cell with the deck and point named, and nothing is written.
+Delay and slew tables are measured at every grid point in every sensitising side state, and the slowest is kept; every output carries the table's load, as in the sign-off's own runs. Constraints come from a bisection of ten steps. It starts at the 1/64 interval of its bracket that the points before it in the table predict (a plane through three neighbours, a line in a pulse-width table) and walks from there, which for a pass test that is monotone ends exactly where a bisection from the two ends would, in about 8 to 10 runs in place of 12; the points of a table wait for the ones they read, so the guess never depends on the workers. A point passes when the outputs reach their value with a clock-to-output push-out of at most 10% of the same arc at a generous margin (removal: the outputs stay cleared). Pin capacitance is charge over swing, leakage is measured per state of the template, and internal energy is the supply's less leakage and, on a rising output, the load's CV². Any failed run or measure fails the cell with the deck and point named, and nothing is written. A clear or preset run whose outputs or stage gates have not reached their rails at the end of its window is made again with the settle time doubled, twice at most, and the command counts such runs: 4 of the 440 runs of sg13g2_dfrbp_2 at ss needed it, none of sg13g2_dfrbp_1.
 
-The grid of the delay tables comes from a study at tt (`ubtau grid-study`, `reports/grid-study.md`). It measures the midpoint of every interval of every delay and slew table, along each axis and at the centres, and adds index points until each midpoint lies within 1.5% of linear interpolation. Starting from the kit's 7 x 7 grid it converged in four rounds at 10 x 10, mostly by splitting the first load interval, where the slews bend most.
+The grid of the delay tables comes from a study at tt (`ubtau grid-study`, `reports/grid-study.md`). It measures the midpoint of every interval of every delay and slew table, along each axis and at the centres, and adds index points until each midpoint lies within 1.5% of linear interpolation. Starting from the kit's 7 x 7 grid it converged in four rounds at 10 x 10 for sg13g2_dfrbp_1 and in five rounds at 10 x 11 for sg13g2_dfrbp_2 (loads up to 0.6 pF), mostly by splitting the first load interval, where the slews bend most. The study keeps its points in `points.csv` of its run folder (`build/run/grid-study/CELL/CORNER`), under a header of the cell, the corner, the starting indices and a hash of the decks, the ngspice options and the window and step rules; a study that finds another header there stops and prints both.
 
 ## Nets, moments and bounds
 
@@ -196,7 +196,8 @@ Neither OpenSTA nor Yosys reads the `.stage` file, so `benches/stage` (the `stag
 | folder | contents |
 |---|---|
 | `src/liberty` | Liberty reader and writer, NLDM lookup, header units |
-| `src/charact` | decks, the ngspice session, measurements, searches, the characteriser and its output stages |
+| `src/spice` | the ngspice session and its measurements, deck templates, the kit lookup and the program runner |
+| `src/charact` | the check kinds, the worker pool, the bisection, the grid study and the output stages |
 | `src/stage` | the output stage's tables and internal waveforms, their lookups and the `.stage` file |
 | `src/rctree`, `src/spef` | the RC tree in preorder arrays, the SPEF reader and writer for detailed and reduced nets |
 | `src/moments` | moments, central moments and bounds, and a dense second method for the tests |
