@@ -564,3 +564,25 @@ the first unseen run showed, and its mend also settles rows 40 and 44.
        these delays by up to 0.3% at ss. The sign-off's arcs check, from its own ngspice runs, finds
        every delay and slew item of both cells within 0.84%.
      - The count line of ``ubtau characterize``; the arcs check of ``signoff run``.
+   * - 53
+     - A cheaper setting may be taken only where it moves no value by more than 0.1%, judged
+       against today's run. Today's run is not converged to that: reltol 1e-6 with a 25 ps step
+       ceiling moves the 1 fF slews by up to 0.49% and a 50 ps ceiling by 0.31%. Any setting that
+       changes the time steps, tighter or looser, fails the rule on step noise alone.
+     - low
+     - Only savings that leave every value exactly as it was were taken (the windows and the
+       guessed start of the searches), so the goal of 5 CPU minutes a cell and corner is not
+       reached (9.8 to 10.6). A converged reference to judge settings against is not built.
+     - ``reports/characterisation.md``.
+   * - 54
+     - A search that starts from a guess simulates its tight end only when its walk reaches it,
+       and its result equals the search from both ends only when the pass test is monotone. A
+       tight end that passes behind failing grid points, or a pass test that flips back, would no
+       longer be seen.
+     - low
+     - None. The generous end is still simulated first, and every committed library of
+       sg13g2_dfrbp_1 came out byte-identical with the guessed start at all three corners. A
+       constraint whose pass test is not monotone would be wrong with either search, since the
+       bisection from both ends also assumes one flip.
+     - ``BisectionWithGuess`` in ``charact_tests`` (every guess interval, both orientations and the
+       pulse bracket, bit-identical to the plain search); the byte-identical libraries.
