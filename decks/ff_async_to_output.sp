@@ -11,8 +11,9 @@
 .param async_off={vdd} async_on=0
 
 * capture the prepared state at t0, move the side pins, assert at ta, release
-* at tb; nothing is measured past tb, so the run stops 10 ps after it
-.param h={ramp+settle} t0=50p ta={t0+2*h} tb={ta+h} tstop={tb+10p}
+* at tb; nothing is measured past tb, so the run stops 10 ps after it. A clear
+* that has not settled by tb is run again with the edge's window stretched.
+.param h={ramp+settle} stretch=1 t0=50p ta={t0+2*h} tb={ta+stretch*h} tstop={tb+10p}
 .param tdata={ramp+settle/2}
 
 {{held}}

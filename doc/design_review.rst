@@ -13,7 +13,10 @@ to 37 are rows 26 and 28 to 31 of the plan's review, which land with the output 
 to 40 were found while building it. Rows 41 and 42 are rows 27 and 32 of the plan's review, which
 land with the sink timing through the stage, and rows 43 and 44 were found while building it. Rows 45
 to 48 were found while building the SDF and the proof on the unseen nets; row 45 is the fault that
-the first unseen run showed, and its mend also settles rows 40 and 44.
+the first unseen run showed, and its mend also settles rows 40 and 44. Rows 49 and 50 are rows 24
+and 25 of the plan's review, which land with the second flip-flop and the characteriser's workers,
+rows 51 to 54 were found while building them, and rows 55 to 59 come from a fresh reviewer's
+reading of that work.
 
 .. list-table::
    :header-rows: 1
@@ -554,15 +557,15 @@ the first unseen run showed, and its mend also settles rows 40 and 44.
        1 fF, RESET_B to Q takes 454 ps of its 488 ps, and Q is still at 0.148 V when the window
        ends, so the cell was refused.
      - medium
-     - A clear or preset run whose outputs or stage gates are not at their rails at the end of the
-       window is made again with the settle doubled, twice at most, and the characteriser prints
-       how many runs needed it (4 of 440 for sg13g2_dfrbp_2 at ss, none for sg13g2_dfrbp_1, whose
-       libraries came out byte-identical). The retried point with the settle doubled and with it
-       eight times (same step ceiling) gives 454.9 and 455.9 ps for Q and 324.1 and 325.1 ps for
-       Q_N (one-off ngspice runs, not kept): the longer preparation leaves the Q_N stage gate
-       0.6 mV nearer its rail at the edge. So the preparation of the rule's window still moves
-       these delays by up to 0.3% at ss. The sign-off's arcs check, from its own ngspice runs, finds
-       every delay and slew item of both cells within 0.84%.
+     - A clear or preset run whose outputs or stage gates are not within 10% of their rails at the
+       end of the edge's window, or whose delay or slew crossing falls after it, is made again with
+       that window doubled, twice at most. The preparation and the step ceiling stay as the rule
+       gives them, so the stretch only moves the end of the run: at the point above, the window at
+       one, two and eight times gives the same delays (453.557 and 322.783 ps) and slews to the
+       last printed digit (one-off ngspice runs of the written deck, not kept). The characteriser
+       prints how many runs needed it (4 of 440 for sg13g2_dfrbp_2 at ss, none for sg13g2_dfrbp_1,
+       whose libraries came out byte-identical), and the run records its stretch so that the stage
+       replay cuts the raw waveform from the same window (row 55).
      - The count line of ``ubtau characterize``; the arcs check of ``signoff run``.
    * - 53
      - A cheaper setting may be taken only where it moves no value by more than 0.1%, judged
@@ -586,3 +589,49 @@ the first unseen run showed, and its mend also settles rows 40 and 44.
        bisection from both ends also assumes one flip.
      - ``BisectionWithGuess`` in ``charact_tests`` (every guess interval, both orientations and the
        pulse bracket, bit-identical to the plain search); the byte-identical libraries.
+   * - 55
+     - The stage replay cut a stretched run's raw gate waveform from the rule's window, which ends
+       before the clear starts, so it replayed a flat gate (1 to 3 mV) and failed on the committed
+       ss file of sg13g2_dfrbp_2 at point (0, 0).
+     - medium
+     - The clear run records its stretch and ``rawWaveform`` takes the window from it. The retry
+       first stretched the preparation and the step ceiling as well; it now stretches only the
+       window after the edge (row 52).
+     - ``stage_replay`` of sg13g2_dfrbp_2 at ss (``reports/stage.md``).
+   * - 56
+     - A run is accepted when its outputs and stage gates are within 10% of their rails at the end
+       of the window, so a gate edge cut short at 96.6% or 93.5% of its swing (sg13g2_dfrbp_2 at ss,
+       point (0, 2), unstretched) is written into the stage file as if complete, and its energy
+       leaves out the tail (8.7% low in the worst side state, 0.55% in the kept table value).
+       Replacing two such points with settled waveforms moves ``ubtau delay`` sinks on chain_5
+       nets by 1.2 ps (0.25% to 0.33%).
+     - low
+     - None yet. Judging the end within 0.1% of the rail would stretch more runs of both cells and
+       change their stage files and energies, so it waits for a run of every library.
+     - Found by a reviewer's probes on edited copies (not kept).
+   * - 57
+     - The grid study's point cache key left out the values the decks are filled with other than the
+       options (thresholds, supply, the kit's file paths), the step ceiling of a sixteenth of the
+       settle, and the runs' own code, and a line cut short by a stopped study was read as a smaller
+       number.
+     - low
+     - The key now hashes every deck value, the ceiling rule and a rules version, and a file whose
+       last line has no newline is refused. The contents of the kit's model files and the ngspice
+       version are still not in the key.
+     - ``PointCache.LineCutShortIsRefused``; ``PointCache.RulesFollowTheDecks``.
+   * - 58
+     - The test that one and three workers write the same bytes used one constraint point and one
+       pulse slew, so no search waited on its neighbours and the guessed start was never run
+       with workers.
+     - low
+     - The test template has 2 x 2 constraint tables and three pulse slews, with three search
+       steps; the test takes about 45 s.
+     - ``Workers.OneAndThreeWriteTheSameBytes``.
+   * - 59
+     - The characteriser writes the Liberty before the stage file, so a stage file refused at
+       writing leaves a Liberty without one; tables of different voltage ranges are refused by the
+       stage file's reader without file and line; when two jobs fail, only the first by index is
+       printed; a hung ngspice stops the pool with no limit.
+     - low
+     - None. Each still fails the command, and only the message or the leftover file is wanting.
+     - Found by a reviewer's probes (not kept).

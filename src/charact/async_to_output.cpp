@@ -35,8 +35,8 @@ PointRun AsyncToOutput::run(Worker& worker, const AsyncPin& pin, double slew, do
                             const std::vector<bool>& side, const std::string& where) const {
   // A slow clear path can outlast the window of the settle rule (RESET_B to Q
   // of sg13g2_dfrbp_2 at ss and 1 fF takes 454 ps of its 488 ps). Such a run
-  // is made again with the settle doubled, twice at most; the rule's own
-  // window stays for every run that settles in it.
+  // is made again with the window after the edge doubled, twice at most; the
+  // preparation and the step ceiling stay as the rule gives them.
   for (int stretch = 0;; ++stretch) {
     auto run = attempt(worker, pin, slew, load, clockSide, side, where, stretch, stretch == longestStretch);
     if (run) {
@@ -51,8 +51,8 @@ std::optional<PointRun> AsyncToOutput::attempt(Worker& worker, const AsyncPin& p
                                                bool clockSide, const std::vector<bool>& side,
                                                const std::string& where, int stretch, bool last) const {
   const auto& model = cell_.model();
-  double rampTime = cell_.ramp(slew), vdd = cell_.corner().vdd;
-  double settleTime = cell_.settle(rampTime, load) * double(1 << stretch);
+  double rampTime = cell_.ramp(slew), settleTime = cell_.settle(rampTime, load), vdd = cell_.corner().vdd;
+  double stretchFactor = double(1 << stretch);
   auto prepAssignments = model.assignmentsFor(!pin.forcedState);
   if (prepAssignments.empty())
     throw std::runtime_error(cell_.cellName() + ": no data value sets the state " + pin.name + " clears");
@@ -61,6 +61,7 @@ std::optional<PointRun> AsyncToOutput::attempt(Worker& worker, const AsyncPin& p
   std::map<std::string, double> parameters{{"ramp", rampTime},
                                            {"load", load},
                                            {"settle", settleTime},
+                                           {"stretch", stretchFactor},
                                            {"tmax", std::min(cell_.maxStep(rampTime), settleTime / 16)},
                                            {"p_clock_side", clockSide ? vdd : 0},
                                            {"async_on", pin.activeLevel ? vdd : 0},
@@ -73,20 +74,25 @@ std::optional<PointRun> AsyncToOutput::attempt(Worker& worker, const AsyncPin& p
 
   // an asserting fall crosses the threshold after 1 - threshold of its ramp
   double threshold = cell_.header().thresholds.inputRise;
-  double window = rampTime + settleTime;
+  double window = (rampTime + settleTime) * stretchFactor;
   EdgeProbe probe{"a",
                   pin.name,
                   pin.activeLevel,
-                  50 * pico + 2 * window,
+                  50 * pico + 2 * (rampTime + settleTime),
                   (pin.activeLevel ? threshold : 1 - threshold) * rampTime,
                   window,
                   pin.forcedState,
                   sideState(clockSide, side)};
 
-  std::vector<std::string> required{"q_a", "leak_a"};
-  for (const auto& output : model.outputs())
-    for (const auto* measure : {"delay", "slew", "end", "gate_start", "gate_end"})
+  // before the last window, a crossing past the window's end is a reason to
+  // stretch it, not a failed measure
+  std::vector<std::string> required{"q_a", "leak_a"}, optional;
+  for (const auto& output : model.outputs()) {
+    for (const auto* measure : {"end", "gate_start", "gate_end"})
       required.push_back(std::string(measure) + "_" + output.name + "_a");
+    for (const auto* measure : {"delay", "slew"})
+      (last ? required : optional).push_back(std::string(measure) + "_" + output.name + "_a");
+  }
   auto place = worker.deckPath() + " at " + where + (stretch > 0 ? ", settle x" + std::to_string(1 << stretch) : "");
 
   // every output and stage gate at its rails before and after the edge, or
@@ -96,13 +102,14 @@ std::optional<PointRun> AsyncToOutput::attempt(Worker& worker, const AsyncPin& p
       bool level = pin.forcedState != output.inverted;
       auto key = [&](const std::string& measure) { return measure + "_" + output.name + "_a"; };
       if (!atRail(measured[key("end")], level, vdd) || !atRail(measured[key("gate_start")], level, vdd) ||
-          !atRail(measured[key("gate_end")], !level, vdd))
+          !atRail(measured[key("gate_end")], !level, vdd) || std::isnan(measured[key("delay")]) ||
+          std::isnan(measured[key("slew")]))
         return false;
     }
     return true;
   };
   bool retry = false;
-  auto values = worker.simulate(parameters, required, {}, where, [&](const spice::Measurements& measured) {
+  auto values = worker.simulate(parameters, required, optional, where, [&](const spice::Measurements& measured) {
     if (!last && !settled(measured)) {
       retry = true;
       return std::make_pair(std::vector<std::string>{}, std::vector<std::string>{});
@@ -117,6 +124,7 @@ std::optional<PointRun> AsyncToOutput::attempt(Worker& worker, const AsyncPin& p
     if (pin.forcedState != output.inverted)
       energy -= load * vdd * vdd;
   PointRun run;
+  run.stretch = stretch;
   auto& result = run.values;
   run.waveforms = probedWaveforms(cell_, values, probe, place);
   for (const auto& output : model.outputs()) {

@@ -93,10 +93,18 @@ std::string CellContext::pointRules() const {
       throw std::runtime_error(options_.projectRoot + "/decks/" + deck + ".sp: cannot read");
     text << deck << "\n" << file.rdbuf() << "\n";
   }
-  text << "options " << deckValues().at("options") << "\n";
+  // every value the decks are filled with: options, thresholds, supply, the kit's files
+  for (const auto& [key, value] : deckValues())
+    text << key << " " << value << "\n";
+  // the clock and clear runs cap their step at a sixteenth of the settle;
+  // a change of the runs' code beyond these rules bumps the version
+  text << "rules version 2\n";
   for (double slew : {0.01 * nano, 0.1 * nano, 1.0 * nano, 3.0 * nano})
-    for (double load : {1 * femto, 10 * femto, 100 * femto, 1 * pico})
-      text << "settle " << number(settle(ramp(slew), load)) << " step " << number(maxStep(ramp(slew))) << "\n";
+    for (double load : {1 * femto, 10 * femto, 100 * femto, 1 * pico}) {
+      double settleTime = settle(ramp(slew), load);
+      text << "settle " << number(settleTime) << " step " << number(maxStep(ramp(slew))) << " ceiling "
+           << number(std::min(maxStep(ramp(slew)), settleTime / 16)) << "\n";
+    }
   return text.str();
 }
 

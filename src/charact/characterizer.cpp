@@ -165,6 +165,7 @@ Characterizer::RawWaveform Characterizer::rawWaveform(const stage::ArcWaveforms&
           continue;
         run = async.run(worker, pin, slew, load, clockSide, side, where);
         edgeStart = firstEdge;
+        window *= double(1 << run.stretch);
         crossing = (pin.activeLevel ? threshold : 1 - threshold) * rampTime;
       }
   }

@@ -6,6 +6,7 @@
 #include <cstdio>
 #include <ostream>
 #include <fstream>
+#include <iterator>
 #include <set>
 #include <sstream>
 #include <tuple>
@@ -57,8 +58,13 @@ PointCache::PointCache(std::string path, std::string header) : path_(std::move(p
       throw std::runtime_error(path_ + ": cannot write the point cache");
     return;
   }
+  // a line cut short by a study that was stopped mid-write has no newline
+  std::string text((std::istreambuf_iterator<char>(file)), std::istreambuf_iterator<char>());
+  if (!text.empty() && text.back() != '\n')
+    throw std::runtime_error(path_ + ": the last line is cut short; remove it or the file");
+  std::istringstream lines(text);
   std::string line, found;
-  while (std::getline(file, line)) {
+  while (std::getline(lines, line)) {
     if (line.rfind("#", 0) == 0) {
       found += line + "\n";
       continue;

@@ -18,6 +18,7 @@ namespace ubtau::charact {
 struct PointRun {
   std::map<std::string, double> values;
   std::map<std::string, stage::WaveformPoint> waveforms;
+  int stretch = 0;  // the edge's window was the settle rule's times 2^stretch
 };
 
 // Keeps the slowest value of each key over the side states. A waveform

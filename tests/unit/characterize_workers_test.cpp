@@ -42,16 +42,17 @@ std::string smallProject() {
   return root.string();
 }
 
-// One search step and a 4-point stage grid with no refinement keep a run of
-// the template near 20 CPU seconds; the order of the jobs is what is checked
-// here, not the values.
+// Three search steps and a 4-point stage grid with no refinement keep a run
+// of the template near 30 CPU seconds. The 2 x 2 constraint tables and three
+// pulse slews make every search after a table's first wait for the points it
+// reads. The order of the jobs is what is checked here, not the values.
 charact::CharacterizeOptions smallOptions(int workers, const std::string& folder) {
   charact::CharacterizeOptions options;
   options.cell = "sg13g2_dfrbp_1";
   options.corner = "tt";
   options.projectRoot = smallProject();
   options.runFolder = options.projectRoot + "/" + folder;
-  options.searchSteps = 1;
+  options.searchSteps = 3;
   options.stageGrid.firstPoints = 4;
   options.stageGrid.gridLimit = 1;
   options.workers = workers;

@@ -254,3 +254,9 @@ TEST(PointCache, RulesFollowTheDecks) {
   options.runFolder = root + "/run-c";
   EXPECT_NE(ubtau::charact::Characterizer(options, progress).pointRules(), rulesA);
 }
+
+TEST(PointCache, LineCutShortIsRefused) {
+  auto path = writtenCache("cut");
+  std::ofstream(path, std::ios::app) << "0.174,0.001,CLK/cell_rise:Q,2.43567891";
+  EXPECT_THROW(PointCache(path, headerOf("sg13g2_dfrbp_1", "tt", "decks A")), std::runtime_error);
+}

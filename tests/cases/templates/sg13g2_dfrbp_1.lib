@@ -1,4 +1,4 @@
-/* sg13g2_dfrbp_1 on a 1 x 2 delay grid and one constraint point, one table of each check kind, for the worker tests */
+/* sg13g2_dfrbp_1 on a 1 x 2 delay grid, 2 x 2 constraint tables and three pulse slews, one table of each check kind, for the worker tests */
 library (ubtau_template_sg13g2_dfrbp_1) {
   lu_table_template (delay_template) {
     variable_1 : input_net_transition;
@@ -9,12 +9,12 @@ library (ubtau_template_sg13g2_dfrbp_1) {
   lu_table_template (constraint_template) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186");
-    index_2 ("0.0186");
+    index_1 ("0.0186, 0.0966");
+    index_2 ("0.0186, 0.0966");
   }
   lu_table_template (pulse_template) {
     variable_1 : related_pin_transition;
-    index_1 ("0.0186");
+    index_1 ("0.0186, 0.0576, 0.0966");
   }
   power_lut_template (power_template) {
     variable_1 : input_transition_time;
