@@ -1,4 +1,4 @@
-// ubtau delay against ngspice runs of sg13g2_dfrbp_1 driving each case's full RC tree
+// ubtau delay against ngspice runs of each flip-flop driving each case's full RC tree
 #include <boost/program_options.hpp>
 
 #include <algorithm>
@@ -17,7 +17,9 @@
 #include "spice/kit.h"
 #include "spice/ngspice.h"
 #include "comparison.h"
+#include "cases/cases.h"
 #include "liberty/liberty.h"
+#include "gate_list.h"
 #include "proof_deck.h"
 #include "solver/bench_deck.h"
 #include "solver/comparison.h"
@@ -29,12 +31,21 @@ using spice::SimulationError;
 
 namespace {
 
-struct Settings {
-  std::string ubtau, lib, stage, spiceInit;
+// One driving cell of a run: its Liberty and stages, testbench setup and arcs
+struct CellRun {
+  std::string cell, lib, stage;
+  std::vector<std::string> libs;  // the cell's own, then those of the sinks' cells
   DeckSetup setup;
+  std::vector<ceff::DriverArc> arcs;  // in arcClasses() order
+  double loadAxis = 0;                // F, the largest load index of Q and Q_N
+};
+
+struct Settings {
+  std::string ubtau, spiceInit;
 };
 
 struct Job {
+  const CellRun* cell = nullptr;
   const ProofNet* net = nullptr;
   const ArcClass* arc = nullptr;
   const ceff::DriverArc* driver = nullptr;
@@ -92,20 +103,26 @@ ceff::DelayReport runUbtau(const Settings& settings, const Job& job, Driver driv
   std::remove(reportPath.c_str());
   double slewInUnits = job.slew / job.driver->header.units.time;
 
-  // ubtau times the net from its driver pin, so a Q_N arc on a net of Q
-  // gets a copy of the SPEF whose driver is Q_N; the wire and sinks stay
+  // ubtau times the net from its driver pin, so a Q_N arc on a net of Q, or
+  // another cell on a net of sg13g2_dfrbp_1, gets a copy of the SPEF with
+  // that driver; the wire and sinks stay
+  const auto& cell = *job.cell;
   std::string spef = job.net->spef;
-  const auto& driverPin = job.net->driverPin;
-  if (rctree::pinOf(driverPin) != arc.output) {
+  if (rctree::pinOf(job.net->driverPin) != arc.output || job.net->driverCell != cell.cell) {
     spef = job.folder + "/" + job.net->name + ".spef";
-    bench::writeFile(spef, spefWithDriverPin(bench::readText(job.net->spef), arc.output, job.net->spef));
+    bench::writeFile(spef, spefWithDriverPin(bench::readText(job.net->spef), arc.output, job.net->spef, cell.cell));
   }
 
+  std::vector<std::string> command{settings.ubtau, "delay", spef};
+  for (const auto& lib : cell.libs) {
+    command.push_back("--lib");
+    command.push_back(lib);
+  }
+  command.insert(command.end(), {"--arc", arc.arc(), "--edge", arc.edgeName(), "--slew", number(slewInUnits),
+                                 "--driver", driverName(driver), "--stage", cell.stage, "--corner", cell.setup.corner,
+                                 "--output", reportPath});
   try {
-    spice::runProgram({settings.ubtau, "delay", spef, "--lib", settings.lib, "--arc", arc.arc(), "--edge",
-                         arc.edgeName(), "--slew", number(slewInUnits), "--driver", driverName(driver), "--stage",
-                         settings.stage, "--corner", settings.setup.corner, "--output", reportPath},
-                        logPath);
+    spice::runProgram(command, logPath);
   } catch (const SimulationError& error) {
     throw SimulationError("ubtau delay: " + std::string(error.what()) + lastLine(logPath));
   }
@@ -113,6 +130,8 @@ ceff::DelayReport runUbtau(const Settings& settings, const Job& job, Driver driv
   auto report = ceff::readDelayReportFile(reportPath);
   if (report.net != job.net->name)
     throw SimulationError(reportPath + ": net " + report.net + ", not " + job.net->name);
+  if (report.cell != cell.cell)
+    throw SimulationError(reportPath + ": cell " + report.cell + ", not " + cell.cell);
   if (report.relatedPin != arc.related || report.outputPin != arc.output || report.edge != arc.edgeName())
     throw SimulationError(reportPath + ": arc " + report.relatedPin + "-" + report.outputPin + " " + report.edge +
                           ", not " + arc.label());
@@ -134,7 +153,7 @@ RunResult simulate(const Settings& settings, const Job& job, const DeckPoint& po
   spice::makeFolders(folder);
   std::string deckPath = folder + "/" + name + ".sp", logPath = folder + "/" + name + ".log";
   std::remove(logPath.c_str());
-  bench::writeFile(deckPath, proofDeck(settings.setup, *job.net, *job.arc, *job.driver, point));
+  bench::writeFile(deckPath, proofDeck(job.cell->setup, *job.net, *job.arc, *job.driver, point));
   checkDeckState(*job.arc, bench::readText(deckPath), reportState, where);
   runNgspice(folder, name + ".sp", name + ".log", settings.spiceInit);
   auto run = readRun(logPath, plan, where);
@@ -146,7 +165,7 @@ Outcome runJob(const Settings& settings, const Job& job) {
   const auto& net = *job.net;
   const auto& arc = *job.arc;
   spice::makeFolders(job.folder);
-  std::string where = net.name + " " + arc.label();
+  std::string where = job.cell->cell + " " + net.name + " " + arc.label();
 
   // both drivers, and the side state that the stage report names
   std::map<Driver, ceff::DelayReport> reports;
@@ -183,7 +202,7 @@ Outcome runJob(const Settings& settings, const Job& job) {
     }
 
     auto plan = probes(arc, net, true);
-    JobKey key{net.name, arc.arc(), arc.edgeName(), load};
+    JobKey key{job.cell->cell, net.name, arc.arc(), arc.edgeName(), load};
     for (auto driver : drivers()) {
       const auto& report = reports[driver];
       auto fill = [&](SinkRow row) {
@@ -222,11 +241,11 @@ std::string full(double value) {
 void writeRows(const std::string& path, const std::string& corner, const std::vector<Outcome>& outcomes,
                std::vector<SinkRow> Outcome::*which) {
   std::ofstream file(path);
-  file << "corner,net,arc,edge,other_load,driver,side_state,input_slew_ps,ceff_ff,rd_ohm,rd_limited,sink,"
+  file << "corner,cell,net,arc,edge,other_load,driver,side_state,input_slew_ps,ceff_ff,rd_ohm,rd_limited,sink,"
           "ubtau_delay_ps,ngspice_delay_ps,delay_ratio,ubtau_slew_ps,ngspice_slew_ps,slew_ratio\n";
   for (const auto& outcome : outcomes)
     for (const auto& row : outcome.*which)
-      file << corner << "," << row.key.net << "," << row.key.arc << "," << row.key.edge << ","
+      file << corner << "," << row.key.cell << "," << row.key.net << "," << row.key.arc << "," << row.key.edge << ","
            << otherLoadName(row.key.otherLoad) << "," << driverName(row.driver) << ",\"" << row.sideState << "\","
            << full(row.inputSlew * 1e12) << "," << full(row.ceff * 1e15) << "," << full(row.rd) << ","
            << (row.rdLimited ? "yes" : "no") << "," << row.sink << "," << full(row.ubtauDelay * 1e12) << ","
@@ -239,11 +258,12 @@ void writeRows(const std::string& path, const std::string& corner, const std::ve
 
 void writePlaybacks(const std::string& path, const std::string& corner, const std::vector<Outcome>& outcomes) {
   std::ofstream file(path);
-  file << "corner,net,arc,edge,other_load,lumped_delay_ps,tree_delay_ps,ratio\n";
+  file << "corner,cell,net,arc,edge,other_load,lumped_delay_ps,tree_delay_ps,ratio\n";
   for (const auto& outcome : outcomes)
     for (const auto& playback : outcome.playbacks)
-      file << corner << "," << playback.key.net << "," << playback.key.arc << "," << playback.key.edge << ","
-           << otherLoadName(playback.key.otherLoad) << "," << full(playback.lumpedDelay * 1e12) << ","
+      file << corner << "," << playback.key.cell << "," << playback.key.net << "," << playback.key.arc << ","
+           << playback.key.edge << "," << otherLoadName(playback.key.otherLoad) << ","
+           << full(playback.lumpedDelay * 1e12) << ","
            << full(playback.treeDelay * 1e12) << "," << full(playback.ratio) << "\n";
   file.close();
   if (!file)
@@ -255,8 +275,24 @@ std::string describe(const SinkRow& row, double ubtau, double ngspice, double ra
          " ps, ratio " + number(ratio, "%.4g");
 }
 
-void printWorst(const std::string& prefix, const std::vector<SinkRow>& rows, const std::vector<SinkRow>& driverPins,
-                const std::vector<PlaybackRow>& playbacks, OtherLoad load) {
+// The largest total load of every net that each cell drove, against the
+// cell's load axis
+void writeLoads(const std::string& path, const std::string& corner, const std::vector<Job>& jobs) {
+  std::ofstream file(path);
+  file << "corner,cell,net,load_ff,load_axis_ff\n";
+  std::set<std::pair<std::string, std::string>> written;
+  for (const auto& job : jobs)
+    if (written.insert({job.cell->cell, job.net->name}).second)
+      file << corner << "," << job.cell->cell << "," << job.net->name << ","
+           << full(std::max(job.net->totalLoad(true), job.net->totalLoad(false)) * 1e15) << ","
+           << full(job.cell->loadAxis * 1e15) << "\n";
+  file.close();
+  if (!file)
+    throw SimulationError("cannot write " + path);
+}
+
+void printWorst(const std::string& prefix, const std::vector<std::string>& cells, const std::vector<SinkRow>& rows,
+                const std::vector<SinkRow>& driverPins, const std::vector<PlaybackRow>& playbacks, OtherLoad load) {
   WorstByArc worst, worstPin;
   for (const auto& row : rows)
     if (row.key.otherLoad == load)
@@ -275,17 +311,19 @@ void printWorst(const std::string& prefix, const std::vector<SinkRow>& rows, con
               << describe(slew, slew.ubtauSlew, slew.ngspiceSlew, slew.slewRatio) << "\n";
   };
   for (auto driver : drivers())
-    for (const auto& arc : arcClasses()) {
-      print(driverName(driver) + " worst", worst.find(driver, arc.label()), arc.label());
-      print(driverName(driver) + " driver pin", worstPin.find(driver, arc.label()), arc.label());
-    }
+    for (const auto& cell : cells)
+      for (const auto& arc : arcClasses()) {
+        print(driverName(driver) + " worst", worst.find(driver, cell, arc.label()), cell + " " + arc.label());
+        print(driverName(driver) + " driver pin", worstPin.find(driver, cell, arc.label()), cell + " " + arc.label());
+      }
 
   const PlaybackRow* worstPlayback = nullptr;
   for (const auto& playback : playbacks)
     if (playback.key.otherLoad == load && (!worstPlayback || playback.ratio > worstPlayback->ratio))
       worstPlayback = &playback;
   if (worstPlayback)
-    std::cout << prefix << "worst playback: " << worstPlayback->key.net << " " << worstPlayback->key.arcClass()
+    std::cout << prefix << "worst playback: " << worstPlayback->key.cell << " " << worstPlayback->key.net << " "
+              << worstPlayback->key.arcClass()
               << " lumped " << picoseconds(worstPlayback->lumpedDelay) << " ps, tree "
               << picoseconds(worstPlayback->treeDelay) << " ps, ratio " << number(worstPlayback->ratio, "%.4g")
               << "\n";
@@ -324,10 +362,17 @@ std::string deckHeader(const spice::Corner& corner, std::string& netlist, std::s
          "\n.param vdd=" + number(corner.vdd) + "\n.include " + kit.netlist;
 }
 
+std::string joined(const std::vector<std::string>& items) {
+  std::string text;
+  for (const auto& item : items)
+    text += (text.empty() ? "" : ", ") + item;
+  return text;
+}
+
 int runBench(int argc, char** argv) {
   auto started = std::chrono::steady_clock::now();
 
-  std::string casesFolder, ubtau, lib, stage, cornerName, runFolder, netList, lightList;
+  std::string casesFolder, ubtau, libFolder, cornerName, runFolder, netList, cellList, gatePath, lightList;
   int workers = 2;
   std::uint64_t seed = 0;
   options::options_description description("ceff_bench");
@@ -335,9 +380,10 @@ int runBench(int argc, char** argv) {
       ("help", "this text")
       ("cases", options::value(&casesFolder)->default_value("tests/cases"), "folder of manifest.csv and the nets")
       ("nets", options::value(&netList), "nets to run, a,b,c (default every in-range net of the manifest)")
+      ("cells", options::value(&cellList), "driving cells, a,b (default sg13g2_dfrbp_1), each on every net")
+      ("gate", options::value(&gatePath), "CSV of net, cell and arc class triples, in place of --nets and --cells")
       ("ubtau", options::value(&ubtau)->required(), "ubtau binary")
-      ("lib", options::value(&lib), "Liberty of sg13g2_dfrbp_1 (default lib/CORNER/sg13g2_dfrbp_1.lib)")
-      ("stage", options::value(&stage), "output stages of sg13g2_dfrbp_1 for ubtau (default lib/CORNER/sg13g2_dfrbp_1.stage)")
+      ("lib-folder", options::value(&libFolder), "folder of every cell's CELL.lib and CELL.stage (default lib/CORNER)")
       ("corner", options::value(&cornerName), "tt, ss or ff (default $SIGNOFF_CORNER, else tt)")
       ("workers", options::value(&workers)->default_value(2), "jobs at a time, one ngspice or ubtau process each")
       ("run-folder", options::value(&runFolder), "where every run is written (default $SIGNOFF_DIR, else build/ceff-bench/CORNER)")
@@ -353,60 +399,47 @@ int runBench(int argc, char** argv) {
   options::notify(values);
   if (workers < 1)
     throw std::invalid_argument("--workers must be at least 1");
+  if (!gatePath.empty() && (values.count("nets") || values.count("cells")))
+    throw std::invalid_argument("--gate fixes the nets and cells, so neither --nets nor --cells goes with it");
 
   if (cornerName.empty())
     cornerName = environment("SIGNOFF_CORNER").empty() ? "tt" : environment("SIGNOFF_CORNER");
   const auto& corner = spice::findCorner(cornerName);
-  if (lib.empty())
-    lib = "lib/" + corner.name + "/sg13g2_dfrbp_1.lib";
-  if (stage.empty())
-    stage = "lib/" + corner.name + "/sg13g2_dfrbp_1.stage";
+  if (libFolder.empty())
+    libFolder = "lib/" + corner.name;
   if (runFolder.empty())
     runFolder = environment("SIGNOFF_DIR").empty() ? "build/ceff-bench/" + corner.name : environment("SIGNOFF_DIR");
   if (access(ubtau.c_str(), X_OK) != 0)
     throw std::invalid_argument("ubtau binary " + ubtau + " is missing or not executable");
-  if (access(stage.c_str(), R_OK) != 0)
-    throw std::invalid_argument("stage file " + stage + " is missing or unreadable");
 
   Settings settings;
   settings.ubtau = absolute(ubtau);
-  settings.lib = absolute(lib);
-  settings.stage = absolute(stage);
+  libFolder = absolute(libFolder);
   runFolder = absolute(runFolder);
   bool tight = values.count("tight") > 0;
 
-  // testbench setup
-  std::string netlist;
-  auto& setup = settings.setup;
-  setup.corner = corner.name;
-  setup.header = deckHeader(corner, netlist, settings.spiceInit);
-  setup.options = tight ? "reltol=1e-6 trtol=0.3" : "reltol=1e-5 trtol=0.3";
-  // With trtol=0.3 a 10 ps ceiling holds every sink delay and slew within
-  // 0.2% of a run at reltol=1e-6 and a 1 ps ceiling.
-  setup.stepCeiling = tight ? 1e-12 : 10e-12;
-  setup.templateFolder = std::string(UBTAU_SOURCE_DIR) + "/decks";
-  setup.cellPorts = spice::subcircuitPorts(netlist, cellName);
-  for (const char* port : {"Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"})
-    if (std::find(setup.cellPorts.begin(), setup.cellPorts.end(), port) == setup.cellPorts.end())
-      throw std::runtime_error(netlist + ": " + cellName + " has no port " + port);
-
-  // arcs of the Liberty
-  auto library = liberty::readLibertyFile(settings.lib);
-  std::vector<ceff::DriverArc> driverArcs;
-  for (const auto& arc : arcClasses()) {
-    driverArcs.push_back(ceff::findArc(library, cellName, arc.related, arc.output, arc.edge));
-    if (driverArcs.back().timingType != arc.timingType)
-      throw std::runtime_error(settings.lib + ": " + arc.label() + " is " + driverArcs.back().timingType + ", not " +
-                               arc.timingType);
+  // what runs: the gate's triples, or every arc class of every cell on every net
+  std::vector<GateEntry> gate;
+  std::vector<std::string> cells, netNames;
+  if (!gatePath.empty()) {
+    gate = readGateList(gatePath);
+    cells = gateCells(gate);
+    netNames = gateNets(gate);
+  } else {
+    cells = parseCellList(cellList.empty() ? std::string(cellName) : cellList);
+    netNames = splitList(netList);
   }
-  const auto& thresholds = driverArcs.front().header.thresholds;
-  if (thresholds.inputRise != thresholds.inputFall || thresholds.outputRise != thresholds.outputFall ||
-      thresholds.slewLowerRise != thresholds.slewLowerFall || thresholds.slewUpperRise != thresholds.slewUpperFall)
-    throw std::runtime_error(settings.lib + ": rise and fall thresholds differ; the input ramp takes one of each");
 
-  // nets
-  pi::LoadPins rise({settings.lib}, pi::PinCapacitance::rise), fall({settings.lib}, pi::PinCapacitance::fall);
-  auto rows = selectRows(cases::readManifest(casesFolder + "/manifest.csv"), splitList(netList));
+  // nets, their sinks loaded from the Liberty of the sinks' own cells
+  auto rows = selectRows(cases::readManifest(casesFolder + "/manifest.csv"), netNames);
+  std::set<std::string> sinkCellNames;
+  for (const auto& row : rows)
+    for (const auto& cell : sinkCells(casesFolder, row))
+      sinkCellNames.insert(cell);
+  std::vector<std::string> sinkLibs;
+  for (const auto& cell : sinkCellNames)
+    sinkLibs.push_back(libFolder + "/" + cell + ".lib");
+  pi::LoadPins rise(sinkLibs, pi::PinCapacitance::rise), fall(sinkLibs, pi::PinCapacitance::fall);
   std::vector<ProofNet> nets;
   for (const auto& row : rows)
     nets.push_back(loadNet(casesFolder, row, rise, fall));
@@ -417,19 +450,90 @@ int runBench(int argc, char** argv) {
     light.insert(name);
   }
 
+  // testbench setup
+  std::string netlist;
+  DeckSetup shared;
+  shared.corner = corner.name;
+  shared.header = deckHeader(corner, netlist, settings.spiceInit);
+  shared.options = tight ? "reltol=1e-6 trtol=0.3" : "reltol=1e-5 trtol=0.3";
+  // With trtol=0.3 a 10 ps ceiling holds every sink delay and slew within
+  // 0.2% of a run at reltol=1e-6 and a 1 ps ceiling.
+  shared.stepCeiling = tight ? 1e-12 : 10e-12;
+  shared.templateFolder = std::string(UBTAU_SOURCE_DIR) + "/decks";
+
+  // The sign-off's netlist holds the cells of the [[bench]] entry, so a cell
+  // listed there and not run here, or the other way round, is refused.
+  if (!environment("SIGNOFF_NETLIST").empty()) {
+    auto defined = subcircuitNames(netlist);
+    if (std::set<std::string>(defined.begin(), defined.end()) != std::set<std::string>(cells.begin(), cells.end()))
+      throw std::invalid_argument(netlist + " holds " + joined(defined) + " and the bench runs " + joined(cells) +
+                                  "; the bench's cell list and what it runs must name the same cells");
+  }
+
+  // each cell's Liberty, stages and arcs
+  std::vector<CellRun> cellRuns(cells.size());
+  for (size_t c = 0; c < cells.size(); ++c) {
+    auto& run = cellRuns[c];
+    run.cell = cells[c];
+    run.lib = libFolder + "/" + run.cell + ".lib";
+    run.stage = libFolder + "/" + run.cell + ".stage";
+    if (access(run.lib.c_str(), R_OK) != 0)
+      throw std::invalid_argument("Liberty " + run.lib + " is missing or unreadable");
+    if (access(run.stage.c_str(), R_OK) != 0)
+      throw std::invalid_argument("stage file " + run.stage + " is missing or unreadable");
+    run.libs = {run.lib};
+    for (const auto& lib : sinkLibs)
+      if (lib != run.lib)
+        run.libs.push_back(lib);
+
+    run.setup = shared;
+    run.setup.cell = run.cell;
+    run.setup.cellPorts = spice::subcircuitPorts(netlist, run.cell);
+    for (const char* port : {"Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"})
+      if (std::find(run.setup.cellPorts.begin(), run.setup.cellPorts.end(), port) == run.setup.cellPorts.end())
+        throw std::runtime_error(netlist + ": " + run.cell + " has no port " + port);
+
+    auto library = liberty::readLibertyFile(run.lib);
+    for (const auto& arc : arcClasses()) {
+      run.arcs.push_back(ceff::findArc(library, run.cell, arc.related, arc.output, arc.edge));
+      if (run.arcs.back().timingType != arc.timingType)
+        throw std::runtime_error(run.lib + ": " + arc.label() + " is " + run.arcs.back().timingType + ", not " +
+                                 arc.timingType);
+    }
+    const auto& thresholds = run.arcs.front().header.thresholds;
+    if (thresholds.inputRise != thresholds.inputFall || thresholds.outputRise != thresholds.outputFall ||
+        thresholds.slewLowerRise != thresholds.slewLowerFall || thresholds.slewUpperRise != thresholds.slewUpperFall)
+      throw std::runtime_error(run.lib + ": rise and fall thresholds differ; the input ramp takes one of each");
+    run.loadAxis = std::max(cases::largestLoadIndex(run.lib, run.cell, "Q"),
+                            cases::largestLoadIndex(run.lib, run.cell, "Q_N"));
+  }
+
   // jobs
   std::vector<Job> jobs;
-  for (const auto& net : nets)
-    for (size_t a = 0; a < arcClasses().size(); ++a) {
-      Job job;
-      job.net = &net;
-      job.arc = &arcClasses()[a];
-      job.driver = &driverArcs[a];
-      job.slew = drawSlew(jobSeed(seed, net.name, a), driverArcs[a].delay.index1);
-      job.light = light.count(net.name) > 0;
-      job.folder = runFolder + "/" + net.name + "/" + job.arc->folder();
-      jobs.push_back(job);
+  auto addJob = [&](const CellRun& cell, const ProofNet& net, size_t a) {
+    Job job;
+    job.cell = &cell;
+    job.net = &net;
+    job.arc = &arcClasses()[a];
+    job.driver = &cell.arcs[a];
+    job.slew = drawSlew(jobSeed(seed, net.name, a), cell.arcs[a].delay.index1);
+    job.light = light.count(net.name) > 0;
+    job.folder = runFolder + "/" + cell.cell + "/" + net.name + "/" + job.arc->folder();
+    jobs.push_back(job);
+  };
+  if (!gate.empty()) {
+    for (const auto& entry : gate) {
+      auto cell = std::find_if(cellRuns.begin(), cellRuns.end(),
+                               [&](const auto& run) { return run.cell == entry.cell; });
+      auto net = std::find_if(nets.begin(), nets.end(), [&](const auto& each) { return each.name == entry.net; });
+      addJob(*cell, *net, entry.arc);
     }
+  } else {
+    for (const auto& cell : cellRuns)
+      for (const auto& net : nets)
+        for (size_t a = 0; a < arcClasses().size(); ++a)
+          addJob(cell, net, a);
+  }
 
   // workers
   std::vector<Outcome> outcomes(jobs.size());
@@ -446,8 +550,8 @@ int runBench(int argc, char** argv) {
   if (failed) {
     for (size_t index = 0; index < jobs.size(); ++index)
       if (!outcomes[index].error.empty())
-        std::cerr << "ceff_bench: " << jobs[index].net->name << " " << jobs[index].arc->label() << ": "
-                  << outcomes[index].error << "\n";
+        std::cerr << "ceff_bench: " << jobs[index].cell->cell << " " << jobs[index].net->name << " "
+                  << jobs[index].arc->label() << ": " << outcomes[index].error << "\n";
     std::cerr << "ceff_bench: stopped after a failed job, no figures\n";
     return 1;
   }
@@ -463,11 +567,12 @@ int runBench(int argc, char** argv) {
   writeRows(runFolder + "/ceff_rows.csv", corner.name, outcomes, &Outcome::rows);
   writeRows(runFolder + "/ceff_driver_pin.csv", corner.name, outcomes, &Outcome::driverPins);
   writePlaybacks(runFolder + "/ceff_playback.csv", corner.name, outcomes);
+  writeLoads(runFolder + "/ceff_loads.csv", corner.name, jobs);
 
-  printWorst("", allRows, allPins, allPlaybacks, OtherLoad::ceff);
+  printWorst("", cells, allRows, allPins, allPlaybacks, OtherLoad::ceff);
   printFigures("", allRows, allPlaybacks, OtherLoad::ceff);
   if (!light.empty()) {
-    printWorst("light other ", allRows, allPins, allPlaybacks, OtherLoad::light);
+    printWorst("light other ", cells, allRows, allPins, allPlaybacks, OtherLoad::light);
     printFigures("light_other_", allRows, allPlaybacks, OtherLoad::light);
   }
   std::cout << std::flush;

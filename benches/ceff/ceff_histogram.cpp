@@ -1,4 +1,4 @@
-// Prints the ceff bench's signed error ratios as histograms per corner and arc class
+// Prints the ceff bench's signed error ratios as histograms per corner, cell and arc class
 #include <exception>
 #include <iostream>
 #include <stdexcept>
@@ -6,12 +6,14 @@
 #include <vector>
 
 #include "histogram.h"
+#include "proof_deck.h"
 
 using namespace ubtau::ceffbench;
 
 namespace {
 
-const char* const usage = "usage: ceff_histogram ROWS.csv... [--driver stage|thevenin] [--other-load ceff|light]";
+const char* const usage =
+    "usage: ceff_histogram ROWS.csv... [--driver stage|thevenin] [--other-load ceff|light] [--cells a,b]";
 
 struct UsageError : std::runtime_error {
   using std::runtime_error::runtime_error;
@@ -31,6 +33,14 @@ OtherLoad otherLoadOption(const std::string& name) {
   throw UsageError("--other-load takes ceff or light, not '" + name + "'");
 }
 
+std::vector<std::string> cellsOption(const std::string& text) {
+  try {
+    return parseCellList(text);
+  } catch (const std::invalid_argument& error) {
+    throw UsageError(error.what());
+  }
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -38,6 +48,7 @@ int main(int argc, char** argv) {
     std::vector<std::string> paths;
     Driver driver = Driver::stage;
     OtherLoad otherLoad = OtherLoad::ceff;
+    std::vector<std::string> cells;
 
     // Arguments
     for (int i = 1; i < argc; ++i) {
@@ -57,6 +68,8 @@ int main(int argc, char** argv) {
         driver = driverOption(takeValue("--driver"));
       else if (argument == "--other-load" || argument.rfind("--other-load=", 0) == 0)
         otherLoad = otherLoadOption(takeValue("--other-load"));
+      else if (argument == "--cells" || argument.rfind("--cells=", 0) == 0)
+        cells = cellsOption(takeValue("--cells"));
       else if (argument.rfind("-", 0) == 0)
         throw UsageError("unknown option " + argument);
       else
@@ -65,10 +78,16 @@ int main(int argc, char** argv) {
     if (paths.empty())
       throw UsageError("no rows file given");
 
-    // Histograms
+    // Histograms, of every cell that a kept row names unless --cells says
+    auto read = readRowsFiles(paths, driver, otherLoad);
+    if (cells.empty())
+      cells = cellsOf(read);
+    if (cells.empty())
+      throw std::runtime_error("no " + driverName(driver) + " driver, " + otherLoadName(otherLoad) +
+                               " other load row in any file");
     std::vector<CornerHistograms> corners;
-    for (const auto& corner : readRowsFiles(paths, driver, otherLoad))
-      corners.push_back(cornerHistograms(corner));
+    for (const auto& corner : read)
+      corners.push_back(cornerHistograms(corner, cells));
     std::cout << renderHistograms(corners) << std::flush;
     if (!std::cout)
       throw std::runtime_error("cannot write to standard output");

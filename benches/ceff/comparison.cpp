@@ -59,8 +59,8 @@ void WorstPick::add(const SinkRow& row) {
     slew_ = row;
 }
 
-const WorstPick* WorstByArc::find(Driver driver, const std::string& arcClass) const {
-  auto found = picks_.find({driver, arcClass});
+const WorstPick* WorstByArc::find(Driver driver, const std::string& cell, const std::string& arcClass) const {
+  auto found = picks_.find({driver, cell, arcClass});
   return found == picks_.end() ? nullptr : &found->second;
 }
 

@@ -4,7 +4,7 @@
 #include <map>
 #include <optional>
 #include <string>
-#include <utility>
+#include <tuple>
 #include <vector>
 
 namespace ubtau::ceffbench {
@@ -26,6 +26,7 @@ std::string driverName(Driver driver);
 const std::vector<Driver>& drivers();  // stage first
 
 struct JobKey {
+  std::string cell;  // the driving flip-flop
   std::string net;
   std::string arc;   // RELATED-OUTPUT
   std::string edge;  // of the output
@@ -67,19 +68,19 @@ class WorstPick {
   std::optional<SinkRow> delay_, slew_;
 };
 
-// One WorstPick for every driver and arc class, the class named as
+// One WorstPick for every driver, cell and arc class, the class named as
 // JobKey::arcClass gives it
 class WorstByArc {
  public:
-  void add(const SinkRow& row) { picks_[{row.driver, row.key.arcClass()}].add(row); }
-  // nullptr for a driver and arc class with no row
-  const WorstPick* find(Driver driver, const std::string& arcClass) const;
+  void add(const SinkRow& row) { picks_[{row.driver, row.key.cell, row.key.arcClass()}].add(row); }
+  // nullptr for a driver, cell and arc class with no row
+  const WorstPick* find(Driver driver, const std::string& cell, const std::string& arcClass) const;
 
  private:
-  std::map<std::pair<Driver, std::string>, WorstPick> picks_;
+  std::map<std::tuple<Driver, std::string, std::string>, WorstPick> picks_;
 };
 
-// Largest ratios over the rows of one driver and other load
+// Largest ratios over the rows of one driver and other load, of every cell
 struct Figures {
   double delay = 0, slew = 0, playback = 0;
   size_t sinks = 0, playbacks = 0;

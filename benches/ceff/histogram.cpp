@@ -79,7 +79,7 @@ namespace {
 
 const std::vector<std::string>& columnNames() {
   static const std::vector<std::string> names = {
-      "corner",      "net",           "arc",           "edge",        "other_load",       "driver",
+      "corner",      "cell",          "net",           "arc",         "edge",             "other_load",       "driver",
       "side_state",  "input_slew_ps", "ceff_ff",       "rd_ohm",      "rd_limited",       "sink",
       "ubtau_delay_ps", "ngspice_delay_ps", "delay_ratio", "ubtau_slew_ps", "ngspice_slew_ps", "slew_ratio"};
   return names;
@@ -142,7 +142,7 @@ const ArcClass& findArcClass(const std::string& arc, const std::string& edge, co
   for (const auto& arcClass : arcClasses())
     if (arcClass.arc() == arc && arcClass.edgeName() == edge)
       return arcClass;
-  throw std::runtime_error(where + ": arc class '" + arc + " " + edge + "' is none of the six of " + cellName);
+  throw std::runtime_error(where + ": arc class '" + arc + " " + edge + "' is none of the six");
 }
 
 Driver parseDriver(const std::string& name, const std::string& where) {
@@ -226,6 +226,8 @@ std::vector<CornerRows> readRowsFile(const std::string& path, Driver driver, Oth
 
     SinkRow row;
     const std::string& corner = nonEmpty("corner");
+    row.key.cell = text("cell");
+    checkProofCell(row.key.cell, where);
     row.key.net = nonEmpty("net");
     const ArcClass& arcClass = findArcClass(text("arc"), text("edge"), where);
     row.key.arc = arcClass.arc();
@@ -248,8 +250,8 @@ std::vector<CornerRows> readRowsFile(const std::string& path, Driver driver, Oth
     checkRatio(row.slewRatio, row.ubtauSlew, row.ngspiceSlew, "slew_ratio", where);
     ++rowCount;
 
-    auto key = corner + " " + row.key.net + " " + row.key.arcClass() + " " + otherLoadName(row.key.otherLoad) + " " +
-               driverName(row.driver) + " " + row.sink;
+    auto key = corner + " " + row.key.cell + " " + row.key.net + " " + row.key.arcClass() + " " +
+               otherLoadName(row.key.otherLoad) + " " + driverName(row.driver) + " " + row.sink;
     if (!seen.insert(key).second)
       throw std::runtime_error(where + ": a second row of " + key);
 
@@ -288,26 +290,48 @@ std::vector<CornerRows> readRowsFiles(const std::vector<std::string>& paths, Dri
 }
 
 // Histograms
-CornerHistograms cornerHistograms(const CornerRows& corner) {
+std::vector<std::string> cellsOf(const std::vector<CornerRows>& corners) {
+  std::vector<std::string> cells;
+  for (const auto& cell : proofCells())
+    for (const auto& corner : corners)
+      if (std::any_of(corner.rows.begin(), corner.rows.end(),
+                      [&](const SinkRow& row) { return row.key.cell == cell; })) {
+        cells.push_back(cell);
+        break;
+      }
+  return cells;
+}
+
+CornerHistograms cornerHistograms(const CornerRows& corner, const std::vector<std::string>& cells) {
   const auto& classes = arcClasses();
-  CornerHistograms result{corner.corner, corner.driver, corner.otherLoad, std::vector<ArcHistograms>(classes.size())};
+  if (cells.empty())
+    throw std::runtime_error(corner.file + ": corner " + corner.corner + " has no cell to histogram");
+  CornerHistograms result{corner.corner, corner.driver, corner.otherLoad, {}};
+  for (const auto& cell : cells)
+    result.cells.push_back({cell, std::vector<ArcHistograms>(classes.size())});
 
   for (const auto& row : corner.rows) {
+    auto cell = std::find_if(result.cells.begin(), result.cells.end(),
+                             [&](const CellHistograms& each) { return each.cell == row.key.cell; });
+    if (cell == result.cells.end())
+      throw std::runtime_error(corner.file + ": corner " + corner.corner + " has a row of cell " + row.key.cell +
+                               ", which is not among the cells configured");
     auto found = std::find_if(classes.begin(), classes.end(),
                               [&](const ArcClass& arc) { return arc.label() == row.key.arcClass(); });
     if (found == classes.end())
       throw std::runtime_error(corner.file + ": corner " + corner.corner + " has a row of arc class '" +
                                row.key.arcClass() + "', none of the six");
-    auto& histograms = result.arcs[found - classes.begin()];
+    auto& histograms = cell->arcs[found - classes.begin()];
     histograms.delay.add(signedErrorRatio(row.ubtauDelay, row.ngspiceDelay));
     histograms.slew.add(signedErrorRatio(row.ubtauSlew, row.ngspiceSlew));
   }
 
-  for (size_t i = 0; i < classes.size(); ++i)
-    if (result.arcs[i].delay.total() == 0)
-      throw std::runtime_error(corner.file + ": corner " + corner.corner + " has no " + driverName(corner.driver) +
-                               " driver, " + otherLoadName(corner.otherLoad) + " other load row of " +
-                               classes[i].label());
+  for (const auto& cell : result.cells)
+    for (size_t i = 0; i < classes.size(); ++i)
+      if (cell.arcs[i].delay.total() == 0)
+        throw std::runtime_error(corner.file + ": corner " + corner.corner + " has no " + driverName(corner.driver) +
+                                 " driver, " + otherLoadName(corner.otherLoad) + " other load row of " + cell.cell +
+                                 " " + classes[i].label());
   return result;
 }
 
@@ -318,36 +342,37 @@ std::string renderHistograms(const std::vector<CornerHistograms>& corners) {
   bool first = true;
 
   for (const auto& corner : corners)
-    for (bool delay : {true, false}) {
-      auto figure = [&](const ArcHistograms& arc) -> const ErrorHistogram& { return delay ? arc.delay : arc.slew; };
-      if (!first)
+    for (bool delay : {true, false})
+      for (const auto& cell : corner.cells) {
+        auto figure = [&](const ArcHistograms& arc) -> const ErrorHistogram& { return delay ? arc.delay : arc.slew; };
+        if (!first)
+          text << "\n";
+        first = false;
+
+        text << "### " << corner.corner << " " << (delay ? "delay" : "slew") << ", " << cell.cell << ", "
+             << driverName(corner.driver) << " driver, " << otherLoadName(corner.otherLoad) << " other load\n\n";
+        text << "| signed ratio |";
+        for (const auto& arc : classes)
+          text << " " << arc.label() << " |";
+        text << "\n| --- |";
+        for (size_t i = 0; i < classes.size(); ++i)
+          text << " ---: |";
         text << "\n";
-      first = false;
 
-      text << "### " << corner.corner << " " << (delay ? "delay" : "slew") << ", " << driverName(corner.driver)
-           << " driver, " << otherLoadName(corner.otherLoad) << " other load\n\n";
-      text << "| signed ratio |";
-      for (const auto& arc : classes)
-        text << " " << arc.label() << " |";
-      text << "\n| --- |";
-      for (size_t i = 0; i < classes.size(); ++i)
-        text << " ---: |";
-      text << "\n";
-
-      for (int bin = 0; bin < ErrorHistogram::binCount; ++bin) {
-        text << "| " << ErrorHistogram::binLabel(bin) << " |";
-        for (const auto& arc : corner.arcs)
-          text << " " << figure(arc).count(bin) << " |";
+        for (int bin = 0; bin < ErrorHistogram::binCount; ++bin) {
+          text << "| " << ErrorHistogram::binLabel(bin) << " |";
+          for (const auto& arc : cell.arcs)
+            text << " " << figure(arc).count(bin) << " |";
+          text << "\n";
+        }
+        text << "| rows |";
+        for (const auto& arc : cell.arcs)
+          text << " " << figure(arc).total() << " |";
+        text << "\n| worst abs ratio |";
+        for (const auto& arc : cell.arcs)
+          text << " " << formatted("%.3f", figure(arc).worst()) << " |";
         text << "\n";
       }
-      text << "| rows |";
-      for (const auto& arc : corner.arcs)
-        text << " " << figure(arc).total() << " |";
-      text << "\n| worst abs ratio |";
-      for (const auto& arc : corner.arcs)
-        text << " " << formatted("%.3f", figure(arc).worst()) << " |";
-      text << "\n";
-    }
   return text.str();
 }
 

@@ -1,4 +1,4 @@
-// Histograms of the ceff bench's signed error ratios per corner and arc class
+// Histograms of the ceff bench's signed error ratios per corner, cell and arc class
 #pragma once
 
 #include <array>
@@ -46,9 +46,10 @@ struct CornerRows {
 // The corners of one ceff_rows.csv in file order, with the rows of the given
 // driver and other load kept. Every row is checked, kept or not. A missing
 // or empty file, a missing column, a garbled or non-finite number, an unknown
-// driver, other load or arc class, and a ratio column that differs from the
-// ratio of its ps columns by more than 1e-9 are refused with the file and
-// line named. A corner whose rows are all left out is still returned.
+// cell, driver, other load or arc class, a repeated row, and a ratio column
+// that differs from the ratio of its ps columns by more than 1e-9 are refused
+// with the file and line named. A corner whose rows are all left out is still
+// returned.
 std::vector<CornerRows> readRowsFile(const std::string& path, Driver driver, OtherLoad otherLoad);
 
 // Several files read together, the corners ordered tt, ss, ff and then the
@@ -59,19 +60,29 @@ struct ArcHistograms {
   ErrorHistogram delay, slew;
 };
 
+struct CellHistograms {
+  std::string cell;
+  std::vector<ArcHistograms> arcs;  // in arcClasses() order
+};
+
 struct CornerHistograms {
   std::string corner;
   Driver driver = Driver::stage;
   OtherLoad otherLoad = OtherLoad::ceff;
-  std::vector<ArcHistograms> arcs;  // in arcClasses() order
+  std::vector<CellHistograms> cells;  // in the order configured
 };
 
-// A corner without a row of one of the six arc classes is refused, naming
-// the file, the corner and the class
-CornerHistograms cornerHistograms(const CornerRows& corner);
+// The cells of the kept rows of every corner, in proofCells() order
+std::vector<std::string> cellsOf(const std::vector<CornerRows>& corners);
 
-// A Markdown table per corner and figure (delay, then slew): a row per bin,
-// a column per arc class, then the row count and the worst |ratio|
+// One histogram per configured cell and arc class, each such pair a class of
+// its own. An empty cell list, a row of a cell not configured, and a corner
+// without a row of one of the six arc classes of each configured cell are
+// refused, naming the file, the corner, the cell and the class.
+CornerHistograms cornerHistograms(const CornerRows& corner, const std::vector<std::string>& cells);
+
+// A Markdown table per corner, figure (delay, then slew) and cell: a row per
+// bin, a column per arc class, then the row count and the worst |ratio|
 std::string renderHistograms(const std::vector<CornerHistograms>& corners);
 
 }  // namespace ubtau::ceffbench

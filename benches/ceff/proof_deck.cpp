@@ -59,6 +59,35 @@ Levels levels(const ArcClass& arc, const ceff::DriverArc& driver) {
 
 }  // namespace
 
+const std::vector<std::string>& proofCells() {
+  static const std::vector<std::string> cells = {cellName, "sg13g2_dfrbp_2"};
+  return cells;
+}
+
+void checkProofCell(const std::string& cell, const std::string& where) {
+  const auto& cells = proofCells();
+  if (std::find(cells.begin(), cells.end(), cell) == cells.end())
+    throw std::invalid_argument(where + ": cell '" + cell + "' is none of the flip-flops the bench knows (" +
+                                cells.front() + ", " + cells.back() + ")");
+}
+
+std::vector<std::string> parseCellList(const std::string& text) {
+  std::vector<std::string> cells;
+  size_t start = 0;
+  while (true) {
+    auto end = text.find(',', start);
+    auto cell = text.substr(start, end == std::string::npos ? std::string::npos : end - start);
+    checkProofCell(cell, "--cells");
+    if (std::find(cells.begin(), cells.end(), cell) != cells.end())
+      throw std::invalid_argument("--cells: " + cell + " is named twice");
+    cells.push_back(cell);
+    if (end == std::string::npos)
+      break;
+    start = end + 1;
+  }
+  return cells;
+}
+
 const std::vector<ArcClass>& arcClasses() {
   static const std::vector<ArcClass> classes = {
       {"CLK", "Q", ceff::Edge::rise, "rising_edge"},  {"CLK", "Q", ceff::Edge::fall, "rising_edge"},
@@ -254,6 +283,8 @@ ProofNet loadNet(const std::string& casesFolder, const cases::ManifestRow& row, 
   for (const auto& pin : tree.pins)
     if (!pin.driver)
       sinkPins[lowerCase(cases::spiceNode(pin.name))] = &pin;
+    else
+      net.driverCell = pin.cell;
   for (size_t p = 1; p < ports.size(); ++p) {
     auto found = sinkPins.find(lowerCase(ports[p]));
     if (found == sinkPins.end())
@@ -274,17 +305,42 @@ ProofNet loadNet(const std::string& casesFolder, const cases::ManifestRow& row, 
   return net;
 }
 
-std::string spefWithDriverPin(const std::string& text, const std::string& pin, const std::string& where) {
+std::set<std::string> sinkCells(const std::string& casesFolder, const cases::ManifestRow& row) {
+  namespace fs = std::filesystem;
+  auto tree = spef::readNet(fs::absolute(fs::path(casesFolder) / row.spef).lexically_normal().string());
+  std::set<std::string> cells;
+  for (const auto& pin : tree.pins)
+    if (!pin.driver && !pin.port)
+      cells.insert(pin.cell);
+  return cells;
+}
+
+std::string spefWithDriverPin(const std::string& text, const std::string& pin, const std::string& where,
+                              const std::string& cell) {
+  // the driver entry, with its cell set when one is given
   std::istringstream lines(text);
   std::string line, driver;
+  std::ostringstream recelled;
   while (std::getline(lines, line)) {
     std::istringstream words(line);
-    std::string keyword, name, direction;
-    if (words >> keyword >> name >> direction && keyword == "*I" && direction == "O") {
+    std::vector<std::string> fields;
+    for (std::string word; words >> word;)
+      fields.push_back(word);
+    if (fields.size() >= 3 && fields[0] == "*I" && fields[2] == "O") {
       if (!driver.empty())
-        throw SimulationError(where + ": two driver pins, " + driver + " and " + name);
-      driver = name;
+        throw SimulationError(where + ": two driver pins, " + driver + " and " + fields[1]);
+      driver = fields[1];
+      if (!cell.empty()) {
+        auto mark = std::find(fields.begin() + 3, fields.end(), "*D");
+        if (mark == fields.end() || mark + 1 == fields.end())
+          throw SimulationError(where + ": driver " + driver + " names no cell (*D)");
+        *(mark + 1) = cell;
+        line.clear();
+        for (const auto& field : fields)
+          line += (line.empty() ? "" : " ") + field;
+      }
     }
+    recelled << line << "\n";
   }
   if (driver.empty())
     throw SimulationError(where + ": no *I entry of direction O");
@@ -293,16 +349,18 @@ std::string spefWithDriverPin(const std::string& text, const std::string& pin, c
     throw SimulationError(where + ": driver " + driver + " names no instance pin");
   std::string renamed = driver.substr(0, split + 1) + pin;
 
+  // every whole-word use of the pin
+  std::string source = recelled.str();
   std::ostringstream out;
   auto boundary = [](char c) { return std::isspace(static_cast<unsigned char>(c)) != 0; };
-  for (size_t at = 0; at < text.size();) {
-    bool starts = (at == 0 || boundary(text[at - 1])) && text.compare(at, driver.size(), driver) == 0;
+  for (size_t at = 0; at < source.size();) {
+    bool starts = (at == 0 || boundary(source[at - 1])) && source.compare(at, driver.size(), driver) == 0;
     size_t end = at + driver.size();
-    if (starts && (end == text.size() || boundary(text[end]))) {
+    if (starts && (end == source.size() || boundary(source[end]))) {
       out << renamed;
       at = end;
     } else {
-      out << text[at++];
+      out << source[at++];
     }
   }
   return out.str();
@@ -435,7 +493,7 @@ std::string proofDeck(const DeckSetup& setup, const ProofNet& net, const ArcClas
     else
       instances << " " << port;
   }
-  instances << " " << cellName << "\n";
+  instances << " " << setup.cell << "\n";
   if (point.fullTree) {
     instances << ".include \"" << net.deck << "\"\n";
     instances << "xnet " << plan.driver;
@@ -493,6 +551,21 @@ std::string proofDeck(const DeckSetup& setup, const ProofNet& net, const ArcClas
   probeNodes.insert(probeNodes.end(), plan.sinks.begin(), plan.sinks.end());
   spice::DeckTemplate deckTemplate(setup.templateFolder + "/" + templateName);
   return deckTemplate.expand(values, {{"probe", probeNodes}});
+}
+
+std::vector<std::string> subcircuitNames(const std::string& netlist) {
+  std::ifstream file(netlist);
+  if (!file)
+    throw SimulationError(netlist + ": cannot open");
+  std::vector<std::string> names;
+  std::string line;
+  while (std::getline(file, line)) {
+    std::istringstream words(line);
+    std::string keyword, name;
+    if (words >> keyword >> name && lowerCase(keyword) == ".subckt")
+      names.push_back(name);
+  }
+  return names;
 }
 
 void runNgspice(const std::string& folder, const std::string& deck, const std::string& log,

@@ -1,8 +1,9 @@
-// Testbenches of sg13g2_dfrbp_1 driving a case's RC tree or a lumped Ceff, and reading their runs
+// Testbenches of a flip-flop driving a case's RC tree or a lumped Ceff, and reading their runs
 #pragma once
 
 #include <cstdint>
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -13,7 +14,17 @@
 
 namespace ubtau::ceffbench {
 
+// The bench's default cell, and the one the stage playback plays back
 inline const char* const cellName = "sg13g2_dfrbp_1";
+
+// The flip-flops with the six arc classes below, cellName first
+const std::vector<std::string>& proofCells();
+
+// A cell that proofCells() lacks is refused, naming where it was read
+void checkProofCell(const std::string& cell, const std::string& where);
+
+// A list of cells given as a,b: each one known and named once
+std::vector<std::string> parseCellList(const std::string& text);
 
 struct ArcClass {
   std::string related, output;
@@ -93,6 +104,7 @@ struct ProofNet {
   std::string name;
   std::string spef, deck;  // absolute paths
   std::string driverPin;   // INSTANCE:PIN as the SPEF names it
+  std::string driverCell;  // its *D
   std::vector<ProofSink> sinks;  // in the deck's port order
   double wireCapacitance = 0;    // F
 
@@ -104,10 +116,16 @@ struct ProofNet {
 ProofNet loadNet(const std::string& casesFolder, const cases::ManifestRow& row, const pi::LoadPins& rise,
                  const pi::LoadPins& fall);
 
+// The cells of the net's sink pins, from the SPEF's *D entries
+std::set<std::string> sinkCells(const std::string& casesFolder, const cases::ManifestRow& row);
+
 // The SPEF text with its driver pin (the *I entry of direction O) renamed
 // to the given pin of the same instance, so that a net of drv:Q can be timed
-// from Q_N. Every whole-word use of the old name is renamed.
-std::string spefWithDriverPin(const std::string& text, const std::string& pin, const std::string& where);
+// from Q_N. Every whole-word use of the old name is renamed. A cell, when
+// given, replaces the *D of that entry, so that another flip-flop drives the
+// same wire and sinks; a driver entry without *D is then refused.
+std::string spefWithDriverPin(const std::string& text, const std::string& pin, const std::string& where,
+                              const std::string& cell = "");
 
 // The report's sink timing in the net's sink order. A report sink that the
 // net lacks, a repeated one and a net sink the report lacks are refused.
@@ -134,12 +152,16 @@ bool startWithinRail(double value, double rail, double vdd);
 // What every testbench of a run shares
 struct DeckSetup {
   std::string corner;
+  std::string cell;
   std::string header;      // models, temperature, vdd and the cells, or the sign-off includes
   std::string options;     // the .option line
   double stepCeiling = 0;  // s
   std::vector<std::string> cellPorts;
   std::string templateFolder;  // decks/ of the project
 };
+
+// The names of every .subckt of a netlist, in file order
+std::vector<std::string> subcircuitNames(const std::string& netlist);
 
 // One testbench: the cell and the full tree, or the cell and a lumped Ceff
 struct DeckPoint {

@@ -12,6 +12,7 @@
 #include "spice/kit.h"
 #include "spice/ngspice.h"
 #include "comparison.h"
+#include "gate_list.h"
 #include "liberty/liberty.h"
 #include "proof_deck.h"
 #include "solver/bench_deck.h"
@@ -48,9 +49,10 @@ ceff::DriverArc driver(const ArcClass& arc) {
 }
 
 SinkRow row(const std::string& arcClassLabel, const std::string& sink, double delayRatio, double slewRatio,
-            Driver driver = Driver::stage) {
+            Driver driver = Driver::stage, const std::string& cell = cellName) {
   SinkRow result;
   result.driver = driver;
+  result.key.cell = cell;
   auto space = arcClassLabel.find(' ');
   result.key.arc = arcClassLabel.substr(0, space);
   result.key.edge = arcClassLabel.substr(space + 1);
@@ -110,7 +112,7 @@ TEST(CeffComparison, TwoPicosecondFloor) {
 }
 
 TEST(CeffComparison, PlaybackTakesTheTreeAsReference) {
-  auto playback = comparePlayback({"chain_5_a", "CLK-Q", "rise", OtherLoad::ceff}, 210e-12, 200e-12);
+  auto playback = comparePlayback({cellName, "chain_5_a", "CLK-Q", "rise", OtherLoad::ceff}, 210e-12, 200e-12);
   EXPECT_NEAR(playback.ratio, 1.0, 1e-9);
 }
 
@@ -127,12 +129,12 @@ TEST(CeffComparison, WorstPickPerArcClassInBothOrders) {
     for (const auto& each : {other, large, small})
       backward.add(each);
     for (const auto* worst : {&forward, &backward}) {
-      const auto* pick = worst->find(driver, "CLK-Q rise");
+      const auto* pick = worst->find(driver, cellName, "CLK-Q rise");
       ASSERT_NE(pick, nullptr);
       EXPECT_EQ(pick->delay()->sink, "s2:CLK");
       EXPECT_EQ(pick->slew()->sink, "s1:CLK");
-      EXPECT_EQ(worst->find(driver, "RESET_B-Q fall")->delay()->sink, "s3:D");
-      EXPECT_EQ(worst->find(driver, "CLK-Q fall"), nullptr);
+      EXPECT_EQ(worst->find(driver, cellName, "RESET_B-Q fall")->delay()->sink, "s3:D");
+      EXPECT_EQ(worst->find(driver, cellName, "CLK-Q fall"), nullptr);
     }
   }
 }
@@ -149,8 +151,8 @@ TEST(CeffComparison, TwoDriversNeverMixed) {
   for (const auto& each : {theveninSmall, theveninLarge, stageLarge, stageSmall})
     backward.add(each);
   for (const auto* worst : {&forward, &backward}) {
-    const auto* stage = worst->find(Driver::stage, "CLK-Q rise");
-    const auto* thevenin = worst->find(Driver::thevenin, "CLK-Q rise");
+    const auto* stage = worst->find(Driver::stage, cellName, "CLK-Q rise");
+    const auto* thevenin = worst->find(Driver::thevenin, cellName, "CLK-Q rise");
     ASSERT_NE(stage, nullptr);
     ASSERT_NE(thevenin, nullptr);
     EXPECT_EQ(stage->delay()->sink, "stage large");
@@ -161,15 +163,60 @@ TEST(CeffComparison, TwoDriversNeverMixed) {
 
   WorstByArc onlyThevenin;
   onlyThevenin.add(theveninLarge);
-  EXPECT_EQ(onlyThevenin.find(Driver::stage, "CLK-Q rise"), nullptr);
+  EXPECT_EQ(onlyThevenin.find(Driver::stage, cellName, "CLK-Q rise"), nullptr);
 }
 
 TEST(CeffComparison, TieKeepsTheFirst) {
   WorstByArc worst;
   worst.add(row("CLK-Q_N fall", "first", 0.5, 0.5));
   worst.add(row("CLK-Q_N fall", "second", 0.5, 0.5));
-  EXPECT_EQ(worst.find(Driver::stage, "CLK-Q_N fall")->delay()->sink, "first");
-  EXPECT_EQ(worst.find(Driver::stage, "CLK-Q_N fall")->slew()->sink, "first");
+  EXPECT_EQ(worst.find(Driver::stage, cellName, "CLK-Q_N fall")->delay()->sink, "first");
+  EXPECT_EQ(worst.find(Driver::stage, cellName, "CLK-Q_N fall")->slew()->sink, "first");
+}
+
+TEST(CeffComparison, TwoCellsPickedApartInBothOrders) {
+  const std::string second = "sg13g2_dfrbp_2";
+  auto firstSmall = row("CLK-Q rise", "one small", 0.2, 0.6, Driver::stage, cellName);
+  auto firstLarge = row("CLK-Q rise", "one large", 0.5, 0.1, Driver::stage, cellName);
+  auto secondSmall = row("CLK-Q rise", "two small", 0.3, 0.2, Driver::stage, second);
+  auto secondLarge = row("CLK-Q rise", "two large", 0.9, 0.4, Driver::stage, second);
+
+  WorstByArc forward, backward;
+  for (const auto& each : {firstSmall, firstLarge, secondSmall, secondLarge})
+    forward.add(each);
+  for (const auto& each : {secondLarge, secondSmall, firstLarge, firstSmall})
+    backward.add(each);
+  for (const auto* worst : {&forward, &backward}) {
+    const auto* one = worst->find(Driver::stage, cellName, "CLK-Q rise");
+    const auto* two = worst->find(Driver::stage, second, "CLK-Q rise");
+    ASSERT_NE(one, nullptr);
+    ASSERT_NE(two, nullptr);
+    EXPECT_EQ(one->delay()->sink, "one large");
+    EXPECT_EQ(one->slew()->sink, "one small");
+    EXPECT_EQ(two->delay()->sink, "two large");
+    EXPECT_EQ(two->slew()->sink, "two large");
+  }
+}
+
+TEST(CeffComparison, FiguresTakeTheWorstOverBothCellsInBothOrders) {
+  const std::string second = "sg13g2_dfrbp_2";
+  // the second cell worse in delay, the first in slew, and the other way round
+  for (bool secondWorse : {true, false}) {
+    auto first = row("CLK-Q rise", "s1:CLK", secondWorse ? 0.3 : 0.8, secondWorse ? 0.7 : 0.2, Driver::stage, cellName);
+    auto other = row("RESET_B-Q fall", "s1:D", secondWorse ? 0.8 : 0.3, secondWorse ? 0.2 : 0.7, Driver::stage, second);
+    auto firstPlayback = comparePlayback({cellName, "chain_5_u", "CLK-Q", "rise", OtherLoad::ceff}, 101e-12, 100e-12);
+    auto secondPlayback = comparePlayback({second, "chain_5_u", "CLK-Q", "rise", OtherLoad::ceff}, 104e-12, 100e-12);
+    for (const auto& rows : {std::vector<SinkRow>{first, other}, std::vector<SinkRow>{other, first}})
+      for (const auto& playbacks : {std::vector<PlaybackRow>{firstPlayback, secondPlayback},
+                                    std::vector<PlaybackRow>{secondPlayback, firstPlayback}}) {
+        auto result = figures(rows, playbacks, OtherLoad::ceff, Driver::stage);
+        EXPECT_DOUBLE_EQ(result.delay, 0.8);
+        EXPECT_DOUBLE_EQ(result.slew, 0.7);
+        EXPECT_NEAR(result.playback, 0.8, 1e-9);
+        EXPECT_EQ(result.sinks, 2u);
+        EXPECT_EQ(result.playbacks, 2u);
+      }
+  }
 }
 
 TEST(CeffComparison, FiguresKeepTheLightRowsApart) {
@@ -308,7 +355,30 @@ TEST(CeffReport, DriverPinRenamedForQN) {
     EXPECT_EQ(tree.pins.size(), original.pins.size());
   }
   EXPECT_EQ(net("chain_5_c").driverPin, "drv:Q");
+  EXPECT_EQ(net("chain_5_c").driverCell, cellName);
   EXPECT_THROW(spefWithDriverPin("*D_NET n 1\n*CONN\n*I s1:D I\n*END\n", "Q_N", "no driver"), SimulationError);
+}
+
+TEST(CeffReport, DriverCellReplacedForTheSecondFlipFlop) {
+  std::ifstream file(casesFolder + "/chain_5_a.spef");
+  std::stringstream text;
+  text << file.rdbuf();
+  auto original = spef::readNet(casesFolder + "/chain_5_a.spef");
+  for (const std::string pin : {"Q", "Q_N"}) {
+    auto changed = spefWithDriverPin(text.str(), pin, "chain_5_a", "sg13g2_dfrbp_2");
+    std::istringstream in(changed);
+    auto tree = spef::readNet(in, "chain_5_a");
+    EXPECT_EQ(tree.name[0], "drv:" + pin);
+    EXPECT_DOUBLE_EQ(tree.totalCapacitance(), original.totalCapacitance());
+    ASSERT_EQ(tree.pins.size(), original.pins.size());
+    for (size_t p = 0; p < tree.pins.size(); ++p)
+      EXPECT_EQ(tree.pins[p].cell, tree.pins[p].driver ? "sg13g2_dfrbp_2" : original.pins[p].cell) << tree.pins[p].name;
+  }
+
+  // a driver without a cell cannot be given one
+  std::string bare = "*D_NET n 1\n*CONN\n*I drv:Q O\n*I s1:D I *D sg13g2_dfrbp_1\n*END\n";
+  EXPECT_NO_THROW(spefWithDriverPin(bare, "Q_N", "bare"));
+  EXPECT_THROW(spefWithDriverPin(bare, "Q", "bare", "sg13g2_dfrbp_2"), SimulationError);
 }
 
 TEST(CeffReport, UnknownNetIsRefused) {
@@ -368,12 +438,23 @@ TEST(CeffDraw, UnitUniformUsesTheTopBits) {
 DeckSetup textSetup() {
   DeckSetup setup;
   setup.corner = "tt";
+  setup.cell = cellName;
   setup.header = "* models and cells";
   setup.options = "reltol=1e-5 trtol=0.3";
   setup.stepCeiling = 10e-12;
   setup.cellPorts = {"Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"};
   setup.templateFolder = root + "/decks";
   return setup;
+}
+
+TEST(CeffDeck, InstantiatesTheSetupsCell) {
+  auto chain = net("chain_5_a");
+  const auto& arc = arcClass("CLK-Q_N fall");
+  auto setup = textSetup();
+  setup.cell = "sg13g2_dfrbp_2";
+  auto text = proofDeck(setup, chain, arc, driver(arc), {0.2e-9, 7.5e-15, 7.5e-15, true, clockDeckState(arc)});
+  EXPECT_NE(text.find("xdut o_q o_q_n CLK D RESET_B vdd_dut 0 sg13g2_dfrbp_2\n"), std::string::npos) << text;
+  EXPECT_EQ(text.find("sg13g2_dfrbp_1"), std::string::npos);
 }
 
 TEST(CeffDeck, FullTreeOfChain5a) {
@@ -594,6 +675,7 @@ TEST(CeffNgspice, Chain5aClockToQRise) {
   const auto& arc = arcClass("CLK-Q rise");
   DeckSetup setup;
   setup.corner = "tt";
+  setup.cell = cellName;
   setup.header = ".lib " + kit.modelLibrary + " " + corner.modelSection + "\n.temp 25\n.param vdd=1.2\n.include " +
                  kit.netlist;
   setup.options = "reltol=1e-5 trtol=0.3";
@@ -617,4 +699,111 @@ TEST(CeffNgspice, Chain5aClockToQRise) {
   EXPECT_GT(run.slew.at("t_s1_reset_b"), 5e-12);
   EXPECT_GT(run.slew.at("o_q"), 5e-12);
   EXPECT_LE(run.slew.at("o_q"), run.slew.at("t_s1_reset_b"));
+}
+
+// the gate's list of net, cell and arc class
+std::string gateText(const std::vector<std::string>& cells, const std::string& extra = "") {
+  std::string text = "# made up for the test\nnet,cell,arc_class\n";
+  for (const auto& cell : cells)
+    for (const auto& arc : arcClasses())
+      text += "chain_5_u," + cell + "," + arc.label() + "\n";
+  return text + extra;
+}
+
+std::string gateRefusal(const std::string& name, const std::string& text) {
+  auto path = writeLog(name, text);
+  try {
+    readGateList(path);
+  } catch (const std::exception& error) {
+    return error.what();
+  }
+  return "";
+}
+
+TEST(CeffGate, ReadsBothCellsInOrder) {
+  auto path = writeLog("gate.csv", gateText({"sg13g2_dfrbp_2", cellName}, "star_200_u,sg13g2_dfrbp_2,CLK-Q fall\n"));
+  auto entries = readGateList(path);
+  ASSERT_EQ(entries.size(), 13u);
+  EXPECT_EQ(entries[0].cell, "sg13g2_dfrbp_2");
+  EXPECT_EQ(entries[0].net, "chain_5_u");
+  EXPECT_EQ(arcClasses()[entries[5].arc].label(), "RESET_B-Q_N rise");
+  EXPECT_EQ(entries[12].net, "star_200_u");
+  EXPECT_EQ(arcClasses()[entries[12].arc].label(), "CLK-Q fall");
+  EXPECT_EQ(gateNets(entries), (std::vector<std::string>{"chain_5_u", "star_200_u"}));
+  EXPECT_EQ(gateCells(entries), (std::vector<std::string>{cellName, "sg13g2_dfrbp_2"}));
+}
+
+TEST(CeffGate, UnknownCellRefused) {
+  auto message = gateRefusal("gate_cell.csv", gateText({cellName}, "chain_5_u,sg13g2_nocell_1,CLK-Q rise\n"));
+  EXPECT_NE(message.find("gate_cell.csv:9"), std::string::npos) << message;
+  EXPECT_NE(message.find("sg13g2_nocell_1"), std::string::npos) << message;
+}
+
+TEST(CeffGate, GarbledRowsRefused) {
+  for (const std::string row : {"chain_5_u,sg13g2_dfrbp_1", "chain_5_u,sg13g2_dfrbp_1,CLK-Q rise,extra",
+                                "chain_5_u,,CLK-Q rise", ",sg13g2_dfrbp_1,CLK-Q rise", "chain_5_u,sg13g2_dfrbp_1,",
+                                "chain_5_u, sg13g2_dfrbp_1,CLK-Q rise", "chain_5_u,sg13g2_dfrbp_1,CLK-Q_rise",
+                                "chain_5_u,sg13g2_dfrbp_1,RESET_B-Q rise", "", "chain_5_u;sg13g2_dfrbp_1;CLK-Q rise"}) {
+    auto message = gateRefusal("gate_garbled.csv", gateText({cellName}, row + "\n"));
+    EXPECT_NE(message.find("gate_garbled.csv:9"), std::string::npos) << "'" << row << "': " << message;
+  }
+  auto message = gateRefusal("gate_header.csv", "net,arc_class,cell\nchain_5_u,CLK-Q rise,sg13g2_dfrbp_1\n");
+  EXPECT_NE(message.find("gate_header.csv:1"), std::string::npos) << message;
+}
+
+TEST(CeffGate, RepeatedTripleRefused) {
+  auto message = gateRefusal("gate_twice.csv", gateText({cellName}, "chain_5_u,sg13g2_dfrbp_1,CLK-Q_N fall\n"));
+  EXPECT_NE(message.find("gate_twice.csv:9"), std::string::npos) << message;
+  EXPECT_NE(message.find("twice"), std::string::npos) << message;
+
+  // the same net and arc class for the other cell is no repeat
+  EXPECT_EQ(gateRefusal("gate_other_cell.csv", gateText({cellName, "sg13g2_dfrbp_2"})), "");
+}
+
+TEST(CeffGate, MissingOrEmptyFileRefused) {
+  std::string absent = scratch + "/no-such-gate.csv";
+  try {
+    readGateList(absent);
+    ADD_FAILURE() << "a missing gate list was read";
+  } catch (const std::exception& error) {
+    EXPECT_NE(std::string(error.what()).find(absent), std::string::npos) << error.what();
+  }
+  EXPECT_NE(gateRefusal("gate_empty.csv", ""), "");
+  EXPECT_NE(gateRefusal("gate_comments.csv", "# nothing else\n"), "");
+  EXPECT_NE(gateRefusal("gate_header_only.csv", "net,cell,arc_class\n"), "");
+}
+
+TEST(CeffGate, EveryArcClassOfEveryCellListed) {
+  std::string text = gateText({cellName, "sg13g2_dfrbp_2"});
+  const std::string row = "chain_5_u,sg13g2_dfrbp_2,RESET_B-Q fall\n";
+  text.erase(text.find(row), row.size());
+  auto message = gateRefusal("gate_lacking.csv", text);
+  EXPECT_NE(message.find("sg13g2_dfrbp_2 has no net for RESET_B-Q fall"), std::string::npos) << message;
+}
+
+TEST(CeffGate, CellListParsedAndRefused) {
+  EXPECT_EQ(parseCellList("sg13g2_dfrbp_2,sg13g2_dfrbp_1"), (std::vector<std::string>{"sg13g2_dfrbp_2", cellName}));
+  for (const std::string text : {"", "sg13g2_dfrbp_1,", "sg13g2_dfrbp_1,sg13g2_dfrbp_1", "sg13g2_nocell_1",
+                                 "sg13g2_dfrbp_1 ,sg13g2_dfrbp_2"})
+    EXPECT_THROW(parseCellList(text), std::invalid_argument) << "'" << text << "'";
+}
+
+TEST(CeffGate, CommittedListHoldsBothCellsOnUnseenNets) {
+  auto entries = readGateList(root + "/benches/ceff/unseen_gate.csv");
+  EXPECT_EQ(gateCells(entries), proofCells());
+  auto manifest = cases::readManifest(casesFolder + "/unseen/manifest.csv");
+  auto rows = selectRows(manifest, gateNets(entries));
+  int sinks = 0;
+  for (const auto& entry : entries)
+    for (const auto& row : rows)
+      if (row.name == entry.net)
+        sinks += row.sinks;
+  EXPECT_GE(sinks, 200);
+}
+
+TEST(CeffNetlist, SubcircuitNamesInOrder) {
+  auto path = writeLog("cells.spice", "* cells\n.subckt sg13g2_dfrbp_2 Q Q_N\n.ends\n.SUBCKT inner a b\n.ends\n"
+                                      "x1 a b inner\n");
+  EXPECT_EQ(subcircuitNames(path), (std::vector<std::string>{"sg13g2_dfrbp_2", "inner"}));
+  EXPECT_THROW(subcircuitNames(scratch + "/no-such.spice"), SimulationError);
 }

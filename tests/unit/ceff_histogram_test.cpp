@@ -22,7 +22,7 @@ namespace {
 const std::string scratch = std::string(UBTAU_BINARY_DIR) + "/ceff-histogram-test";
 
 const std::string header =
-    "corner,net,arc,edge,other_load,driver,side_state,input_slew_ps,ceff_ff,rd_ohm,rd_limited,sink,"
+    "corner,cell,net,arc,edge,other_load,driver,side_state,input_slew_ps,ceff_ff,rd_ohm,rd_limited,sink,"
     "ubtau_delay_ps,ngspice_delay_ps,delay_ratio,ubtau_slew_ps,ngspice_slew_ps,slew_ratio";
 
 int binNamed(const std::string& label) {
@@ -44,23 +44,27 @@ std::string full(double value) {
 
 // One CSV row whose ratio columns agree with its ps columns
 std::string csvRow(const std::string& corner, const ArcClass& arc, const std::string& driver, double ubtauDelayPs,
-                   double ngspiceDelayPs, double ubtauSlewPs = 40, double ngspiceSlewPs = 40.5) {
+                   double ngspiceDelayPs, double ubtauSlewPs = 40, double ngspiceSlewPs = 40.5,
+                   const std::string& cell = cellName) {
   std::string side = arc.async() ? "\"CLK=1,D=0\"" : "\"D=0>D=1\"";
-  return corner + ",chain_5_c," + arc.arc() + "," + arc.edgeName() + ",ceff," + driver + "," + side +
+  return corner + "," + cell + ",chain_5_c," + arc.arc() + "," + arc.edgeName() + ",ceff," + driver + "," + side +
          ",98.5,8.94,1823.8,no,s1:CLK," + full(ubtauDelayPs) + "," + full(ngspiceDelayPs) + "," +
          full(errorRatio(ubtauDelayPs * 1e-12, ngspiceDelayPs * 1e-12)) + "," + full(ubtauSlewPs) + "," +
          full(ngspiceSlewPs) + "," + full(errorRatio(ubtauSlewPs * 1e-12, ngspiceSlewPs * 1e-12));
 }
 
-// A stage and a Thevenin row of every arc class but the ones left out
-std::string rowsFile(const std::string& corner, const std::vector<std::string>& leftOut = {}) {
+// A stage and a Thevenin row of every cell and arc class but the ones left
+// out, named as "CELL ARC EDGE"
+std::string rowsFile(const std::string& corner, const std::vector<std::string>& leftOut = {},
+                     const std::vector<std::string>& cells = {cellName}) {
   std::string text = header + "\n";
-  for (const auto& arc : arcClasses()) {
-    if (std::find(leftOut.begin(), leftOut.end(), arc.label()) != leftOut.end())
-      continue;
-    text += csvRow(corner, arc, "stage", 210, 200) + "\n";
-    text += csvRow(corner, arc, "thevenin", 195, 200) + "\n";
-  }
+  for (const auto& cell : cells)
+    for (const auto& arc : arcClasses()) {
+      if (std::find(leftOut.begin(), leftOut.end(), cell + " " + arc.label()) != leftOut.end())
+        continue;
+      text += csvRow(corner, arc, "stage", 210, 200, 40, 40.5, cell) + "\n";
+      text += csvRow(corner, arc, "thevenin", 195, 200, 40, 40.5, cell) + "\n";
+    }
   return text;
 }
 
@@ -232,11 +236,11 @@ TEST(CeffHistogramReader, EmptyFileRefused) {
 }
 
 TEST(CeffHistogramReader, GarbledNumberRefused) {
-  std::string path = write("garbled.csv", replaceField(rowsFile("tt"), 3, 12, "21O.5"));
+  std::string path = write("garbled.csv", replaceField(rowsFile("tt"), 3, 13, "21O.5"));
   std::string message = refusal([&] { readRowsFile(path, Driver::stage, OtherLoad::ceff); });
   EXPECT_TRUE(contains(message, path + ":3: ubtau_delay_ps")) << message;
 
-  std::string nan = write("nan.csv", replaceField(rowsFile("tt"), 2, 13, "nan"));
+  std::string nan = write("nan.csv", replaceField(rowsFile("tt"), 2, 14, "nan"));
   message = refusal([&] { readRowsFile(nan, Driver::stage, OtherLoad::ceff); });
   EXPECT_TRUE(contains(message, nan + ":2: ngspice_delay_ps")) << message;
 }
@@ -250,48 +254,48 @@ TEST(CeffHistogramReader, MissingColumnRefused) {
 }
 
 TEST(CeffHistogramReader, UnknownValuesRefused) {
-  std::string arc = write("arc.csv", replaceField(rowsFile("tt"), 4, 2, "D-Q"));
+  std::string arc = write("arc.csv", replaceField(rowsFile("tt"), 4, 3, "D-Q"));
   std::string message = refusal([&] { readRowsFile(arc, Driver::stage, OtherLoad::ceff); });
   EXPECT_TRUE(contains(message, arc + ":4: arc class 'D-Q fall'")) << message;
 
-  std::string edge = write("edge.csv", replaceField(rowsFile("tt"), 10, 3, "rise"));  // RESET_B-Q falls only
+  std::string edge = write("edge.csv", replaceField(rowsFile("tt"), 10, 4, "rise"));  // RESET_B-Q falls only
   message = refusal([&] { readRowsFile(edge, Driver::stage, OtherLoad::ceff); });
   EXPECT_TRUE(contains(message, edge + ":10: arc class 'RESET_B-Q rise'")) << message;
 
-  std::string driver = write("driver.csv", replaceField(rowsFile("tt"), 3, 5, "ideal"));
+  std::string driver = write("driver.csv", replaceField(rowsFile("tt"), 3, 6, "ideal"));
   EXPECT_TRUE(contains(refusal([&] { readRowsFile(driver, Driver::stage, OtherLoad::ceff); }), driver + ":3"));
 
-  std::string load = write("load.csv", replaceField(rowsFile("tt"), 2, 4, "heavy"));
+  std::string load = write("load.csv", replaceField(rowsFile("tt"), 2, 5, "heavy"));
   EXPECT_TRUE(contains(refusal([&] { readRowsFile(load, Driver::stage, OtherLoad::ceff); }), load + ":2"));
 }
 
 TEST(CeffHistogramReader, RatioOutOfStepRefused) {
   double ratio = errorRatio(210e-12, 200e-12);
-  std::string past = write("out_of_step.csv", replaceField(rowsFile("tt"), 2, 14, full(ratio * (1 + 2e-9))));
+  std::string past = write("out_of_step.csv", replaceField(rowsFile("tt"), 2, 15, full(ratio * (1 + 2e-9))));
   std::string message = refusal([&] { readRowsFile(past, Driver::stage, OtherLoad::ceff); });
   EXPECT_TRUE(contains(message, past + ":2: delay_ratio")) << message;
 
-  std::string within = write("in_step.csv", replaceField(rowsFile("tt"), 2, 14, full(ratio * (1 + 5e-10))));
+  std::string within = write("in_step.csv", replaceField(rowsFile("tt"), 2, 15, full(ratio * (1 + 5e-10))));
   EXPECT_NO_THROW(readRowsFile(within, Driver::stage, OtherLoad::ceff));
 
   // a Thevenin row is checked though it is not kept
   double slew = errorRatio(40e-12, 40.5e-12);
-  std::string slewPast = write("slew_out_of_step.csv", replaceField(rowsFile("tt"), 3, 17, full(slew + 1e-3)));
+  std::string slewPast = write("slew_out_of_step.csv", replaceField(rowsFile("tt"), 3, 18, full(slew + 1e-3)));
   message = refusal([&] { readRowsFile(slewPast, Driver::stage, OtherLoad::ceff); });
   EXPECT_TRUE(contains(message, slewPast + ":3: slew_ratio")) << message;
 }
 
 TEST(CeffHistogramReader, CornerLackingAClassRefused) {
-  std::string path = write("lacking.csv", rowsFile("ss", {"RESET_B-Q_N rise"}));
+  std::string path = write("lacking.csv", rowsFile("ss", {std::string(cellName) + " RESET_B-Q_N rise"}));
   auto corners = readRowsFile(path, Driver::stage, OtherLoad::ceff);
-  std::string message = refusal([&] { cornerHistograms(corners.at(0)); });
+  std::string message = refusal([&] { cornerHistograms(corners.at(0), {cellName}); });
   EXPECT_TRUE(contains(message, path)) << message;
   EXPECT_TRUE(contains(message, "corner ss")) << message;
   EXPECT_TRUE(contains(message, "RESET_B-Q_N rise")) << message;
 
   // every row left out by the driver and other load chosen
   auto light = readRowsFile(write("full.csv", rowsFile("ss")), Driver::stage, OtherLoad::light);
-  EXPECT_TRUE(contains(refusal([&] { cornerHistograms(light.at(0)); }), "CLK-Q rise"));
+  EXPECT_TRUE(contains(refusal([&] { cornerHistograms(light.at(0), {cellName}); }), "CLK-Q rise"));
 }
 
 TEST(CeffHistogramReader, RepeatedRowRefused) {
@@ -300,16 +304,17 @@ TEST(CeffHistogramReader, RepeatedRowRefused) {
   second = second.substr(0, second.find('\n') + 1);
   std::string path = write("repeated.csv", text + second);
   std::string message = refusal([&] { readRowsFile(path, Driver::stage, OtherLoad::ceff); });
-  EXPECT_TRUE(contains(message, path + ":14: a second row of tt chain_5_c CLK-Q rise ceff stage s1:CLK")) << message;
+  EXPECT_TRUE(contains(message, path + ":14: a second row of tt sg13g2_dfrbp_1 chain_5_c CLK-Q rise ceff stage s1:CLK"))
+      << message;
 }
 
 TEST(CeffHistogramReader, HeldStatesListed) {
-  std::string listed = write("held.csv", replaceField(rowsFile("tt"), 10, 6, "\"CLK=0,D=0;CLK=1,D=0\""));
+  std::string listed = write("held.csv", replaceField(rowsFile("tt"), 10, 7, "\"CLK=0,D=0;CLK=1,D=0\""));
   auto corners = readRowsFile(listed, Driver::stage, OtherLoad::ceff);
   EXPECT_EQ(corners.at(0).rows.at(4).sideState, "CLK=0,D=0;CLK=1,D=0");
 
   for (const char* garbled : {"\"CLK=0,D=0;\"", "\"CLK=0,D=0;CLK=0,D=0\"", "\"CLK=0,D=0;D=0>D=1\""}) {
-    std::string path = write("held_garbled.csv", replaceField(rowsFile("tt"), 10, 6, garbled));
+    std::string path = write("held_garbled.csv", replaceField(rowsFile("tt"), 10, 7, garbled));
     std::string message = refusal([&] { readRowsFile(path, Driver::stage, OtherLoad::ceff); });
     EXPECT_TRUE(contains(message, path + ":10")) << garbled << ": " << message;
   }
@@ -338,6 +343,7 @@ TEST(CeffHistogramRender, SixClassExample) {
   for (size_t i = 0; i < arcClasses().size(); ++i)
     for (double ratio : delays[i]) {
       SinkRow row;
+      row.key.cell = cellName;
       row.key.arc = arcClasses()[i].arc();
       row.key.edge = arcClasses()[i].edgeName();
       row.ngspiceDelay = 100e-12;
@@ -346,12 +352,12 @@ TEST(CeffHistogramRender, SixClassExample) {
       row.ubtauSlew = 99.25e-12;
       rows.rows.push_back(row);
     }
-  std::string text = renderHistograms({cornerHistograms(rows)});
-  auto slewStart = text.find("### tt slew, stage driver, ceff other load\n");
+  std::string text = renderHistograms({cornerHistograms(rows, {cellName})});
+  auto slewStart = text.find("### tt slew, sg13g2_dfrbp_1, stage driver, ceff other load\n");
   ASSERT_NE(slewStart, std::string::npos) << text;
   std::string delay = text.substr(0, slewStart), slew = text.substr(slewStart);
 
-  EXPECT_EQ(delay.rfind("### tt delay, stage driver, ceff other load\n\n", 0), 0u) << text;
+  EXPECT_EQ(delay.rfind("### tt delay, sg13g2_dfrbp_1, stage driver, ceff other load\n\n", 0), 0u) << text;
   for (const std::string line :
        {"| signed ratio | CLK-Q rise | CLK-Q fall | CLK-Q_N rise | CLK-Q_N fall | RESET_B-Q fall | RESET_B-Q_N rise |",
         "| < -1 | 0 | 0 | 0 | 1 | 0 | 0 |", "| [-1.0, -0.9) | 0 | 0 | 0 | 0 | 0 | 1 |",
@@ -363,4 +369,69 @@ TEST(CeffHistogramRender, SixClassExample) {
   EXPECT_TRUE(contains(slew, "| [-0.2, -0.1) | 1 | 1 | 1 | 1 | 1 | 2 |\n")) << text;
   EXPECT_TRUE(contains(slew, "| worst abs ratio | 0.150 | 0.150 | 0.150 | 0.150 | 0.150 | 0.150 |\n")) << text;
   EXPECT_EQ(std::count(text.begin(), text.end(), '\n'), 2 * (2 + 2 + 22 + 2) + 1);
+}
+
+// Two cells
+const std::string secondCell = "sg13g2_dfrbp_2";
+
+TEST(CeffHistogramCells, RowsOfBothCellsReadBack) {
+  std::string path = write("both.csv", rowsFile("tt", {}, {secondCell, cellName}));
+  auto corners = readRowsFile(path, Driver::stage, OtherLoad::ceff);
+  ASSERT_EQ(corners.size(), 1u);
+  ASSERT_EQ(corners[0].rows.size(), 12u);
+  EXPECT_EQ(corners[0].rows[0].key.cell, secondCell);
+  EXPECT_EQ(corners[0].rows[6].key.cell, cellName);
+  EXPECT_EQ(cellsOf(corners), (std::vector<std::string>{cellName, secondCell}));
+
+  auto histograms = cornerHistograms(corners[0], cellsOf(corners));
+  ASSERT_EQ(histograms.cells.size(), 2u);
+  for (const auto& cell : histograms.cells)
+    for (const auto& arc : cell.arcs)
+      EXPECT_EQ(arc.delay.total(), 1u) << cell.cell;
+  std::string text = renderHistograms({histograms});
+  EXPECT_TRUE(contains(text, "### tt delay, sg13g2_dfrbp_1, stage driver, ceff other load\n")) << text;
+  EXPECT_TRUE(contains(text, "### tt delay, sg13g2_dfrbp_2, stage driver, ceff other load\n")) << text;
+  EXPECT_TRUE(contains(text, "### tt slew, sg13g2_dfrbp_2, stage driver, ceff other load\n")) << text;
+  EXPECT_LT(text.find("### tt delay, sg13g2_dfrbp_2"), text.find("### tt slew, sg13g2_dfrbp_1")) << text;
+}
+
+TEST(CeffHistogramCells, CornerLackingOneCellsClassRefused) {
+  // the second cell lacks a class at ss, then lacks every row there
+  std::vector<std::string> paths = {write("tt_both.csv", rowsFile("tt", {}, {cellName, secondCell})),
+                                    write("ss_lacking.csv", rowsFile("ss", {secondCell + " RESET_B-Q fall"},
+                                                                     {cellName, secondCell}))};
+  auto corners = readRowsFiles(paths, Driver::stage, OtherLoad::ceff);
+  auto cells = cellsOf(corners);
+  ASSERT_EQ(cells.size(), 2u);
+  EXPECT_NO_THROW(cornerHistograms(corners.at(0), cells));
+  std::string message = refusal([&] { cornerHistograms(corners.at(1), cells); });
+  EXPECT_TRUE(contains(message, paths[1] + ": corner ss")) << message;
+  EXPECT_TRUE(contains(message, "sg13g2_dfrbp_2 RESET_B-Q fall")) << message;
+
+  paths[1] = write("ss_one_cell.csv", rowsFile("ss"));
+  corners = readRowsFiles(paths, Driver::stage, OtherLoad::ceff);
+  message = refusal([&] { cornerHistograms(corners.at(1), cellsOf(corners)); });
+  EXPECT_TRUE(contains(message, "sg13g2_dfrbp_2 CLK-Q rise")) << message;
+}
+
+TEST(CeffHistogramCells, UnknownOrUnconfiguredCellRefused) {
+  std::string unknown = write("unknown_cell.csv", replaceField(rowsFile("tt"), 5, 1, "sg13g2_nocell_1"));
+  std::string message = refusal([&] { readRowsFile(unknown, Driver::stage, OtherLoad::ceff); });
+  EXPECT_TRUE(contains(message, unknown + ":5")) << message;
+  EXPECT_TRUE(contains(message, "sg13g2_nocell_1")) << message;
+
+  auto both = readRowsFile(write("both_again.csv", rowsFile("tt", {}, {cellName, secondCell})), Driver::stage,
+                           OtherLoad::ceff);
+  message = refusal([&] { cornerHistograms(both.at(0), {cellName}); });
+  EXPECT_TRUE(contains(message, "cell sg13g2_dfrbp_2, which is not among the cells configured")) << message;
+  EXPECT_FALSE(refusal([&] { cornerHistograms(both.at(0), {}); }).empty());
+}
+
+TEST(CeffHistogramCells, SameRowOfTheOtherCellIsNoRepeat) {
+  std::string text = rowsFile("tt");
+  std::string first = text.substr(text.find('\n') + 1);
+  first = first.substr(0, first.find('\n') + 1);
+  std::string other = first;
+  other.replace(other.find(cellName), std::string(cellName).size(), secondCell);
+  EXPECT_NO_THROW(readRowsFile(write("other_cell_row.csv", text + other), Driver::stage, OtherLoad::ceff));
 }

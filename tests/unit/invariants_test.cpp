@@ -75,10 +75,11 @@ TEST(ListedMisses, NameCasesNodesAndChecks) {
     ASSERT_TRUE(!unseen || check.rfind("ceff-", 0) == 0) << key << ": an unseen case in a check of its own";
     auto tree = spef::readNet(spef);
 
-    // scripts/ceff-report keeps its own rows exact; here they must name a figure, corner and arc,
-    // and a playback row the driving instance's output of that arc
+    // scripts/ceff-report keeps its own rows exact; here they must name a figure, corner, cell and
+    // arc, and a playback row the driving instance's output of that arc
     static const std::regex ceffCheck(
-        "ceff-((stage|thevenin)-(delay|slew)|playback)-(tt|ss|ff)-(CLK|RESET_B)-(Q|Q_N)-(rise|fall)");
+        "ceff-((stage|thevenin)-(delay|slew)|playback)-(tt|ss|ff)-(sg13g2_dfrbp_[12])-(CLK|RESET_B)-(Q|Q_N)-"
+        "(rise|fall)");
     std::smatch parts;
     if (check.rfind("ceff-", 0) == 0)
       ASSERT_TRUE(std::regex_match(check, parts, ceffCheck)) << key << ": no such check";
@@ -86,7 +87,7 @@ TEST(ListedMisses, NameCasesNodesAndChecks) {
       EXPECT_NE(std::find(checks.begin(), checks.end(), check), checks.end()) << key << ": no such check";
     if (check.rfind("ceff-playback-", 0) == 0) {
       std::string instance = tree.name[0].substr(0, tree.name[0].find(':'));
-      EXPECT_EQ(node, instance + ":" + parts[5].str()) << key << ": not the arc's output of the driver";
+      EXPECT_EQ(node, instance + ":" + parts[7].str()) << key << ": not the arc's output of the driver";
     } else {
       EXPECT_GT(tree.find(node), 0) << key << ": no such node below the driver";
     }
