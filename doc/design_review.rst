@@ -635,3 +635,18 @@ reading of that work.
      - low
      - None. Each still fails the command, and only the message or the leftover file is wanting.
      - Found by a reviewer's probes (not kept).
+   * - 60
+     - The output stage of sg13g2_dfrbp_2 misses its replay limits near the first grid point: at
+       (0, 0), CLK to Q_N fall, the rebuilt gate gives a slew 0.70% to 0.85% off the raw gate's
+       (limit 0.5%), and between (0, 0) and (1, 1), at 42.4 ps and 1.97 fF, every arc class misses
+       in slew by 1.57% to 2.82% (limit 1.5%), at every corner. The pin switches while the gate
+       crosses a shoulder between its 60% and 70% levels, which the cubic between those knots does
+       not follow, and the shoulder moves up one or two levels between the loads 1 and 3.863 fF.
+     - medium
+     - None yet; the 21 rows stand in ``signoff/pending`` as misses, and ``stage_replay`` now lists
+       grid points (``stage-point``) as it lists cell middles. More waveform levels between 60% and
+       70% (the raw samples there bring the grid point to 0.011% at tt) or a load index between 1
+       and 3.863 fF would mend it, and either changes the libraries. The unseen nets give the cell
+       a Ceff of 7.87 fF at the least (chain_5_u, CLK to Q fall at ss), past that interval, and
+       its proof there is within 0.27 of the limit.
+     - ``stage_replay_dfrbp_2_tt`` (points (0, 0) and (0, 0) to (1, 1)); ``reports/stage.md``.

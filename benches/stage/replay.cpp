@@ -42,12 +42,14 @@ WorstReplay worstReplay(const std::vector<ReplayRow>& rows) {
 }
 
 std::string betweenKey(const std::string& cell, const std::string& corner, const ReplayRow& row,
-                       const std::string& figure) {
+                       const std::string& figure, const std::string& kind) {
+  if (kind != "between" && kind != "point")
+    throw std::invalid_argument("replay kind '" + kind + "' is neither point nor between");
   auto space = row.arc.find(' ');
   if (space == std::string::npos)
     throw std::invalid_argument("arc '" + row.arc + "' has no edge");
   return "misses:" + cell + "/" + row.arc.substr(0, space) + ":" + row.arc.substr(space + 1) + ":" +
-         std::to_string(row.slewIndex) + ":" + std::to_string(row.loadIndex) + "/stage-between-" + figure + "-" +
+         std::to_string(row.slewIndex) + ":" + std::to_string(row.loadIndex) + "/stage-" + kind + "-" + figure + "-" +
          corner;
 }
 
@@ -94,14 +96,14 @@ MissVerdict judgeMisses(const std::vector<std::pair<std::string, bool>>& runKeys
 }
 
 std::set<std::string> listedBetween(const std::string& pendingPath, const std::string& cell,
-                                    const std::string& corner) {
+                                    const std::string& corner, const std::string& kind) {
   std::set<std::string> keys;
   std::string prefix = "misses:" + cell + "/", suffix = "-" + corner;
   for (const auto& key : missKeys(pendingPath)) {
     if (key.rfind(prefix, 0) != 0)
       continue;
     auto check = key.substr(key.rfind('/') + 1);
-    if (check.rfind("stage-between-", 0) == 0 && check.size() > suffix.size() &&
+    if (check.rfind("stage-" + kind + "-", 0) == 0 && check.size() > suffix.size() &&
         check.compare(check.size() - suffix.size(), suffix.size(), suffix) == 0)
       keys.insert(key);
   }
@@ -109,12 +111,12 @@ std::set<std::string> listedBetween(const std::string& pendingPath, const std::s
 }
 
 BetweenVerdict judgeBetween(const std::vector<ReplayRow>& rows, double limit, const std::set<std::string>& listed,
-                            const std::string& cell, const std::string& corner) {
+                            const std::string& cell, const std::string& corner, const std::string& kind) {
   std::vector<std::pair<std::string, bool>> runKeys;
   for (const auto& row : rows)
     for (auto [figure, error] : {std::pair<const char*, double>{"delay", row.delayError()},
                                  {"slew", row.slewError()}})
-      runKeys.emplace_back(betweenKey(cell, corner, row, figure), error > limit);
+      runKeys.emplace_back(betweenKey(cell, corner, row, figure, kind), error > limit);
   return judgeMisses(runKeys, listed);
 }
 

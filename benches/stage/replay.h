@@ -37,15 +37,16 @@ struct WorstReplay {
 };
 WorstReplay worstReplay(const std::vector<ReplayRow>& rows);
 
-// The middle of a grid cell has a limit of its own, and a row past it must
-// stand in the pending list as misses:CELL/ARC:EDGE:I:J/stage-between-FIGURE-CORNER
+// A row past its limit must stand in the pending list as
+// misses:CELL/ARC:EDGE:I:J/stage-KIND-FIGURE-CORNER, where KIND is "point" for
+// a grid point and "between" for the middle of a grid cell
 // (misses:sg13g2_dfrbp_1/RESET_B-Q_N:rise:0:0/stage-between-slew-tt); a listed
 // row of the corner that holds is stale.
 std::string betweenKey(const std::string& cell, const std::string& corner, const ReplayRow& row,
-                       const std::string& figure);
-// The listed keys of one cell and corner; an unreadable list is an error
+                       const std::string& figure, const std::string& kind = "between");
+// The listed keys of one cell, corner and kind; an unreadable list is an error
 std::set<std::string> listedBetween(const std::string& pendingPath, const std::string& cell,
-                                    const std::string& corner);
+                                    const std::string& corner, const std::string& kind = "between");
 // Every misses: key of a pending list; an unreadable list is an error
 std::vector<std::string> missKeys(const std::string& pendingPath);
 
@@ -63,7 +64,8 @@ MissVerdict judgeMisses(const std::vector<std::pair<std::string, bool>>& runKeys
 
 using BetweenVerdict = MissVerdict;
 BetweenVerdict judgeBetween(const std::vector<ReplayRow>& rows, double limit, const std::set<std::string>& listed,
-                            const std::string& cell, const std::string& corner);
+                            const std::string& cell, const std::string& corner,
+                            const std::string& kind = "between");
 
 // The points of a PWL source, one "+ time voltage" line each (no newline after
 // the last), with `shift`

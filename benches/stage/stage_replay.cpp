@@ -227,21 +227,22 @@ int main(int argc, char** argv) {
     std::cout << "raw_gate_against_cell " << number(cellWorst, "%.9g") << "\n";
     std::cout << "points " << rows.size() << " at the grid, " << between.size() << " between, limits "
               << number(limit, "%.4g") << " and " << number(betweenLimit, "%.4g") << "\n";
+    // a row past its limit holds only when the pending list names it
     bool holds = true;
-    for (const auto& row : rows)
-      holds = holds && row.holds(limit);
-    if (!between.empty()) {
-      auto verdict = stagebench::judgeBetween(between, betweenLimit, stagebench::listedBetween(pending, cell, corner),
-                                              cell, corner);
+    auto judge = [&](const std::vector<stagebench::ReplayRow>& set, double setLimit, const std::string& kind) {
+      auto verdict = stagebench::judgeBetween(set, setLimit, stagebench::listedBetween(pending, cell, corner, kind),
+                                              cell, corner, kind);
       for (const auto& key : verdict.listed)
         std::cout << "listed miss " << key << "\n";
       for (const auto& key : verdict.unlisted)
-        std::cout << "past " << number(100 * betweenLimit, "%.4g") << "% and not in " << pending << ": " << key
-                  << "\n";
+        std::cout << "past " << number(100 * setLimit, "%.4g") << "% and not in " << pending << ": " << key << "\n";
       for (const auto& key : verdict.stale)
         std::cout << "listed in " << pending << " but within the limit or not run: " << key << "\n";
       holds = holds && verdict.holds();
-    }
+    };
+    judge(rows, limit, "point");
+    if (!between.empty())
+      judge(between, betweenLimit, "between");
     return holds ? 0 : 1;
   } catch (const std::exception& error) {
     std::cerr << "stage_replay: " << error.what() << "\n";

@@ -126,3 +126,34 @@ TEST(StageBetween, ListReadsOnlyItsCellAndCornerAndNeedsTheFile) {
   std::remove(path.c_str());
   EXPECT_THROW(listedBetween(path, "sg13g2_dfrbp_1", "tt"), std::runtime_error);
 }
+
+// A grid point has its own kind of key, so a listed middle of a grid cell
+// never covers a grid point past the 0.5% limit, nor the other way round
+TEST(StagePoint, GridPointKeysAreTheirOwn) {
+  const std::string pointKey = "misses:sg13g2_dfrbp_1/RESET_B-Q_N:rise:0:0/stage-point-slew-tt";
+  EXPECT_EQ(betweenKey("sg13g2_dfrbp_1", "tt", betweenRow(0), "slew", "point"), pointKey);
+  EXPECT_THROW(betweenKey("sg13g2_dfrbp_1", "tt", betweenRow(0), "slew", "centre"), std::invalid_argument);
+
+  auto listed = judgeBetween({betweenRow(0.00501)}, 0.005, {pointKey}, "sg13g2_dfrbp_1", "tt", "point");
+  EXPECT_TRUE(listed.holds());
+  EXPECT_EQ(listed.listed, std::vector<std::string>{pointKey});
+
+  auto wrongKind = judgeBetween({betweenRow(0.00501)}, 0.005, {key}, "sg13g2_dfrbp_1", "tt", "point");
+  EXPECT_FALSE(wrongKind.holds());
+  EXPECT_EQ(wrongKind.unlisted, std::vector<std::string>{pointKey});
+
+  auto within = judgeBetween({betweenRow(0.00499)}, 0.005, {}, "sg13g2_dfrbp_1", "tt", "point");
+  EXPECT_TRUE(within.holds());
+}
+
+TEST(StagePoint, ListedKeysAreReadByKind) {
+  auto path = ::testing::TempDir() + "ubtau_stage_point_pending";
+  std::ofstream(path) << "misses:sg13g2_dfrbp_2/CLK-Q_N:fall:0:0/stage-point-slew-tt   0.749% past 0.5%\n"
+                         "misses:sg13g2_dfrbp_2/CLK-Q:rise:0:0/stage-between-slew-tt   2.216% past 1.5%\n";
+  EXPECT_EQ(listedBetween(path, "sg13g2_dfrbp_2", "tt", "point"),
+            std::set<std::string>{"misses:sg13g2_dfrbp_2/CLK-Q_N:fall:0:0/stage-point-slew-tt"});
+  EXPECT_EQ(listedBetween(path, "sg13g2_dfrbp_2", "tt", "between"),
+            std::set<std::string>{"misses:sg13g2_dfrbp_2/CLK-Q:rise:0:0/stage-between-slew-tt"});
+  EXPECT_TRUE(listedBetween(path, "sg13g2_dfrbp_2", "ss", "point").empty());
+  std::remove(path.c_str());
+}

@@ -134,7 +134,7 @@ Every output of these cells is driven by a plain inverter: two devices whose dra
 
 ubtau rebuilds a point's waveform as a cubic through the kept levels with the slopes of a natural spline, limited so that it never turns back or passes a level (Fritsch and Carlson), and interpolates the crossing times bilinearly in input slew and load. A clock arc has one side state (`D=0>D=1` for the data before a clock edge and at it). A clear or preset runs every state of CLK and D at every grid point, and the tables keep the slowest delay and the slowest slew, which can come from different states: at ff and 177 ps, RESET_B to Q_N rise on chain_5_u gives a slew of 46.2 ps with CLK low and 36.4 ps with CLK high, and the delay is the other way round (one-off ngspice runs of the proof bench's deck in each of the four states, not kept). So the file holds, for each arc, the whole grid of every side state that is needed so that at every grid point the slowest delay and the slowest slew over all states are each within 0.1 ps or 0.05% of a held state's (`chooseHeldStates`, greedy over the grid in the template's fixed order of states). Each held state is interpolated only within its own grid, because crossing times blended between two states describe neither. The clear and preset arcs of sg13g2_dfrbp_1 hold two or three states at each corner, and a file is 255 to 284 kB. A missing crossing fails the point and the cell. The file states its units (ps, V, uA, fF) and number format (`%.7g`), names the kit's device lines, and is refused by its reader, with file and line, when a line is garbled or missing, a unit is unknown, or it belongs to another cell or corner.
 
-`stage_replay` (in `benches/stage`) checks a stored point against the run it came from. It runs the point's transient again in the stored side state, records the internal node, and drives the kit's two devices into the point's load once from that raw waveform and once from the waveform rebuilt from the file as ubtau uses it. Delay and slew at the pin must agree within 0.5% at three grid points of every arc (the first, (3, 8) and the last). A wrong side state shows here, where a playback of ubtau's own waveform would not. A lost tail shows less well, because into a lumped load the last percent of the gate moves the pin little: with every time past 98% pulled in to 0.1 ps after the one before, only CLK to Q_N fall at (3, 8) and (9, 9) went past 0.5% at tt (one-off run on an edited copy of the tt file, not kept). Through the stage on the three 200-node chains the same copy moves the far sinks by up to 0.9% in delay (CLK to Q_N fall at tt, one-off `ubtau delay` runs against the development run's ngspice figures, not kept), which the sink timing sees but which is well inside its 5% limit. The middle of two grid cells of every held state, where the crossing times are interpolated, is replayed the same way against the raw run in that state, with a limit of 1.5% (the table interpolation's share of the error budget); a miss there must stand in `signoff/pending` as a `misses:` row. The ctest entries `stage_replay_tt`, `_ss` and `_ff` run it on the committed files, and `make stage-report` writes `reports/stage.md`.
+`stage_replay` (in `benches/stage`) checks a stored point against the run it came from. It runs the point's transient again in the stored side state, records the internal node, and drives the kit's two devices into the point's load once from that raw waveform and once from the waveform rebuilt from the file as ubtau uses it. Delay and slew at the pin must agree within 0.5% at three grid points of every arc (the first, (3, 8) and the last). A wrong side state shows here, where a playback of ubtau's own waveform would not. A lost tail shows less well, because into a lumped load the last percent of the gate moves the pin little: with every time past 98% pulled in to 0.1 ps after the one before, only CLK to Q_N fall at (3, 8) and (9, 9) went past 0.5% at tt (one-off run on an edited copy of the tt file, not kept). Through the stage on the three 200-node chains the same copy moves the far sinks by up to 0.9% in delay (CLK to Q_N fall at tt, one-off `ubtau delay` runs against the development run's ngspice figures, not kept), which the sink timing sees but which is well inside its 5% limit. The middle of two grid cells of every held state, where the crossing times are interpolated, is replayed the same way against the raw run in that state, with a limit of 1.5% (the table interpolation's share of the error budget); a miss there, or at a grid point, must stand in `signoff/pending` as a `misses:` row (`stage-between` or `stage-point`). The ctest entries `stage_replay_tt`, `_ss` and `_ff` run it on the committed files of sg13g2_dfrbp_1, `stage_replay_dfrbp_2_tt` runs sg13g2_dfrbp_2 at the two places where it misses, and `make stage-report` writes `reports/stage.md` for both cells. sg13g2_dfrbp_2 misses at the first grid point and between it and the next, at every corner, where the pin switches while its gate crosses a shoulder between the 60% and 70% levels (design review row 60); its grid's last point is (9, 10), which the default points leave out. `stage_playback` still plays back sg13g2_dfrbp_1 only.
 
 ## Effective capacitance and sink timing
 
@@ -173,15 +173,15 @@ The ramp behind Rd gives slews that are too short on the heavy nets. A ramp behi
 
 ### Against the transistor-level cell
 
-`benches/ceff` (the `ceff_bench` program) runs, for every net it is given and every arc class of sg13g2_dfrbp_1 that ends in an output (CLK to Q and to Q_N, rise and fall, RESET_B to Q clear and to Q_N preset), one input slew drawn off the grid from a fixed seed. ubtau times the sinks twice, with `ubtau delay --driver stage` and `--driver thevenin`, and both reports must carry the same Ceff. ngspice runs the kit's netlist of the cell driving the full tree, each sink loaded by its pin capacitance from our Liberty and the other output by a capacitor equal to the arc's Ceff (the tables load both outputs alike). The bench runs one deck for each held state that the stage report lists (CLK and D while RESET_B falls, or D before and at the clock edge), reads every deck back and refuses one whose levels differ from its state, and keeps each node's latest delay and slowest slew over the decks, as ubtau does. Every node must start within 0.1% of the supply of its rail at the measured edge. Every sink's delay and 20-80 slew are compared for both drivers, and so are the driver pin and the playback: the cell driving the lumped Ceff against the cell driving the full tree, by the 50% delay at the driver pin. The error ratio is |ubtau - ngspice| over 5% of the ngspice value or 2 ps, whichever is larger. The bench prints `delay_error_ratio` and `slew_error_ratio` of the stage driver, `thevenin_delay_error_ratio` and `thevenin_slew_error_ratio`, `playback_error_ratio` and `sinks_compared`.
+`benches/ceff` (the `ceff_bench` program) runs, for every net it is given and every arc class of sg13g2_dfrbp_1 and sg13g2_dfrbp_2 that ends in an output (CLK to Q and to Q_N, rise and fall, RESET_B to Q clear and to Q_N preset), one input slew drawn off the grid from a fixed seed. ubtau times the sinks twice, with `ubtau delay --driver stage` and `--driver thevenin`, and both reports must carry the same Ceff. ngspice runs the kit's netlist of the cell driving the full tree, each sink loaded by its pin capacitance from our Liberty and the other output by a capacitor equal to the arc's Ceff (the tables load both outputs alike). The bench runs one deck for each held state that the stage report lists (CLK and D while RESET_B falls, or D before and at the clock edge), reads every deck back and refuses one whose levels differ from its state, and keeps each node's latest delay and slowest slew over the decks, as ubtau does. Every node must start within 0.1% of the supply of its rail at the measured edge. Every sink's delay and 20-80 slew are compared for both drivers, and so are the driver pin and the playback: the cell driving the lumped Ceff against the cell driving the full tree, by the 50% delay at the driver pin. The error ratio is |ubtau - ngspice| over 5% of the ngspice value or 2 ps, whichever is larger. The bench prints `delay_error_ratio` and `slew_error_ratio` of the stage driver, `thevenin_delay_error_ratio` and `thevenin_slew_error_ratio`, `playback_error_ratio` and `sinks_compared`.
 
 `make ceff-report` (`scripts/ceff-report`) runs it at tt, ss and ff on the nine 200-node development nets and on chain_5_c, star_5_c and unbalanced_5_c, and writes `reports/ceff-development.md`. The driver model was developed on these nets alone.
 
 ### The unseen-net proof
 
-The nets of `tests/cases/unseen/` come from a seed range of their own (18 nets, 5 to 200 nodes, 150 sinks) and were first read by this proof. The sign-off holds it: the `ceff` bench of `signoff/ubtau.toml` runs `ceff_bench` at tt, ss and ff on chain_5_u, unbalanced_100_u and star_200_u (294 sink, arc and net triples a corner, with the other output light on chain_5_u as well), and the locked limits hold the stage driver's worst delay and slew ratios and the playback to 1 and the triples to at least 200. The Thevenin figures and the light runs are printed beside them and not gated. The list is fixed so that the spec stage keeps its share of the CI budget (design review row 46), and CI prints the error histograms of the rows that the bench wrote under `build/signoff/ubtau/spec/ceff/`.
+The nets of `tests/cases/unseen/` come from a seed range of their own (18 nets, 5 to 200 nodes, 150 sinks) and were first read by this proof. The sign-off holds it: the `ceff` bench of `signoff/ubtau.toml` runs `ceff_bench` at tt, ss and ff on the net, cell and arc class triples of `benches/ceff/unseen_gate.csv`: both flip-flops, every arc class, on chain_5_u, unbalanced_100_u and star_200_u (588 sink, arc and net triples a corner, with the other output light on chain_5_u as well; the spec stage took 9.0 minutes on two cores), and the locked limits hold the stage driver's worst delay and slew ratios and the playback to 1 and the triples to at least 200. The Thevenin figures and the light runs are printed beside them and not gated. The list is fixed so that the spec stage keeps its share of the CI budget (design review row 46), and CI prints the error histograms of the rows that the bench wrote under `build/signoff/ubtau/spec/ceff/`.
 
-`make ceff-unseen` runs every unseen net, arc class and corner, with the other output at Ceff and again light, and writes `reports/ceff.md` with the histograms (`ceff_histogram`: signed error ratios in bins of 0.1 from -1 to 1 and one bin beyond each end, per arc class and corner). It takes about 8 minutes a corner on two workers. A run on the unseen nets must start from a commit, which the report names. The first run missed at ff on RESET_B to Q_N rise (error ratio 1.23 in slew on chain_5_u), because a grid cell's corners kept different side states and their waveforms were blended; that fault was mended by holding whole grids of side states (design review row 45), which is the only change to the driver model since, and the report says so. The second run has every sink within 0.22 of the limit with the stage driver.
+`make ceff-unseen` runs every unseen net, cell, arc class and corner, with the other output at Ceff and again light, and writes `reports/ceff.md` with the histograms (`ceff_histogram`: signed error ratios in bins of 0.1 from -1 to 1 and one bin beyond each end, per cell, arc class and corner). With both flip-flops it took 18 minutes with the three corners at once on two workers each (82 CPU minutes). A run on the unseen nets must start from a commit, which the report names. The first run missed at ff on RESET_B to Q_N rise (error ratio 1.23 in slew on chain_5_u), because a grid cell's corners kept different side states and their waveforms were blended; that fault was mended by holding whole grids of side states (design review row 45), which is the only change to the driver model since, and the report says so. The second run has every sink within 0.22 of the limit with the stage driver. The first run of sg13g2_dfrbp_2 has every sink within 0.27 of it (slew of RESET_B to Q fall at tt); the nets, drawn against the load limit of sg13g2_dfrbp_1, reach 36% of its last load index.
 
 ### The SDF
 

@@ -20,9 +20,9 @@ The bench's figures at each corner, the worst over every cell and arc class.
 
 | corner | stage delay | stage slew | Thevenin delay | Thevenin slew | playback | sinks compared | bench wall time |
 |---|---|---|---|---|---|---|---|
-| tt | 0.1795 | 0.1923 | 0.7103 | 1.992 | 0.6478 | 1896 | 1018 s |
-| ss | 0.09481 | 0.1567 | 0.6023 | 1.412 | 0.6202 | 1896 | 1018 s |
-| ff | 0.2048 | 0.1843 | 0.9909 | 2.371 | 0.5903 | 1896 | 980 s |
+| tt | 0.1795 | 0.1923 | 0.7103 | 1.992 | 0.6478 | 1896 | 1053 s |
+| ss | 0.09481 | 0.1567 | 0.6023 | 1.412 | 0.6202 | 1896 | 1064 s |
+| ff | 0.2048 | 0.1843 | 0.9909 | 2.371 | 0.5903 | 1896 | 931 s |
 
 The same figures for each cell, from the rows:
 
@@ -354,8 +354,8 @@ Each cell, arc class, corner and figure with a sink past the limit stands in `si
 
 ## How the runs were made
 
-The runs were made on 2026-12-21 from commit 0cd6d2f66940 by `scripts/ceff-report --set development --workers 1 --corners tt,ss,ff --build build-ceff2 --run-folder build-ceff2/ceff-report`, with .ci/run, benches/ceff/CMakeLists.txt, benches/ceff/ceff_bench.cpp, benches/ceff/ceff_histogram.cpp, benches/ceff/comparison.cpp, benches/ceff/comparison.h, benches/ceff/histogram.cpp, benches/ceff/histogram.h, benches/ceff/proof_deck.cpp, benches/ceff/proof_deck.h, reports/ceff-development.md, scripts/ceff-report, signoff/ubtau.toml, tests/scripts/ceff_report_test.sh, tests/unit/ceff_bench_test.cpp, tests/unit/ceff_histogram_test.cpp, benches/ceff/gate_list.cpp, benches/ceff/gate_list.h, benches/ceff/unseen_gate.csv changed from it on a machine of 8 cores (AMD EPYC), which ran the bench once a corner, the corners at once:
+The runs were made on 2026-12-21 from commit cfc5557898ec by `scripts/ceff-report --set development --workers 1 --corners tt,ss,ff` on a machine of 8 cores (AMD EPYC), which ran the bench once a corner, the corners at once:
 
-- `build-ceff2/benches/ceff/ceff_bench --ubtau build-ceff2/app/ubtau --corner tt --cases tests/cases --cells sg13g2_dfrbp_1,sg13g2_dfrbp_2 --nets chain_5_c,star_5_c,unbalanced_5_c,chain_200_a,chain_200_b,chain_200_c,star_200_a,star_200_b,star_200_c,unbalanced_200_a,unbalanced_200_b,unbalanced_200_c --light-other chain_200_a --workers 1 --run-folder build-ceff2/ceff-report/tt`
-- `build-ceff2/benches/ceff/ceff_bench --ubtau build-ceff2/app/ubtau --corner ss --cases tests/cases --cells sg13g2_dfrbp_1,sg13g2_dfrbp_2 --nets chain_5_c,star_5_c,unbalanced_5_c,chain_200_a,chain_200_b,chain_200_c,star_200_a,star_200_b,star_200_c,unbalanced_200_a,unbalanced_200_b,unbalanced_200_c --light-other chain_200_a --workers 1 --run-folder build-ceff2/ceff-report/ss`
-- `build-ceff2/benches/ceff/ceff_bench --ubtau build-ceff2/app/ubtau --corner ff --cases tests/cases --cells sg13g2_dfrbp_1,sg13g2_dfrbp_2 --nets chain_5_c,star_5_c,unbalanced_5_c,chain_200_a,chain_200_b,chain_200_c,star_200_a,star_200_b,star_200_c,unbalanced_200_a,unbalanced_200_b,unbalanced_200_c --light-other chain_200_a --workers 1 --run-folder build-ceff2/ceff-report/ff`
+- `build/benches/ceff/ceff_bench --ubtau build/app/ubtau --corner tt --cases tests/cases --cells sg13g2_dfrbp_1,sg13g2_dfrbp_2 --nets chain_5_c,star_5_c,unbalanced_5_c,chain_200_a,chain_200_b,chain_200_c,star_200_a,star_200_b,star_200_c,unbalanced_200_a,unbalanced_200_b,unbalanced_200_c --light-other chain_200_a --workers 1 --run-folder build/ceff-report/tt`
+- `build/benches/ceff/ceff_bench --ubtau build/app/ubtau --corner ss --cases tests/cases --cells sg13g2_dfrbp_1,sg13g2_dfrbp_2 --nets chain_5_c,star_5_c,unbalanced_5_c,chain_200_a,chain_200_b,chain_200_c,star_200_a,star_200_b,star_200_c,unbalanced_200_a,unbalanced_200_b,unbalanced_200_c --light-other chain_200_a --workers 1 --run-folder build/ceff-report/ss`
+- `build/benches/ceff/ceff_bench --ubtau build/app/ubtau --corner ff --cases tests/cases --cells sg13g2_dfrbp_1,sg13g2_dfrbp_2 --nets chain_5_c,star_5_c,unbalanced_5_c,chain_200_a,chain_200_b,chain_200_c,star_200_a,star_200_b,star_200_c,unbalanced_200_a,unbalanced_200_b,unbalanced_200_c --light-other chain_200_a --workers 1 --run-folder build/ceff-report/ff`
