@@ -495,14 +495,17 @@ reading of that work.
        (worst stage ratios 0.116, 0.091 and 0.221 at tt, ss and ff; chain_5_u is in the sign-off's list).
    * - 46
      - Every unseen net at every corner, with the other output light as well, takes about 45 CPU
-       minutes (the wall times of ``reports/ceff.md`` on two workers a corner), which does not fit the spec stage's share of the CI budget.
+       minutes for one flip-flop and 82 for both (``make ceff-unseen``), which does not fit the spec
+       stage's share of the CI budget.
      - medium
      - The sign-off runs a fixed list of three unseen nets at every corner (chain_5_u, the lightest,
-       and unbalanced_100_u and star_200_u, the most sinks for their run time), every arc class on
-       each, 294 sink, arc and net triples a corner. ``make ceff-unseen`` runs all 18 and writes
+       and unbalanced_100_u and star_200_u, the most sinks for their run time), every arc class of
+       both flip-flops on each, 588 sink, arc and net triples a corner, from the gate list
+       ``benches/ceff/unseen_gate.csv``; the spec stage took 9.0 minutes on two cores with it. ``make ceff-unseen`` runs all 18 and writes
        the histograms into ``reports/ceff.md``. A change that breaks only another unseen net is seen
        by that run and not by CI.
-     - The ``ceff`` bench of ``signoff/ubtau.toml``; ``reports/ceff.md``.
+     - The ``ceff`` bench of ``signoff/ubtau.toml``; ``reports/ceff.md``; the gate list's tests in
+       ``ceff_bench_tests``.
    * - 47
      - The held states are chosen at the grid points only. Between two grid points a state that is
        not held could be slower than every held one by more than the tolerance, and nothing in the
@@ -565,7 +568,10 @@ reading of that work.
        last printed digit (one-off ngspice runs of the written deck, not kept). The characteriser
        prints how many runs needed it (4 of 440 for sg13g2_dfrbp_2 at ss, none for sg13g2_dfrbp_1,
        whose libraries came out byte-identical), and the run records its stretch so that the stage
-       replay cuts the raw waveform from the same window (row 55).
+       replay cuts the raw waveform from the same window (row 55). A longer preparation as well
+       (the whole settle eight times) moves the same delays by up to 0.3% (454.9 against 455.9 ps
+       for Q), because the Q_N stage gate then starts 0.6 mV nearer its rail; the rule's
+       preparation stays, which is part of the step noise of row 53.
      - The count line of ``ubtau characterize``; the arcs check of ``signoff run``.
    * - 53
      - A cheaper setting may be taken only where it moves no value by more than 0.1%, judged
@@ -650,3 +656,15 @@ reading of that work.
        a Ceff of 7.87 fF at the least (chain_5_u, CLK to Q fall at ss), past that interval, and
        its proof there is within 0.27 of the limit.
      - ``stage_replay_dfrbp_2_tt`` (points (0, 0) and (0, 0) to (1, 1)); ``reports/stage.md``.
+   * - 61
+     - sg13g2_dfrbp_2's Q depends on the load of Q_N far more than sg13g2_dfrbp_1's. With Q_N at the
+       smallest load index in place of Ceff, ngspice's sink delays of CLK to Q rise and RESET_B to
+       Q fall come out up to 6.1% earlier (against 3.2% for sg13g2_dfrbp_1), while the tables and
+       the stage, characterised with both outputs at the table's load, cannot follow. On the
+       unseen nets these light runs reach error ratios of 1.12 in delay and 1.30 in slew (CLK to Q
+       rise at tt and ss), where sg13g2_dfrbp_1 stays within 0.63.
+     - medium
+     - None. The light runs are reported and not gated, as for the first cell; the gated runs load
+       the other output with the arc's Ceff, as the tables do. A model of the other output's load
+       would need tables that NLDM has no axis for.
+     - "The other output light" in ``reports/ceff.md``.

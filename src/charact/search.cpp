@@ -69,7 +69,11 @@ double Bisection::run(const std::function<bool(double)>& passes, const std::stri
   if (passes(tight_))
     throw std::runtime_error(where + ": the tight end " + seconds(tight_) + " passes; widen the search");
 
-  for (int step = 0; step < steps_; ++step) {
+  return halve(passes, 0);
+}
+
+double Bisection::halve(const std::function<bool(double)>& passes, int first) {
+  for (int step = first; step < steps_; ++step) {
     double middle = 0.5 * (passing_ + failing_);
     ++simulations_;
     if (passes(middle))
@@ -129,15 +133,7 @@ double Bisection::run(const std::function<bool(double)>& passes, const std::stri
 
   passing_ = grid[passing];
   failing_ = grid[failing];
-  for (int step = level; step < steps_; ++step) {
-    double middle = 0.5 * (passing_ + failing_);
-    ++simulations_;
-    if (passes(middle))
-      passing_ = middle;
-    else
-      failing_ = middle;
-  }
-  return passing_;
+  return halve(passes, level);
 }
 
 TableGuess::TableGuess(size_t rows, size_t columns, bool plane) : rows_(rows), columns_(columns), plane_(plane) {

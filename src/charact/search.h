@@ -71,6 +71,9 @@ class Bisection {
   int simulations() const { return simulations_; }
 
  private:
+  // Halves the bracket from step `first` to the last and returns its passing end
+  double halve(const std::function<bool(double)>& passes, int first);
+
   double generous_;
   double tight_;
   int steps_;

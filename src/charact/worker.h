@@ -25,7 +25,7 @@ class Worker {
   // the session holds that deck with the same text already.
   void load(const std::string& deck, const spice::DeckTemplate::Values& values,
             const spice::DeckTemplate::Repeats& repeats);
-  // Leaves the session with no circuit, for decks loaded by hand
+  // Leaves the session with no circuit, before the stage characteriser sources its own decks into it
   void unload();
   // The loaded deck's path, which every message names
   const std::string& deckPath() const { return deckPath_; }

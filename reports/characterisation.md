@@ -1,17 +1,17 @@
 # Characterisation of sg13g2_dfrbp_1 and sg13g2_dfrbp_2
 
-The six committed libraries were written by `make library CELL=CELL CORNER=CORNER`, which runs `ubtau characterize --cell CELL --corner CORNER --workers 2 --output lib/CORNER/CELL.lib` on two ngspice sessions of one thread each. The three corners of one cell ran at the same time, so six ngspice processes shared the eight cores of the machine with other work. CPU is the ngspice processes' user and system time, summed over both workers, as the command prints it on its `total` line.
+The six committed libraries were written by `make library CELL=CELL CORNER=CORNER`, which runs `ubtau characterize --cell CELL --corner CORNER --workers 2 --output lib/CORNER/CELL.lib` on two ngspice sessions of one thread each. The last runs of that command, whose output is the committed bytes, ran in two batches on the eight cores of the machine: the three corners of sg13g2_dfrbp_1 with sg13g2_dfrbp_2 at ss (eight ngspice processes), then sg13g2_dfrbp_2 at tt and ff. CPU is the ngspice processes' user and system time, summed over both workers, as the command prints it on its `total` line.
 
 | cell | corner | transients | wall time | ngspice CPU | longer windows |
 |---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | tt | 1107 | 373 s | 734.7 s (12.2 min) | 0 of 400 |
-| sg13g2_dfrbp_1 | ss | 1125 | 345 s | 683.1 s (11.4 min) | 0 of 400 |
-| sg13g2_dfrbp_1 | ff | 1094 | 363 s | 720.4 s (12.0 min) | 0 of 400 |
-| sg13g2_dfrbp_2 | tt | 1155 | 344 s | 681.8 s (11.4 min) | 0 of 440 |
-| sg13g2_dfrbp_2 | ss | 1178 | 318 s | 630.5 s (10.5 min) | 4 of 440 |
-| sg13g2_dfrbp_2 | ff | 1143 | 354 s | 702.0 s (11.7 min) | 0 of 440 |
+| sg13g2_dfrbp_1 | tt | 1107 | 347 s | 530.6 s (8.8 min) | 0 of 400 |
+| sg13g2_dfrbp_1 | ss | 1125 | 338 s | 497.1 s (8.3 min) | 0 of 400 |
+| sg13g2_dfrbp_1 | ff | 1094 | 341 s | 513.7 s (8.6 min) | 0 of 400 |
+| sg13g2_dfrbp_2 | tt | 1155 | 283 s | 562.8 s (9.4 min) | 0 of 440 |
+| sg13g2_dfrbp_2 | ss | 1178 | 363 s | 552.5 s (9.2 min) | 4 of 440 |
+| sg13g2_dfrbp_2 | ff | 1143 | 297 s | 587.4 s (9.8 min) | 0 of 440 |
 
-The libraries of sg13g2_dfrbp_1 differ from the ones they replace in their first line only, which now names `--workers 2`; their `.stage` files likewise. sg13g2_dfrbp_2 has a 10 x 11 delay grid (`reports/grid-study.md`) and so 10 more clock runs and 40 more clear and preset runs. The last column counts the clear and preset runs that had not settled in the window of the settle rule and were made again with the settle doubled (design review row 52).
+The libraries of sg13g2_dfrbp_1 differ from the ones they replace in their first line only, which now names `--workers 2`; their `.stage` files likewise. An earlier run of the same six with twelve processes at once took 630 to 735 CPU seconds each for the same bytes. sg13g2_dfrbp_2 has a 10 x 11 delay grid (`reports/grid-study.md`) and so 10 more clock runs and 40 more clear and preset runs. The last column counts the clear and preset runs that had not settled in the window of the settle rule and were made again with a longer window (design review row 52).
 
 CPU seconds on this machine move by up to a third between runs that do not share the same load, so the per-kind figures below compare runs made side by side. The transient counts do not depend on the load.
 
