@@ -527,6 +527,21 @@ reading of that work.
        wire delays differ by less than the 1 fs of the written precision.
      - ``sdf_tests``; ``sdf_hand_and_refusals``; ``OpenStaSdf`` in ``opensta_tests`` (every
        in-range net of ``tests/cases`` and ``tests/cases/unseen``).
+   * - 49
+     - Two budget lines did not match the runs. The fixed sample took 20 to 22 CPU minutes in one
+       session, so 10 to 11 minutes at best on two workers, and the sign-off runs the ``no_corners``
+       solver bench once per corner, about 4 minutes. A byte-identity test of the split would also
+       break on any setting that moves a value, since values are written to six digits.
+     - medium
+     - The identity runs came first (one worker at every corner, two at tt, all identical), the
+       cheaper settings were taken only where they changed no value, and the committed libraries
+       were then written again. A clean clone on two cores (``taskset -c 0,1``, empty HOME, commit
+       da09b29) took 20.6 minutes in all: build and tests 318 s, the fixed sample on two workers
+       203 s against its 11-minute line, and the sign-off 715 s, its checks running side by side
+       (logic 365 s and arcs 506 s for two cells at three corners against the 15-minute line for
+       six, spec 589 s against 12 minutes, faults 121 s). Logic and arcs grow with every cell, so
+       their line will not hold for six cells at this rate.
+     - CI time on two cores, from the lap lines of ``.ci/run``.
    * - 50
      - The grid study's point cache was keyed on slew and load alone. A study of sg13g2_dfrbp_2 in
        the same folder would have taken 13 points of its first load column from sg13g2_dfrbp_1
