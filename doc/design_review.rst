@@ -683,3 +683,9 @@ reading of that work.
        the other output with the arc's Ceff, as the tables do. A model of the other output's load
        would need tables that NLDM has no axis for.
      - "The other output light" in ``reports/ceff.md``.
+   * - 62
+     - A RESET_B pulse of the min_pulse_width table left Q set with CLK high; the search ran with
+       CLK low only.
+     - high
+     - The search runs every CLK and D state and keeps the longest width.
+     - ``pulse_check_sg13g2_dfrbp_1``, ``pulse_check_sg13g2_dfrbp_2``.

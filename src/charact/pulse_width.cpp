@@ -15,6 +15,24 @@ constexpr double nano = 1e-9;
 
 }  // namespace
 
+LongestWidths longestWidths(const std::vector<std::vector<double>>& values) {
+  if (values.empty())
+    throw std::invalid_argument("the longest pulse width needs a side state");
+  LongestWidths longest;
+  for (size_t i = 0; i < values.front().size(); ++i) {
+    std::vector<double> atSlew;
+    for (const auto& state : values) {
+      if (state.size() != values.front().size())
+        throw std::invalid_argument("the side states of a pulse-width table differ in length");
+      atSlew.push_back(state[i]);
+    }
+    size_t s = slowestIndex(atSlew);
+    longest.widths.push_back(atSlew[s]);
+    longest.states.push_back(s);
+  }
+  return longest;
+}
+
 void PulseWidth::loadClock(Worker& worker) const {
   if (cell_.model().asyncPins().empty())
     throw std::runtime_error(cell_.cellName() + ": the clock pulse deck sets the state with a clear or preset pin");
@@ -78,28 +96,53 @@ double PulseWidth::clockPulse(Worker& worker, bool high, double slew, std::optio
   return guess ? bisection.run(passes, where, *guess, guessLevel) : bisection.run(passes, where);
 }
 
-double PulseWidth::asyncPulse(Worker& worker, const AsyncPin& pin, double slew, std::optional<double> guess) const {
+std::vector<PulseWidth::SideState> PulseWidth::sideStates() const {
+  const auto& data = cell_.model().dataPins();
+  std::vector<SideState> states;
+  for (bool clock : {false, true})
+    for (size_t code = 0; code < (size_t(1) << data.size()); ++code) {
+      SideState state{clock, std::vector<bool>(data.size())};
+      for (size_t i = 0; i < data.size(); ++i)
+        state.data[i] = (code >> i) & 1;
+      states.push_back(state);
+    }
+  return states;
+}
+
+std::string PulseWidth::sideState(const SideState& state) const {
+  const auto& data = cell_.model().dataPins();
+  return cell_.model().clock() + "=" + (state.clock ? "1" : "0") + (data.empty() ? "" : ",") +
+         pinLevels(data, state.data, ",");
+}
+
+double PulseWidth::asyncPulse(Worker& worker, const AsyncPin& pin, const SideState& state, double slew,
+                              std::optional<double> guess) const {
   const auto& model = cell_.model();
   double vdd = cell_.corner().vdd, rampTime = cell_.ramp(slew);
   double load = cell_.smallestLoad();
   double settleTime = cell_.settle(rampTime, load);
   auto capture = model.assignmentsFor(!pin.forcedState);
+  if (capture.empty())
+    throw std::runtime_error(cell_.cellName() + ": no data value sets the state " + pin.name + " clears");
   const auto& data = model.dataPins();
 
   double t0 = 50 * pico, start = t0 + 3 * rampTime + 200 * pico + settleTime;
   double generous = 0.5 * nano + rampTime + settleTime, tight = 1 * pico;
 
-  auto name = pin.name + " pulse, slew " + cell_.number(slew) + " s";
+  auto name = pin.name + " pulse, slew " + cell_.number(slew) + " s, " + sideState(state);
   PushOutTest test;
   auto passes = [&](double width) {
     auto shape = pulseShape(width, rampTime);
     std::map<std::string, double> parameters{
         {"ramp", rampTime}, {"load", load}, {"tmax", cell_.maxStep(rampTime)},
+        {"p_clock_side", state.clock ? vdd : 0},
         {"async_on", pin.activeLevel ? vdd : 0}, {"async_off", pin.activeLevel ? 0 : vdd},
         {"t0", t0}, {"tp", start}, {"tup", shape.rise}, {"tflat", shape.flat}, {"peak", shape.peak},
         {"tstop", start + 2 * shape.rise + shape.flat + rampTime + settleTime}};
-    for (size_t i = 0; i < data.size(); ++i)
-      parameters["p_" + data[i]] = capture.front()[i] ? vdd : 0;
+    for (size_t i = 0; i < data.size(); ++i) {
+      parameters["p_" + data[i] + "_prep"] = capture.front()[i] ? vdd : 0;
+      parameters["p_" + data[i] + "_side"] = state.data[i] ? vdd : 0;
+    }
     std::vector<std::string> required{"tin"}, optional;
     for (const auto& output : model.outputs()) {
       required.push_back("end_" + output.name);
@@ -121,6 +164,7 @@ double PulseWidth::asyncPulse(Worker& worker, const AsyncPin& pin, double slew, 
 void PulseWidth::addJobs(std::vector<Job>& jobs, std::ostream& progress) {
   const auto& model = cell_.model();
   slews_ = cell_.axis("pulse_template", "index_1");
+  std::vector<double> blank(slews_.size());
   for (const auto& arc : model.arcs()) {
     if (arc.timingType != "min_pulse_width")
       continue;
@@ -130,46 +174,59 @@ void PulseWidth::addJobs(std::vector<Job>& jobs, std::ostream& progress) {
                                  ": the clock pulse deck sets the state with a clear or preset pin");
       for (bool high : {true, false})
         tables_.push_back({arc.pin, arc.relatedPin, true, high, high ? "rise_constraint" : "fall_constraint",
-                           std::vector<double>(slews_.size())});
+                           {blank}});
     } else {
       // an active-low pin's pulse is a low pulse
       const auto& pin = model.async(arc.pin);
       tables_.push_back({arc.pin, arc.relatedPin, false, false,
-                         pin.activeLevel ? "rise_constraint" : "fall_constraint", std::vector<double>(slews_.size())});
+                         pin.activeLevel ? "rise_constraint" : "fall_constraint",
+                         std::vector<std::vector<double>>(sideStates().size(), blank)});
     }
   }
 
-  // a slew's search starts from the slews of its table found before, so its
-  // job waits for them
+  // a slew's search starts from the slews of its table and side state found
+  // before, so its job waits for them
   const auto& units = cell_.header().units;
   auto guess = TableGuess::line(slews_.size());
+  auto states = sideStates();
   for (size_t t = 0; t < tables_.size(); ++t) {
-    size_t first = jobs.size();
-    for (size_t i = 0; i < slews_.size(); ++i) {
-      Job job;
-      job.kind = "pulse width";
-      for (size_t source : guess.sources(i))
-        job.after.push_back(first + source);
-      job.run = [this, t, i, guess, &units](Worker& worker) {
-        auto& table = tables_[t];
-        auto start = guess.at(table.values, i);
-        if (table.clock) {
-          loadClock(worker);
-          table.values[i] = clockPulse(worker, table.high, slews_[i] * units.time, start);
-        } else {
-          const auto& pin = cell_.model().async(table.pin);
-          loadAsync(worker, pin);
-          table.values[i] = asyncPulse(worker, pin, slews_[i] * units.time, start);
-        }
-      };
-      // the clock's two tables are one arc
-      bool arcEnds = i + 1 == slews_.size() && !(tables_[t].clock && tables_[t].high);
-      if (arcEnds)
-        job.done = [this, t, &progress] {
-          progress << cell_.cellName() << " " << cell_.options().corner << ": min_pulse_width " << tables_[t].pin
-                   << " done\n";
+    for (size_t s = 0; s < tables_[t].values.size(); ++s) {
+      size_t first = jobs.size();
+      for (size_t i = 0; i < slews_.size(); ++i) {
+        Job job;
+        job.kind = "pulse width";
+        for (size_t source : guess.sources(i))
+          job.after.push_back(first + source);
+        job.run = [this, t, s, i, guess, states, &units](Worker& worker) {
+          auto& table = tables_[t];
+          auto start = guess.at(table.values[s], i);
+          if (table.clock) {
+            loadClock(worker);
+            table.values[s][i] = clockPulse(worker, table.high, slews_[i] * units.time, start);
+          } else {
+            const auto& pin = cell_.model().async(table.pin);
+            loadAsync(worker, pin);
+            table.values[s][i] = asyncPulse(worker, pin, states[s], slews_[i] * units.time, start);
+          }
         };
-      jobs.push_back(std::move(job));
+        // the clock's two tables are one arc
+        bool arcEnds = i + 1 == slews_.size() && s + 1 == tables_[t].values.size() &&
+                       !(tables_[t].clock && tables_[t].high);
+        if (arcEnds)
+          job.done = [this, t, &progress] {
+            const auto& table = tables_[t];
+            progress << cell_.cellName() << " " << cell_.options().corner << ": min_pulse_width " << table.pin
+                     << " done";
+            if (!table.clock) {
+              auto sides = sideStates();
+              progress << ", longest in";
+              for (size_t s : longestWidths(table.values).states)
+                progress << " " << sideState(sides[s]);
+            }
+            progress << "\n";
+          };
+        jobs.push_back(std::move(job));
+      }
     }
   }
 }
@@ -177,7 +234,8 @@ void PulseWidth::addJobs(std::vector<Job>& jobs, std::ostream& progress) {
 void PulseWidth::write(liberty::Group& cell) const {
   for (const auto& table : tables_) {
     auto& timing = cell_.timingGroup(cell, table.pin, table.related, "min_pulse_width");
-    cell_.addTable(timing, table.type, "pulse_template", slews_, {}, table.values, cell_.header().units.time);
+    cell_.addTable(timing, table.type, "pulse_template", slews_, {}, longestWidths(table.values).widths,
+                   cell_.header().units.time);
   }
 }
 

@@ -12,10 +12,21 @@
 
 namespace ubtau::charact {
 
+// The longest width at each slew over the side states (`values` by state,
+// then slew) and the state it came from; ties keep the first state. No
+// state, or states of unequal length, is an error.
+struct LongestWidths {
+  std::vector<double> widths;
+  std::vector<size_t> states;
+};
+LongestWidths longestWidths(const std::vector<std::vector<double>>& values);
+
 // A pulse passes when the outputs take the value it captures (the clock) or
 // forces (the pin), by the push-out test of search.h against the widest
 // pulse searched. A pulse narrower than its ramp is a runt of the same 50%
-// width (pulseShape).
+// width (pulseShape). A clear or preset pulse is searched in every side
+// state of the clock and data, as the delay tables run them, and its table
+// keeps the longest width at each slew.
 class PulseWidth {
  public:
   explicit PulseWidth(const CellContext& cell) : cell_(cell) {}
@@ -25,7 +36,15 @@ class PulseWidth {
   void loadAsync(Worker& worker, const AsyncPin& pin) const;
   // Each search starts from `guess` when one is given
   double clockPulse(Worker& worker, bool high, double slew, std::optional<double> guess = std::nullopt) const;
-  double asyncPulse(Worker& worker, const AsyncPin& pin, double slew,
+  // The clock and data held while the pin pulses: the clock low, then high,
+  // each with every data value in turn
+  struct SideState {
+    bool clock = false;
+    std::vector<bool> data;
+  };
+  std::vector<SideState> sideStates() const;
+  std::string sideState(const SideState& state) const;  // "CLK=1,D=0"
+  double asyncPulse(Worker& worker, const AsyncPin& pin, const SideState& state, double slew,
                     std::optional<double> guess = std::nullopt) const;
 
   // One job a slew of every min_pulse_width table
@@ -39,7 +58,7 @@ class PulseWidth {
     bool clock = false;
     bool high = false;  // of the clock; a pin's pulse asserts it
     std::string type;   // rise_constraint, fall_constraint
-    std::vector<double> values;  // s, by slew
+    std::vector<std::vector<double>> values;  // s, by side state (one for the clock), then slew
   };
 
   const CellContext& cell_;

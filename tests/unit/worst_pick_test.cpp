@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include "charact/pulse_width.h"
 #include "charact/search.h"
 
 using ubtau::charact::leastIndex;
@@ -24,4 +25,17 @@ TEST(WorstPick, NegativeConstraintsPickTheGreatest) {
 TEST(WorstPick, EmptyListFails) {
   EXPECT_THROW(slowestIndex({}), std::invalid_argument);
   EXPECT_THROW(leastIndex({}), std::invalid_argument);
+}
+
+TEST(WorstPick, LongestPulseWidthInBothOrders) {
+  using ubtau::charact::longestWidths;
+  // CLK low, then CLK high: the longer state wins at each slew, whichever comes first
+  auto longest = longestWidths({{97e-12, 312e-12}, {114e-12, 300e-12}});
+  EXPECT_EQ(longest.widths, (std::vector<double>{114e-12, 312e-12}));
+  EXPECT_EQ(longest.states, (std::vector<size_t>{1, 0}));
+  longest = longestWidths({{114e-12, 300e-12}, {97e-12, 312e-12}});
+  EXPECT_EQ(longest.widths, (std::vector<double>{114e-12, 312e-12}));
+  EXPECT_EQ(longest.states, (std::vector<size_t>{0, 1}));
+  EXPECT_THROW(longestWidths({}), std::invalid_argument);
+  EXPECT_THROW(longestWidths({{1e-12, 2e-12}, {1e-12}}), std::invalid_argument);
 }
