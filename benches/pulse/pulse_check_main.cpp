@@ -100,8 +100,7 @@ std::vector<pulsebench::PulseCase> runCorner(const charact::CellContext& cell, c
       pulse.slew = setting.slew;
       pulse.width = setting.width;
       pulse.clock = setting.clock;
-      pulse.sideState = model.clock() + "=" + (setting.clock ? "1" : "0") + (data.empty() ? "" : ",") +
-                        charact::pinLevels(data, setting.side, ",");
+      pulse.sideState = cell.clockDataState(setting.clock, setting.side);
       std::vector<std::string> required;
       for (const auto& output : model.outputs()) {
         pulse.outputs.push_back(output.name);

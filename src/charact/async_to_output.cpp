@@ -26,9 +26,7 @@ void AsyncToOutput::load(Worker& worker, const AsyncPin& pin) const {
 }
 
 std::string AsyncToOutput::sideState(bool clockSide, const std::vector<bool>& side) const {
-  const auto& data = cell_.model().dataPins();
-  return cell_.model().clock() + "=" + (clockSide ? "1" : "0") + (data.empty() ? "" : ",") +
-         pinLevels(data, side, ",");
+  return cell_.clockDataState(clockSide, side);
 }
 
 PointRun AsyncToOutput::run(Worker& worker, const AsyncPin& pin, double slew, double load, bool clockSide,

@@ -194,6 +194,11 @@ std::string CellContext::held(const std::vector<std::string>& driven) const {
   return text.str();
 }
 
+std::string CellContext::clockDataState(bool clock, const std::vector<bool>& data) const {
+  const auto& pins = model_->dataPins();
+  return model_->clock() + "=" + (clock ? "1" : "0") + (pins.empty() ? "" : ",") + pinLevels(pins, data, ",");
+}
+
 liberty::Group& CellContext::timingGroup(liberty::Group& cell, const std::string& pin, const std::string& related,
                                          const std::string& type) const {
   auto* pinGroup = cell.child("pin", pin);

@@ -69,6 +69,8 @@ class CellContext {
   spice::DeckTemplate::Values deckValues() const;
   std::string instances() const;
   std::string held(const std::vector<std::string>& driven) const;
+  // The clock and data levels of a side state, "CLK=1,D=0"
+  std::string clockDataState(bool clock, const std::vector<bool>& data) const;
 
   // What a clock or asynchronous point's values depend on beside its slew and
   // load: the deck templates, the ngspice options and the window and step

@@ -110,9 +110,7 @@ std::vector<PulseWidth::SideState> PulseWidth::sideStates() const {
 }
 
 std::string PulseWidth::sideState(const SideState& state) const {
-  const auto& data = cell_.model().dataPins();
-  return cell_.model().clock() + "=" + (state.clock ? "1" : "0") + (data.empty() ? "" : ",") +
-         pinLevels(data, state.data, ",");
+  return cell_.clockDataState(state.clock, state.data);
 }
 
 double PulseWidth::asyncPulse(Worker& worker, const AsyncPin& pin, const SideState& state, double slew,
