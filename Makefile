@@ -3,7 +3,7 @@ JOBS ?= 2
 CELL ?= sg13g2_dfrbp_1
 CORNER ?= tt
 
-.PHONY: run test setup build library ceff-report ceff-unseen stage-report
+.PHONY: run test setup build library ceff-report ceff-unseen stage-report constraint-report
 
 run: build
 	./build/app/ubtau characterize --cell $(CELL) --corner $(CORNER) --workers 2
@@ -34,3 +34,8 @@ ceff-unseen: build
 # the output stages of the committed libraries replayed at tt, ss and ff, into reports/stage.md
 stage-report: build
 	./scripts/stage-report
+
+# the constraint and pulse-width tables of the committed libraries searched between their grid points at tt, ss
+# and ff, into reports/constraint.md
+constraint-report: build
+	./scripts/constraint-report --workers $(JOBS)

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <memory>
 #include <ostream>
 #include <stdexcept>
 
@@ -23,8 +24,8 @@ void AsyncConstraint::load(Worker& worker, const AsyncPin& pin) const {
   worker.load("ff_async_constraint", values, {{"out", cell_.outputNames()}, {"data", cell_.model().dataPins()}});
 }
 
-double AsyncConstraint::search(Worker& worker, const AsyncPin& pin, bool removal, double asyncSlew,
-                               double clockSlew, std::optional<double> guess) const {
+PointTest AsyncConstraint::pointTest(Worker& worker, const AsyncPin& pin, bool removal, double asyncSlew,
+                                     double clockSlew) const {
   const auto& model = cell_.model();
   double vdd = cell_.corner().vdd, threshold = cell_.header().thresholds.inputRise;
   double rampClock = cell_.ramp(clockSlew), rampAsync = cell_.ramp(asyncSlew);
@@ -34,6 +35,7 @@ double AsyncConstraint::search(Worker& worker, const AsyncPin& pin, bool removal
   if (capture.empty())
     throw std::runtime_error(cell_.cellName() + ": no data value sets the state " + pin.name + " clears");
   const auto& data = model.dataPins();
+  auto captured = capture.front();
 
   double generous = 0.6 * nano + rampAsync + rampClock, tight = -generous;
   double clockEdge = 0.2 * nano + 2 * rampAsync + rampClock + 0.8 * nano;
@@ -41,30 +43,35 @@ double AsyncConstraint::search(Worker& worker, const AsyncPin& pin, bool removal
 
   auto name = std::string(removal ? "removal of " : "recovery of ") + pin.name;
   auto point = "slew " + cell_.number(asyncSlew) + " s, clock slew " + cell_.number(clockSlew) + " s";
-  PushOutTest test;
-  auto passes = [&](double offset) {
+  // the test outlives this call, so it holds copies and the session
+  auto test = std::make_shared<PushOutTest>();
+  const CellContext* cell = &cell_;
+  Worker* session = &worker;
+  bool activeLevel = pin.activeLevel, forcedState = pin.forcedState;
+  auto passes = [=](double offset) {
+    const auto& outputs = cell->model().outputs();
     double releaseMid = removal ? clockMid + offset : clockMid - offset;
     std::map<std::string, double> parameters{
         {"ramp_clock", rampClock}, {"ramp_async", rampAsync}, {"load", load},
-        {"tmax", cell_.maxStep(std::min(rampClock, rampAsync))},
-        {"async_on", pin.activeLevel ? vdd : 0}, {"async_off", pin.activeLevel ? 0 : vdd},
+        {"tmax", cell->maxStep(std::min(rampClock, rampAsync))},
+        {"async_on", activeLevel ? vdd : 0}, {"async_off", activeLevel ? 0 : vdd},
         {"tc", clockEdge}, {"trelease", releaseMid - threshold * rampAsync}};
     parameters["tstop"] = std::max(clockEdge + 2 * rampClock, parameters["trelease"] + 2 * rampAsync) + settleTime;
     for (size_t i = 0; i < data.size(); ++i)
-      parameters["p_" + data[i]] = capture.front()[i] ? vdd : 0;
+      parameters["p_" + data[i]] = captured[i] ? vdd : 0;
     std::vector<std::string> required{"tin"}, optional;
-    for (const auto& output : model.outputs()) {
+    for (const auto& output : outputs) {
       for (const auto* measure : {"end_", "peak_", "dip_"})
         required.push_back(measure + output.name);
       optional.push_back("t50_" + output.name);
     }
-    auto values = worker.simulate(parameters, required, optional,
-                                  name + ", " + point + ", offset " + cell_.number(offset) + " s");
+    auto values = session->simulate(parameters, required, optional,
+                                    name + ", " + point + ", offset " + cell->number(offset) + " s");
 
     // removal: every output stays within 10% of the forced value
     if (removal) {
-      for (const auto& output : model.outputs()) {
-        bool forced = pin.forcedState != output.inverted;
+      for (const auto& output : outputs) {
+        bool forced = forcedState != output.inverted;
         bool stays = forced ? values["dip_" + output.name] >= vdd * 0.9 : values["peak_" + output.name] <= vdd * 0.1;
         if (!stays)
           return false;
@@ -72,15 +79,18 @@ double AsyncConstraint::search(Worker& worker, const AsyncPin& pin, bool removal
       return true;
     }
     std::vector<Capture> captures;
-    for (const auto& output : model.outputs())
-      captures.push_back({atRail(values["end_" + output.name], !pin.forcedState != output.inverted, vdd),
+    for (const auto& output : outputs)
+      captures.push_back({atRail(values["end_" + output.name], !forcedState != output.inverted, vdd),
                           values["t50_" + output.name] - values["tin"]});
-    return test(captures);
+    return (*test)(captures);
   };
+  return {passes, generous, tight, worker.deckPath() + ": " + name + ", " + point};
+}
 
-  Bisection bisection(generous, tight, cell_.options().searchSteps);
-  auto where = worker.deckPath() + ": " + name + ", " + point;
-  return guess ? bisection.run(passes, where, *guess, guessLevel) : bisection.run(passes, where);
+double AsyncConstraint::search(Worker& worker, const AsyncPin& pin, bool removal, double asyncSlew,
+                               double clockSlew, std::optional<double> guess) const {
+  return searchPoint(pointTest(worker, pin, removal, asyncSlew, clockSlew), cell_.options().searchResolution,
+                     guess);
 }
 
 void AsyncConstraint::addJobs(std::vector<Job>& jobs, std::ostream& progress) {

@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "charact/cell_context.h"
+#include "charact/search.h"
 #include "charact/worker.h"
 #include "liberty/liberty.h"
 
@@ -20,6 +21,8 @@ class AsyncConstraint {
   explicit AsyncConstraint(const CellContext& cell) : cell_(cell) {}
 
   void load(Worker& worker, const AsyncPin& pin) const;
+  // The pass test of one point of a table
+  PointTest pointTest(Worker& worker, const AsyncPin& pin, bool removal, double asyncSlew, double clockSlew) const;
   // One point of a table, its search started from `guess` when one is given
   double search(Worker& worker, const AsyncPin& pin, bool removal, double asyncSlew, double clockSlew,
                 std::optional<double> guess = std::nullopt) const;

@@ -22,7 +22,7 @@ struct CharacterizeOptions {
   std::string runFolder;          // holds one folder a worker, w0, w1, ...
   std::string kitName = "ihp-sg13g2";
   std::string ngspice = "ngspice";  // the program each session starts
-  int searchSteps = 10;             // bisection steps of every constraint
+  double searchResolution = 0.5e-12;  // s, the widest final bracket of every constraint search
   int workers = 1;                  // ngspice sessions sharing the points
   StageGrid stageGrid;
 };

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <memory>
 #include <ostream>
 #include <stdexcept>
 
@@ -23,9 +24,8 @@ void DataConstraint::load(Worker& worker) const {
   worker.load("ff_data_constraint", values, {{"out", cell_.outputNames()}, {"data", cell_.model().dataPins()}});
 }
 
-std::vector<double> DataConstraint::search(Worker& worker, const std::string& pin, bool hold, bool risingData,
-                                           double dataSlew, double clockSlew,
-                                           const std::vector<std::optional<double>>& guesses) const {
+std::vector<PointTest> DataConstraint::pointTests(Worker& worker, const std::string& pin, bool hold,
+                                                  bool risingData, double dataSlew, double clockSlew) const {
   const auto& model = cell_.model();
   double vdd = cell_.corner().vdd, threshold = cell_.header().thresholds.inputRise;
   double rampClock = cell_.ramp(clockSlew), rampData = cell_.ramp(dataSlew);
@@ -45,12 +45,8 @@ std::vector<double> DataConstraint::search(Worker& worker, const std::string& pi
   auto name = std::string(hold ? "hold of " : "setup of ") + pin + (risingData ? " rising" : " falling");
   auto point = "data slew " + cell_.number(dataSlew) + " s, clock slew " + cell_.number(clockSlew) + " s";
   auto sides = model.sensitisingFor(pin);
-  if (!guesses.empty() && guesses.size() != sides.size())
-    throw std::logic_error(name + ": " + std::to_string(guesses.size()) + " guesses for " +
-                           std::to_string(sides.size()) + " side states");
-  std::vector<double> constraints;
-  for (size_t s = 0; s < sides.size(); ++s) {
-    const auto& side = sides[s];
+  std::vector<PointTest> tests;
+  for (const auto& side : sides) {
     auto withPin = [&](bool value) {
       auto assignment = side;
       assignment[index] = value;
@@ -67,11 +63,15 @@ std::vector<double> DataConstraint::search(Worker& worker, const std::string& pi
     }
     bool target = model.nextState(mid);
 
-    PushOutTest test;
-    auto passes = [&](double offset) {
+    // the test outlives this call, so it holds copies and the session
+    auto test = std::make_shared<PushOutTest>();
+    const CellContext* cell = &cell_;
+    Worker* session = &worker;
+    auto passes = [=](double offset) {
+      const auto& outputs = cell->model().outputs();
       std::map<std::string, double> parameters{
           {"ramp_clock", rampClock}, {"ramp_data", rampData}, {"load", load},
-          {"tmax", cell_.maxStep(std::min(rampClock, rampData))},
+          {"tmax", cell->maxStep(std::min(rampClock, rampData))},
           {"t0", t0}, {"h", window}, {"tc", clockEdge}};
       double clockMid = clockEdge + threshold * rampClock;
       if (!hold) {
@@ -89,29 +89,40 @@ std::vector<double> DataConstraint::search(Worker& worker, const std::string& pi
         parameters["p_" + data[i] + "_last"] = last[i] ? vdd : 0;
       }
       std::vector<std::string> required{"tin"}, optional;
-      for (const auto& output : model.outputs()) {
+      for (const auto& output : outputs) {
         required.push_back("end_" + output.name);
         optional.push_back("t50_" + output.name);
       }
-      auto values = worker.simulate(parameters, required, optional,
-                                    name + ", " + point + ", offset " + cell_.number(offset) + " s");
+      auto values = session->simulate(parameters, required, optional,
+                                      name + ", " + point + ", offset " + cell->number(offset) + " s");
 
       std::vector<Capture> captures;
-      for (const auto& output : model.outputs())
+      for (const auto& output : outputs)
         captures.push_back({atRail(values["end_" + output.name], target != output.inverted, vdd),
                             values["t50_" + output.name] - values["tin"]});
-      return test(captures);
+      return (*test)(captures);
     };
 
     auto where = worker.deckPath() + ": " + name + ", " + point;
     if (sides.size() > 1)
       where += ", side state " + pinLevels(data, side);
-    Bisection bisection(generous, tight, cell_.options().searchSteps);
-    if (!guesses.empty() && guesses[s])
-      constraints.push_back(bisection.run(passes, where, *guesses[s], guessLevel));
-    else
-      constraints.push_back(bisection.run(passes, where));
+    tests.push_back({passes, generous, tight, where});
   }
+  return tests;
+}
+
+std::vector<double> DataConstraint::search(Worker& worker, const std::string& pin, bool hold, bool risingData,
+                                           double dataSlew, double clockSlew,
+                                           const std::vector<std::optional<double>>& guesses) const {
+  auto tests = pointTests(worker, pin, hold, risingData, dataSlew, clockSlew);
+  if (!guesses.empty() && guesses.size() != tests.size())
+    throw std::logic_error(std::string(hold ? "hold of " : "setup of ") + pin + ": " +
+                           std::to_string(guesses.size()) + " guesses for " + std::to_string(tests.size()) +
+                           " side states");
+  std::vector<double> constraints;
+  for (size_t s = 0; s < tests.size(); ++s)
+    constraints.push_back(searchPoint(tests[s], cell_.options().searchResolution,
+                                      guesses.empty() ? std::nullopt : guesses[s]));
   return constraints;
 }
 

@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "charact/cell_context.h"
+#include "charact/search.h"
 #include "charact/worker.h"
 #include "liberty/liberty.h"
 
@@ -20,6 +21,9 @@ class DataConstraint {
   explicit DataConstraint(const CellContext& cell) : cell_(cell) {}
 
   void load(Worker& worker) const;
+  // The pass test of one point in each of the pin's sensitising side states
+  std::vector<PointTest> pointTests(Worker& worker, const std::string& pin, bool hold, bool risingData,
+                                    double dataSlew, double clockSlew) const;
   // One point of a table in each of the pin's sensitising side states, each
   // search started from that state's own guess when one is given
   std::vector<double> search(Worker& worker, const std::string& pin, bool hold, bool risingData, double dataSlew,

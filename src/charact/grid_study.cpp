@@ -110,7 +110,7 @@ double MidpointError::error() const {
 }
 
 bool MidpointError::exceeds(double limit) const {
-  return std::fabs(measured - interpolated) > limit * std::fabs(measured);
+  return std::fabs(measured - interpolated) > std::max(limit * std::fabs(measured), floor);
 }
 
 GridStudy::GridStudy(const CharacterizeOptions& settings, int workers, double limit, int rounds,

@@ -25,8 +25,9 @@ struct MidpointError {
   bool loadMidpoint = false;
   double measured = 0;
   double interpolated = 0;
+  double floor = 0;  // an error this small is always allowed, in the values' unit
   double error() const;
-  // Off by more than `limit` of the measured value
+  // Off by more than `limit` of the measured value and by more than `floor`
   bool exceeds(double limit) const;
 };
 

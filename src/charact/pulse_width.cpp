@@ -1,6 +1,7 @@
 #include "charact/pulse_width.h"
 
 #include <cmath>
+#include <memory>
 #include <ostream>
 #include <stdexcept>
 
@@ -52,7 +53,7 @@ void PulseWidth::loadAsync(Worker& worker, const AsyncPin& pin) const {
   worker.load("ff_async_pulse", values, {{"out", cell_.outputNames()}, {"data", cell_.model().dataPins()}});
 }
 
-double PulseWidth::clockPulse(Worker& worker, bool high, double slew, std::optional<double> guess) const {
+PointTest PulseWidth::clockPulseTest(Worker& worker, bool high, double slew) const {
   const auto& model = cell_.model();
   if (model.asyncPins().empty())
     throw std::runtime_error(cell_.cellName() + ": the clock pulse deck sets the state with a clear or preset pin");
@@ -61,39 +62,49 @@ double PulseWidth::clockPulse(Worker& worker, bool high, double slew, std::optio
   double load = cell_.smallestLoad();
   double settleTime = cell_.settle(rampTime, load);
   auto capture = model.assignmentsFor(!pin.forcedState);
+  if (capture.empty())
+    throw std::runtime_error(cell_.cellName() + ": no data value sets the state " + pin.name + " clears");
   const auto& data = model.dataPins();
+  auto captured = capture.front();
 
   double release = 50 * pico, start = release + rampTime + 0.5 * nano;
   double generous = 0.5 * nano + rampTime + settleTime, tight = 1 * pico;
 
   auto name = std::string("clock ") + (high ? "high" : "low") + " pulse, slew " + cell_.number(slew) + " s";
-  PushOutTest test;
-  auto passes = [&](double width) {
+  // the test outlives this call, so it holds copies and the session
+  auto test = std::make_shared<PushOutTest>();
+  const CellContext* cell = &cell_;
+  Worker* session = &worker;
+  bool activeLevel = pin.activeLevel, forcedState = pin.forcedState;
+  auto passes = [=](double width) {
+    const auto& outputs = cell->model().outputs();
     auto shape = pulseShape(width, rampTime);
     std::map<std::string, double> parameters{
-        {"ramp", rampTime}, {"load", load}, {"tmax", cell_.maxStep(rampTime)},
+        {"ramp", rampTime}, {"load", load}, {"tmax", cell->maxStep(rampTime)},
         {"c0", high ? 0 : vdd}, {"c1", high ? vdd : 0},
-        {"async_on", pin.activeLevel ? vdd : 0}, {"async_off", pin.activeLevel ? 0 : vdd},
+        {"async_on", activeLevel ? vdd : 0}, {"async_off", activeLevel ? 0 : vdd},
         {"trelease", release}, {"tp", start}, {"tup", shape.rise}, {"tflat", shape.flat}, {"peak", shape.peak},
         {"tstop", start + 2 * shape.rise + shape.flat + rampTime + settleTime}};
     for (size_t i = 0; i < data.size(); ++i)
-      parameters["p_" + data[i]] = capture.front()[i] ? vdd : 0;
+      parameters["p_" + data[i]] = captured[i] ? vdd : 0;
     std::vector<std::string> required{"tin"}, optional;
-    for (const auto& output : model.outputs()) {
+    for (const auto& output : outputs) {
       required.push_back("end_" + output.name);
       optional.push_back("t50_" + output.name);
     }
-    auto values = worker.simulate(parameters, required, optional, name + ", width " + cell_.number(width) + " s");
+    auto values = session->simulate(parameters, required, optional, name + ", width " + cell->number(width) + " s");
 
     std::vector<Capture> captures;
-    for (const auto& output : model.outputs())
-      captures.push_back({atRail(values["end_" + output.name], !pin.forcedState != output.inverted, vdd),
+    for (const auto& output : outputs)
+      captures.push_back({atRail(values["end_" + output.name], !forcedState != output.inverted, vdd),
                           values["t50_" + output.name] - values["tin"]});
-    return test(captures);
+    return (*test)(captures);
   };
-  Bisection bisection(generous, tight, cell_.options().searchSteps);
-  auto where = worker.deckPath() + ": " + name;
-  return guess ? bisection.run(passes, where, *guess, guessLevel) : bisection.run(passes, where);
+  return {passes, generous, tight, worker.deckPath() + ": " + name};
+}
+
+double PulseWidth::clockPulse(Worker& worker, bool high, double slew, std::optional<double> guess) const {
+  return searchPoint(clockPulseTest(worker, high, slew), cell_.options().searchResolution, guess);
 }
 
 std::vector<PulseWidth::SideState> PulseWidth::sideStates() const {
@@ -113,8 +124,8 @@ std::string PulseWidth::sideState(const SideState& state) const {
   return cell_.clockDataState(state.clock, state.data);
 }
 
-double PulseWidth::asyncPulse(Worker& worker, const AsyncPin& pin, const SideState& state, double slew,
-                              std::optional<double> guess) const {
+PointTest PulseWidth::asyncPulseTest(Worker& worker, const AsyncPin& pin, const SideState& state,
+                                     double slew) const {
   const auto& model = cell_.model();
   double vdd = cell_.corner().vdd, rampTime = cell_.ramp(slew);
   double load = cell_.smallestLoad();
@@ -123,40 +134,49 @@ double PulseWidth::asyncPulse(Worker& worker, const AsyncPin& pin, const SideSta
   if (capture.empty())
     throw std::runtime_error(cell_.cellName() + ": no data value sets the state " + pin.name + " clears");
   const auto& data = model.dataPins();
+  auto captured = capture.front();
 
   double t0 = 50 * pico, start = t0 + 3 * rampTime + 200 * pico + settleTime;
   double generous = 0.5 * nano + rampTime + settleTime, tight = 1 * pico;
 
   auto name = pin.name + " pulse, slew " + cell_.number(slew) + " s, " + sideState(state);
-  PushOutTest test;
-  auto passes = [&](double width) {
+  // the test outlives this call, so it holds copies and the session
+  auto test = std::make_shared<PushOutTest>();
+  const CellContext* cell = &cell_;
+  Worker* session = &worker;
+  bool activeLevel = pin.activeLevel, forcedState = pin.forcedState;
+  auto passes = [=](double width) {
+    const auto& outputs = cell->model().outputs();
     auto shape = pulseShape(width, rampTime);
     std::map<std::string, double> parameters{
-        {"ramp", rampTime}, {"load", load}, {"tmax", cell_.maxStep(rampTime)},
+        {"ramp", rampTime}, {"load", load}, {"tmax", cell->maxStep(rampTime)},
         {"p_clock_side", state.clock ? vdd : 0},
-        {"async_on", pin.activeLevel ? vdd : 0}, {"async_off", pin.activeLevel ? 0 : vdd},
+        {"async_on", activeLevel ? vdd : 0}, {"async_off", activeLevel ? 0 : vdd},
         {"t0", t0}, {"tp", start}, {"tup", shape.rise}, {"tflat", shape.flat}, {"peak", shape.peak},
         {"tstop", start + 2 * shape.rise + shape.flat + rampTime + settleTime}};
     for (size_t i = 0; i < data.size(); ++i) {
-      parameters["p_" + data[i] + "_prep"] = capture.front()[i] ? vdd : 0;
+      parameters["p_" + data[i] + "_prep"] = captured[i] ? vdd : 0;
       parameters["p_" + data[i] + "_side"] = state.data[i] ? vdd : 0;
     }
     std::vector<std::string> required{"tin"}, optional;
-    for (const auto& output : model.outputs()) {
+    for (const auto& output : outputs) {
       required.push_back("end_" + output.name);
       optional.push_back("t50_" + output.name);
     }
-    auto values = worker.simulate(parameters, required, optional, name + ", width " + cell_.number(width) + " s");
+    auto values = session->simulate(parameters, required, optional, name + ", width " + cell->number(width) + " s");
 
     std::vector<Capture> captures;
-    for (const auto& output : model.outputs())
-      captures.push_back({atRail(values["end_" + output.name], pin.forcedState != output.inverted, vdd),
+    for (const auto& output : outputs)
+      captures.push_back({atRail(values["end_" + output.name], forcedState != output.inverted, vdd),
                           values["t50_" + output.name] - values["tin"]});
-    return test(captures);
+    return (*test)(captures);
   };
-  Bisection bisection(generous, tight, cell_.options().searchSteps);
-  auto where = worker.deckPath() + ": " + name;
-  return guess ? bisection.run(passes, where, *guess, guessLevel) : bisection.run(passes, where);
+  return {passes, generous, tight, worker.deckPath() + ": " + name};
+}
+
+double PulseWidth::asyncPulse(Worker& worker, const AsyncPin& pin, const SideState& state, double slew,
+                              std::optional<double> guess) const {
+  return searchPoint(asyncPulseTest(worker, pin, state, slew), cell_.options().searchResolution, guess);
 }
 
 void PulseWidth::addJobs(std::vector<Job>& jobs, std::ostream& progress) {

@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "charact/cell_context.h"
+#include "charact/search.h"
 #include "charact/worker.h"
 #include "liberty/liberty.h"
 
@@ -34,6 +35,8 @@ class PulseWidth {
   // The clock pulse deck sets the state with the first clear or preset pin
   void loadClock(Worker& worker) const;
   void loadAsync(Worker& worker, const AsyncPin& pin) const;
+  // The pass test of a clock pulse at one slew
+  PointTest clockPulseTest(Worker& worker, bool high, double slew) const;
   // Each search starts from `guess` when one is given
   double clockPulse(Worker& worker, bool high, double slew, std::optional<double> guess = std::nullopt) const;
   // The clock and data held while the pin pulses: the clock low, then high,
@@ -44,6 +47,7 @@ class PulseWidth {
   };
   std::vector<SideState> sideStates() const;
   std::string sideState(const SideState& state) const;  // "CLK=1,D=0"
+  PointTest asyncPulseTest(Worker& worker, const AsyncPin& pin, const SideState& state, double slew) const;
   double asyncPulse(Worker& worker, const AsyncPin& pin, const SideState& state, double slew,
                     std::optional<double> guess = std::nullopt) const;
 

@@ -136,6 +136,24 @@ double Bisection::run(const std::function<bool(double)>& passes, const std::stri
   return halve(passes, level);
 }
 
+int bisectionSteps(double passing, double failing, double resolution) {
+  if (!(resolution > 0) || !std::isfinite(resolution))
+    throw std::invalid_argument("a search resolution must be positive, not " + seconds(resolution));
+  double width = std::fabs(passing - failing);
+  if (!(width > 0) || !std::isfinite(width))
+    throw std::invalid_argument("a search bracket from " + seconds(passing) + " to " + seconds(failing) +
+                                " has no width");
+  int steps = 1;
+  while (std::ldexp(width, -steps) > resolution)
+    ++steps;
+  return steps;
+}
+
+double searchPoint(const PointTest& test, double resolution, std::optional<double> guess) {
+  Bisection bisection(test.generous, test.tight, bisectionSteps(test.generous, test.tight, resolution));
+  return guess ? bisection.run(test.passes, test.where, *guess, guessLevel) : bisection.run(test.passes, test.where);
+}
+
 TableGuess::TableGuess(size_t rows, size_t columns, bool plane) : rows_(rows), columns_(columns), plane_(plane) {
   if (rows == 0 || columns == 0)
     throw std::invalid_argument("a table guess needs one point at least");

@@ -85,6 +85,26 @@ class Bisection {
 // The interval that a search with a guess starts in, 1/64 of the bracket
 constexpr int guessLevel = 6;
 
+// One point of a constraint or pulse-width table: its pass test, monotone
+// in the value it is given, and the bracket it is searched in. The generous
+// end is to be simulated first, because that run sets the references of the
+// push-out test.
+struct PointTest {
+  std::function<bool(double)> passes;
+  double generous = 0;
+  double tight = 0;
+  std::string where;  // deck, check and point, for errors
+};
+
+// Searches a point until its bracket is no wider than `resolution`, started
+// from `guess` when one is given
+double searchPoint(const PointTest& test, double resolution, std::optional<double> guess = std::nullopt);
+
+// The fewest halvings, one at least, that take a bracket from `passing` to
+// `failing` down to one no wider than `resolution`. A resolution that is not
+// positive and finite, or a bracket of no width, is refused.
+int bisectionSteps(double passing, double failing, double resolution);
+
 // Where the search of a table's next point starts, from the points of the
 // same table found before it in row-major order. A 2-D table takes the plane
 // through three neighbours, v[i-1][j] + v[i][j-1] - v[i-1][j-1], with the left

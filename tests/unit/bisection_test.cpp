@@ -120,6 +120,35 @@ TEST(Bisection, OneStepShortDoesNotClaimTheResolution) {
   EXPECT_EQ(oneShort.simulations(), 11);
 }
 
+// The steps reach the resolution and one fewer would not, in either
+// direction of the bracket; exactly on it, the resolution is reached
+TEST(Bisection, StepsForAResolution) {
+  using ubtau::charact::bisectionSteps;
+  EXPECT_EQ(bisectionSteps(1.0, -1.0, 2.0 / 1024), 10);
+  EXPECT_EQ(bisectionSteps(1.0, -1.0, 2.0 / 1024 * (1 - 1e-9)), 11);
+  EXPECT_EQ(bisectionSteps(-1.0, 1.0, 2.0 / 1024 * (1 + 1e-9)), 10);
+  // the kit's largest slews: an 18 ns bracket to 0.5 ps takes 16 halvings
+  int steps = bisectionSteps(8.96e-9, -8.96e-9, 0.5e-12);
+  EXPECT_EQ(steps, 16);
+  EXPECT_LE(std::ldexp(17.92e-9, -steps), 0.5e-12);
+  EXPECT_GT(std::ldexp(17.92e-9, -(steps - 1)), 0.5e-12);
+  // one halving at least, however coarse the resolution
+  EXPECT_EQ(bisectionSteps(1.0, 0.0, 5.0), 1);
+  Bisection search(1.0, -1.0, bisectionSteps(1.0, -1.0, 0.01));
+  search.run([](double x) { return x >= 0.3141; }, "test");
+  EXPECT_LE(search.passing() - search.failing(), 0.01);
+}
+
+TEST(Bisection, StepsRefuseNoResolutionOrNoBracket) {
+  using ubtau::charact::bisectionSteps;
+  EXPECT_THROW(bisectionSteps(1.0, -1.0, 0.0), std::invalid_argument);
+  EXPECT_THROW(bisectionSteps(1.0, -1.0, -1e-12), std::invalid_argument);
+  EXPECT_THROW(bisectionSteps(1.0, -1.0, NAN), std::invalid_argument);
+  EXPECT_THROW(bisectionSteps(1.0, -1.0, INFINITY), std::invalid_argument);
+  EXPECT_THROW(bisectionSteps(1.0, 1.0, 1e-12), std::invalid_argument);
+  EXPECT_THROW(bisectionSteps(NAN, 1.0, 1e-12), std::invalid_argument);
+}
+
 // A bracket that does not hold is refused with the pin and point of the
 // search in the message, and the end in seconds
 TEST(Bisection, RefusalNamesPinAndPoint) {

@@ -42,8 +42,9 @@ std::string smallProject() {
   return root.string();
 }
 
-// Three search steps and a 4-point stage grid with no refinement keep a run
-// of the template near 30 CPU seconds. The 2 x 2 constraint tables and three
+// Searches that stop at a 250 ps bracket (two or three halvings) and a
+// 4-point stage grid with no refinement keep a run of the template near 30
+// CPU seconds. The 2 x 2 constraint tables and three
 // pulse slews make every search after a table's first wait for the points it
 // reads. The order of the jobs is what is checked here, not the values.
 charact::CharacterizeOptions smallOptions(int workers, const std::string& folder) {
@@ -52,7 +53,7 @@ charact::CharacterizeOptions smallOptions(int workers, const std::string& folder
   options.corner = "tt";
   options.projectRoot = smallProject();
   options.runFolder = options.projectRoot + "/" + folder;
-  options.searchSteps = 3;
+  options.searchResolution = 250e-12;
   options.stageGrid.firstPoints = 4;
   options.stageGrid.gridLimit = 1;
   options.workers = workers;

@@ -137,6 +137,25 @@ TEST(GridStudy, LimitJustPastEachSide) {
   EXPECT_TRUE(error.exceeds(0.015));
 }
 
+// A constraint's bound is 5% of the measured value or 2 ps, whichever is
+// larger: past each, on both sides of the value
+TEST(GridStudy, FloorJustPastEachSide) {
+  ubtau::charact::MidpointError error;
+  error.floor = 2e-12;
+  error.measured = -9e-12;  // 5% is 0.45 ps, so the floor holds
+  error.interpolated = -9e-12 + 2e-12 * (1 - 1e-6);
+  EXPECT_FALSE(error.exceeds(0.05));
+  error.interpolated = -9e-12 + 2e-12 * (1 + 1e-6);
+  EXPECT_TRUE(error.exceeds(0.05));
+  error.interpolated = -9e-12 - 2e-12 * (1 + 1e-6);
+  EXPECT_TRUE(error.exceeds(0.05));
+  error.measured = 400e-12;  // 5% is 20 ps, past the floor
+  error.interpolated = 400e-12 - 20e-12 * (1 - 1e-6);
+  EXPECT_FALSE(error.exceeds(0.05));
+  error.interpolated = 400e-12 + 20e-12 * (1 + 1e-6);
+  EXPECT_TRUE(error.exceeds(0.05));
+}
+
 // The point cache of the study's run folder
 
 namespace {
