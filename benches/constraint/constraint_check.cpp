@@ -183,6 +183,13 @@ std::pair<std::set<double>, std::set<double>> indicesToAdd(const std::vector<dou
     error.interpolated = result.tableValue;
     if (!result.within && !result.searched)
       throw std::invalid_argument(result.table->name() + ": a point past the bound was not searched");
+    // The end runs decide. A search ends up to its resolution on the passing
+    // side of the flip, so a point just past the bound can search within it;
+    // it counts as 1 fs past the end of the acceptance on its side.
+    if (!result.within && errorRatio(result.tableValue, *result.searched) <= 1) {
+      auto ends = acceptance(result.tableValue);
+      error.measured = *result.searched < result.tableValue ? ends.low - 1e-15 : ends.high + 1e-15;
+    }
     error.floor = boundFloor;
     errors.push_back(error);
   }

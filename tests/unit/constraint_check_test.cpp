@@ -293,3 +293,27 @@ TEST(ConstraintCheck, IndicesToAddOnAPulseAxis) {
   EXPECT_EQ(added.first, (std::set<double>{1.5}));
   EXPECT_TRUE(added.second.empty());
 }
+
+// A point past the bound whose search, a resolution on the passing side of
+// the flip, came out just within it still asks for its index
+TEST(ConstraintCheck, IndicesToAddForAPointJustPast) {
+  auto tables = read(hold, pulse);
+  const auto& table = tables[1];
+  std::vector<BetweenResult> results;
+  for (const auto& point : betweenPoints(table)) {
+    double value = table.at(point.x, point.y) * 1e-9;
+    results.push_back({"ss", &table, point, value, true, std::nullopt});
+  }
+  auto& edge = results.front();  // along y at x = 0.02
+  ASSERT_TRUE(edge.point.alongY && !edge.point.alongX);
+  edge.within = false;
+  edge.searched = acceptance(edge.tableValue).low + 0.2e-12;
+  EXPECT_LE(edge.ratio(), 1.0);
+  auto added = indicesToAdd(table.table.index1, table.table.index2, results);
+  EXPECT_TRUE(added.first.empty());
+  EXPECT_EQ(added.second, (std::set<double>{edge.point.y}));
+  edge.searched = acceptance(edge.tableValue).high - 0.2e-12;
+  EXPECT_EQ(indicesToAdd(table.table.index1, table.table.index2, results).second, (std::set<double>{edge.point.y}));
+  edge.within = true;
+  EXPECT_TRUE(indicesToAdd(table.table.index1, table.table.index2, results).second.empty());
+}
