@@ -1,0 +1,74 @@
+#!/usr/bin/env bash
+# scripts/constraint-report on a made-up constraint_check for both flip-flops
+set -uo pipefail
+root=$1
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+status=0
+fail() { echo "FAIL: $*"; status=1; }
+
+# The made-up bench writes a summary row and the count of its cell; a file CELL.txt in the control
+# folder replaces what it prints, CELL.nosummary stops it writing the summary, CELL.code sets its exit.
+cat > "$work/bench" <<'EOF'
+#!/usr/bin/env bash
+control=$(dirname "$0")/control
+while [ $# -gt 0 ]; do
+  case "$1" in
+    --cell) cell=$2; shift ;;
+    --summary) summary=$2; shift ;;
+  esac
+  shift
+done
+if [ ! -f "$control/$cell.nosummary" ]; then
+  printf '| corner | table |\n|---|---|\n| tt | %s D/hold_rising/fall_constraint |\n' "$cell" > "$summary"
+fi
+if [ -f "$control/$cell.txt" ]; then
+  cat "$control/$cell.txt"
+else
+  echo "tt D/hold_rising/fall_constraint at 0.0186 / 0.08085: table -20.00 ps, within the bound"
+  echo "0 of 1 points past 5% or 2 ps"
+  echo "constraint_template: the grid study's rule adds index_1 ( ), index_2 ( )"
+fi
+exit "$(cat "$control/$cell.code" 2>/dev/null || echo 0)"
+EOF
+chmod +x "$work/bench"
+mkdir -p "$work/control"
+
+report() {
+  rm -f "$work/constraint.md"
+  "$root/scripts/constraint-report" --bench "$work/bench" --run-folder "$work/run" --lib-folder "$work" \
+    --output "$work/constraint.md" > "$work/out.txt" 2>&1
+}
+reset() { rm -f "$work/control/"*; }
+
+# both cells, each in a section of its own with its own row and count
+report || fail "the report of two cells failed: $(cat "$work/out.txt")"
+for cell in sg13g2_dfrbp_1 sg13g2_dfrbp_2; do
+  grep -q "^## $cell" "$work/constraint.md" || fail "no section of $cell"
+  grep -q "| tt | $cell D/hold_rising/fall_constraint |" "$work/constraint.md" || fail "no row of $cell"
+done
+[ "$(grep -c ': 0 of 1 points past the bound' "$work/constraint.md")" = 2 ] || fail "the counts are not both given"
+
+# a bench that exits 1 (a miss not listed) writes the report and fails it
+reset; echo 1 > "$work/control/sg13g2_dfrbp_2.code"
+if report; then fail "a failing bench passed"; fi
+[ -f "$work/constraint.md" ] || fail "no report when a bench failed"
+grep -q "and exited 1" "$work/constraint.md" || fail "the exit of the failing bench is not given"
+
+# no summary, no count line, or a count line of another form: no report
+reset; touch "$work/control/sg13g2_dfrbp_1.nosummary"
+if report; then fail "a bench without a summary passed"; fi
+[ -f "$work/constraint.md" ] && fail "a report was written without a summary"
+reset; echo "tt D/hold_rising/fall_constraint at 0.0186 / 0.08085: table -20.00 ps, within the bound" \
+  > "$work/control/sg13g2_dfrbp_2.txt"
+if report; then fail "a bench without a count passed"; fi
+reset; echo "0 of many points past 5% or 2 ps" > "$work/control/sg13g2_dfrbp_1.txt"
+if report; then fail "a garbled count passed"; fi
+
+# a missing bench
+reset
+if "$root/scripts/constraint-report" --bench "$work/none" --run-folder "$work/run" --lib-folder "$work" \
+    --output "$work/constraint.md" > "$work/out.txt" 2>&1; then fail "a missing bench passed"; fi
+
+[ $status = 0 ] && echo "constraint-report: all cases pass"
+exit $status
