@@ -35,7 +35,7 @@ ceff-unseen: build
 stage-report: build
 	./scripts/stage-report
 
-# the constraint and pulse-width tables of the committed libraries searched between their grid points at tt, ss
-# and ff, into reports/constraint.md
+# the constraint and pulse-width tables of the committed libraries checked between their grid points, one run of
+# constraint_check a cell and corner (tt, ss, ff) on JOBS workers, into reports/constraint.md
 constraint-report: build
 	./scripts/constraint-report --workers $(JOBS)

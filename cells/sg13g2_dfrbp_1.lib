@@ -9,12 +9,12 @@ library (ubtau_template_sg13g2_dfrbp_1) {
   lu_table_template (constraint_template) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
-    index_1 ("0.0186, 0.51636, 2.5074");
-    index_2 ("0.0186, 0.51636, 2.5074");
+    index_1 ("0.0186, 0.08085, 0.1431, 0.2675, 0.3919, 0.51636, 0.7652, 1.014, 1.512, 2.5074");
+    index_2 ("0.0186, 0.08085, 0.1431, 0.2675, 0.3919, 0.51636, 0.7652, 1.014, 1.263, 1.512, 2.01, 2.5074");
   }
   lu_table_template (pulse_template) {
     variable_1 : related_pin_transition;
-    index_1 ("0.0186, 0.51636, 2.5074");
+    index_1 ("0.0186, 0.08085, 0.1431, 0.2675, 0.51636, 1.512, 2.5074");
   }
   power_lut_template (power_template) {
     variable_1 : input_transition_time;

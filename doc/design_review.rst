@@ -689,3 +689,9 @@ reading of that work.
      - high
      - The search runs every CLK and D state and keeps the longest width.
      - ``pulse_check_sg13g2_dfrbp_1``, ``pulse_check_sg13g2_dfrbp_2``.
+   * - 63
+     - Constraint and pulse-width tables on the kit's three slews, searched to 17 ps, missed 5%
+       or 2 ps between grid points.
+     - high
+     - A 0.5 ps search; indices from the grid study's rule.
+     - ``constraint_check_sg13g2_dfrbp_1_tt``; ``reports/constraint.md``.

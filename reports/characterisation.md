@@ -1,17 +1,19 @@
 # Characterisation of sg13g2_dfrbp_1 and sg13g2_dfrbp_2
 
-The six committed libraries were written by `make library CELL=CELL CORNER=CORNER`, which runs `ubtau characterize --cell CELL --corner CORNER --workers 2 --output lib/CORNER/CELL.lib` on two ngspice sessions of one thread each. The last runs of that command, whose output is the committed bytes (commit 7cd866e, where the pulse of a clear pin is searched in every CLK and D state), ran four at a time on the eight cores of the machine (eight ngspice processes): tt and ss of both cells first, then each ff as a run before it ended. CPU is the ngspice processes' user and system time, summed over both workers, as the command prints it on its `total` line; wall time is from the first to the last line of each run's log.
+The six committed libraries were written by round 5 of the constraint grid study (README, "How a cell is characterised"), with the templates of 10 x 12 constraint and 7 pulse-width slews and the 0.5 ps search, with the characteriser of commit 2be4c49 (unchanged since) and those templates: `ubtau characterize --cell CELL --corner CORNER --workers 2 --run-folder /tmp/runs/CELL/CORNER --output /tmp/r5lib/CORNER/CELL.lib`, two ngspice sessions of one thread each, copied into `lib/` with the first line that names that command. `make library` runs the same command with the default run folder and `lib/` as the output. All six ran at once on the eight cores of the machine (twelve ngspice processes), each followed on the same two sessions by `constraint_check` on its library, so the wall and CPU times below are those of a machine shared three ways to two and run slower than one alone. CPU is the ngspice processes' user and system time, summed over both workers, as the command prints it on its `total` line; wall time is the command's.
 
-| cell | corner | transients | of them pulse width | wall time | ngspice CPU | longer windows |
+| cell | corner | transients | of them constraint and pulse width | wall time | ngspice CPU | longer windows |
 |---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 | tt | 1201 | 180 | 247 s | 474.8 s (7.9 min) | 0 of 400 |
-| sg13g2_dfrbp_1 | ss | 1226 | 190 | 225 s | 438.2 s (7.3 min) | 0 of 400 |
-| sg13g2_dfrbp_1 | ff | 1182 | 171 | 221 s | 437.3 s (7.3 min) | 0 of 400 |
-| sg13g2_dfrbp_2 | tt | 1248 | 179 | 262 s | 506.4 s (8.4 min) | 0 of 440 |
-| sg13g2_dfrbp_2 | ss | 1279 | 190 | 256 s | 493.8 s (8.2 min) | 4 of 440 |
-| sg13g2_dfrbp_2 | ff | 1231 | 171 | 254 s | 506.0 s (8.4 min) | 0 of 440 |
+| sg13g2_dfrbp_1 | tt | 8954 | 8380 | 2600 s | 3435.6 s (57.3 min) | 0 of 400 |
+| sg13g2_dfrbp_1 | ss | 8984 | 8410 | 2427 s | 3212.0 s (53.5 min) | 0 of 400 |
+| sg13g2_dfrbp_1 | ff | 8935 | 8361 | 2548 s | 3414.2 s (56.9 min) | 0 of 400 |
+| sg13g2_dfrbp_2 | tt | 9001 | 8377 | 2730 s | 3575.7 s (59.6 min) | 0 of 440 |
+| sg13g2_dfrbp_2 | ss | 9030 | 8402 | 2607 s | 3410.5 s (56.8 min) | 4 of 440 |
+| sg13g2_dfrbp_2 | ff | 8988 | 8364 | 2902 s | 3793.5 s (63.2 min) | 0 of 440 |
 
-The side-by-side runs below were made before the clear pulse was searched in four states; that search adds about 95 transients and 20 CPU s a cell and corner.
+Against the libraries before (commit c3db0cc, the kit's three slews and ten halvings), `ubtau lib-diff` finds no value changed outside the constraint and pulse-width tables, whose indices differ, and the .stage files came out the same past their first line. The constraint and pulse-width searches now take 93% of the transients; in round 4 of the study, 10 x 11 with fewer processes sharing the machine, sg13g2_dfrbp_1 at ss took 8305 transients and 43.2 CPU minutes.
+
+The side-by-side runs below were made before the clear pulse was searched in four states and before the constraint grids and the search step changed.
 
 ## Before and after
 
