@@ -26,7 +26,7 @@ The Debian packages are CMake, g++, ccache, Eigen, Boost (program_options), Goog
 
 ## How a cell is characterised
 
-`ubtau characterize --cell CELL --corner CORNER --workers N` reads our Liberty template `cells/CELL.lib` (pins, `ff` group, timing groups with no tables, the index templates) and runs the SPICE decks of `decks/` on N ngspice sessions of one thread each, in the run folders `build/run/CELL/CORNER/w0`, `w1` and so on. Each check kind (clock to output, clear and preset to output, data constraint, recovery and removal, pulse width, input pin, leakage, output stage) is a class in `src/charact` that cuts its work into jobs: a grid point over all its side states, one constraint search, one pin. A pool hands the jobs to the sessions and puts every result in its slot, so the written library is the same for any N and any order of finishing (`Workers.OneAndThreeWriteTheSameBytes`). `make run` and `make library` use two workers. At the end the command prints the transients and the CPU seconds of each check kind, read from each ngspice process. The header, its units and thresholds come unchanged from the kit's shipped Liberty of the same corner; no table or value is taken from it.
+`ubtau characterize --cell CELL --corner CORNER --workers N` reads our Liberty template `cells/CELL.lib` (pins, `ff` group, timing groups with no tables, the index templates) and runs the SPICE decks of `decks/` on N ngspice sessions of one thread each, in the run folders `build/run/CELL/CORNER/w0`, `w1` and so on. Each check kind (clock to output, clear and preset to output, data constraint, recovery and removal, pulse width, input pin, leakage, output stage) is a class in `src/charact` that cuts its work into jobs: a grid point over all its side states, one constraint search, one pin. A pool hands the jobs to the sessions and puts every result in its slot, so the written library is the same for any N and any order of finishing (`Workers.OneAndThreeWriteTheSameBytes`). `make run` and `make library` use two workers. At the end the command prints the transients and the CPU seconds of each check kind, read from each ngspice process. The header, its units and thresholds come unchanged from the kit's shipped Liberty of the same corner; no table or value is taken from it. The decks simulate the kit's schematic SPICE netlist of each cell, which has no layout parasitics, so the tables describe that netlist and not the drawn cell.
 
 | corner | models | vdd | temperature | header from |
 |---|---|---|---|---|
