@@ -3,7 +3,9 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <optional>
 #include <string>
+#include <vector>
 
 #include "constraint_check.h"
 #include "liberty/liberty.h"
@@ -63,6 +65,22 @@ const std::string pulse = R"(rise_constraint (pulse_template) { values ("0.1, 0.
 
 std::vector<ConstraintTable> read(const std::string& holdGroup, const std::string& pulseGroup) {
   return readConstraintTables(liberty::readLibertyText(library(holdGroup, pulseGroup)), "ff");
+}
+
+// One result a point between the grid points of the table, at the table's
+// own value, within the bound or not; searched at that value plus
+// searchedOffset when one is given
+std::vector<BetweenResult> resultsOf(const ConstraintTable& table, const std::string& corner, bool within,
+                                     std::optional<double> searchedOffset) {
+  std::vector<BetweenResult> results;
+  for (const auto& point : betweenPoints(table)) {
+    double value = table.at(point.x, point.y) * 1e-9;
+    std::optional<double> searched;
+    if (searchedOffset)
+      searched = value + *searchedOffset;
+    results.push_back({corner, &table, point, value, within, searched});
+  }
+  return results;
 }
 
 }  // namespace
@@ -232,11 +250,7 @@ TEST(ConstraintCheck, KeysAndListedRows) {
 TEST(ConstraintCheck, IndicesToAddFollowTheGridStudy) {
   auto tables = read(hold, pulse);
   const auto& table = tables[1];
-  std::vector<BetweenResult> results;
-  for (const auto& point : betweenPoints(table)) {
-    double value = table.at(point.x, point.y) * 1e-9;
-    results.push_back({"tt", &table, point, value, true, value});
-  }
+  auto results = resultsOf(table, "tt", true, 0.0);
   auto none = indicesToAdd(table.table.index1, table.table.index2, results);
   EXPECT_TRUE(none.first.empty());
   EXPECT_TRUE(none.second.empty());
@@ -282,11 +296,7 @@ TEST(ConstraintCheck, IndicesToAddFollowTheGridStudy) {
 TEST(ConstraintCheck, IndicesToAddOnAPulseAxis) {
   auto tables = read(hold, pulse);
   const auto& table = tables[0];
-  std::vector<BetweenResult> results;
-  for (const auto& point : betweenPoints(table)) {
-    double value = table.at(point.x) * 1e-9;
-    results.push_back({"ss", &table, point, value, false, value + 30e-12});
-  }
+  auto results = resultsOf(table, "ss", false, 30e-12);
   results[0].searched = results[0].tableValue;
   results[0].within = true;
   auto added = indicesToAdd(table.table.index1, table.table.index2, results);
@@ -299,11 +309,7 @@ TEST(ConstraintCheck, IndicesToAddOnAPulseAxis) {
 TEST(ConstraintCheck, IndicesToAddForAPointJustPast) {
   auto tables = read(hold, pulse);
   const auto& table = tables[1];
-  std::vector<BetweenResult> results;
-  for (const auto& point : betweenPoints(table)) {
-    double value = table.at(point.x, point.y) * 1e-9;
-    results.push_back({"ss", &table, point, value, true, std::nullopt});
-  }
+  auto results = resultsOf(table, "ss", true, std::nullopt);
   auto& edge = results.front();  // along y at x = 0.02
   ASSERT_TRUE(edge.point.alongY && !edge.point.alongX);
   edge.within = false;
