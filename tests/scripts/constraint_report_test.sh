@@ -8,7 +8,8 @@ status=0
 fail() { echo "FAIL: $*"; status=1; }
 
 # The made-up bench writes a summary row and the count of its cell; a file CELL.txt in the control
-# folder replaces what it prints, CELL.nosummary stops it writing the summary, CELL.code sets its exit.
+# folder replaces what it prints, CELL.nosummary stops it writing the summary (it says why on stderr),
+# CELL.code sets its exit.
 cat > "$work/bench" <<'EOF'
 #!/usr/bin/env bash
 control=$(dirname "$0")/control
@@ -20,7 +21,9 @@ while [ $# -gt 0 ]; do
   esac
   shift
 done
-if [ ! -f "$control/$cell.nosummary" ]; then
+if [ -f "$control/$cell.nosummary" ]; then
+  echo "$cell: cannot open the library" >&2
+else
   printf '| corner | table |\n|---|---|\n| %s | %s D/hold_rising/fall_constraint |\n' "$corner" "$cell" > "$summary"
 fi
 if [ -f "$control/$cell.txt" ]; then
@@ -90,6 +93,7 @@ grep -q ": exit 1 in" "$work/constraint.md" || fail "the exit of the failing ben
 reset; touch "$work/control/sg13g2_dfrbp_1.nosummary"
 if report; then fail "a bench without a summary passed"; fi
 [ -f "$work/constraint.md" ] && fail "a report was written without a summary"
+grep -q "sg13g2_dfrbp_1: cannot open the library" "$work/out.txt" || fail "the bench's own reason is not given"
 reset; echo "tt D/hold_rising/fall_constraint at 0.0186 / 0.08085: table -20.00 ps, within the bound" \
   > "$work/control/sg13g2_dfrbp_2.txt"
 if report; then fail "a bench without a count passed"; fi
