@@ -136,8 +136,9 @@ TEST(StageFile, CommittedCornersCarryEveryArc) {
       auto name = std::string(corner) + " " + related + "-" + pin + " " + edge;
       auto held = file.heldStates(related, pin, edge);
       grids += held.size();
-      if (related == "CLK")
+      if (related == "CLK") {
         EXPECT_EQ(held.size(), 1u) << name;
+      }
       size_t last = 0;
       for (size_t k = 0; k < held.size(); ++k) {
         const auto& arc = *held[k];
@@ -148,8 +149,9 @@ TEST(StageFile, CommittedCornersCarryEveryArc) {
           continue;
         size_t place = std::find(order.begin(), order.end(), arc.sideState) - order.begin();
         EXPECT_LT(place, order.size()) << name << " " << arc.sideState;
-        if (k > 0)
+        if (k > 0) {
           EXPECT_GT(place, last) << name << " " << arc.sideState;
+        }
         last = place;
       }
     }
