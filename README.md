@@ -212,7 +212,7 @@ Neither OpenSTA nor Yosys reads the `.stage` file, so `benches/stage` (the `stag
 | `cells/`, `decks/` | Liberty templates and SPICE deck templates |
 | `lib/CORNER/` | the written libraries and their `.stage` files, one per cell and corner, generated |
 | `designs/` | the shift register that Yosys maps onto every written library |
-| `benches/` | the solver's bench against ngspice (`solver`), its run-time benchmark (`timing`), the effective-capacitance bench against the transistor-level cell (`ceff`) and the replay of stored internal waveforms (`stage`) |
+| `benches/` | the solver's bench against ngspice (`solver`), its run-time benchmark (`timing`), the effective-capacitance bench against the transistor-level cell (`ceff`), the replay of stored internal waveforms (`stage`), the pulses of each clear or preset pin for its table's width (`pulse`) and the constraint and pulse-width tables between their grid points (`constraint`) |
 | `sta/` | OpenSTA sessions that read a case with its detailed or reduced SPEF |
 | `signoff/` | `ubtau.toml`, the locked limits and `pending` |
 | `tests/` | GoogleTest units, the Yosys mapping test, fixtures from elsewhere (`fixtures/`) |
