@@ -116,7 +116,8 @@ std::vector<BetweenResult> runCorner(const charact::CellContext& cell, const std
   std::vector<BetweenResult> results;
   for (const auto& table : tables)
     for (const auto& point : constraintbench::betweenPoints(table))
-      results.push_back({cell.options().corner, &table, point, table.at(point.x, point.y) * table.unit});
+      results.push_back({cell.options().corner, &table, point, table.at(point.x, point.y) * table.unit,
+                         false, std::nullopt});
   charact::WorkerPool pool(cell, workers);
 
   std::vector<std::vector<constraintbench::EndRuns>> ends(results.size());
