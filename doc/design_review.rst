@@ -695,3 +695,9 @@ reading of that work.
      - high
      - A 0.5 ps search; indices from the grid study's rule.
      - ``constraint_check_sg13g2_dfrbp_1_tt``; ``reports/constraint.md``.
+   * - 64
+     - The CLK pulse widths were searched capturing 1 only; a low pulse of the table's width
+       capturing 0 pushed Q and Q_N out 26 to 35% at fast slews (tt, ss).
+     - high
+     - Each clock pulse is searched capturing 0 and 1, and each slew keeps the longest.
+     - ``constraint_check_sg13g2_dfrbp_1_tt``; ``constraint_check --tables CLK/min_pulse_width``.

@@ -101,6 +101,20 @@ std::vector<BetweenPoint> betweenPoints(const ConstraintTable& table) {
   return points;
 }
 
+std::vector<BetweenPoint> gridAndBetweenPoints(const ConstraintTable& table) {
+  if (!table.pulse())
+    throw std::invalid_argument(table.name() + ": only a pulse width is run at its grid points");
+  const auto& xs = table.table.index1;
+  auto xMids = charact::GridStudy::midpoints(xs);
+  std::vector<BetweenPoint> points;
+  for (size_t i = 0; i < xs.size(); ++i) {
+    points.push_back({xs[i], 0, false, false});
+    if (i + 1 < xs.size())
+      points.push_back({xMids[i], 0, true, false});
+  }
+  return points;
+}
+
 double bound(double searched) {
   return std::max(boundShare * std::fabs(searched), boundFloor);
 }
@@ -153,6 +167,38 @@ std::string missKey(const std::string& cell, const ConstraintTable& table, const
   return "misses:" + cell + "/" + table.name() + "/" + corner + "-between";
 }
 
+std::string clockPulseMissKey(const std::string& cell, const ConstraintTable& table, bool value) {
+  if (!table.pulse())
+    throw std::invalid_argument(table.name() + " is not a pulse width");
+  // the capturing edge rises, so a high pulse is the table's rise_constraint
+  auto level = table.type == "rise_constraint" ? "high" : "low";
+  return "misses:" + cell + "/" + table.pin + "/min-pulse-width-" + level + "-capture-" + (value ? "1" : "0");
+}
+
+std::vector<std::pair<std::string, bool>> missKeys(const std::string& cell, const ConstraintTable& table,
+                                                   const std::string& corner, bool clockPulse,
+                                                   const std::vector<BetweenResult>& results) {
+  bool past = false;
+  std::vector<bool> shortAt(clockPulse ? 2 : 0);
+  for (const auto& result : results) {
+    if (result.table != &table)
+      throw std::invalid_argument(table.name() + ": a result of another table");
+    if (clockPulse && result.states.size() != 2)
+      throw std::invalid_argument(table.name() + ": a clock pulse point needs the end runs of 0 and 1");
+    bool shortened = false;
+    for (size_t value = 0; value < shortAt.size(); ++value)
+      if (!result.states[value].highPasses) {
+        shortAt[value] = true;
+        shortened = true;
+      }
+    past = past || (!result.within && !shortened);
+  }
+  std::vector<std::pair<std::string, bool>> keys{{missKey(cell, table, corner), past}};
+  for (size_t value = 0; value < shortAt.size(); ++value)
+    keys.emplace_back(clockPulseMissKey(cell, table, value == 1), shortAt[value]);
+  return keys;
+}
+
 std::set<std::string> listedMisses(const std::string& pendingPath, const std::set<std::string>& possible) {
   std::set<std::string> listed;
   for (const auto& key : stagebench::missKeys(pendingPath))
@@ -169,6 +215,8 @@ std::pair<std::set<double>, std::set<double>> indicesToAdd(const std::vector<dou
   for (const auto& result : results) {
     if (!result.table)
       throw std::invalid_argument("a result without its table");
+    if (!result.point.alongX && !result.point.alongY)
+      continue;
     const auto& table = result.table->table;
     if (table.index1 != index1 || table.index2 != index2)
       throw std::invalid_argument(result.table->name() + " is not on the axes given");

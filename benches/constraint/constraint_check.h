@@ -47,6 +47,9 @@ struct BetweenPoint {
   bool alongX = false, alongY = false;
 };
 std::vector<BetweenPoint> betweenPoints(const ConstraintTable& table);
+// A pulse-width table's grid points and the midpoints between them, in
+// order of slew; a table of two axes is refused
+std::vector<BetweenPoint> gridAndBetweenPoints(const ConstraintTable& table);
 
 // The specification's bound against a direct run: 5% of the searched value
 // or 2 ps, whichever is larger
@@ -77,8 +80,8 @@ struct EndRuns {
 bool withinBound(const std::vector<EndRuns>& states);
 
 // One table at one point: the table's value there, the verdict of the end
-// runs, and, where the point is past the bound or the grid study's rule
-// reads it, the search. In s.
+// runs and the end runs of each side state, and, where the point is past the
+// bound or the grid study's rule reads it, the search. In s.
 struct BetweenResult {
   std::string corner;
   const ConstraintTable* table = nullptr;
@@ -86,6 +89,7 @@ struct BetweenResult {
   double tableValue = 0;
   bool within = false;
   std::optional<double> searched;
+  std::vector<EndRuns> states;
   // |table - searched| over the bound; refused without a search
   double ratio() const;
 };
@@ -96,6 +100,19 @@ const BetweenResult& worstResult(const std::vector<BetweenResult>& results);
 
 // misses:CELL/PIN/TIMING_TYPE/TYPE/CORNER-between, one a table and corner
 std::string missKey(const std::string& cell, const ConstraintTable& table, const std::string& corner);
+// misses:CELL/CLK/min-pulse-width-low-capture-0 (or -high, -capture-1): a
+// clock pulse of the table's width and the bound that does not capture one
+// value, at any point and corner run
+std::string clockPulseMissKey(const std::string& cell, const ConstraintTable& table, bool value);
+// The keys that one table's results at one corner stand under, each with
+// whether it missed. A table past the bound misses under missKey; the
+// clock's pulse table, whose side states are the captured values 0 and 1,
+// misses under clockPulseMissKey for a value that fails at the high end of a
+// point, and under missKey only at a point past the bound where every value
+// passes there.
+std::vector<std::pair<std::string, bool>> missKeys(const std::string& cell, const ConstraintTable& table,
+                                                   const std::string& corner, bool clockPulse,
+                                                   const std::vector<BetweenResult>& results);
 // The listed keys among `possible`; an unreadable list is an error
 std::set<std::string> listedMisses(const std::string& pendingPath, const std::set<std::string>& possible);
 
@@ -103,7 +120,8 @@ std::set<std::string> listedMisses(const std::string& pendingPath, const std::se
 // axes (one for a pulse template) for the results past the bound: a
 // midpoint along one axis adds to that axis, a centre to the axis whose
 // midpoints on the cell's edges are further off (both on a tie), so those
-// edges must be searched. Every result must be on the template's axes.
+// edges must be searched. A grid point is not read. Every result must be on
+// the template's axes.
 std::pair<std::set<double>, std::set<double>> indicesToAdd(const std::vector<double>& index1,
                                                            const std::vector<double>& index2,
                                                            const std::vector<BetweenResult>& results);

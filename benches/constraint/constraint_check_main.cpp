@@ -1,6 +1,6 @@
 // The constraint and pulse-width tables of a written library between their grid points: at each midpoint and
-// grid-cell centre the characteriser's own pass test runs at the two ends of 5% or 2 ps around the table's
-// value, and a point that it does not bracket is searched in full
+// grid-cell centre (and each grid point of the clock's pulse) the characteriser's own pass test runs at the two
+// ends of 5% or 2 ps around the table's value, and a point that it does not bracket is searched in full
 #include <boost/program_options.hpp>
 
 #include <algorithm>
@@ -57,7 +57,8 @@ bool chosen(const ConstraintTable& table, const std::vector<std::string>& filter
   return false;
 }
 
-// The pass tests of one table at one point, one a side state that its value is the greatest over
+// The pass tests of one table at one point, one a side state that its value is the greatest over: the
+// clock's pulse captures 0, then 1
 std::vector<charact::PointTest> pointTests(const charact::CellContext& cell, charact::Worker& worker,
                                            const ConstraintTable& table, double x, double y) {
   const auto& model = cell.model();
@@ -81,7 +82,7 @@ std::vector<charact::PointTest> pointTests(const charact::CellContext& cell, cha
   charact::PulseWidth pulse(cell);
   if (table.pin == model.clock()) {
     pulse.loadClock(worker);
-    return {pulse.clockPulseTest(worker, rising, x)};
+    return {pulse.clockPulseTest(worker, rising, false, x), pulse.clockPulseTest(worker, rising, true, x)};
   }
   const auto& pin = model.async(table.pin);
   if (rising != pin.activeLevel)
@@ -96,7 +97,9 @@ std::vector<charact::PointTest> pointTests(const charact::CellContext& cell, cha
 size_t sideCount(const charact::CellContext& cell, const ConstraintTable& table) {
   if (table.timingType == "setup_rising" || table.timingType == "hold_rising")
     return cell.model().sensitisingFor(table.pin).size();
-  if (table.pulse() && table.pin != cell.model().clock())
+  if (table.pulse() && table.pin == cell.model().clock())
+    return 2;
+  if (table.pulse())
     return charact::PulseWidth(cell).sideStates().size();
   return 1;
 }
@@ -113,11 +116,15 @@ size_t pointAt(const std::vector<BetweenResult>& results, const BetweenResult& o
 // each point past the bound and of the edges that the grid study's rule reads for a centre past it
 std::vector<BetweenResult> runCorner(const charact::CellContext& cell, const std::vector<ConstraintTable>& tables,
                                      int workers) {
+  // the clock's pulse at its grid points too, which the characteriser searched capturing each value
   std::vector<BetweenResult> results;
-  for (const auto& table : tables)
-    for (const auto& point : constraintbench::betweenPoints(table))
+  for (const auto& table : tables) {
+    bool clockPulse = table.pulse() && table.pin == cell.model().clock();
+    auto points = clockPulse ? constraintbench::gridAndBetweenPoints(table) : constraintbench::betweenPoints(table);
+    for (const auto& point : points)
       results.push_back({cell.options().corner, &table, point, table.at(point.x, point.y) * table.unit,
-                         false, std::nullopt});
+                         false, std::nullopt, {}});
+  }
   charact::WorkerPool pool(cell, workers);
 
   std::vector<std::vector<constraintbench::EndRuns>> ends(results.size());
@@ -146,6 +153,7 @@ std::vector<BetweenResult> runCorner(const charact::CellContext& cell, const std
   std::set<size_t> toSearch;
   for (size_t r = 0; r < results.size(); ++r) {
     auto& result = results[r];
+    result.states = ends[r];
     result.within = constraintbench::withinBound(ends[r]);
     if (result.within)
       continue;
@@ -267,9 +275,11 @@ int main(int argc, char** argv) {
           std::cout << "\n";
         }
         past += over;
-        auto key = constraintbench::missKey(cellName, table, corner);
-        possible.insert(key);
-        runKeys.emplace_back(key, over > 0);
+        bool clockPulse = table.pulse() && table.pin == cell.model().clock();
+        for (const auto& [key, missed] : constraintbench::missKeys(cellName, table, corner, clockPulse, mine)) {
+          possible.insert(key);
+          runKeys.emplace_back(key, missed);
+        }
         summary << "| " << corner << " | " << table.name() << " | " << mine.size() << " | " << over << " | ";
         if (over > 0) {
           const auto& worst = constraintbench::worstResult(mine);

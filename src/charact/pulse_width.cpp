@@ -53,7 +53,7 @@ void PulseWidth::loadAsync(Worker& worker, const AsyncPin& pin) const {
   worker.load("ff_async_pulse", values, {{"out", cell_.outputNames()}, {"data", cell_.model().dataPins()}});
 }
 
-PointTest PulseWidth::clockPulseTest(Worker& worker, bool high, double slew) const {
+PointTest PulseWidth::clockPulseTest(Worker& worker, bool high, bool value, double slew) const {
   const auto& model = cell_.model();
   if (model.asyncPins().empty())
     throw std::runtime_error(cell_.cellName() + ": the clock pulse deck sets the state with a clear or preset pin");
@@ -61,21 +61,27 @@ PointTest PulseWidth::clockPulseTest(Worker& worker, bool high, double slew) con
   double vdd = cell_.corner().vdd, rampTime = cell_.ramp(slew);
   double load = cell_.smallestLoad();
   double settleTime = cell_.settle(rampTime, load);
-  auto capture = model.assignmentsFor(!pin.forcedState);
-  if (capture.empty())
-    throw std::runtime_error(cell_.cellName() + ": no data value sets the state " + pin.name + " clears");
+  auto before = model.assignmentsFor(!value), captured = model.assignmentsFor(value);
+  if (before.empty() || captured.empty())
+    throw std::runtime_error(cell_.cellName() + ": no data value captures " + ((before.empty() ? !value : value) ? "1" : "0"));
   const auto& data = model.dataPins();
-  auto captured = capture.front();
+  auto prep = before.front(), capture = captured.front();
 
-  double release = 50 * pico, start = release + rampTime + 0.5 * nano;
+  // The data move after the first capture has settled and 0.9 ns ahead of
+  // the pulse, so neither a hold nor a setup time of the data shows in it.
+  // They start 100 ps after the clock's return, since corners of two
+  // sources a rounding apart stop ngspice with too small a time step.
   double generous = 0.5 * nano + rampTime + settleTime, tight = 1 * pico;
+  double release = 50 * pico, first = release + rampTime + 0.5 * nano;
+  double back = first + generous, move = back + rampTime + 100 * pico, start = move + rampTime + 0.9 * nano;
 
-  auto name = std::string("clock ") + (high ? "high" : "low") + " pulse, slew " + cell_.number(slew) + " s";
+  auto name = std::string("clock ") + (high ? "high" : "low") + " pulse " + capturing(value) + ", slew " +
+              cell_.number(slew) + " s";
   // the test outlives this call, so it holds copies and the session
   auto test = std::make_shared<PushOutTest>();
   const CellContext* cell = &cell_;
   Worker* session = &worker;
-  bool activeLevel = pin.activeLevel, forcedState = pin.forcedState;
+  bool activeLevel = pin.activeLevel;
   auto passes = [=](double width) {
     const auto& outputs = cell->model().outputs();
     auto shape = pulseShape(width, rampTime);
@@ -83,28 +89,43 @@ PointTest PulseWidth::clockPulseTest(Worker& worker, bool high, double slew) con
         {"ramp", rampTime}, {"load", load}, {"tmax", cell->maxStep(rampTime)},
         {"c0", high ? 0 : vdd}, {"c1", high ? vdd : 0},
         {"async_on", activeLevel ? vdd : 0}, {"async_off", activeLevel ? 0 : vdd},
-        {"trelease", release}, {"tp", start}, {"tup", shape.rise}, {"tflat", shape.flat}, {"peak", shape.peak},
+        {"trelease", release}, {"tprep", first}, {"tback", back}, {"tdata", move},
+        {"tp", start}, {"tup", shape.rise}, {"tflat", shape.flat}, {"peak", shape.peak},
         {"tstop", start + 2 * shape.rise + shape.flat + rampTime + settleTime}};
-    for (size_t i = 0; i < data.size(); ++i)
-      parameters["p_" + data[i]] = captured[i] ? vdd : 0;
+    for (size_t i = 0; i < data.size(); ++i) {
+      parameters["p_" + data[i] + "_prep"] = prep[i] ? vdd : 0;
+      parameters["p_" + data[i]] = capture[i] ? vdd : 0;
+    }
     std::vector<std::string> required{"tin"}, optional;
     for (const auto& output : outputs) {
+      required.push_back("before_" + output.name);
       required.push_back("end_" + output.name);
       optional.push_back("t50_" + output.name);
     }
-    auto values = session->simulate(parameters, required, optional, name + ", width " + cell->number(width) + " s");
+    auto where = name + ", width " + cell->number(width) + " s";
+    auto values = session->simulate(parameters, required, optional, where);
 
     std::vector<Capture> captures;
-    for (const auto& output : outputs)
-      captures.push_back({atRail(values["end_" + output.name], !forcedState != output.inverted, vdd),
+    for (const auto& output : outputs) {
+      // a first capture that did not set the flop leaves nothing to search
+      if (!atRail(values["before_" + output.name], !value != output.inverted, vdd))
+        throw std::runtime_error(session->deckPath() + ": " + where + ": " + output.name +
+                                 " is not at the value opposite the one captured before the pulse");
+      captures.push_back({atRail(values["end_" + output.name], value != output.inverted, vdd),
                           values["t50_" + output.name] - values["tin"]});
+    }
     return (*test)(captures);
   };
   return {passes, generous, tight, worker.deckPath() + ": " + name};
 }
 
-double PulseWidth::clockPulse(Worker& worker, bool high, double slew, std::optional<double> guess) const {
-  return searchPoint(clockPulseTest(worker, high, slew), cell_.options().searchResolution, guess);
+double PulseWidth::clockPulse(Worker& worker, bool high, bool value, double slew,
+                              std::optional<double> guess) const {
+  return searchPoint(clockPulseTest(worker, high, value, slew), cell_.options().searchResolution, guess);
+}
+
+std::string PulseWidth::capturing(bool value) {
+  return value ? "capturing 1" : "capturing 0";
 }
 
 std::vector<PulseWidth::SideState> PulseWidth::sideStates() const {
@@ -192,7 +213,7 @@ void PulseWidth::addJobs(std::vector<Job>& jobs, std::ostream& progress) {
                                  ": the clock pulse deck sets the state with a clear or preset pin");
       for (bool high : {true, false})
         tables_.push_back({arc.pin, arc.relatedPin, true, high, high ? "rise_constraint" : "fall_constraint",
-                           {blank}});
+                           {blank, blank}});
     } else {
       // an active-low pin's pulse is a low pulse
       const auto& pin = model.async(arc.pin);
@@ -220,7 +241,7 @@ void PulseWidth::addJobs(std::vector<Job>& jobs, std::ostream& progress) {
           auto start = guess.at(table.values[s], i);
           if (table.clock) {
             loadClock(worker);
-            table.values[s][i] = clockPulse(worker, table.high, slews_[i] * units.time, start);
+            table.values[s][i] = clockPulse(worker, table.high, s == 1, slews_[i] * units.time, start);
           } else {
             const auto& pin = cell_.model().async(table.pin);
             loadAsync(worker, pin);
@@ -234,13 +255,10 @@ void PulseWidth::addJobs(std::vector<Job>& jobs, std::ostream& progress) {
           job.done = [this, t, &progress] {
             const auto& table = tables_[t];
             progress << cell_.cellName() << " " << cell_.options().corner << ": min_pulse_width " << table.pin
-                     << " done";
-            if (!table.clock) {
-              auto sides = sideStates();
-              progress << ", longest in";
-              for (size_t s : longestWidths(table.values).states)
-                progress << " " << sideState(sides[s]);
-            }
+                     << " done, longest";
+            auto sides = sideStates();
+            for (size_t s : longestWidths(table.values).states)
+              progress << " " << (table.clock ? capturing(s == 1) : "in " + sideState(sides[s]));
             progress << "\n";
           };
         jobs.push_back(std::move(job));

@@ -25,20 +25,23 @@ LongestWidths longestWidths(const std::vector<std::vector<double>>& values);
 // A pulse passes when the outputs take the value it captures (the clock) or
 // forces (the pin), by the push-out test of search.h against the widest
 // pulse searched. A pulse narrower than its ramp is a runt of the same 50%
-// width (pulseShape). A clear or preset pulse is searched in every side
-// state of the clock and data, as the delay tables run them, and its table
-// keeps the longest width at each slew.
+// width (pulseShape). A clock pulse is searched capturing 0 and capturing 1,
+// the flop set to the other value by an earlier capture; a clear or preset
+// pulse in every side state of the clock and data, as the delay tables run
+// them. Each table keeps the longest width at each slew.
 class PulseWidth {
  public:
   explicit PulseWidth(const CellContext& cell) : cell_(cell) {}
 
-  // The clock pulse deck sets the state with the first clear or preset pin
+  // The clock pulse deck starts from the first clear or preset pin
   void loadClock(Worker& worker) const;
   void loadAsync(Worker& worker, const AsyncPin& pin) const;
-  // The pass test of a clock pulse at one slew
-  PointTest clockPulseTest(Worker& worker, bool high, double slew) const;
+  // The pass test of a clock pulse capturing `value` at one slew
+  PointTest clockPulseTest(Worker& worker, bool high, bool value, double slew) const;
   // Each search starts from `guess` when one is given
-  double clockPulse(Worker& worker, bool high, double slew, std::optional<double> guess = std::nullopt) const;
+  double clockPulse(Worker& worker, bool high, bool value, double slew,
+                    std::optional<double> guess = std::nullopt) const;
+  static std::string capturing(bool value);  // "capturing 0"
   // The clock and data held while the pin pulses: the clock low, then high,
   // each with every data value in turn
   struct SideState {
@@ -62,7 +65,8 @@ class PulseWidth {
     bool clock = false;
     bool high = false;  // of the clock; a pin's pulse asserts it
     std::string type;   // rise_constraint, fall_constraint
-    std::vector<std::vector<double>> values;  // s, by side state (one for the clock), then slew
+    // s, by side state (the captured value, 0 then 1, for the clock), then slew
+    std::vector<std::vector<double>> values;
   };
 
   const CellContext& cell_;

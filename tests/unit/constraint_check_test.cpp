@@ -78,7 +78,7 @@ std::vector<BetweenResult> resultsOf(const ConstraintTable& table, const std::st
     std::optional<double> searched;
     if (searchedOffset)
       searched = value + *searchedOffset;
-    results.push_back({corner, &table, point, value, within, searched});
+    results.push_back({corner, &table, point, value, within, searched, {}});
   }
   return results;
 }
@@ -163,6 +163,24 @@ TEST(ConstraintCheck, BetweenPointsOfBothKinds) {
   EXPECT_DOUBLE_EQ(pulses[1].x, 1.5);
 }
 
+// A pulse table's grid points and midpoints in order of slew; a constraint
+// table has no such list
+TEST(ConstraintCheck, GridAndBetweenPointsOfAPulse) {
+  auto tables = read(hold, pulse);
+  auto points = gridAndBetweenPoints(tables[0]);
+  ASSERT_EQ(points.size(), 5u);
+  std::vector<double> xs;
+  for (const auto& point : points) {
+    xs.push_back(point.x);
+    EXPECT_FALSE(point.alongY);
+  }
+  EXPECT_EQ(xs, (std::vector<double>{0.02, 0.26, 0.5, 1.5, 2.5}));
+  EXPECT_FALSE(points[0].alongX);
+  EXPECT_TRUE(points[1].alongX);
+  EXPECT_FALSE(points[4].alongX);
+  EXPECT_THROW(gridAndBetweenPoints(tables[1]), std::invalid_argument);
+}
+
 // 5% above 40 ps, 2 ps below it; just past each, on both sides of the value
 TEST(ConstraintCheck, BoundJustPastEachSide) {
   EXPECT_DOUBLE_EQ(bound(400e-12), 20e-12);
@@ -218,9 +236,9 @@ TEST(ConstraintCheck, WithinBoundOverSideStates) {
 
 TEST(ConstraintCheck, WorstInBothOrders) {
   auto tables = read(hold, pulse);
-  BetweenResult small{"tt", &tables[1], {}, -100e-12, true, -101e-12};
-  BetweenResult large{"tt", &tables[1], {}, -100e-12, false, -130e-12};
-  BetweenResult unsearched{"tt", &tables[1], {}, -100e-12, true, std::nullopt};
+  BetweenResult small{"tt", &tables[1], {}, -100e-12, true, -101e-12, {}};
+  BetweenResult large{"tt", &tables[1], {}, -100e-12, false, -130e-12, {}};
+  BetweenResult unsearched{"tt", &tables[1], {}, -100e-12, true, std::nullopt, {}};
   EXPECT_EQ(*worstResult({small, large}).searched, -130e-12);
   EXPECT_EQ(*worstResult({large, small}).searched, -130e-12);
   EXPECT_EQ(*worstResult({unsearched, small}).searched, -101e-12);
@@ -243,6 +261,60 @@ TEST(ConstraintCheck, KeysAndListedRows) {
   EXPECT_EQ(listed, (std::set<std::string>{key}));
   std::remove(path.c_str());
   EXPECT_THROW(listedMisses(path, {key}), std::runtime_error);
+}
+
+// A clock pulse table stands under the key of the captured value whose
+// state fails at the high end, in either order of the states, and under the
+// table's own key only where every value passes there and the point is past
+TEST(ConstraintCheck, ClockPulseKeysByCapturedValue) {
+  auto tables = read(hold, pulse);
+  const auto& table = tables[0];
+  EXPECT_EQ(clockPulseMissKey("ff", table, false), "misses:ff/CLK/min-pulse-width-high-capture-0");
+  EXPECT_THROW(clockPulseMissKey("ff", tables[1], false), std::invalid_argument);
+  auto low = table;
+  low.type = "fall_constraint";
+  EXPECT_EQ(clockPulseMissKey("ff", low, true), "misses:ff/CLK/min-pulse-width-low-capture-1");
+
+  EndRuns inside{true, false}, tooShort{false, false}, tooLong{true, true};
+  auto results = resultsOf(table, "tt", true, std::nullopt);
+  for (auto& result : results)
+    result.states = {inside, tooLong};
+  auto missed = [&](const std::vector<std::pair<std::string, bool>>& keys) {
+    std::set<std::string> names;
+    for (const auto& [key, miss] : keys)
+      if (miss)
+        names.insert(key);
+    return names;
+  };
+  auto keys = missKeys("ff", table, "tt", true, results);
+  ASSERT_EQ(keys.size(), 3u);
+  EXPECT_EQ(keys[0].first, "misses:ff/CLK/min_pulse_width/rise_constraint/tt-between");
+  EXPECT_TRUE(missed(keys).empty());
+
+  // capturing 0 fails at the high end, then capturing 1, of the last point
+  results.back().within = false;
+  results.back().states = {tooShort, inside};
+  EXPECT_EQ(missed(missKeys("ff", table, "tt", true, results)),
+            (std::set<std::string>{"misses:ff/CLK/min-pulse-width-high-capture-0"}));
+  results.back().states = {inside, tooShort};
+  EXPECT_EQ(missed(missKeys("ff", table, "tt", true, results)),
+            (std::set<std::string>{"misses:ff/CLK/min-pulse-width-high-capture-1"}));
+  // too long for both values
+  results.back().states = {tooLong, tooLong};
+  EXPECT_EQ(missed(missKeys("ff", table, "tt", true, results)),
+            (std::set<std::string>{"misses:ff/CLK/min_pulse_width/rise_constraint/tt-between"}));
+
+  // a point without the end runs of both values, or a result of another table
+  results.back().states = {tooLong};
+  EXPECT_THROW(missKeys("ff", table, "tt", true, results), std::invalid_argument);
+  EXPECT_THROW(missKeys("ff", tables[1], "tt", false, results), std::invalid_argument);
+
+  // any other table only under its own key
+  auto holds = resultsOf(tables[1], "ss", true, std::nullopt);
+  EXPECT_EQ(missKeys("ff", tables[1], "ss", false, holds).size(), 1u);
+  holds.front().within = false;
+  EXPECT_EQ(missed(missKeys("ff", tables[1], "ss", false, holds)),
+            (std::set<std::string>{"misses:ff/D/hold_rising/fall_constraint/ss-between"}));
 }
 
 // The grid study's rule: a midpoint along an axis adds to that axis, a
@@ -289,7 +361,7 @@ TEST(ConstraintCheck, IndicesToAddFollowTheGridStudy) {
   EXPECT_THROW(indicesToAdd(table.table.index1, table.table.index2, unsearched), std::invalid_argument);
 
   // a result of another template's axes is refused
-  results.push_back({"tt", &tables[0], {0.26, 0, true, false}, 1e-10, true, 1e-10});
+  results.push_back({"tt", &tables[0], {0.26, 0, true, false}, 1e-10, true, 1e-10, {}});
   EXPECT_THROW(indicesToAdd(table.table.index1, table.table.index2, results), std::invalid_argument);
 }
 
@@ -322,4 +394,21 @@ TEST(ConstraintCheck, IndicesToAddForAPointJustPast) {
   EXPECT_EQ(indicesToAdd(table.table.index1, table.table.index2, results).second, (std::set<double>{edge.point.y}));
   edge.within = true;
   EXPECT_TRUE(indicesToAdd(table.table.index1, table.table.index2, results).second.empty());
+}
+
+// A grid point past the bound is not a midpoint, so it adds no index
+TEST(ConstraintCheck, IndicesToAddSkipGridPoints) {
+  auto tables = read(hold, pulse);
+  const auto& table = tables[0];
+  std::vector<BetweenResult> results;
+  for (const auto& point : gridAndBetweenPoints(table)) {
+    double value = table.at(point.x) * 1e-9;
+    bool grid = !point.alongX;
+    results.push_back({"tt", &table, point, value, !grid, grid ? value + 50e-12 : value, {}});
+  }
+  auto added = indicesToAdd(table.table.index1, table.table.index2, results);
+  EXPECT_TRUE(added.first.empty());
+  results[1].within = false;
+  results[1].searched = results[1].tableValue + 50e-12;
+  EXPECT_EQ(indicesToAdd(table.table.index1, table.table.index2, results).first, (std::set<double>{0.26}));
 }

@@ -34,7 +34,7 @@ The Debian packages are CMake, g++, ccache, Eigen, Boost (program_options), Goog
 | ss | `mos_ss` | 1.08 V | 125 C | `sg13g2_stdcell_slow_1p08V_125C.lib` |
 | ff | `mos_ff` | 1.32 V | -40 C | `sg13g2_stdcell_fast_1p32V_m40C.lib` |
 
-Delay and slew tables are measured at every grid point in every sensitising side state, and the slowest is kept; every output carries the table's load, as in the sign-off's own runs. Constraints come from a bisection that halves its bracket until it is at most 0.5 ps wide (`bisectionSteps`; 11 to 16 halvings over the brackets of the kit's slews), and the table takes its passing end. It starts at the 1/64 interval of its bracket that the points before it in the table predict (a plane through three neighbours, a line in a pulse-width table) and walks from there, which for a pass test that is monotone ends exactly where a bisection from the two ends would, in about 11 runs in place of 13 to 18; the points of a table wait for the ones they read, so the guess never depends on the workers. A point passes when the outputs reach their value with a clock-to-output push-out of at most 10% of the same arc at a generous margin (removal: the outputs stay cleared). The pulse width of a clear or preset pin is searched in every state of CLK and D, and each slew keeps the longest width: with CLK high the closed master latch holds its state against the pin, so that state needs the longer pulse. `pulse_check` (in `benches/pulse`, ctest `pulse_check_CELL`) pulses each clear or preset pin of a written library for exactly its table's width at every slew of the table, in every state of CLK and D, at tt, ss and ff, and every output must end at its forced level; a pulse that does not must stand in `signoff/pending` as a `misses:` row. `constraint_check` (in `benches/constraint`) looks at every setup, hold, recovery, removal and min_pulse_width table of a written library between its grid points: at the midpoint of every interval, along each axis at each grid point of the other, and at the centre of every grid cell, it runs the characteriser's own pass test (`pointTests` of the check kinds, every side state that the table takes the greatest over) at the two ends of the specification's bound around the table's interpolated value, 5% of the searched value or 2 ps, whichever is larger. The table is within the bound there when every state passes at the far end and one fails at the near end; a point that is not is searched in full and its error printed. A table and corner past the bound must stand in `signoff/pending` as a `misses:CELL/PIN/TIMING_TYPE/TYPE/CORNER-between` row. The ctest `constraint_check_sg13g2_dfrbp_1_tt` runs the hold of D falling and the pulse widths of CLK and RESET_B of sg13g2_dfrbp_1 at tt, and `make constraint-report` every table of both cells at tt, ss and ff into `reports/constraint.md`. Pin capacitance is charge over swing, leakage is measured per state of the template, and internal energy is the supply's less leakage and, on a rising output, the load's CV². Any failed run or measure fails the cell with the deck and point named, and nothing is written. A clear or preset run whose outputs or stage gates have not reached their rails at the end of its window is made again with the settle time doubled, twice at most, and the command counts such runs: 4 of the 440 runs of sg13g2_dfrbp_2 at ss needed it, none of sg13g2_dfrbp_1.
+Delay and slew tables are measured at every grid point in every sensitising side state, and the slowest is kept; every output carries the table's load, as in the sign-off's own runs. Constraints come from a bisection that halves its bracket until it is at most 0.5 ps wide (`bisectionSteps`; 11 to 16 halvings over the brackets of the kit's slews), and the table takes its passing end. It starts at the 1/64 interval of its bracket that the points before it in the table predict (a plane through three neighbours, a line in a pulse-width table) and walks from there, which for a pass test that is monotone ends exactly where a bisection from the two ends would, in about 11 runs in place of 13 to 18; the points of a table wait for the ones they read, so the guess never depends on the workers. A point passes when the outputs reach their value with a clock-to-output push-out of at most 10% of the same arc at a generous margin (removal: the outputs stay cleared). The pulse width of a clear or preset pin is searched in every state of CLK and D, and each slew keeps the longest width: with CLK high the closed master latch holds its state against the pin, so that state needs the longer pulse. The clock's high and low pulse widths are searched capturing 0 and capturing 1, the flop first set to the other value by an earlier capture, and each slew keeps the longest. `pulse_check` (in `benches/pulse`, ctest `pulse_check_CELL`) pulses each clear or preset pin of a written library for exactly its table's width at every slew of the table, in every state of CLK and D, at tt, ss and ff, and every output must end at its forced level; a pulse that does not must stand in `signoff/pending` as a `misses:` row. `constraint_check` (in `benches/constraint`) looks at every setup, hold, recovery, removal and min_pulse_width table of a written library between its grid points: at the midpoint of every interval, along each axis at each grid point of the other, and at the centre of every grid cell (and at each grid point of the clock's pulse widths), it runs the characteriser's own pass test (`pointTests` of the check kinds, every side state that the table takes the greatest over) at the two ends of the specification's bound around the table's interpolated value, 5% of the searched value or 2 ps, whichever is larger. The table is within the bound there when every state passes at the far end and one fails at the near end; a point that is not is searched in full and its error printed. A table and corner past the bound must stand in `signoff/pending` as a `misses:CELL/PIN/TIMING_TYPE/TYPE/CORNER-between` row, except a clock pulse too short for one captured value, which stands as `misses:CELL/CLK/min-pulse-width-low-capture-0` (or `-high`, `-capture-1`) over every corner. The ctest `constraint_check_sg13g2_dfrbp_1_tt` runs the hold of D falling and the pulse widths of CLK and RESET_B of sg13g2_dfrbp_1 at tt, and `make constraint-report` every table of both cells at tt, ss and ff into `reports/constraint.md`. Pin capacitance is charge over swing, leakage is measured per state of the template, and internal energy is the supply's less leakage and, on a rising output, the load's CV². Any failed run or measure fails the cell with the deck and point named, and nothing is written. A clear or preset run whose outputs or stage gates have not reached their rails at the end of its window is made again with the settle time doubled, twice at most, and the command counts such runs: 4 of the 440 runs of sg13g2_dfrbp_2 at ss needed it, none of sg13g2_dfrbp_1.
 
 The grid of the delay tables comes from a study at tt (`ubtau grid-study`, `reports/grid-study.md`). It measures the midpoint of every interval of every delay and slew table, along each axis and at the centres, and adds index points until each midpoint lies within 1.5% of linear interpolation. Starting from the kit's 7 x 7 grid it converged in four rounds at 10 x 10 for sg13g2_dfrbp_1 and in five rounds at 10 x 11 for sg13g2_dfrbp_2 (loads up to 0.6 pF), mostly by splitting the first load interval, where the slews bend most. The study keeps its points in `points.csv` of its run folder (`build/run/grid-study/CELL/CORNER`), under a header of the cell, the corner, the starting indices and a hash of the decks, the ngspice options and the window and step rules; a study that finds another header there stops and prints both.
 
