@@ -4,7 +4,7 @@
 .temp {{temperature}}
 .option {{options}}
 
-* the clear sets the flop, a first rising edge at tprep captures the value
+* the clear starts the flop, a first rising edge at tprep captures the value
 * opposite the one searched, the clock goes back to its rest level c0 at
 * tback and the data move to the searched value at tdata; then the clock
 * pulses towards c1. A pulse narrower than its ramp is a runt that peaks at

@@ -57,6 +57,10 @@ bool chosen(const ConstraintTable& table, const std::vector<std::string>& filter
   return false;
 }
 
+bool isClockPulse(const charact::CellContext& cell, const ConstraintTable& table) {
+  return table.pulse() && table.pin == cell.model().clock();
+}
+
 // The pass tests of one table at one point, one a side state that its value is the greatest over: the
 // clock's pulse captures 0, then 1
 std::vector<charact::PointTest> pointTests(const charact::CellContext& cell, charact::Worker& worker,
@@ -80,7 +84,7 @@ std::vector<charact::PointTest> pointTests(const charact::CellContext& cell, cha
     return {constraint.pointTest(worker, pin, table.timingType == "removal_rising", x, y)};
   }
   charact::PulseWidth pulse(cell);
-  if (table.pin == model.clock()) {
+  if (isClockPulse(cell, table)) {
     pulse.loadClock(worker);
     return {pulse.clockPulseTest(worker, rising, false, x), pulse.clockPulseTest(worker, rising, true, x)};
   }
@@ -97,7 +101,7 @@ std::vector<charact::PointTest> pointTests(const charact::CellContext& cell, cha
 size_t sideCount(const charact::CellContext& cell, const ConstraintTable& table) {
   if (table.timingType == "setup_rising" || table.timingType == "hold_rising")
     return cell.model().sensitisingFor(table.pin).size();
-  if (table.pulse() && table.pin == cell.model().clock())
+  if (isClockPulse(cell, table))
     return 2;
   if (table.pulse())
     return charact::PulseWidth(cell).sideStates().size();
@@ -119,8 +123,8 @@ std::vector<BetweenResult> runCorner(const charact::CellContext& cell, const std
   // the clock's pulse at its grid points too, which the characteriser searched capturing each value
   std::vector<BetweenResult> results;
   for (const auto& table : tables) {
-    bool clockPulse = table.pulse() && table.pin == cell.model().clock();
-    auto points = clockPulse ? constraintbench::gridAndBetweenPoints(table) : constraintbench::betweenPoints(table);
+    auto points = isClockPulse(cell, table) ? constraintbench::gridAndBetweenPoints(table)
+                                            : constraintbench::betweenPoints(table);
     for (const auto& point : points)
       results.push_back({cell.options().corner, &table, point, table.at(point.x, point.y) * table.unit,
                          false, std::nullopt, {}});
@@ -275,8 +279,8 @@ int main(int argc, char** argv) {
           std::cout << "\n";
         }
         past += over;
-        bool clockPulse = table.pulse() && table.pin == cell.model().clock();
-        for (const auto& [key, missed] : constraintbench::missKeys(cellName, table, corner, clockPulse, mine)) {
+        for (const auto& [key, missed] :
+             constraintbench::missKeys(cellName, table, corner, isClockPulse(cell, table), mine)) {
           possible.insert(key);
           runKeys.emplace_back(key, missed);
         }

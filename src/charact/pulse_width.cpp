@@ -36,7 +36,7 @@ LongestWidths longestWidths(const std::vector<std::vector<double>>& values) {
 
 void PulseWidth::loadClock(Worker& worker) const {
   if (cell_.model().asyncPins().empty())
-    throw std::runtime_error(cell_.cellName() + ": the clock pulse deck sets the state with a clear or preset pin");
+    throw std::runtime_error(cell_.cellName() + ": the clock pulse deck starts from a clear or preset pin");
   const auto& pin = cell_.model().asyncPins().front();
   auto values = cell_.deckValues();
   values["instances"] = cell_.instances();
@@ -56,14 +56,15 @@ void PulseWidth::loadAsync(Worker& worker, const AsyncPin& pin) const {
 PointTest PulseWidth::clockPulseTest(Worker& worker, bool high, bool value, double slew) const {
   const auto& model = cell_.model();
   if (model.asyncPins().empty())
-    throw std::runtime_error(cell_.cellName() + ": the clock pulse deck sets the state with a clear or preset pin");
+    throw std::runtime_error(cell_.cellName() + ": the clock pulse deck starts from a clear or preset pin");
   const auto& pin = model.asyncPins().front();
   double vdd = cell_.corner().vdd, rampTime = cell_.ramp(slew);
   double load = cell_.smallestLoad();
   double settleTime = cell_.settle(rampTime, load);
   auto before = model.assignmentsFor(!value), captured = model.assignmentsFor(value);
   if (before.empty() || captured.empty())
-    throw std::runtime_error(cell_.cellName() + ": no data value captures " + ((before.empty() ? !value : value) ? "1" : "0"));
+    throw std::runtime_error(cell_.cellName() + ": no data value captures " +
+                             ((before.empty() ? !value : value) ? "1" : "0"));
   const auto& data = model.dataPins();
   auto prep = before.front(), capture = captured.front();
 
@@ -209,8 +210,7 @@ void PulseWidth::addJobs(std::vector<Job>& jobs, std::ostream& progress) {
       continue;
     if (arc.pin == model.clock()) {
       if (model.asyncPins().empty())
-        throw std::runtime_error(cell_.cellName() +
-                                 ": the clock pulse deck sets the state with a clear or preset pin");
+        throw std::runtime_error(cell_.cellName() + ": the clock pulse deck starts from a clear or preset pin");
       for (bool high : {true, false})
         tables_.push_back({arc.pin, arc.relatedPin, true, high, high ? "rise_constraint" : "fall_constraint",
                            {blank, blank}});
